@@ -8,8 +8,8 @@ Run by signoff as a command bench (every block in `cell`), or by make with
 the same environment: SIGNOFF_HEADER and SIGNOFF_NETLIST are included,
 SIGNOFF_DIR is the work folder, SIGNOFF_CORNER and SIGNOFF_VDD name the corner.
 
-1. Band and lock voltage: with the pump idle and VTUNE forced, a binary
-   search over the bank at vcal_m picks the band nearest 4.000 GHz (either
+1. Band and lock voltage: on the loaded qvco with VTUNE forced, a search
+   over the bank at vcal_m picks the band nearest 4.000 GHz (either
    side), and a VTUNE staircase on it gives the lock voltage and Kvco there.
 2. The pump code follows from Kvco as the calibration would set it.
 3. A pre-run with the pump idle times one REF cycle, projects the run time
@@ -47,6 +47,12 @@ MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
 RUN_LIMIT_MINUTES = 30.0    # the whole transistor loop, per corner
 C_VTUNE_ESTIMATE = 1.5e-12  # for the model's settle estimate only
 MAX_CLOSED_NS = 600.0
+T_SETTLE = 40e-9            # oscillator start and bias settling before RSTB rises
+FIRST_EDGE_MAX = 12e-9      # RSTB release to the first FB edge, with margin
+F_TOLERANCE = 1.0e6         # lock-voltage correction stops within this
+PRERUN_TRIES = 3
+REF_EDGE = 50e-12
+REF_SOURCE_FIRST = 2e-9
 
 LEVELS = ("pd_n", "pd", "en", "rstb", "cal", "cs1", "cs0")
 
@@ -76,9 +82,9 @@ def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
          t_rstb=None, waves_file="waves.txt", probes=None):
     """One transient of the whole top level.
 
-    mode "forced": VTUNE driven by the bench, pump idle (band search).
     mode "open":   VTUNE preset and floating on the filter, pump idle.
     mode "closed": as open, then EN rises at t_en.
+    mode "op":     the operating point alone, printing the probes.
     """
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -115,9 +121,9 @@ def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
     lines.append("Rrst rst_s rstb 100")
 
     lines.append("* reference, 50 ps edges through 50 ohm")
-    delay = ref_delay if ref_delay is not None else 2e-9
-    lines.append(f"Vref ref_s 0 PULSE(0 {vdd} {delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} "
-                 f"{T_REF:.6e})")
+    delay = ref_delay if ref_delay is not None else REF_SOURCE_FIRST
+    lines.append(f"Vref ref_s 0 PULSE(0 {vdd} {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+                 f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
     lines.append("Rref ref_s ref 50")
 
     lines.append("* the synthesizer, mixer switch gates on its outputs")
@@ -126,47 +132,24 @@ def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
     for out in ("lo_i", "lo_ib", "lo_q", "lo_qb"):
         lines.append(f"Cmix_{out} {out} vss 30f")
 
-    if mode == "forced":
-        lines.append(f"Vtune vtune_s 0 PWL({vtune_pwl(vtune)})")
-        lines.append("Rtune vtune_s vtune 10")
-    else:
-        lines.append(f".ic v(vtune)={vtune:.5f}")
+    lines.append(f".ic v(vtune)={vtune:.5f}")
     lines.append(".ic v(xtop.ip)={0:.4f} v(xtop.in)={1:.4f}".format(*KICK_I))
     lines.append(".ic v(xtop.qp)={0:.4f} v(xtop.qn)={1:.4f}".format(*KICK_Q))
 
     vectors = probes or ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)"]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option method=trap",
-        f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata {waves_file} " + " ".join(vectors),
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
+    if mode == "op":
+        analysis = ["op", "print " + " ".join(vectors)]
+    else:
+        analysis = [f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
+                    f"wrdata {waves_file} " + " ".join(vectors)]
+    lines += ["", ".control", "set num_threads=1", "option method=trap klu"]
+    lines += analysis + ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def vtune_pwl(levels):
-    """Staircase: each level held for STAIR_NS, 0.2 ns ramps."""
-    if isinstance(levels, (int, float)):
-        levels = [levels]
-    points = []
-    t = 0.0
-    for k, v in enumerate(levels):
-        if k:
-            points.append((t + 0.2e-9, v))
-        else:
-            points.append((0.0, v))
-        t += STAIR
-        points.append((t, v))
-    return " ".join(f"{a:.4e} {b:.4f}" for a, b in points)
-
-
-STAIR = 12e-9          # per VTUNE level: start or settle, then count
-COUNT_SKIP = 5e-9      # settling at the start of each level
+STAIR = 12e-9          # per VTUNE level after the first
+SEARCH_FIRST = 40e-9   # oscillator start and bias settling
+COUNT_SPAN = 6e-9      # cycles counted at the end of each level
 KICK_I = (1.05, 0.75)  # start the I tank with a differential kick
 KICK_Q = (0.90, 0.90)
 
@@ -201,55 +184,134 @@ def children_cpu(log):
 # -----------------------------------------------------------------------------
 # Band and lock voltage
 # -----------------------------------------------------------------------------
-def level_frequencies(folder, levels):
-    time_axis, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
-                                     ["ref", "fb", "tank", "vtune"])
-    edges = waves.crossings(time_axis, v["tank"], 0.0)
+def tank_deck(env, band, levels, t_first):
+    """The qvco with its bias and every load it has in the top level, VTUNE forced.
+
+    Levels are held STAIR long after a first level of t_first, in which the
+    oscillator starts and its bias settles.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
+    lines = [
+        f"* Posqua band search, {env['SIGNOFF_CORNER']}, band {band}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/coil.sp",
+        f"Vdd  vdd 0 {vdd}",
+        "Vss  vss 0 0",
+        "Vpd  pd 0 0",
+        "Vpdn pd_n 0 {0}".format(vdd),
+        "Xbias vdd vss pd_n ivco icml icp ibuf vcal_a vcal_m vcal_b bias",
+        "Xcpin icp icp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ]
+    lines += [f"R{name} {name} {'vdd' if level else 'vss'} 1k" for name, level in bits.items()]
+    points = [(0.0, levels[0])]
+    t = t_first
+    points.append((t, levels[0]))
+    for v in levels[1:]:
+        points.append((t + 0.2e-9, v))
+        t += STAIR
+        points.append((t, v))
+    lines += [
+        "Vtune vtune_s 0 PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in points) + ")",
+        "Rtune vtune_s vtune 10",
+        "Xqvco  vdd vss ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
+        "Xcoili ip in vss coil",
+        "Xcoilq qp qn vss coil",
+        "Xbi  vdd vss ip lo_i  pd buf",
+        "Xbib vdd vss in lo_ib pd buf",
+        "Xbq  vdd vss qp lo_q  pd buf",
+        "Xbqb vdd vss qn lo_qb pd buf",
+        "Cli lo_i vss 30f",
+        "Clib lo_ib vss 30f",
+        "Clq lo_q vss 30f",
+        "Clqb lo_qb vss 30f",
+        "Xd2  vdd vss ip in d2ip d2in d2qp d2qn icml pd div2",
+        "Xd2t vdd vss qp qn t2ip t2in t2qp t2qn icml pd div2",
+        "Xc2c vdd vss d2ip ck2g pd buf",
+        "Cck ck2g vss 15f",
+        "Cwip ip vss 8f",
+        "Cwin in vss 8f",
+        "Cwqp qp vss 8f",
+        "Cwqn qn vss 8f",
+        ".ic v(ip)={0:.4f} v(in)={1:.4f}".format(*KICK_I),
+        ".ic v(qp)={0:.4f} v(qn)={1:.4f}".format(*KICK_Q),
+        ".control",
+        "set num_threads=1",
+        "option method=trap klu",
+        f"tran 1p {t:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata waves.txt v(ip)-v(in)",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", t
+
+
+def measure_band(env, band, levels, tag, t_first=SEARCH_FIRST):
+    text, _ = tank_deck(env, band, levels, t_first)
+    folder, _ = run(env, f"band_{tag}", text)
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["tank"])
+    edges = waves.crossings(t, v["tank"], 0.0)
     result = []
-    for k in range(len(levels)):
-        lo = k * STAIR + COUNT_SKIP
-        hi = (k + 1) * STAIR
-        e = edges[(edges >= lo) & (edges <= hi)]
+    ends = [t_first] + [t_first + STAIR * (k + 1) for k in range(len(levels) - 1)]
+    for end in ends:
+        e = edges[(edges >= end - COUNT_SPAN) & (edges <= end)]
         if e.size < 20:
-            raise waves.MeasureError(f"{folder}: level {k} has {e.size} cycles, oscillator not running")
+            raise waves.MeasureError(f"{folder}: {e.size} cycles before {end * 1e9:.1f} ns, "
+                                     "oscillator not running")
         result.append((e.size - 1) / (e[-1] - e[0]))
     return result
 
 
-def measure_band(env, band, levels, tag):
-    text = deck(env, band=band, pump=16, vtune=list(levels), mode="forced",
-                t_stop=len(levels) * STAIR)
-    folder, _ = run(env, f"band_{tag}", text)
-    return level_frequencies(folder, levels)
-
-
 def vcal_m(env):
-    text = deck(env, band=16, pump=16, vtune=0.85, mode="forced", t_stop=2e-9,
+    """The bias block's V_CAL_M, where the calibration searches the bands."""
+    text = deck(env, band=16, pump=16, vtune=0.85, mode="op", t_stop=0,
                 probes=["v(xtop.vcal_m)"])
     folder, _ = run(env, "vcal", text)
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["vcal_m"])
-    return float(v["vcal_m"][-1])
+    with open(os.path.join(folder, "run.log")) as handle:
+        match = re.search(r"v\(xtop\.vcal_m\)\s*=\s*([-+0-9.eE]+)", handle.read())
+    if not match:
+        raise BenchError("vcal_m not printed by the operating point")
+    return float(match.group(1))
+
+
+def parallel(jobs):
+    """Run measure_band jobs two at a time, one run folder each."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: measure_band(*job), jobs))
 
 
 def search_band(env, v_mid):
-    """Binary search as the calibration does it, then the nearer neighbour."""
-    band = 0
-    trace = []
-    for bit in range(4, -1, -1):
-        trial = band | (1 << bit)
-        f = measure_band(env, trial, [v_mid], f"search{trial:02d}")[0]
-        trace.append((trial, f))
-        if f >= F_TARGET:       # more capacitance still above the target: keep
-            band = trial
-    f_here = dict(trace).get(band)
-    if f_here is None:
-        f_here = measure_band(env, band, [v_mid], f"search{band:02d}")[0]
-    candidates = [(band, f_here)]
-    if band < 31:
-        f_next = measure_band(env, band + 1, [v_mid], f"search{band + 1:02d}")[0]
-        candidates.append((band + 1, f_next))
-    band, f_band = min(candidates, key=lambda c: abs(c[1] - F_TARGET))
-    return band, f_band, trace
+    """The band nearest 4.000 GHz at v_mid, either side.
+
+    The bank adds capacitance linearly with the code, so 1/f^2 is close to
+    linear in the code: both ends of the bank give a first guess, which is
+    then measured with its neighbour on the far side of the target.
+    """
+    f_ends = parallel([(env, 0, [v_mid], "code00"), (env, 31, [v_mid], "code31")])
+    f0, f31 = f_ends[0][0], f_ends[1][0]
+    trace = {0: f0, 31: f31}
+    if not f31 <= F_TARGET <= f0:
+        raise BenchError(f"4.000 GHz outside the bank at {v_mid:.3f} V: "
+                         f"{f31 / 1e9:.4f} to {f0 / 1e9:.4f} GHz")
+    guess = (F_TARGET ** -2 - f0 ** -2) / (f31 ** -2 - f0 ** -2) * 31
+    for _ in range(4):
+        low = int(min(max(math.floor(guess), 0), 30))
+        todo = [c for c in (low, low + 1) if c not in trace]
+        for code, f in zip(todo, parallel([(env, c, [v_mid], f"code{c:02d}") for c in todo])):
+            trace[code] = f[0]
+        if trace[low] < F_TARGET and low > 0:
+            guess = low - 1
+        elif trace[low + 1] > F_TARGET and low < 30:
+            guess = low + 1
+        else:
+            break
+    else:
+        raise BenchError(f"band search did not bracket 4.000 GHz: {trace}")
+    band = min((low, low + 1), key=lambda c: abs(trace[c] - F_TARGET))
+    return band, trace[band], sorted(trace.items())
 
 
 def lock_voltage(env, band, v_mid):
@@ -291,20 +353,22 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"pump_code = {pump}")
 
-    # pre-run: pump idle, divider released, one REF cycle timed
-    t_rstb = 10e-9
-    t_pre = t_rstb + 3 * T_REF
-    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_pre,
-                t_rstb=t_rstb)
-    folder, cpu = run(env, "prerun", text)
-    t, v, fb = fb_edges(folder, vdd)
-    fb = fb[fb > t_rstb]
-    if fb.size < 2:
-        raise BenchError("pre-run: fewer than two FB edges after the reset release")
-    ref = waves.crossings(t, v["ref"], vdd / 2)
-    source_first = 2e-9
-    ref_path = float(ref[0] - (source_first + 25e-12))   # 50 % of a 50 ps edge
-    cycle_cpu = cpu / (t_pre / T_REF)
+    # pre-runs: pump idle, divider released once the oscillator has settled;
+    # the first corrects the lock voltage from the whole top level's frequency
+    t_rstb = T_SETTLE
+    pre = None
+    for attempt in range(PRERUN_TRIES):
+        pre = prerun(env, band, pump, v_lock, t_rstb, vdd, f"prerun{attempt + 1}")
+        error_hz = F_TARGET - pre["f_osc"]
+        report.setdefault("prerun", []).append({"v_lock": v_lock, "f_osc": pre["f_osc"]})
+        if abs(error_hz) <= F_TOLERANCE:
+            break
+        v_lock += error_hz / kvco
+    else:
+        raise BenchError(f"lock voltage not found: {pre['f_osc'] / 1e9:.5f} GHz at {v_lock:.4f} V")
+    report["v_lock"] = v_lock
+    print(f"v_lock_top = {v_lock:.4f}")
+    fb, ref_path, cycle_cpu = pre["fb"], pre["ref_path"], pre["cycle_cpu"]
 
     # closed loop: model estimate of the settle, then the run length
     model_err = simulate(pump * I_UNIT, kvco, C_VTUNE_ESTIMATE, REF_LEAD, 75)
@@ -324,7 +388,7 @@ def main():
     print("loop_form = 1")
 
     # REF edges 50 ps ahead of the FB edges; EN rises on the REF falling edge before
-    ref_source = first - REF_LEAD - ref_path
+    ref_source = first - REF_LEAD - ref_path - REF_EDGE / 2
     while ref_source - T_REF > t_rstb:
         ref_source -= T_REF
     t_en = first - REF_LEAD - T_REF / 2
@@ -380,6 +444,32 @@ def main():
     return 0
 
 
+def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
+    """Pump idle: FB edges, the oscillator frequency and the REF path delay."""
+    t_stop = t_rstb + FIRST_EDGE_MAX
+    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_stop,
+                t_rstb=t_rstb)
+    folder, cpu = run(env, name, text)
+    t, v, fb = fb_edges(folder, vdd)
+    fb = fb[fb > t_rstb]
+    if fb.size < 1:
+        raise BenchError(f"{name}: no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
+    vco = waves.crossings(t, v["tank"], 0.0)
+    span = vco[vco > t_stop - COUNT_SPAN]
+    if span.size < 20:
+        raise BenchError(f"{name}: oscillator not running at the end of the pre-run")
+    ref = waves.crossings(t, v["ref"], vdd / 2)
+    if ref.size < 1:
+        raise BenchError(f"{name}: no REF edge")
+    return {
+        "fb": fb,
+        "f_osc": (span.size - 1) / (span[-1] - span[0]),
+        "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
+        "cycle_cpu": cpu / (t_stop / T_REF),
+        "t_stop": t_stop,
+    }
+
+
 def standby_power(env, band, pump, vdd):
     """Supply power with PD high, EN low and the divider in reset."""
     text = deck(env, band=band, pump=pump, vtune=0.85, mode="open", t_stop=3e-9,
@@ -404,9 +494,9 @@ def plot(env, t, v, ref_pair, error, model_err, t_en):
     ax1.plot(t * 1e9, v["vtune"], lw=0.8)
     ax1.set_ylabel("VTUNE (V)")
     ax1.grid(alpha=0.3)
-    ax2.plot((ref_pair - t_en) * 1e9 + t_en * 1e9, error * 1e12, "o-", ms=3, lw=0.8,
+    ax2.plot(ref_pair * 1e9, error * 1e12, "o-", ms=3, lw=0.8,
              label="transistors")
-    model_t = t_en + T_REF / 2 + np.arange(len(model_err)) * T_REF
+    model_t = ref_pair[0] + np.arange(len(model_err)) * T_REF
     ax2.plot(model_t * 1e9, np.array(model_err) * 1e12, "--", lw=0.8, label="model (step.py)")
     ax2.axhspan(-5, 5, color="green", alpha=0.1)
     ax2.set_ylabel("FB - REF (ps)")

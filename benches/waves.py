@@ -23,10 +23,12 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
     if data.shape[0] < 3 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: too few or non-finite samples")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    # ngspice repeats the time of a breakpoint; keep the later sample
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    data = data[np.append(step > 0, True)]
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
 def crossings(time, value, level, rising=True):

@@ -80,3 +80,14 @@ def test_duty_needs_whole_cycles():
     t = np.linspace(0, 1e-9, 1001)
     with pytest.raises(waves.MeasureError):
         waves.duty_cycle(t, np.zeros_like(t), 0.5, 0.0, 1e-9)
+
+
+def test_repeated_breakpoint_time_keeps_the_later_sample(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 0\n1e-9 1\n1e-9 2\n2e-9 3\n")
+    t, v = waves.read_wrdata(str(path), ["a"])
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert list(v["a"]) == [0, 2, 3]
+    path.write_text("0 0\n2e-9 1\n1e-9 2\n3e-9 3\n")
+    with pytest.raises(waves.MeasureError):
+        waves.read_wrdata(str(path), ["a"])
