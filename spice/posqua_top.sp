@@ -20,11 +20,11 @@ Xqvco   VDD VSS IP IN QP QN VTUNE B4 B3 B2 B1 B0 ivco PD qvco
 Xcoil_i IP IN VSS coil
 Xcoil_q QP QN VSS coil
 
-* LO buffers
-Xbuf_i  VDD VSS IP LO_I  PD buf
-Xbuf_ib VDD VSS IN LO_IB PD buf
-Xbuf_q  VDD VSS QP LO_Q  PD buf
-Xbuf_qb VDD VSS QN LO_QB PD buf
+* LO buffers, each inverting
+Xbuf_i  VDD VSS IN LO_I  PD buf
+Xbuf_ib VDD VSS IP LO_IB PD buf
+Xbuf_q  VDD VSS QN LO_Q  PD buf
+Xbuf_qb VDD VSS QP LO_QB PD buf
 
 * feedback divider; the twin on the Q tank only balances the load
 Xdiv2   VDD VSS IP IN D2IP D2IN D2QP D2QN icml PD div2
