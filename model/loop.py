@@ -95,7 +95,8 @@ def read_bands(path):
     """Rows of code, kvco_mhz_per_v, c_vtune_pf (and an optional secant_ratio)."""
     bands = []
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
+        lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
             try:
                 bands.append({
                     "code": int(row["code"]),

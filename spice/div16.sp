@@ -142,10 +142,16 @@ XS2p     S2     t2a    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244
 XS2n     S2     t2a    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * S3 and feedback output
+* The PFD compares FB at VDD/2 against a sharp REF, so FB gets a driver
+* chain of its own; a slow FB top half shows up as static phase offset.
 XS3p     S3     qb3    VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ drives the OUT inverter
 XS3n     S3     qb3    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ half the PMOS
-XOp      OUT    S3     VDD    VDD sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pfd input and wire, about 20 fF
-XOn      OUT    S3     VSS    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ half the PMOS
+XOAp     oa     S3     VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ light load on S3
+XOAn     oa     S3     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ half the PMOS
+XOBp     ob     oa     VDD    VDD sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper x2
+XOBn     ob     oa     VSS    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ half the PMOS
+XOp      OUT    ob     VDD    VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=0.58  as=0.58  pd=7.16 ps=7.16 nf=3 $ FB edge near 50 ps into the pfd and wire
+XOn      OUT    ob     VSS    VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16 nf=2 $ half the PMOS
 
 * wire load estimate
 Cw_clk   CLK    VSS    4f
@@ -214,5 +220,7 @@ Cw_s0    S0     VSS    2f
 Cw_s1    S1     VSS    2f
 Cw_s2    S2     VSS    2f
 Cw_s3    S3     VSS    2f
+Cw_oa    oa     VSS    1f
+Cw_ob    ob     VSS    1f
 Cw_out   OUT    VSS    5f
 .ends div16

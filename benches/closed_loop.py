@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# loop.py : closed Posqua loop on transistors, lock from preset codes
+# closed_loop.py : closed Posqua loop on transistors, lock from preset codes
 # -----------------------------------------------------------------------------
 """Closed-loop bench of the whole synthesizer at one corner.
 
@@ -49,7 +49,7 @@ C_VTUNE_ESTIMATE = 1.5e-12  # for the model's settle estimate only
 MAX_CLOSED_NS = 600.0
 T_SETTLE = 40e-9            # oscillator start and bias settling before RSTB rises
 FIRST_EDGE_MAX = 12e-9      # RSTB release to the first FB edge, with margin
-F_TOLERANCE = 1.0e6         # lock-voltage correction stops within this
+F_TOLERANCE = 2.0e6         # lock-voltage correction stops within this
 PRERUN_TRIES = 3
 REF_EDGE = 50e-12
 REF_SOURCE_FIRST = 2e-9
@@ -425,7 +425,13 @@ def main():
 
     standby = standby_power(env, band, pump, vdd)
 
-    report.update(error_ps=[e * 1e12 for e in error], counts=counts,
+    # the model from the same start: its lead is the first measured error
+    model_err = simulate(pump * I_UNIT, kvco, C_VTUNE_ESTIMATE, float(error[0]), error.size)
+    compared = min(len(model_err), error.size)
+    deviation = np.max(np.abs(np.array(model_err[:compared]) - error[:compared]))
+    agree = 100.0 * deviation / abs(error[0])
+
+    report.update(error_ps=[e * 1e12 for e in error], counts=counts, agree_pct=agree,
                   model_error_ps=[e * 1e12 for e in model_err], locked=locked,
                   settle_ns=None if settle is None else settle * 1e9, power_mw=power,
                   duty_pct=duties, standby_mw=standby, closed_cpu_s=cpu_closed,
@@ -438,6 +444,7 @@ def main():
     print(f"worst_error_last10_ps = {np.max(np.abs(last)) * 1e12:.2f}")
     print(f"settle_ns = {settle * 1e9:.1f}" if settle is not None else "settle: not settled")
     print(f"locked = {locked}")
+    print(f"agree_pct = {agree:.1f}")
     print(f"power_mw = {power:.3f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"standby_mw = {standby:.4f}")

@@ -1,0 +1,226 @@
+* -----------------------------------------------------------------------------
+* qvco.sp : current-reuse back-gate-coupled LC quadrature VCO
+* -----------------------------------------------------------------------------
+.subckt qvco VDD VSS IP IN QP QN VTUNE B4 B3 B2 B1 B0 IBIAS PD
+
+* power-down inverter
+XPDP   pdb    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow control, minimum
+XPDN   pdb    PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* bias input and mirror
+XBSW   IBIAS  pdb    nbias  VSS    sky130_fd_pr__nfet_01v8     w=10    l=0.15 nf=2  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ input switch, opens in power-down
+XBSWP  IBIAS  PD     nbias  VDD    sky130_fd_pr__pfet_01v8     w=10    l=0.15 nf=2  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ keeps the switch on at ss_cold
+XBOFF  nbias  PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ grounds the mirror in power-down
+XBD    nbias  nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ 100 uA diode, Vgs near 0.8 V
+XBMI   pbiasi nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the I tail diode
+XBMQ   pbiasq nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the Q tail diode
+XPDI   pbiasi pbiasi VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=50    l=0.35 nf=5  ad=14.5   as=14.5   pd=102.9  ps=102.9  $ tail reference, one per tank
+XPDQ   pbiasq pbiasq VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=50    l=0.35 nf=5  ad=14.5   as=14.5   pd=102.9  ps=102.9
+XPOFI  pbiasi pdb    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ turns the tails off in power-down
+XPOFQ  pbiasq pdb    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XCBI   pbiasi VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10              $ keeps tank ripple off the tail gate
+XCBQ   pbiasq VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* top tails
+XTI    topi   pbiasi VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  m=60 ad=5.8    as=5.8    pd=41.16  ps=41.16  $ x24 of the diode, I tank
+XTQ    topq   pbiasq VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  m=60 ad=5.8    as=5.8    pd=41.16  ps=41.16  $ x24 of the diode, Q tank
+XCTI   topi   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2          $ AC ground at the pair sources
+XCTQ   topq   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+
+* I core
+XPIP   IP     IN     topi   wip    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3  $ LVT for headroom at ss_cold, 1.1 mA at |Vgs| 0.64 V
+XPIN   IN     IP     topi   win    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
+XNIP   IP     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9   $ LVT holds the tank CM near 0.72 V, start-up gain above 3
+XNIN   IN     IP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+
+* Q core
+XPQP   QP     QN     topq   wqp    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
+XPQN   QN     QP     topq   wqn    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
+XNQP   QP     QN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+XNQN   QN     QP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+
+* back-gate coupling
+* The series resistor lags the well drive, which gives the Q-lags-I mode the
+* larger loop gain; without it both quadrature modes can persist.
+XKCIP  QP     kip    sky130_fd_pr__cap_mim_m3_1 w=30 l=30              $ 1.8 pF, several times the well's capacitance
+XKRIP  kip    wip    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1     $ 70 ohm: the lag that selects Q lagging I
+XKCIN  QN     kin    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XKRIN  kin    win    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
+XKCQP  IN     kqp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
+XKCQN  IP     kqn    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
+
+* well bias and well diode
+* The wells sit about 0.15 V above the pair sources, so the well swing leaves
+* every source and drain junction below 0.3 V of forward bias at 125 C.
+XWPI   wui    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ opens the divider in power-down, 10 mV drop
+XWPQ   wuq    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XWBIU  wui    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4       $ divider puts the wells above the pair sources; 2.5k halves settle it in 20 ns
+XWBID  wbi    topi   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
+XWBQU  wuq    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4
+XWBQD  wbq    topq   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
+XWRIP  wip    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=10      $ 10k to the divider
+XWRIN  win    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
+XWRQP  wqp    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
+XWRQN  wqn    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
+XDWIP  VSS    wip    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ 10 x 20 um well around 16 fingers
+XDWIN  VSS    win    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
+XDWQP  VSS    wqp    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
+XDWQN  VSS    wqn    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
+
+* fine tune
+* Each tank reaches VTUNE through its own resistor. A shared varactor node
+* carries 2f ripple between the tanks and pulls them in phase. The gates are
+* AC-coupled and biased from the well divider, which centres the C-V near
+* VTUNE = 0.9 V; at the tank common mode it would sit near 0.2 V.
+XRTI   VTUNE  vti    VSS    sky130_fd_pr__res_high_po w=0.35 l=1.4     $ 2.2k, isolates the tanks at 2f
+XRTQ   VTUNE  vtq    VSS    sky130_fd_pr__res_high_po w=0.35 l=1.4
+XVCIP  IP     vgip   sky130_fd_pr__cap_mim_m3_1 w=24 l=24              $ 1.2 pF, 5x the varactor's Cmax
+XVRIP  vgip   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5     $ 5k, the varactor gate sits at the divider
+XVIP   vti    vgip   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103    $ inversion mode, Kvco 220 to 370 MHz/V at 0.85 V
+XVCIN  IN     vgin   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XVRIN  vgin   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVIN   vti    vgin   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
+XVCQP  QP     vgqp   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XVRQP  vgqp   wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVQP   vtq    vgqp   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
+XVCQN  QN     vgqn   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XVRQN  vgqn   wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVQN   vtq    vgqn   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
+
+* fixed tank capacitance
+XFIP   IP     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ sets the top band above 4.40 GHz
+XFIN   IN     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XFQP   QP     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XFQN   QN     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* bank drivers
+XB4P   b4n    B4     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow control, minimum
+XB4N   b4n    B4     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XB3P   b3n    B3     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XB3N   b3n    B3     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XB2P   b2n    B2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XB2N   b2n    B2     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XB1P   b1n    B1     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XB1N   b1n    B1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XB0P   b0n    B0     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XB0N   b0n    B0     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* I bank, binary
+XI4CA  IP     i4a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16     $ 16 units
+XI4CB  IN     i4b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
+XI4S   i4a    B4     i4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
+XI4RA  i4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k, far above the unit's reactance
+XI4RB  i4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI3CA  IP     i3a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8      $ 8 units
+XI3CB  IN     i3b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
+XI3S   i3a    B3     i3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
+XI3RA  i3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI3RB  i3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI2CA  IP     i2a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4      $ 4 units
+XI2CB  IN     i2b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
+XI2S   i2a    B2     i2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
+XI2RA  i2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI2RB  i2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI1CA  IP     i1a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2      $ 2 units
+XI1CB  IN     i1b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
+XI1S   i1a    B1     i1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
+XI1RA  i1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI1RB  i1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI0CA  IP     i0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72          $ unit 14.8 fF: 16 to 31 MHz steps, 140 to 250 MHz fine range
+XI0CB  IN     i0b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+XI0S   i0a    B0     i0b    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ switch Q about 40 at 4 GHz
+XI0RA  i0a    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI0RB  i0b    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+
+* Q bank, binary
+XQ4CA  QP     q4a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
+XQ4CB  QN     q4b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
+XQ4S   q4a    B4     q4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
+XQ4RA  q4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ4RB  q4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ3CA  QP     q3a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
+XQ3CB  QN     q3b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
+XQ3S   q3a    B3     q3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
+XQ3RA  q3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ3RB  q3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ2CA  QP     q2a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
+XQ2CB  QN     q2b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
+XQ2S   q2a    B2     q2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
+XQ2RA  q2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ2RB  q2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ1CA  QP     q1a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
+XQ1CB  QN     q1b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
+XQ1S   q1a    B1     q1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
+XQ1RA  q1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ1RB  q1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ0CA  QP     q0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+XQ0CB  QN     q0b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+XQ0S   q0a    B0     q0b    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XQ0RA  q0a    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ0RB  q0b    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+
+* wire load estimate
+Cw_ip      IP      VSS  20f
+Cw_in      IN      VSS  20f
+Cw_qp      QP      VSS  20f
+Cw_qn      QN      VSS  20f
+Cw_vtune   VTUNE   VSS  10f
+Cw_vti     vti     VSS  5f
+Cw_vtq     vtq     VSS  5f
+Cw_ibias   IBIAS   VSS  5f
+Cw_pd      PD      VSS  3f
+Cw_pdb     pdb     VSS  5f
+Cw_nbias   nbias   VSS  3f
+Cw_pbiasi  pbiasi  VSS  5f
+Cw_pbiasq  pbiasq  VSS  5f
+Cw_topi    topi    VSS  10f
+Cw_topq    topq    VSS  10f
+Cw_wip     wip     VSS  3f
+Cw_kip     kip     VSS  2f
+Cw_vgip    vgip    VSS  3f
+Cw_win     win     VSS  3f
+Cw_kin     kin     VSS  2f
+Cw_vgin    vgin    VSS  3f
+Cw_wqp     wqp     VSS  3f
+Cw_kqp     kqp     VSS  2f
+Cw_vgqp    vgqp    VSS  3f
+Cw_wqn     wqn     VSS  3f
+Cw_kqn     kqn     VSS  2f
+Cw_vgqn    vgqn    VSS  3f
+Cw_wui     wui     VSS  2f
+Cw_wuq     wuq     VSS  2f
+Cw_wbi     wbi     VSS  3f
+Cw_wbq     wbq     VSS  3f
+Cw_b0      B0      VSS  3f
+Cw_b0n     b0n     VSS  3f
+Cw_b1      B1      VSS  3f
+Cw_b1n     b1n     VSS  3f
+Cw_b2      B2      VSS  3f
+Cw_b2n     b2n     VSS  3f
+Cw_b3      B3      VSS  3f
+Cw_b3n     b3n     VSS  3f
+Cw_b4      B4      VSS  3f
+Cw_b4n     b4n     VSS  3f
+Cw_i0a     i0a     VSS  1f
+Cw_i0b     i0b     VSS  1f
+Cw_i1a     i1a     VSS  1f
+Cw_i1b     i1b     VSS  1f
+Cw_i2a     i2a     VSS  2f
+Cw_i2b     i2b     VSS  2f
+Cw_i3a     i3a     VSS  2f
+Cw_i3b     i3b     VSS  2f
+Cw_i4a     i4a     VSS  3f
+Cw_i4b     i4b     VSS  3f
+Cw_q0a     q0a     VSS  1f
+Cw_q0b     q0b     VSS  1f
+Cw_q1a     q1a     VSS  1f
+Cw_q1b     q1b     VSS  1f
+Cw_q2a     q2a     VSS  2f
+Cw_q2b     q2b     VSS  2f
+Cw_q3a     q3a     VSS  2f
+Cw_q3b     q3b     VSS  2f
+Cw_q4a     q4a     VSS  3f
+Cw_q4b     q4b     VSS  3f
+.ends qvco
