@@ -32,7 +32,7 @@ def main(argv):
         raise SystemExit(__doc__)
     out = argv[0]
     runs = [a.split("=", 1) for a in argv[1:]]
-    fig, axes = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.6), sharey=True,
+    fig, axes = plt.subplots(1, len(runs), figsize=(max(4.4, 3.2 * len(runs)), 3.6), sharey=True,
                              squeeze=False)
     for ax, (corner, path) in zip(axes[0], runs):
         for code, points in sorted(read(path).items()):

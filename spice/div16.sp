@@ -148,10 +148,10 @@ XS3p     S3     qb3    VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365
 XS3n     S3     qb3    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ half the PMOS
 XOAp     oa     S3     VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ light load on S3
 XOAn     oa     S3     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ half the PMOS
-XOBp     ob     oa     VDD    VDD sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper x2
-XOBn     ob     oa     VSS    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ half the PMOS
-XOp      OUT    ob     VDD    VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=0.58  as=0.58  pd=7.16 ps=7.16 nf=3 $ FB edge near 50 ps into the pfd and wire
-XOn      OUT    ob     VSS    VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16 nf=2 $ half the PMOS
+XOBp     ob     oa     VDD    VDD sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ taper x3
+XOBn     ob     oa     VSS    VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51  as=0.51  pd=4.08 ps=4.08 $ half the PMOS
+XOp      OUT    ob     VDD    VDD sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=0.87  as=0.87  pd=12.58 ps=12.58 nf=4 $ FB edge as fast as REF's into the pfd and wire
+XOn      OUT    ob     VSS    VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 nf=2 $ half the PMOS
 
 * wire load estimate
 Cw_clk   CLK    VSS    4f

@@ -16,7 +16,26 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it; "transistors" means the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads, as no block is drawn yet.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| lock at the typical corner (lock_typical) | locked = 1 | 1: the last ten FB edges within 1.1 ps of REF, 32 VCO cycles each, settled 192 ns after the first compared edge from a 50 ps REF lead | loop bench (benches/closed_loop.py), tt, transistors, whole loop in one run | met |
+| lock at every corner | locked = 1 | 0 at ss_hot and ff_cold (static phase offset beyond 5 ps) | loop bench, ss_hot and ff_cold, transistors | pending |
+| lowest frequency | at most 3.90 GHz | 3.571 (tt), 3.445 (ss_hot), 3.647 (ff_cold) GHz | tuning bench, transistors | met |
+| highest frequency | at least 4.10 GHz | 4.468 (tt), 4.405 (ss_hot), 4.431 (ff_cold) GHz | tuning bench, transistors | met |
+| band overlap | at least 0.25 band | 0.858 (tt), 0.826 (ss_hot), 0.881 (ff_cold) | tuning bench, transistors | met |
+| locked power | at most 36 mW | 22.6 mW | loop bench, tt, transistors | met |
+| duty cycle (reported) | none | 49.5%, worst of four | loop bench, tt, transistors | reported |
+| standby power (reported) | none | 4.4 mW, most of it the pump's unit arrays, which stay on with EN low | loop bench, tt, transistors | reported |
+| loop bandwidth | 3 to 5 MHz | 3.90 to 4.03 MHz in bands 10 to 15; 2.7 and 3.2 MHz in bands 9 and 16, which lock at the ends of the VTUNE range | make model, tt only, from the tuning bench's curves | pending (model bench) |
+| phase margin | at least 55 deg | 69.0 deg | make model, tt only | pending (model bench) |
+| model against transistors | at most 20% | 23.4% | loop bench, tt, model/step.py with nominal I_u | pending |
+| quadrature error | at most 3 deg | not measured: two mismatch samples of the qvco alone gave 85.1 and 79.1 deg | qvco bench, tt, SEED 1 and 2 | pending |
+| random jitter, reference spur, relock, cold start | see the specification | not built | | pending |
+| logic bench, reset test, slack, routing | see the specification | not built (no control logic yet) | | pending |
+
+docs/plots holds the tuning curves (docs/plots/tuning.png, made by benches/plot_tuning.py from the tuning bench's CSV files) and the lock transient at tt (docs/plots/lock_transient_tt.png, written by the loop bench itself). The datasheet is docs/datasheet.md, the review table docs/review.md, and the design failures met on the way docs/failures.md.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 

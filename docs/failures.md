@@ -14,7 +14,7 @@ Each failure met while building Posqua, with its symptom, cause and fix. The new
 
 **Whole-top transient too slow for a band search.** Symptom: 12 ns of the whole top level took 40 s of CPU (about 11 ms a time point for 540 transistors). Cause: device evaluation dominates (75% of the time), and every block is evaluated at every point. Fix: the band search and lock-voltage staircase run on the loaded qvco alone (coils, four buffers on 30 fF, div2, twin and c2c), and every transient uses KLU, which was 30% faster than the default solver on the same deck.
 
-**Static phase offset from a slow FB edge.** Symptom: the transistor loop at tt settled at FB 24 ps ahead of REF, where the detector and pump alone balance at +4 ps (a pfd, cp and lpf deck with the real bias). Cause: div16 drove FB through one 2.5 µm inverter from a slowly switching S3 node, giving a 149 ps edge whose slow upper half reaches the PFD's switching point late; the 40 ps REF edge does not. Fix: a three-stage taper (1.26, 2.5, 6 µm PMOS) from S3 to FB; FB rises in 67 ps and the offset fell to a few ps.
+**Static phase offset from a slow FB edge.** Symptom: the transistor loop at tt settled with FB 24 ps ahead of REF. Cause: div16 drove FB through one 2.5 µm inverter from a slowly switching S3 node, a 149 ps edge against REF's 40 ps, and the detector's FB path ran 5 ps slower than its REF path (137 ps REF to UP, 142 ps FB to DN, probed in the loop). Fix: a three-stage driver from S3 to FB. With a 6 µm output (67 ps edge) the offset was -7 ps, still outside the 5 ps lock window; with a 12 µm output (45 ps edge) it settled at +1 ps. Two other remedies were run at tt and not kept: 2.5 pF on the pump's IUNIT input (no change, -7.2 ps) and identical two-inverter input buffers in the pfd (-3.8 ps).
 
 **Oscillator frequency still drifting when the loop closes.** Symptom: the settled error crept by 2 ps over the last 15 REF cycles at tt, and the pre-run frequency moved 0.3 MHz over 120 ns. Cause: the divider that biases the PMOS wells and the varactor gates (two 19 kohm halves) charged about 10 pF of coupling and varactor capacitance while the junctions rectified the swing, a time constant near 100 ns. Fix: 2.5 kohm halves and a 4 µm power-down switch; the node settles in about 150 ns and the frequency within 0.5 MHz after 100 ns.
 

@@ -37,4 +37,18 @@ The second review worked four cases through the plan by reading only; nothing wa
 
 ## 3. Results of the runs named above
 
-Filled from the runs of this release; each figure names its bench and corner.
+The runs below answer the findings marked answered or see section 3. Every figure is from transistors on the schematic, at the corner named.
+
+| finding | run | result |
+|---|---|---|
+| O1, O2, B1 | `make model` (model/loop.py) at tt from the tuning bench's curves and C_VTUNE 0.70 pF | bands 10 to 15: f_c 3.90 to 4.03 MHz, margin 69.0 deg; bands 9 and 16 lock near the ends of the VTUNE range and clamp at code 31 (2.7 and 3.2 MHz) |
+| O2 | benches/lpf_tb.sp at tt | kit filter within 0.2% of the model's transimpedance |
+| O2 | benches/qvco_tb.sp, band 16, VTUNE 0.85 V | C_VTUNE 0.713 pF at tt, 0.738 pF at ss_hot, 0.674 pF at ff_cold |
+| O4 | benches/tuning.py and benches/qvco_tb.sp | every qvco bench carries two coils, four buffers on 30 fF, div2, the twin and the c2c buffer |
+| O5 | benches/pfd_tb.sp | LOCKWIN fires at 2 ns and stays low at 0.2 ns at tt, ss_hot, ff_cold, ss_cold and ff_hot; its delay is 0.50 to 1.00 ns |
+| L1 | benches/bias_tb.sp | V_CAL_A/M/B 0.678/0.828/0.979 V at tt, 0.715/0.866/1.014 V at ss_hot, 0.651/0.801/0.955 V at ff_cold |
+| L3 | benches/div16_tb.sp | the first FB edge comes from the 16th CLK rising edge after the one that takes RSTB, at every corner and at 0.5, 2.0 and 3.0 GHz |
+| L4 | benches/qvco_modes.py at tt (make modes) | started with Q leading I, the tanks settle to Q lagging I by 89.97 deg in 20.9 ns; five seeded random starts settle to 89.98 to 90.00 deg within 10.4 ns |
+| L4 | benches/qvco_tb.sp | peak source or drain forward bias to its well 0.141 V at ss_hot, 0.184 V at tt, 0.223 V at ff_cold |
+| B5 | the loop bench (benches/closed_loop.py) | one REF cycle of the whole top level takes 7 to 9 s of CPU; the projection is 7 to 9 minutes a corner, so the whole transistor loop runs in one form (loop_form = 1) at tt, ss_hot and ff_cold |
+| second review, case 1 | benches/bias_tb.sp | I_u x R of res_high_po moves +1.9% at -40 C and -0.5% at 125 C against 27 C at tt, and within +2.0/-1.1% at ss and +1.8/+0.9% at ff |
