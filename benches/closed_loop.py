@@ -54,8 +54,6 @@ PRERUN_TRIES = 3
 REF_EDGE = 50e-12
 REF_SOURCE_FIRST = 2e-9
 
-LEVELS = ("pd_n", "pd", "en", "rstb", "cal", "cs1", "cs0")
-
 
 class BenchError(RuntimeError):
     pass

@@ -21,16 +21,16 @@ The table gives each row of the specification as it stands in this release. Ever
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | lock at the typical corner (lock_typical) | locked = 1 | 1: the last ten FB edges within 1.1 ps of REF, 32 VCO cycles each, settled 192 ns after the first compared edge from a 50 ps REF lead | loop bench (benches/closed_loop.py), tt, transistors, whole loop in one run | met |
-| lock at every corner | locked = 1 | 0 at ss_hot and ff_cold (static phase offset beyond 5 ps) | loop bench, ss_hot and ff_cold, transistors | pending |
+| lock at every corner | locked = 1 | 1 at tt; 0 at ss_hot and ff_cold, where the loop settles with a static phase offset of +28.4 and -9.0 ps | loop bench, every corner, transistors | pending |
 | lowest frequency | at most 3.90 GHz | 3.571 (tt), 3.445 (ss_hot), 3.647 (ff_cold) GHz | tuning bench, transistors | met |
 | highest frequency | at least 4.10 GHz | 4.468 (tt), 4.405 (ss_hot), 4.431 (ff_cold) GHz | tuning bench, transistors | met |
 | band overlap | at least 0.25 band | 0.858 (tt), 0.826 (ss_hot), 0.881 (ff_cold) | tuning bench, transistors | met |
-| locked power | at most 36 mW | 22.6 mW | loop bench, tt, transistors | met |
-| duty cycle (reported) | none | 49.5%, worst of four | loop bench, tt, transistors | reported |
-| standby power (reported) | none | 4.4 mW, most of it the pump's unit arrays, which stay on with EN low | loop bench, tt, transistors | reported |
+| locked power | at most 36 mW | 22.6 mW (18.3 at ss_hot, 27.9 at ff_cold) | loop bench, transistors | met |
+| duty cycle (reported) | none | 49.5% (tt), 54.5% (ss_hot), 47.0% (ff_cold), worst of four | loop bench, transistors | reported |
+| standby power (reported) | none | 4.4 mW (tt), 3.5 (ss_hot), 5.6 (ff_cold); most of it is the pump's unit arrays, which stay on with EN low | loop bench, transistors | reported |
 | loop bandwidth | 3 to 5 MHz | 3.90 to 4.03 MHz in bands 10 to 15; 2.7 and 3.2 MHz in bands 9 and 16, which lock at the ends of the VTUNE range | make model, tt only, from the tuning bench's curves | pending (model bench) |
 | phase margin | at least 55 deg | 69.0 deg | make model, tt only | pending (model bench) |
-| model against transistors | at most 20% | 23.4% | loop bench, tt, model/step.py with nominal I_u | pending |
+| model against transistors | at most 20% | 23.4% (tt), 60.0% (ss_hot), 24.8% (ff_cold) | loop bench, model/step.py with nominal I_u | pending |
 | quadrature error | at most 3 deg | not measured: two mismatch samples of the qvco alone gave 85.1 and 79.1 deg | qvco bench, tt, SEED 1 and 2 | pending |
 | random jitter, reference spur, relock, cold start | see the specification | not built | | pending |
 | logic bench, reset test, slack, routing | see the specification | not built (no control logic yet) | | pending |
@@ -60,7 +60,7 @@ The project needs ngspice 45, Python 3 with the packages of requirements.txt, GN
 |---|---|
 | spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, buf) and posqua_top.sp, which instances them |
 | benches/ | ngspice decks of the block benches, the tuning and loop benches and their measurement code |
-| model/ | loop.py (loop gain, crossover, margin), step.py (phase error per REF cycle) |
+| model/ | loop.py (loop gain, crossover, margin), step.py (phase error per REF cycle), bands.py (per-band Kvco at lock from the tuning curves, which wrote tests/cases/bands_tt.csv) |
 | signoff/ | posqua.toml, the locked limits copy, pending |
 | docs/ | datasheet, review table, design failures, plots |
 | tests/ | pytest tests of the measurement and model code, cases and planted faults |

@@ -104,7 +104,7 @@ The loop bench (benches/closed_loop.py) finds the band nearest 4.000 GHz at V_CA
 | standby power (mW) | 4.4 | loop bench |
 | agreement with model/step.py (%) | 23.4 | loop bench |
 
-agree_pct is the largest difference between the transistor loop's phase error and model/step.py's, over every compared REF cycle, as a share of the first error. The model uses the measured Kvco and the nominal 60 µA unit current and 1.5 pF of C_VTUNE; fitting it per corner is the model bench's work. At ss_hot and ff_cold the loop settles with a static phase offset beyond 5 ps, because the pump's net charge at zero phase error moves from -11 to +37 fC over the corners (benches/pfd_tb.sp); the row that holds lock at every corner stays open.
+agree_pct is the largest difference between the transistor loop's phase error and model/step.py's, over every compared REF cycle, as a share of the first error. The model uses the measured Kvco and the nominal 60 µA unit current and 1.5 pF of C_VTUNE; fitting it per corner is the model bench's work. At ss_hot and ff_cold the loop settles with a static phase offset beyond 5 ps (+28.4 ps and -9.0 ps after 50 REF cycles, with locked power 18.3 and 27.9 mW), because the pump's net charge at zero phase error moves from -11 to +37 fC over the corners (benches/pfd_tb.sp); the row that holds lock at every corner stays open.
 
 ### 5.3 Other blocks
 

@@ -22,7 +22,7 @@ The table lists the fifteen findings of the first review.
 | B2 | Code range and count resolution cannot hold 3 to 5 MHz | K_target placed so codes stay within 9 to 29 | model bench over every band and corner | open (model bench) |
 | B3 | The secant is not the slope at lock | V_CAL referred to the tank common mode; loop.py uses the slope at lock | model bench at the three corners | open (model bench) |
 | B4 | Quadrature 3 deg fails under varactor mismatch | nfet-gate varactors, div2 twin | varactor mismatch deck and 10 samples a corner | open (quadrature bench) |
-| B5 | The transistor loop cannot settle in 25 minutes a corner | Start in lock with a 50 ps REF lead; project the run time from one REF cycle; two-run form past 30 minutes | benches/loop.py prints the projection and the form that ran | see section 3 |
+| B5 | The transistor loop cannot settle in 25 minutes a corner | Start in lock with a 50 ps REF lead; project the run time from one REF cycle; two-run form past 30 minutes | benches/closed_loop.py prints the projection and the form that ran | answered (section 3); the two-run form is not built, and the bench fails if a projection passes 30 minutes |
 
 ## 2. Second review of the plan
 
@@ -50,5 +50,6 @@ The runs below answer the findings marked answered or see section 3. Every figur
 | L3 | benches/div16_tb.sp | the first FB edge comes from the 16th CLK rising edge after the one that takes RSTB, at every corner and at 0.5, 2.0 and 3.0 GHz |
 | L4 | benches/qvco_modes.py at tt (make modes) | started with Q leading I, the tanks settle to Q lagging I by 89.97 deg in 20.9 ns; five seeded random starts settle to 89.98 to 90.00 deg within 10.4 ns |
 | L4 | benches/qvco_tb.sp | peak source or drain forward bias to its well 0.141 V at ss_hot, 0.184 V at tt, 0.223 V at ff_cold |
-| B5 | the loop bench (benches/closed_loop.py) | one REF cycle of the whole top level takes 7 to 9 s of CPU; the projection is 7 to 9 minutes a corner, so the whole transistor loop runs in one form (loop_form = 1) at tt, ss_hot and ff_cold |
+| B5 | the loop bench (benches/closed_loop.py) | one REF cycle of the whole top level took 7.5 s alone and 11 to 16 s under the load of a whole `signoff run`; the projections, 7 to 15 minutes a corner, stay under 30, so the whole transistor loop runs in one form (loop_form = 1) at tt, ss_hot and ff_cold |
+| lock | the loop bench | locked at tt (last ten errors within 1.1 ps, settled 192 ns after the first compared edge); not locked at ss_hot (+28.4 ps) and ff_cold (-9.0 ps) static offset |
 | second review, case 1 | benches/bias_tb.sp | I_u x R of res_high_po moves +1.9% at -40 C and -0.5% at 125 C against 27 C at tt, and within +2.0/-1.1% at ss and +1.8/+0.9% at ff |
