@@ -31,7 +31,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | loop bandwidth | 3 to 5 MHz | 3.90 to 4.03 MHz in bands 10 to 15; 2.7 and 3.2 MHz in bands 9 and 16, which lock at the ends of the VTUNE range | make model, tt only, from the tuning bench's curves | pending (model bench) |
 | phase margin | at least 55 deg | 69.0 deg | make model, tt only | pending (model bench) |
 | model against transistors | at most 20% | 23.4% (tt), 60.0% (ss_hot), 24.8% (ff_cold) | loop bench, model/step.py with nominal I_u | pending |
-| quadrature error | at most 3 deg | not measured: two mismatch samples of the qvco alone gave 85.1 and 79.1 deg | qvco bench, tt, SEED 1 and 2 | pending |
+| quadrature error | at most 3 deg | not measured: in two mismatch samples of the qvco alone Q lagged I by 85.1 and 79.1 deg, errors of 4.9 and 10.9 deg | qvco bench, tt, SEED 1 and 2 | pending |
 | random jitter, reference spur, relock, cold start | see the specification | not built | | pending |
 | logic bench, reset test, slack, routing | see the specification | not built (no control logic yet) | | pending |
 

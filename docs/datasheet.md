@@ -88,7 +88,7 @@ The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every lo
 | C_VTUNE (pF) | 0.713 | 0.738 | 0.674 | qvco bench |
 | peak junction forward bias to the well (V) | 0.184 | 0.141 | 0.223 | qvco bench |
 
-Started in the wrong mode at tt (make modes), the tanks reach Q lagging I by 89.97 deg in 20.9 ns, and five seeded random starts settle within 10.4 ns. The coupling measured as a coupled frequency offset is only m = 0.018 at tt, because the back-gate drive is nearly in quadrature with the tank voltage; its strength shows as a phase sensitivity of 1.64 deg for 0.1% of extra Q-tank capacitance. Two mismatch samples at tt gave 85.1 and 79.1 deg, so quadrature under mismatch is the main open risk of this first cut.
+Started in the wrong mode at tt (make modes), the tanks reach Q lagging I by 89.97 deg in 20.9 ns, and five seeded random starts settle within 10.4 ns. The coupling measured as a coupled frequency offset is only m = 0.018 at tt, because the back-gate drive is nearly in quadrature with the tank voltage; its strength shows as a phase sensitivity of 1.64 deg for 0.1% of extra Q-tank capacitance. In two mismatch samples at tt Q lagged I by 85.1 and 79.1 deg (errors of 4.9 and 10.9 deg), so quadrature under mismatch is the main open risk of this first cut.
 
 ### 5.2 Loop
 
