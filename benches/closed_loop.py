@@ -24,7 +24,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -159,7 +158,6 @@ def run(env, name, text):
         handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    start = time.process_time()
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
@@ -167,16 +165,15 @@ def run(env, name, text):
         handle.write(log)
     if proc.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|timestep too small", log):
         raise BenchError(f"ngspice failed in {folder} (see run.log)")
-    cpu = children_cpu(log)
-    return folder, cpu if cpu is not None else time.process_time() - start
+    return folder, analysis_time(log, folder)
 
 
-def children_cpu(log):
+def analysis_time(log, folder):
+    """ngspice's own analysis time; the run-time projection rests on it."""
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if match:
-        return float(match.group(1))
-    match = re.search(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    return float(match.group(1)) if match else None
+    if not match:
+        raise BenchError(f"no analysis time in {folder}/run.log")
+    return float(match.group(1))
 
 
 # -----------------------------------------------------------------------------
