@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 CORNER ?= tt
 PYTHON ?= python3
-RUN    := bash benches/run_deck.sh
+RUN    := $(PYTHON) benches/spice.py
 CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf blocks behavioural \
@@ -48,17 +48,14 @@ tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/posqua.sim.loop/spec/loop/$(CORNER)/lock_transient.png docs/plots/lock_transient_$(CORNER).png
+	cp build/signoff/posqua.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
 
 # tests and sign-off
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
-	done
+	bash .ci/signoff_all
 
 ci: test signoff
 

@@ -16,6 +16,12 @@ case $corner in
   ff_cold) process=ff; vdd=1.89; temp=-40; rc=low ;;
   ss_cold) process=ss; vdd=1.71; temp=-40; rc=high ;;
   ff_hot)  process=ff; vdd=1.71; temp=125; rc=low ;;
+  sf_hot)  process=sf; vdd=1.71; temp=125; rc=typical ;;
+  sf_cold) process=sf; vdd=1.89; temp=-40; rc=typical ;;
+  fs_hot)  process=fs; vdd=1.71; temp=125; rc=typical ;;
+  fs_cold) process=fs; vdd=1.89; temp=-40; rc=typical ;;
+  ss_rclow)  process=ss; vdd=1.71; temp=125; rc=low ;;
+  ff_rchigh) process=ff; vdd=1.89; temp=-40; rc=high ;;
   *) echo "kit_header.sh: unknown corner '$corner'" >&2; exit 2 ;;
 esac
 case $rc in

@@ -35,7 +35,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | random jitter, reference spur, relock, cold start | see the specification | not built | | pending |
 | logic bench, reset test, slack, routing | see the specification | not built (no control logic yet) | | pending |
 
-docs/plots holds the tuning curves (docs/plots/tuning.png, made by benches/plot_tuning.py from the tuning bench's CSV files) and the lock transient at tt (docs/plots/lock_transient_tt.png, written by the loop bench itself). The datasheet is docs/datasheet.md, the review table docs/review.md, and the design failures met on the way docs/failures.md.
+doc/plots holds the tuning curves (doc/plots/tuning.png, made by benches/plot_tuning.py from the tuning bench's CSV files) and the lock transient at tt (doc/plots/lock_transient_tt.png, written by the loop bench itself). The datasheet is doc/datasheet.md, the review table doc/review.md, and the design failures met on the way doc/failures.md.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 
@@ -45,7 +45,7 @@ Two commands serve a fresh machine with the sky130A kit in `$PDK_ROOT` and the t
 
 | what | command |
 |---|---|
-| the main job: the closed loop on transistors at the typical corner, with its lock-transient plot in docs/plots | `python3 -m pip install -r requirements.txt && make loop CORNER=tt` |
+| the main job: the closed loop on transistors at the typical corner, with its lock-transient plot in doc/plots | `python3 -m pip install -r requirements.txt && make loop CORNER=tt` |
 | the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/) |
 
 Block benches run one corner each: `make bias pfd cp lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot). `make behavioural` closes the loop on behavioural stand-ins, `make model` prints the loop model's crossover and margin per band, `make tuning` runs the signed-off tuning bench at one corner.
@@ -62,5 +62,5 @@ The project needs ngspice 45, Python 3 with the packages of requirements.txt, GN
 | benches/ | ngspice decks of the block benches, the tuning and loop benches and their measurement code |
 | model/ | loop.py (loop gain, crossover, margin), step.py (phase error per REF cycle), bands.py (per-band Kvco at lock from the tuning curves, which wrote tests/cases/bands_tt.csv) |
 | signoff/ | posqua.toml, the locked limits copy, pending |
-| docs/ | datasheet, review table, design failures, plots |
+| doc/ | datasheet, review table, design failures, plots |
 | tests/ | pytest tests of the measurement and model code, cases and planted faults |
