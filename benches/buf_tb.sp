@@ -62,7 +62,7 @@ Cl4   out4   0 30f
 op
 let pd_i_na = -i(vdd3)*1e9
 print pd_i_na
-tran 0.5p 12n 0 0.5p
+tran 0.5p 24n 0 0.5p
 meas tran vdd_v avg v(vdd1) from=1n to=2n
 let half = vdd_v/2
 let lo20 = 0.2*vdd_v
@@ -132,7 +132,7 @@ meas tran vout3 max v(out3) from=1n to=4n
 let pd_out_max_mv = vout3*1e3
 let wake_ns = -1
 let k = 1
-while k <= 20
+while k <= 76
   meas tran tk3 when v(out3)=$&half rise=$&k td=4n
   let tk1w = tk3 - 125e-12
   meas tran tk1 when v(out1)=$&half rise=1 td=$&tk1w

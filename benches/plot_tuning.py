@@ -5,6 +5,10 @@
 """Plot every band's tuning curve from the tuning bench's CSV files.
 
 usage: plot_tuning.py OUT.png CORNER=tuning_curves.csv [CORNER=...]
+
+The bench counts each band at the ends of the VTUNE range, so each band
+shows as a line between its two counts; a CSV with more levels per band
+(from tuning.curves) draws them all.
 """
 
 import csv
@@ -19,11 +23,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def read(path):
     curves = defaultdict(list)
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            curves[int(row["code"])].append((float(row["vtune_v"]), float(row["f_ghz"])))
-    if not curves:
-        raise SystemExit(f"plot_tuning.py: no curves in {path}")
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                curves[int(row["code"])].append((float(row["vtune_v"]), float(row["f_ghz"])))
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise SystemExit(f"plot_tuning.py: {path}: {error}") from None
+    if not curves or any(len(points) < 2 for points in curves.values()):
+        raise SystemExit(f"plot_tuning.py: no complete curves in {path}")
     return curves
 
 
@@ -35,15 +42,18 @@ def main(argv):
     fig, axes = plt.subplots(1, len(runs), figsize=(max(4.4, 3.2 * len(runs)), 3.6), sharey=True,
                              squeeze=False)
     for ax, (corner, path) in zip(axes[0], runs):
-        for code, points in sorted(read(path).items()):
+        curves = read(path)
+        top = max(curves)
+        for code, points in sorted(curves.items()):
             v, f = zip(*sorted(points))
-            ax.plot(v, f, lw=0.7, color=plt.cm.viridis(code / 31))
+            ax.plot(v, f, lw=0.7, marker=".", ms=2.5, color=plt.cm.viridis(code / max(top, 1)))
         ax.axhspan(3.90, 4.10, color="grey", alpha=0.15)
         ax.set_title(corner, fontsize=9)
         ax.set_xlabel("VTUNE (V)")
         ax.grid(alpha=0.3)
-    axes[0][0].set_ylabel("f (GHz), bands 0 (top) to 31")
-    fig.suptitle("Loaded qvco tuning, transistors (schematic), tuning bench", fontsize=9)
+    axes[0][0].set_ylabel("f (GHz), band 0 at the top")
+    fig.suptitle("Loaded qvco bands at the counted VTUNE levels, transistors (schematic), "
+                 "tuning bench", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     return 0
