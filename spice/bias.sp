@@ -82,14 +82,14 @@ XMobuf  nbuf   vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=150   l=2    nf
 XMobufc ibuf   vpcas nbuf   VDD    sky130_fd_pr__pfet_01v8_lvt w=75    l=1    nf=15  ad=21.75  as=21.75  pd=158.7  ps=158.7
 
 * tank replica
-* A 1/20 copy of one side of the QVCO's I core as of qvco.sp 20:22: half its
-* top tail (24x a 50/0.35 LVT diode at ivco), its LVT PMOS (160/0.35) and
-* LVT NMOS (20/0.15) pair devices, diode-connected, so the replica balances
-* the two diodes as the core does at DC. Resize with every change there.
+* A 1/20 copy of one side of the QVCO's I core: half its top tail (30x a
+* 53.3/3 diode at ivco), its LVT PMOS (160/0.35) and LVT NMOS (20/0.15) pair
+* devices, diode-connected, so the replica balances the two diodes as the
+* core does at DC. Resize with every change there.
 XMsx    xrep   vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16 $ takes back the I_d of Mdm
 XMrps   prep   vns   VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=2    nf=4   ad=4.64   as=4.64   pd=34.32  ps=34.32 $ I0/2 = ivco/20
-XMrpb   prep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5   l=0.35        ad=0.725  as=0.725  pd=5.58   ps=5.58 $ 1/20 of XPDI
-XMrt    trep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 nf=3   ad=8.7    as=8.7    pd=61.74  ps=61.74 $ 1/40 of XTI, one side
+XMrpb   prep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=2.67  l=3           ad=0.774  as=0.774  pd=5.92   ps=5.92 $ 1/20 of XPD
+XMrt    trep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=40    l=3    nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32 $ 1/40 of XTI, one side
 XMrpp   xrep   xrep  trep   VDD    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35        ad=2.32   as=2.32   pd=16.58  ps=16.58 $ 1/20 of XPIP
 XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58 $ 1/20 of XNIP
 

@@ -4,55 +4,64 @@
 .subckt qvco VDD VSS IP IN QP QN VTUNE B4 B3 B2 B1 B0 IBIAS PD
 
 * power-down inverter
-XPDP   pdb    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow control, minimum
-XPDN   pdb    PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPDP   pdb    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ drives the two feet and the 4 pF MIM
+XPDN   pdb    PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * bias input and mirror
-XBSW   IBIAS  pdb    nbias  VSS    sky130_fd_pr__nfet_01v8     w=10    l=0.15 nf=2  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ input switch, opens in power-down
-XBSWP  IBIAS  PD     nbias  VDD    sky130_fd_pr__pfet_01v8     w=10    l=0.15 nf=2  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ keeps the switch on at ss_cold
-XBOFF  nbias  PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ grounds the mirror in power-down
-XBD    nbias  nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ 100 uA diode, Vgs near 0.8 V
-XBMI   pbiasi nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the I tail diode
-XBMQ   pbiasq nbias  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the Q tail diode
-XPDI   pbiasi pbiasi VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=50    l=0.35 nf=5  ad=14.5   as=14.5   pd=102.9  ps=102.9  $ tail reference, one per tank
-XPDQ   pbiasq pbiasq VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=50    l=0.35 nf=5  ad=14.5   as=14.5   pd=102.9  ps=102.9
-XPOFI  pbiasi pdb    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ turns the tails off in power-down
-XPOFQ  pbiasq pdb    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XCBI   pbiasi VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10              $ keeps tank ripple off the tail gate
-XCBQ   pbiasq VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The mirror and the shared tail gate stay biased through power-down, and
+* power-down opens the pair feet instead. The two tails put about 80 pF on
+* pbias, which 100 uA would take 0.7 us to pull down from VDD.
+XBD    IBIAS  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ 100 uA diode, Vgs near 0.8 V
+XBM    pbias  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the one tail reference
+XPD    pbias  pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=53.3  l=3    nf=5  ad=15.5   as=15.5   pd=110    ps=110    $ one reference for both tails: no I/Q mismatch of its own
+XCB    pbias  VDD    sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ 0.4 pF keeps tank ripple off the shared tail gate
+XCK    pdb    pbias  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5          $ 4 pF: returns the 0.1 V that the tails' drain step takes off pbias at release
 
 * top tails
-XTI    topi   pbiasi VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  m=60 ad=5.8    as=5.8    pd=41.16  ps=41.16  $ x24 of the diode, I tank
-XTQ    topq   pbiasq VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  m=60 ad=5.8    as=5.8    pd=41.16  ps=41.16  $ x24 of the diode, Q tank
-XCTI   topi   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2          $ AC ground at the pair sources
-XCTQ   topq   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+* Each tail is one device of its total width, so the kit draws its mismatch
+* for the real area; the two are interdigitated when drawn. A 1% tail
+* mismatch moves the quadrature by about 3 deg (amplitude to phase), so the
+* tails are long standard-Vt devices at a high overdrive, about 0.1% apart;
+* at ss_hot they sit at the edge of saturation.
+XTI    topi   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x30 of the reference: 3.0 mA, I tank
+XTQ    topq   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x30 of the reference: 3.0 mA, Q tank
+XCTI   topi   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35        $ 1.6 pF, AC ground at the pair sources
+XCTQ   topq   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35
 
 * I core
-XPIP   IP     IN     topi   wip    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3  $ LVT for headroom at ss_cold, 1.1 mA at |Vgs| 0.64 V
+XPIP   IP     IN     topi   wip    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3  $ LVT for headroom at ss_cold; L is the kit's least for LVT
 XPIN   IN     IP     topi   win    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
-XNIP   IP     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9   $ LVT holds the tank CM near 0.72 V, start-up gain above 3
-XNIN   IN     IP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+XNIP   IP     IN     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9   $ LVT holds the tank CM near 0.76 V, start-up gain above 3
+XNIN   IN     IP     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
 
 * Q core
 XPQP   QP     QN     topq   wqp    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
 XPQN   QN     QP     topq   wqn    sky130_fd_pr__pfet_01v8_lvt w=160   l=0.35 nf=16 ad=46.4   as=46.4   pd=329.3  ps=329.3
-XNQP   QP     QN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
-XNQN   QN     QP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+XNQP   QP     QN     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+XNQN   QN     QP     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=5  ad=5.8    as=5.8    pd=42.9   ps=42.9
+
+* pair feet
+* Power-down opens the tanks here, not at the tail gate, so that the tails
+* are at full current within a few ns of release.
+XFTI   footi  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf=24 ad=34.8   as=34.8   pd=253.9  ps=253.9  $ about 4 ohm: 12 mV at 3 mA
+XFTQ   footq  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf=24 ad=34.8   as=34.8   pd=253.9  ps=253.9
 
 * back-gate coupling
 * The series resistor lags the well drive, which gives the Q-lags-I mode the
-* larger loop gain; without it both quadrature modes can persist.
-XKCIP  QP     kip    sky130_fd_pr__cap_mim_m3_1 w=30 l=30              $ 1.8 pF, several times the well's capacitance
-XKRIP  kip    wip    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1     $ 70 ohm: the lag that selects Q lagging I
-XKCIN  QN     kin    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XKRIN  kin    win    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
-XKCQP  IN     kqp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
-XKCQN  IP     kqn    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=5.73 l=0.1
+* larger loop gain; without it both quadrature modes can persist. Its value
+* also sets the load that the coupling path puts on the driving tank, so its
+* mismatch detunes that tank: it is wide and long, with heads under 10%.
+XKCIP  QP     kip    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5          $ 3.6 pF, several times the well's capacitance
+XKRIP  kip    wip    VSS    sky130_fd_pr__res_high_po w=40 l=9.85     $ 91 ohm, 8.6 of it heads: the lag that selects Q lagging I
+XKCIN  QN     kin    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+XKRIN  kin    win    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
+XKCQP  IN     kqp    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
+XKCQN  IP     kqn    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 
 * well bias and well diode
-* The wells sit about 0.15 V above the pair sources, so the well swing leaves
+* The wells sit about 0.2 V above the pair sources, so the well swing leaves
 * every source and drain junction below 0.3 V of forward bias at 125 C.
 XWPI   wui    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ opens the divider in power-down, 10 mV drop
 XWPQ   wuq    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -69,16 +78,44 @@ XDWIN  VSS    win    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=
 XDWQP  VSS    wqp    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 XDWQN  VSS    wqn    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
+* well reset after release
+* Release drops the tank common mode by about 1 V, and the coupling and
+* varactor MIMs drag the wells and wbi with it. Through the divider and the
+* 10k feeds they take 100 ns to return, and the amplitude with them. For
+* 25 ns after release a delayed copy of PD ties the wells to the divider and
+* switches in a stiffer one of about the same ratio.
+XRDL   PD     pdd    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k
+XCDL   pdd    VSS    sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4          $ 1 pF: 38 ns, 25 ns to the inverter's threshold
+XSHP   shn    pdd    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XSHN   shn    pdd    VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XFUI   wfi    shn    VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 0.5k on, open outside the reset
+XFRIU  wfi    wbi    VSS    sky130_fd_pr__res_high_po w=1 l=0.5        $ 0.54k halves, a ninth of the divider's
+XFRID  wbi    wfli   VSS    sky130_fd_pr__res_high_po w=1 l=0.5
+XFLI   wfli   shn    topi   VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XFUQ   wfq    shn    VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XFRQU  wfq    wbq    VSS    sky130_fd_pr__res_high_po w=1 l=0.5
+XFRQD  wbq    wflq   VSS    sky130_fd_pr__res_high_po w=1 l=0.5
+XFLQ   wflq   shn    topq   VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSWIP  wip    shn    wbi    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1.1k on, 5 fF off: equal on all four wells
+XSWIN  win    shn    wbi    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSWQP  wqp    shn    wbq    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSWQN  wqn    shn    wbq    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
 * fine tune
 * Each tank reaches VTUNE through its own resistor. A shared varactor node
-* carries 2f ripple between the tanks and pulls them in phase. The gates are
-* AC-coupled and biased from the well divider, which centres the C-V near
-* VTUNE = 0.9 V; at the tank common mode it would sit near 0.2 V.
-XRTI   VTUNE  vti    VSS    sky130_fd_pr__res_high_po w=0.35 l=1.4     $ 2.2k, isolates the tanks at 2f
-XRTQ   VTUNE  vtq    VSS    sky130_fd_pr__res_high_po w=0.35 l=1.4
+* carries 2f ripple between the tanks and pulls them in phase, so each
+* resistor ends on a MIM that shunts the ripple. The resistors are small so
+* that the loop sees VTUNE through a pole above 15 f_c: R_feed/2 times
+* C_VTUNE, the MIMs included. The gates are AC-coupled and biased from the
+* well divider, which centres the C-V near VTUNE = 0.9 V; at the tank common
+* mode it would sit near 0.2 V.
+XRTI   VTUNE  vti    VSS    sky130_fd_pr__res_high_po w=1 l=1.2        $ 0.77k, 0.90k at ss_hot: pole 160 MHz at 2.2 pF
+XRTQ   VTUNE  vtq    VSS    sky130_fd_pr__res_high_po w=1 l=1.2
+XCTVI  vti    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65        $ 0.5 pF: 2f ripple at vti 20x below the tank's
+XCTVQ  vtq    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XVCIP  IP     vgip   sky130_fd_pr__cap_mim_m3_1 w=24 l=24              $ 1.2 pF, 5x the varactor's Cmax
 XVRIP  vgip   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5     $ 5k, the varactor gate sits at the divider
-XVIP   vti    vgip   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103    $ inversion mode, Kvco 220 to 370 MHz/V at 0.85 V
+XVIP   vti    vgip   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103    $ inversion mode, Kvco 270 MHz/V at vcal_m in band 16
 XVCIN  IN     vgin   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XVRIN  vgin   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
 XVIN   vti    vgin   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
@@ -90,10 +127,10 @@ XVRQN  vgqn   wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
 XVQN   vtq    vgqn   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
 
 * fixed tank capacitance
-XFIP   IP     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ sets the top band above 4.40 GHz
-XFIN   IN     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XFQP   QP     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XFQN   QN     VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XFIP   IP     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                $ 34 fF trim: band 16 near 3.97 GHz at vcal_m
+XFIN   IN     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XFQP   QP     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XFQN   QN     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * bank drivers
 XB4P   b4n    B4     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow control, minimum
@@ -108,50 +145,50 @@ XB0P   b0n    B0     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf
 XB0N   b0n    B0     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * I bank, binary
-XI4CA  IP     i4a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16     $ 16 units
-XI4CB  IN     i4b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
+XI4CA  IP     i4a    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33     $ 16 units in one MIM of their area
+XI4CB  IN     i4b    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 XI4S   i4a    B4     i4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
 XI4RA  i4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k, far above the unit's reactance
 XI4RB  i4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI3CA  IP     i3a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8      $ 8 units
-XI3CB  IN     i3b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
+XI3CA  IP     i3a    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968     $ 8 units
+XI3CB  IN     i3b    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
 XI3S   i3a    B3     i3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
 XI3RA  i3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XI3RB  i3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI2CA  IP     i2a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4      $ 4 units
-XI2CB  IN     i2b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
+XI2CA  IP     i2a    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59      $ 4 units
+XI2CB  IN     i2b    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XI2S   i2a    B2     i2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
 XI2RA  i2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XI2RB  i2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI1CA  IP     i1a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2      $ 2 units
-XI1CB  IN     i1b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
+XI1CA  IP     i1a    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909      $ 2 units
+XI1CB  IN     i1b    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
 XI1S   i1a    B1     i1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
 XI1RA  i1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XI1RB  i1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI0CA  IP     i0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72          $ unit 14.8 fF: 16 to 31 MHz steps, 140 to 250 MHz fine range
+XI0CA  IP     i0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72          $ unit 16.5 fF with the kit's edge growth
 XI0CB  IN     i0b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
 XI0S   i0a    B0     i0b    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ switch Q about 40 at 4 GHz
 XI0RA  i0a    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XI0RB  i0b    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 
 * Q bank, binary
-XQ4CA  QP     q4a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
-XQ4CB  QN     q4b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=16
+XQ4CA  QP     q4a    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+XQ4CB  QN     q4b    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 XQ4S   q4a    B4     q4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
 XQ4RA  q4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XQ4RB  q4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ3CA  QP     q3a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
-XQ3CB  QN     q3b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=8
+XQ3CA  QP     q3a    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
+XQ3CB  QN     q3b    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
 XQ3S   q3a    B3     q3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
 XQ3RA  q3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XQ3RB  q3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ2CA  QP     q2a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
-XQ2CB  QN     q2b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=4
+XQ2CA  QP     q2a    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+XQ2CB  QN     q2b    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XQ2S   q2a    B2     q2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
 XQ2RA  q2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XQ2RB  q2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ1CA  QP     q1a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
-XQ1CB  QN     q1b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 m=2
+XQ1CA  QP     q1a    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
+XQ1CB  QN     q1b    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
 XQ1S   q1a    B1     q1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
 XQ1RA  q1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
 XQ1RB  q1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
@@ -172,11 +209,11 @@ Cw_vtq     vtq     VSS  5f
 Cw_ibias   IBIAS   VSS  5f
 Cw_pd      PD      VSS  3f
 Cw_pdb     pdb     VSS  5f
-Cw_nbias   nbias   VSS  3f
-Cw_pbiasi  pbiasi  VSS  5f
-Cw_pbiasq  pbiasq  VSS  5f
+Cw_pbias   pbias   VSS  8f
 Cw_topi    topi    VSS  10f
 Cw_topq    topq    VSS  10f
+Cw_footi   footi   VSS  5f
+Cw_footq   footq   VSS  5f
 Cw_wip     wip     VSS  3f
 Cw_kip     kip     VSS  2f
 Cw_vgip    vgip    VSS  3f
@@ -193,6 +230,12 @@ Cw_wui     wui     VSS  2f
 Cw_wuq     wuq     VSS  2f
 Cw_wbi     wbi     VSS  3f
 Cw_wbq     wbq     VSS  3f
+Cw_pdd     pdd     VSS  3f
+Cw_shn     shn     VSS  5f
+Cw_wfi     wfi     VSS  2f
+Cw_wfli    wfli    VSS  2f
+Cw_wfq     wfq     VSS  2f
+Cw_wflq    wflq    VSS  2f
 Cw_b0      B0      VSS  3f
 Cw_b0n     b0n     VSS  3f
 Cw_b1      B1      VSS  3f
