@@ -5,9 +5,10 @@
 * with 1.5 pF of varactor estimate on VTUNE. Currents are read in Vhold:
 * i(Vhold) > 0: current flows out of the pump into the holding source.
 * States: UP alone, DN alone, both (the reset overlap: the net current is
-* the mismatch itself), EN low with UP and DN both high (leakage), CAL with
-* the hold released (the mux drives the filter), and a CALSEL step from
-* vcal_a to vcal_b that the filter settles through the mux.
+* the mismatch itself), EN low with UP and DN both high (leakage), PD high
+* (standby leakage and supply current), CAL with the hold released (the mux
+* drives the filter), and a CALSEL step from vcal_a to vcal_b that the
+* filter settles through the mux.
 .include header.spice
 .include cells.spice
 
@@ -33,6 +34,8 @@ Ven     nen     0       {vdd}
 Ren     nen     en      200
 Vcal    ncal    0       0
 Rcal    ncal    cal     200
+Vpd     npd     0       0
+Rpd     npd     pd      200
 Vs1     ns1     0       dc 0 PULSE(0 0 1n 100p 100p 1 2)
 Rs1     ns1     cs1     200
 Vs0     ns0     0       dc 0 PULSE(0 0 1n 100p 100p 1 2)
@@ -49,7 +52,7 @@ Vc0     nc0     0       {vdd}
 Rc0     nc0     c0      200
 
 * device under test
-Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 en cal cs1 cs0 iunit vcala vcalm vcalb out cp
+Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 en pd cal cs1 cs0 iunit vcala vcalm vcalb out cp
 
 * load: loop filter and varactor estimate
 Xlpf 0 out vtune lpf
@@ -139,6 +142,17 @@ alter vdnb dc = 0
 dc vhold 0.40 1.30 0.05
 let ileak = maximum(abs(vhold#branch))*1e9
 echo "i_leak_en_na = $&ileak"
+
+* PD high, EN low: standby leakage at OUT and the pump's standby power
+alter vpd dc = $vdv
+alter ven dc = 0
+dc vhold 0.40 1.30 0.05
+let isb = maximum(abs(vhold#branch))*1e9
+echo "i_leak_pd_na = $&isb"
+op
+let psb = -vdd#branch*$vdv*1e6
+echo "power_standby_uw = $&psb"
+alter vpd dc = 0
 
 * CAL: hold released, the mux drives the filter
 alter ven dc = $vdv

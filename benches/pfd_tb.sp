@@ -43,7 +43,8 @@ Rc0     0       c0      1k
 Rcal    0       cal     1k
 Rs1     0       cs1     1k
 Rs0     0       cs0     1k
-Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 cpen cal cs1 cs0 iunit vcala vcalm vcalb out cp
+Rpd     0       pd      1k
+Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 cpen pd cal cs1 cs0 iunit vcala vcalm vcalb out cp
 Xlpf 0 out vtune lpf
 Cvar    vtune   0       1.5p
 Vhold   nhold   0       0.9

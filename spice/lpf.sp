@@ -1,9 +1,13 @@
 * -----------------------------------------------------------------------------
 * lpf.sp : third-order passive loop filter
 * -----------------------------------------------------------------------------
-* Values from model/loop.py: zero near f_c/7, net margin above 58 deg with
-* C_VTUNE up to 2.5 pF beside C3. res_high_po 1.41 um wide: 230 ohm/um plus
-* 277 ohm of heads; cap_mim_m3_1 30 x 30 um: 1.82 pF.
+* Zero near f_c/7. C2, R3 and C3 were left where the margin wants them:
+* the spur bench gives -60 dBc at ss_hot with them (C_VTUNE 1.9 pF measured
+* there), and every larger C2 or C3 tried in the loop model cost margin.
+* The model's worst margin is 59.4 deg with C_VTUNE up to 1.9 pF behind
+* 1.1 kohm of feed, R and C at x0.74 to x1.35; 56.1 deg at 2.5 pF.
+* res_high_po 1.41 um wide: 230 ohm/um plus 277 ohm of heads;
+* cap_mim_m3_1 30 x 30 um: 1.82 pF.
 .subckt lpf VSS CPOUT VTUNE
 
 * series zero

@@ -11,7 +11,7 @@ Xbias   VDD VSS PD_N ivco icml icp ibuf vcal_a vcal_m vcal_b bias
 
 * detector, pump, filter
 Xpfd    VDD VSS REF FB EN UP UPB DN DNB LOCKWIN pfd
-Xcp     VDD VSS UP UPB DN DNB C4 C3 C2 C1 C0 EN CAL CALSEL1 CALSEL0 icp
+Xcp     VDD VSS UP UPB DN DNB C4 C3 C2 C1 C0 EN PD CAL CALSEL1 CALSEL0 icp
 +       vcal_a vcal_m vcal_b CPOUT cp
 Xlpf    VSS CPOUT VTUNE lpf
 

@@ -1,0 +1,154 @@
+# -----------------------------------------------------------------------------
+# test_pump.py : pump charge, overlap and wake measurements
+# -----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import pump  # noqa: E402
+
+T = 8e-9
+
+
+def pulses(up_width, dn_width, current=1e-3, cycles=3, points=8000):
+    """UP and DN pulses from each cycle's start + 1 ns; OUT current UP minus DN."""
+    t = np.linspace(0, cycles * T, cycles * points + 1)
+    phase = t % T
+    up = (phase >= 1e-9) & (phase < 1e-9 + up_width)
+    dn = (phase >= 1e-9) & (phase < 1e-9 + dn_width)
+    return t, current * (up.astype(float) - dn.astype(float))
+
+
+# cycle charge
+def test_a_single_pulse_gives_its_charge():
+    t, i = pulses(200e-12, 0.0)
+    q = pump.cycle_charges(t, i, [0.0, T], T)
+    assert np.allclose(q, 200e-15, rtol=0.01)
+
+
+def test_twice_the_width_gives_twice_the_charge():
+    t, i = pulses(400e-12, 0.0)
+    q = pump.cycle_charges(t, i, [T], T)
+    assert q[0] == pytest.approx(400e-15, rel=0.01)
+
+
+def test_equal_pulses_cancel():
+    t, i = pulses(210e-12, 210e-12)
+    assert abs(pump.cycle_charges(t, i, [T], T)[0]) < 1e-17
+
+
+@pytest.mark.parametrize("up, dn, sign", [(212e-12, 210e-12, 1), (210e-12, 212e-12, -1)])
+def test_the_longer_pulse_sets_the_sign(up, dn, sign):
+    t, i = pulses(up, dn)
+    q = pump.cycle_charges(t, i, [T], T)[0]
+    assert np.sign(q) == sign
+    assert abs(q) == pytest.approx(2e-15, rel=0.05)
+
+
+def test_a_cycle_outside_the_record_fails():
+    t, i = pulses(200e-12, 0.0, cycles=2)
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(t, i, [1.5 * T], T)
+
+
+@pytest.mark.parametrize("t, i", [
+    (np.array([]), np.array([])),
+    (np.linspace(0, T, 5), np.array([0.0, 1.0, np.nan, 0.0, 0.0])),
+    (np.array([0.0, 2e-9, 1e-9, 8e-9]), np.zeros(4)),
+    (np.linspace(0, T, 5), np.zeros(4)),
+])
+def test_missing_or_garbled_currents_fail(t, i):
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(t, i, [0.0], T / 2)
+
+
+# overlap
+@pytest.mark.parametrize("up, dn", [((1.0, 1.2), (1.05, 1.21)), ((1.05, 1.21), (1.0, 1.2))])
+def test_overlap_is_the_common_time_in_either_order(up, dn):
+    assert pump.pulse_overlap(*up, *dn) == pytest.approx(0.15)
+
+
+def test_a_pulse_that_falls_before_it_rises_fails():
+    with pytest.raises(pump.PumpError):
+        pump.pulse_overlap(1.2, 1.0, 1.0, 1.2)
+
+
+# wake
+def test_wake_ends_at_the_first_cycle_that_stays_matched():
+    starts = [1e-9 + k * T for k in range(6)]
+    q = [50e-15, 10e-15, 3e-15, 1e-15, -1e-15, 0.5e-15]
+    assert pump.settle_time(q, starts, 0.0) == pytest.approx(starts[3])
+
+
+def test_wake_is_judged_against_the_settled_offset():
+    starts = [k * T for k in range(5)]
+    q = [30e-15, 12e-15, 6.5e-15, 5.5e-15, 5.0e-15]
+    assert pump.settle_time(q, starts, 0.0, reference=5e-15) == pytest.approx(starts[2])
+    assert pump.settle_time(q, starts, 0.0) is None
+
+
+def test_wake_that_never_settles_gives_none():
+    starts = [k * T for k in range(4)]
+    assert pump.settle_time([9e-15, 8e-15, 7e-15, 6e-15], starts, 0.0) is None
+
+
+@pytest.mark.parametrize("q", [[], [np.nan, 0.0]])
+def test_wake_with_no_or_garbled_cycles_fails(q):
+    with pytest.raises(pump.PumpError):
+        pump.settle_time(q, [k * T for k in range(len(q))], 0.0)
+
+
+# standby state
+RAW = """Title: test
+Plotname: Transient Analysis
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(out)\tvoltage
+\t2\tv(xcp.vbp)\tvoltage
+\t3\ti(vhold)\tcurrent
+Values:
+ 0\t0.0
+\t0.9
+\t0.7
+\t1e-9
+ 1\t1e-4
+\t0.91
+\t0.65
+\t2e-9
+"""
+
+
+def test_the_last_point_of_a_raw_file_gives_every_node(tmp_path):
+    path = tmp_path / "standby.raw"
+    path.write_text(RAW)
+    assert pump.final_state(path) == {"out": 0.91, "xcp.vbp": 0.65}
+
+
+def test_a_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "standby.raw"
+    path.write_text(RAW[:-10])
+    with pytest.raises(pump.PumpError):
+        pump.final_state(path)
+
+
+def test_a_missing_raw_file_fails(tmp_path):
+    with pytest.raises(pump.PumpError):
+        pump.final_state(tmp_path / "none.raw")
+
+
+# entry point
+def test_pump_figures_refuses_a_missing_environment(tmp_path):
+    with pytest.raises(pump.PumpError):
+        pump.pump_figures({"SIGNOFF_VDD": "1.8"}, tmp_path, 0.9)
+
+
+def test_pump_figures_refuses_an_out_voltage_off_range(tmp_path):
+    env = {k: "x" for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
+    env.update(SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    with pytest.raises(pump.PumpError):
+        pump.pump_figures(env, tmp_path, 1.75)
