@@ -44,7 +44,8 @@ behavioural:
 	$(RUN) benches/loop_behavioural.sp $(CORNER) lpf
 
 model:
-	$(PYTHON) model/loop.py tests/cases/bands_tt.csv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) model/loop.py build/signoff/posqua.sim.model/spec/model/$(CORNER)/params.txt
 
 # signed-off benches, one corner
 quadrature:

@@ -1,29 +1,43 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# closed_loop.py : closed Posqua loop on transistors, lock from preset codes
+# closed_loop.py : model and loop benches of the Posqua synthesizer
 # -----------------------------------------------------------------------------
-"""Closed-loop bench of the whole synthesizer at one corner.
+"""Two command benches at one corner, chosen by --bench.
 
-Run by signoff as a command bench (every block in `cell`), or by make with
-the same environment: SIGNOFF_HEADER and SIGNOFF_NETLIST are included,
-SIGNOFF_DIR is the work folder, SIGNOFF_CORNER and SIGNOFF_VDD name the corner.
+model: every block measured through SIGNOFF_HEADER and SIGNOFF_NETLIST and
+written to SIGNOFF_DIR/params.txt; then model/loop.py over the bands judged,
+the RNM's cold start and relock, at tt the jitter estimate and the loop
+with the trim done at one temperature extreme and run at the other.
 
-1. Band and lock voltage: on the loaded qvco with VTUNE forced, a search
-   over the bank at vcal_m picks the band nearest 4.000 GHz (either
-   side), and a VTUNE staircase on it gives the lock voltage and Kvco there.
-2. The pump code follows from Kvco as the calibration would set it.
-3. A pre-run with the pump idle times one REF cycle, projects the run time
-   and finds the FB edges; the closed-loop run repeats it exactly up to the
-   pump enable, with every REF edge placed 50 ps ahead of its FB edge.
-4. Figures: locked, settle time, power, duty cycle, standby power.
+loop: what the comparison presets (the locked band's curve and C_VTUNE, the
+pump and pfd, the filter), then the whole transistor loop from preset codes
+with a REF edge 50 ps early, and the RNM loop from the same start.
+
+The model bench's tuning table holds every band at V_CAL_A, V_CAL_M and
+V_CAL_B, the levels the band search and the trim count at, in one
+transient; a second transient adds the midpoints between them for the bands
+judged only, for their slope at lock. C_VTUNE is measured in the bands
+judged only: the RNM reads it in the band it locks in and fails if that
+band has none. Across temperature only the bands judged at the corner and
+one each side are measured, on the three calibration levels. Each part's
+CPU is printed as cpu_PART_min.
+
+A block parameter that is measured but simply bad (the pump not matched
+within its wake window, the tank not started within its window) does not
+stop the model bench: every figure that does not depend on it is still
+printed, each one that does is left out with the reason on stderr, and the
+bench exits 0 if every simulation itself ran. A simulation that fails
+(an ngspice error, a missing output) exits non-zero as before.
 """
 
+import argparse
+import importlib
 import json
-import math
 import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -32,8 +46,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import waves  # noqa: E402
-from loop import I_UNIT, k_target_for, pump_code  # noqa: E402
-from step import settle_time, simulate  # noqa: E402
+from spice import SpiceError, run  # noqa: E402
+import bands as bandlib  # noqa: E402
+import loop as looplib  # noqa: E402
+import params as paramlib  # noqa: E402
 
 F_TARGET = 4.000e9
 F_REF = 125e6
@@ -44,23 +60,72 @@ LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
 MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
 RUN_LIMIT_MINUTES = 30.0    # the whole transistor loop, per corner
-C_VTUNE_ESTIMATE = 1.5e-12  # for the model's settle estimate only
-MAX_CLOSED_NS = 600.0
+CLOSED_CYCLES = 75          # 600 ns after the first compared edge
 T_SETTLE = 40e-9            # oscillator start and bias settling before RSTB rises
 FIRST_EDGE_MAX = 12e-9      # RSTB release to the first FB edge, with margin
 F_TOLERANCE = 2.0e6         # lock-voltage correction stops within this
 PRERUN_TRIES = 3
 REF_EDGE = 50e-12
 REF_SOURCE_FIRST = 2e-9
+KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
+KICK_Q = (0.90, 0.90)
+COUNT_SPAN = 6e-9
+RNM_TIMEOUT = 3600
+
+# tuning table
+GRID_MARGIN = 0.1           # beyond vcal_a and vcal_b
+TEMP_COLD, TEMP_HOT = -40.0, 125.0
+TEMP_BANDS = 1              # bands each side of those judged at the corner; widened on demand
+
+# C_VTUNE deck: per band a settle, a VTUNE step up and one back down
+CV_START = 24e-9
+CV_SETTLE = 8e-9
+CV_SETTLE_LONG = 16e-9
+CV_HOLD = 7e-9
+CV_STEP = 0.02
+CV_RAMP = 0.2e-9
+CV_SOURCE_OHM = 50.0
+BASELINE_SPAN = 1.5e-9
+PD_RELEASE = 1e-9
+START_LIMIT = 200e-9        # start-up run length
+RUN_KICK = "Ikick in ip PULSE(0 2m 0.2n 20p 20p 60p 1)"
+START_NOISE = "Ikick in ip PULSE(0 0.1m 1.1n 20p 20p 60p 1n)"
+MIN_SWING = 0.3             # a tank below this has not started
 
 
 class BenchError(RuntimeError):
     pass
 
 
+class BadValue(BenchError):
+    """A block parameter measured by a simulation that ran, and found bad."""
+
+
+class CpuLedger:
+    """CPU minutes of each part: this process and every finished child."""
+
+    def __init__(self):
+        self.minutes = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        t = os.times()
+        return t.user + t.system + t.children_user + t.children_system
+
+    def mark(self, name):
+        now = self.now()
+        self.minutes[name] = self.minutes.get(name, 0.0) + (now - self.last) / 60.0
+        self.last = now
+
+    def report(self):
+        for name, minutes in self.minutes.items():
+            print(f"cpu_{name}_min = {minutes:.2f}")
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD")
+             "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -68,12 +133,691 @@ def environment():
     for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(env[n]):
             raise BenchError(f"{n} names no file: {env[n]}")
+        env[n] = os.path.abspath(env[n])
+    env["SIGNOFF_DIR"] = os.path.abspath(env["SIGNOFF_DIR"])
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
     return env
 
 
+def at_temperature(env, temp):
+    """A copy of env whose header sets another junction temperature."""
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        text = handle.read()
+    pattern = re.compile(r"(?im)^\s*\.temp\s+\S+\s*$")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("header: expected exactly one .temp line")
+    name = "cold" if temp < 0 else "hot"
+    path = os.path.join(env["SIGNOFF_DIR"], f"header_{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(pattern.sub(f".temp {temp:g}", text))
+    return {**env, "SIGNOFF_HEADER": path, "SIGNOFF_TEMP": f"{temp:g}",
+            "SIGNOFF_DIR": os.path.join(env["SIGNOFF_DIR"], name)}
+
+
+def part(module, function):
+    """A function from another part of the project; a missing one fails the bench."""
+    try:
+        found = getattr(importlib.import_module(module), function)
+    except (ImportError, AttributeError) as error:
+        raise BenchError(f"{module}.{function} is not available: {error}") from None
+    return found
+
+
+def includes(env, coil=True):
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    if coil:
+        lines.append(f".include {ROOT}/spice/coil.sp")
+    lines.append(f".temp {env['SIGNOFF_TEMP']}")
+    return lines
+
+
+def echoed(result, names):
+    figures = result.figures()
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise BenchError(f"{result.folder}: no {', '.join(missing)} in the log")
+    return {n: figures[n] for n in names}
+
+
 # -----------------------------------------------------------------------------
-# Deck
+# Bias block
+# -----------------------------------------------------------------------------
+def bias_levels(env, folder):
+    """vcal_a, vcal_m, vcal_b and the pump's bias current, operating point."""
+    vdd = env["SIGNOFF_VDD"]
+    text = "\n".join([
+        f"bias levels, {env['SIGNOFF_CORNER']} at {env['SIGNOFF_TEMP']} C",
+        *includes(env, coil=False),
+        f"Vdd   vdd 0 {vdd}",
+        f"Vpdn  pdn 0 {vdd}",
+        "Xbias vdd 0 pdn ivco icml icp ibuf vcala vcalm vcalb bias",
+        "* the pump's unit diode on icp, the qvco and dividers' inputs as diodes",
+        "Vicp  icp icpd 0",
+        "Xicp  icpd icpd 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3",
+        "Xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=42.6 ps=42.6",
+        "Xicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=42.6 ps=42.6",
+        "Xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6",
+        "Cla vcala 0 1p",
+        "Clm vcalm 0 1p",
+        "Clb vcalb 0 1p",
+        ".control",
+        "op",
+        "let va = v(vcala)",
+        "let vm = v(vcalm)",
+        "let vb = v(vcalb)",
+        "let ib = i(Vicp)",
+        'echo "vcal_a = $&va"',
+        'echo "vcal_m = $&vm"',
+        'echo "vcal_b = $&vb"',
+        'echo "i_bias_cp = $&ib"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    result = run(folder, text)
+    levels = echoed(result, ["vcal_a", "vcal_m", "vcal_b", "i_bias_cp"])
+    if not 0 < levels["vcal_a"] < levels["vcal_m"] < levels["vcal_b"] < float(vdd):
+        raise BenchError(f"calibration levels out of order: {levels}")
+    if levels["i_bias_cp"] <= 0:
+        raise BenchError(f"no current from the bias block's icp output: {levels['i_bias_cp']}")
+    return levels
+
+
+def grid_for(levels):
+    """The tuning grid of every band: the three calibration levels.
+
+    The band search counts at V_CAL_M and the trim at V_CAL_A and V_CAL_B,
+    so both read measured points; the bands judged lock within half a band
+    step of their V_CAL_M frequency, inside this grid.
+    """
+    return [levels[name] for name in ("vcal_a", "vcal_m", "vcal_b")]
+
+
+def fine_grid_for(levels):
+    """The finer grid of the bands judged: the calibration levels and their midpoints."""
+    a, m, b = grid_for(levels)
+    return [a, (a + m) / 2, m, (m + b) / 2, b]
+
+
+# -----------------------------------------------------------------------------
+# Filter
+# -----------------------------------------------------------------------------
+def filter_values(env, folder):
+    """r1, c1, c2, r3, c3 of the lpf cell from its two-port admittances.
+
+    Y21 gives R3 and Y22 + Y12 gives C3. Y11 + Y21 is the R1-C1 branch and
+    C2: at 1 GHz C1 is a short beside R1 and leaves R1 and C2; at 10 kHz R1
+    is negligible beside C1. One correction pass takes the other element out.
+    """
+    text = "\n".join([
+        f"filter admittances, {env['SIGNOFF_CORNER']} at {env['SIGNOFF_TEMP']} C",
+        *includes(env, coil=False),
+        "V1 cp 0 dc 0.85 ac 1",
+        "V2 vt 0 dc 0.85 ac 0",
+        "Xlpf 0 cp vt lpf",
+        ".control",
+        "ac dec 1 10k 1g",
+        "let a = -i(V1) - i(V2)",
+        "let ylo_r = real(a[0])",
+        "let ylo_i = imag(a[0])",
+        "let yhi_r = real(a[5])",
+        "let yhi_i = imag(a[5])",
+        "let g3 = real(i(V2)[3])",
+        'echo "ylo_r = $&ylo_r"',
+        'echo "ylo_i = $&ylo_i"',
+        'echo "yhi_r = $&yhi_r"',
+        'echo "yhi_i = $&yhi_i"',
+        'echo "g3 = $&g3"',
+        "alter V1 ac = 0",
+        "alter V2 ac = 1",
+        "ac dec 1 10k 1g",
+        "let b = -i(V2) - i(V1)",
+        "let b3 = imag(b[3])",
+        'echo "b3 = $&b3"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    result = run(folder, text)
+    return filter_from_admittances(echoed(result, ["ylo_r", "ylo_i", "yhi_r", "yhi_i", "g3", "b3"]))
+
+
+def filter_from_admittances(y):
+    """r1, c1, c2, r3, c3 from Y11 + Y21 at 10 kHz and 1 GHz, -Y21 and Y22 + Y12 at 10 MHz."""
+    w_lo, w_mid, w_hi = 2 * np.pi * 10e3, 2 * np.pi * 10e6, 2 * np.pi * 1e9
+    if y["g3"] <= 0 or y["b3"] <= 0 or y["yhi_r"] <= 0 or y["ylo_i"] <= 0:
+        raise BenchError(f"filter admittances of the wrong sign: {y}")
+    r3, c3 = 1.0 / y["g3"], y["b3"] / w_mid
+    y_lo, y_hi = complex(y["ylo_r"], y["ylo_i"]), complex(y["yhi_r"], y["yhi_i"])
+    c2 = 0.0
+    for _ in range(4):
+        z_hi = 1.0 / (y_hi - 1j * w_hi * c2)
+        z_lo = 1.0 / (y_lo - 1j * w_lo * c2)
+        r1, c1 = z_hi.real, -1.0 / (w_lo * z_lo.imag)
+        c2 = (y_hi - 1.0 / (r1 + 1.0 / (1j * w_hi * c1))).imag / w_hi
+    values = {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+    if not all(np.isfinite(v) and v > 0 for v in values.values()):
+        raise BenchError(f"filter values not positive: {values}")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Loaded qvco: C_VTUNE, feed resistance and start time
+# -----------------------------------------------------------------------------
+def off_grid(t):
+    """t moved a third of a step off the time-step grid.
+
+    A source corner that lands exactly on a multiple of the maximum step
+    stopped a run with "timestep too small" at the second band's step.
+    """
+    return (round(t / MAX_STEP) + 1 / 3) * MAX_STEP
+
+
+def gray_order(bands):
+    """bands in the order of a Gray count, so that most switches toggle one low bit."""
+    rank = {code ^ (code >> 1): k for k, code in enumerate(range(32))}
+    return sorted(bands, key=lambda band: rank[band])
+
+
+def cv_schedule(bands):
+    """(band, t_band, t_up, t_down) for each band, and the stop time.
+
+    A switch of the two upper bank bits moves the tank amplitude for about
+    15 ns, so it gets the long settle.
+    """
+    plan, t, previous = [], CV_START, None
+    for band in bands:
+        toggled = 0 if previous is None else band ^ previous
+        large = toggled & 0b11000 or bin(toggled).count("1") > 1
+        t_up = t + (CV_SETTLE_LONG if large else CV_SETTLE)
+        t_down = t_up + CV_HOLD
+        plan.append((band, off_grid(t), off_grid(t_up), off_grid(t_down)))
+        t = t_down + CV_HOLD
+        previous = band
+    return plan, t
+
+
+def qvco_deck(env, bands, vtune, start=False):
+    """The loaded qvco stepped through bands, VTUNE stepped in each.
+
+    With start, the deck is the start-up run instead: one band, PD falling at
+    PD_RELEASE, small kicks every nanosecond standing in for the noise that
+    starts the tank, START_LIMIT long.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    plan, stop = cv_schedule(bands)
+    if start:
+        plan, stop = [(bands[0], 0.0, START_LIMIT, START_LIMIT)], START_LIMIT
+    lines = [
+        f"qvco C_VTUNE, {env['SIGNOFF_CORNER']} at {env['SIGNOFF_TEMP']} C",
+        *includes(env),
+        f"Vdd   vdd 0 {vdd}",
+        f"Vpdn  pdn 0 {vdd}",
+        "Xbias vdd 0 pdn ivco icml icp ibuf vcala vcalm vcalb bias",
+        "Xicp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3",
+        "* PD through the logic's 1k",
+        (f"Vpd   pdsrc 0 PWL(0 {vdd} {PD_RELEASE:.4e} {vdd} {PD_RELEASE + 50e-12:.4e} 0)"
+         if start else "Vpd   pdsrc 0 0"),
+        "Rpd   pdsrc pd 1k",
+        "* band code through the logic's 1k, one band after another",
+    ]
+    for bit in range(5):
+        points = []
+        for k, (band, t_band, _, _) in enumerate(plan):
+            level = vdd if (band >> bit) & 1 else 0.0
+            if k == 0:
+                points.append((0.0, level))
+            else:
+                points += [(t_band, points[-1][1]), (t_band + 50e-12, level)]
+        pwl = " ".join(f"{a:.5e} {b:.3f}" for a, b in points)
+        lines += [f"Vb{bit} bsrc{bit} 0 PWL({pwl})", f"Rb{bit} bsrc{bit} b{bit} 1k"]
+    # smooth VTUNE edges centred CV_RAMP after each window start: a PWL
+    # corner here stopped runs with "timestep too small"
+    width = CV_RAMP / 4
+    terms = []
+    for _, _, t_up, t_down in ([] if start else plan):
+        terms.append(f"+tanh((time-{t_up + CV_RAMP:.6e})/{width:.3e})")
+        terms.append(f"-tanh((time-{t_down + CV_RAMP:.6e})/{width:.3e})")
+    lines += [
+        "* VTUNE from a stiff source, ammeter at the pin",
+        f"Bvt   tsrc 0 V = {vtune:.4f} + {CV_STEP / 2:.4f}*(0",
+        *[f"+ {term}" for term in terms],
+        "+ )",
+        f"Rtune tsrc vtsrc {CV_SOURCE_OHM:g}",
+        "Vcv   vtsrc vtune 0",
+        "Xqvco vdd 0 ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
+        "Xli   ip in 0 coil",
+        "Xlq   qp qn 0 coil",
+        "Xbip  vdd 0 ip loip pd buf",
+        "Xbin  vdd 0 in loin pd buf",
+        "Xbqp  vdd 0 qp loqp pd buf",
+        "Xbqn  vdd 0 qn loqn pd buf",
+        "Cloip loip 0 30f",
+        "Cloin loin 0 30f",
+        "Cloqp loqp 0 30f",
+        "Cloqn loqn 0 30f",
+        "Xdiv  vdd 0 ip in d2ip d2in d2qp d2qn icml pd div2",
+        "Xtwin vdd 0 qp qn t2ip t2in t2qp t2qn icml pd div2",
+        "Xc2c  vdd 0 d2ip ck2g pd buf",
+        "Cck2g ck2g 0 15f",
+        START_NOISE if start else RUN_KICK,
+        ".options method=trap",
+        ".save v(ip) v(in) i(Vcv)",
+        f".tran {MAX_STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p",
+        ".control",
+        "run",
+        "let diff = v(ip) - v(in)",
+        "wrdata wave.txt diff i(Vcv)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", plan
+
+
+def charge(time, current, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 10:
+        raise waves.MeasureError(f"too few samples in {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
+    return np.cumsum(np.concatenate([[0.0], np.diff(time[mask]) * 0.5
+                                     * (current[mask][1:] + current[mask][:-1])])), time[mask]
+
+
+def window_mean(time, current, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 10:
+        raise waves.MeasureError(f"too few samples in {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
+    return float(np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def step_response(time, current, t_step, hold):
+    """Charge into the pin over one VTUNE step and its time constant.
+
+    The pin also carries a slow drift (the tank's common mode still settles
+    and moves the varactors' gates), taken off as a straight line between
+    the current before the step and at the end of the window. The time
+    constant is the area between the settled charge and the charge curve
+    over the settled charge, less the delay of the source edge's centre.
+    """
+    before = window_mean(time, current, t_step - BASELINE_SPAN, t_step)
+    after = window_mean(time, current, t_step + hold - BASELINE_SPAN, t_step + hold)
+    slope = (after - before) / hold
+    drift = before + slope * (time - t_step + BASELINE_SPAN / 2)
+    q, t = charge(time, current - drift, t_step, t_step + hold)
+    settled = q[-1]
+    if settled == 0:
+        raise waves.MeasureError(f"no charge into VTUNE at {t_step * 1e9:.2f} ns")
+    area = np.sum(np.diff(t) * 0.5 * ((1 - q[1:] / settled) + (1 - q[:-1] / settled)))
+    return settled, area - CV_RAMP
+
+
+def cv_figures(time, current, plan):
+    """C_VTUNE (F) and the feed time constant (s) of each band of the plan."""
+    result = {}
+    for band, _, t_up, t_down in plan:
+        q_up, tau_up = step_response(time, current, t_up, CV_HOLD)
+        q_down, tau_down = step_response(time, current, t_down, CV_HOLD)
+        # the ammeter reads current into the pin, so a rising VTUNE draws positive charge
+        c = (q_up - q_down) / (2 * CV_STEP)
+        if not c > 0:
+            raise waves.MeasureError(f"band {band}: C_VTUNE {c:.3e} F not positive")
+        result[band] = (c, 0.5 * (tau_up + tau_down))
+    return result
+
+
+def read_wave(folder, columns):
+    data = np.loadtxt(os.path.join(folder, "wave.txt"), ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise BenchError(f"{folder}/wave.txt: {data.shape[1]} columns, expected {2 * columns}")
+    step = np.diff(data[:, 0])
+    return data[np.append(step > 0, True)]
+
+
+def qvco_figures(env, folder, bands, vtune, first):
+    """C_VTUNE and r_feed of each band from one transient, the tank running from t = 0.
+
+    The tank starts in band first and then walks the other bands in a Gray count.
+    """
+    if first not in bands:
+        raise BenchError(f"start band {first} is not among the bands {list(bands)}")
+    order = [first] + gray_order([b for b in bands if b != first])
+    text, plan = qvco_deck(env, order, vtune)
+    run(folder, text, outputs=["wave.txt"])
+    data = read_wave(folder, 2)
+    time, diff, current = data[:, 0], data[:, 1], data[:, 3]
+    per_band = cv_figures(time, current, plan)
+    swings = {}
+    for band, _, t_up, _ in plan:
+        swings[band] = float(np.max(np.abs(diff[(time > t_up - 2e-9) & (time < t_up)])))
+        if swings[band] < MIN_SWING:
+            raise BenchError(f"band {band}: tank swing {swings[band]:.3f} V before its VTUNE step")
+    feeds = [tau / c - CV_SOURCE_OHM for c, tau in per_band.values()]
+    if not all(r > 0 for r in feeds):
+        raise BenchError(f"feed resistance not positive: {feeds}")
+    return ({band: c for band, (c, _) in per_band.items()}, float(np.median(feeds)),
+            swings[first])
+
+
+def start_figure(env, folder, band, vtune, settled):
+    """PD falling to 90% of the settled swing, from noise-sized kicks."""
+    text, _ = qvco_deck(env, [band], vtune, start=True)
+    run(folder, text, outputs=["wave.txt"])
+    data = read_wave(folder, 2)
+    reached = first_cycle_reaching(data[:, 0], data[:, 1], 0.9 * settled)
+    if reached is None:
+        raise BadValue(f"band {band}: the tank did not reach 90% of its {settled:.3f} V swing "
+                       f"within {START_LIMIT * 1e9:.0f} ns of PD falling")
+    return reached - (PD_RELEASE + 25e-12)
+
+
+def first_cycle_reaching(time, diff, level):
+    """End of the first cycle whose peak |diff| reaches level, or None."""
+    edges = waves.crossings(time, diff, 0.0)
+    for a, b in zip(edges[:-1], edges[1:]):
+        mask = (time >= a) & (time <= b)
+        if np.any(mask) and np.max(np.abs(diff[mask])) >= level:
+            return float(b)
+    return None
+
+
+# -----------------------------------------------------------------------------
+# div16 restart
+# -----------------------------------------------------------------------------
+def restart_latency(env, folder):
+    """2 GHz cycles from the RSTB release to FB's first rising edge (div16_tb.sp)."""
+    with open(os.path.join(ROOT, "benches", "div16_tb.sp")) as handle:
+        text = handle.read()
+    swaps = [(".include header.spice", "\n".join(includes(env, coil=False))),
+             (".include cells.spice", ""),
+             ("foreach fmhz 2000 500 3000", "foreach fmhz 2000")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise BenchError(f"div16_tb.sp: expected one `{old}`")
+        text = text.replace(old, new)
+    result = run(folder, text)
+    return echoed(result, ["latency_cycles_2000"])["latency_cycles_2000"]
+
+
+# -----------------------------------------------------------------------------
+# Tuning table and the bands judged
+# -----------------------------------------------------------------------------
+def tuning_table(env, folder, codes, levels):
+    curves = part("tuning", "curves")
+    os.makedirs(folder, exist_ok=True)
+    table = curves({**env, "SIGNOFF_DIR": folder}, folder, list(codes), list(levels), 1)
+    missing = [c for c in codes if c not in table]
+    if missing:
+        raise BenchError(f"tuning curves missing codes {missing}")
+    for code in codes:
+        if len(table[code]) != len(levels):
+            raise BenchError(f"code {code}: {len(table[code])} frequencies for {len(levels)} levels")
+    return {code: [float(f) for f in table[code]] for code in codes}
+
+
+def judged_bands(levels, table, bias, k_target):
+    curves = {b: bandlib.Curve(levels, table[b], b) for b in table}
+    rows = bandlib.judged(curves, bias["vcal_a"], bias["vcal_m"], bias["vcal_b"], F_REF, k_target)
+    return rows, sorted({r["band"] for r in rows})
+
+
+PUMP_NAMES = ("i_unit", *(f"icp_up_bit{k}" for k in range(5)),
+              *(f"icp_dn_bit{k}" for k in range(5)), "q_offset", "t_reset", "t_pfd")
+
+
+def pump_values(env, folder, v_out, standby=True):
+    """The pump's figures, with i_leak and t_wake when standby is asked for.
+
+    t_wake is None when the pump is not matched within its wake window.
+    """
+    measure = part("pump", "pump_figures" if standby else "lock_figures")
+    figures = measure(env, folder, v_out)
+    names = PUMP_NAMES + (("i_leak", "t_wake") if standby else ())
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise BenchError(f"the pump bench gave no {', '.join(missing)}")
+    return {n: None if figures[n] is None else float(figures[n]) for n in names}
+
+
+# -----------------------------------------------------------------------------
+# RNM runner
+# -----------------------------------------------------------------------------
+def rnm(params_path, case, names, extra=(), folder=None):
+    script = os.path.join(ROOT, "model", "rnm.py")
+    if not os.path.isfile(script):
+        raise BenchError("model/rnm.py is missing")
+    command = [sys.executable, script, params_path, "--case", case, *extra]
+    try:
+        proc = subprocess.run(command, capture_output=True, text=True, cwd=folder or ROOT,
+                              timeout=RNM_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"rnm.py --case {case} did not finish") from None
+    if proc.returncode != 0:
+        raise BenchError(f"rnm.py --case {case} exited {proc.returncode}: {proc.stderr.strip()[-400:]}")
+    found = dict(re.findall(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", proc.stdout))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"rnm.py --case {case} printed no {', '.join(missing)}")
+    return {n: float(found[n]) for n in names}
+
+
+# -----------------------------------------------------------------------------
+# Bench model
+# -----------------------------------------------------------------------------
+def preflight(corner, bench):
+    """Every part that the bench calls, before any simulation is spent."""
+    k_target = bandlib.read_k_target(looplib.CONTROL)
+    part("tuning", "curves")
+    part("pump", "pump_figures" if bench == "model" else "lock_figures")
+    if not os.path.isfile(os.path.join(ROOT, "model", "rnm.py")):
+        raise BenchError("model/rnm.py is missing")
+    if bench == "model" and corner == "tt":
+        part("noise", "rj_estimate")
+    return k_target
+
+
+def corner_params(env, bias, levels, table, filt, cv, r_feed, pump):
+    values = {"f_ref": F_REF, "n_div": N_DIV, "vdd": float(env["SIGNOFF_VDD"]),
+              "temp": float(env["SIGNOFF_TEMP"]),
+              "vcal_a": bias["vcal_a"], "vcal_m": bias["vcal_m"], "vcal_b": bias["vcal_b"]}
+    values.update(pump)
+    values.update(filt)
+    values["r_feed"] = r_feed
+    values.update(paramlib.table_values(levels, table))
+    values.update({f"cv_{b}": c for b, c in sorted(cv.items())})
+    return values
+
+
+def print_figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def bench_model(env):
+    work = env["SIGNOFF_DIR"]
+    corner = env["SIGNOFF_CORNER"]
+    started = time.process_time()
+    cpu = CpuLedger()
+    left_out = {}               # figure: why it is not printed
+    k_target = preflight(corner, "model")
+    print(f"K_TARGET = {k_target}")
+
+    # short runs first, so that a part that fails costs little
+    bias = bias_levels(env, os.path.join(work, "bias"))
+    for name in ("vcal_a", "vcal_m", "vcal_b"):
+        print(f"{name} = {bias[name]:.4f}")
+    cpu.mark("bias")
+    pump = pump_values(env, os.path.join(work, "pump"), bias["vcal_m"])
+    if pump["t_wake"] is None:
+        reason = "the pump is not matched within its wake window (pump_figures), so t_wake is bad"
+        left_out.update(coldstart_us=reason, relock_us=reason, relock_lol=reason)
+    cpu.mark("pump")
+    pump["n_restart"] = restart_latency(env, os.path.join(work, "div16"))
+    cpu.mark("div16")
+    filt = filter_values(env, os.path.join(work, "filter"))
+    cpu.mark("filter")
+
+    # every band at the calibration levels, the bands judged on a finer grid
+    levels = grid_for(bias)
+    table = tuning_table(env, os.path.join(work, "tuning"), range(32), levels)
+    rows, judged = judged_bands(levels, table, bias, k_target)
+    print(f"bands judged: {' '.join(str(b) for b in judged)}")
+    cpu.mark("tuning")
+    fine_levels = fine_grid_for(bias)
+    fine = tuning_table(env, os.path.join(work, "tuning_fine"), judged,
+                        [v for v in fine_levels if v not in levels])
+    fine = {b: merged(levels, table[b], fine_levels, fine[b]) for b in judged}
+    cpu.mark("tuning_fine")
+    start_band = bandlib.pick_band({b: bandlib.Curve(levels, table[b], b) for b in table},
+                                   bias["vcal_m"], F_TARGET)
+    cv, r_feed, amplitude = qvco_figures(env, os.path.join(work, "qvco"),
+                                         sorted(set(judged) | {start_band}),
+                                         bias["vcal_m"], start_band)
+    cpu.mark("c_vtune")
+    values = corner_params(env, bias, levels, table, filt, cv, r_feed, pump)
+    values.update(paramlib.table_values(fine_levels, fine, fine=True))
+    for name in ("r1", "c1", "c2", "r3", "c3", "r_feed", "i_unit", "n_restart",
+                 "q_offset", "t_reset", "t_pfd", "i_leak", "t_wake"):
+        if values[name] is not None:
+            print(f"{name} = {values[name]:.5g}")
+    print(f"tank_swing_v = {amplitude:.4f}")
+    print(f"start band: {start_band}")
+
+    # loop model over the judged bands
+    points = looplib.evaluate({n: v for n, v in values.items() if v is not None}, k_target)
+    print(looplib.table(points))
+    for name, value in looplib.summary(points).items():
+        print_figure(name, value)
+    cpu.mark("loop_model")
+
+    # the start time completes the parameter set that the RNM reads
+    try:
+        values["t_start"] = start_figure(env, os.path.join(work, "start"), start_band,
+                                         bias["vcal_m"], amplitude)
+        print(f"t_start = {values['t_start']:.5g}")
+    except BadValue as problem:
+        values["t_start"] = None
+        reason = f"the qvco does not start within its window, so t_start is bad: {problem}"
+        for name in ("coldstart_us", "relock_us", "relock_lol"):
+            left_out.setdefault(name, reason)
+    cpu.mark("start")
+    params_path = os.path.join(work, "params.txt")
+    bad = sorted(n for n, v in values.items() if v is None)
+    paramlib.write(params_path, {n: v for n, v in values.items() if v is not None}, comments=[
+        f"Posqua model parameters, corner {corner}, measured by the model bench",
+        "(benches/closed_loop.py --bench model) on transistors, schematic netlists",
+        *([f"left out as measured bad: {', '.join(bad)}"] if bad else [])])
+    values = paramlib.read(params_path, [n for n in paramlib.SCALARS if n not in bad])
+
+    # RNM runs, unless a parameter they read is bad
+    if "coldstart_us" not in left_out:
+        cold = rnm(params_path, "coldstart", ["coldstart_us"])
+        print_figure("coldstart_us", cold["coldstart_us"], 3)
+        cpu.mark("rnm_coldstart")
+    if "relock_us" not in left_out:
+        relock = rnm(params_path, "relock", ["relock_us", "relock_lol"])
+        print_figure("relock_us", relock["relock_us"], 3)
+        print_figure("relock_lol", int(relock["relock_lol"]))
+        cpu.mark("rnm_relock")
+
+    if corner == "tt":
+        estimate = part("noise", "rj_estimate")(env, os.path.join(work, "noise"), values)
+        if "rj_ps" not in estimate:
+            raise BenchError("rj_estimate gave no rj_ps")
+        print_figure("rj_ps", float(estimate["rj_ps"]), 4)
+        cpu.mark("noise")
+        # the trim at one temperature extreme, the loop at the other
+        cross_temperature(env, work, judged, k_target, values, bias, cpu)
+
+    cpu.report()
+    print(f"cpu_minutes = {cpu_minutes(started):.2f}")
+    for name, reason in left_out.items():
+        print(f"closed_loop.py: {name} not given: {reason}", file=sys.stderr)
+    return 0
+
+
+def merged(levels, freqs, more_levels, more_freqs):
+    """One band's frequencies on the union of two grids, ascending."""
+    found = dict(zip(levels, freqs))
+    extra = [v for v in more_levels if v not in found]
+    if len(extra) != len(more_freqs):
+        raise BenchError(f"{len(more_freqs)} frequencies for the levels {extra}")
+    found.update(zip(extra, more_freqs))
+    return [found[v] for v in sorted(found)]
+
+
+def cross_temperature(env, work, judged, k_target, values, bias, cpu):
+    """bw and margin at each extreme with the code trimmed at the other.
+
+    At each extreme the bias levels and unit current, the filter, and the
+    bands judged at the corner with one each side on the three calibration
+    levels, widened while a pick falls on the edge of the bands measured;
+    C_VTUNE of the bands judged at either extreme.
+    """
+    ratio = {}
+    sets = {}
+    for temp in (TEMP_COLD, TEMP_HOT):
+        low, high = max(0, min(judged) - TEMP_BANDS), min(31, max(judged) + TEMP_BANDS)
+        hot_env = at_temperature(env, temp)
+        folder = hot_env["SIGNOFF_DIR"]
+        t_bias = bias_levels(hot_env, os.path.join(folder, "bias"))
+        t_levels = grid_for(t_bias)
+        table = {}
+        while True:
+            todo = [c for c in range(low, high + 1) if c not in table]
+            table.update(tuning_table(hot_env, os.path.join(folder, f"tuning_{low}_{high}"),
+                                      todo, t_levels))
+            _, t_judged = judged_bands(t_levels, table, t_bias, k_target)
+            # a pick at the edge of the bands measured may have a nearer band outside
+            grow_low = min(t_judged) == low and low > 0
+            grow_high = max(t_judged) == high and high < 31
+            if not (grow_low or grow_high):
+                break
+            low = max(0, low - TEMP_BANDS) if grow_low else low
+            high = min(31, high + TEMP_BANDS) if grow_high else high
+        filt = filter_values(hot_env, os.path.join(folder, "filter"))
+        ratio[temp] = t_bias["i_bias_cp"] / bias["i_bias_cp"]
+        sets[temp] = (hot_env, t_bias, t_levels, table, filt, t_judged)
+    cpu.mark("xtemp_tuning")
+    needed = sorted(set(sets[TEMP_COLD][5]) | set(sets[TEMP_HOT][5]))
+    params = {}
+    for temp, (hot_env, t_bias, t_levels, table, filt, _) in sets.items():
+        folder = hot_env["SIGNOFF_DIR"]
+        todo = [c for c in needed if c not in table]
+        if todo:
+            table.update(tuning_table(hot_env, os.path.join(folder, "tuning_other"), todo,
+                                      t_levels))
+        cv, r_feed, _ = qvco_figures(hot_env, os.path.join(folder, "qvco"), needed,
+                                        t_bias["vcal_m"], needed[len(needed) // 2])
+        # the pump mirrors the bias block's icp output: the bit currents scale with it
+        pump = {name: values[name] * ratio[temp] for name in
+                ["i_unit", *(f"icp_up_bit{k}" for k in range(5)),
+                 *(f"icp_dn_bit{k}" for k in range(5))]}
+        for name in ("q_offset", "t_reset", "t_pfd"):
+            pump[name] = values[name]
+        t_values = corner_params(hot_env, t_bias, t_levels, table, filt, cv, r_feed, pump)
+        path = os.path.join(work, f"params_{'cold' if temp < 0 else 'hot'}.txt")
+        paramlib.write(path, t_values, comments=[
+            f"Posqua model parameters at {temp:g} C, corner {env['SIGNOFF_CORNER']} process and supply,",
+            "for the loop across temperature (model bench); pump currents scaled by the bias"])
+        params[temp] = paramlib.read(path, paramlib.LOOP + ("vcal_a", "vcal_m", "vcal_b"))
+        print(f"i_unit_ratio_{'cold' if temp < 0 else 'hot'} = {ratio[temp]:.4f}")
+    cpu.mark("xtemp_c_vtune")
+    points = []
+    for trimmed, running in ((TEMP_COLD, TEMP_HOT), (TEMP_HOT, TEMP_COLD)):
+        rows = looplib.cross_temperature(params[trimmed], params[running], k_target)
+        print(f"trimmed at {trimmed:g} C, run at {running:g} C")
+        print(looplib.table(rows))
+        points += rows
+    print_figure("bw_xtemp_min_mhz", min(r["fc"] for r in points) / 1e6)
+    print_figure("bw_xtemp_max_mhz", max(r["fc"] for r in points) / 1e6)
+    print_figure("pm_xtemp_min_deg", min(r["pm"] for r in points))
+
+
+def cpu_minutes(started):
+    """CPU of this process and every finished child (ngspice, the RNM)."""
+    children = os.times()
+    return (time.process_time() - started + children.children_user
+            + children.children_system) / 60.0
+
+
+# -----------------------------------------------------------------------------
+# Bench loop: the whole transistor loop
 # -----------------------------------------------------------------------------
 def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
          t_rstb=None, waves_file="waves.txt", probes=None):
@@ -81,27 +825,21 @@ def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
 
     mode "open":   VTUNE preset and floating on the filter, pump idle.
     mode "closed": as open, then EN rises at t_en.
-    mode "op":     the operating point alone, printing the probes.
     """
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
-        f"* Posqua loop bench, {env['SIGNOFF_CORNER']}, {mode}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/coil.sp",
+        f"Posqua loop bench, {env['SIGNOFF_CORNER']}, {mode}",
+        *includes(env),
         f".include {ROOT}/spice/posqua_top.sp",
         "",
         "* supply and static controls",
         f"Vdd  vdd 0 {vdd}",
         "Vss  vss 0 0",
     ]
-    bits = [(band >> k) & 1 for k in range(4, -1, -1)]
-    codes = [(pump >> k) & 1 for k in range(4, -1, -1)]
     static = {"pd_n": 1, "pd": 0, "cal": 0, "cs1": 0, "cs0": 0}
-    for k, b in enumerate(bits):
-        static[f"b{4 - k}"] = b
-    for k, c in enumerate(codes):
-        static[f"c{4 - k}"] = c
+    for k in range(5):
+        static[f"b{k}"] = (band >> k) & 1
+        static[f"c{k}"] = (pump >> k) & 1
     for name, level in static.items():
         lines.append(f"R{name} {name} {'vdd' if level else 'vss'} 1k")
 
@@ -134,222 +872,143 @@ def deck(env, *, band, pump, vtune, mode, t_stop, ref_delay=None, t_en=None,
     lines.append(".ic v(xtop.qp)={0:.4f} v(xtop.qn)={1:.4f}".format(*KICK_Q))
 
     vectors = probes or ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)"]
-    if mode == "op":
-        analysis = ["op", "print " + " ".join(vectors)]
-    else:
-        analysis = [f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
-                    f"wrdata {waves_file} " + " ".join(vectors)]
-    lines += ["", ".control", "set num_threads=1", "option method=trap klu"]
-    lines += analysis + ["rusage time", ".endc", ".end"]
+    lines += ["", ".control", "option method=trap klu",
+              f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
+              f"wrdata {waves_file} " + " ".join(vectors),
+              "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-STAIR = 12e-9          # per VTUNE level after the first
-SEARCH_FIRST = 40e-9   # oscillator start and bias settling
-COUNT_SPAN = 6e-9      # cycles counted at the end of each level
-KICK_I = (1.05, 0.75)  # start the I tank with a differential kick
-KICK_Q = (0.90, 0.90)
-
-
-def run(env, name, text):
-    folder = os.path.join(env["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    if proc.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|timestep too small", log):
-        raise BenchError(f"ngspice failed in {folder} (see run.log)")
-    return folder, analysis_time(log, folder)
-
-
-def analysis_time(log, folder):
-    """ngspice's own analysis time; the run-time projection rests on it."""
-    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if not match:
+def run_timed(folder, text, outputs=("waves.txt",)):
+    result = run(folder, text, outputs=list(outputs))
+    if result.analysis_s is None:
         raise BenchError(f"no analysis time in {folder}/run.log")
-    return float(match.group(1))
-
-
-# -----------------------------------------------------------------------------
-# Band and lock voltage
-# -----------------------------------------------------------------------------
-def tank_deck(env, band, levels, t_first):
-    """The qvco with its bias and every load it has in the top level, VTUNE forced.
-
-    Levels are held STAIR long after a first level of t_first, in which the
-    oscillator starts and its bias settles.
-    """
-    vdd = float(env["SIGNOFF_VDD"])
-    bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    lines = [
-        f"* Posqua band search, {env['SIGNOFF_CORNER']}, band {band}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/coil.sp",
-        f"Vdd  vdd 0 {vdd}",
-        "Vss  vss 0 0",
-        "Vpd  pd 0 0",
-        "Vpdn pd_n 0 {0}".format(vdd),
-        "Xbias vdd vss pd_n ivco icml icp ibuf vcal_a vcal_m vcal_b bias",
-        "Xcpin icp icp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    ]
-    lines += [f"R{name} {name} {'vdd' if level else 'vss'} 1k" for name, level in bits.items()]
-    points = [(0.0, levels[0])]
-    t = t_first
-    points.append((t, levels[0]))
-    for v in levels[1:]:
-        points.append((t + 0.2e-9, v))
-        t += STAIR
-        points.append((t, v))
-    lines += [
-        "Vtune vtune_s 0 PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in points) + ")",
-        "Rtune vtune_s vtune 10",
-        "Xqvco  vdd vss ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
-        "Xcoili ip in vss coil",
-        "Xcoilq qp qn vss coil",
-        "Xbi  vdd vss ip lo_i  pd buf",
-        "Xbib vdd vss in lo_ib pd buf",
-        "Xbq  vdd vss qp lo_q  pd buf",
-        "Xbqb vdd vss qn lo_qb pd buf",
-        "Cli lo_i vss 30f",
-        "Clib lo_ib vss 30f",
-        "Clq lo_q vss 30f",
-        "Clqb lo_qb vss 30f",
-        "Xd2  vdd vss ip in d2ip d2in d2qp d2qn icml pd div2",
-        "Xd2t vdd vss qp qn t2ip t2in t2qp t2qn icml pd div2",
-        "Xc2c vdd vss d2ip ck2g pd buf",
-        "Cck ck2g vss 15f",
-        "Cwip ip vss 8f",
-        "Cwin in vss 8f",
-        "Cwqp qp vss 8f",
-        "Cwqn qn vss 8f",
-        ".ic v(ip)={0:.4f} v(in)={1:.4f}".format(*KICK_I),
-        ".ic v(qp)={0:.4f} v(qn)={1:.4f}".format(*KICK_Q),
-        ".control",
-        "set num_threads=1",
-        "option method=trap klu",
-        f"tran 1p {t:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata waves.txt v(ip)-v(in)",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", t
-
-
-def measure_band(env, band, levels, tag, t_first=SEARCH_FIRST):
-    text, _ = tank_deck(env, band, levels, t_first)
-    folder, _ = run(env, f"band_{tag}", text)
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["tank"])
-    edges = waves.crossings(t, v["tank"], 0.0)
-    result = []
-    ends = [t_first] + [t_first + STAIR * (k + 1) for k in range(len(levels) - 1)]
-    for end in ends:
-        e = edges[(edges >= end - COUNT_SPAN) & (edges <= end)]
-        if e.size < 20:
-            raise waves.MeasureError(f"{folder}: {e.size} cycles before {end * 1e9:.1f} ns, "
-                                     "oscillator not running")
-        result.append((e.size - 1) / (e[-1] - e[0]))
     return result
 
 
-def vcal_m(env):
-    """The bias block's V_CAL_M, where the calibration searches the bands."""
-    text = deck(env, band=16, pump=16, vtune=0.85, mode="op", t_stop=0,
-                probes=["v(xtop.vcal_m)"])
-    folder, _ = run(env, "vcal", text)
-    with open(os.path.join(folder, "run.log")) as handle:
-        match = re.search(r"v\(xtop\.vcal_m\)\s*=\s*([-+0-9.eE]+)", handle.read())
-    if not match:
-        raise BenchError("vcal_m not printed by the operating point")
-    return float(match.group(1))
+def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
+    """Pump idle: FB edges, the oscillator frequency and the REF path delay."""
+    t_stop = t_rstb + FIRST_EDGE_MAX
+    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_stop,
+                t_rstb=t_rstb)
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    result = run_timed(folder, text)
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["ref", "fb", "tank", "vtune"])
+    fb = waves.crossings(t, v["fb"], vdd / 2)
+    fb = fb[fb > t_rstb]
+    if fb.size < 1:
+        raise BenchError(f"{name}: no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
+    vco = waves.crossings(t, v["tank"], 0.0)
+    span = vco[vco > t_stop - COUNT_SPAN]
+    if span.size < 20:
+        raise BenchError(f"{name}: oscillator not running at the end of the pre-run")
+    ref = waves.crossings(t, v["ref"], vdd / 2)
+    if ref.size < 1:
+        raise BenchError(f"{name}: no REF edge")
+    return {
+        "fb": fb,
+        "f_osc": (span.size - 1) / (span[-1] - span[0]),
+        "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
+        "cycle_cpu": result.analysis_s / (t_stop / T_REF),
+    }
 
 
-def parallel(jobs):
-    """Run measure_band jobs two at a time, one run folder each."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: measure_band(*job), jobs))
+def standby_power(env, band, pump, vdd):
+    """Supply power with PD high, EN low and the divider in reset."""
+    text = deck(env, band=band, pump=pump, vtune=0.85, mode="open", t_stop=3e-9,
+                probes=["i(vdd)"])
+    if text.count("Rpd pd vss 1k") != 1:
+        raise BenchError("standby deck: PD control line not found")
+    text = text.replace("Rpd pd vss 1k", "Rpd pd vdd 1k")
+    folder = os.path.join(env["SIGNOFF_DIR"], "standby")
+    run_timed(folder, text)
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["idd"])
+    return float(-np.mean(v["idd"][t >= 2e-9]) * vdd * 1e3)
 
 
-def search_band(env, v_mid):
-    """The band nearest 4.000 GHz at v_mid, either side.
-
-    The bank adds capacitance linearly with the code, so 1/f^2 is close to
-    linear in the code: both ends of the bank give a first guess, which is
-    then measured with its neighbour on the far side of the target.
-    """
-    f_ends = parallel([(env, 0, [v_mid], "code00"), (env, 31, [v_mid], "code31")])
-    f0, f31 = f_ends[0][0], f_ends[1][0]
-    trace = {0: f0, 31: f31}
-    if not f31 <= F_TARGET <= f0:
-        raise BenchError(f"4.000 GHz outside the bank at {v_mid:.3f} V: "
-                         f"{f31 / 1e9:.4f} to {f0 / 1e9:.4f} GHz")
-    guess = (F_TARGET ** -2 - f0 ** -2) / (f31 ** -2 - f0 ** -2) * 31
-    for _ in range(4):
-        low = int(min(max(math.floor(guess), 0), 30))
-        todo = [c for c in (low, low + 1) if c not in trace]
-        for code, f in zip(todo, parallel([(env, c, [v_mid], f"code{c:02d}") for c in todo])):
-            trace[code] = f[0]
-        if trace[low] < F_TARGET and low > 0:
-            guess = low - 1
-        elif trace[low + 1] > F_TARGET and low < 30:
-            guess = low + 1
-        else:
-            break
-    else:
-        raise BenchError(f"band search did not bracket 4.000 GHz: {trace}")
-    band = min((low, low + 1), key=lambda c: abs(trace[c] - F_TARGET))
-    return band, trace[band], sorted(trace.items())
+def locked_band(env, work, bias, k_target):
+    """The band the calibration picks for 4.000 GHz, its curve, lock VTUNE and code."""
+    picks = tuning_table(env, os.path.join(work, "search"), range(32), [bias["vcal_m"]])
+    band = min(sorted(picks), key=lambda b: abs(picks[b][0] - F_TARGET))
+    m, a, b = bias["vcal_m"], bias["vcal_a"], bias["vcal_b"]
+    levels = [a - GRID_MARGIN, a, (a + m) / 2, m, (m + b) / 2, b, b + GRID_MARGIN]
+    table = tuning_table(env, os.path.join(work, "stair"), [band], levels)
+    curve = bandlib.Curve(levels, table[band], band)
+    code, dcount, secant = bandlib.trim(curve, a, b, F_REF, k_target)
+    v_lock = curve.vtune_at(F_TARGET)
+    return band, levels, table, curve, code, dcount, v_lock
 
 
-def lock_voltage(env, band, v_mid):
-    levels = [v_mid - 0.2, v_mid - 0.1, v_mid, v_mid + 0.1, v_mid + 0.2]
-    freqs = measure_band(env, band, levels, "stair")
-    f = np.array(freqs)
-    if np.any(np.diff(f) <= 0):
-        raise BenchError(f"band {band}: frequency not rising with VTUNE: {freqs}")
-    if not f[0] <= F_TARGET <= f[-1]:
-        raise BenchError(f"band {band}: 4.000 GHz outside {f[0] / 1e9:.4f} to {f[-1] / 1e9:.4f} GHz")
-    v_lock = float(np.interp(F_TARGET, f, levels))
-    k = int(np.clip(np.searchsorted(f, F_TARGET), 1, len(levels) - 1))
-    kvco = (f[k] - f[k - 1]) / (levels[k] - levels[k - 1])
-    return v_lock, float(kvco), list(zip(levels, freqs))
+def agreement(transistor, model):
+    """Largest per-cycle difference over the compared cycles, % of the first error."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    compared = min(transistor.size, model.size)
+    if compared < 2:
+        raise BenchError(f"only {compared} cycles to compare")
+    if transistor[0] == 0:
+        raise BenchError("the first transistor error is zero: no step to compare")
+    return float(100.0 * np.max(np.abs(model[:compared] - transistor[:compared]))
+                 / abs(transistor[0])), compared
 
 
-# -----------------------------------------------------------------------------
-# Closed loop
-# -----------------------------------------------------------------------------
-def fb_edges(folder, vdd):
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
-                             ["ref", "fb", "tank", "vtune"])
-    return t, v, waves.crossings(t, v["fb"], vdd / 2)
+def read_step(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) != 2:
+                raise BenchError(f"{path}:{number}: not `cycle error_s`: {line!r}")
+            try:
+                rows.append((int(parts[0]), float(parts[1])))
+            except ValueError:
+                raise BenchError(f"{path}:{number}: unreadable: {line!r}") from None
+    cycles = [c for c, _ in rows]
+    if not rows or cycles != list(range(cycles[0], cycles[0] + len(rows))):
+        raise BenchError(f"{path}: cycles missing or out of order")
+    return [e for _, e in rows]
 
 
-def main():
-    env = environment()
+def bench_loop(env):
+    work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
+    started = time.process_time()
     report = {"corner": env["SIGNOFF_CORNER"]}
+    k_target = preflight(env["SIGNOFF_CORNER"], "loop")
 
-    v_mid = vcal_m(env)
-    band, f_band, trace = search_band(env, v_mid)
-    v_lock, kvco, stair = lock_voltage(env, band, v_mid)
-    pump = pump_code(kvco, k_target_for())
-    report.update(vcal_m=v_mid, band=band, search=trace, stair=stair, v_lock=v_lock,
-                  kvco_mhz_per_v=kvco / 1e6, pump_code=pump)
+    # what the comparison presets
+    bias = bias_levels(env, os.path.join(work, "bias"))
+    band, levels, table, curve, pump, dcount, v_lock = locked_band(env, work, bias, k_target)
+    kvco = curve.slope(v_lock)
+    cv, r_feed, _ = qvco_figures(env, os.path.join(work, "qvco"), [band], v_lock, band)
+    filt = filter_values(env, os.path.join(work, "filter"))
+    pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False)
+    loop_values = {"f_ref": F_REF, "n_div": N_DIV, "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"])}
+    loop_values.update({n: pump_figures[n] for n in paramlib.LOOP if n in pump_figures})
+    loop_values.update(filt)
+    loop_values["r_feed"] = r_feed
+    loop_values.update(paramlib.table_values(levels, table))
+    loop_values[f"cv_{band}"] = cv[band]
+    params_path = os.path.join(work, "params.txt")
+    paramlib.write(params_path, loop_values, comments=[
+        f"Posqua loop parameters of band {band}, corner {env['SIGNOFF_CORNER']}, measured by",
+        "the loop bench (benches/closed_loop.py --bench loop) on transistors, schematic netlists"])
+    paramlib.read(params_path, paramlib.LOOP)
+    up, dn = paramlib.bit_currents(loop_values)
+    icp = bandlib.pump_current(pump, up, dn)
+    report.update(vcal=bias, band=band, v_lock=v_lock, kvco_mhz_per_v=kvco / 1e6,
+                  pump_code=pump, dcount=dcount, icp_ma=icp * 1e3, c_vtune_pf=cv[band] * 1e12)
     print(f"band = {band}")
     print(f"v_lock = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"pump_code = {pump}")
+    print(f"icp_ma = {icp * 1e3:.4f}")
+    print(f"c_vtune_pf = {cv[band] * 1e12:.4f}")
 
     # pre-runs: pump idle, divider released once the oscillator has settled;
-    # the first corrects the lock voltage from the whole top level's frequency
+    # each corrects the lock voltage from the whole top level's frequency
     t_rstb = T_SETTLE
     pre = None
     for attempt in range(PRERUN_TRIES):
@@ -361,17 +1020,13 @@ def main():
         v_lock += error_hz / kvco
     else:
         raise BenchError(f"lock voltage not found: {pre['f_osc'] / 1e9:.5f} GHz at {v_lock:.4f} V")
-    report["v_lock"] = v_lock
+    report["v_lock_top"] = v_lock
     print(f"v_lock_top = {v_lock:.4f}")
     fb, ref_path, cycle_cpu = pre["fb"], pre["ref_path"], pre["cycle_cpu"]
 
-    # closed loop: model estimate of the settle, then the run length
-    model_err = simulate(pump * I_UNIT, kvco, C_VTUNE_ESTIMATE, REF_LEAD, 75)
-    model_settle = settle_time(model_err, LOCK_TOLERANCE, LOCK_WINDOW)
+    # closed loop: run length and its projection
     first = float(fb[0])
-    closed_cycles = 60 if model_settle is None else int(model_settle / T_REF) + LOCK_WINDOW + 15
-    closed_cycles = min(closed_cycles, int(MAX_CLOSED_NS * 1e-9 / T_REF))
-    t_stop = first + (closed_cycles + 0.5) * T_REF
+    t_stop = first + (CLOSED_CYCLES + 0.5) * T_REF
     projected = cycle_cpu * t_stop / T_REF / 60.0
     report.update(cpu_per_ref_cycle_s=cycle_cpu, projected_minutes=projected)
     print(f"ref_cycle_cpu_s = {cycle_cpu:.2f}")
@@ -391,7 +1046,8 @@ def main():
               "v(lo_i)", "v(lo_ib)", "v(lo_q)", "v(lo_qb)", "i(vdd)"]
     text = deck(env, band=band, pump=pump, vtune=v_lock, mode="closed", t_stop=t_stop,
                 t_rstb=t_rstb, t_en=t_en, ref_delay=ref_source, probes=probes)
-    folder, cpu_closed = run(env, "closed", text)
+    folder = os.path.join(work, "closed")
+    closed = run_timed(folder, text)
     t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
                              ["ref", "fb", "tank", "vtune", "lo_i", "lo_ib", "lo_q",
                               "lo_qb", "idd"])
@@ -402,13 +1058,11 @@ def main():
     ref_pair, fb_pair = waves.pair_edges(ref, fb, T_REF)
     error = fb_pair - ref_pair
     counts = [waves.cycles_between(vco, a, b) for a, b in zip(fb_pair[:-1], fb_pair[1:])]
-
     if error.size < LOCK_WINDOW + 1:
         raise BenchError(f"closed loop: only {error.size} compared edges")
     last = error[-LOCK_WINDOW:]
-    last_counts = counts[-LOCK_WINDOW:]
     locked = int(bool(np.all(np.abs(last) <= LOCK_TOLERANCE))
-                 and all(c == N_DIV for c in last_counts))
+                 and all(c == N_DIV for c in counts[-LOCK_WINDOW:]))
     settle = settle_time(list(error), LOCK_TOLERANCE, LOCK_WINDOW)
 
     window = (fb_pair[-LOCK_WINDOW - 1], fb_pair[-1])
@@ -417,75 +1071,51 @@ def main():
     power = idd * vdd * 1e3
     duties = [waves.duty_cycle(t, v[o], vdd / 2, *window) for o in ("lo_i", "lo_ib", "lo_q", "lo_qb")]
     duty = waves.worst_from_half(duties)
-
     standby = standby_power(env, band, pump, vdd)
 
-    # the model from the same start: its lead is the first measured error
-    model_err = simulate(pump * I_UNIT, kvco, C_VTUNE_ESTIMATE, float(error[0]), error.size)
-    compared = min(len(model_err), error.size)
-    deviation = np.max(np.abs(np.array(model_err[:compared]) - error[:compared]))
-    agree = 100.0 * deviation / abs(error[0])
+    # the RNM loop from the same start: its lead is the first measured error
+    step_file = os.path.join(work, "rnm_step.txt")
+    if os.path.exists(step_file):
+        os.remove(step_file)
+    # FB minus REF is positive when REF leads
+    rnm(params_path, "step", [], folder=work, extra=[
+        "--band", str(band), "--code", str(pump), "--vtune", f"{v_lock:.6f}",
+        "--lead", f"{float(error[0]):.6e}", "--cycles", str(error.size), "--out", step_file])
+    model_err = read_step(step_file)
+    agree, compared = agreement(error, model_err)
 
     report.update(error_ps=[e * 1e12 for e in error], counts=counts, agree_pct=agree,
-                  model_error_ps=[e * 1e12 for e in model_err], locked=locked,
-                  settle_ns=None if settle is None else settle * 1e9, power_mw=power,
-                  duty_pct=duties, standby_mw=standby, closed_cpu_s=cpu_closed,
-                  t_en_ns=t_en * 1e9)
-    with open(os.path.join(env["SIGNOFF_DIR"], "loop.json"), "w") as handle:
+                  compared_cycles=compared, model_error_ps=[e * 1e12 for e in model_err],
+                  locked=locked, settle_ns=None if settle is None else settle * 1e9,
+                  power_mw=power, duty_pct=duties, standby_mw=standby,
+                  closed_cpu_s=closed.analysis_s, t_en_ns=t_en * 1e9)
+    with open(os.path.join(work, "loop.json"), "w") as handle:
         json.dump(report, handle, indent=1)
-    plot(env, t, v, ref_pair, error, model_err, t_en)
+    plot(env, t, v, ref_pair, error, model_err)
 
     print(f"final_error_ps = {last[-1] * 1e12:.2f}")
     print(f"worst_error_last10_ps = {np.max(np.abs(last)) * 1e12:.2f}")
     print(f"settle_ns = {settle * 1e9:.1f}" if settle is not None else "settle: not settled")
     print(f"locked = {locked}")
+    print(f"compared_cycles = {compared}")
     print(f"agree_pct = {agree:.1f}")
     print(f"power_mw = {power:.3f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"standby_mw = {standby:.4f}")
+    print(f"cpu_minutes = {cpu_minutes(started):.2f}")
     return 0
 
 
-def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
-    """Pump idle: FB edges, the oscillator frequency and the REF path delay."""
-    t_stop = t_rstb + FIRST_EDGE_MAX
-    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_stop,
-                t_rstb=t_rstb)
-    folder, cpu = run(env, name, text)
-    t, v, fb = fb_edges(folder, vdd)
-    fb = fb[fb > t_rstb]
-    if fb.size < 1:
-        raise BenchError(f"{name}: no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
-    vco = waves.crossings(t, v["tank"], 0.0)
-    span = vco[vco > t_stop - COUNT_SPAN]
-    if span.size < 20:
-        raise BenchError(f"{name}: oscillator not running at the end of the pre-run")
-    ref = waves.crossings(t, v["ref"], vdd / 2)
-    if ref.size < 1:
-        raise BenchError(f"{name}: no REF edge")
-    return {
-        "fb": fb,
-        "f_osc": (span.size - 1) / (span[-1] - span[0]),
-        "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
-        "cycle_cpu": cpu / (t_stop / T_REF),
-        "t_stop": t_stop,
-    }
+def settle_time(errors, tolerance, hold_cycles=LOCK_WINDOW, t_ref=T_REF):
+    """Time of the first REF cycle after which |error| stays within tolerance."""
+    for k in range(len(errors)):
+        tail = errors[k:]
+        if len(tail) >= hold_cycles and all(abs(e) <= tolerance for e in tail):
+            return k * t_ref
+    return None
 
 
-def standby_power(env, band, pump, vdd):
-    """Supply power with PD high, EN low and the divider in reset."""
-    text = deck(env, band=band, pump=pump, vtune=0.85, mode="open", t_stop=3e-9,
-                probes=["i(vdd)"])
-    text = text.replace("Rpd pd vss 1k", "Rpd pd vdd 1k")
-    if "Rpd pd vdd 1k" not in text:
-        raise BenchError("standby deck: PD control line not found")
-    folder, _ = run(env, "standby", text)
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["idd"])
-    mask = t >= 2e-9
-    return float(-np.mean(v["idd"][mask]) * vdd * 1e3)
-
-
-def plot(env, t, v, ref_pair, error, model_err, t_en):
+def plot(env, t, v, ref_pair, error, model_err):
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -496,10 +1126,10 @@ def plot(env, t, v, ref_pair, error, model_err, t_en):
     ax1.plot(t * 1e9, v["vtune"], lw=0.8)
     ax1.set_ylabel("VTUNE (V)")
     ax1.grid(alpha=0.3)
-    ax2.plot(ref_pair * 1e9, error * 1e12, "o-", ms=3, lw=0.8,
-             label="transistors")
+    ax2.plot(ref_pair * 1e9, error * 1e12, "o-", ms=3, lw=0.8, label="transistors")
     model_t = ref_pair[0] + np.arange(len(model_err)) * T_REF
-    ax2.plot(model_t * 1e9, np.array(model_err) * 1e12, "--", lw=0.8, label="model (step.py)")
+    ax2.plot(model_t * 1e9, np.array(model_err) * 1e12, "--", lw=0.8,
+             label="RNM loop (model/rnm.py)")
     ax2.axhspan(-5, 5, color="green", alpha=0.1)
     ax2.set_ylabel("FB - REF (ps)")
     ax2.set_xlabel("time (ns)")
@@ -511,9 +1141,18 @@ def plot(env, t, v, ref_pair, error, model_err, t_en):
     plt.close(fig)
 
 
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Posqua model and loop benches")
+    parser.add_argument("--bench", choices=("model", "loop"), required=True)
+    args = parser.parse_args(argv)
+    env = environment()
+    return bench_model(env) if args.bench == "model" else bench_loop(env)
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, waves.MeasureError) as problem:
-        print(f"loop bench failed: {problem}", file=sys.stderr)
+    except (BenchError, SpiceError, waves.MeasureError, paramlib.ParamsError,
+            bandlib.BandError, ValueError, OSError) as problem:
+        print(f"closed_loop.py: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -320,8 +320,9 @@ def _figure(result, name):
     return figures[name]
 
 
-def pump_figures(env, work, v_out):
-    """Every pump and detector entry of the parameter file at env's corner."""
+def lock_figures(env, work, v_out):
+    """The pump and detector entries that a locked loop needs: bit currents,
+    i_unit, q_offset, t_reset and t_pfd."""
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                            "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not env.get(k)]
     if missing:
@@ -357,6 +358,17 @@ def pump_figures(env, work, v_out):
     last = DETECTOR_CYCLES - 1
     out["t_reset"] = pulse_overlap(up_r[last], up_f[last], dn_r[last], dn_f[last])
     out["t_pfd"] = float(up_r[last] - ref[last])
+    return out
+
+
+def pump_figures(env, work, v_out):
+    """Every pump and detector entry of the parameter file at env's corner.
+
+    t_wake is None when the pump is not matched within its wake window: a
+    measured result, which the model reports; a failed run still raises.
+    """
+    out = lock_figures(env, work, v_out)
+    work = Path(work)
 
     # standby leakage on VTUNE
     result = run(work / "pump_leak", leak_deck(env, v_out))
@@ -373,10 +385,10 @@ def pump_figures(env, work, v_out):
     wake = settle_time(charges, starts, WAKE_RELEASE, reference=out["q_offset"])
     if wake is None:
         outside = np.abs(charges - out["q_offset"]) > Q_WAKE
-        raise PumpError(f"pump not matched within {WAKE_CYCLES} REF cycles of wake: "
-                        f"{int(outside.sum())} cycles off by more than {Q_WAKE * 1e15:.0f} fC, "
-                        f"last cycle {(charges[-1] - out['q_offset']) * 1e15:+.2f} fC "
-                        f"from q_offset")
+        print(f"pump: not matched within {WAKE_CYCLES} REF cycles of wake: "
+              f"{int(outside.sum())} cycles off by more than {Q_WAKE * 1e15:.0f} fC, "
+              f"last cycle {(charges[-1] - out['q_offset']) * 1e15:+.2f} fC from q_offset",
+              file=sys.stderr)
     out["t_wake"] = wake
     return {name: out[name] for name in KEYS}
 
@@ -409,8 +421,11 @@ def main(argv=None):
         print(f"pump.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6e}")
-    return 0
+        if value is None:
+            print(f"pump.py: no {name} (see above)", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6e}")
+    return 0 if figures["t_wake"] is not None else 1
 
 
 if __name__ == "__main__":

@@ -6,146 +6,196 @@
 
     G(s) = (Icp / 2 pi) * Z(s) * (2 pi Kvco / s) / N * exp(-s T_ref / 2)
 
-Z(s) is the transimpedance from the pump output to VTUNE of the whole
-third-order network, with the varactors' C_VTUNE counted beside C3.
-The crossover is the unity-gain frequency of G and the phase margin is
-180 deg + angle G there.
+Z(s) is the transimpedance from the pump output to the varactors of the
+whole third-order network: R1 in series with C1, C2 shunt, R3 to VTUNE,
+C3 at VTUNE, and C_VTUNE behind the varactor feed resistance R_feed (both
+tanks in parallel). The oscillator follows the voltage on C_VTUNE.
+Bandwidth is the unity-gain frequency of G and the phase margin is
+180 deg + angle G there; the closed-loop -3 dB bandwidth is printed beside.
+
+Every figure comes from a parameter file that the model bench measured at
+one corner (model/params.py); K_TARGET is read from the control logic.
 """
 
 import argparse
-import csv
-import json
 import math
+import os
 import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bands as bandlib  # noqa: E402
+import params as paramlib  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONTROL = os.path.join(ROOT, "rtl", "posqua_ctrl.sv")
 N_DIV = 32
 F_REF = 125e6
-T_REF = 1.0 / F_REF
-I_UNIT = 60e-6
-CODE_MIN, CODE_MAX = 1, 31
-
-# filter as built in spice/lpf.sp (nominal sheet and MIM values)
-FILTER = {
-    "r1": 2.4e3,
-    "c1": 109e-12,
-    "c2": 0.49e-12,
-    "r3": 0.5e3,
-    "c3": 0.49e-12,
-}
+SWEEP = np.logspace(4, 9.5, 22001)      # 10 kHz to 3.2 GHz
 
 
 # -----------------------------------------------------------------------------
 # Transfer functions
 # -----------------------------------------------------------------------------
-def filter_transimpedance(s, r1, c1, c2, r3, c3, c_vtune):
-    """V(VTUNE) / I(pump) of R1-C1 || C2 || (R3 to C3 + C_VTUNE)."""
-    c3_total = c3 + c_vtune
-    y_zero = 1.0 / (r1 + 1.0 / (s * c1))
-    y_shunt = s * c2
-    y_third = 1.0 / (r3 + 1.0 / (s * c3_total))
-    z_cpout = 1.0 / (y_zero + y_shunt + y_third)
-    divider = 1.0 / (1.0 + s * r3 * c3_total)
-    return z_cpout * divider
+def filter_transimpedance(s, filt, c_vtune, r_feed):
+    """V(varactors) / I(pump) at complex frequency s.
+
+    filt holds r1, c1, c2, r3, c3 (ohm, F); c_vtune (F) sits behind
+    r_feed (ohm) from VTUNE.
+    """
+    y_zero = 1.0 / (filt["r1"] + 1.0 / (s * filt["c1"]))
+    y_shunt = s * filt["c2"]
+    y_vtune = s * filt["c3"] + 1.0 / (r_feed + 1.0 / (s * c_vtune))
+    z_third = filt["r3"] + 1.0 / y_vtune
+    z_cpout = 1.0 / (y_zero + y_shunt + 1.0 / z_third)
+    to_vtune = (1.0 / y_vtune) / z_third
+    to_varactor = 1.0 / (1.0 + s * r_feed * c_vtune)
+    return z_cpout * to_vtune * to_varactor
 
 
-def open_loop_gain(f, icp, kvco, c_vtune, filt=FILTER, n=N_DIV, t_ref=T_REF):
-    """G(j 2 pi f) of the loop; kvco in Hz/V, icp in A."""
+def open_loop_gain(f, icp, kvco, c_vtune, r_feed, filt, n=N_DIV, f_ref=F_REF):
+    """G(j 2 pi f); f in Hz, icp in A, kvco in Hz/V."""
     s = 2j * math.pi * np.asarray(f, dtype=float)
-    z = filter_transimpedance(s, filt["r1"], filt["c1"], filt["c2"],
-                              filt["r3"], filt["c3"], c_vtune)
-    sampling = np.exp(-s * t_ref / 2.0)
+    z = filter_transimpedance(s, filt, c_vtune, r_feed)
+    sampling = np.exp(-s / (2.0 * f_ref))
     return (icp / (2 * math.pi)) * z * (2 * math.pi * kvco / s) / n * sampling
 
 
-def crossover_and_margin(icp, kvco, c_vtune, filt=FILTER):
-    """Unity-gain frequency (Hz) and phase margin (deg) of G."""
-    if icp <= 0 or kvco <= 0 or c_vtune < 0:
-        raise ValueError("icp and kvco must be positive, c_vtune not negative")
-    f = np.logspace(4, 9, 20001)
-    mag = np.abs(open_loop_gain(f, icp, kvco, c_vtune, filt))
-    below = np.nonzero(mag < 1.0)[0]
+def check_inputs(icp, kvco, c_vtune, r_feed, filt):
+    if icp <= 0 or kvco <= 0 or c_vtune <= 0 or r_feed < 0:
+        raise ValueError(f"icp, kvco and c_vtune must be positive and r_feed not negative: "
+                         f"{icp}, {kvco}, {c_vtune}, {r_feed}")
+    if any(filt[name] <= 0 for name in ("r1", "c1", "c2", "r3", "c3")):
+        raise ValueError(f"filter values must be positive: {filt}")
+
+
+def first_crossing(f, value, level):
+    """Frequency where value first falls below level, log-log interpolated."""
+    below = np.nonzero(value < level)[0]
     if below.size == 0 or below[0] == 0:
-        raise ValueError("no unity-gain crossing between 10 kHz and 1 GHz")
+        raise ValueError(f"no crossing of {level:.3g} between {f[0]:.3g} and {f[-1]:.3g} Hz")
     k = below[0]
-    # log-log interpolation between the samples around |G| = 1
-    lf = np.log(f[k - 1:k + 1])
-    lm = np.log(mag[k - 1:k + 1])
-    fc = float(np.exp(lf[0] + (0.0 - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0])))
-    phase = np.degrees(np.angle(open_loop_gain(fc, icp, kvco, c_vtune, filt)))
+    lf, lv = np.log(f[k - 1:k + 1]), np.log(value[k - 1:k + 1])
+    return float(np.exp(lf[0] + (math.log(level) - lv[0]) * (lf[1] - lf[0]) / (lv[1] - lv[0])))
+
+
+def crossover_and_margin(icp, kvco, c_vtune, r_feed, filt, n=N_DIV, f_ref=F_REF):
+    """Unity-gain frequency (Hz) of G and the phase margin (deg) there."""
+    check_inputs(icp, kvco, c_vtune, r_feed, filt)
+    gain = np.abs(open_loop_gain(SWEEP, icp, kvco, c_vtune, r_feed, filt, n, f_ref))
+    fc = first_crossing(SWEEP, gain, 1.0)
+    phase = np.degrees(np.angle(open_loop_gain(fc, icp, kvco, c_vtune, r_feed, filt, n, f_ref)))
     return fc, float(180.0 + phase)
 
 
-def pump_code(kvco, k_target, i_unit=I_UNIT):
-    """Code whose pump current times Kvco lies nearest K_target, clamped."""
-    code = int(round(k_target / (kvco * i_unit)))
-    return min(max(code, CODE_MIN), CODE_MAX)
-
-
-def k_target_for(f_c=4.0e6, filt=FILTER, n=N_DIV):
-    """Icp * Kvco (A Hz / V) that puts the crossover near f_c, above the zero."""
-    return n * 2 * math.pi * f_c / filt["r1"]
+def closed_loop_bandwidth(icp, kvco, c_vtune, r_feed, filt, n=N_DIV, f_ref=F_REF):
+    """-3 dB frequency of G / (1 + G), above any peaking."""
+    check_inputs(icp, kvco, c_vtune, r_feed, filt)
+    g = open_loop_gain(SWEEP, icp, kvco, c_vtune, r_feed, filt, n, f_ref)
+    return first_crossing(SWEEP, np.abs(g / (1.0 + g)), 1.0 / math.sqrt(2.0))
 
 
 # -----------------------------------------------------------------------------
-# Bands
+# Bands judged
 # -----------------------------------------------------------------------------
-def read_bands(path):
-    """Rows of code, kvco_mhz_per_v, c_vtune_pf (and an optional secant_ratio)."""
-    bands = []
-    with open(path, newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-        for row in csv.DictReader(lines):
-            try:
-                bands.append({
-                    "code": int(row["code"]),
-                    "kvco": float(row["kvco_mhz_per_v"]) * 1e6,
-                    "c_vtune": float(row["c_vtune_pf"]) * 1e-12,
-                    "secant_ratio": float(row.get("secant_ratio") or "nan"),
-                })
-            except (KeyError, ValueError) as error:
-                raise ValueError(f"{path}: unreadable row {row}: {error}") from None
-    if not bands:
-        raise ValueError(f"{path}: no bands")
-    return bands
-
-
-def evaluate(bands, k_target, filt=FILTER):
-    rows = []
+def band_curves(values, bands):
+    """A curve of each band, on its finer grid where it has one."""
+    levels = paramlib.grid(values)
+    result = {}
     for band in bands:
-        code = pump_code(band["kvco"], k_target)
-        icp = code * I_UNIT
-        fc, pm = crossover_and_margin(icp, band["kvco"], band["c_vtune"], filt)
-        rows.append({**band, "pump_code": code, "icp_ma": icp * 1e3,
-                     "fc_mhz": fc / 1e6, "pm_deg": pm})
-    return rows
+        fine = paramlib.fine_curve(values, band)
+        result[band] = bandlib.Curve(*(fine or (levels, paramlib.curve(values, band))), band)
+    return result
+
+
+def judge_row(row, values, curve, icp):
+    """Crossover, margin and closed-loop bandwidth of one judged point."""
+    name = f"cv_{row['band']}"
+    paramlib.need(values, [name, "r_feed", "n_div", "f_ref"])
+    filt = paramlib.filter_values(values)
+    c_vtune, r_feed = values[name], values["r_feed"]
+    n, f_ref = values["n_div"], values["f_ref"]
+    fc, pm = crossover_and_margin(icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
+    f3db = closed_loop_bandwidth(icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
+    return {**row, "icp": icp, "c_vtune": c_vtune, "fc": fc, "pm": pm, "f3db": f3db}
+
+
+def evaluate(values, k_target):
+    """Every judged point of one corner's parameter set."""
+    curves = band_curves(values, paramlib.bands_present(values))
+    if not curves:
+        raise bandlib.BandError("no whole band curve in the parameter set")
+    up, dn = paramlib.bit_currents(values)
+    rows = bandlib.judged(curves, values["vcal_a"], values["vcal_m"], values["vcal_b"],
+                          values["f_ref"], k_target)
+    return [judge_row(row, values, curves[row["band"]],
+                      bandlib.pump_current(row["code"], up, dn)) for row in rows]
+
+
+def cross_temperature(trimmed, running, k_target):
+    """Points judged and trimmed with one set, run with another.
+
+    The band and code stay as the calibration set them in `trimmed`; in
+    `running` the loop locks the same band at the same target, at its own
+    VTUNE, Kvco, C_VTUNE, pump current and filter.
+    """
+    curves = band_curves(trimmed, paramlib.bands_present(trimmed))
+    rows = bandlib.judged(curves, trimmed["vcal_a"], trimmed["vcal_m"], trimmed["vcal_b"],
+                          trimmed["f_ref"], k_target)
+    up, dn = paramlib.bit_currents(running)
+    result = []
+    for row in rows:
+        curve = band_curves(running, [row["band"]])[row["band"]]
+        vtune = curve.vtune_at(row["target"])
+        moved = {**row, "vtune": vtune, "kvco": curve.slope(vtune)}
+        result.append(judge_row(moved, running, curve,
+                                bandlib.pump_current(row["code"], up, dn)))
+    return result
+
+
+def summary(rows):
+    return {
+        "bw_min_mhz": min(r["fc"] for r in rows) / 1e6,
+        "bw_max_mhz": max(r["fc"] for r in rows) / 1e6,
+        "pm_min_deg": min(r["pm"] for r in rows),
+        "bw3db_min_mhz": min(r["f3db"] for r in rows) / 1e6,
+        "bw3db_max_mhz": max(r["f3db"] for r in rows) / 1e6,
+        "slope_to_secant_min": min(r["ratio"] for r in rows),
+        "slope_to_secant_max": max(r["ratio"] for r in rows),
+        "code_min": min(r["code"] for r in rows),
+        "code_max": max(r["code"] for r in rows),
+    }
+
+
+def table(rows):
+    lines = [f"{'target GHz':>10} {'band':>4} {'VTUNE V':>7} {'Kvco MHz/V':>10} "
+             f"{'slope/sec':>9} {'dcount':>6} {'code':>4} {'Icp mA':>7} {'C_VT pF':>7} "
+             f"{'f_c MHz':>7} {'PM deg':>6} {'f_3dB MHz':>9}"]
+    for r in rows:
+        lines.append(f"{r['target'] / 1e9:>10.4f} {r['band']:>4d} {r['vtune']:>7.4f} "
+                     f"{r['kvco'] / 1e6:>10.1f} {r['ratio']:>9.3f} {r['dcount']:>6d} "
+                     f"{r['code']:>4d} {r['icp'] * 1e3:>7.3f} {r['c_vtune'] * 1e12:>7.3f} "
+                     f"{r['fc'] / 1e6:>7.3f} {r['pm']:>6.1f} {r['f3db'] / 1e6:>9.3f}")
+    return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bands", help="CSV: code, kvco_mhz_per_v, c_vtune_pf")
-    parser.add_argument("--fc-mhz", type=float, default=4.0,
-                        help="crossover the trim aims at")
-    parser.add_argument("--json", help="write the per-band table here")
+    parser = argparse.ArgumentParser(description="loop bandwidth and margin of every judged band")
+    parser.add_argument("params", help="params.txt that the model bench wrote")
+    parser.add_argument("--control", default=CONTROL, help="SystemVerilog file holding K_TARGET")
     args = parser.parse_args(argv)
-
-    bands = read_bands(args.bands)
-    k_target = k_target_for(args.fc_mhz * 1e6)
-    rows = evaluate(bands, k_target)
-
-    print(f"{'band':>4} {'Kvco MHz/V':>10} {'C_VTUNE pF':>10} {'code':>4} "
-          f"{'Icp mA':>7} {'f_c MHz':>8} {'PM deg':>7}")
-    for r in rows:
-        print(f"{r['code']:>4} {r['kvco'] / 1e6:>10.1f} {r['c_vtune'] * 1e12:>10.2f} "
-              f"{r['pump_code']:>4} {r['icp_ma']:>7.2f} {r['fc_mhz']:>8.2f} "
-              f"{r['pm_deg']:>7.1f}")
-    if args.json:
-        with open(args.json, "w") as handle:
-            json.dump(rows, handle, indent=1)
-    print(f"bw_min_mhz = {min(r['fc_mhz'] for r in rows):.4f}")
-    print(f"bw_max_mhz = {max(r['fc_mhz'] for r in rows):.4f}")
-    print(f"pm_min_deg = {min(r['pm_deg'] for r in rows):.4f}")
+    try:
+        values = paramlib.read(args.params)
+        k_target = bandlib.read_k_target(args.control)
+        rows = evaluate(values, k_target)
+    except (paramlib.ParamsError, bandlib.BandError, ValueError) as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+    print(f"K_TARGET = {k_target}")
+    print(table(rows))
+    for name, value in summary(rows).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

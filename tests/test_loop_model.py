@@ -1,71 +1,408 @@
 # -----------------------------------------------------------------------------
-# test_loop_model.py : loop gain, margin and step model
+# test_loop_model.py : loop gain, bands judged, trim and bench measures
 # -----------------------------------------------------------------------------
 import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import bands  # noqa: E402
+import closed_loop  # noqa: E402
 import loop  # noqa: E402
-import step  # noqa: E402
+import params  # noqa: E402
 
-# a filter that is R1 alone above a zero far below the crossover
+# R1 alone above a zero far below the crossover
 PLAIN = {"r1": 2.4e3, "c1": 1e-6, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
+BUILT = {"r1": 2.4e3, "c1": 109e-12, "c2": 0.51e-12, "r3": 0.5e3, "c3": 0.51e-12}
 
 
-def test_crossover_of_a_plain_resistor_loop():
+# -----------------------------------------------------------------------------
+# loop.py
+# -----------------------------------------------------------------------------
+def test_crossover_and_margin_of_a_plain_resistor_loop():
     icp, kvco = 1e-3, 300e6
-    fc, pm = loop.crossover_and_margin(icp, kvco, 0.0, PLAIN)
-    expected = icp * PLAIN["r1"] * kvco / (2 * math.pi * loop.N_DIV)
-    assert fc == pytest.approx(expected, rel=0.01)
-    # one integrator, less the REF sampling delay: 90 - w_c T_ref / 2
-    assert pm == pytest.approx(90.0 - math.degrees(math.pi * fc * loop.T_REF), abs=0.5)
+    fc, pm = loop.crossover_and_margin(icp, kvco, 1e-18, 0.0, PLAIN)
+    expected = icp * PLAIN["r1"] * kvco / (2 * math.pi * loop.N_DIV)   # 3.58 MHz
+    assert fc == pytest.approx(expected, rel=0.005)
+    # one integrator less the REF sampling delay: 90 - w_c T_ref / 2
+    assert pm == pytest.approx(90.0 - math.degrees(math.pi * fc / loop.F_REF), abs=0.2)
+    # with no sampling delay the closed loop is first order: -3 dB at f_c
+    f3db = loop.closed_loop_bandwidth(icp, kvco, 1e-18, 0.0, PLAIN, f_ref=1e15)
+    assert f3db == pytest.approx(expected, rel=0.01)
 
 
-def test_crossover_scales_with_pump_current():
-    fc1, _ = loop.crossover_and_margin(0.5e-3, 300e6, 0.0, PLAIN)
-    fc2, _ = loop.crossover_and_margin(1.0e-3, 300e6, 0.0, PLAIN)
+def test_transimpedance_matches_a_nodal_solution():
+    f, cv, r_feed = 4e6, 1.2e-12, 1.1e3
+    s = 2j * math.pi * f
+    r1, c1, c2, r3, c3 = (BUILT[k] for k in ("r1", "c1", "c2", "r3", "c3"))
+    # nodes: CPOUT, C1's top, VTUNE, varactors
+    y = np.zeros((4, 4), dtype=complex)
+
+    def branch(a, b, admittance):
+        y[a, a] += admittance
+        if b is not None:
+            y[b, b] += admittance
+            y[a, b] -= admittance
+            y[b, a] -= admittance
+
+    branch(0, 1, 1 / r1)
+    branch(1, None, s * c1)
+    branch(0, None, s * c2)
+    branch(0, 2, 1 / r3)
+    branch(2, None, s * c3)
+    branch(2, 3, 1 / r_feed)
+    branch(3, None, s * cv)
+    v = np.linalg.solve(y, np.array([1, 0, 0, 0], dtype=complex))
+    assert loop.filter_transimpedance(s, BUILT, cv, r_feed) == pytest.approx(v[3], rel=1e-9)
+
+
+def test_crossover_scales_with_pump_current_and_the_feed_pole_costs_margin():
+    fc1, _ = loop.crossover_and_margin(0.5e-3, 300e6, 1e-18, 0.0, PLAIN)
+    fc2, _ = loop.crossover_and_margin(1.0e-3, 300e6, 1e-18, 0.0, PLAIN)
     assert fc2 / fc1 == pytest.approx(2.0, rel=0.01)
-
-
-def test_varactor_load_costs_margin():
-    _, pm_light = loop.crossover_and_margin(1e-3, 300e6, 0.4e-12)
-    _, pm_heavy = loop.crossover_and_margin(1e-3, 300e6, 2.5e-12)
-    assert pm_heavy < pm_light - 3
+    fc, pm_bare = loop.crossover_and_margin(1.1e-3, 300e6, 2.5e-12, 0.0, BUILT)
+    _, pm_fed = loop.crossover_and_margin(1.1e-3, 300e6, 2.5e-12, 1.1e3, BUILT)
+    expected = math.degrees(math.atan(2 * math.pi * fc * 1.1e3 * 2.5e-12))
+    assert pm_bare - pm_fed == pytest.approx(expected, rel=0.15)
 
 
 def test_bad_inputs_fail():
+    for args in ((0.0, 300e6, 1e-12, 1e3), (1e-3, -300e6, 1e-12, 1e3),
+                 (1e-3, 300e6, 0.0, 1e3), (1e-3, 300e6, 1e-12, -1.0)):
+        with pytest.raises(ValueError):
+            loop.crossover_and_margin(*args, BUILT)
     with pytest.raises(ValueError):
-        loop.crossover_and_margin(0.0, 300e6, 1e-12)
-    with pytest.raises(ValueError):
-        loop.crossover_and_margin(1e-3, -300e6, 1e-12)
+        loop.crossover_and_margin(1e-3, 300e6, 1e-12, 1e3, {**BUILT, "c1": 0.0})
 
 
-def test_pump_code_is_clamped_and_rounded():
-    k = loop.k_target_for()
-    assert loop.pump_code(300e6, k) == round(k / (300e6 * loop.I_UNIT))
-    assert loop.pump_code(1e6, k) == loop.CODE_MAX
-    assert loop.pump_code(1e12, k) == loop.CODE_MIN
+# -----------------------------------------------------------------------------
+# bands.py: a known table
+# -----------------------------------------------------------------------------
+GRID = [0.40, 0.625, 0.85, 1.075, 1.30]
+KVCO = 300e6
 
 
-def test_bands_file_must_be_complete(tmp_path):
-    path = tmp_path / "bands.csv"
-    path.write_text("code,kvco_mhz_per_v\n3,250\n")
-    with pytest.raises(ValueError):
-        loop.read_bands(str(path))
+def linear_table(offset=3e6, step=25e6):
+    """Band b: 3.6 GHz + b x step + offset at 0.85 V, 300 MHz/V."""
+    return {b: [3.6e9 + b * step + offset + KVCO * (v - 0.85) for v in GRID] for b in range(32)}
 
 
-def test_step_starts_with_the_lead_and_settles_toward_zero():
-    errors = step.simulate(1.02e-3, 300e6, 1.5e-12, 50e-12, 60, dt=2e-12)
-    assert errors[0] == pytest.approx(50e-12, abs=2e-12)
-    assert abs(errors[-1]) < 3e-12
-    lagging = step.simulate(1.02e-3, 300e6, 1.5e-12, -50e-12, 10, dt=2e-12)
-    assert lagging[0] == pytest.approx(-50e-12, abs=2e-12)
+def curves_of(table):
+    return {b: bands.Curve(GRID, f, b) for b, f in table.items()}
 
 
-def test_settle_time_needs_a_held_window():
-    errors = [50e-12, 20e-12, 4e-12] + [1e-12] * 10
-    assert step.settle_time(errors, 5e-12, 10, 8e-9) == pytest.approx(16e-9)
-    assert step.settle_time([50e-12] * 20, 5e-12, 10, 8e-9) is None
+def test_bands_judged_in_a_known_table():
+    rows = bands.judged(curves_of(linear_table()), 0.70, 0.85, 1.00, 125e6, 13700)
+    assert len(rows) == 33                       # 200 MHz in quarter bands of 25 MHz
+    assert rows[0]["target"] == pytest.approx(3.90e9)
+    assert rows[-1]["target"] == pytest.approx(4.10e9)
+    assert sorted({r["band"] for r in rows}) == list(range(12, 21))
+    first = rows[0]
+    assert first["band"] == 12
+    assert first["vtune"] == pytest.approx(0.85 - 3e6 / KVCO, abs=1e-6)
+    assert first["kvco"] == pytest.approx(KVCO, rel=1e-6)
+    assert first["ratio"] == pytest.approx(1.0, rel=1e-6)
+    # 90 MHz over the window is 737 or 738 counts; 19 x 737 lies nearest 13700
+    assert first["dcount"] in (737, 738)
+    assert {r["code"] for r in rows} == {19}
+
+
+def test_the_nearest_band_on_either_side_is_picked():
+    curves = curves_of(linear_table(offset=10e6))    # band 12 at 3.910 GHz at V_CAL_M
+    assert bands.pick_band(curves, 0.85, 3.9e9) == 12      # 10 MHz above
+    assert bands.pick_band(curves, 0.85, 3.924e9) == 13    # 11 MHz below band 13
+    assert bands.pick_band(curves, 0.85, 3.921e9) == 12
+
+
+def test_kvco_is_the_slope_at_lock_not_the_secant():
+    # a band whose slope falls with VTUNE: 400 MHz/V at 0.4 V, 200 MHz/V at 1.3 V
+    f = [3.8e9 + 400e6 * (v - 0.4) - 111.1e6 * (v - 0.4) ** 2 for v in GRID]
+    curve = bands.Curve(GRID, f, 0)
+    v = curve.vtune_at(4.0e9)
+    assert curve.frequency(v) == pytest.approx(4.0e9, rel=1e-9)
+    assert curve.slope(v) == pytest.approx(400e6 - 2 * 111.1e6 * (v - 0.4), rel=0.02)
+    assert curve.slope(0.5) > curve.slope(1.2) * 1.5
+
+
+def test_a_band_that_cannot_reach_its_target_or_a_falling_curve_fails():
+    curve = bands.Curve(GRID, linear_table()[0], 0)
+    with pytest.raises(bands.BandError):
+        curve.vtune_at(4.0e9)
+    with pytest.raises(bands.BandError):
+        bands.Curve(GRID, [4.0e9, 4.1e9, 4.05e9, 4.2e9, 4.3e9], 3)
+    with pytest.raises(bands.BandError):
+        curve.frequency(1.5)
+
+
+def test_trim_code_rounds_both_ways_and_clamps():
+    assert bands.trim_code(1000, 13700) == 14     # 13.7: 14000 is nearer than 13000
+    assert bands.trim_code(1100, 13700) == 12     # 12.45: 13200 is nearer than 14300
+    assert bands.trim_code(1000, 1500) == 1       # a tie goes to the lower code
+    assert bands.trim_code(10, 13700) == 31
+    assert bands.trim_code(100000, 13700) == 1
+    with pytest.raises(bands.BandError):
+        bands.trim_code(0, 13700)
+    with pytest.raises(bands.BandError):
+        bands.trim_code(-5, 13700)
+
+
+def test_counts_are_2ghz_cycles_in_2048_ref_cycles():
+    assert bands.count(4.0e9, 125e6) == 32768
+    assert bands.count(4.0e9 - 1.0, 125e6) == 32767
+
+
+def test_pump_current_sums_the_bits_of_the_code():
+    up = [61e-6, 122e-6, 245e-6, 488e-6, 980e-6]
+    dn = [59e-6, 118e-6, 235e-6, 472e-6, 940e-6]
+    assert bands.pump_current(5, up, dn) == pytest.approx(0.5 * (61 + 245 + 59 + 235) * 1e-6)
+    assert bands.pump_current(20, up, dn) == pytest.approx(0.5 * (245 + 980 + 235 + 940) * 1e-6)
+    for code in (0, 32):
+        with pytest.raises(bands.BandError):
+            bands.pump_current(code, up, dn)
+
+
+def test_k_target_is_read_from_the_control_logic(tmp_path):
+    path = tmp_path / "ctrl.sv"
+    path.write_text("module m #(\n  parameter int K_TARGET = 13700,\n  parameter int W = 2\n);\n")
+    assert bands.read_k_target(path) == 13700
+    path.write_text("module m #(parameter int K_TARGETS = 5);\n")
+    with pytest.raises(bands.BandError):
+        bands.read_k_target(path)
+    path.write_text("parameter int K_TARGET = 1;\nparameter int K_TARGET = 2;\n")
+    with pytest.raises(bands.BandError):
+        bands.read_k_target(path)
+    with pytest.raises(bands.BandError):
+        bands.read_k_target(tmp_path / "none.sv")
+
+
+# -----------------------------------------------------------------------------
+# loop.py over a parameter set
+# -----------------------------------------------------------------------------
+def parameter_set(table, temp=27.0, unit=60e-6):
+    values = {"f_ref": 125e6, "n_div": 32, "vdd": 1.8, "temp": temp,
+              "vcal_a": 0.70, "vcal_m": 0.85, "vcal_b": 1.00, "r_feed": 1.1e3}
+    values.update(BUILT)
+    for k in range(5):
+        values[f"icp_up_bit{k}"] = unit * 2 ** k
+        values[f"icp_dn_bit{k}"] = unit * 2 ** k
+    values.update(params.table_values(GRID, table))
+    values.update({f"cv_{b}": 1.0e-12 for b in table})
+    return values
+
+
+def test_evaluate_uses_the_trimmed_code_and_the_measured_bits():
+    rows = loop.evaluate(parameter_set(linear_table()), 13700)
+    assert {r["code"] for r in rows} == {19}
+    assert {round(r["icp"] * 1e6, 3) for r in rows} == {1140.0}
+    fc = rows[0]["fc"]
+    assert 3.0e6 < fc < 5.0e6
+    # a DAC whose bit 4 is built at half weight moves the figure
+    weak = parameter_set(linear_table())
+    weak["icp_up_bit4"] = weak["icp_dn_bit4"] = 480e-6
+    assert loop.evaluate(weak, 13700)[0]["fc"] < 0.8 * fc
+
+
+def test_cross_temperature_keeps_the_band_and_code_of_the_trim():
+    cold = parameter_set(linear_table(), temp=-40.0, unit=57e-6)
+    # hot: every band 8 MHz lower and 20% steeper
+    hot_table = {b: [3.6e9 + b * 25e6 - 5e6 + 1.2 * KVCO * (v - 0.85) for v in GRID]
+                 for b in range(32)}
+    hot = parameter_set(hot_table, temp=125.0, unit=63e-6)
+    rows = loop.cross_temperature(cold, hot, 13700)
+    assert rows[0]["band"] == 12 and rows[0]["code"] == 19
+    assert rows[0]["kvco"] == pytest.approx(1.2 * KVCO, rel=1e-6)
+    assert rows[0]["vtune"] == pytest.approx(0.85 + 5e6 / (1.2 * KVCO), abs=1e-6)
+    assert rows[0]["icp"] == pytest.approx(19 * 63e-6)
+    back = loop.cross_temperature(hot, cold, 13700)
+    assert back[0]["icp"] == pytest.approx(back[0]["code"] * 57e-6)
+    assert back[0]["code"] != 19                   # trimmed on the steeper curve
+
+
+# -----------------------------------------------------------------------------
+# closed_loop.py measures
+# -----------------------------------------------------------------------------
+def test_filter_from_admittances_of_a_known_network():
+    values = {"r1": 2.4e3, "c1": 109e-12, "c2": 0.51e-12, "r3": 0.5e3, "c3": 0.51e-12}
+
+    def y_branch(f):
+        w = 2 * math.pi * f
+        return 1 / (values["r1"] + 1 / (1j * w * values["c1"])) + 1j * w * values["c2"]
+
+    y = {"ylo_r": y_branch(10e3).real, "ylo_i": y_branch(10e3).imag,
+         "yhi_r": y_branch(1e9).real, "yhi_i": y_branch(1e9).imag,
+         "g3": 1 / values["r3"], "b3": 2 * math.pi * 10e6 * values["c3"]}
+    got = closed_loop.filter_from_admittances(y)
+    for name, value in values.items():
+        assert got[name] == pytest.approx(value, rel=1e-3), name
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.filter_from_admittances({**y, "g3": -y["g3"]})
+
+
+def pin_current(plan, c_vtune, tau, drift=(-3e-6, 40.0)):
+    """Pin current of steps of CV_STEP with smooth edges, a drift and 2f ripple."""
+    t = np.arange(0.0, plan[-1][3] + closed_loop.CV_HOLD, 2e-12)
+    v = np.zeros_like(t)
+    width = closed_loop.CV_RAMP / 4
+    for _, _, t_up, t_down in plan:
+        v += closed_loop.CV_STEP / 2 * (np.tanh((t - t_up - closed_loop.CV_RAMP) / width)
+                                        - np.tanh((t - t_down - closed_loop.CV_RAMP) / width))
+    # first-order response of the charge, q' = (C v - q) / tau
+    q = np.zeros_like(t)
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        q[k] = q[k - 1] + dt * (c_vtune * v[k - 1] - q[k - 1]) / tau
+    current = np.gradient(q, t)
+    # -3 uA drifting by 40 uA/us, as the tank settles
+    current += drift[0] + drift[1] * t + 8e-6 * np.sin(2 * math.pi * 8e9 * t)
+    return t, current
+
+
+def test_cv_figures_recover_capacitance_and_time_constant():
+    plan, _ = closed_loop.cv_schedule([12, 13])
+    t, current = pin_current(plan, 0.7e-12, 0.9e-9)
+    result = closed_loop.cv_figures(t, current, plan)
+    for band in (12, 13):
+        c, tau = result[band]
+        assert c == pytest.approx(0.7e-12, rel=0.02)
+        assert tau == pytest.approx(0.9e-9, rel=0.05)
+    t, current = pin_current(plan, 2.0e-12, 0.5e-9)
+    c, tau = closed_loop.cv_figures(t, current, plan)[13]
+    assert c == pytest.approx(2.0e-12, rel=0.02)
+    assert tau == pytest.approx(0.5e-9, rel=0.08)
+    with pytest.raises(Exception):
+        closed_loop.cv_figures(t, -current, plan)
+
+
+def test_start_is_the_first_cycle_at_90_percent():
+    t = np.arange(0.0, 30e-9, 2e-12)
+    start = 1e-9
+    envelope = np.where(t > start, 1.0 - np.exp(-(t - start) / 2e-9), 0.0)
+    diff = envelope * np.sin(2 * math.pi * 4e9 * t)
+    reached = closed_loop.first_cycle_reaching(t, diff, 0.9)
+    assert reached - start == pytest.approx(2e-9 * math.log(10), abs=0.3e-9)
+    assert closed_loop.first_cycle_reaching(t, 0.5 * diff, 0.9) is None
+
+
+def test_agreement_is_the_largest_difference_over_the_first_error():
+    transistor = [50e-12, 30e-12, 10e-12, 0.0]
+    model = [50e-12, 36e-12, 8e-12, 1e-12, 5e-12]
+    agree, compared = closed_loop.agreement(transistor, model)
+    assert compared == 4
+    assert agree == pytest.approx(12.0)
+    agree_neg, _ = closed_loop.agreement([-50e-12, -30e-12], [-50e-12, -24e-12])
+    assert agree_neg == pytest.approx(12.0)
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.agreement([0.0, 1e-12], [0.0, 1e-12])
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.agreement([50e-12], [50e-12])
+
+
+def test_the_rnm_step_file_is_read_strictly(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("0 5.0e-11\n1 3.1e-11\n2 1.0e-11\n")
+    assert closed_loop.read_step(path) == [5.0e-11, 3.1e-11, 1.0e-11]
+    for text in ("0 5.0e-11\n2 1.0e-11\n", "0 5.0e-11 x\n", "0 fifty\n", ""):
+        path.write_text(text)
+        with pytest.raises(closed_loop.BenchError):
+            closed_loop.read_step(path)
+
+
+def test_cv_schedule_walks_a_gray_count_and_waits_longer_after_upper_bits():
+    order = closed_loop.gray_order(range(32))
+    assert order[:5] == [0, 1, 3, 2, 6]
+    assert sorted(order) == list(range(32))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    plan, _ = closed_loop.cv_schedule([7, 15, 13])          # 7 -> 15 toggles bit 3
+    settle = [t_up - t_band for _, t_band, t_up, _ in plan]
+    assert settle[1] == pytest.approx(closed_loop.CV_SETTLE_LONG, abs=5e-12)
+    assert settle[2] == pytest.approx(closed_loop.CV_SETTLE, abs=5e-12)
+
+
+# -----------------------------------------------------------------------------
+# closed_loop.py: grids, parts, bad values
+# -----------------------------------------------------------------------------
+def test_band_curves_take_the_finer_grid_where_a_band_has_one():
+    values = params.table_values([0.6, 0.8, 1.0], {3: [3.90e9, 4.00e9, 4.10e9],
+                                                   4: [3.92e9, 4.02e9, 4.12e9]})
+    # band 3 bends: 80 MHz over the first 0.1 V of the finer grid
+    values.update(params.table_values([0.6, 0.7, 0.8, 0.9, 1.0],
+                                      {3: [3.90e9, 3.98e9, 4.00e9, 4.02e9, 4.10e9]}, fine=True))
+    curves = loop.band_curves(values, [3, 4])
+    assert list(curves[3].v) == [0.6, 0.7, 0.8, 0.9, 1.0]
+    assert list(curves[4].v) == [0.6, 0.8, 1.0]
+    assert curves[3].frequency(0.7) == pytest.approx(3.98e9)
+
+
+def test_grids_are_the_calibration_levels_and_their_midpoints():
+    bias = {"vcal_a": 0.68, "vcal_m": 0.83, "vcal_b": 0.98}
+    assert closed_loop.grid_for(bias) == [0.68, 0.83, 0.98]
+    assert closed_loop.fine_grid_for(bias) == pytest.approx([0.68, 0.755, 0.83, 0.905, 0.98])
+    # the levels themselves, unrounded: the trim reads the curve at them
+    assert closed_loop.grid_for({**bias, "vcal_a": 0.712364})[0] == 0.712364
+
+
+def test_merged_puts_both_grids_in_order():
+    got = closed_loop.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2, 4])
+    assert got == [1, 2, 3, 4, 5]
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2])
+
+
+def fake_pump(monkeypatch, wake):
+    """A pump module whose wake figure is wake (None: not matched in its window)."""
+    import types
+    module = types.ModuleType("pump")
+    names = ["i_unit", *(f"icp_up_bit{k}" for k in range(5)),
+             *(f"icp_dn_bit{k}" for k in range(5)), "q_offset", "t_reset", "t_pfd"]
+    locked = {n: 1e-4 * (k + 1) for k, n in enumerate(names)}
+
+    def lock_figures(env, folder, v_out):
+        return dict(locked)
+
+    def pump_figures(env, folder, v_out):
+        return {**locked, "i_leak": 1.5e-3, "t_wake": wake}
+
+    module.lock_figures, module.pump_figures = lock_figures, pump_figures
+    monkeypatch.setitem(sys.modules, "pump", module)
+    return module
+
+
+def test_an_unmatched_wake_keeps_every_other_pump_figure(monkeypatch):
+    fake_pump(monkeypatch, None)
+    got = closed_loop.pump_values({}, "unused", 0.83)
+    assert got["t_wake"] is None
+    assert got["i_unit"] == pytest.approx(1e-4) and got["i_leak"] == pytest.approx(1.5e-3)
+
+
+def test_a_matched_wake_is_given(monkeypatch):
+    fake_pump(monkeypatch, 0.4e-6)
+    assert closed_loop.pump_values({}, "unused", 0.83)["t_wake"] == pytest.approx(0.4e-6)
+
+
+def test_the_loop_bench_asks_for_no_standby_figure(monkeypatch):
+    fake_pump(monkeypatch, None)
+    got = closed_loop.pump_values({}, "unused", 0.83, standby=False)
+    assert "t_wake" not in got and "i_leak" not in got
+    assert got["t_pfd"] == pytest.approx(1.4e-3)
+
+
+def test_a_pump_figure_missing_fails(monkeypatch):
+    module = fake_pump(monkeypatch, 0.4e-6)
+    module.lock_figures = lambda env, folder, v_out: {"i_unit": 1e-4}
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.pump_values({}, "unused", 0.83, standby=False)
+
+
+def test_cpu_ledger_adds_a_part_measured_twice(monkeypatch):
+    clock = iter([10.0, 70.0, 100.0, 220.0])
+    monkeypatch.setattr(closed_loop.CpuLedger, "now", staticmethod(lambda: next(clock)))
+    ledger = closed_loop.CpuLedger()
+    ledger.mark("tuning")
+    ledger.mark("pump")
+    ledger.mark("tuning")
+    assert ledger.minutes == {"tuning": pytest.approx(3.0), "pump": pytest.approx(0.5)}
