@@ -23,8 +23,9 @@ one each side are measured, on the three calibration levels. Each part's
 CPU is printed as cpu_PART_min.
 
 A block parameter that is measured but simply bad (the pump not matched
-within its wake window, the tank not started within its window) does not
-stop the model bench: every figure that does not depend on it is still
+within its wake window, the tank not started within its window, a
+cross-temperature tuning table that gives no lock point) does not stop the
+model bench: every figure that does not depend on it is still
 printed, each one that does is left out with the reason on stderr, and the
 bench exits 0 if every simulation itself ran. A simulation that fails
 (an ngspice error, a missing output) exits non-zero as before.
@@ -721,8 +722,15 @@ def bench_model(env):
             raise BenchError("rj_estimate gave no rj_ps")
         print_figure("rj_ps", float(estimate["rj_ps"]), 4)
         cpu.mark("noise")
-        # the trim at one temperature extreme, the loop at the other
-        cross_temperature(env, work, judged, k_target, values, bias, cpu)
+        # the trim at one temperature extreme, the loop at the other; a table
+        # that cannot give a band's lock point (its grid holds only the three
+        # calibration levels) leaves these figures out, as a bad parameter does
+        try:
+            cross_temperature(env, work, judged, k_target, values, bias, cpu)
+        except (waves.MeasureError, bandlib.BandError) as error:
+            reason = f"the cross-temperature tuning table gave no lock point: {error}"
+            left_out.update(bw_xtemp_min_mhz=reason, bw_xtemp_max_mhz=reason,
+                            pm_xtemp_min_deg=reason)
 
     cpu.report()
     print(f"cpu_minutes = {cpu_minutes(started):.2f}")

@@ -36,12 +36,15 @@ OUTPUTS = ("lo_i", "lo_q", "lo_ib", "lo_qb")
 KICK_AT = 1.0e-9
 PERIOD = 1 / 3.95e9     # band 16 near vcal_m, sets the kick spacing
 KICK = 2e-3             # 80 fC into each tank
-STOP = 80e-9
-WINDOW = 8e-9           # measured at the end of the run
-STEP = 5e-12            # 50 points a cycle
 TOLERANCE = 3.0
 SETTLE_LIMIT = 100e-9
+WINDOW = 8e-9           # measured at the end of the run
+STEP = 5e-12            # 50 points a cycle
 FAILED = 180.0
+
+# The window starts only after the settling limit, so that a sample that
+# leaves the wrong mode late but within the limit is still measured.
+STOP = KICK_AT + SETTLE_LIMIT + WINDOW + 1e-9
 
 
 # -----------------------------------------------------------------------------

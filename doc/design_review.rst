@@ -1,0 +1,275 @@
+Posqua design review
+====================
+
+The plan was reviewed three times before and between the design steps: once before any circuit
+existed (O, L and B findings), once after the first loop landed on transistors (R1 to R7), and
+once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
+four cases through by hand (second review, cases 1 to 4). Each table below gives the failing case
+in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
+its status. A finding that is still open stands in signoff/pending until it is closed.
+
+Severity is *high* where a row of the specification fails, *medium* where a budget or a figure's
+meaning is lost, and *low* where only margin is lost.
+
+1. First review of the plan
+---------------------------
+
+The first review read the plan and the kit's model files and recomputed the loop gain with the
+whole third-order filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - O1
+     - Phase margin booked twice; about 46 to 50 deg net at tt
+     - high
+     - Net margin budgeted; zero near f_c/6, shunt pole far out, third pole at 15 f_c or more
+     - model bench, pm_min_deg over every band judged and corner
+     - open: model bench pm_min_deg (signoff/pending)
+   * - O2
+     - C_VTUNE of 0.4 to 2.5 pF pulls the R3 pole to 8 to 12 MHz
+     - high
+     - Icp about 1 mA, R1 2.4 kohm, C1 109 pF; C_VTUNE counted with C3 behind the feed resistance
+     - model bench measures C_VTUNE per band judged and corner
+     - answered in the model bench; figures pending its whole run
+   * - O3
+     - Calibration lands in the wrong band and trims the wrong slope
+     - high
+     - Counts at 2 GHz resolution, windows of 256 cycles or more, band nearest 4.000 GHz, trim
+       around V_CAL_M
+     - logic bench, target swept across a band step with random FB phase
+     - answered: logic bench, band sweep case
+   * - O4
+     - Back-gate coupling too weak for 3 deg; div2 loads one tank only
+     - high
+     - nfet-gate varactors, coupling m measured, identical div2 twin on the Q tank
+     - quadrature bench (every load of the top level, ten samples a corner)
+     - answered: quadrature bench
+   * - O5
+     - Wake trips loss of lock; nothing measures a phase window
+     - medium
+     - LOCKWIN from the pfd; LOCKED cleared in standby; loss of lock masked on wake
+     - pfd bench (LOCKWIN at 2 ns, not at 0.2 ns); logic bench, wake with loss of lock enabled
+     - answered: pfd bench and logic bench
+   * - L1
+     - V_CAL levels move with the bias spread and leave the pump's range
+     - medium
+     - V_CAL_M from a tank common-mode replica, V_CAL_A and V_CAL_B symmetric about it, followers
+     - bias bench levels per corner; model bench codes per band and corner
+     - answered: bias bench at every corner and crossing
+   * - L2
+     - FB cannot be counted in the 62.5 MHz domain
+     - high
+     - FB-domain counter, Gray-coded crossing, asynchronous reset assertion, FB clock in the SDC
+     - logic bench (3.96 and 4.04 GHz, 1000 locked windows with the edge swept); reset test
+     - answered: logic bench and reset test
+   * - L3
+     - The phase error at wake is nanoseconds
+     - high
+     - RSTB retimed into div16's clock, known first-edge latency, pump enabled on a REF falling
+       edge, the pump's clipping in the model
+     - div16 bench latency; model bench relock at every corner
+     - div16 answered; relock open (signoff/pending)
+   * - L4
+     - The QVCO can start in the wrong quadrature mode
+     - high
+     - Designed coupling lag from a series res_high_po; wells kept below 0.3 V forward bias
+     - quadrature bench, every sample started in the wrong mode; qvco bench junction bias
+     - answered: every quadrature sample leaves the wrong mode
+   * - L5
+     - Calibration failure and loss of lock loop forever
+     - medium
+     - Sticky CAL_FAIL, one retry, code clamp, code-0 writes refused, standby aborts calibration
+     - logic bench cases
+     - answered: logic bench cases
+   * - B1
+     - Margin misses 55 deg; the pump current it needs is outside the DAC
+     - high
+     - As O2, I_u 60 uA, the pump budgeted at 3.6 mW
+     - model bench
+     - open with O1
+   * - B2
+     - Code range and count resolution cannot hold 3 to 5 MHz
+     - high
+     - K_TARGET placed so the codes stay within about 9 to 29; counts at 2 GHz resolution
+     - model bench codes per band and corner; logic bench at codes 1 and 31
+     - open: model bench codes (signoff/pending)
+   * - B3
+     - The secant between V_CAL_A and V_CAL_B is not the slope at lock
+     - high
+     - Trim centred on V_CAL_M; loop.py uses the slope at the lock VTUNE and prints the ratio
+     - model bench at the three corners
+     - answered in bands.py; figures pending the model bench
+   * - B4
+     - Quadrature fails under the kit's varactor mismatch
+     - high
+     - nfet-gate varactors, the div2 twin
+     - quadrature bench; detuning run (make modes)
+     - answered: quadrature bench
+   * - B5
+     - The transistor loop cannot settle within the CI time
+     - medium
+     - Start in lock with a 50 ps REF lead; project the run time from one REF cycle
+     - loop bench prints its projection and the form that ran
+     - answered: loop bench projection
+
+2. Review of the first loop on transistors
+------------------------------------------
+
+The second review read the netlists, the benches and the sign-off run's waveforms, and reran the
+block benches at tt and at the process crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - Quadrature error of sigma about 6 deg under mismatch at tt
+     - high
+     - Stronger back-gate coupling, one matched bias for both tails, varactor bias where AM to
+       PM is least, larger buffers, matched devices written with their total W and nf
+     - quadrature bench, ten samples a corner; detuning run
+     - row met; 1.5 deg target missed at ss_hot (1.69 deg)
+   * - R2
+     - The pump's net charge at zero phase error breaks lock at ss_hot and ff_cold
+     - high
+     - An amplifier holds the dump node at OUT; a replica loop equalises UP and DN at OUT
+     - pfd bench at every corner and crossing; loop bench lock at every corner
+     - three corners within 2.2 fC; five crossings open (signoff/pending)
+   * - R3
+     - The model is not fitted
+     - high
+     - One parameter set a corner, measured by the model bench and read by loop.py and the RNM
+     - model_agreement at every corner
+     - open: model_agreement (signoff/pending)
+   * - R4
+     - Standby costs 4.4 mW and nothing measures the held filter
+     - medium
+     - A PD input on the pump that opens its arrays with OUT high-impedance
+     - standby_mw (loop bench); droop over 100 us at 125 C (pump bench figures)
+     - answered; hot-corner leakage open (signoff/pending)
+   * - R5
+     - VTUNE steps by about 50 mV at each pump pulse
+     - medium
+     - C2, R3 and C3 sized by the spur bench as well as the margin
+     - spur bench at ss_hot
+     - answered: spur bench, -57.3 dBc at ss_hot
+   * - R6
+     - "Every band" had no definition
+     - medium
+     - The bands judged are those the calibration picks for targets across 3.90 to 4.10 GHz, at
+       the VTUNE where each locks
+     - model bench band table at every corner
+     - answered in bands.py; figures pending the model bench
+   * - R7
+     - CI's CPU past its budget
+     - medium
+     - A budget in core-minutes a bench, printed by .ci/run
+     - .ci/run's last lines
+     - printed; budget exceeded (signoff/pending)
+
+3. Review of the revised plan
+-----------------------------
+
+The third review read the revised plan, the specification and the netlists, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R8
+     - The bank's MIM mismatch was never in the quadrature budget; m= shares one draw
+     - high
+     - Each bank bit and fixed capacitor one MIM of its total area
+     - quadrature bench; detuning run
+     - answered: no m= on matched devices
+   * - R9
+     - The margin omits the varactor feed resistors' pole
+     - high
+     - The feed resistance and its pole in loop.py and the RNM; resistors lowered to put the pole
+       at 15 f_c or more
+     - model bench pm_min_deg with the pole
+     - answered: feed pole 161 to 314 MHz
+   * - R10
+     - Stronger coupling can make the wrong mode stable
+     - high
+     - Coupling lag with sin(phi) of 4m or more at the corner with the least R*C
+     - quadrature bench prints each sample's time to 90 +- 3 deg and fails above 100 ns
+     - answered: sin(phi)/4m of 2.4 to 5
+   * - R11
+     - The pump's bias cannot settle in the relock time if standby turns it off
+     - high
+     - The pump's bias and amplifier nodes kept on their capacitors; arrays opened at their
+       sources; wake time measured and fed to the model
+     - pump wake figure at every corner; model bench relock
+     - answered: t_wake 144 to 208 ns
+   * - R12
+     - The CI budget did not hold what the benches must simulate
+     - medium
+     - The loop bench measures only what its comparison presets; tuning steps every code in one
+       transient
+     - .ci/run core-minutes per configuration
+     - open: model bench over its budget
+
+4. Second review of the plan
+----------------------------
+
+Four cases were worked through the plan and the specification by reading; nothing was simulated
+in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - A trim done once lets f_c drift from 4 MHz to 6.8 or 2.3 MHz as the junction warms or
+       cools
+     - high
+     - A complementary-temperature branch in the bias keeps I_u x R of res_high_po flat
+     - bias bench (I_u x R at -40, 27, 125 C); model bench bandwidth and margin at each
+       temperature extreme with the code trimmed at the other
+     - built; figures pending the model bench
+   * - 2
+     - The loss-of-lock mask ends before the first count window after wake
+     - medium
+     - The count window restarts once FB runs and the pump is enabled; windows overlapping
+       standby or start-up are dropped
+     - logic bench, wake run past two windows with no loss of lock
+     - answered: logic bench
+   * - 3
+     - LOCKWIN is a pulse that the 62.5 MHz logic can miss
+     - high
+     - LOCKWIN caught in a set-dominant latch until synchronised and cleared
+     - logic bench, slow slips of both signs with a real clock delay
+     - answered: logic bench
+   * - 4
+     - Div16's state adds no resolution to a count gated in the FB domain
+     - high
+     - The gate retimed into div16's 2 GHz clock, S3..S0 captured at both gate edges
+     - logic bench, the trim over several start phases
+     - open: tap window (signoff/pending)

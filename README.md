@@ -1,6 +1,6 @@
 # Posqua
 
-Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%, −40 to 125 °C junction) for a direct-conversion receiver. An integer-N charge-pump PLL (N = 32 from a 125 MHz reference) locks a current-reuse LC quadrature VCO whose two tanks are coupled through the back gates of their PMOS pairs, so quadrature costs no extra current. Four CML-to-CMOS buffers drive I, Ī, Q and Q̄ into the mixer switches (30 fF each).
+Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%, −40 to 125 °C junction) for a direct-conversion receiver. An integer-N charge-pump PLL (N = 32 from a 125 MHz reference) locks a current-reuse LC quadrature VCO whose two tanks are coupled through the back gates of their PMOS pairs, so quadrature costs no extra current. Four CML-to-CMOS buffers drive I, Ī, Q and Q̄ into the mixer switches (30 fF each). A SystemVerilog controller, posqua_ctrl, searches the band, trims the pump current of each band so that Kvco·Icp stays put, detects lock and loss of lock, and runs standby and the register bus.
 
 ```
  REF 125M ─►┌─────┐ UP/DN ┌──────────┐ icp  ┌─────┐ vtune ┌────────────┐ IP IN QP QN ┌──────┐
@@ -10,32 +10,39 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
     │   ┌────────┐ 125M  ┌─────────┐ 2G CMOS              └────────────┘ └─ QP QN ─► div2 twin (equal load)
     └───┤ div16  │◄──────┤ c2c buf │◄──────── div2 OIP
         │ TSPC   │ S3..0 └─────────┘
-        └────────┘
+        └────────┘──► posqua_ctrl (62.5 MHz): sequencer, band search, trim, lock, standby, registers
  bias: beta multiplier with a CTAT branch and start-up ─► ivco icml icp ibuf, V_CAL_A/M/B
 ```
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it; "transistors" means the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads, as no block is drawn yet.
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` on this release (transistors on the schematic netlists of spice/, with the kit's models, junction areas and estimated wire loads, as no block is drawn yet; the model rows use parameters measured that way at the corner).
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| lock at the typical corner (lock_typical) | locked = 1 | 1: the last ten FB edges within 1.1 ps of REF, 32 VCO cycles each, settled 192 ns after the first compared edge from a 50 ps REF lead | loop bench (benches/closed_loop.py), tt, transistors, whole loop in one run | met |
-| lock at every corner | locked = 1 | 1 at tt; 0 at ss_hot and ff_cold, where the loop settles with a static phase offset of +28.4 and -9.0 ps | loop bench, every corner, transistors | pending |
-| lowest frequency | at most 3.90 GHz | 3.571 (tt), 3.445 (ss_hot), 3.647 (ff_cold) GHz | tuning bench, transistors | met |
-| highest frequency | at least 4.10 GHz | 4.468 (tt), 4.405 (ss_hot), 4.431 (ff_cold) GHz | tuning bench, transistors | met |
-| band overlap | at least 0.25 band | 0.858 (tt), 0.826 (ss_hot), 0.881 (ff_cold) | tuning bench, transistors | met |
-| locked power | at most 36 mW | 22.6 mW (18.3 at ss_hot, 27.9 at ff_cold) | loop bench, transistors | met |
-| duty cycle (reported) | none | 49.5% (tt), 54.5% (ss_hot), 47.0% (ff_cold), worst of four | loop bench, transistors | reported |
-| standby power (reported) | none | 4.4 mW (tt), 3.5 (ss_hot), 5.6 (ff_cold); most of it is the pump's unit arrays, which stay on with EN low | loop bench, transistors | reported |
-| loop bandwidth | 3 to 5 MHz | 3.90 to 4.03 MHz in bands 10 to 15; 2.7 and 3.2 MHz in bands 9 and 16, which lock at the ends of the VTUNE range | make model, tt only, from the tuning bench's curves | pending (model bench) |
-| phase margin | at least 55 deg | 69.0 deg | make model, tt only | pending (model bench) |
-| model against transistors | at most 20% | 23.4% (tt), 60.0% (ss_hot), 24.8% (ff_cold) | loop bench, model/step.py with nominal I_u | pending |
-| quadrature error | at most 3 deg | not measured: in two mismatch samples of the qvco alone Q lagged I by 85.1 and 79.1 deg, errors of 4.9 and 10.9 deg | qvco bench, tt, SEED 1 and 2 | pending |
-| random jitter, reference spur, relock, cold start | see the specification | not built | | pending |
-| logic bench, reset test, slack, routing | see the specification | not built (no control logic yet) | | pending |
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| lowest frequency | at most 3.90 GHz | 3.592 | 3.517 | 3.632 | tuning bench, sign-off run | met |
+| highest frequency | at least 4.10 GHz | 4.540 | 4.543 | 4.462 | tuning bench, sign-off run | met |
+| band overlap | at least 0.25 band | 0.859 | 0.856 | 0.852 | tuning bench, sign-off run | met |
+| loop bandwidth, least | at least 3 MHz | 3.13 | 3.45 | 3.62 | model bench, sign-off run | met |
+| loop bandwidth, greatest | at most 5 MHz | 6.17 | 5.06 | 5.14 | model bench, sign-off run | pending |
+| phase margin | at least 55 deg | 58.1 | 59.1 | 62.3 | model bench, sign-off run | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 1.155 (estimate) | | | model bench, sign-off run | met |
+| reference spur | at most −42 dBc | | −57.6 | | spur bench, sign-off run | met |
+| quadrature error, worst of ten samples | at most 3 deg | 2.32 | 2.32 | 2.36, one sample 0.72 in a rerun | quadrature bench, sign-off run (80 ns runs) | met with the 110 ns bench, see the datasheet |
+| relock after 100 µs of standby | at most 1.5 µs | 1.064 | 1.408 | 0.912 | model bench (RNM), sign-off run | met |
+| locked power | at most 36 mW | 31.0 | | | loop bench, sign-off run | met |
+| lock on transistors | locked = 1 | 0 | 0 | 0 | loop bench, sign-off run | pending (regressed at tt) |
+| model against transistors | at most 20% | 335 | 263 | 295 | loop bench, sign-off run | pending |
+| bandwidth and margin across temperature | 3 to 5 MHz, 55 deg | not measured | | | model bench, sign-off run | pending |
+| cold start (stretch) | at most 60 µs | 56.9 | 57.2 | 56.5 | model bench (RNM), sign-off run | met |
+| duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, sign-off run | reported |
+| standby power (reported) | none | 2.77 mW | 2.38 | 3.29 | loop bench, sign-off run | reported |
+| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
+| setup and hold slack, routing | see the specification | not built | | | | pending |
 
-doc/plots holds the tuning curves (doc/plots/tuning.png, made by benches/plot_tuning.py from the tuning bench's CSV files) and the lock transient at tt (doc/plots/lock_transient_tt.png, written by the loop bench itself). The datasheet is doc/datasheet.md, the review table doc/review.md, and the design failures met on the way doc/failures.md.
+In that sign-off run the model bench at tt printed every tt figure above and then stopped in its cross-temperature part, where a band picked at −40 °C had no lock point on the three calibration levels; signoff therefore took no tt value from it. In this release that part leaves its own figures out instead and the bench goes on; the landing run of this release gives the tt figures to signoff.
+
+The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the sign-off run, with the RNM's step case beside it (doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 
@@ -46,21 +53,25 @@ Two commands serve a fresh machine with the sky130A kit in `$PDK_ROOT` and the t
 | what | command |
 |---|---|
 | the main job: the closed loop on transistors at the typical corner, with its lock-transient plot in doc/plots | `python3 -m pip install -r requirements.txt && make loop CORNER=tt` |
-| the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/) |
+| the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/, and the core-minutes of each) |
 
-Block benches run one corner each: `make bias pfd cp lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot). `make behavioural` closes the loop on behavioural stand-ins, `make model` prints the loop model's crossover and margin per band, `make tuning` runs the signed-off tuning bench at one corner.
+Block benches run one corner each: `make bias pfd cp pump lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, ss_rclow, ff_rchigh). The signed-off benches run one at a time through `signoff sim`: `make tuning quadrature spur model loop CORNER=tt`, and `make logic` runs the logic bench. `make plots` redraws the tuning curves from `make tuning` at the three corners, `make noise` re-budgets the jitter estimate of the last model run at tt, and `make logic-cases` copies the model bench's parameter sets into tests/cases/ for the logic bench.
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with the packages of requirements.txt, GNU make and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/posqua.toml` runs every bench at the typical, slow and fast corners and compares the project's copy of the locked limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, Verilator, Icarus Verilog, Python 3 with the packages of requirements.txt, GNU make and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/posqua.toml` runs every bench at the typical, slow and fast corners and compares the project's copy of the locked limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 
 ## Layout of the project
+
+The folders hold the following.
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, buf) and posqua_top.sp, which instances them |
-| benches/ | ngspice decks of the block benches, the tuning and loop benches and their measurement code |
-| model/ | loop.py (loop gain, crossover, margin), step.py (phase error per REF cycle), bands.py (per-band Kvco at lock from the tuning curves, which wrote tests/cases/bands_tt.csv) |
-| signoff/ | posqua.toml, the locked limits copy, pending |
-| doc/ | datasheet, review table, design failures, plots |
+| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, noise, pump) and spice.py, the one ngspice run helper |
+| model/ | params.py (the parameter file), bands.py (bands judged and the trim), loop.py (gain, crossover, margin, −3 dB bandwidth), noise.py (the random-jitter budget), rnm.py and rnm/ (real-number models of every block, closed around posqua_ctrl) |
+| rtl/ | posqua_ctrl.sv |
+| tb/ | the self-checking logic bench, the Icarus reset test and logic.py, which runs both |
+| signoff/ | posqua.toml, the locked limits copies, pending |
+| doc/ | datasheet, design review table, design failures, plots |
 | tests/ | pytest tests of the measurement and model code, cases and planted faults |

@@ -65,3 +65,67 @@ Each block's first cut met failures of its own; the notes below keep them.
 **bias: core in triode, CTAT branch rising with temperature, start-up injector left on, ladder sinks in triode, follower ringing.** Fixes: LVT PMOS mirrors; a weak-inversion 20/1 µm CTAT device; a sense device copying Mn1; NMOS-input followers for vcal_a and vcal_m; gate and Miller capacitors.
 
 **bias: unrealistic mismatch.** Cause: the kit's mismatch term divides by the square root of w l mult, and `m=` does not set mult, so copies made with `m=` share one draw. Fix: devices written with their total W and nf where matching matters.
+
+**qvco: coupling resistor detuned the tank.** Symptom: 5.8 deg in one mismatch sample with mismatch on the coupling path alone. Cause: the 70 ohm res_high_po was 5.73 x 0.1 µm, mostly head, and the series RC sits near ωRC = 1, so a mismatch in R moves the driving tank's capacitance. Fix: a 3.6 pF MIM and a 40 x 9.85 µm resistor (91 ohm, heads 9%); the same sample fell to 0.3 deg.
+
+**qvco: tail mismatch became quadrature error.** Symptom: 2.8 deg from the tails alone with 2400/0.7 µm LVT tails. Cause: about 3 deg for each 1% of tail current, through amplitude and common mode to frequency; the same at VTUNE 0.5 to 1.3 V and with a shared varactor-gate bias, so not the varactors. The wide LVT tail also ran at gm/I near 13/V. Fix: one 53.3/3 µm standard-threshold reference and two 1600/3 µm tails at 30 times it.
+
+**qvco: less coupling lag kept the wrong mode.** Symptom: with 5.4 pF and 60 ohm (lag 21.7 deg) the tanks stayed with Q leading I at ff_cold. Cause: the wrong mode survives while sin φ < 2m. Fix: 3.6 pF and 91 ohm kept (lag 25 to 32 deg).
+
+**qvco: the PMOS pair's threshold moves the tank by 0.74 deg a mV.** Open. 0.35 µm is the shortest LVT PMOS the kit models; standard-threshold pairs put the tail in triode, and a wider NMOS pair raised the tank common mode by 90 mV and left no tail headroom at ss_hot.
+
+**buf: delay spread.** Symptom: 0.64 ps a buffer at tt. Cause: the first and second stages' trip points against the first stage's output slew, then the third stage. Fix: areas four, three and two times the first cut's. Cost: 1.58 mA a buffer and a 12.5 ns wake (3.7 ns before); 0.30 ps remains at ss_hot against 0.25 ps.
+
+**qvco: no restart after power-down.** Symptom: with IBIAS from a kit mirror, the tank stayed near zero for over 200 ns after PD fell. Cause: power-down pulled the shared tail gate to VDD, and 100 µA needs about 0.7 µs to bring its 80 pF back; then the 1 V drop of the tank common mode at release dragged the wells and the well divider through the coupling and varactor MIMs, and they took about 100 ns to recover. Fix: the mirror stays biased and power-down opens the NMOS pair feet; a 4 pF MIM from pdb to the tail gate returns the 0.1 V drain step; for 25 ns after release the wells are tied to a divider about nine times stiffer. Start within 4 to 11 ns at tt, ss_hot and ff_cold.
+
+**cp: steering pairs broke before they made.** Symptom: +20 fC at tt, array drains collapsing at each edge. Cause: rail-to-rail steering gates crossing mid-swing, below the N pair's threshold. Fix: on-edge fast, off-edge slow drivers, with identical chains for the main and dump switches. A delay-based make-before-break was tried first and dropped, since its delay exceeded the 210 ps pulse.
+
+**cp: dump node pulled off OUT, and vbp moved by the array drains.** Symptom: about ±9 fC over the sf and fs crossings. Causes: too little transconductance in the dump amplifier; vbp, a high-impedance amplifier output on 110 pF, took the drains' steps through Cgd. Fixes: three times the amplifier's currents and 5 pF on the dump node; vbp from a low-impedance eight-unit diode trimmed by the replica loop (four units gave 5 fC at sf_cold, eight gave -1.3 fC). Seven attempts in all left -3.8 to +6.8 fC over eleven corners (fast-on drivers, symmetric edges with a delay, hard and soft edge skew, LVT N switches, half-width switches, a vbn capacitor, four- and eight-unit vbp diodes); 2 fC is still missed at five crossings.
+
+**cp: VTUNE leakage in standby.** Symptom: -33 nA at ss_hot with the dump switches opened in PD. Cause: the array drains floated and the main switches leaked. Fix: the dump switches stay on in PD (+4.3 nA at 0.9 V). The leakage at 0.4 and 1.3 V at the hot corners (53 to 716 nA) is still open.
+
+**cp: no match after standby.** Symptom: after 100 µs of PD the net charge was hundreds of fC a cycle for 150 ns, then 12 to 19 fC for microseconds. Cause: at wake the arrays' channels re-form and take charge from vbp and vbn (±120 mV at tt); the P and N arrays then started about 1 ns apart, and the 1 pC difference dragged the dump node 0.3 to 0.5 V off OUT. Cutting the replica node from 8 pF to 0.5 pF changed nothing, and keeping the source switches on reversed the kick. Fix: a MOS capacitor at 0.6 of each slice's array area on each gate bus, stepped the other way by the same bit, and a weaker N source-switch pull-up so that N starts with P. t_wake 176 ns (tt), 208 ns (ss_hot), 144 ns (ff_cold).
+
+## 4. Benches, model and logic
+
+The benches, the model and the control logic met failures of their own; the notes below keep them.
+
+**Tuning bench: counts taken before a bank switch had settled.** Symptom: at ss_hot the one-transient bench stopped on code 3, its count moving 0.018% between halves; a long hold showed bit 4 still 0.1 to 0.15% off 48 ns after turning on. Cause: a switch conducts only once its nodes fall below VDD - Vth through the 38 kohm bias resistors (about 25 ns for bit 4 at ss_hot); turning off settles about twice as fast. Fix: holds by bit and direction, sized at ss_hot, and every count checked for drift between its halves.
+
+**Tuning bench: too few cycles in a half-count at ss_hot.** Symptom: 7 cycles where 8 were needed. Cause: cycle counts sized at tt. Fix: 12 cycles a count, 4 a half.
+
+**Tuning bench: the first cut read low at 0.40 V.** Symptom: 0.03 to 0.09% below the one-transient bench at 0.40 V and within 0.04% at 1.30 V. Cause: it counted 11.5 to 24 ns after start-up, while the off-switch nodes were still rising. Fix: 0.40 V is now counted in a running oscillator.
+
+**Logic: cold start never within 5 ps.** Symptom: the RNM loop never met the lock criterion after calibration. Cause: at CLOSE the FB phase was arbitrary (first error up to 4 ns, CPOUT pulled to 0.14 V). Fix: div16 restarted at CLOSE as at wake.
+
+**Logic bench: ideal FB at half rate.** Symptom: dN = -512 in a bench case. Cause: in Verilator a second delayed non-blocking assignment to one variable replaced the pending one. Fix: one forked process an edge in the bench; one variable a tap in the div16 model.
+
+**Logic: the search went on to trim with every band at one frequency.** Cause: the nearest of bands 30 and 31 passed the distance test. Fix: a band counts as bracketing only if the three check windows lie on both sides of 4.000 GHz.
+
+**Logic: the "VCO 10% high" case did not fail.** Cause: the tt range reaches down to 3.57 GHz, so +10% still covers 4.000 GHz. Fix: the case uses +15%.
+
+**Logic: yosys read_slang rejected the LOCKWIN latch** ("multiple asynchronous loads"). Fix: set and reset share one asynchronous load. Icarus rejected ternaries of enum constants; fixed with explicit casts.
+
+**Noise: edge jitter from voltage noise at a frozen edge.** Symptom: 0.56 ps from the pfd. Cause: a latch held at its mid-edge point has a DC loop gain that a real edge never sees. Fix: the stage output is held and its noise current set against the current that moves the edge (0.05 ps).
+
+**Noise: silent zero noise.** Symptom: the qvco's flicker fell from 0.92 to 0.08 ps with no error. Cause: after the tail reference was renamed, .noise on the old node wrote zeros. Fix: the tail gate is taken from the tail instance and checked against the run's nodes, and every spectrum must be positive.
+
+**Noise: unsettled frequency plateaus.** Symptom: 6 ns gate-offset steps gave 1.37 and 0.26 GHz/V where 8 ns gave 1.67 and 1.70. Fix: +, -, -, + steps of 8 ns measured over the last 5 ns, which cancels a linear drift.
+
+**Noise: unrelated edges in the div16 chain, and edge current at coupling-capacitor nodes.** Fixes: walk back from FB taking each stage's last edge before the one it drove; at a MIM-coupled node take the larger of the held DC current and C times the slope.
+
+**Pump bench: the wake deck ignored its initial values.** Cause: raw-file names are v(node). Fix: the v() is stripped and the whole circuit state is carried from the standby run.
+
+**Spur bench: "timestep too small" in the tank deck.** Cause: a bank switch inside one transient at ss_hot. Fix: one band a transient.
+
+**Model bench: "timestep too small" at a VTUNE PWL corner.** Fix: smooth tanh edges from a B source.
+
+**Model bench: C_VTUNE read on a stopped or disturbed tank.** Symptoms: 0.31 to 0.43 pF in the first bands, and band 16 at 0.546 pF against 0.69 pF. Causes: the tank had not started; a 4-bit bank switch moves the amplitude for about 15 ns. Fixes: PD low from the start with a kick and a swing check before each step; bands walked in Gray order with 16 ns after a large switch.
+
+**Model bench: Kvco ripple along a band.** Symptom: ±7% with a monotone cubic through points 0.15 V apart. Fix: a natural cubic spline, within 2% on an S-shaped test curve.
+
+**Model bench: V_CAL_A just outside its own grid.** Symptom: "band 19: 0.7124 V outside the grid 0.712 to 1.014 V" after the whole tuning table. Cause: the grid was rounded to four decimals. Fix: the grid uses the exact bias levels.
+
+**Model bench: no figures when the pump missed its wake window.** Cause: the pump bench raised and dropped every figure. Fix: an unmatched wake is a result (t_wake left out), and only the figures that need it are left out, each with its reason; the loop bench asks the pump for its locked figures only.
+
+**Quadrature bench: a sample that left the wrong mode at 80.5 ns failed.** Symptom: ff_cold sample 7 of the sign-off run printed error_deg = 180, 38.4 deg off at the end of its 80 ns run. Cause: the run ended at 80 ns, before the 100 ns that the settling limit allows, so a late but legal escape read as a failure. Fix: the run lasts past the limit plus the 8 ns window (110 ns); rerun on that sample's header, it settled at 80.5 ns with an error of 0.72 deg.
