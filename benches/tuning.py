@@ -383,12 +383,14 @@ def main():
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_min = {overlap:.4f}")
-    # figures first, so that a design too slow to settle still shows them
+    # A count that has not settled is a figure of its own, judged by the
+    # configuration's tuning_settled row, so that the band figures of a design
+    # too slow to settle are still shown and still judged.
     moved = unsettled(table, LEVELS)
     if moved:
         print(f"tuning.py: {len(moved)} counts not settled (more than {DRIFT * 100:.3f}% "
               "between the halves of a count):\n  " + "\n  ".join(moved), file=sys.stderr)
-        return 1
+    print(f"unsettled_counts = {len(moved)}")
     return 0
 
 

@@ -32,13 +32,13 @@ whole third-order filter.
      - high
      - Net margin budgeted; zero near f_c/6, shunt pole far out, third pole at 15 f_c or more
      - model bench, pm_min_deg over every band judged and corner
-     - open: model bench pm_min_deg (signoff/pending)
+     - answered: least margin 58.1 deg (model bench)
    * - O2
      - C_VTUNE of 0.4 to 2.5 pF pulls the R3 pole to 8 to 12 MHz
      - high
      - Icp about 1 mA, R1 2.4 kohm, C1 109 pF; C_VTUNE counted with C3 behind the feed resistance
      - model bench measures C_VTUNE per band judged and corner
-     - answered in the model bench; figures pending its whole run
+     - answered: C_VTUNE 1.5 to 1.9 pF measured per band
    * - O3
      - Calibration lands in the wrong band and trims the wrong slope
      - high
@@ -76,7 +76,7 @@ whole third-order filter.
      - RSTB retimed into div16's clock, known first-edge latency, pump enabled on a REF falling
        edge, the pump's clipping in the model
      - div16 bench latency; model bench relock at every corner
-     - div16 answered; relock open (signoff/pending)
+     - answered: relock 0.91 to 1.41 us (model bench)
    * - L4
      - The QVCO can start in the wrong quadrature mode
      - high
@@ -94,19 +94,19 @@ whole third-order filter.
      - high
      - As O2, I_u 60 uA, the pump budgeted at 3.6 mW
      - model bench
-     - open with O1
+     - answered with O1; upper bandwidth open
    * - B2
      - Code range and count resolution cannot hold 3 to 5 MHz
      - high
      - K_TARGET placed so the codes stay within about 9 to 29; counts at 2 GHz resolution
      - model bench codes per band and corner; logic bench at codes 1 and 31
-     - open: model bench codes (signoff/pending)
+     - codes 17 to 24; upper bandwidth open (signoff/pending)
    * - B3
      - The secant between V_CAL_A and V_CAL_B is not the slope at lock
      - high
      - Trim centred on V_CAL_M; loop.py uses the slope at the lock VTUNE and prints the ratio
      - model bench at the three corners
-     - answered in bands.py; figures pending the model bench
+     - open: slope up to 1.64 times the secant at lock (signoff/pending)
    * - B4
      - Quadrature fails under the kit's varactor mismatch
      - high
@@ -142,7 +142,7 @@ block benches at tt and at the process crossings.
      - Stronger back-gate coupling, one matched bias for both tails, varactor bias where AM to
        PM is least, larger buffers, matched devices written with their total W and nf
      - quadrature bench, ten samples a corner; detuning run
-     - row met; 1.5 deg target missed at ss_hot (1.69 deg)
+     - row met; 1.5 deg target missed (2.36 deg worst)
    * - R2
      - The pump's net charge at zero phase error breaks lock at ss_hot and ff_cold
      - high
@@ -154,7 +154,7 @@ block benches at tt and at the process crossings.
      - high
      - One parameter set a corner, measured by the model bench and read by loop.py and the RNM
      - model_agreement at every corner
-     - open: model_agreement (signoff/pending)
+     - open: 263 to 335% (signoff/pending)
    * - R4
      - Standby costs 4.4 mW and nothing measures the held filter
      - medium
@@ -166,14 +166,14 @@ block benches at tt and at the process crossings.
      - medium
      - C2, R3 and C3 sized by the spur bench as well as the margin
      - spur bench at ss_hot
-     - answered: spur bench, -57.3 dBc at ss_hot
+     - answered: spur bench, -57.6 dBc at ss_hot
    * - R6
      - "Every band" had no definition
      - medium
      - The bands judged are those the calibration picks for targets across 3.90 to 4.10 GHz, at
        the VTUNE where each locks
      - model bench band table at every corner
-     - answered in bands.py; figures pending the model bench
+     - answered: bands judged 9 to 19 over the corners
    * - R7
      - CI's CPU past its budget
      - medium
@@ -221,7 +221,7 @@ The third review read the revised plan, the specification and the netlists, by h
      - The pump's bias and amplifier nodes kept on their capacitors; arrays opened at their
        sources; wake time measured and fed to the model
      - pump wake figure at every corner; model bench relock
-     - answered: t_wake 144 to 208 ns
+     - answered: wake 152 to 208 ns, relock met
    * - R12
      - The CI budget did not hold what the benches must simulate
      - medium
@@ -253,7 +253,7 @@ in that review.
      - A complementary-temperature branch in the bias keeps I_u x R of res_high_po flat
      - bias bench (I_u x R at -40, 27, 125 C); model bench bandwidth and margin at each
        temperature extreme with the code trimmed at the other
-     - built; figures pending the model bench
+     - open: not measured in the sign-off run (signoff/pending)
    * - 2
      - The loss-of-lock mask ends before the first count window after wake
      - medium

@@ -81,7 +81,7 @@ The upper bandwidth row is missed at every corner. In the bands where it is miss
 
 ### 5.1 Oscillator
 
-The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled. The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The figures are transistors, schematic.
+The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled: a count that moves more than 0.02% between its halves is printed as unsettled_counts, which the project's own row tuning_settled holds at zero. The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The figures are transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -102,12 +102,12 @@ The coupling m is the coupled frequency offset, m = 2Q(f_coupled − f_free)/f_f
 
 The quadrature bench (benches/quadrature.py) runs the qvco from the bias block with both coils, four buffers on 30 fF wired as in the top level, div2, its twin and the c2c buffer, at band 16 with VTUNE at V_CAL_M. Each mismatch sample is started with Q leading I; the error is the worst deviation from 90° of the four rising-edge spacings LO_I to LO_Q to LO_IB to LO_QB to LO_I, measured over the last 8 ns of an 80 ns run.
 
-The table gives the sign-off run of this release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md).
+The table gives the sign-off run of this release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| worst error of ten samples (deg) | 2.32 | 2.32 | 2.36 of nine; sample 7 0.72 in the 130 ns rerun |
-| errors of the ten samples (deg) | 0.13 to 2.32 | 0.27 to 2.32 | 0.11 to 2.36 |
+| worst error of ten samples (deg) | 2.32 | 2.32 | 2.36 of nine; sample 7 0.72 in the 130 ns rerun; 2.34 of ten with the 110 ns bench |
+| errors of the ten samples (deg) | 0.13 to 2.32 | 0.27 to 2.32 | 0.11 to 2.36; 0.07 to 2.34 with the 110 ns bench |
 | time to 90 ± 3° from a wrong-mode start (ns) | 17.6 to 23.1 | 14.7 to 22.2 | 29.4 to 55.8, and 80.5 |
 | buffer delay sigma (ps) | | 0.30 | |
 

@@ -129,3 +129,5 @@ The benches, the model and the control logic met failures of their own; the note
 **Model bench: no figures when the pump missed its wake window.** Cause: the pump bench raised and dropped every figure. Fix: an unmatched wake is a result (t_wake left out), and only the figures that need it are left out, each with its reason; the loop bench asks the pump for its locked figures only.
 
 **Quadrature bench: a sample that left the wrong mode at 80.5 ns failed.** Symptom: ff_cold sample 7 of the sign-off run printed error_deg = 180, 38.4 deg off at the end of its 80 ns run. Cause: the run ended at 80 ns, before the 100 ns that the settling limit allows, so a late but legal escape read as a failure. Fix: the run lasts past the limit plus the 8 ns window (110 ns); rerun on that sample's header, it settled at 80.5 ns with an error of 0.72 deg.
+
+**Tuning bench: a planted bank fault read as a crash.** Symptom: with bank bits B4 and B0 swapped the bench printed overlap_min = -0.48 and then exited 1, because bit 0's switch now carried sixteen units and its counts had not settled; a run that exits 1 is no catch of a fault. Fix: the count of unsettled counts is a figure of its own (unsettled_counts), held at zero by the row tuning_settled, and the bench exits 0 once its simulations have run.
