@@ -41,7 +41,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
-In that sign-off run the model bench at tt printed every tt figure above and then stopped in its cross-temperature part, where a band picked at −40 °C had no lock point on the three calibration levels; signoff therefore took no tt value from it. In this release that part leaves its own figures out instead and the bench goes on; the landing run of this release gives the tt figures to signoff.
+In that sign-off run the model bench at tt printed every tt figure above and then stopped in its cross-temperature part, where a band picked at −40 °C had no lock point on the three calibration levels; signoff therefore took no tt value from it. In this release that part leaves its own figures out instead and the bench goes on: rerun at tt on this release (`signoff sim signoff/posqua.toml model --corner tt`), it gave signoff the same tt figures, with the three cross-temperature rows not measured.
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the sign-off run, with the RNM's step case beside it (doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 

@@ -55,7 +55,7 @@ where Z(s) is the transimpedance of the whole third-order filter from the pump t
 
 The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, the tuning table of all 32 bands at V_CAL_A, V_CAL_M and V_CAL_B with two more levels for the bands judged, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench of the sign-off run of this release at each corner; the tt column was printed by the bench before it stopped in its cross-temperature part, so signoff took no tt value in that run (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench of the sign-off run of this release at each corner; the tt column was printed by the bench before it stopped in its cross-temperature part, so signoff took no tt value in that run; rerun at tt with that part mended (`signoff sim`), it gave the same figures to signoff (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
