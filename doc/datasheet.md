@@ -237,7 +237,7 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The sign-off run of this release (`signoff run signoff/posqua.toml` on a clean clone) ended in SIGNOFF FAIL, on three counts that this release mends or lists: the quadrature bench's 80 ns runs failed ff_cold sample 7, which leaves the wrong mode at 80.5 ns (the bench now runs to 110 ns); the model bench at tt stopped in its cross-temperature part after printing its other figures (that part now leaves its own figures out); and lock_typical, met in the first release, was missed, as section 5.2 describes, and now stands in signoff/pending. The landing run of this release is the first with these changes.
+The sign-off run of this release (`signoff run signoff/posqua.toml` on a clean clone, 332 core-minutes and 88 minutes on 8 cores) ended in SIGNOFF FAIL, on counts that this release mends or lists. The tuning bench exited 1 under the bank fault on its unsettled counts, which is no catch (unsettled counts are now a figure of their own, held at zero by the row tuning_settled); the pump fault could catch nothing while the model bench gave no tt value; and among the rows the quadrature bench's 80 ns runs failed ff_cold sample 7, which leaves the wrong mode at 80.5 ns (the bench now runs to 110 ns); the model bench at tt stopped in its cross-temperature part after printing its other figures (that part now leaves its own figures out); and lock_typical, met in the first release, was missed, as section 5.2 describes, and now stands in signoff/pending. The landing run of this release is the first with these changes.
 
 The rows not met are listed below with their best figures.
 
