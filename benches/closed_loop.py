@@ -51,6 +51,7 @@ from spice import SpiceError, run  # noqa: E402
 import bands as bandlib  # noqa: E402
 import loop as looplib  # noqa: E402
 import params as paramlib  # noqa: E402
+from tuning import LOADED_QVCO  # noqa: E402
 
 F_TARGET = 4.000e9
 F_REF = 125e6
@@ -384,21 +385,7 @@ def qvco_deck(env, bands, vtune, start=False):
         "+ )",
         f"Rtune tsrc vtsrc {CV_SOURCE_OHM:g}",
         "Vcv   vtsrc vtune 0",
-        "Xqvco vdd 0 ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
-        "Xli   ip in 0 coil",
-        "Xlq   qp qn 0 coil",
-        "Xbip  vdd 0 ip loip pd buf",
-        "Xbin  vdd 0 in loin pd buf",
-        "Xbqp  vdd 0 qp loqp pd buf",
-        "Xbqn  vdd 0 qn loqn pd buf",
-        "Cloip loip 0 30f",
-        "Cloin loin 0 30f",
-        "Cloqp loqp 0 30f",
-        "Cloqn loqn 0 30f",
-        "Xdiv  vdd 0 ip in d2ip d2in d2qp d2qn icml pd div2",
-        "Xtwin vdd 0 qp qn t2ip t2in t2qp t2qn icml pd div2",
-        "Xc2c  vdd 0 d2ip ck2g pd buf",
-        "Cck2g ck2g 0 15f",
+        *LOADED_QVCO,
         START_NOISE if start else RUN_KICK,
         ".options method=trap",
         ".save v(ip) v(in) i(Vcv)",

@@ -55,6 +55,25 @@ COUNT = 4e-9                # 13 cycles at 3.3 GHz
 EDGE = 100e-12
 STEP = 4e-12                # at least 55 points a cycle up to 4.5 GHz
 
+# the qvco with every load it has in the top level
+LOADED_QVCO = (
+    "Xqvco vdd 0 ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
+    "Xli   ip in 0 coil",
+    "Xlq   qp qn 0 coil",
+    "Xbip  vdd 0 ip loip pd buf",
+    "Xbin  vdd 0 in loin pd buf",
+    "Xbqp  vdd 0 qp loqp pd buf",
+    "Xbqn  vdd 0 qn loqn pd buf",
+    "Cloip loip 0 30f",
+    "Cloin loin 0 30f",
+    "Cloqp loqp 0 30f",
+    "Cloqn loqn 0 30f",
+    "Xdiv  vdd 0 ip in d2ip d2in d2qp d2qn icml pd div2",
+    "Xtwin vdd 0 qp qn t2ip t2in t2qp t2qn icml pd div2",
+    "Xc2c  vdd 0 d2ip ck2g pd buf",
+    "Cck2g ck2g 0 15f",
+)
+
 # measurement
 MIN_CYCLES = 12
 DRIFT = 2e-4                # largest change between the halves of a count
@@ -224,21 +243,7 @@ def deck(env, points, levels):
         "Ctune vtune 0 0.5p",
         "",
         "* oscillator, coils, buffers on 30 fF, divider and its twin",
-        "Xqvco vdd 0 ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
-        "Xli   ip in 0 coil",
-        "Xlq   qp qn 0 coil",
-        "Xbip  vdd 0 ip loip pd buf",
-        "Xbin  vdd 0 in loin pd buf",
-        "Xbqp  vdd 0 qp loqp pd buf",
-        "Xbqn  vdd 0 qn loqn pd buf",
-        "Cloip loip 0 30f",
-        "Cloin loin 0 30f",
-        "Cloqp loqp 0 30f",
-        "Cloqn loqn 0 30f",
-        "Xdiv  vdd 0 ip in d2ip d2in d2qp d2qn icml pd div2",
-        "Xtwin vdd 0 qp qn t2ip t2in t2qp t2qn icml pd div2",
-        "Xc2c  vdd 0 d2ip ck2g pd buf",
-        "Cck2g ck2g 0 15f",
+        *LOADED_QVCO,
         "",
         "* start kick into the I tank",
         "Ikick in ip PULSE(0 2m 0.2n 20p 20p 60p 1)",
