@@ -7,7 +7,7 @@ RUN    := $(PYTHON) benches/spice.py
 CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
-        model tuning quadrature spur loop plots logic logic-cases noise test signoff ci clean
+        cap16 model tuning quadrature spur loop plots logic logic-cases noise test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
@@ -31,6 +31,8 @@ div2:
 	$(RUN) benches/div2_tb.sp $(CORNER) div2 buf
 div16:
 	$(RUN) benches/div16_tb.sp $(CORNER) div16
+cap16:
+	$(RUN) benches/cap16_tb.sp $(CORNER) div16 cap16
 buf:
 	$(RUN) benches/buf_tb.sp $(CORNER) buf
 

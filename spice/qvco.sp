@@ -9,11 +9,14 @@ XPDN   pdb    PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf
 
 * bias input and mirror
 * The mirror and the shared tail gate stay biased through power-down, and
-* power-down opens the pair feet instead. The two tails put about 80 pF on
-* pbias, which 100 uA would take 0.7 us to pull down from VDD.
+* power-down opens the pair feet instead. The tails sit near the edge of
+* triode, so their gates carry about 84 pF and take charge from pbias
+* whenever the pair sources move: the reference's gm must settle that node
+* within tens of ns, or the tank frequency drifts for hundreds of ns after a
+* start.
 XBD    IBIAS  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ 100 uA diode, Vgs near 0.8 V
-XBM    pbias  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ x1 into the one tail reference
-XPD    pbias  pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=53.3  l=3    nf=5  ad=15.5   as=15.5   pd=110    ps=110    $ one reference for both tails: no I/Q mismatch of its own
+XBM    pbias  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=80    l=1    nf=20 ad=23.2   as=23.2   pd=171.6  ps=171.6  $ x5: 500 uA into the one tail reference
+XPD    pbias  pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=266.5 l=3    nf=25 ad=77.3   as=77.3   pd=550    ps=550    $ one reference for both tails; 500 uA settles pbias in 35 ns (180 ns at 100 uA)
 XCB    pbias  VDD    sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ 0.4 pF keeps tank ripple off the shared tail gate
 XCK    pdb    pbias  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5          $ 4 pF: returns the 0.1 V that the tails' drain step takes off pbias at release
 
@@ -23,8 +26,8 @@ XCK    pdb    pbias  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5          $ 4 pF: r
 * mismatch moves the quadrature by about 3 deg (amplitude to phase), so the
 * tails are long standard-Vt devices at a high overdrive, about 0.1% apart;
 * at ss_hot they sit at the edge of saturation.
-XTI    topi   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x30 of the reference: 3.0 mA, I tank
-XTQ    topq   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x30 of the reference: 3.0 mA, Q tank
+XTI    topi   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 3.0 mA, I tank
+XTQ    topq   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 3.0 mA, Q tank
 XCTI   topi   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35        $ 1.6 pF, AC ground at the pair sources
 XCTQ   topq   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35
 
@@ -69,10 +72,10 @@ XWBIU  wui    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4       $ divider
 XWBID  wbi    topi   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
 XWBQU  wuq    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4
 XWBQD  wbq    topq   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
-XWRIP  wip    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=10      $ 10k to the divider
-XWRIN  win    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
-XWRQP  wqp    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
-XWRQN  wqn    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=10
+XWRIP  wip    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=5       $ 5k to the divider: the well's DC settles in 20 ns with 3.6 pF
+XWRIN  win    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
+XWRQP  wqp    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
+XWRQN  wqn    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
 XDWIP  VSS    wip    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ 10 x 20 um well around 16 fingers
 XDWIN  VSS    win    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 XDWQP  VSS    wqp    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
@@ -81,7 +84,7 @@ XDWQN  VSS    wqn    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=
 * well reset after release
 * Release drops the tank common mode by about 1 V, and the coupling and
 * varactor MIMs drag the wells and wbi with it. Through the divider and the
-* 10k feeds they take 100 ns to return, and the amplitude with them. For
+* 5k feeds they take about 50 ns to return, and the amplitude with them. For
 * 25 ns after release a delayed copy of PD ties the wells to the divider and
 * switches in a stiffer one of about the same ratio.
 XRDL   PD     pdd    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k

@@ -1,0 +1,91 @@
+# -----------------------------------------------------------------------------
+# test_loop_bench.py : the loop bench's band prediction
+# -----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import closed_loop  # noqa: E402
+
+
+def bank(code, f0=4.5e9, unit=0.04, bend=0.0002):
+    return f0 / np.sqrt(1 + unit * code + bend * code * code)
+
+
+def test_predicted_band_known_answer():
+    freqs = {c: bank(c) for c in (0, 16, 31)}
+    # band 6 is 4.029 GHz and band 7 3.962 GHz
+    assert closed_loop.predicted_band(freqs) == 6
+
+
+def test_predicted_band_follows_target():
+    freqs = {c: bank(c) for c in (0, 16, 31)}
+    assert closed_loop.predicted_band(freqs, target=bank(20)) == 20
+    assert closed_loop.predicted_band(freqs, target=bank(3)) == 3
+
+
+def test_predicted_band_order_of_codes_does_not_matter():
+    freqs = {31: bank(31), 0: bank(0), 16: bank(16)}
+    assert closed_loop.predicted_band(freqs) == 6
+
+
+@pytest.mark.parametrize("freqs", [{0: 4.5e9, 31: 3.6e9},
+                                   {0: 4.5e9, 16: float("nan"), 31: 3.6e9},
+                                   {0: 4.5e9, 16: -1.0, 31: 3.6e9}])
+def test_predicted_band_refuses_bad_input(freqs):
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.predicted_band(freqs)
+
+
+# the two-run form's judgement of the transistor run
+def test_correction_right_when_ref_leads_and_vtune_rises():
+    assert closed_loop.correction_right([50e-12, 30e-12, 10e-12], 0.004, 288e6) == 1
+
+
+def test_correction_wrong_sign_of_vtune_move():
+    assert closed_loop.correction_right([50e-12, 30e-12, 10e-12], -0.004, 288e6) == 0
+
+
+def test_correction_follows_sign_of_kvco_and_error():
+    assert closed_loop.correction_right([-50e-12, -20e-12], -0.004, 288e6) == 1
+    assert closed_loop.correction_right([50e-12, 20e-12], -0.004, -288e6) == 1
+
+
+def test_correction_must_close_the_error():
+    assert closed_loop.correction_right([50e-12, 60e-12], 0.004, 288e6) == 0
+
+
+@pytest.mark.parametrize("error,move,kvco", [([50e-12], 0.004, 288e6),
+                                             ([0.0, 1e-12], 0.004, 288e6),
+                                             ([50e-12, float("nan")], 0.004, 288e6),
+                                             ([50e-12, 1e-12], 0.004, 0.0)])
+def test_correction_refuses_bad_input(error, move, kvco):
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.correction_right(error, move, kvco)
+
+
+def test_curve_table_is_fb_frequency_less_ref():
+    import bands
+    curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
+    pairs = closed_loop.curve_table(curve, points=5)
+    assert pairs[0] == pytest.approx((0.5, 3.8e9 / 32 - 125e6))
+    assert pairs[2][1] == pytest.approx(0.0, abs=1.0)
+    assert pairs[-1] == pytest.approx((1.3, 4.2e9 / 32 - 125e6))
+
+
+def test_settling_deck_wires_the_measured_values():
+    import bands
+    curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt",
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    text = closed_loop.settling_deck(env, curve=curve, pump=19, vtune=0.9, cv=1.7e-12,
+                                     r_feed=380.0, cycles=75)
+    assert "Rfeed vtune vvar 380" in text and "Cvar  vvar vss 1.7e-12" in text
+    # code 19 = 10011: c4, c1 and c0 high
+    assert "Rc4 c4 vdd" in text and "Rc3 c3 vss" in text and "Rc0 c0 vdd" in text
+    assert ".ic v(vtune)=0.90000" in text
+    t_stop = float(text.split("tran 1p ")[1].split()[0])
+    assert t_stop == pytest.approx(24e-9 + 75.5 * 8e-9)

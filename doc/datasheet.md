@@ -39,7 +39,7 @@ The blocks are one subcircuit each in spice/, with the reason for each size besi
 | pfd | phase-frequency detector | two resettable flip-flops, NOR reset with a 210 ps pulse, EN gating, matched UPB/DNB, LOCKWIN from UP XOR DN against a 0.5 to 1.0 ns RC delay | 0.08 mA |
 | cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.02 mW at code 16; 1.29 mW in standby |
 | lpf | loop filter | R1 2.40 kΩ, C1 109 pF, C2 0.49 pF, R3 0.50 kΩ, C3 0.49 pF (res_high_po, cap_mim_m3_1) | none |
-| qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails 30 times one 53.3/3 µm reference; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias | 5.95 mA; 0.095 mA in power-down |
+| qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails six times one 266.5/3 µm reference diode that a 5:1 mirror of ivco feeds with 500 µA, so that pbias settles in about 35 ns under the tails' gate charge; well dividers of 5 kΩ; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias | 5.95 mA and 0.095 mA in power-down before the 500 µA reference (qvco bench); about 0.4 mA more in both since (loop bench standby power) |
 | coil | tank inductor (model) | 2.5 nH differential with 5.02 Ω, 35 fF and 400 Ω to substrate at each end: Q = 11 at 4 GHz | none |
 | div2 | CML divide-by-2 | master-slave latches, MIM-coupled clock pairs, 300 µA tails, 1.94 kΩ res_high_po loads; a twin on the Q tank | 0.69 mA each |
 | div16 | TSPC divide-by-16 | four ripple TSPC stages, RSTB retimed by two TSPC stages, first FB edge on the 16th CLK edge after release, tapped and aligned state outputs, a three-stage FB driver | 0.16 mA |
@@ -115,21 +115,28 @@ The buffer delay sigma comes from ten seeds at ss_hot with mismatch on the buffe
 
 ### 5.2 Loop on transistors
 
-The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase, sets the pump code as the calibration would, corrects the lock voltage from a pre-run of the whole top level, and closes the loop at 45 ns with every REF edge 50 ps ahead of its FB edge. It then runs the RNM's step case from the same start and compares the two cycle by cycle. The figures are the sign-off run of this release, transistors, schematic.
+The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled would take about 40 CPU minutes a corner on the machine of this session (26.7 s a REF cycle at tt), so the bench runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
+
+- **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
+- **Settling run, 75 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve. It starts at the curve's lock voltage with REF 50 ps ahead, and must hold the last ten errors within 5 ps.
+
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve). agree_pct compares it with the transistor run. The figures below are loop bench runs of this session (`signoff sim signoff/posqua.toml loop --corner C`), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, code | 14, 19 | 13, 18 | 14, 22 |
-| lock VTUNE, loaded qvco / whole top level at 45 ns (V) | 0.856 / 0.934 | 0.920 / 0.975 | 0.853 / 0.936 |
-| largest error / error after 600 ns (ps) | −169 / −55.6 | −114 / −79.5 | −112 / −18.8 |
-| locked | 0 | 0 | 0 |
-| agreement with the RNM (%) | 335 | 263 | 295 |
-| locked power (mW) | 31.0 | 25.9 | 37.3 |
+| lock VTUNE, loaded qvco / whole top level (V) | 0.822 / 0.869 | 0.903 / 0.946 | 0.821 / 0.875 |
+| transistors: first error, error after ten cycles (ps) | 51.1, −10.2 | 51.8, −22.6 | 50.8, −5.4 |
+| transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
+| settling run: error after 75 cycles, worst of the last ten (ps) | −19.5, 19.9 | −31.6, 32.4 | −15.6, 16.0 |
+| locked (both runs) | 0 | 0 | 0 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 22.6 / 50.6 | 43.9 / 75.1 | 9.7 / 43.2 |
+| locked power (mW) | 31.8 | 26.5 | 38.2 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
-| standby power (mW) | 2.77 | 2.38 | 3.29 |
-| CPU of one REF cycle (s), projection (min) | 11.1, 15.1 | 11.1, 15.1 | 11.5, 15.7 |
+| standby power (mW) | 3.46 | 2.95 | 4.13 |
+| CPU of the bench (min) | 40.9 | 39.0 | 42.5 |
 
-The loop does not lock within 600 ns at any corner, and at tt this is a regression from the first release (locked within 1.1 ps). The top level runs 15 to 24 MHz below the loaded-qvco deck at the same VTUNE when the loop closes, and during the closed run VTUNE falls from 0.949 to 0.88 V over 300 ns at tt: the redesigned qvco's frequency is still drifting up after its kick start, and the loop tracks it with a large phase error. The RNM, which has no such drift, overshoots as far, so the step case itself is suspect too. Both stand in signoff/pending.
+The loop does not lock in the settling run at any corner. In the first ten cycles the transistor run and the settling run agree within 1 ps at tt (−10.2 and −9.4 ps at the tenth cycle), and both fall below the RNM, which reaches +1.3 ps there. After its first pulses the pump puts up to 25 fC a cycle into the filter beyond Icp times the error, and gives it back over microseconds. The error therefore undershoots to −29 ps at tt and recovers at about 0.1 ps a cycle. The pump bench's steady net charge at zero phase error is −2.7 fC at the same point. The cause lies in the pump's replica and dump loops (doc/failures.md), and the rows lock, lock_typical and model_agreement stand in signoff/pending. doc/plots/lock_transient_tt.png shows both runs and the RNM at tt.
 
 ### 5.3 Detector, pump and spur
 
@@ -203,6 +210,8 @@ The logic has the ports below.
 | cal, calsel1, calsel0 | output | calibration: 00 V_CAL_M, 01 V_CAL_A, 10 V_CAL_B |
 | band[4:0] | output | B4..B0 |
 | code[4:0] | output | C4..C0, never 0 |
+
+A count-gate capture block, cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`; second review, case 4), retimes the count gate into div16's 2 GHz clock and captures S3..S0 at both gate edges. It is not wired into posqua_top, posqua_ctrl or the RNM in this release. Its bench (40 gate edges a corner, transistors, schematic) gave 0 capture errors at tt and ff_cold and 13 of 40 at ss_hot, where div16's state bits change 545 to 685 ps after the CLK rising edge and leave about 110 ps clear of the falling edge. posqua_ctrl still samples S3..S0 in the REF/2 domain, as the section below describes.
 
 ### 6.2 Registers
 

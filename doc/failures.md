@@ -131,3 +131,19 @@ The benches, the model and the control logic met failures of their own; the note
 **Quadrature bench: a sample that left the wrong mode at 80.5 ns failed.** Symptom: ff_cold sample 7 of the sign-off run printed error_deg = 180, 38.4 deg off at the end of its 80 ns run. Cause: the run ended at 80 ns, before the 100 ns that the settling limit allows, so a late but legal escape read as a failure. Fix: the run lasts past the limit plus the 8 ns window (110 ns); rerun on that sample's header, it settled at 80.5 ns with an error of 0.72 deg.
 
 **Tuning bench: a planted bank fault read as a crash.** Symptom: with bank bits B4 and B0 swapped the bench printed overlap_min = -0.48 and then exited 1, because bit 0's switch now carried sixteen units and its counts had not settled; a run that exits 1 is no catch of a fault. Fix: the count of unsettled counts is a figure of its own (unsettled_counts), held at zero by the row tuning_settled, and the bench exits 0 once its simulations have run.
+
+**Loop: the redesigned qvco drifted up for 400 ns after its start.** Symptom: in the loop bench at tt the tank frequency rose from 3.986 to 4.006 GHz over 400 ns after the kick start, VTUNE fell from 0.949 to 0.88 V while the loop tracked it, and the loop did not lock within 600 ns at any corner. Cause: the one tail reference (a 53.3/3 µm diode at 100 µA) drove about 84 pF of tail gates, whose charge follows the pair sources because the tails sit near triode; pbias settled with a time constant of about 180 ns (scratch transients with the bias block's current held constant, so not a numerical artifact). Fix: the reference at 500 µA (XBM 80/1 µm, nf 20; XPD 266.5/3 µm, nf 25; tails six times it) and the well feeds at 5 kΩ: the frequency is within about 1 MHz of its final value 100 ns after the start (4.0099 GHz at 120 ns, 4.0103 GHz at 230 ns), and the loop bench releases the divider at 100 ns.
+
+**Loop bench: the whole loop on transistors no longer fits 30 minutes a corner.** Symptom: with the release at 100 ns the bench projected 39.6 CPU minutes for the closed run at tt (26.7 s a REF cycle; a 30 ns piece of the top level costs 114 s with the qvco before or after the change above, so the cost is the top level's, not the fix's) and stopped. Cause: 4 ps steps over the whole top level for 89 REF cycles; the projection also made the bench's form depend on the machine's speed. Fix: the two-run form that the specification gives for this case: ten REF cycles on transistors started in lock (right count and a correction of the right sign), and a settling run with the bias, pfd, pump and filter on transistors and the oscillator and dividers behavioural on the band's measured curve; both are fixed by count (cycles), and the settling run's 10 ps step was chosen against 5 ps (within 0.05 ps over ten cycles; 20 ps gave 0.4 ps and 50 ps 1.8 ps).
+
+**Model bench: no cross-temperature figures at tt.** Symptom: the sign-off run's model bench at tt stopped in its cross-temperature part: band 20 was picked for 3.90 GHz at -40 C, but its curve on the three calibration levels (3.905 to 3.996 GHz) does not reach it. Cause: at -40 C only bands 9 to 20 were counted, on the three calibration levels, and the bands were judged (each at its lock point on its curve) before the bench checked whether a pick sat on the edge of the bands counted, and band 21 was never counted. Fix tried, not kept in this release: at each temperature extreme the bands were first picked from their frequencies at V_CAL_M alone (the corner's bands judged with two each side, widened while a pick sat on an edge), then counted on the calibration levels and only then judged. Run at tt (model bench, trial netlists of the bench only), the picks came out as bands 14 to 22 at -40 C and 5 to 14 at 125 C, and the rows were still not printed: a count started 40 ns into its transient missed the settling check (code 6, +0.0205%); the same trial's early counts read bands 16 to 20 1.0 to 3.2 MHz low at V_CAL_A and moved bw_min from 3.84 to 3.61 MHz. The tank moves about 170 MHz between -40 and 125 C at V_CAL_M (band 22 from 3.906 to about 3.735 GHz), so a band picked at one extreme has no lock point for some targets at the other within 0.40 to 1.30 V; the rows stay open until the case says what the loop does there (it would lose lock and recalibrate), and the trial waits for a run of the whole bench before it lands.
+
+**Loop: the settling run undershoots to −29 ps and recovers over microseconds.** Symptom: in the loop bench's settling run at tt (bias, pfd, pump and filter on transistors, oscillator behavioural on band 14's curve, a 50 ps step) the error falls through zero at the eighth cycle, as the RNM's does, but then reaches −28.9 ps at the 25th cycle and is still −19.5 ps after 75 cycles, where the RNM from the same start reaches −3.7 ps and comes back to +1.5 ps. Cause, as far as found: the charge the pump puts into the filter each cycle (C1, C2, C3 and C_VTUNE times the change of their voltages between REF edges) departs from Icp × error by −6 fC at the first pulse, +16.5 fC by the ninth and +24.8 fC by the twentieth, and then decays by about 0.1 fC a cycle, while the pump bench's steady figure is −2.7 fC; the pump therefore has a state that follows its own pulses over some 100 ns and releases it over microseconds. Two trial netlists (not kept) fed the replica amplifier's OUT input, and then the dump amplifier's, through a 100 ns low-pass: the error still reached −30.8 and −34.4 ps, so neither amplifier's view of the VTUNE ripple is the cause. Probed through 31 cycles of the same run: the replica node x sits 41 to 42 mV below OUT (0.780 to 0.782 V against 0.822 to 0.830 V) and moves by 0.1 mV a cycle, so the replica loop does not hold x at OUT in this state; the dump node lags OUT by 2 to 14 mV, most just after the first pulses; vbp moves by 30 µV. Not fixed yet: the pump's replica and dump loops are the next work.
+
+**Count: the model's tap window was a constant, and the count sampled div16's state in the REF/2 domain (second review, case 4).** Symptom: the div16 bench shows S3..S0 changing over 93 ps (ff_cold) to 140 ps (ss_hot) of each 500 ps cycle, 293 to 685 ps after the CLK edge, while the RNM moved its taps 3 ps apart (a constant SKEW, not in the parameter set). posqua_ctrl sampled S3..S0 at REF/2 edges, which land at one phase of the 2 GHz cycle (4 ns is 8 cycles), so a sample taken mid-transition would recur in every window, and the logic bench could not show it. Cause: the window was never measured into the model, and the state sample was not timed to div16's clock. Fix tried, not kept in this release: div16.sv took its window from a measured scalar t_taps; cap16 (spice/cap16.sp, kept as a block with its bench) retimed the count gate into CLK on falling edges and took S3..S0 at the edge that moves the retimed gate GATE2; posqua_ctrl copied its FB counts on GATE2's edges and read C3..C0 and the copies through a synchroniser. The wiring into posqua_ctrl and the RNM waits for cap16 to capture cleanly at ss_hot and for the model bench to measure t_taps; posqua_ctrl still samples S3..S0 in the REF/2 domain.
+
+**RNM div16: S3 carried the next edge's bit once t_taps was measured.** Symptom: with t_taps = 106 ps, the logic bench's trim counted 8 low at two of six start phases (dcount 612 and 613 against 620 and 621), and cap16's model took 15 where div16 held 7. Cause: S3's delay (0.8 of a period plus t_taps) passes the next CLK edge, and the delayed non-blocking assignments read the count when they landed, not when they were made (Verilator 5.046), even from a copy in an automatic variable of the always block. Fix in that trial (not kept in this release, with the rest of the wiring): one forked thread for each edge, with its own copy of the word, dropped if div16 is reset before it lands. Logic bench, trim over six start phases at tt with t_taps = 106 ps: dcount 620 to 621 with the REF/2 samples and 620 to 621 with cap16's capture, code 22 throughout. The committed model keeps its 3 ps skew, which stays within a period.
+
+**cap16: the first cut captured nothing at ss_hot.** Symptom: with falling-edge TSPC flops, a mux in front of the capture flops and a combinational load select, the cap16 bench took every gate edge right at tt and ff_cold and none at ss_hot (capture_errors 40 of 40). Causes: the load select came a TSPC clock-to-output plus an AOI after the previous edge, about 500 ps at ss_hot, so it arrived with the capturing edge; and the TSPC stages' outputs glitched by up to 0.8 V when they should have held low, as the predischarged node rose only after the clock had opened the output pull-up. Fix: C2MOS master-slave flops on a local two-inverter clock buffer, a free-running first rank that takes S3..S0 at every edge with no mux in front, and a second rank loaded from it one cycle later by a two-flop load pipeline. cap16 bench, 40 gate edges over 20 phases a corner: 0 capture errors at tt and ff_cold (least state margins to the capturing edge 237 and 52 ps before, 160 and 52 ps after), 13 of 40 wrong at ss_hot (words taken where S3..S0 settle 53 to 57 ps before the edge, and one edge where the second rank did not load): open. The block draws 710 µW at tt, mostly its clock buffer. Cause still to settle: div16's taps move 545 to 685 ps after the rising edge at ss_hot and 293 to 386 ps at ff_cold, so the falling edge leaves about 110 ps common to both corners for the capture's aperture.
+
+**RNM: the taps' phase follows n_restart.** Symptom: with cap16 in the loop, coldstart_ff_cold failed its calibration (15 of 16 captures inside the taps' window) and coldstart_ss_hot took 4 of 20 there. Cause: the model places the taps at the fractional part of n_restart times the period; the interim sets' estimates (17.0 at ff_cold, 17.7 at ss_hot) put the window on or next to the CLK falling edge, where the transistor taps are not (div16 bench). Fix: open, and the trial wiring is not kept in this release; a measured delay from the CLK edge to the first tap beside t_taps would place them.
