@@ -305,9 +305,28 @@ the settling run at tt.
      - loop bench at three corners
      - answered
    * - F3
-     - After its first pulses the pump puts up to 25 fC a cycle into the filter beyond Icp x
-       error and releases it over microseconds; the replica node sits 42 mV below OUT
+     - The pump's charge into the filter departed from Icp x error by up to 25 fC a cycle; the
+       settling run held some 20 ps off
      - high
-     - Not found yet: the pump's replica and dump loops
-     - loop bench settling run; rows lock and model_agreement
+     - Found with OUT held against OUT on the filter: the N switches ran 22 ps ahead of the P
+       switches, bouncing OUT while array drains were switched; an always-on transmission gate
+       in front of each N chain matches them. The settling run lasts 150 cycles; the model's net
+       charge is taken on the filter
+     - loop bench settling run at three corners; rows lock_typical and lock
+     - answered
+   * - F4
+     - With the filter on OUT the pump delivers about 0.65 to 0.78 of Icp x error: the array
+       drains are carried back to the dump node with OUT's bump on them, so the transistor loop
+       follows a step more slowly than the RNM
+     - high
+     - Not made yet: cascoded arrays (small switched nodes), or the pump's charge on the filter
+       measured for the model
+     - loop bench transistor run against the RNM; row model_agreement
      - open (signoff/pending)
+   * - F5
+     - The replica node x sits 42 mV below OUT: the replica amplifier is a transconductance into
+       the 80 ohm diode at vbp, so its output current offset is input offset
+     - medium
+     - Not made yet: the replica loop driving vbp through a gain stage of its own
+     - probe of the settling run at tt; pfd bench at the crossings
+     - open (pump_charge_crossings in signoff/pending)
