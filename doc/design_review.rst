@@ -146,15 +146,19 @@ block benches at tt and at the process crossings.
    * - R2
      - The pump's net charge at zero phase error breaks lock at ss_hot and ff_cold
      - high
-     - An amplifier holds the dump node at OUT; a replica loop equalises UP and DN at OUT
-     - pfd bench at every corner and crossing; loop bench lock at every corner
-     - three corners within 2.2 fC; five crossings open (signoff/pending)
+     - An amplifier holds the dump node at OUT; a replica loop equalises UP and DN at OUT; the N
+       chains delay-matched to the P chains (F3)
+     - pfd bench (OUT held) at every corner and crossing; pump bench (on the filter); loop bench
+       lock at every corner
+     - lock met at every corner (sign-off run); the 2 fC aim missed: +3.6 to +13.6 fC with OUT
+       held, -2.5 to -6.7 fC on the filter (pump_charge_crossings in signoff/pending)
    * - R3
      - The model is not fitted
      - high
      - One parameter set a corner, measured by the model bench and read by loop.py and the RNM
      - model_agreement at every corner
-     - open: 22.6, 43.9 and 9.7% against the ten transistor cycles of the loop bench's two-run form (signoff/pending)
+     - met: 8.1, 12.7 and 9.6% against the ten transistor cycles of the loop bench's two-run form
+       (sign-off run)
    * - R4
      - Standby costs 4.4 mW and nothing measures the held filter
      - medium
@@ -166,7 +170,7 @@ block benches at tt and at the process crossings.
      - medium
      - C2, R3 and C3 sized by the spur bench as well as the margin
      - spur bench at ss_hot
-     - answered: spur bench, -57.6 dBc at ss_hot
+     - answered: spur bench, -59.2 dBc at ss_hot (sign-off run)
    * - R6
      - "Every band" had no definition
      - medium
@@ -313,7 +317,7 @@ the settling run at tt.
        in front of each N chain matches them. The settling run lasts 150 cycles; the model's net
        charge is taken on the filter
      - loop bench settling run at three corners; rows lock_typical and lock
-     - answered
+     - answered: locked at all three in the sign-off run
    * - F4
      - With the filter on OUT the pump delivers about 0.65 to 0.78 of Icp x error: the array
        drains are carried back to the dump node with OUT's bump on them, so the transistor loop

@@ -55,27 +55,27 @@ where Z(s) is the transimpedance of the whole third-order filter from the pump t
 
 The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, the tuning table of all 32 bands at V_CAL_A, V_CAL_M and V_CAL_B with two more levels for the bands judged, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench of the sign-off run of this release at each corner; the tt column was printed by the bench before it stopped in its cross-temperature part, so signoff took no tt value in that run; rerun at tt with that part mended (`signoff sim`), it gave the same figures to signoff (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged. The cross-temperature part prints no figures yet (signoff/pending).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bands judged | 10 to 19 | 9 to 16 | 9 to 19 |
-| pump codes | 18 to 21 | 17 to 19 | 20 to 24 |
-| crossover (MHz) | 3.13 to 6.17 | 3.45 to 5.06 | 3.62 to 5.14 |
-| closed-loop −3 dB bandwidth (MHz) | 4.79 to 11.37 | 5.58 to 9.08 | 5.60 to 8.70 |
-| least phase margin (deg) | 58.1 | 59.1 | 62.3 |
-| slope at lock against the secant | 0.80 to 1.64 | 0.88 to 1.32 | 0.95 to 1.38 |
+| bands judged | 10 to 19 | 9 to 17 | 9 to 19 |
+| pump codes | 18 to 21 | 17 to 20 | 21 to 24 |
+| crossover (MHz) | 3.84 to 4.87 | 3.86 to 4.61 | 3.80 to 4.30 |
+| closed-loop −3 dB bandwidth (MHz) | 6.16 to 8.38 | 6.43 to 8.10 | 5.93 to 6.91 |
+| least phase margin (deg) | 62.1 | 60.8 | 63.5 |
+| slope at lock against the secant | 0.98 to 1.26 | 0.97 to 1.19 | 0.99 to 1.11 |
 | unit current (µA) | 60.5 | 52.3 | 70.7 |
 | R1 (kΩ), C1 (pF) | 2.40, 109.1 | 2.86, 122.4 | 2.01, 96.5 |
-| varactor feed r_feed (Ω) | 379 | 433 | 327 |
+| varactor feed r_feed (Ω) | 380 | 433 | 332 |
 | div16 restart latency (2 GHz cycles) | 16.73 | 17.17 | 16.42 |
 | qvco start (ns) | 5.6 | 8.1 | 4.1 |
-| pump wake (ns) | 184 | 208 | 152 |
-| cold start, band search and trim to lock (µs) | 56.9 | 57.2 | 56.5 |
-| relock after 100 µs of standby (µs) | 1.064 | 1.408 | 0.912 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 1.155 | | |
+| pump wake (ns) | 176 | 232 | 144 |
+| cold start, band search and trim to lock (µs) | 56.7 | 57.1 | 56.5 |
+| relock after 100 µs of standby (µs) | 1.128 | 1.240 | 0.848 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.447 | | |
 
-The upper bandwidth row is missed at every corner. In the bands where it is missed, the slope of the tuning curve at the lock point is up to 1.64 times the secant between V_CAL_A and V_CAL_B that the trim measures, so the trim sets too much pump current there; at the band's middle the two agree within 5%. The jitter estimate at the model bench's lock point is dominated by the dividers (1.14 ps of the 1.155 ps); the qvco contributes 0.06 ps, the pump 0.12, the pfd 0.06, the filter 0.06, the varactor feed 0.02 and the buffers 0.01 ps.
+The jitter estimate at the model bench's lock point at tt is led by the dividers (0.32 ps) and the qvco (0.29 ps); the pump contributes 0.09 ps, the pfd 0.05, the filter 0.05, the varactor feed 0.02 and the buffers 0.01 ps, added in power. The model's pump is the measured one: each bit's current with OUT held, and the net charge at zero phase error into the filter (section 5.3); it does not model the pump's reduced charge on the filter (about 0.65 to 0.78 of Icp times the error, review table F4), so the transistor loop's crossover would lie below these figures by about that factor; that is an inference from the pump's charge, not a run of the model.
 
 ## 5. Measured figures
 
@@ -120,7 +120,7 @@ The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.00
 - **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
 - **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve. It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump's net charge taken on the filter (section 5.3). agree_pct compares it with the transistor run. The figures below are loop bench runs of this session on this release's cells (benches/closed_loop.py --bench loop, with the sign-off run's model headers), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump's net charge taken on the filter (section 5.3). agree_pct compares it with the transistor run. The figures below are the loop bench of the sign-off run of this release (trial runs before it on the same cells gave the same figures), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -141,7 +141,7 @@ The loop locks at all three corners. In the previous release the settling run he
 
 ### 5.3 Detector, pump and spur
 
-The net charge at zero phase error is given two ways: with OUT held by a source (pfd bench, make pfd, code 16, OUT at 0.9 V), and into the filter left free on OUT from V_CAL_M (pump bench, benches/pump.py, code 16), which is what the loop's filter takes and what the model uses; a held OUT shorts the pump's fast bump on OUT and so counts charge that the filter never sees (doc/failures.md). The wake time comes from the pump bench (100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE. The figures are runs of this session on this release's cells unless the table says otherwise.
+The net charge at zero phase error is given two ways: with OUT held by a source (pfd bench, make pfd, code 16, OUT at 0.9 V), and into the filter left free on OUT from V_CAL_M (pump bench, benches/pump.py, code 16), which is what the loop's filter takes and what the model uses; a held OUT shorts the pump's fast bump on OUT and so counts charge that the filter never sees (doc/failures.md). The wake time comes from the pump bench (100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE. The figures are from the sign-off run of this release, or from runs of this session on its cells, unless the table says otherwise.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | static UP/DN mismatch at 0.9 V, code 16 | 0.14 to 0.27% over the corners | | | cp bench, an earlier session (DC figures) |
 | wake to 2 fC a cycle (ns) | 176 | 232 | 144 | pump bench (model bench) |
 | standby leakage on VTUNE at 0.9 V | 7.6 pA | 4.3 nA | 6.5 pA | pump bench (tt this session; ss_hot and ff_cold an earlier session) |
-| reference spur (dBc) | | −59.2 | | spur bench |
+| reference spur (dBc) | | −59.2 | | spur bench, sign-off run |
 
 With OUT held, the net charge at zero phase error at the crossings is +9.0 fC (ss_cold), +13.1 (ff_hot), +13.6 (sf_hot), +8.2 (sf_cold), +3.9 (fs_hot), +3.6 (fs_cold), +6.5 (ss_rclow) and +6.9 fC (ff_rchigh), so the 2 fC aim of the review is missed at every corner in that measure; before the delay match of the N chains it was −1.8 to +6.8 fC. On the filter the pump leaves −2.5 to −6.7 fC at the three corners, and the loop settles within 5 ps at all three (section 5.2). The standby leakage at OUT reaches 53 to 716 nA at 0.4 or 1.3 V at the hot corners (cp bench, an earlier session).
 
