@@ -15,7 +15,7 @@ the whole loop on transistors until settled takes some 40 CPU minutes a
 corner (2360 s projected at tt on this machine, against 30 minutes): ten
 REF cycles of the whole top level on transistors, started in lock with a REF
 edge 50 ps early, which must show 32 oscillator cycles a REF cycle and a
-correction of the right sign; and the settling run, 150 REF cycles with the
+correction of the right sign; and the settling run, 75 REF cycles with the
 bias block, pfd, pump and filter on transistors and the oscillator and
 dividers behavioural on the band's curve measured at the corner, which must
 settle within 5 ps. The RNM loop runs from each run's start (the same first
@@ -72,7 +72,7 @@ REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
 MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
-CLOSED_CYCLES = 150         # settling run: 1.2 us after the first compared edge
+CLOSED_CYCLES = 75          # settling run: 600 ns after the first compared edge
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
 ALIGN_CYCLES = 3            # FB edges from the release to the first compared one
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
