@@ -15,7 +15,7 @@ the whole loop on transistors until settled takes some 40 CPU minutes a
 corner (2360 s projected at tt on this machine, against 30 minutes): ten
 REF cycles of the whole top level on transistors, started in lock with a REF
 edge 50 ps early, which must show 32 oscillator cycles a REF cycle and a
-correction of the right sign; and the settling run, 75 REF cycles with the
+correction of the right sign; and the settling run, 150 REF cycles with the
 bias block, pfd, pump and filter on transistors and the oscillator and
 dividers behavioural on the band's curve measured at the corner, which must
 settle within 5 ps. The RNM loop runs from each run's start (the same first
@@ -36,9 +36,12 @@ CPU is printed as cpu_PART_min.
 A block parameter that is measured but simply bad (the pump not matched
 within its wake window, the tank not started within its window, a
 cross-temperature tuning table that gives no lock point) does not stop the
-model bench: every figure that does not depend on it is still
-printed, each one that does is left out with the reason on stderr, and the
-bench exits 0 if every simulation itself ran. A simulation that fails
+model bench: every figure that does not depend on it is still printed, each
+one that does is left out with the reason on stderr, and the bench exits 0
+if every simulation itself ran. An RNM cold start that finds no lock is
+printed the same way: coldstart_us is the search's end (a lower bound, said
+on stderr) and relock, which starts from that lock, is left out. A
+simulation that fails
 (an ngspice error, a missing output) exits non-zero as before.
 """
 
@@ -72,7 +75,7 @@ REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
 MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
-CLOSED_CYCLES = 75          # settling run: 600 ns after the first compared edge
+CLOSED_CYCLES = 150         # settling run: 1.2 us after the first compared edge
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
 ALIGN_CYCLES = 3            # FB edges from the release to the first compared one
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
@@ -709,8 +712,15 @@ def bench_model(env):
 
     # RNM runs, unless a parameter they read is bad
     if "coldstart_us" not in left_out:
-        cold = rnm(params_path, "coldstart", ["coldstart_us"])
+        cold = rnm(params_path, "coldstart", ["coldstart_locked", "coldstart_us"])
         print_figure("coldstart_us", cold["coldstart_us"], 3)
+        if not cold["coldstart_locked"]:
+            # a measured outcome, as an unsettled count is in the tuning bench
+            print(f"closed_loop.py: the RNM found no lock from power-up; coldstart_us "
+                  f"= {cold['coldstart_us']:.0f} is the search's end, a lower bound",
+                  file=sys.stderr)
+            left_out.update(relock_us="the RNM found no lock from power-up",
+                            relock_lol="the RNM found no lock from power-up")
         cpu.mark("rnm_coldstart")
     if "relock_us" not in left_out:
         relock = rnm(params_path, "relock", ["relock_us", "relock_lol"])

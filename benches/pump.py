@@ -11,8 +11,9 @@ the parameter file's pump and detector entries:
 
     i_unit                      mean of UP and DN for one unit (A)
     icp_up_bit0..4, _dn_        each DAC bit alone at OUT = v_out (A)
-    q_offset                    UP minus DN charge a REF cycle at zero
-                                phase error, pfd driving the pump (C)
+    q_offset                    net charge into the filter a REF cycle at
+                                zero phase error, pfd driving the pump,
+                                the filter free on OUT from v_out (C)
     t_reset, t_pfd              UP and DN overlap; REF edge to UP (s)
     i_leak                      VTUNE current in standby, positive up (A)
     t_wake                      PD release, after 100 us of standby, to
@@ -162,7 +163,7 @@ def currents_deck(env, v_out):
 
 
 def detector_deck(env, v_out, code=CODE, held=None):
-    """The pfd driving the pump at zero phase error, OUT held at v_out.
+    """The pfd driving the pump at zero phase error, the filter on OUT from v_out.
 
     With held (node voltages at the end of standby), the pump starts in
     standby from those voltages, PD falls at 1 ns and EN and the clocks
@@ -174,7 +175,8 @@ def detector_deck(env, v_out, code=CODE, held=None):
         start = WAKE_RELEASE + REF_FIRST
         stop = start + WAKE_CYCLES * T_REF
         ic = [f"v({node})={value:.6g}" for node, value in held.items()
-              if node not in ("vdd", "pdn", "nhold", "ref_s", "fb_s", "pd_s", "en_s")]
+              if node not in ("vdd", "pdn", "nhold", "ref_s", "fb_s", "pd_s", "en_s",
+                              "out", "vtune", "xlpf.n1")]
         lines += [
             "* PD released at 1 ns, EN with it; every node starts where standby left it",
             f"Vpd  pd_s 0 PWL(0 {vdd} {WAKE_RELEASE:.3e} {vdd} {WAKE_RELEASE + 100e-12:.4e} 0)",
@@ -198,16 +200,17 @@ def detector_deck(env, v_out, code=CODE, held=None):
     lines += _controls({**_code_levels(code), "cal": 0, "cs1": 0, "cs0": 0}, vdd)
     lines += [
         "Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 en pd cal cs1 cs0 icp vcala vcalm vcalb out cp",
-        "* the filter on OUT, held at v_out through 1 ohm",
-        "Xlpf 0 out vtune lpf",
-        f"Vhold nhold 0 {v_out:.4f}",
-        "Rhold out nhold 1",
+        "* the filter on OUT, free from v_out: the charge into it a REF cycle is",
+        "* the integral of i(vprobe), as the loop's filter takes it",
+        "Vprobe out cpout 0",
+        "Xlpf 0 cpout vtune lpf",
+        f".ic v(out)={v_out:.4f} v(cpout)={v_out:.4f} v(vtune)={v_out:.4f} v(xlpf.n1)={v_out:.4f}",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran 1p {stop:.6e} 0 5p",
-        "wrdata pump.txt v(ref) v(up) v(dn) i(vhold) v(upb) v(dnb)",
+        "wrdata pump.txt v(ref) v(up) v(dn) i(vprobe) v(upb) v(dnb)",
         ".endc",
         ".end",
     ]

@@ -146,15 +146,19 @@ block benches at tt and at the process crossings.
    * - R2
      - The pump's net charge at zero phase error breaks lock at ss_hot and ff_cold
      - high
-     - An amplifier holds the dump node at OUT; a replica loop equalises UP and DN at OUT
-     - pfd bench at every corner and crossing; loop bench lock at every corner
-     - three corners within 2.2 fC; five crossings open (signoff/pending)
+     - An amplifier holds the dump node at OUT; a replica loop equalises UP and DN at OUT; the N
+       chains delay-matched to the P chains (F3)
+     - pfd bench (OUT held) at every corner and crossing; pump bench (on the filter); loop bench
+       lock at every corner
+     - lock met at every corner (sign-off run); the 2 fC aim missed: +3.6 to +13.6 fC with OUT
+       held, -2.5 to -6.7 fC on the filter (pump_charge_crossings in signoff/pending)
    * - R3
      - The model is not fitted
      - high
      - One parameter set a corner, measured by the model bench and read by loop.py and the RNM
      - model_agreement at every corner
-     - open: 22.6, 43.9 and 9.7% against the ten transistor cycles of the loop bench's two-run form (signoff/pending)
+     - met: 8.1, 12.7 and 9.6% against the ten transistor cycles of the loop bench's two-run form
+       (sign-off run)
    * - R4
      - Standby costs 4.4 mW and nothing measures the held filter
      - medium
@@ -166,7 +170,7 @@ block benches at tt and at the process crossings.
      - medium
      - C2, R3 and C3 sized by the spur bench as well as the margin
      - spur bench at ss_hot
-     - answered: spur bench, -57.6 dBc at ss_hot
+     - answered: spur bench, -59.2 dBc at ss_hot (sign-off run)
    * - R6
      - "Every band" had no definition
      - medium
@@ -305,9 +309,28 @@ the settling run at tt.
      - loop bench at three corners
      - answered
    * - F3
-     - After its first pulses the pump puts up to 25 fC a cycle into the filter beyond Icp x
-       error and releases it over microseconds; the replica node sits 42 mV below OUT
+     - The pump's charge into the filter departed from Icp x error by up to 25 fC a cycle; the
+       settling run held some 20 ps off
      - high
-     - Not found yet: the pump's replica and dump loops
-     - loop bench settling run; rows lock and model_agreement
+     - Found with OUT held against OUT on the filter: the N switches ran 22 ps ahead of the P
+       switches, bouncing OUT while array drains were switched; an always-on transmission gate
+       in front of each N chain matches them. The settling run lasts 150 cycles; the model's net
+       charge is taken on the filter
+     - loop bench settling run at three corners; rows lock_typical and lock
+     - answered: locked at all three in the sign-off run
+   * - F4
+     - With the filter on OUT the pump delivers about 0.65 to 0.78 of Icp x error: the array
+       drains are carried back to the dump node with OUT's bump on them, so the transistor loop
+       follows a step more slowly than the RNM
+     - high
+     - Not made yet: cascoded arrays (small switched nodes), or the pump's charge on the filter
+       measured for the model
+     - loop bench transistor run against the RNM; row model_agreement
      - open (signoff/pending)
+   * - F5
+     - The replica node x sits 42 mV below OUT: the replica amplifier is a transconductance into
+       the 80 ohm diode at vbp, so its output current offset is input offset
+     - medium
+     - Not made yet: the replica loop driving vbp through a gain stage of its own
+     - probe of the settling run at tt; pfd bench at the crossings
+     - open (pump_charge_crossings in signoff/pending)

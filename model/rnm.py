@@ -11,6 +11,12 @@
 The models are compiled once, with Verilator, into build/rnm/; the build is
 redone only when a source changes, under a lock, so that corners run side
 by side share it.
+
+The cold start prints coldstart_locked (1 or 0) and coldstart_us; a start
+that does not lock, calibration failed or no settled lock within the
+search's 400 us, is printed as coldstart_locked = 0 with coldstart_us the
+search's end (a lower bound), not as a failed run. The relock case fails
+when its own cold start does not lock.
 """
 
 import argparse
@@ -188,7 +194,7 @@ def run_case(args):
             raise ModelError(f"{out}: {len(rows)} cycles written, {args.cycles} asked")
         return {}
     log = simulate(binary, plusargs)
-    names = {"coldstart": ["coldstart_us"], "relock": ["relock_us", "relock_lol"]}[args.case]
+    names = {"coldstart": ["coldstart_locked", "coldstart_us"], "relock": ["relock_us", "relock_lol"]}[args.case]
     return figures(log, names)
 
 

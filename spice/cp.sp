@@ -282,17 +282,32 @@ XPud3   ud2     ud1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=4      l=0.15
 XNud3   ud2     ud1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPud4   gud     ud2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
 XNud4   gud     ud2     VSS     VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+* delay match: the P chains have one stage more than the N chains, so the
+* N switches turned on and off about 22 ps before the P switches. With the
+* filter on OUT (C2 0.49 pF) the N-first edges bounced OUT by some 20 mV
+* while array drains were switched: with pfd, pump and filter driven at zero
+* phase error (code 19, OUT 0.82 V) that left +9 fC a cycle at tt, against
+* -3 fC with OUT held, and +14 fC at ss_hot. An always-on transmission gate
+* in front of each N chain takes up that stage.
+XNtgd   dnd     VDD     DN      VSS  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+*                                                        0.42/0.84 um, about one inverter's delay into a NAND input: the loop
+*                                                        bench's settling run settles within 5 ps at tt, ss_hot and ff_cold;
+*                                                        at 0.6 um it held 4.8 to 5.4 ps off (doc/failures.md)
+XPtgd   dnd     VSS     DN      VDD  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1   ad=0.2436 as=0.2436 pd=2.26    ps=2.26
+XNtgdb  dnbd    VDD     DNB     VSS  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+*                                                        the same in front of the N dump chain
+XPtgdb  dnbd    VSS     DNB     VDD  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1   ad=0.2436 as=0.2436 pd=2.26    ps=2.26
 * N main: NAND(DN, en), driver
-XPdm1   dm1     DN      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+XPdm1   dm1     dnd     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPdm2   dm1     en      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XNdm1   dm1     DN      ndm1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+XNdm1   dm1     dnd     ndm1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm2   ndm1    en      VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
 XNdm3   gdm     dm1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
 * N dump: the same from DNB
-XPdd1   dd1     DNB     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+XPdd1   dd1     dnbd    VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPdd2   dd1     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XNdd1   dd1     DNB     ndd1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+XNdd1   dd1     dnbd    ndd1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdd2   ndd1    VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPdd3   gdd     dd1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
 XNdd3   gdd     dd1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
@@ -386,6 +401,8 @@ Cw_um1     um1     VSS 2f
 Cw_ud1     ud1     VSS 2f
 Cw_dm1     dm1     VSS 3f
 Cw_dd1     dd1     VSS 3f
+Cw_dnd     dnd     VSS 2f
+Cw_dnbd    dnbd    VSS 2f
 Cw_um2     um2     VSS 3f
 Cw_ud2     ud2     VSS 3f
 .ends cp

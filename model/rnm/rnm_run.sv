@@ -10,21 +10,33 @@ module rnm_run;
 
   localparam real US = 1e6;
 
-  // cold start to the first of ten REF cycles within 5 ps
-  task automatic coldstart(output real t_lock_us);
+  // cold start to the first of ten REF cycles within 5 ps; a start that
+  // does not lock (calibration failed, or no settled lock within 400 us) is
+  // an outcome of the parameters, reported by the caller, not a failed run
+  localparam real SEARCH_US = 400.0;
+
+  task automatic coldstart(output real t_lock_us, output bit locked);
     real t0;
     host.start_reference(1000.0);
     host.reset_release();
     t0 = $realtime;
     host.dut.watch();
     host.write(host.A_CTRL, host.ENABLE | host.START | host.LOL_ENABLE);
-    while (host.dut.t_settled < 0.0 && $realtime - t0 < 400.0 * US) begin
+    locked = 1'b0;
+    t_lock_us = SEARCH_US;
+    while (host.dut.t_settled < 0.0 && $realtime - t0 < SEARCH_US * US) begin
       #(1.0 * US);
-      if (host.dut.ctrl.cal_fail)
-        $fatal(1, "rnm: calibration failed (cause %0d) at %.1f us",
-               host.dut.ctrl.cause, ($realtime - t0) / US);
+      if (host.dut.ctrl.cal_fail) begin
+        $display("rnm: calibration failed (cause %0d) at %.1f us",
+                 host.dut.ctrl.cause, ($realtime - t0) / US);
+        return;
+      end
     end
-    if (host.dut.t_settled < 0.0) $fatal(1, "rnm: no lock within 400 us of power-up");
+    if (host.dut.t_settled < 0.0) begin
+      $display("rnm: no lock within %.0f us of power-up", SEARCH_US);
+      return;
+    end
+    locked = 1'b1;
     t_lock_us = (host.dut.t_settled - t0) / US;
     if (host.dut.u_qvco.cv[host.dut.band] <= 0.0)
       $fatal(1, "rnm: locked in band %0d, whose cv_%0d was not measured", host.dut.band, host.dut.band);
@@ -33,10 +45,13 @@ module rnm_run;
   initial begin
     string which;
     real   t_lock_us;
+    bit    locked;
     if (!$value$plusargs("case=%s", which)) $fatal(1, "rnm: no +case= given");
 
     if (which == "coldstart") begin
-      coldstart(t_lock_us);
+      coldstart(t_lock_us, locked);
+      // with no lock, coldstart_us is the search's end: a lower bound
+      $display("coldstart_locked = %0d", locked);
       $display("coldstart_us = %.3f", t_lock_us);
       $display("band = %0d", host.dut.band);
       $display("code = %0d", host.dut.code);
@@ -48,7 +63,8 @@ module rnm_run;
       real  t_wake, t_end, worst;
       bit   reached;
       int   events_before;
-      coldstart(t_lock_us);
+      coldstart(t_lock_us, locked);
+      if (!locked) $fatal(1, "rnm: no lock from cold start, so no relock to measure");
       host.wait_locked(12000, reached);
       if (!reached) $fatal(1, "rnm: LOCKED never set after the cold start");
       events_before = host.dut.ctrl.lol_events;

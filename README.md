@@ -20,24 +20,24 @@ The table gives each row of the specification as it stands in this release. Ever
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| lowest frequency | at most 3.90 GHz | 3.592 | 3.517 | 3.632 | tuning bench, sign-off run | met |
-| highest frequency | at least 4.10 GHz | 4.540 | 4.543 | 4.462 | tuning bench, sign-off run | met |
-| band overlap | at least 0.25 band | 0.859 | 0.856 | 0.852 | tuning bench, sign-off run | met |
+| lowest frequency | at most 3.90 GHz | 3.595 | 3.519 | 3.636 | tuning bench, sign-off run | met |
+| highest frequency | at least 4.10 GHz | 4.544 | 4.545 | 4.469 | tuning bench, sign-off run | met |
+| band overlap | at least 0.25 band | 0.853 | 0.855 | 0.846 | tuning bench, sign-off run | met |
 | tuning counts settled (own row) | 0 unsettled | 0 | 0 | 0 | tuning bench, sign-off run | met |
-| loop bandwidth, least | at least 3 MHz | 3.84 | 3.45 | 3.62 | model bench: tt rerun this session on the previous release's code; ss_hot and ff_cold from the sign-off run before it | met |
-| loop bandwidth, greatest | at most 5 MHz | 4.87 | met | met | model bench: tt rerun this session on the previous release's code; the previous release's sign-off run found nothing failing under this row's pending entry at any corner (its figures were not kept) | met |
-| phase margin | at least 55 deg | 62.1 | 59.1 | 62.3 | model bench: tt rerun this session; ss_hot and ff_cold from the sign-off run before it | met |
-| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 1.155 (estimate) | | | model bench, sign-off run | met |
-| reference spur | at most −42 dBc | | −57.6 | | spur bench, sign-off run | met |
-| quadrature error, worst of ten samples | at most 3 deg | 2.32 | 2.32 | 2.34 | quadrature bench, sign-off run (80 ns runs) at tt and ss_hot; `signoff sim` with the 110 ns bench at ff_cold | met |
-| relock after 100 µs of standby | at most 1.5 µs | 1.064 | 1.408 | 0.912 | model bench (RNM), sign-off run | met |
-| locked power | at most 36 mW | 31.8 | | | loop bench (transistor run of the two-run form), this session | met |
-| lock on transistors | locked = 1 | 0 | 0 | 0 | loop bench, two-run form, this session: ten transistor cycles count 32 and correct the right way at every corner; the settling runs end at −19.5, −31.6 and −15.6 ps | pending |
-| model against transistors | at most 20% | 22.6 | 43.9 | 9.7 | loop bench, two-run form, this session (RNM against the ten transistor cycles) | pending |
+| loop bandwidth, least | at least 3 MHz | 3.84 | 3.86 | 3.80 | model bench, sign-off run | met |
+| loop bandwidth, greatest | at most 5 MHz | 4.87 | 4.61 | 4.30 | model bench, sign-off run | met |
+| phase margin | at least 55 deg | 62.1 | 60.8 | 63.5 | model bench, sign-off run | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.447 (estimate) | | | model bench, sign-off run | met |
+| reference spur | at most −42 dBc | | −59.2 | | spur bench, sign-off run | met |
+| quadrature error, worst of ten samples | at most 3 deg | 2.42 | 2.27 | 2.35 | quadrature bench, sign-off run | met |
+| relock after 100 µs of standby | at most 1.5 µs | 1.128 | 1.240 | 0.848 | model bench (RNM), sign-off run | met |
+| locked power | at most 36 mW | 31.8 | | | loop bench (transistor run of the two-run form), sign-off run | met |
+| lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 528, 264 and 512 ns | met |
+| model against transistors | at most 20% | 8.1 | 12.7 | 9.6 | loop bench, two-run form, sign-off run (RNM against the ten transistor cycles) | met |
 | bandwidth and margin across temperature | 3 to 5 MHz, 55 deg | not measured | | | model bench, sign-off run | pending |
-| cold start (stretch) | at most 60 µs | 56.9 | 57.2 | 56.5 | model bench (RNM), sign-off run | met |
-| duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, this session | reported |
-| standby power (reported) | none | 3.46 mW | 2.95 | 4.13 | loop bench, this session | reported |
+| cold start (stretch) | at most 60 µs | 56.7 | 57.1 | 56.5 | model bench (RNM), sign-off run | met |
+| duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, sign-off run | reported |
+| standby power (reported) | none | 3.46 mW | 2.95 | 4.13 | loop bench, sign-off run | reported |
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 

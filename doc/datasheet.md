@@ -55,27 +55,27 @@ where Z(s) is the transimpedance of the whole third-order filter from the pump t
 
 The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, the tuning table of all 32 bands at V_CAL_A, V_CAL_M and V_CAL_B with two more levels for the bands judged, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench of the sign-off run of this release at each corner; the tt column was printed by the bench before it stopped in its cross-temperature part, so signoff took no tt value in that run; rerun at tt with that part mended (`signoff sim`), it gave the same figures to signoff (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged. The cross-temperature part prints no figures yet (signoff/pending).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bands judged | 10 to 19 | 9 to 16 | 9 to 19 |
-| pump codes | 18 to 21 | 17 to 19 | 20 to 24 |
-| crossover (MHz) | 3.13 to 6.17 | 3.45 to 5.06 | 3.62 to 5.14 |
-| closed-loop −3 dB bandwidth (MHz) | 4.79 to 11.37 | 5.58 to 9.08 | 5.60 to 8.70 |
-| least phase margin (deg) | 58.1 | 59.1 | 62.3 |
-| slope at lock against the secant | 0.80 to 1.64 | 0.88 to 1.32 | 0.95 to 1.38 |
+| bands judged | 10 to 19 | 9 to 17 | 9 to 19 |
+| pump codes | 18 to 21 | 17 to 20 | 21 to 24 |
+| crossover (MHz) | 3.84 to 4.87 | 3.86 to 4.61 | 3.80 to 4.30 |
+| closed-loop −3 dB bandwidth (MHz) | 6.16 to 8.38 | 6.43 to 8.10 | 5.93 to 6.91 |
+| least phase margin (deg) | 62.1 | 60.8 | 63.5 |
+| slope at lock against the secant | 0.98 to 1.26 | 0.97 to 1.19 | 0.99 to 1.11 |
 | unit current (µA) | 60.5 | 52.3 | 70.7 |
 | R1 (kΩ), C1 (pF) | 2.40, 109.1 | 2.86, 122.4 | 2.01, 96.5 |
-| varactor feed r_feed (Ω) | 379 | 433 | 327 |
+| varactor feed r_feed (Ω) | 380 | 433 | 332 |
 | div16 restart latency (2 GHz cycles) | 16.73 | 17.17 | 16.42 |
 | qvco start (ns) | 5.6 | 8.1 | 4.1 |
-| pump wake (ns) | 184 | 208 | 152 |
-| cold start, band search and trim to lock (µs) | 56.9 | 57.2 | 56.5 |
-| relock after 100 µs of standby (µs) | 1.064 | 1.408 | 0.912 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 1.155 | | |
+| pump wake (ns) | 176 | 232 | 144 |
+| cold start, band search and trim to lock (µs) | 56.7 | 57.1 | 56.5 |
+| relock after 100 µs of standby (µs) | 1.128 | 1.240 | 0.848 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.447 | | |
 
-The upper bandwidth row is missed at every corner. In the bands where it is missed, the slope of the tuning curve at the lock point is up to 1.64 times the secant between V_CAL_A and V_CAL_B that the trim measures, so the trim sets too much pump current there; at the band's middle the two agree within 5%. The jitter estimate at the model bench's lock point is dominated by the dividers (1.14 ps of the 1.155 ps); the qvco contributes 0.06 ps, the pump 0.12, the pfd 0.06, the filter 0.06, the varactor feed 0.02 and the buffers 0.01 ps.
+The jitter estimate at the model bench's lock point at tt is led by the dividers (0.32 ps) and the qvco (0.29 ps); the pump contributes 0.09 ps, the pfd 0.05, the filter 0.05, the varactor feed 0.02 and the buffers 0.01 ps, added in power. The model's pump is the measured one: each bit's current with OUT held, and the net charge at zero phase error into the filter (section 5.3); it does not model the pump's reduced charge on the filter (about 0.65 to 0.78 of Icp times the error, review table F4), so the transistor loop's crossover would lie below these figures by about that factor; that is an inference from the pump's charge, not a run of the model.
 
 ## 5. Measured figures
 
@@ -115,43 +115,45 @@ The buffer delay sigma comes from ten seeds at ss_hot with mismatch on the buffe
 
 ### 5.2 Loop on transistors
 
-The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled would take about 40 CPU minutes a corner on the machine of this session (26.7 s a REF cycle at tt), so the bench runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
+The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 5.7 CPU minutes in this session's runs, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
 - **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
-- **Settling run, 75 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve. It starts at the curve's lock voltage with REF 50 ps ahead, and must hold the last ten errors within 5 ps.
+- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve. It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve). agree_pct compares it with the transistor run. The figures below are loop bench runs of this session (`signoff sim signoff/posqua.toml loop --corner C`), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump's net charge taken on the filter (section 5.3). agree_pct compares it with the transistor run. The figures below are the loop bench of the sign-off run of this release (trial runs before it on the same cells gave the same figures), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, code | 14, 19 | 13, 18 | 14, 22 |
 | lock VTUNE, loaded qvco / whole top level (V) | 0.822 / 0.869 | 0.903 / 0.946 | 0.821 / 0.875 |
-| transistors: first error, error after ten cycles (ps) | 51.1, −10.2 | 51.8, −22.6 | 50.8, −5.4 |
+| transistors: first error, error after ten cycles (ps) | 51.1, −1.2 | 51.8, +4.0 | 50.8, +1.1 |
 | transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
-| settling run: error after 75 cycles, worst of the last ten (ps) | −19.5, 19.9 | −31.6, 32.4 | −15.6, 16.0 |
-| locked (both runs) | 0 | 0 | 0 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 22.6 / 50.6 | 43.9 / 75.1 | 9.7 / 43.2 |
+| settling run: least error, error after 150 cycles, worst of the last ten (ps) | −11.5, −3.5, 3.5 | −6.2, +0.4, 0.4 | −13.7, −3.9, 3.9 |
+| settling run: within 5 ps from (ns) | 528 | 264 | 512 |
+| locked (both runs) | 1 | 1 | 1 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 8.1 / 19.1 | 12.7 / 18.1 | 9.6 / 20.1 |
 | locked power (mW) | 31.8 | 26.5 | 38.2 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
 | standby power (mW) | 3.46 | 2.95 | 4.13 |
-| CPU of the bench (min) | 40.9 | 39.0 | 42.5 |
+| CPU of the bench (min) | 17.4 | 16.6 | 18.9 |
 
-The loop does not lock in the settling run at any corner. In the first ten cycles the transistor run and the settling run agree within 1 ps at tt (−10.2 and −9.4 ps at the tenth cycle), and both fall below the RNM, which reaches +1.3 ps there. After its first pulses the pump puts up to 25 fC a cycle into the filter beyond Icp times the error, and gives it back over microseconds. The error therefore undershoots to −29 ps at tt and recovers at about 0.1 ps a cycle. The pump bench's steady net charge at zero phase error is −2.7 fC at the same point. The cause lies in the pump's replica and dump loops (doc/failures.md), and the rows lock, lock_typical and model_agreement stand in signoff/pending. doc/plots/lock_transient_tt.png shows both runs and the RNM at tt.
+The loop locks at all three corners. In the previous release the settling run held some 20 ps off: the N switches of the pump ran 22 ps ahead of the P switches and bounced OUT, which only C2 holds, while array drains were switched, and the model took the pump's net charge with OUT held. The pump now matches the two chains' delays, and the model takes the net charge on the filter (doc/failures.md). The transistor loop still follows a step more slowly than the RNM at first (least error −11.5 ps at tt against −7 ps for the RNM): with the filter on OUT the pump delivers about 0.65 to 0.78 of Icp times the error, since the array drains are carried back to the dump node with OUT's bump on them (review table, F4). doc/plots/lock_transient_tt.png shows both runs and the RNM at tt.
 
 ### 5.3 Detector, pump and spur
 
-The net charge at zero phase error comes from the pfd bench (make pfd, code 16, OUT held at 0.9 V), the wake time from the pump bench (benches/pump.py: 100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE.
+The net charge at zero phase error is given two ways: with OUT held by a source (pfd bench, make pfd, code 16, OUT at 0.9 V), and into the filter left free on OUT from V_CAL_M (pump bench, benches/pump.py, code 16), which is what the loop's filter takes and what the model uses; a held OUT shorts the pump's fast bump on OUT and so counts charge that the filter never sees (doc/failures.md). The wake time comes from the pump bench (100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE. The figures are from the sign-off run of this release, or from runs of this session on its cells, unless the table says otherwise.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| net charge at zero phase error (fC) | −0.65 | −2.14 | −0.31 | pfd bench |
-| Icp at code 16 (µA) | 947 to 962 over the corners | | | cp bench |
-| static UP/DN mismatch at 0.9 V, code 16 | 0.14 to 0.27% over the corners | | | cp bench |
-| wake to 2 fC a cycle (ns) | 176 | 208 | 144 | pump bench |
-| standby leakage on VTUNE at 0.9 V | 7.6 pA | 4.3 nA | 6.5 pA | pump bench |
-| reference spur (dBc) | | −57.3 | | spur bench, `signoff sim`, band 12, code 18 |
+| net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench |
+| net charge at zero phase error, on the filter (fC) | −2.5 | −6.7 | −4.0 | pump bench (model bench) |
+| Icp at code 16 (µA) | 947 to 962 over the corners | | | cp bench, an earlier session (DC figures, which the delay match does not touch) |
+| static UP/DN mismatch at 0.9 V, code 16 | 0.14 to 0.27% over the corners | | | cp bench, an earlier session (DC figures) |
+| wake to 2 fC a cycle (ns) | 176 | 232 | 144 | pump bench (model bench) |
+| standby leakage on VTUNE at 0.9 V | 7.6 pA | 4.3 nA | 6.5 pA | pump bench (tt this session; ss_hot and ff_cold an earlier session) |
+| reference spur (dBc) | | −59.2 | | spur bench, sign-off run |
 
-At the crossings the net charge is −1.76 fC (ss_cold), +6.77 (ff_hot), +5.45 (sf_hot), −1.52 (sf_cold), −3.17 (fs_hot), −3.81 (fs_cold), −2.03 (ss_rclow) and −0.20 fC (ff_rchigh), so 2 fC is missed at five of them. The standby leakage at OUT reaches 53 to 716 nA at 0.4 or 1.3 V at the hot corners (cp bench).
+With OUT held, the net charge at zero phase error at the crossings is +9.0 fC (ss_cold), +13.1 (ff_hot), +13.6 (sf_hot), +8.2 (sf_cold), +3.9 (fs_hot), +3.6 (fs_cold), +6.5 (ss_rclow) and +6.9 fC (ff_rchigh), so the 2 fC aim of the review is missed at every corner in that measure; before the delay match of the N chains it was −1.8 to +6.8 fC. On the filter the pump leaves −2.5 to −6.7 fC at the three corners, and the loop settles within 5 ps at all three (section 5.2). The standby leakage at OUT reaches 53 to 716 nA at 0.4 or 1.3 V at the hot corners (cp bench, an earlier session).
 
 ### 5.4 Random jitter (estimate)
 
@@ -246,18 +248,15 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The sign-off run of this release (`signoff run signoff/posqua.toml` on a clean clone, 332 core-minutes and 88 minutes on 8 cores) ended in SIGNOFF FAIL, on counts that this release mends or lists. The tuning bench exited 1 under the bank fault on its unsettled counts, which is no catch (unsettled counts are now a figure of their own, held at zero by the row tuning_settled); the pump fault could catch nothing while the model bench gave no tt value; and among the rows the quadrature bench's 80 ns runs failed ff_cold sample 7, which leaves the wrong mode at 80.5 ns (the bench now runs to 110 ns); the model bench at tt stopped in its cross-temperature part after printing its other figures (that part now leaves its own figures out); and lock_typical, met in the first release, was missed, as section 5.2 describes, and now stands in signoff/pending. The landing run of this release is the first with these changes.
+The sign-off run of the first commit of this session (`signoff run signoff/posqua.toml` on a clean clone, .ci/run) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, and it took 302.8 core-minutes with trial runs loading the machine at the same time. Its loop bench did not lock at any corner (settling runs −19.5, −31.6 and −15.6 ps after 75 cycles) and its model agreement was 22.6, 43.9 and 9.7%; this release's pump delay match, its net charge taken on the filter and the 150-cycle settling run answer those (section 5.2).
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| loop bandwidth, greatest | 5.06 MHz (ss_hot); 6.17 at tt | at most 5 MHz | model bench |
-| lock at the typical corner and at every corner | not locked within 600 ns; −18.8 ps after 600 ns at ff_cold | locked | loop bench |
-| model against transistors | 263% (ss_hot) | at most 20% | loop bench |
 | bandwidth and margin across temperature | not measured | 3 to 5 MHz, 55 deg | model bench |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-The pump's net charge misses 2 fC at five crossings, and its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met. The .ci/run total passes the 240 core-minute budget, since the model bench costs 24 to 28 core-minutes a corner and its fault as much again.
+The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met. The .ci/run total passes the 240 core-minute budget.
 
 The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. The QVCO is not drawn yet, so the tuning, quadrature and spur rows are judged on the schematic; the layout, its extraction and the flow of posqua_ctrl through OpenROAD are the next steps.

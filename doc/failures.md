@@ -132,15 +132,17 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Tuning bench: a planted bank fault read as a crash.** Symptom: with bank bits B4 and B0 swapped the bench printed overlap_min = -0.48 and then exited 1, because bit 0's switch now carried sixteen units and its counts had not settled; a run that exits 1 is no catch of a fault. Fix: the count of unsettled counts is a figure of its own (unsettled_counts), held at zero by the row tuning_settled, and the bench exits 0 once its simulations have run.
 
+**Model bench: the planted pump fault read as a crash at ff_cold.** Symptom: in the .ci/run of the pump's delay match (first entry of the loop above), under the planted fault pump_bits_swapped the model bench printed bw_min 2.28 and 2.48 MHz at tt and ss_hot, but exited 1 at ff_cold, where the RNM's cold start with the swapped bits found no lock within 400 us; signoff reads a run that exits non-zero as a crash, not a catch, so faults failed 2 of 3. Cause: model/rnm/rnm_run.sv ended a cold start without lock with $fatal, and rnm.py and the model bench passed that on as a failed simulation, though every simulation had run. Fix: a cold start that finds no lock (calibration failed, or no settled lock within the search's 400 us) prints coldstart_locked = 0 and coldstart_us = 400 (the search's end, a lower bound, said on stderr), the model bench leaves relock out with that reason and exits 0, as the tuning bench does with its unsettled counts. Run on the parameter file of that CI's fault run at ff_cold: coldstart_locked = 0, exit 0; on the clean ff_cold parameter file of the same CI: coldstart_us = 56.536, as in its sign-off run.
+
 **Loop: the redesigned qvco drifted up for 400 ns after its start.** Symptom: in the loop bench at tt the tank frequency rose from 3.986 to 4.006 GHz over 400 ns after the kick start, VTUNE fell from 0.949 to 0.88 V while the loop tracked it, and the loop did not lock within 600 ns at any corner. Cause: the one tail reference (a 53.3/3 µm diode at 100 µA) drove about 84 pF of tail gates, whose charge follows the pair sources because the tails sit near triode; pbias settled with a time constant of about 180 ns (scratch transients with the bias block's current held constant, so not a numerical artifact). Fix: the reference at 500 µA (XBM 80/1 µm, nf 20; XPD 266.5/3 µm, nf 25; tails six times it) and the well feeds at 5 kΩ: the frequency is within about 1 MHz of its final value 100 ns after the start (4.0099 GHz at 120 ns, 4.0103 GHz at 230 ns), and the loop bench releases the divider at 100 ns.
 
 **Loop bench: the whole loop on transistors no longer fits 30 minutes a corner.** Symptom: with the release at 100 ns the bench projected 39.6 CPU minutes for the closed run at tt (26.7 s a REF cycle; a 30 ns piece of the top level costs 114 s with the qvco before or after the change above, so the cost is the top level's, not the fix's) and stopped. Cause: 4 ps steps over the whole top level for 89 REF cycles; the projection also made the bench's form depend on the machine's speed. Fix: the two-run form that the specification gives for this case: ten REF cycles on transistors started in lock (right count and a correction of the right sign), and a settling run with the bias, pfd, pump and filter on transistors and the oscillator and dividers behavioural on the band's measured curve; both are fixed by count (cycles), and the settling run's 10 ps step was chosen against 5 ps (within 0.05 ps over ten cycles; 20 ps gave 0.4 ps and 50 ps 1.8 ps).
 
 **Model bench: no cross-temperature figures at tt.** Symptom: the sign-off run's model bench at tt stopped in its cross-temperature part: band 20 was picked for 3.90 GHz at -40 C, but its curve on the three calibration levels (3.905 to 3.996 GHz) does not reach it. Cause: at -40 C only bands 9 to 20 were counted, on the three calibration levels, and the bands were judged (each at its lock point on its curve) before the bench checked whether a pick sat on the edge of the bands counted, and band 21 was never counted. Fix tried, not kept in this release: at each temperature extreme the bands were first picked from their frequencies at V_CAL_M alone (the corner's bands judged with two each side, widened while a pick sat on an edge), then counted on the calibration levels and only then judged. Run at tt (model bench, trial netlists of the bench only), the picks came out as bands 14 to 22 at -40 C and 5 to 14 at 125 C, and the rows were still not printed: a count started 40 ns into its transient missed the settling check (code 6, +0.0205%); the same trial's early counts read bands 16 to 20 1.0 to 3.2 MHz low at V_CAL_A and moved bw_min from 3.84 to 3.61 MHz. The tank moves about 170 MHz between -40 and 125 C at V_CAL_M (band 22 from 3.906 to about 3.735 GHz), so a band picked at one extreme has no lock point for some targets at the other within 0.40 to 1.30 V; the rows stay open until the case says what the loop does there (it would lose lock and recalibrate), and the trial waits for a run of the whole bench before it lands.
 
-**Loop: the settling run undershot to −29 ps and held some 20 ps off for microseconds.** Symptom: in the loop bench's settling run at tt (bias, pfd, pump and filter on transistors, oscillator behavioural on band 14's curve, a 50 ps step) the error fell through zero at the eighth cycle, as the RNM's does, reached −28.9 ps at the 25th cycle and was still −19.5 ps after 75 cycles (−31.6 at ss_hot, −15.6 at ff_cold), where the RNM from the same start reached −3.7 ps. The charge into the filter departed from Icp × error by up to +25 fC a cycle. Cause, found with scratch decks (not kept: pfd, pump at code 19 and filter driven by REF and FB sources with set phase errors, OUT starting at 0.822 V, tt), comparing OUT held by a source with OUT on the filter: with OUT held the pump left −3.2 fC a cycle at zero phase error and delivered 1.03 to 1.13 × Icp × error at ±20 ps; on the filter it left +9.0 fC and delivered 0.64 to 0.67 of it. A 0 V probe in each branch of OUT put all of the difference in the steering switches, none in the amplifiers' inputs or the calibration gates, and 10 pF added on OUT brought the filter's case back to −1.7 fC and 0.91. Two mechanisms: the N chains (NAND and driver) are one stage shorter than the P chains (NAND, inverter and driver), so the N switches turned on and off 22 ps before the P switches and each reset pulse bounced OUT, which C2 (0.49 pF) alone holds, by about 20 mV; and the array drains, which follow OUT through the switches' 0.36 V, are carried back to the dump node at each switch-off with OUT's bump still on them, so part of every pulse's charge goes to the dump node instead of the filter. The replica node x also sits 42 mV below OUT: the replica amplifier is a transconductance into the 80 ohm diode at vbp, and its output current offset of a few µA, divided by its transconductance, is that much input offset. Fix tried, not kept in this release: an always-on transmission gate in front of each N chain. In the scratch decks at 0.6 µm the offset on the filter came to −0.5 fC at tt, +1.8 at ss_hot, −0.1 at ff_cold, −1.5 at fs_cold, +2.8 at ss_cold, +8.7 at sf_hot and +14.5 fC at ff_hot (from +9.0, +14.2, +9.8, +4.8, +2.6, +18.0 and +26.3); with the loop bench's settling decks at 0.6 µm (this release's other cells) the error stood at −4.8 ps (tt), −5.4 (ss_hot) and −5.2 ps (ff_cold) after 150 cycles, and at 0.42 µm the loop bench settled within 5 ps at all three. In that trial the settling run lasted 150 REF cycles (1.2 µs), which the specification's "runs until that has settled" asks for, since the tail after the undershoot decays with about R1·C1; with the net charge for the model taken on the filter (next entry) the sign-off run of that trial locked at tt, ss_hot and ff_cold (within 5 ps from 528, 264 and 512 ns) and agreed with the RNM within 8.1, 12.7 and 9.6%, but CI failed: under the planted pump fault the model bench at ff_cold exited 1 (the RNM's cold start found no lock with the swapped bits), so the fault read as a crash, not a catch. The trial was taken back to the release that CI had passed in the same session (SIGNOFF OPEN, faults 3 of 3); it lands again once the model bench reports a cold start without lock as a figure instead of exiting. The committed pump, pump bench and 75-cycle loop bench are the ones before the trial. Still open: the second mechanism leaves the pump delivering about 0.65 to 0.78 of Icp × error on the filter at tt, ss_hot and ff_cold, so the transistor loop follows a step more slowly than the RNM, which takes the currents measured with OUT held (model_agreement); cascoding the arrays, so that the switched nodes carry little capacitance, or measuring the pump's charge on the filter for the model, are the next attempts. The pfd bench's net charge with OUT held moved the other way in that trial: +3.6 to +13.6 fC at every corner and crossing (code 16, 0.9 V, TG at 0.42 µm), against −1.8 to +6.8 fC before it; the datasheet's pump table gives the committed pump's figures.
+**Loop: the settling run undershot to −29 ps and held some 20 ps off for microseconds.** Symptom: in the loop bench's settling run at tt (bias, pfd, pump and filter on transistors, oscillator behavioural on band 14's curve, a 50 ps step) the error fell through zero at the eighth cycle, as the RNM's does, reached −28.9 ps at the 25th cycle and was still −19.5 ps after 75 cycles (−31.6 at ss_hot, −15.6 at ff_cold), where the RNM from the same start reached −3.7 ps. The charge into the filter departed from Icp × error by up to +25 fC a cycle. Cause, found with scratch decks (not kept: pfd, pump at code 19 and filter driven by REF and FB sources with set phase errors, OUT starting at 0.822 V, tt), comparing OUT held by a source with OUT on the filter: with OUT held the pump left −3.2 fC a cycle at zero phase error and delivered 1.03 to 1.13 × Icp × error at ±20 ps; on the filter it left +9.0 fC and delivered 0.64 to 0.67 of it. A 0 V probe in each branch of OUT put all of the difference in the steering switches, none in the amplifiers' inputs or the calibration gates, and 10 pF added on OUT brought the filter's case back to −1.7 fC and 0.91. Two mechanisms: the N chains (NAND and driver) are one stage shorter than the P chains (NAND, inverter and driver), so the N switches turned on and off 22 ps before the P switches and each reset pulse bounced OUT, which C2 (0.49 pF) alone holds, by about 20 mV; and the array drains, which follow OUT through the switches' 0.36 V, are carried back to the dump node at each switch-off with OUT's bump still on them, so part of every pulse's charge goes to the dump node instead of the filter. The replica node x also sits 42 mV below OUT: the replica amplifier is a transconductance into the 80 ohm diode at vbp, and its output current offset of a few µA, divided by its transconductance, is that much input offset. Fix of the first mechanism: an always-on transmission gate in front of each N chain (spice/cp.sp, section "delay match"). In the scratch decks at 0.6 µm the offset on the filter came to −0.5 fC at tt, +1.8 at ss_hot, −0.1 at ff_cold, −1.5 at fs_cold, +2.8 at ss_cold, +8.7 at sf_hot and +14.5 fC at ff_hot (from +9.0, +14.2, +9.8, +4.8, +2.6, +18.0 and +26.3); with the loop bench's settling decks at 0.6 µm (this release's other cells) the error stood at −4.8 ps (tt), −5.4 (ss_hot) and −5.2 ps (ff_cold) after 150 cycles, and at 0.42 µm the loop bench settled within 5 ps at all three. The settling run now lasts 150 REF cycles (1.2 µs), which the specification's "runs until that has settled" asks for: the tail after the undershoot decays with about R1·C1. Still open: the second mechanism leaves the pump delivering about 0.65 to 0.78 of Icp × error on the filter at tt, ss_hot and ff_cold, so the transistor loop follows a step more slowly than the RNM, which takes the currents measured with OUT held (model_agreement); cascoding the arrays, so that the switched nodes carry little capacitance, or measuring the pump's charge on the filter for the model, are the next attempts. The pfd bench's net charge with OUT held moved the other way (see the datasheet's pump table).
 
-**Model: the pump's net charge was taken with OUT held.** Symptom: with the delay match in the pump (above), the pump bench's net charge at zero phase error with OUT held by a source rose to +6.9 fC at tt, +5.6 at ss_hot and +6.3 fC at ff_cold (at V_CAL_M, code 16), while the loop bench's settling run settled within 5 ps at all three; the model bench's RNM, given those figures, never locked from power-up at tt and ss_hot ("no lock within 400 us of power-up", trial runs of the model bench with this release's netlists). Cause: a held OUT is a short for the pump's fast bump, so the held figure includes charge that the loop's filter never sees (see the entry above), and leaves out what the filter does see. Fix tried with the delay match, not kept in this release with it: the pump bench took q_offset, and the wake's 2 fC reference, as the net charge into the filter left free on OUT from V_CAL_M (the detector deck), which is what the loop's filter takes; on the filter it was −2.5 fC (tt), −6.7 (ss_hot) and −4.0 fC (ff_cold), and the model bench's relock came to 1.128, 1.240 and 0.848 µs.
+**Model: the pump's net charge was taken with OUT held.** Symptom: with the delay match in the pump (above), the pump bench's net charge at zero phase error with OUT held by a source rose to +6.9 fC at tt, +5.6 at ss_hot and +6.3 fC at ff_cold (at V_CAL_M, code 16), while the loop bench's settling run settled within 5 ps at all three; the model bench's RNM, given those figures, never locked from power-up at tt and ss_hot ("no lock within 400 us of power-up", trial runs of the model bench with this release's netlists). Cause: a held OUT is a short for the pump's fast bump, so the held figure includes charge that the loop's filter never sees (see the entry above), and leaves out what the filter does see. Fix: the pump bench takes q_offset, and the wake's 2 fC reference, as the net charge into the filter left free on OUT from V_CAL_M (benches/pump.py, detector deck), which is what the loop's filter takes; the pfd bench keeps its held-OUT figure, and the datasheet gives both.
 
 **Count: the model's tap window was a constant, and the count sampled div16's state in the REF/2 domain (second review, case 4).** Symptom: the div16 bench shows S3..S0 changing over 93 ps (ff_cold) to 140 ps (ss_hot) of each 500 ps cycle, 293 to 685 ps after the CLK edge, while the RNM moved its taps 3 ps apart (a constant SKEW, not in the parameter set). posqua_ctrl sampled S3..S0 at REF/2 edges, which land at one phase of the 2 GHz cycle (4 ns is 8 cycles), so a sample taken mid-transition would recur in every window, and the logic bench could not show it. Cause: the window was never measured into the model, and the state sample was not timed to div16's clock. Fix tried, not kept in this release: div16.sv took its window from a measured scalar t_taps; cap16 (spice/cap16.sp, kept as a block with its bench) retimed the count gate into CLK on falling edges and took S3..S0 at the edge that moves the retimed gate GATE2; posqua_ctrl copied its FB counts on GATE2's edges and read C3..C0 and the copies through a synchroniser. The wiring into posqua_ctrl and the RNM waits for cap16 to capture cleanly at ss_hot and for the model bench to measure t_taps; posqua_ctrl still samples S3..S0 in the REF/2 domain.
 
