@@ -96,6 +96,7 @@ RNM_TIMEOUT = 3600
 GRID_MARGIN = 0.1           # beyond vcal_a and vcal_b
 TEMP_COLD, TEMP_HOT = -40.0, 125.0
 TEMP_BANDS = 1              # bands each side of those judged at the corner; widened on demand
+TEMP_GROW = 2               # bands added at an edge where a pick sits on it
 
 # C_VTUNE deck: per band a settle, a VTUNE step up and one back down
 CV_START = 24e-9
@@ -761,49 +762,101 @@ def merged(levels, freqs, more_levels, more_freqs):
     return [found[v] for v in sorted(found)]
 
 
-def cross_temperature(env, work, judged, k_target, values, bias, cpu):
-    """bw and margin at each extreme with the code trimmed at the other.
+def wide_grid_for(levels):
+    """The grid of a band run at the other extreme: the pump's range and the calibration levels.
 
-    At each extreme the bias levels and unit current, the filter, and the
-    bands judged at the corner with one each side on the three calibration
-    levels, widened while a pick falls on the edge of the bands measured;
-    C_VTUNE of the bands judged at either extreme.
+    A loop trimmed at one extreme follows the tank's drift with VTUNE, so at
+    the other its lock point may lie anywhere in the pump's matched range
+    (loop.py VTUNE_RANGE); the midpoints keep the spline's slope close.
+    """
+    a, m, b = grid_for(levels)
+    low, high = looplib.VTUNE_RANGE
+    return [low, (low + a) / 2, a, m, b, (b + high) / 2, high]
+
+
+def picked_bands(levels, table, bias):
+    """The bands that the band search picks for the targets, from V_CAL_M."""
+    curves = {b: bandlib.Curve(levels, table[b], b) for b in table}
+    points, _ = bandlib.targets(curves, bias["vcal_m"])
+    return sorted({bandlib.pick_band(curves, bias["vcal_m"], t) for t in points})
+
+
+def band_shift(env, folder, values, bias, t_bias, judged):
+    """Bands by which the picks move from the corner to env's temperature.
+
+    One band counted at env's V_CAL_M, against its frequency at the corner's;
+    the band step is the corner's mean between adjacent bands at V_CAL_M.
+    The frequency falls as the band code rises.
+    """
+    probe = judged[len(judged) // 2]
+    here = tuning_table(env, folder, [probe], [t_bias["vcal_m"]])[probe][0]
+    levels = paramlib.grid(values)
+    at_m = [bandlib.Curve(levels, paramlib.curve(values, b), b).frequency(bias["vcal_m"])
+            for b in judged]
+    step = float(np.mean([a - b for a, b in zip(at_m, at_m[1:])]))
+    if step <= 0:
+        raise BenchError(f"bands {judged} do not fall in frequency with the code at V_CAL_M")
+    return int(round((here - at_m[len(judged) // 2]) / step))
+
+
+def cross_temperature(env, work, judged, k_target, values, bias, cpu):
+    """bw and margin at each extreme with the band and code trimmed at the other.
+
+    At each extreme: the bias levels and unit current, the filter, and the
+    bands that the band search picks there, counted on the three calibration
+    levels. The range of bands counted starts from those judged at the
+    corner, moved by the drift of one band counted first, and is widened
+    while a pick sits on its edge (so that no nearer band is left
+    uncounted). Then, at each extreme, the bands picked at the other one are
+    counted on the wide grid (the pump's matched range), where the loop
+    trimmed there has to hold them, with their C_VTUNE.
     """
     ratio = {}
     sets = {}
     for temp in (TEMP_COLD, TEMP_HOT):
-        low, high = max(0, min(judged) - TEMP_BANDS), min(31, max(judged) + TEMP_BANDS)
         hot_env = at_temperature(env, temp)
         folder = hot_env["SIGNOFF_DIR"]
         t_bias = bias_levels(hot_env, os.path.join(folder, "bias"))
         t_levels = grid_for(t_bias)
+        shift = band_shift(hot_env, os.path.join(folder, "tuning_probe"), values, bias, t_bias,
+                           judged)
+        print(f"band shift at {temp:g} C: {shift:+d}")
+        low = min(31, max(0, min(judged) + shift - TEMP_BANDS))
+        high = max(low, min(31, max(judged) + shift + TEMP_BANDS))
         table = {}
         while True:
             todo = [c for c in range(low, high + 1) if c not in table]
             table.update(tuning_table(hot_env, os.path.join(folder, f"tuning_{low}_{high}"),
                                       todo, t_levels))
-            _, t_judged = judged_bands(t_levels, table, t_bias, k_target)
-            # a pick at the edge of the bands measured may have a nearer band outside
-            grow_low = min(t_judged) == low and low > 0
-            grow_high = max(t_judged) == high and high < 31
+            picks = picked_bands(t_levels, table, t_bias)
+            grow_low = min(picks) == low and low > 0
+            grow_high = max(picks) == high and high < 31
             if not (grow_low or grow_high):
                 break
-            low = max(0, low - TEMP_BANDS) if grow_low else low
-            high = min(31, high + TEMP_BANDS) if grow_high else high
+            low = max(0, low - TEMP_GROW) if grow_low else low
+            high = min(31, high + TEMP_GROW) if grow_high else high
+        print(f"bands picked at {temp:g} C: {' '.join(str(b) for b in picks)}")
         filt = filter_values(hot_env, os.path.join(folder, "filter"))
         ratio[temp] = t_bias["i_bias_cp"] / bias["i_bias_cp"]
-        sets[temp] = (hot_env, t_bias, t_levels, table, filt, t_judged)
+        sets[temp] = (hot_env, t_bias, t_levels, table, filt, picks)
     cpu.mark("xtemp_tuning")
-    needed = sorted(set(sets[TEMP_COLD][5]) | set(sets[TEMP_HOT][5]))
     params = {}
     for temp, (hot_env, t_bias, t_levels, table, filt, _) in sets.items():
         folder = hot_env["SIGNOFF_DIR"]
-        todo = [c for c in needed if c not in table]
+        # the bands trimmed at the other extreme, on the pump's whole range here
+        other = sets[TEMP_HOT if temp == TEMP_COLD else TEMP_COLD][5]
+        todo = [c for c in other if c not in table]
         if todo:
             table.update(tuning_table(hot_env, os.path.join(folder, "tuning_other"), todo,
                                       t_levels))
-        cv, r_feed, _ = qvco_figures(hot_env, os.path.join(folder, "qvco"), needed,
-                                        t_bias["vcal_m"], needed[len(needed) // 2])
+        wide_levels = wide_grid_for(t_bias)
+        wide = tuning_table(hot_env, os.path.join(folder, "tuning_wide"), other,
+                            [v for v in wide_levels if v not in t_levels])
+        wide = {b: merged(t_levels, table[b], wide_levels, wide[b]) for b in other}
+        cpu.mark("xtemp_wide")
+        cv, r_feed, _ = qvco_figures(hot_env, os.path.join(folder, "qvco"), other,
+                                        t_bias["vcal_m"], other[len(other) // 2])
+        cpu.mark("xtemp_c_vtune")
         # the pump mirrors the bias block's icp output: the bit currents scale with it
         pump = {name: values[name] * ratio[temp] for name in
                 ["i_unit", *(f"icp_up_bit{k}" for k in range(5)),
@@ -811,18 +864,26 @@ def cross_temperature(env, work, judged, k_target, values, bias, cpu):
         for name in ("q_offset", "t_reset", "t_pfd"):
             pump[name] = values[name]
         t_values = corner_params(hot_env, t_bias, t_levels, table, filt, cv, r_feed, pump)
+        t_values.update(paramlib.table_values(wide_levels, wide, fine=True))
         path = os.path.join(work, f"params_{'cold' if temp < 0 else 'hot'}.txt")
         paramlib.write(path, t_values, comments=[
             f"Posqua model parameters at {temp:g} C, corner {env['SIGNOFF_CORNER']} process and supply,",
-            "for the loop across temperature (model bench); pump currents scaled by the bias"])
+            "for the loop across temperature (model bench); pump currents scaled by the bias;",
+            "the finer grid and C_VTUNE: the bands picked at the other extreme, over the pump's range"])
         params[temp] = paramlib.read(path, paramlib.LOOP + ("vcal_a", "vcal_m", "vcal_b"))
         print(f"i_unit_ratio_{'cold' if temp < 0 else 'hot'} = {ratio[temp]:.4f}")
-    cpu.mark("xtemp_c_vtune")
     points = []
     for trimmed, running in ((TEMP_COLD, TEMP_HOT), (TEMP_HOT, TEMP_COLD)):
         rows = looplib.cross_temperature(params[trimmed], params[running], k_target)
+        name = f"trimmed_{'cold' if trimmed < 0 else 'hot'}"
         print(f"trimmed at {trimmed:g} C, run at {running:g} C")
         print(looplib.table(rows))
+        # a lock point outside the pump's range: the loop holds the band only
+        # until VTUNE reaches the range's end, where its row is judged (an
+        # estimate: the end's slope and the extreme's other parameters); past
+        # it the count shows loss of lock and the logic calibrates again
+        print_figure(f"xtemp_{name}_targets", len(rows))
+        print_figure(f"xtemp_{name}_at_range_end", sum(1 for r in rows if not r["held"]))
         points += rows
     print_figure("bw_xtemp_min_mhz", min(r["fc"] for r in points) / 1e6)
     print_figure("bw_xtemp_max_mhz", max(r["fc"] for r in points) / 1e6)

@@ -257,7 +257,10 @@ in that review.
      - A complementary-temperature branch in the bias keeps I_u x R of res_high_po flat
      - bias bench (I_u x R at -40, 27, 125 C); model bench bandwidth and margin at each
        temperature extreme with the code trimmed at the other
-     - open: not measured in the sign-off run (signoff/pending)
+     - open: I_u x R holds, but the tank drifts about nine bands over the range, so no trimmed
+       band keeps its lock point inside 0.40 to 1.30 V at the other extreme; judged at the
+       range's end, f_c 1.72 to 3.06 MHz, margin 62.8 deg (bandwidth_cross_temperature_low in
+       signoff/pending; finding F6)
    * - 2
      - The loss-of-lock mask ends before the first count window after wake
      - medium
@@ -326,7 +329,8 @@ the settling run at tt.
      - Not made yet: cascoded arrays (small switched nodes), or the pump's charge on the filter
        measured for the model
      - loop bench transistor run against the RNM; row model_agreement
-     - open (signoff/pending)
+     - open: model_agreement is met with it (8.1, 12.7 and 9.6%, sign-off run); listed under
+       pump_charge_crossings in signoff/pending
    * - F5
      - The replica node x sits 42 mV below OUT: the replica amplifier is a transconductance into
        the 80 ohm diode at vbp, so its output current offset is input offset
@@ -334,3 +338,14 @@ the settling run at tt.
      - Not made yet: the replica loop driving vbp through a gain stage of its own
      - probe of the settling run at tt; pfd bench at the crossings
      - open (pump_charge_crossings in signoff/pending)
+   * - F6
+     - The tank drifts about nine bands (some 1.2 MHz/K) from -40 to 125 C, more than the pump's
+       0.40 to 1.30 V can follow at about 290 MHz/V: a loop calibrated at one extreme loses lock
+       before it reaches the other, and near the range's ends Kvco falls to 104 to 212 MHz/V,
+       so f_c falls to 1.72 to 3.06 MHz before the loss of lock recalibrates
+     - high
+     - Not made yet: a VTUNE window that re-runs the band search and trim before the range's
+       end, or a lock point placed by temperature; the loss of lock with one retry recalibrates
+       meanwhile
+     - model bench cross-temperature part at tt (targets at the range's end, printed)
+     - open (bandwidth_cross_temperature_low in signoff/pending)

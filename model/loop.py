@@ -33,6 +33,7 @@ CONTROL = os.path.join(ROOT, "rtl", "posqua_ctrl.sv")
 N_DIV = 32
 F_REF = 125e6
 SWEEP = np.logspace(4, 9.5, 22001)      # 10 kHz to 3.2 GHz
+VTUNE_RANGE = (0.40, 1.30)              # the pump's matched range (architecture, cp)
 
 
 # -----------------------------------------------------------------------------
@@ -138,17 +139,26 @@ def cross_temperature(trimmed, running, k_target):
 
     The band and code stay as the calibration set them in `trimmed`; in
     `running` the loop locks the same band at the same target, at its own
-    VTUNE, Kvco, C_VTUNE, pump current and filter.
+    VTUNE, Kvco, C_VTUNE, pump current and filter. Where that lock point lies
+    outside VTUNE_RANGE, the loop holds the band only until VTUNE reaches the
+    range's end as the temperature moves; the row is judged there, with
+    held = False (past it the count shows loss of lock and the logic
+    calibrates again at the new temperature).
     """
     curves = band_curves(trimmed, paramlib.bands_present(trimmed))
     rows = bandlib.judged(curves, trimmed["vcal_a"], trimmed["vcal_m"], trimmed["vcal_b"],
                           trimmed["f_ref"], k_target)
     up, dn = paramlib.bit_currents(running)
+    low, high = VTUNE_RANGE
     result = []
     for row in rows:
         curve = band_curves(running, [row["band"]])[row["band"]]
-        vtune = curve.vtune_at(row["target"])
-        moved = {**row, "vtune": vtune, "kvco": curve.slope(vtune)}
+        f_low, f_high = curve.frequency(low), curve.frequency(high)
+        if f_low <= row["target"] <= f_high:
+            vtune, held = curve.vtune_at(row["target"]), True
+        else:
+            vtune, held = (low if row["target"] < f_low else high), False
+        moved = {**row, "vtune": vtune, "kvco": curve.slope(vtune), "held": held}
         result.append(judge_row(moved, running, curve,
                                 bandlib.pump_current(row["code"], up, dn)))
     return result
@@ -176,7 +186,8 @@ def table(rows):
         lines.append(f"{r['target'] / 1e9:>10.4f} {r['band']:>4d} {r['vtune']:>7.4f} "
                      f"{r['kvco'] / 1e6:>10.1f} {r['ratio']:>9.3f} {r['dcount']:>6d} "
                      f"{r['code']:>4d} {r['icp'] * 1e3:>7.3f} {r['c_vtune'] * 1e12:>7.3f} "
-                     f"{r['fc'] / 1e6:>7.3f} {r['pm']:>6.1f} {r['f3db'] / 1e6:>9.3f}")
+                     f"{r['fc'] / 1e6:>7.3f} {r['pm']:>6.1f} {r['f3db'] / 1e6:>9.3f}"
+                     + ("" if r.get("held", True) else "  at range end"))
     return "\n".join(lines)
 
 

@@ -223,6 +223,21 @@ def test_cross_temperature_keeps_the_band_and_code_of_the_trim():
     assert back[0]["code"] != 19                   # trimmed on the steeper curve
 
 
+def test_cross_temperature_judges_a_lock_point_past_the_range_at_its_end():
+    cold = parameter_set(linear_table(), temp=-40.0, unit=57e-6)
+    # hot: every band 200 MHz lower, so the cold band's lock point lies past 1.30 V
+    hot = parameter_set(linear_table(offset=3e6 - 200e6), temp=125.0, unit=63e-6)
+    rows = loop.cross_temperature(cold, hot, 13700)
+    assert not any(r["held"] for r in rows)
+    assert {r["vtune"] for r in rows} == {loop.VTUNE_RANGE[1]}
+    assert rows[0]["kvco"] == pytest.approx(KVCO, rel=1e-3)
+    back = loop.cross_temperature(hot, cold, 13700)
+    assert {r["vtune"] for r in back} == {loop.VTUNE_RANGE[0]}
+    # within the range the lock point is the band's own
+    near = loop.cross_temperature(cold, parameter_set(linear_table(offset=3e6 - 20e6)), 13700)
+    assert all(r["held"] for r in near)
+
+
 # -----------------------------------------------------------------------------
 # closed_loop.py measures
 # -----------------------------------------------------------------------------

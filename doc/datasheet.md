@@ -55,7 +55,7 @@ where Z(s) is the transimpedance of the whole third-order filter from the pump t
 
 The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, the tuning table of all 32 bands at V_CAL_A, V_CAL_M and V_CAL_B with two more levels for the bands judged, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged. The cross-temperature part prints no figures yet (signoff/pending).
+The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -74,6 +74,15 @@ The table below gives the model bench of the sign-off run of this release at eac
 | cold start, band search and trim to lock (µs) | 56.7 | 57.1 | 56.5 |
 | relock after 100 µs of standby (µs) | 1.128 | 1.240 | 0.848 |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.447 | | |
+
+**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Run of the cross-temperature part alone at tt on this release's netlists, with the parameters of the tt sign-off run:
+
+| trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | crossover (MHz) | least margin (deg) |
+|---|---|---|---|---|---|
+| −40 °C, 125 °C | 14 to 23 | 35 of 35, at 1.30 V | 139 to 166 | 1.97 to 2.20 | 64.8 |
+| 125 °C, −40 °C | 5 to 14 | 35 of 35, at 0.40 V | 104 to 212 | 1.72 to 3.06 | 62.8 |
+
+The tank drifts about nine bands over the range (a band counted at V_CAL_M moves +3 bands at −40 °C and −5 at 125 °C from 27 °C), more than the pump's range follows, so the loop does not hold lock from one extreme to the other; the least crossover, 1.72 MHz, misses the 3 MHz of the project's row (review table, F6). I_u·R stays within +1.9 / −0.5% of its 27 °C value at the extremes (bias bench, section 5.5); the bandwidth is lost to Kvco at the range's ends.
 
 The jitter estimate at the model bench's lock point at tt is led by the dividers (0.32 ps) and the qvco (0.29 ps); the pump contributes 0.09 ps, the pfd 0.05, the filter 0.05, the varactor feed 0.02 and the buffers 0.01 ps, added in power. The model's pump is the measured one: each bit's current with OUT held, and the net charge at zero phase error into the filter (section 5.3); it does not model the pump's reduced charge on the filter (about 0.65 to 0.78 of Icp times the error, review table F4), so the transistor loop's crossover would lie below these figures by about that factor; that is an inference from the pump's charge, not a run of the model.
 
@@ -248,13 +257,13 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The sign-off run of the first commit of this session (`signoff run signoff/posqua.toml` on a clean clone, .ci/run) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, and it took 302.8 core-minutes with trial runs loading the machine at the same time. Its loop bench did not lock at any corner (settling runs −19.5, −31.6 and −15.6 ps after 75 cycles) and its model agreement was 22.6, 43.9 and 9.7%; this release's pump delay match, its net charge taken on the filter and the 150-cycle settling run answer those (section 5.2).
+The .ci/run of commit c75343b on a clean clone (`signoff run signoff/posqua.toml`) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, the loop locked at tt, ss_hot and ff_cold and the model agreed within 8.1 to 12.7%, and it took 356.8 core-minutes against the 240 budget, with trial runs loading the machine at the same time. That commit is this release less the cross-temperature part's new counting (section 4), whose figures come from a run of that part alone.
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth and margin across temperature | not measured | 3 to 5 MHz, 55 deg | model bench |
+| bandwidth across temperature, least | 1.72 MHz (every target judged at the range's end) | at least 3 MHz | model bench, cross-temperature part at tt (section 4) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
 The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met. The .ci/run total passes the 240 core-minute budget.

@@ -140,6 +140,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Model bench: no cross-temperature figures at tt.** Symptom: the sign-off run's model bench at tt stopped in its cross-temperature part: band 20 was picked for 3.90 GHz at -40 C, but its curve on the three calibration levels (3.905 to 3.996 GHz) does not reach it. Cause: at -40 C only bands 9 to 20 were counted, on the three calibration levels, and the bands were judged (each at its lock point on its curve) before the bench checked whether a pick sat on the edge of the bands counted, and band 21 was never counted. Fix tried, not kept in this release: at each temperature extreme the bands were first picked from their frequencies at V_CAL_M alone (the corner's bands judged with two each side, widened while a pick sat on an edge), then counted on the calibration levels and only then judged. Run at tt (model bench, trial netlists of the bench only), the picks came out as bands 14 to 22 at -40 C and 5 to 14 at 125 C, and the rows were still not printed: a count started 40 ns into its transient missed the settling check (code 6, +0.0205%); the same trial's early counts read bands 16 to 20 1.0 to 3.2 MHz low at V_CAL_A and moved bw_min from 3.84 to 3.61 MHz. The tank moves about 170 MHz between -40 and 125 C at V_CAL_M (band 22 from 3.906 to about 3.735 GHz), so a band picked at one extreme has no lock point for some targets at the other within 0.40 to 1.30 V; the rows stay open until the case says what the loop does there (it would lose lock and recalibrate), and the trial waits for a run of the whole bench before it lands.
 
+**Model bench: across temperature no trimmed band holds its lock point.** Symptom: with the cross-temperature part counting the right bands (next paragraph), at 125 C every one of the 35 targets trimmed at -40 C, and at -40 C every one of the 35 trimmed at 125 C, has its lock point outside 0.40 to 1.30 V; at the range's ends Kvco falls to 139 to 166 MHz/V (1.30 V, 125 C) and 104 to 212 MHz/V (0.40 V, -40 C) from about 290 at V_CAL_M, and f_c to 1.72 to 3.06 MHz (cross-temperature part of the model bench run alone at tt on this release's netlists, with the parameters of the tt sign-off run: bw_xtemp_min 1.72 MHz against 3.0, bw_xtemp_max 3.06, pm_xtemp_min 62.8 deg). Cause: the tank drifts by about nine bands (the picks are bands 14 to 23 at -40 C and 5 to 14 at 125 C; a band counted at V_CAL_M moved +3 bands at -40 C and -5 at 125 C from 27 C, about 1.2 MHz/K), while the pump's range at about 290 MHz/V follows some 130 MHz either side of the lock point. Fix of the measurement: at each extreme a band counted first at V_CAL_M gives the drift in bands, the bands counted on the calibration levels start from the corner's judged bands moved by it and grow by two while a pick sits on their edge, the bands are picked (nearest at V_CAL_M) before any is judged, and the bands picked at the other extreme are counted on the pump's whole range (0.40 V, midpoints, the three levels, 1.30 V) with their C_VTUNE; a lock point outside the range is judged at the range's end (loop.py, cross_temperature), an estimate of the loop just before it loses lock, and the bench prints how many targets sit there. Not fixed: the loop does not hold lock across the temperature range; past the range's end the count shows loss of lock and posqua_ctrl calibrates again (one retry). A VTUNE window that re-runs the band search before the range's end, or a lock point placed by temperature, is the next attempt (review table, F6).
+
 **Loop: the settling run undershot to −29 ps and held some 20 ps off for microseconds.** Symptom: in the loop bench's settling run at tt (bias, pfd, pump and filter on transistors, oscillator behavioural on band 14's curve, a 50 ps step) the error fell through zero at the eighth cycle, as the RNM's does, reached −28.9 ps at the 25th cycle and was still −19.5 ps after 75 cycles (−31.6 at ss_hot, −15.6 at ff_cold), where the RNM from the same start reached −3.7 ps. The charge into the filter departed from Icp × error by up to +25 fC a cycle. Cause, found with scratch decks (not kept: pfd, pump at code 19 and filter driven by REF and FB sources with set phase errors, OUT starting at 0.822 V, tt), comparing OUT held by a source with OUT on the filter: with OUT held the pump left −3.2 fC a cycle at zero phase error and delivered 1.03 to 1.13 × Icp × error at ±20 ps; on the filter it left +9.0 fC and delivered 0.64 to 0.67 of it. A 0 V probe in each branch of OUT put all of the difference in the steering switches, none in the amplifiers' inputs or the calibration gates, and 10 pF added on OUT brought the filter's case back to −1.7 fC and 0.91. Two mechanisms: the N chains (NAND and driver) are one stage shorter than the P chains (NAND, inverter and driver), so the N switches turned on and off 22 ps before the P switches and each reset pulse bounced OUT, which C2 (0.49 pF) alone holds, by about 20 mV; and the array drains, which follow OUT through the switches' 0.36 V, are carried back to the dump node at each switch-off with OUT's bump still on them, so part of every pulse's charge goes to the dump node instead of the filter. The replica node x also sits 42 mV below OUT: the replica amplifier is a transconductance into the 80 ohm diode at vbp, and its output current offset of a few µA, divided by its transconductance, is that much input offset. Fix of the first mechanism: an always-on transmission gate in front of each N chain (spice/cp.sp, section "delay match"). In the scratch decks at 0.6 µm the offset on the filter came to −0.5 fC at tt, +1.8 at ss_hot, −0.1 at ff_cold, −1.5 at fs_cold, +2.8 at ss_cold, +8.7 at sf_hot and +14.5 fC at ff_hot (from +9.0, +14.2, +9.8, +4.8, +2.6, +18.0 and +26.3); with the loop bench's settling decks at 0.6 µm (this release's other cells) the error stood at −4.8 ps (tt), −5.4 (ss_hot) and −5.2 ps (ff_cold) after 150 cycles, and at 0.42 µm the loop bench settled within 5 ps at all three. The settling run now lasts 150 REF cycles (1.2 µs), which the specification's "runs until that has settled" asks for: the tail after the undershoot decays with about R1·C1. Still open: the second mechanism leaves the pump delivering about 0.65 to 0.78 of Icp × error on the filter at tt, ss_hot and ff_cold, so the transistor loop follows a step more slowly than the RNM, which takes the currents measured with OUT held (model_agreement); cascoding the arrays, so that the switched nodes carry little capacitance, or measuring the pump's charge on the filter for the model, are the next attempts. The pfd bench's net charge with OUT held moved the other way (see the datasheet's pump table).
 
 **Model: the pump's net charge was taken with OUT held.** Symptom: with the delay match in the pump (above), the pump bench's net charge at zero phase error with OUT held by a source rose to +6.9 fC at tt, +5.6 at ss_hot and +6.3 fC at ff_cold (at V_CAL_M, code 16), while the loop bench's settling run settled within 5 ps at all three; the model bench's RNM, given those figures, never locked from power-up at tt and ss_hot ("no lock within 400 us of power-up", trial runs of the model bench with this release's netlists). Cause: a held OUT is a short for the pump's fast bump, so the held figure includes charge that the loop's filter never sees (see the entry above), and leaves out what the filter does see. Fix: the pump bench takes q_offset, and the wake's 2 fC reference, as the net charge into the filter left free on OUT from V_CAL_M (benches/pump.py, detector deck), which is what the loop's filter takes; the pfd bench keeps its held-OUT figure, and the datasheet gives both.
