@@ -106,7 +106,9 @@ whole third-order filter.
      - high
      - Trim centred on V_CAL_M; loop.py uses the slope at the lock VTUNE and prints the ratio
      - model bench at the three corners
-     - answered: the upper bandwidth row met at every corner in the previous release's sign-off run (4.87 MHz at tt, model bench rerun this session); the slope still departs from the secant
+     - open: the bandwidth rows are met at every corner (3.80 to 4.87 MHz, sign-off run), but
+       the slope at lock departs from the secant by 0.97 to 1.26 against the budget's 3.5%
+       (finding F7)
    * - B4
      - Quadrature fails under the kit's varactor mismatch
      - high
@@ -349,3 +351,14 @@ the settling run at tt.
        meanwhile
      - model bench cross-temperature part at tt (targets at the range's end, printed)
      - open (bandwidth_cross_temperature_low in signoff/pending)
+   * - F7
+     - The varactor's knee lies between V_CAL_A and V_CAL_M: on the model bench's finer grid the
+       first segment's slope is 207 to 266 MHz/V against 271 to 352 above it (tt, ss_hot), so
+       the slope at lock is 0.97 to 1.26 times the secant the trim measures, and f_c lands 4.59 MHz
+       (+15%) at ss_hot in the logic bench's cold start on the sign-off run's parameters, past
+       the review's 4 MHz +-12% (O3)
+     - medium
+     - Not made yet: a trim interval above the knee (V_CAL_M to V_CAL_B), or V_CAL levels
+       placed by the varactor's curve; the finer grid's counts checked against a denser sweep
+     - model bench (slope/secant column); logic bench on the parameter sets of make logic-cases
+     - open (logic_cases_measured in signoff/pending)

@@ -253,7 +253,7 @@ Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the c
 
 ### 6.4 Logic bench
 
-The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are interim hand-made ones until `make logic-cases` copies the model bench's; the first line of each says which. On them it ran 16 cases with no failure and no unknown output after reset: cold start at each corner's parameters (f_c after trim 3.55, 4.13 and 3.84 MHz by the mid-band estimate), the target swept across a band step with random FB phase (nearest band every time, f_c 3.55 to 4.09 MHz), the trim over six start phases (dcount 620 to 621, code 22 every time), slow slips of both signs with the logic clock 0.75 ns behind REF (loss of lock 72 ns after the error passed the window), FB forced to 3.96 and 4.04 GHz (counts 4055 and 4137 against 4096), 1000 locked windows with the FB edge swept ±100 ps (no false loss), a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3 (code clamped to 31, CAL_FAIL), a VCO that never starts, standby at each calibration step, standby and wake with loss of lock enabled past two windows, loss of lock with one retry, and register writes out of range. posqua_ctrl passes `verilator --lint-only -Wall` with two waivers explained at their lines, and yosys (read_slang, synth) maps it to 3094 generic cells with 418 flip-flops.
+The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are interim hand-made ones until `make logic-cases` copies the model bench's; the first line of each says which. Run on copies of the model bench's sets from the .ci/run of c75343b, the bench failed one case of 16: the cold start at ss_hot locked with f_c 4.591 MHz at VTUNE 0.902 V, past the review's 4 MHz ±12% (review table, F7), so those sets are not committed yet (signoff/pending). On them it ran 16 cases with no failure and no unknown output after reset: cold start at each corner's parameters (f_c after trim 3.55, 4.13 and 3.84 MHz by the mid-band estimate), the target swept across a band step with random FB phase (nearest band every time, f_c 3.55 to 4.09 MHz), the trim over six start phases (dcount 620 to 621, code 22 every time), slow slips of both signs with the logic clock 0.75 ns behind REF (loss of lock 72 ns after the error passed the window), FB forced to 3.96 and 4.04 GHz (counts 4055 and 4137 against 4096), 1000 locked windows with the FB edge swept ±100 ps (no false loss), a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3 (code clamped to 31, CAL_FAIL), a VCO that never starts, standby at each calibration step, standby and wake with loss of lock enabled past two windows, loss of lock with one retry, and register writes out of range. posqua_ctrl passes `verilator --lint-only -Wall` with two waivers explained at their lines, and yosys (read_slang, synth) maps it to 3094 generic cells with 418 flip-flops.
 
 ## 7. Rows not met and open work
 
