@@ -281,7 +281,7 @@ in that review.
      - high
      - The gate retimed into div16's 2 GHz clock, S3..S0 captured at both gate edges
      - logic bench, the trim over several start phases
-     - open: cap16 capture block built with its bench, 13 of 40 gate edges missed at ss_hot, not wired yet (signoff/pending)
+     - open: cap16 capture block built with its bench, 0 of 40 gate edges missed at tt, ss_hot, ff_cold, ss_cold and ff_hot; not wired into posqua_ctrl and the RNM yet (signoff/pending)
 
 5. Findings of the loop bench in this release
 ---------------------------------------------
@@ -352,13 +352,15 @@ the settling run at tt.
      - model bench cross-temperature part at tt (targets at the range's end, printed)
      - open (bandwidth_cross_temperature_low in signoff/pending)
    * - F7
-     - The varactor's knee lies between V_CAL_A and V_CAL_M: on the model bench's finer grid the
-       first segment's slope is 207 to 266 MHz/V against 271 to 352 above it (tt, ss_hot), so
-       the slope at lock is 0.97 to 1.26 times the secant the trim measures, and f_c lands 4.59 MHz
-       (+15%) at ss_hot in the logic bench's cold start on the sign-off run's parameters, past
-       the review's 4 MHz +-12% (O3)
+     - The slope at lock is 0.97 to 1.26 times the secant the trim measures (model bench, sign-off
+       run), against the budget's 3.5%. Two causes were seen at tt: the counts early in a tuning
+       transient read low (the finer grid's first level 0.7 to 4.6 MHz low after the 40 ns
+       start, against a rerun started 400 ns in), which bends the spline; and the curve itself
+       steepens from about 230 MHz/V at 0.65 to 0.72 V to 285 to 316 at 0.85 to 1.0 V (dense
+       sweep of bands 12 and 15). On the sign-off run's parameter sets the logic bench's cold
+       start at ss_hot lands f_c 4.59 MHz (+15%), past the review's 4 MHz +-12% (O3)
      - medium
-     - Not made yet: a trim interval above the knee (V_CAL_M to V_CAL_B), or V_CAL levels
-       placed by the varactor's curve; the finer grid's counts checked against a denser sweep
+     - Not made yet: a settled start for the tuning counts, then the slope at lock against the
+       trim's secant again, and a trim interval that matches it
      - model bench (slope/secant column); logic bench on the parameter sets of make logic-cases
      - open (logic_cases_measured in signoff/pending)

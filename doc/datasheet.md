@@ -222,7 +222,7 @@ The logic has the ports below.
 | band[4:0] | output | B4..B0 |
 | code[4:0] | output | C4..C0, never 0 |
 
-A count-gate capture block, cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`; second review, case 4), retimes the count gate into div16's 2 GHz clock and captures S3..S0 at both gate edges. It is not wired into posqua_top, posqua_ctrl or the RNM in this release. Its bench (40 gate edges a corner, transistors, schematic) gave 0 capture errors at tt and ff_cold and 13 of 40 at ss_hot, where div16's state bits change 545 to 685 ps after the CLK rising edge and leave about 110 ps clear of the falling edge. posqua_ctrl still samples S3..S0 in the REF/2 domain, as the section below describes.
+A count-gate capture block, cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`; second review, case 4), retimes the count gate into div16's 2 GHz clock and captures S3..S0 at both gate edges. It is not wired into posqua_top, posqua_ctrl or the RNM in this release. It samples S3..S0 on ckd, div16's clock through a replica of its clock-to-tap delay, so that the capture edge lands in the state's stable time at every corner, and moves GATE2 4 to 6 CLK falling edges after GATE (5 to 6 at ss_hot). Its bench (40 gate edges over 20 phases a corner, transistors, schematic) gave 0 capture errors at tt, ss_hot and ff_cold (`make cap16`, run at those three corners), and at ss_cold and ff_hot in a single run each; it draws 868 µW at tt (790 at ss_hot, 950 at ff_cold). posqua_ctrl still samples S3..S0 in the REF/2 domain, as the section below describes.
 
 ### 6.2 Registers
 

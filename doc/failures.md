@@ -152,4 +152,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 **cap16: the first cut captured nothing at ss_hot.** Symptom: with falling-edge TSPC flops, a mux in front of the capture flops and a combinational load select, the cap16 bench took every gate edge right at tt and ff_cold and none at ss_hot (capture_errors 40 of 40). Causes: the load select came a TSPC clock-to-output plus an AOI after the previous edge, about 500 ps at ss_hot, so it arrived with the capturing edge; and the TSPC stages' outputs glitched by up to 0.8 V when they should have held low, as the predischarged node rose only after the clock had opened the output pull-up. Fix: C2MOS master-slave flops on a local two-inverter clock buffer, a free-running first rank that takes S3..S0 at every edge with no mux in front, and a second rank loaded from it one cycle later by a two-flop load pipeline. cap16 bench, 40 gate edges over 20 phases a corner: 0 capture errors at tt and ff_cold (least state margins to the capturing edge 237 and 52 ps before, 160 and 52 ps after), 13 of 40 wrong at ss_hot (words taken where S3..S0 settle 53 to 57 ps before the edge, and one edge where the second rank did not load): open. The block draws 710 µW at tt, mostly its clock buffer. Cause still to settle: div16's taps move 545 to 685 ps after the rising edge at ss_hot and 293 to 386 ps at ff_cold, so the falling edge leaves about 110 ps common to both corners for the capture's aperture.
 
+**cap16: the state taken at the CLK falling edge missed at ss_hot.** Symptom: the cap16 bench took 13 of 40 words wrong at ss_hot (S3..S0 settling 53 to 57 ps before the edge, and one edge where the second rank did not load), while tt and ff_cold were clean. Cause: S3..S0 move 293 to 386 ps after the CLK rising edge at ff_cold and 545 to 685 at ss_hot, so the state standing at a falling edge is stable only from 185 to 293 ps after the rising edge at every corner; no fixed CLK edge clears a flop's aperture at both corners, and the second rank's one-cycle load path was too slow at ss_hot. Fix: S3..S0 sampled on ckd, CLK through four div16-like tap stages (390, 520 and 710 ps after the falling edge at ff_cold, tt and ss_hot); one capture rank with an AOI22 hold mux; a five-stage falling-edge gate pipeline (GATE2 = stage 5, latency now 4 to 6 cycles) picks the ckd edge with g3 xnor g4, g4's inverted rail taken by a twin flop (an inverter there made the window 160 ps longer for a rising GATE at ss_hot), delayed one tap stage and held by a latch open while ckd is low; a first cut of it failed at ss_cold, where a minimum-size master in the gate pipeline did not rise fully in half a cycle, and stages 3, 4 and the twin were widened. cap16 bench: 0 capture errors at tt, ss_hot and ff_cold, and at ss_cold and ff_hot in one run each; power 868 µW at tt (was 710). A trial with a smaller latch and 5 fF on ckd failed at ss_hot (17 of 40) and ss_cold (35 of 40), so the latch-to-mux path at the slow corners is the thinnest part; no mismatch run was made.
+
 **RNM: the taps' phase follows n_restart.** Symptom: with cap16 in the loop, coldstart_ff_cold failed its calibration (15 of 16 captures inside the taps' window) and coldstart_ss_hot took 4 of 20 there. Cause: the model places the taps at the fractional part of n_restart times the period; the interim sets' estimates (17.0 at ff_cold, 17.7 at ss_hot) put the window on or next to the CLK falling edge, where the transistor taps are not (div16 bench). Fix: open, and the trial wiring is not kept in this release; a measured delay from the CLK edge to the first tap beside t_taps would place them.
+
+**Tuning counts: the first codes of a transient read low.** Symptom: the model bench's slope at lock came out 0.97 to 1.26 times the trim's secant (sign-off run), and band 12's finer grid at tt had segment slopes of 207 and 352 MHz/V side by side. Run at tt on the sign-off run's netlists (tuning.curves, codes 10 to 19 at 0.7877 and 0.9385 V, as the model bench's finer grid counts them): with the 40 ns start the codes counted first at 0.7877 V read 0.7 to 4.6 MHz below a rerun started 400 ns in, while the second level agreed within 0.03 MHz; a dense sweep of bands 12 and 15 (25 mV steps from 0.60 to 1.10 V) put the slope at about 230 MHz/V at 0.65 to 0.72 V and 285 to 316 MHz/V at 0.85 to 1.0 V, and its own first step was off too. Cause, as far as it was run: the counts depend on the time since the start, and a 400 ns start removes the difference, so the start-up has not settled 40 ns after the DC point (which node settles slowly was not found); the count's check (no drift between the halves of one 4 ns count) cannot see a drift that slow. Not fixed in this release: a longer or settled start in the tuning transient, then the finer grid, the slope at lock and the logic bench's parameter sets again (review table, F7).
