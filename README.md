@@ -34,7 +34,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | locked power | at most 36 mW | 31.8 | | | loop bench (transistor run of the two-run form), sign-off run | met |
 | lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 528, 264 and 512 ns | met |
 | model against transistors | at most 20% | 8.1 | 12.7 | 9.6 | loop bench, two-run form, sign-off run (RNM against the ten transistor cycles) | met |
-| bandwidth across temperature, least (own row) | at least 3 MHz | 1.72 | | | model bench, cross-temperature part at tt run alone with the sign-off run's tt parameters; every target judged at the end of the pump's range (datasheet section 4) | pending |
+| bandwidth across temperature, least (own row) | at least 3 MHz | 1.72 | | | model bench, cross-temperature part at tt, sign-off run; every target judged at the end of the pump's range (datasheet section 4) | pending |
 | bandwidth across temperature, greatest (own row) | at most 5 MHz | 3.06 | | | as above | met |
 | phase margin across temperature (own row) | at least 55 deg | 62.8 | | | as above | met |
 | cold start (stretch) | at most 60 µs | 56.7 | 57.1 | 56.5 | model bench (RNM), sign-off run | met |
@@ -43,7 +43,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
-The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1); their figures come from the model bench's cross-temperature part run alone, as the table says.
+The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the model bench at tt.
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 

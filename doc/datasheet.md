@@ -75,7 +75,7 @@ The table below gives the model bench of the sign-off run of this release at eac
 | relock after 100 µs of standby (µs) | 1.128 | 1.240 | 0.848 |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.447 | | |
 
-**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Run of the cross-temperature part alone at tt on this release's netlists, with the parameters of the tt sign-off run:
+**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Model bench at tt, sign-off run of this release (the same figures came from a run of the cross-temperature part alone, with the tt parameters of the run before):
 
 | trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | crossover (MHz) | least margin (deg) |
 |---|---|---|---|---|---|
@@ -257,13 +257,13 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit c75343b on a clean clone (`signoff run signoff/posqua.toml`) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, the loop locked at tt, ss_hot and ff_cold and the model agreed within 8.1 to 12.7%, and it took 356.8 core-minutes against the 240 budget, with trial runs loading the machine at the same time. That commit is this release less the cross-temperature part's new counting (section 4), whose figures come from a run of that part alone.
+The .ci/run of commit c75343b on a clean clone (`signoff run signoff/posqua.toml`) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, the loop locked at tt, ss_hot and ff_cold and the model agreed within 8.1 to 12.7%, and it took 356.8 core-minutes against the 240 budget, with trial runs loading the machine at the same time. The .ci/run of commit cf2a99c on a clean clone (this release less cap16's redesign, which no sign-off bench uses, and these documents) printed the spec check's items at 20 of 24 met, the four missed ones all on the pending list (bandwidth across temperature, least, 1.72 MHz; setup and hold slack and routing, not built), and the cross-temperature figures of section 4; the machine was shut down while its fault runs were going, so that run has no verdict, no fault results and no core-minute count, and its log was lost with the machine.
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth across temperature, least | 1.72 MHz (every target judged at the range's end) | at least 3 MHz | model bench, cross-temperature part at tt (section 4) |
+| bandwidth across temperature, least | 1.72 MHz (every target judged at the range's end) | at least 3 MHz | model bench at tt, sign-off run (section 4) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
 The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met. The .ci/run total passes the 240 core-minute budget.

@@ -140,7 +140,7 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Model bench: no cross-temperature figures at tt.** Symptom: the sign-off run's model bench at tt stopped in its cross-temperature part: band 20 was picked for 3.90 GHz at -40 C, but its curve on the three calibration levels (3.905 to 3.996 GHz) does not reach it. Cause: at -40 C only bands 9 to 20 were counted, on the three calibration levels, and the bands were judged (each at its lock point on its curve) before the bench checked whether a pick sat on the edge of the bands counted, and band 21 was never counted. Fix tried, not kept in this release: at each temperature extreme the bands were first picked from their frequencies at V_CAL_M alone (the corner's bands judged with two each side, widened while a pick sat on an edge), then counted on the calibration levels and only then judged. Run at tt (model bench, trial netlists of the bench only), the picks came out as bands 14 to 22 at -40 C and 5 to 14 at 125 C, and the rows were still not printed: a count started 40 ns into its transient missed the settling check (code 6, +0.0205%); the same trial's early counts read bands 16 to 20 1.0 to 3.2 MHz low at V_CAL_A and moved bw_min from 3.84 to 3.61 MHz. The tank moves about 170 MHz between -40 and 125 C at V_CAL_M (band 22 from 3.906 to about 3.735 GHz), so a band picked at one extreme has no lock point for some targets at the other within 0.40 to 1.30 V; the rows stay open until the case says what the loop does there (it would lose lock and recalibrate), and the trial waits for a run of the whole bench before it lands.
 
-**Model bench: across temperature no trimmed band holds its lock point.** Symptom: with the cross-temperature part counting the right bands (next paragraph), at 125 C every one of the 35 targets trimmed at -40 C, and at -40 C every one of the 35 trimmed at 125 C, has its lock point outside 0.40 to 1.30 V; at the range's ends Kvco falls to 139 to 166 MHz/V (1.30 V, 125 C) and 104 to 212 MHz/V (0.40 V, -40 C) from about 290 at V_CAL_M, and f_c to 1.72 to 3.06 MHz (cross-temperature part of the model bench run alone at tt on this release's netlists, with the parameters of the tt sign-off run: bw_xtemp_min 1.72 MHz against 3.0, bw_xtemp_max 3.06, pm_xtemp_min 62.8 deg). Cause: the tank drifts by about nine bands (the picks are bands 14 to 23 at -40 C and 5 to 14 at 125 C; a band counted at V_CAL_M moved +3 bands at -40 C and -5 at 125 C from 27 C, about 1.2 MHz/K), while the pump's range at about 290 MHz/V follows some 130 MHz either side of the lock point. Fix of the measurement: at each extreme a band counted first at V_CAL_M gives the drift in bands, the bands counted on the calibration levels start from the corner's judged bands moved by it and grow by two while a pick sits on their edge, the bands are picked (nearest at V_CAL_M) before any is judged, and the bands picked at the other extreme are counted on the pump's whole range (0.40 V, midpoints, the three levels, 1.30 V) with their C_VTUNE; a lock point outside the range is judged at the range's end (loop.py, cross_temperature), an estimate of the loop just before it loses lock, and the bench prints how many targets sit there. Not fixed: the loop does not hold lock across the temperature range; past the range's end the count shows loss of lock and posqua_ctrl calibrates again (one retry). A VTUNE window that re-runs the band search before the range's end, or a lock point placed by temperature, is the next attempt (review table, F6).
+**Model bench: across temperature no trimmed band holds its lock point.** Symptom: with the cross-temperature part counting the right bands (next paragraph), at 125 C every one of the 35 targets trimmed at -40 C, and at -40 C every one of the 35 trimmed at 125 C, has its lock point outside 0.40 to 1.30 V; at the range's ends Kvco falls to 139 to 166 MHz/V (1.30 V, 125 C) and 104 to 212 MHz/V (0.40 V, -40 C) from about 290 at V_CAL_M, and f_c to 1.72 to 3.06 MHz (cross-temperature part of the model bench run alone at tt with the parameters of the tt sign-off run before it, and the same figures in the next sign-off run's model bench: bw_xtemp_min 1.72 MHz against 3.0, bw_xtemp_max 3.06, pm_xtemp_min 62.8 deg). Cause: the tank drifts by about nine bands (the picks are bands 14 to 23 at -40 C and 5 to 14 at 125 C; a band counted at V_CAL_M moved +3 bands at -40 C and -5 at 125 C from 27 C, about 1.2 MHz/K), while the pump's range at about 290 MHz/V follows some 130 MHz either side of the lock point. Fix of the measurement: at each extreme a band counted first at V_CAL_M gives the drift in bands, the bands counted on the calibration levels start from the corner's judged bands moved by it and grow by two while a pick sits on their edge, the bands are picked (nearest at V_CAL_M) before any is judged, and the bands picked at the other extreme are counted on the pump's whole range (0.40 V, midpoints, the three levels, 1.30 V) with their C_VTUNE; a lock point outside the range is judged at the range's end (loop.py, cross_temperature), an estimate of the loop just before it loses lock, and the bench prints how many targets sit there. Not fixed: the loop does not hold lock across the temperature range; past the range's end the count shows loss of lock and posqua_ctrl calibrates again (one retry). A VTUNE window that re-runs the band search before the range's end, or a lock point placed by temperature, is the next attempt (review table, F6).
 
 **Loop: the settling run undershot to −29 ps and held some 20 ps off for microseconds.** Symptom: in the loop bench's settling run at tt (bias, pfd, pump and filter on transistors, oscillator behavioural on band 14's curve, a 50 ps step) the error fell through zero at the eighth cycle, as the RNM's does, reached −28.9 ps at the 25th cycle and was still −19.5 ps after 75 cycles (−31.6 at ss_hot, −15.6 at ff_cold), where the RNM from the same start reached −3.7 ps. The charge into the filter departed from Icp × error by up to +25 fC a cycle. Cause, found with scratch decks (not kept: pfd, pump at code 19 and filter driven by REF and FB sources with set phase errors, OUT starting at 0.822 V, tt), comparing OUT held by a source with OUT on the filter: with OUT held the pump left −3.2 fC a cycle at zero phase error and delivered 1.03 to 1.13 × Icp × error at ±20 ps; on the filter it left +9.0 fC and delivered 0.64 to 0.67 of it. A 0 V probe in each branch of OUT put all of the difference in the steering switches, none in the amplifiers' inputs or the calibration gates, and 10 pF added on OUT brought the filter's case back to −1.7 fC and 0.91. Two mechanisms: the N chains (NAND and driver) are one stage shorter than the P chains (NAND, inverter and driver), so the N switches turned on and off 22 ps before the P switches and each reset pulse bounced OUT, which C2 (0.49 pF) alone holds, by about 20 mV; and the array drains, which follow OUT through the switches' 0.36 V, are carried back to the dump node at each switch-off with OUT's bump still on them, so part of every pulse's charge goes to the dump node instead of the filter. The replica node x also sits 42 mV below OUT: the replica amplifier is a transconductance into the 80 ohm diode at vbp, and its output current offset of a few µA, divided by its transconductance, is that much input offset. Fix of the first mechanism: an always-on transmission gate in front of each N chain (spice/cp.sp, section "delay match"). In the scratch decks at 0.6 µm the offset on the filter came to −0.5 fC at tt, +1.8 at ss_hot, −0.1 at ff_cold, −1.5 at fs_cold, +2.8 at ss_cold, +8.7 at sf_hot and +14.5 fC at ff_hot (from +9.0, +14.2, +9.8, +4.8, +2.6, +18.0 and +26.3); with the loop bench's settling decks at 0.6 µm (this release's other cells) the error stood at −4.8 ps (tt), −5.4 (ss_hot) and −5.2 ps (ff_cold) after 150 cycles, and at 0.42 µm the loop bench settled within 5 ps at all three. The settling run now lasts 150 REF cycles (1.2 µs), which the specification's "runs until that has settled" asks for: the tail after the undershoot decays with about R1·C1. Still open: the second mechanism leaves the pump delivering about 0.65 to 0.78 of Icp × error on the filter at tt, ss_hot and ff_cold, so the transistor loop follows a step more slowly than the RNM, which takes the currents measured with OUT held (model_agreement); cascoding the arrays, so that the switched nodes carry little capacitance, or measuring the pump's charge on the filter for the model, are the next attempts. The pfd bench's net charge with OUT held moved the other way (see the datasheet's pump table).
 
@@ -156,4 +156,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **RNM: the taps' phase follows n_restart.** Symptom: with cap16 in the loop, coldstart_ff_cold failed its calibration (15 of 16 captures inside the taps' window) and coldstart_ss_hot took 4 of 20 there. Cause: the model places the taps at the fractional part of n_restart times the period; the interim sets' estimates (17.0 at ff_cold, 17.7 at ss_hot) put the window on or next to the CLK falling edge, where the transistor taps are not (div16 bench). Fix: open, and the trial wiring is not kept in this release; a measured delay from the CLK edge to the first tap beside t_taps would place them.
 
-**Tuning counts: the first codes of a transient read low.** Symptom: the model bench's slope at lock came out 0.97 to 1.26 times the trim's secant (sign-off run), and band 12's finer grid at tt had segment slopes of 207 and 352 MHz/V side by side. Run at tt on the sign-off run's netlists (tuning.curves, codes 10 to 19 at 0.7877 and 0.9385 V, as the model bench's finer grid counts them): with the 40 ns start the codes counted first at 0.7877 V read 0.7 to 4.6 MHz below a rerun started 400 ns in, while the second level agreed within 0.03 MHz; a dense sweep of bands 12 and 15 (25 mV steps from 0.60 to 1.10 V) put the slope at about 230 MHz/V at 0.65 to 0.72 V and 285 to 316 MHz/V at 0.85 to 1.0 V, and its own first step was off too. Cause, as far as it was run: the counts depend on the time since the start, and a 400 ns start removes the difference, so the start-up has not settled 40 ns after the DC point (which node settles slowly was not found); the count's check (no drift between the halves of one 4 ns count) cannot see a drift that slow. Not fixed in this release: a longer or settled start in the tuning transient, then the finer grid, the slope at lock and the logic bench's parameter sets again (review table, F7).
+**Tuning counts: the first codes of a transient read low.** Symptom: the model bench's slope at lock came out 0.97 to 1.26 times the trim's secant (sign-off run), and band 12's finer grid at tt had segment slopes of 207 and 352 MHz/V side by side. Run at tt on the sign-off run's netlists (tuning.curves, codes 10 to 19 at 0.7877 and 0.9385 V, as the model bench's finer grid counts them): with the 40 ns start the codes counted first at 0.7877 V read 0.7 to 4.6 MHz below a rerun started 400 ns in, while the second level agreed within 0.03 MHz; a dense sweep of bands 12 and 15 (25 mV steps from 0.60 to 1.10 V) put the slope at about 230 MHz/V at 0.65 to 0.72 V and 285 to 316 MHz/V at 0.85 to 1.0 V, and its own first step was off too. Cause, as far as it was run: the counts depend on the time since the start, and a 400 ns start removes the difference, so the start-up has not settled 40 ns after the DC point (which node sets the drift was not found: in one run of band 12 at 0.7877 V at tt, started 400 ns in and counted every 20 ns, the frequency stood 12 MHz low at 10 ns, 3.3 at 50, 0.86 at 90 and 0.10 MHz at 150 ns, a time constant of about 30 ns, while the bank bias nodes probed had settled within about 60 ns); the count's check (no drift between the halves of one 4 ns count) cannot see a drift that slow. Not fixed in this release: a start of 150 ns or more in the tuning transient (or a settled initial state), then the finer grid, the slope at lock and the logic bench's parameter sets again (review table, F7).
