@@ -24,10 +24,12 @@ its agreement with the transistor run. The locked band is the one nearest
 4.000 GHz at V_CAL_M, found from three codes and a fit of the bank, then
 counted with its neighbours.
 
-The model bench's tuning table holds every band at V_CAL_A, V_CAL_M and
-V_CAL_B, the levels the band search and the trim count at, in one
-transient; a second transient adds the midpoints between them for the bands
-judged only, for their slope at lock. C_VTUNE is measured in the bands
+The model bench counts every band at V_CAL_M, where the band search counts,
+in one transient; the bands judged (those the search picks for the targets
+from 3.90 to 4.10 GHz) are counted in a second one, started 150 ns before
+its first count, at V_CAL_A and V_CAL_B, where the trim counts, and at the
+midpoints, for their slope at lock. The other bands go to the parameter
+file at V_CAL_M alone (fm_B), where the RNM's band search reads them. C_VTUNE is measured in the bands
 judged only: the RNM reads it in the band it locks in and fails if that
 band has none. Across temperature only the bands judged at the corner and
 one each side are measured, on the three calibration levels. Each part's
@@ -74,6 +76,7 @@ N_DIV = 32
 REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
+RELOCK_WAKES = 8             # wakes of the RNM's relock case (rnm_run.sv)
 MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
 CLOSED_CYCLES = 150         # settling run: 1.2 us after the first compared edge
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
@@ -90,10 +93,13 @@ REF_SOURCE_FIRST = 2e-9
 KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
 KICK_Q = (0.90, 0.90)
 COUNT_SPAN = 6e-9
-RNM_TIMEOUT = 3600
 
 # tuning table
 GRID_MARGIN = 0.1           # beyond vcal_a and vcal_b
+# The judged bands' transient counts its first point 150 ns after the DC
+# point: the oscillator's frequency creeps up after a start with about 30 ns,
+# 0.86 MHz low at 90 ns and 0.10 MHz at 150 ns (doc/failures.md, tuning counts)
+JUDGED_START = 150e-9
 TEMP_COLD, TEMP_HOT = -40.0, 125.0
 TEMP_BANDS = 1              # bands each side of those judged at the corner; widened on demand
 TEMP_GROW = 2               # bands added at an edge where a pick sits on it
@@ -545,10 +551,11 @@ def restart_latency(env, folder):
 # -----------------------------------------------------------------------------
 # Tuning table and the bands judged
 # -----------------------------------------------------------------------------
-def tuning_table(env, folder, codes, levels):
+def tuning_table(env, folder, codes, levels, start=None):
     curves = part("tuning", "curves")
     os.makedirs(folder, exist_ok=True)
-    table = curves({**env, "SIGNOFF_DIR": folder}, folder, list(codes), list(levels), 1)
+    extra = {} if start is None else {"start": start}
+    table = curves({**env, "SIGNOFF_DIR": folder}, folder, list(codes), list(levels), 1, **extra)
     missing = [c for c in codes if c not in table]
     if missing:
         raise BenchError(f"tuning curves missing codes {missing}")
@@ -556,12 +563,6 @@ def tuning_table(env, folder, codes, levels):
         if len(table[code]) != len(levels):
             raise BenchError(f"code {code}: {len(table[code])} frequencies for {len(levels)} levels")
     return {code: [float(f) for f in table[code]] for code in codes}
-
-
-def judged_bands(levels, table, bias, k_target):
-    curves = {b: bandlib.Curve(levels, table[b], b) for b in table}
-    rows = bandlib.judged(curves, bias["vcal_a"], bias["vcal_m"], bias["vcal_b"], F_REF, k_target)
-    return rows, sorted({r["band"] for r in rows})
 
 
 PUMP_NAMES = ("i_unit", *(f"icp_up_bit{k}" for k in range(5)),
@@ -590,11 +591,9 @@ def rnm(params_path, case, names, extra=(), folder=None):
     if not os.path.isfile(script):
         raise BenchError("model/rnm.py is missing")
     command = [sys.executable, script, params_path, "--case", case, *extra]
-    try:
-        proc = subprocess.run(command, capture_output=True, text=True, cwd=folder or ROOT,
-                              timeout=RNM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"rnm.py --case {case} did not finish") from None
+    # bounded by simulated time in rnm_run.sv (the search's 400 us, two count
+    # windows a wake), never by the clock
+    proc = subprocess.run(command, capture_output=True, text=True, cwd=folder or ROOT)
     if proc.returncode != 0:
         raise BenchError(f"rnm.py --case {case} exited {proc.returncode}: {proc.stderr.strip()[-400:]}")
     found = dict(re.findall(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", proc.stdout))
@@ -631,6 +630,14 @@ def corner_params(env, bias, levels, table, filt, cv, r_feed, pump):
     return values
 
 
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign; refuses none or a non-finite one."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise BenchError(f"no finite values to take the largest of: {values}")
+    return max(values, key=abs)
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -659,25 +666,29 @@ def bench_model(env):
     filt = filter_values(env, os.path.join(work, "filter"))
     cpu.mark("filter")
 
-    # every band at the calibration levels, the bands judged on a finer grid
+    # every band at V_CAL_M, where the band search counts; the bands judged
+    # (those it picks for the targets) on the finer grid, after a settled start
     levels = grid_for(bias)
-    table = tuning_table(env, os.path.join(work, "tuning"), range(32), levels)
-    rows, judged = judged_bands(levels, table, bias, k_target)
+    vcal_m = bias["vcal_m"]
+    at_m = tuning_table(env, os.path.join(work, "tuning"), range(32), [vcal_m])
+    search = {b: bandlib.Level(vcal_m, f[0], b) for b, f in at_m.items()}
+    judged = picked_bands(search, vcal_m)
     print(f"bands judged: {' '.join(str(b) for b in judged)}")
     cpu.mark("tuning")
     fine_levels = fine_grid_for(bias)
-    fine = tuning_table(env, os.path.join(work, "tuning_fine"), judged,
-                        [v for v in fine_levels if v not in levels])
-    fine = {b: merged(levels, table[b], fine_levels, fine[b]) for b in judged}
+    rest = tuning_table(env, os.path.join(work, "tuning_fine"), judged,
+                        [v for v in fine_levels if v != vcal_m], start=JUDGED_START)
+    fine = {b: merged([vcal_m], at_m[b], fine_levels, rest[b]) for b in judged}
+    table = {b: [fine[b][fine_levels.index(v)] for v in levels] for b in judged}
     cpu.mark("tuning_fine")
-    start_band = bandlib.pick_band({b: bandlib.Curve(levels, table[b], b) for b in table},
-                                   bias["vcal_m"], F_TARGET)
+    start_band = bandlib.pick_band(search, vcal_m, F_TARGET)
     cv, r_feed, amplitude = qvco_figures(env, os.path.join(work, "qvco"),
                                          sorted(set(judged) | {start_band}),
                                          bias["vcal_m"], start_band)
     cpu.mark("c_vtune")
     values = corner_params(env, bias, levels, table, filt, cv, r_feed, pump)
     values.update(paramlib.table_values(fine_levels, fine, fine=True))
+    values.update(paramlib.mid_values({b: f[0] for b, f in at_m.items() if b not in judged}))
     for name in ("r1", "c1", "c2", "r3", "c3", "r_feed", "i_unit", "n_restart",
                  "q_offset", "t_reset", "t_pfd", "i_leak", "t_wake"):
         if values[name] is not None:
@@ -724,9 +735,13 @@ def bench_model(env):
                             relock_lol="the RNM found no lock from power-up")
         cpu.mark("rnm_coldstart")
     if "relock_us" not in left_out:
-        relock = rnm(params_path, "relock", ["relock_us", "relock_lol"])
+        firsts = [f"relock_phase{k}_first_ps" for k in range(RELOCK_WAKES)]
+        relock = rnm(params_path, "relock", ["relock_us", "relock_lol", *firsts])
         print_figure("relock_us", relock["relock_us"], 3)
         print_figure("relock_lol", int(relock["relock_lol"]))
+        # the tail after a wake scales with its first edge's error (design
+        # review, the held-out settling check)
+        print_figure("relock_first_ps_max", largest_magnitude([relock[n] for n in firsts]), 1)
         cpu.mark("rnm_relock")
 
     if corner == "tt":
@@ -774,11 +789,17 @@ def wide_grid_for(levels):
     return [low, (low + a) / 2, a, m, b, (b + high) / 2, high]
 
 
-def picked_bands(levels, table, bias):
-    """The bands that the band search picks for the targets, from V_CAL_M."""
-    curves = {b: bandlib.Curve(levels, table[b], b) for b in table}
-    points, _ = bandlib.targets(curves, bias["vcal_m"])
-    return sorted({bandlib.pick_band(curves, bias["vcal_m"], t) for t in points})
+def picked_bands(search, vcal_m):
+    """The bands that the band search picks for the targets, from V_CAL_M.
+
+    search maps each band counted to a Curve or a Level (bands.py).
+    """
+    points, _ = bandlib.targets(search, vcal_m)
+    return sorted({bandlib.pick_band(search, vcal_m, t) for t in points})
+
+
+def table_curves(levels, table):
+    return {b: bandlib.Curve(levels, table[b], b) for b in table}
 
 
 def band_shift(env, folder, values, bias, t_bias, judged):
@@ -828,7 +849,7 @@ def cross_temperature(env, work, judged, k_target, values, bias, cpu):
             todo = [c for c in range(low, high + 1) if c not in table]
             table.update(tuning_table(hot_env, os.path.join(folder, f"tuning_{low}_{high}"),
                                       todo, t_levels))
-            picks = picked_bands(t_levels, table, t_bias)
+            picks = picked_bands(table_curves(t_levels, table), t_bias["vcal_m"])
             grow_low = min(picks) == low and low > 0
             grow_high = max(picks) == high and high < 31
             if not (grow_low or grow_high):

@@ -174,10 +174,10 @@ def split(points, chunks):
     return [points[a:b] for a, b in zip(bounds[:-1], bounds[1:])]
 
 
-def hold(previous, point):
+def hold(previous, point, start=START):
     """Settling time before counting point after previous."""
     if previous is None:
-        return START
+        return start
     changed = previous[1] ^ point[1]
     wait = max([(SETTLE_ON if point[1] >> bit & 1 else SETTLE_OFF)[bit]
                 for bit in range(BITS) if changed >> bit & 1], default=0.0)
@@ -186,12 +186,15 @@ def hold(previous, point):
     return wait
 
 
-def timeline(points):
-    """Count windows [(start, stop)], the change times of each point, and the stop time."""
+def timeline(points, first=START):
+    """Count windows [(start, stop)], the change times of each point, and the stop time.
+
+    first is the start-up before the first count.
+    """
     windows, changes, t, previous = [], [], 0.0, None
     for point in points:
         changes.append(t)
-        start = t + hold(previous, point)
+        start = t + hold(previous, point, first)
         windows.append((start, start + COUNT))
         t, previous = start + COUNT, point
     return windows, changes, t
@@ -209,9 +212,9 @@ def pwl(changes, values):
 # -----------------------------------------------------------------------------
 # simulation
 # -----------------------------------------------------------------------------
-def deck(env, points, levels):
+def deck(env, points, levels, start=START):
     """The loaded qvco deck that counts points [(level index, code)] in order."""
-    windows, changes, stop = timeline(points)
+    windows, changes, stop = timeline(points, start)
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"tuning, {len(points)} counts",
@@ -290,9 +293,9 @@ def node_drift(time, value, start, stop):
     return second.mean() - first.mean()
 
 
-def run_chunk(env, folder, points, levels):
+def run_chunk(env, folder, points, levels, start=START):
     """Counts of one chunk: [(level index, code, Hz, drift, worst node drift V, node)]."""
-    text, windows = deck(env, points, levels)
+    text, windows = deck(env, points, levels, start)
     result = run(folder, text, outputs=["wave.txt"])
     time, columns = read_wave(folder / "wave.txt", ("diff",) + PROBES)
     counts = []
@@ -307,15 +310,16 @@ def run_chunk(env, folder, points, levels):
     return counts, result
 
 
-def curves(env, work, codes, levels, workers=1):
+def curves(env, work, codes, levels, workers=1, start=START):
     """{code: [Hz at each level]} of the loaded qvco at env's corner.
 
     env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP and
     SIGNOFF_CORNER; work is a folder of the caller's. The sweep is cut into
-    `workers` transients run at once. Raises SpiceError when a simulation
-    fails and waves.MeasureError when a count is short or unsettled.
+    `workers` transients run at once, each counting its first point start
+    after the DC point. Raises SpiceError when a simulation fails and
+    waves.MeasureError when a count is short or unsettled.
     """
-    table, _ = sweep_counts(env, work, codes, levels, workers)
+    table, _ = sweep_counts(env, work, codes, levels, workers, start)
     moved = unsettled(table, levels)
     if moved:
         raise waves.MeasureError("counts not settled: " + "; ".join(moved))
@@ -323,7 +327,7 @@ def curves(env, work, codes, levels, workers=1):
             for code in sorted(set(codes))}
 
 
-def sweep_counts(env, work, codes, levels, workers=1):
+def sweep_counts(env, work, codes, levels, workers=1, start=START):
     """Every count of the sweep by (level index, code), and the CPU seconds."""
     missing = [name for name in MODEL_ENVIRONMENT if not env.get(name)]
     if missing:
@@ -334,7 +338,7 @@ def sweep_counts(env, work, codes, levels, workers=1):
     chunks = split(sweep(codes, levels), workers)
     table, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-        jobs = [pool.submit(run_chunk, env, work / f"chunk{k:02d}", chunk, levels)
+        jobs = [pool.submit(run_chunk, env, work / f"chunk{k:02d}", chunk, levels, start)
                 for k, chunk in enumerate(chunks)]
         for job in jobs:
             counts, result = job.result()

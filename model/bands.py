@@ -106,11 +106,33 @@ class Curve:
         return 0.5 * (low + high)
 
 
+class Level:
+    """A band counted at V_CAL_M alone: the band search reads it only there.
+
+    It stands beside the Curves in the mapping that targets and pick_band
+    read; any other VTUNE, or judging it, is an error.
+    """
+
+    def __init__(self, vtune, freq, band=None):
+        self.vtune, self.f_mid, self.band = float(vtune), float(freq), band
+        if not math.isfinite(self.f_mid) or self.f_mid <= 0:
+            raise BandError(f"band {band}: frequency {freq} at V_CAL_M not positive")
+
+    def frequency(self, vt):
+        if abs(vt - self.vtune) > 1e-9:
+            raise BandError(f"band {self.band} was counted at {self.vtune:.4f} V only, "
+                            f"not at {vt:.4f} V")
+        return self.f_mid
+
+
 # -----------------------------------------------------------------------------
 # Calibration
 # -----------------------------------------------------------------------------
 def targets(curves, vcal_m, f_low=F_LOW, f_high=F_HIGH):
     """Targets from f_low to f_high, at most a quarter band apart.
+
+    curves maps each band to a Curve, or to a Level where it was counted at
+    V_CAL_M alone.
 
     A band here is the mean step between adjacent bands at V_CAL_M over the
     pairs that lie in or straddle the target range.
@@ -169,6 +191,9 @@ def judged(curves, vcal_a, vcal_m, vcal_b, f_ref, k_target):
     for target in points:
         band = pick_band(curves, vcal_m, target)
         curve = curves[band]
+        if not isinstance(curve, Curve):
+            raise BandError(f"band {band} is picked for {target / 1e9:.4f} GHz but was "
+                            "counted at V_CAL_M only")
         if band not in trims:
             trims[band] = trim(curve, vcal_a, vcal_b, f_ref, k_target)
         code, dcount, secant = trims[band]

@@ -110,6 +110,19 @@ def band_curves(values, bands):
     return result
 
 
+def search_bands(values):
+    """What the band search reads of every band: a Curve where the band has
+    one, a Level at V_CAL_M where it was counted there alone."""
+    bands = band_curves(values, paramlib.bands_present(values))
+    bands.update({b: bandlib.Level(values["vcal_m"], f, b)
+                  for b, f in paramlib.mid_only(values).items()})
+    partial = sorted({int(name.split("_")[1]) for name in values
+                      if name.startswith("f_") and name.count("_") == 2} - set(bands))
+    if partial:
+        raise paramlib.ParamsError(f"bands {partial} have part of a curve and no fm_B")
+    return bands
+
+
 def judge_row(row, values, curve, icp):
     """Crossover, margin and closed-loop bandwidth of one judged point."""
     name = f"cv_{row['band']}"
@@ -124,8 +137,8 @@ def judge_row(row, values, curve, icp):
 
 def evaluate(values, k_target):
     """Every judged point of one corner's parameter set."""
-    curves = band_curves(values, paramlib.bands_present(values))
-    if not curves:
+    curves = search_bands(values)
+    if not paramlib.bands_present(values):
         raise bandlib.BandError("no whole band curve in the parameter set")
     up, dn = paramlib.bit_currents(values)
     rows = bandlib.judged(curves, values["vcal_a"], values["vcal_m"], values["vcal_b"],
@@ -145,7 +158,7 @@ def cross_temperature(trimmed, running, k_target):
     held = False (past it the count shows loss of lock and the logic
     calibrates again at the new temperature).
     """
-    curves = band_curves(trimmed, paramlib.bands_present(trimmed))
+    curves = search_bands(trimmed)
     rows = bandlib.judged(curves, trimmed["vcal_a"], trimmed["vcal_m"], trimmed["vcal_b"],
                           trimmed["f_ref"], k_target)
     up, dn = paramlib.bit_currents(running)

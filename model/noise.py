@@ -271,12 +271,12 @@ def loop_point(values, band=None, code=None, k_target=None):
     """
     paramlib.need(values, ["f_ref", "n_div", "vcal_a", "vcal_m", "vcal_b", "r_feed", "t_reset"])
     target = values["f_ref"] * values["n_div"]
-    curves = looplib.band_curves(values, paramlib.bands_present(values))
-    if not curves:
+    curves = looplib.search_bands(values)
+    if not paramlib.bands_present(values):
         raise BudgetError("no whole band curve in the parameters")
     if band is None:
         band = bandlib.pick_band(curves, values["vcal_m"], target)
-    if band not in curves:
+    if not isinstance(curves.get(band), bandlib.Curve):
         raise BudgetError(f"band {band} has no curve in the parameters")
     curve = curves[band]
     vtune = curve.vtune_at(target)

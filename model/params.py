@@ -92,6 +92,16 @@ def table_values(levels, curves, fine=False):
     return values
 
 
+def mid_values(freqs):
+    """fm_B of the bands counted at V_CAL_M alone: {band: Hz}."""
+    values = {}
+    for band in sorted(freqs):
+        if not 0 <= band < BANDS:
+            raise ParamsError(f"band {band} outside 0 to {BANDS - 1}")
+        values[f"fm_{band}"] = float(freqs[band])
+    return values
+
+
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
@@ -171,6 +181,12 @@ def bands_present(values):
     """Bands whose whole curve is in the file."""
     count = len(grid(values))
     return [b for b in range(BANDS) if all(f"f_{b}_{k}" in values for k in range(count))]
+
+
+def mid_only(values):
+    """{band: Hz at V_CAL_M} of the bands counted there alone (fm_B, no whole curve)."""
+    whole = set(bands_present(values))
+    return {b: values[f"fm_{b}"] for b in range(BANDS) if f"fm_{b}" in values and b not in whole}
 
 
 def bit_currents(values):

@@ -38,6 +38,7 @@ SOURCES = ([ROOT / "model" / "rnm" / "rnm_pkg.sv", ROOT / "rtl" / "posqua_ctrl.s
 VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O1", "--unroll-count", "8",
              "-CFLAGS", "-O1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
 F_REF = 125e6     # the specification's reference, when a step set omits f_ref
+RELOCK_WAKES = 8  # wakes of the relock case (rnm_run.sv), each printing its first edge's error
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -81,14 +82,24 @@ def required_names(case, params, band=None):
     grid = ["nv"] + [f"v_{k}" for k in range(nv)]
     if case == "step":
         return pump + pfd + lpf + grid + [f"f_{band}_{k}" for k in range(nv)] + [f"cv_{band}"]
-    # C_VTUNE of the band picked at V_CAL_M for f_ref * n_div; the run itself
-    # fails if the calibration locks in another band without one
-    bands = [f"f_{b}_{k}" for b in range(32) for k in range(nv)]
+    # every band on the whole grid, or at V_CAL_M alone (fm_B, which the
+    # band search reads there); C_VTUNE of the band picked at V_CAL_M for
+    # f_ref * n_div; the run itself fails if the calibration locks in another
+    # band without one
+    bands = [name for b in range(32) for name in band_names(params, b, nv)]
     picked = target_band(params, nv)
     if picked is not None:
         bands.append(f"cv_{picked}")
     return (["f_ref", "n_div", "vdd", "vcal_a", "vcal_m", "vcal_b", "i_unit", "n_restart",
              "t_start", "i_leak", "t_wake"] + pump + pfd + lpf + grid + bands)
+
+
+def band_names(params, band, nv):
+    """A band's names: fm_B where the set gives the band at V_CAL_M alone."""
+    whole = [f"f_{band}_{k}" for k in range(nv)]
+    if f"fm_{band}" in params and not all(name in params for name in whole):
+        return [f"fm_{band}"]
+    return whole
 
 
 def target_band(params, nv):
@@ -97,13 +108,15 @@ def target_band(params, nv):
     None when the names it needs are missing, which the check then reports.
     """
     needed = ["f_ref", "n_div", "vcal_m"] + [f"v_{k}" for k in range(nv)]
-    needed += [f"f_{b}_{k}" for b in range(32) for k in range(nv)]
+    needed += [name for b in range(32) for name in band_names(params, b, nv)]
     if nv < 2 or any(name not in params for name in needed):
         return None
     grid = [params[f"v_{k}"] for k in range(nv)]
     target = params["f_ref"] * params["n_div"]
 
     def at_mid(band):
+        if band_names(params, band, nv) == [f"fm_{band}"]:
+            return params[f"fm_{band}"]
         # linear in the table, flat beyond its ends, as the qvco model reads it
         f = [params[f"f_{band}_{k}"] for k in range(nv)]
         v = min(max(params["vcal_m"], grid[0]), grid[-1])
@@ -194,7 +207,9 @@ def run_case(args):
             raise ModelError(f"{out}: {len(rows)} cycles written, {args.cycles} asked")
         return {}
     log = simulate(binary, plusargs)
-    names = {"coldstart": ["coldstart_locked", "coldstart_us"], "relock": ["relock_us", "relock_lol"]}[args.case]
+    names = {"coldstart": ["coldstart_locked", "coldstart_us"],
+             "relock": ["relock_us", "relock_lol",
+                        *(f"relock_phase{k}_first_ps" for k in range(RELOCK_WAKES))]}[args.case]
     return figures(log, names)
 
 

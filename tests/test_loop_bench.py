@@ -89,3 +89,15 @@ def test_settling_deck_wires_the_measured_values():
     assert ".ic v(vtune)=0.90000" in text
     t_stop = float(text.split("tran 1p ")[1].split()[0])
     assert t_stop == pytest.approx(24e-9 + 75.5 * 8e-9)
+
+
+def test_largest_magnitude_keeps_the_sign_in_both_orders():
+    assert closed_loop.largest_magnitude([12.5, -310.0, 40.0]) == -310.0
+    assert closed_loop.largest_magnitude([40.0, -310.0, 12.5]) == -310.0
+    assert closed_loop.largest_magnitude([-2.0, 300.0]) == 300.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
+def test_largest_magnitude_refuses_bad_input(values):
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.largest_magnitude(values)

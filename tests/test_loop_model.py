@@ -421,3 +421,48 @@ def test_cpu_ledger_adds_a_part_measured_twice(monkeypatch):
     ledger.mark("pump")
     ledger.mark("tuning")
     assert ledger.minutes == {"tuning": pytest.approx(3.0), "pump": pytest.approx(0.5)}
+
+
+# -----------------------------------------------------------------------------
+# bands counted at V_CAL_M alone
+# -----------------------------------------------------------------------------
+def test_a_level_is_read_at_v_cal_m_only():
+    level = bands.Level(0.85, 3.95e9, 14)
+    assert level.frequency(0.85) == 3.95e9
+    with pytest.raises(bands.BandError, match="0.8500 V only"):
+        level.frequency(0.70)
+    for bad in (float("nan"), 0.0, -3.9e9):
+        with pytest.raises(bands.BandError):
+            bands.Level(0.85, bad, 14)
+
+
+def test_picks_among_levels_and_curves_agree_with_curves_alone():
+    table = linear_table(offset=10e6)
+    curves = curves_of(table)
+    mixed = {b: (curves[b] if 12 <= b <= 20 else bands.Level(0.85, table[b][2], b))
+             for b in table}
+    for target in (3.88e9, 3.9e9, 3.921e9, 3.924e9, 4.1e9, 4.2e9):
+        assert bands.pick_band(mixed, 0.85, target) == bands.pick_band(curves, 0.85, target)
+    assert bands.targets(mixed, 0.85) == bands.targets(curves, 0.85)
+    assert bands.judged(mixed, 0.70, 0.85, 1.00, 125e6, 13700) == \
+        bands.judged(curves, 0.70, 0.85, 1.00, 125e6, 13700)
+
+
+def test_a_picked_band_counted_at_v_cal_m_alone_is_refused():
+    table = linear_table()
+    mixed = {b: (bands.Level(0.85, table[b][2], b) if b == 15 else bands.Curve(GRID, table[b], b))
+             for b in table}
+    with pytest.raises(bands.BandError, match="band 15"):
+        bands.judged(mixed, 0.70, 0.85, 1.00, 125e6, 13700)
+
+
+def test_evaluate_with_the_other_bands_at_v_cal_m_alone_gives_the_same_rows():
+    table = linear_table()
+    whole = parameter_set(table)
+    part = parameter_set({b: f for b, f in table.items() if 12 <= b <= 20})
+    part.update(params.mid_values({b: f[2] for b, f in table.items() if not 12 <= b <= 20}))
+    assert loop.evaluate(part, 13700) == loop.evaluate(whole, 13700)
+    # a band with part of its curve and no fm_B is refused, never left out
+    del part["f_16_0"]
+    with pytest.raises(params.ParamsError, match="16"):
+        loop.evaluate(part, 13700)

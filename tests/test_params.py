@@ -118,3 +118,23 @@ def test_finer_grid_is_written_and_read_beside_the_table(tmp_path):
     del back["f_fine_12_3"]
     with pytest.raises(params.ParamsError, match="f_fine_12_3"):
         params.fine_curve(back, 12)
+
+
+def test_bands_at_v_cal_m_alone_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    values = whole_set()
+    values.update(params.mid_values({3: 4.31e9, 30: 3.62e9}))
+    params.write(path, values)
+    back = params.read(path)
+    assert params.mid_only(back) == {3: pytest.approx(4.31e9), 30: pytest.approx(3.62e9)}
+    assert params.bands_present(back) == [12, 13]
+    # a band with its whole curve is not a V_CAL_M-only band, fm_ or not
+    back["fm_12"] = 4.0e9
+    assert 12 not in params.mid_only(back)
+
+
+def test_a_band_at_v_cal_m_outside_the_bank_fails():
+    with pytest.raises(params.ParamsError, match="32"):
+        params.mid_values({32: 3.6e9})
+    with pytest.raises(params.ParamsError):
+        params.mid_values({-1: 3.6e9})

@@ -150,3 +150,39 @@ def test_target_band_without_its_table_is_none():
     assert rnm.target_band(values, 3) is None
     with pytest.raises(rnm.ModelError, match="f_9_1"):
         rnm.check_params("coldstart", values)
+
+
+# -----------------------------------------------------------------------------
+# bands counted at V_CAL_M alone (fm_B)
+# -----------------------------------------------------------------------------
+def mid_only_set(bands, cv_bands=(16,), f_mid=lambda b: 3.60e9 + 25e6 * b):
+    """cold_set with the listed bands given at V_CAL_M alone."""
+    values = cold_set(cv_bands, f_mid)
+    for b in bands:
+        for k in range(3):
+            del values[f"f_{b}_{k}"]
+        values[f"fm_{b}"] = f_mid(b)
+    return values
+
+
+def test_a_band_at_v_cal_m_alone_serves_the_search():
+    values = mid_only_set([0, 5, 31])
+    rnm.check_params("coldstart", values)
+    assert rnm.band_names(values, 5, 3) == ["fm_5"]
+    assert rnm.band_names(values, 16, 3) == ["f_16_0", "f_16_1", "f_16_2"]
+    assert rnm.target_band(values, 3) == 16
+
+
+def test_the_target_is_found_among_bands_at_v_cal_m_alone_from_either_side():
+    # 4.000 GHz lies 5 MHz above band 12 and 20 MHz below band 13, then swapped
+    up = mid_only_set(range(32), cv_bands=(), f_mid=lambda b: 3.695e9 + 25e6 * b)
+    down = mid_only_set(range(32), cv_bands=(), f_mid=lambda b: 3.680e9 + 25e6 * b)
+    assert rnm.target_band(up, 3) == 12
+    assert rnm.target_band(down, 3) == 13
+
+
+def test_a_band_with_neither_its_curve_nor_fm_fails():
+    values = mid_only_set([5])
+    del values["fm_5"]
+    with pytest.raises(rnm.ModelError, match="f_5_0"):
+        rnm.check_params("coldstart", values)

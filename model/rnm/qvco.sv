@@ -51,7 +51,12 @@ module rnm_qvco (
         cv[b] = 0.0;
         continue;
       end
-      for (int k = 0; k < nv; k++) table_f[b][k] = param($sformatf("f_%0d_%0d", b, k));
+      // a band counted at V_CAL_M alone (fm_B) is flat: the band search reads
+      // it only there, and the bands the calibration locks in have whole curves
+      if (!has($sformatf("f_%0d_0", b)) && has($sformatf("fm_%0d", b)))
+        for (int k = 0; k < nv; k++) table_f[b][k] = param($sformatf("fm_%0d", b));
+      else
+        for (int k = 0; k < nv; k++) table_f[b][k] = param($sformatf("f_%0d_%0d", b, k));
       // C_VTUNE is measured only in the bands the calibration can lock in;
       // zero marks the others, where the filter keeps the last one it had
       cv[b] = has($sformatf("cv_%0d", b)) ? param($sformatf("cv_%0d", b)) : 0.0;

@@ -43,7 +43,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
-The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the model bench at tt.
+The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the model bench at tt. Two more own rows, band_overlap_tt and bandwidth_low_ss_hot, judge the band overlap at tt and the least loop bandwidth at ss_hot with the specification's limits: the planted bank and pump faults are judged by them, since a fault run simulates only the row it names, and so each fault costs one corner of its bench (their figures are the tt and ss_hot columns above).
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 

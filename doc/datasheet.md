@@ -53,7 +53,7 @@ G(s) = (Icp / 2π) · Z(s) · (2π Kvco / s) / N · exp(−s T_ref / 2),
 
 where Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
 
-The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, the tuning table of all 32 bands at V_CAL_A, V_CAL_M and V_CAL_B with two more levels for the bands judged, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
+The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
 The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
 
