@@ -20,10 +20,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 # KLU solves the same matrices as Sparse 1.3, about 12% faster on the loaded
 # qvco deck (60 ns at ff_cold: 34.5 s against 39.3 s); the pump detector's
-# net charge agreed to seven digits between the two (-4.044777 fC).
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\noption klu\n"
+# net charge agreed to seven digits between the two (-4.044777 fC). ngspice
+# 45 has no noise analysis under KLU, so a deck with one runs on Sparse.
+KLU = "option klu\n"
+NOISE_ANALYSIS = re.compile(r"(?im)^\s*\.?noise\s")
+
+
+def spiceinit(text):
+    """The .spiceinit of a deck: KLU unless the deck runs a noise analysis."""
+    return SPICEINIT + ("" if NOISE_ANALYSIS.search(text) else KLU)
 
 # lines of a log that void a run
 FAILURE = re.compile(
@@ -57,7 +65,7 @@ def run(folder, text, *, outputs=(), allowed=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit(text))
     for name in outputs:
         stale = folder / name
         if stale.exists():

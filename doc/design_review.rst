@@ -4,7 +4,8 @@ Posqua design review
 The plan was reviewed three times before and between the design steps: once before any circuit
 existed (O, L and B findings), once after the first loop landed on transistors (R1 to R7), and
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
-four cases through by hand (second review, cases 1 to 4). Each table below gives the failing case
+four cases through by hand (second review, cases 1 to 4), and a held-out settling check ran the
+whole transistor loop from a larger step (H1). Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -348,7 +349,13 @@ the settling run at tt.
      - high
      - Not made yet: a VTUNE window that re-runs the band search and trim before the range's
        end, or a lock point placed by temperature; the loss of lock with one retry recalibrates
-       meanwhile
+       meanwhile. Worked by hand from the measured figures: with I_u x R flat, f_c follows Kvco,
+       so with the nominal f_c of 3.8 to 4.9 MHz it stays at 3 MHz or more only where Kvco is
+       at least about 0.79 of its value at the trim; the tank moves about 200 MHz over the
+       range, which at about 290 MHz/V is some 0.7 V of the 0.9 V range, and Kvco falls to
+       104 to 212 MHz/V at its ends. A trim done once therefore needs a smaller drift of the
+       tank or a Kvco flat over more of the range, with the lock point placed by temperature
+       (the width of the region with Kvco above 0.79 of its peak was not measured)
      - model bench cross-temperature part at tt (targets at the range's end, printed)
      - open (bandwidth_cross_temperature_low in signoff/pending)
    * - F7
@@ -364,3 +371,37 @@ the settling run at tt.
        trim's secant again, and a trim interval that matches it
      - model bench (slope/secant column); logic bench on the parameter sets of make logic-cases
      - open (logic_cases_measured in signoff/pending)
+
+6. The held-out settling check
+------------------------------
+
+The review's held-out check ran a phase step of the opposite sign and four times the loop bench's
+size on the whole transistor loop at tt: the error overshot to +18.9 ps and decayed with about
+290 ns, so that relock rests on a small first-edge error at wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - H1
+     - The tail after a wake scales with the first edge's error; from 0.6 ns it reaches 5 ps only
+       near 1.1 us. posqua_ctrl releases RSTB on a REF rising edge, and div16's restart latency
+       is 16.4 to 17.2 cycles of 2 GHz (8.2 to 8.6 ns, model bench), so the first FB edge lands
+       0.2 to 0.6 ns after the next REF edge plus up to one 2 GHz cycle of the oscillator's
+       phase: the RNM's relock case gave first-edge errors of 0.70 to 1.14 ns over its eight
+       restart phases at ss_hot (trial of the model bench at ss_hot on this release's cells),
+       against the 0.3 ns aim
+     - medium
+     - Not made yet: a div16 preset state one count ahead, or a release time that takes the
+       measured latency off, would centre the first edge within the 2 GHz cycle (about 0.25 ns
+       either side); the relock row is met meanwhile
+     - model bench: relock_us and relock_first_ps_max (the RNM's worst first-edge error at
+       wake), every corner
+     - open: relock met (relock row); first-edge error above the 0.3 ns aim
+
