@@ -186,7 +186,7 @@ block benches at tt and at the process crossings.
      - medium
      - A budget in core-minutes a bench, printed by .ci/run
      - .ci/run's last lines
-     - printed; budget exceeded (signoff/pending)
+     - printed; 229.8 core-minutes in the .ci/run of f4c13ed, within 240
 
 3. Review of the revised plan
 -----------------------------
@@ -235,7 +235,8 @@ The third review read the revised plan, the specification and the netlists, by h
      - The loop bench measures only what its comparison presets; tuning steps every code in one
        transient
      - .ci/run core-minutes per configuration
-     - open: model bench over its budget
+     - answered: 229.8 core-minutes in the .ci/run of f4c13ed (KLU, the model bench's tuning
+       counted where it is read, the faults judged at one corner each; doc/failures.md)
 
 4. Second review of the plan
 ----------------------------
@@ -367,8 +368,11 @@ the settling run at tt.
        sweep of bands 12 and 15). On the sign-off run's parameter sets the logic bench's cold
        start at ss_hot lands f_c 4.59 MHz (+15%), past the review's 4 MHz +-12% (O3)
      - medium
-     - Not made yet: a settled start for the tuning counts, then the slope at lock against the
-       trim's secant again, and a trim interval that matches it
+     - In part: the model bench counts the bands judged in a transient of their own, started
+       150 ns before its first count, which brought the slope at lock to 0.98 to 1.20 times the
+       secant over the three corners (sign-off run); a trim interval that matches the slope is
+       not made. With the new sets the logic bench's coldstart_ss_hot passes and coldstart_tt
+       ends its search one band off (signoff/pending, logic_cases_measured)
      - model bench (slope/secant column); logic bench on the parameter sets of make logic-cases
      - open (logic_cases_measured in signoff/pending)
 

@@ -24,20 +24,20 @@ The table gives each row of the specification as it stands in this release. Ever
 | highest frequency | at least 4.10 GHz | 4.544 | 4.545 | 4.469 | tuning bench, sign-off run | met |
 | band overlap | at least 0.25 band | 0.853 | 0.855 | 0.846 | tuning bench, sign-off run | met |
 | tuning counts settled (own row) | 0 unsettled | 0 | 0 | 0 | tuning bench, sign-off run | met |
-| loop bandwidth, least | at least 3 MHz | 3.84 | 3.86 | 3.80 | model bench, sign-off run | met |
-| loop bandwidth, greatest | at most 5 MHz | 4.87 | 4.61 | 4.30 | model bench, sign-off run | met |
-| phase margin | at least 55 deg | 62.1 | 60.8 | 63.5 | model bench, sign-off run | met |
-| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.447 (estimate) | | | model bench, sign-off run | met |
+| loop bandwidth, least | at least 3 MHz | 3.79 | 3.94 | 3.73 | model bench, sign-off run | met |
+| loop bandwidth, greatest | at most 5 MHz | 4.31 | 4.60 | 4.06 | model bench, sign-off run | met |
+| phase margin | at least 55 deg | 63.5 | 60.7 | 63.7 | model bench, sign-off run | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.446 (estimate) | | | model bench, sign-off run | met |
 | reference spur | at most −42 dBc | | −59.2 | | spur bench, sign-off run | met |
 | quadrature error, worst of ten samples | at most 3 deg | 2.42 | 2.27 | 2.35 | quadrature bench, sign-off run | met |
-| relock after 100 µs of standby | at most 1.5 µs | 1.128 | 1.240 | 0.848 | model bench (RNM), sign-off run | met |
+| relock after 100 µs of standby | at most 1.5 µs | 1.024 | 1.256 | 0.848 | model bench (RNM), sign-off run | met |
 | locked power | at most 36 mW | 31.8 | | | loop bench (transistor run of the two-run form), sign-off run | met |
 | lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 528, 264 and 512 ns | met |
 | model against transistors | at most 20% | 8.1 | 12.7 | 9.6 | loop bench, two-run form, sign-off run (RNM against the ten transistor cycles) | met |
 | bandwidth across temperature, least (own row) | at least 3 MHz | 1.72 | | | model bench, cross-temperature part at tt, sign-off run; every target judged at the end of the pump's range (datasheet section 4) | pending |
 | bandwidth across temperature, greatest (own row) | at most 5 MHz | 3.06 | | | as above | met |
 | phase margin across temperature (own row) | at least 55 deg | 62.8 | | | as above | met |
-| cold start (stretch) | at most 60 µs | 56.7 | 57.1 | 56.5 | model bench (RNM), sign-off run | met |
+| cold start (stretch) | at most 60 µs | 56.8 | 57.1 | 56.5 | model bench (RNM), sign-off run | met |
 | duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, sign-off run | reported |
 | standby power (reported) | none | 3.46 mW | 2.95 | 4.13 | loop bench, sign-off run | reported |
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |

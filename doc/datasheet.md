@@ -60,22 +60,23 @@ The table below gives the model bench of the sign-off run of this release at eac
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bands judged | 10 to 19 | 9 to 17 | 9 to 19 |
-| pump codes | 18 to 21 | 17 to 20 | 21 to 24 |
-| crossover (MHz) | 3.84 to 4.87 | 3.86 to 4.61 | 3.80 to 4.30 |
-| closed-loop −3 dB bandwidth (MHz) | 6.16 to 8.38 | 6.43 to 8.10 | 5.93 to 6.91 |
-| least phase margin (deg) | 62.1 | 60.8 | 63.5 |
-| slope at lock against the secant | 0.98 to 1.26 | 0.97 to 1.19 | 0.99 to 1.11 |
+| pump codes | 18 to 22 | 17 to 20 | 21 to 24 |
+| crossover (MHz) | 3.79 to 4.31 | 3.94 to 4.60 | 3.73 to 4.06 |
+| closed-loop −3 dB bandwidth (MHz) | 6.04 to 7.15 | 6.61 to 8.08 | 5.80 to 6.43 |
+| least phase margin (deg) | 63.5 | 60.7 | 63.7 |
+| slope at lock against the secant | 0.98 to 1.11 | 1.01 to 1.20 | 0.98 to 1.06 |
 | unit current (µA) | 60.5 | 52.3 | 70.7 |
 | R1 (kΩ), C1 (pF) | 2.40, 109.1 | 2.86, 122.4 | 2.01, 96.5 |
 | varactor feed r_feed (Ω) | 380 | 433 | 332 |
 | div16 restart latency (2 GHz cycles) | 16.73 | 17.17 | 16.42 |
 | qvco start (ns) | 5.6 | 8.1 | 4.1 |
 | pump wake (ns) | 176 | 232 | 144 |
-| cold start, band search and trim to lock (µs) | 56.7 | 57.1 | 56.5 |
-| relock after 100 µs of standby (µs) | 1.128 | 1.240 | 0.848 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.447 | | |
+| cold start, band search and trim to lock (µs) | 56.8 | 57.1 | 56.5 |
+| relock after 100 µs of standby (µs) | 1.024 | 1.256 | 0.848 |
+| first-edge error at wake, worst of eight phases (ns, RNM) | 0.88 | 1.14 | 0.75 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.446 | | |
 
-**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Model bench at tt, sign-off run of this release (the same figures came from a run of the cross-temperature part alone, with the tt parameters of the run before):
+**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Model bench at tt, sign-off run of this release (the same figures came from the sign-off run of cf2a99c and from a run of the cross-temperature part alone):
 
 | trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | crossover (MHz) | least margin (deg) |
 |---|---|---|---|---|---|
@@ -144,7 +145,7 @@ The RNM's step case runs from each run's start (the same first error, the same f
 | locked power (mW) | 31.8 | 26.5 | 38.2 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
 | standby power (mW) | 3.46 | 2.95 | 4.13 |
-| CPU of the bench (min) | 17.4 | 16.6 | 18.9 |
+| CPU of the bench (min) | 22.2 | 19.9 | 22.8 |
 
 The loop locks at all three corners. In the previous release the settling run held some 20 ps off: the N switches of the pump ran 22 ps ahead of the P switches and bounced OUT, which only C2 holds, while array drains were switched, and the model took the pump's net charge with OUT held. The pump now matches the two chains' delays, and the model takes the net charge on the filter (doc/failures.md). The transistor loop still follows a step more slowly than the RNM at first (least error −11.5 ps at tt against −7 ps for the RNM): with the filter on OUT the pump delivers about 0.65 to 0.78 of Icp times the error, since the array drains are carried back to the dump node with OUT's bump on them (review table, F4). doc/plots/lock_transient_tt.png shows both runs and the RNM at tt.
 
@@ -257,7 +258,7 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit c75343b on a clean clone (`signoff run signoff/posqua.toml`) ended in SIGNOFF OPEN: every failure stood on the pending list, the three faults were caught, the loop locked at tt, ss_hot and ff_cold and the model agreed within 8.1 to 12.7%, and it took 356.8 core-minutes against the 240 budget, with trial runs loading the machine at the same time. The .ci/run of commit cf2a99c on a clean clone (this release less cap16's redesign, which no sign-off bench uses, and these documents) printed the spec check's items at 20 of 24 met, the four missed ones all on the pending list (bandwidth across temperature, least, 1.72 MHz; setup and hold slack and routing, not built), and the cross-temperature figures of section 4; the machine was shut down while its fault runs were going, so that run has no verdict, no fault results and no core-minute count, and its log was lost with the machine.
+The .ci/run of commit f4c13ed on a clean clone, with an empty HOME (`signoff run signoff/posqua.toml`), ended in SIGNOFF OPEN with exit 0: 22 of 26 spec items met, the four missed ones all on the pending list (bandwidth across temperature, least, 1.72 MHz; setup and hold slack and routing, not built); the three faults were caught; it took 229.8 core-minutes against the 240 budget. The commits after it change only this documentation, the review table, doc/failures.md and signoff/pending. The run before it, of 4b43e06, stopped in the model bench at tt: ngspice 45 has no noise analysis under the KLU solver, which the run helper now leaves out of a deck with one (doc/failures.md).
 
 The rows not met are listed below with their best figures.
 
@@ -266,6 +267,6 @@ The rows not met are listed below with their best figures.
 | bandwidth across temperature, least | 1.72 MHz (every target judged at the range's end) | at least 3 MHz | model bench at tt, sign-off run (section 4) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met. The .ci/run total passes the 240 core-minute budget.
+The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
 
 The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. The QVCO is not drawn yet, so the tuning, quadrature and spur rows are judged on the schematic; the layout, its extraction and the flow of posqua_ctrl through OpenROAD are the next steps.

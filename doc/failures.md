@@ -158,6 +158,6 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Tuning counts: the first codes of a transient read low.** Symptom: the model bench's slope at lock came out 0.97 to 1.26 times the trim's secant (sign-off run), and band 12's finer grid at tt had segment slopes of 207 and 352 MHz/V side by side. Run at tt on the sign-off run's netlists (tuning.curves, codes 10 to 19 at 0.7877 and 0.9385 V, as the model bench's finer grid counts them): with the 40 ns start the codes counted first at 0.7877 V read 0.7 to 4.6 MHz below a rerun started 400 ns in, while the second level agreed within 0.03 MHz; a dense sweep of bands 12 and 15 (25 mV steps from 0.60 to 1.10 V) put the slope at about 230 MHz/V at 0.65 to 0.72 V and 285 to 316 MHz/V at 0.85 to 1.0 V, and its own first step was off too. Cause, as far as it was run: the counts depend on the time since the start, and a 400 ns start removes the difference, so the start-up has not settled 40 ns after the DC point (which node sets the drift was not found: in one run of band 12 at 0.7877 V at tt, started 400 ns in and counted every 20 ns, the frequency stood 12 MHz low at 10 ns, 3.3 at 50, 0.86 at 90 and 0.10 MHz at 150 ns, a time constant of about 30 ns, while the bank bias nodes probed had settled within about 60 ns); the count's check (no drift between the halves of one 4 ns count) cannot see a drift that slow. Not fixed in this release: a start of 150 ns or more in the tuning transient (or a settled initial state), then the finer grid, the slope at lock and the logic bench's parameter sets again (review table, F7).
 
-**CI: 356.8 core-minutes against the budget of 240.** Symptom: the .ci/run of c75343b took 356.8 core-minutes. Cause, from one bench at one corner each on this machine (signoff sim, schematic): the model bench at ff_cold took 27.9 CPU minutes, 13.4 of them in its tuning table (all 32 bands at three levels in one transient, 1.42 µs of the loaded qvco at about 2.2 ms a time point), 3.7 in the finer grid of the bands judged and 5.3 in the pump (4.5 in its 64-cycle wake transient at 5 ps steps); the loop bench at ff_cold 22.4 (transistor run 6.7, settling run 6.6, pre-run 3.6); the tuning bench at tt 7.9; the quadrature bench at tt about 7.7 (46 s a sample); the spur bench at ss_hot about 5. A fault run simulates the row it names at all that row's corners, so the pump fault ran the model bench at three corners, the cross-temperature part at tt included, and the bank fault the tuning bench at three. Fix: ngspice's KLU solver in the run helper (the loaded qvco deck 12% faster, its frequency the same within 6e-8); the model bench counts every band at V_CAL_M, where the band search counts, and only the bands judged at V_CAL_A, V_CAL_B and the midpoints (its tuning at ss_hot took 8.3 CPU minutes in a trial, against about 17); the pump's wake transient 44 REF cycles (352 ns, 1.5 times the longest wake measured); the bank and pump faults judged by own rows at one corner each (band_overlap_tt, bandwidth_low_ss_hot), which caught them in trial runs on patched copies (overlap −0.47 band at tt; least bandwidth 2.28 MHz at ss_hot). Not changed: the pump decks keep their 5 ps step, since at 10 ps the net charge at zero phase error moved by 0.2 fC and at 20 ps by 1.6 fC (pump detector at ff_cold).
+**CI: 356.8 core-minutes against the budget of 240.** Symptom: the .ci/run of c75343b took 356.8 core-minutes. Cause, from one bench at one corner each on this machine (signoff sim, schematic): the model bench at ff_cold took 27.9 CPU minutes, 13.4 of them in its tuning table (all 32 bands at three levels in one transient, 1.42 µs of the loaded qvco at about 2.2 ms a time point), 3.7 in the finer grid of the bands judged and 5.3 in the pump (4.5 in its 64-cycle wake transient at 5 ps steps); the loop bench at ff_cold 22.4 (transistor run 6.7, settling run 6.6, pre-run 3.6); the tuning bench at tt 7.9; the quadrature bench at tt about 7.7 (46 s a sample); the spur bench at ss_hot about 5. A fault run simulates the row it names at all that row's corners, so the pump fault ran the model bench at three corners, the cross-temperature part at tt included, and the bank fault the tuning bench at three. Fix: ngspice's KLU solver in the run helper (the loaded qvco deck 12% faster, its frequency the same within 6e-8); the model bench counts every band at V_CAL_M, where the band search counts, and only the bands judged at V_CAL_A, V_CAL_B and the midpoints (its tuning at ss_hot took 8.3 CPU minutes in a trial, against about 17); the pump's wake transient 44 REF cycles (352 ns, 1.5 times the longest wake measured); the bank and pump faults judged by own rows at one corner each (band_overlap_tt, bandwidth_low_ss_hot), which caught them in trial runs on patched copies (overlap −0.47 band at tt; least bandwidth 2.28 MHz at ss_hot). The .ci/run of f4c13ed took 229.8 core-minutes, the model bench 20.7 (ff_cold), 17.4 (ss_hot) and 54.2 (tt, with the jitter estimate and the cross-temperature part) CPU minutes. The first run with KLU (4b43e06) stopped in the jitter estimate at tt: ngspice 45 has no noise analysis under KLU ('Noise simulation is not (yet) supported'), so the run helper keeps Sparse for a deck with one. Not changed: the pump decks keep their 5 ps step, since at 10 ps the net charge at zero phase error moved by 0.2 fC and at 20 ps by 1.6 fC (pump detector at ff_cold).
 
 **Wake: the first FB edge lands 0.7 to 1.1 ns late.** Symptom: the RNM's relock case at ss_hot (parameters of a model bench trial on this release's cells) gave first-edge errors of +0.70 to +1.14 ns over its eight restart phases, against the 0.3 ns aim, and relocked in 1.256 µs (row: 1.5). Cause: posqua_ctrl releases RSTB on a REF rising edge, and div16's restart latency is 17.2 cycles of 2 GHz at ss_hot (8.6 ns), so the first FB edge lands 0.6 ns after the next REF edge, plus the oscillator's phase within one 2 GHz cycle. Fix: not made yet (review table, H1): a div16 preset one count ahead or a release that takes the measured latency off; the model bench now prints relock_first_ps_max.
