@@ -67,7 +67,8 @@ from spice import SpiceError, run  # noqa: E402
 import bands as bandlib  # noqa: E402
 import loop as looplib  # noqa: E402
 import params as paramlib  # noqa: E402
-from tuning import LOADED_QVCO  # noqa: E402
+from tuning import LOADED_QVCO, START as TUNING_START  # noqa: E402
+from rnm import RELOCK_WAKES  # noqa: E402
 
 F_TARGET = 4.000e9
 F_REF = 125e6
@@ -76,7 +77,6 @@ N_DIV = 32
 REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
-RELOCK_WAKES = 8             # wakes of the RNM's relock case (rnm_run.sv)
 MAX_STEP = 4e-12            # 62 points a 4 GHz cycle
 CLOSED_CYCLES = 150         # settling run: 1.2 us after the first compared edge
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
@@ -551,11 +551,10 @@ def restart_latency(env, folder):
 # -----------------------------------------------------------------------------
 # Tuning table and the bands judged
 # -----------------------------------------------------------------------------
-def tuning_table(env, folder, codes, levels, start=None):
+def tuning_table(env, folder, codes, levels, start=TUNING_START):
     curves = part("tuning", "curves")
     os.makedirs(folder, exist_ok=True)
-    extra = {} if start is None else {"start": start}
-    table = curves({**env, "SIGNOFF_DIR": folder}, folder, list(codes), list(levels), 1, **extra)
+    table = curves({**env, "SIGNOFF_DIR": folder}, folder, list(codes), list(levels), 1, start)
     missing = [c for c in codes if c not in table]
     if missing:
         raise BenchError(f"tuning curves missing codes {missing}")

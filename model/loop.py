@@ -138,7 +138,7 @@ def judge_row(row, values, curve, icp):
 def evaluate(values, k_target):
     """Every judged point of one corner's parameter set."""
     curves = search_bands(values)
-    if not paramlib.bands_present(values):
+    if not any(isinstance(c, bandlib.Curve) for c in curves.values()):
         raise bandlib.BandError("no whole band curve in the parameter set")
     up, dn = paramlib.bit_currents(values)
     rows = bandlib.judged(curves, values["vcal_a"], values["vcal_m"], values["vcal_b"],

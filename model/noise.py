@@ -272,7 +272,7 @@ def loop_point(values, band=None, code=None, k_target=None):
     paramlib.need(values, ["f_ref", "n_div", "vcal_a", "vcal_m", "vcal_b", "r_feed", "t_reset"])
     target = values["f_ref"] * values["n_div"]
     curves = looplib.search_bands(values)
-    if not paramlib.bands_present(values):
+    if not any(isinstance(c, bandlib.Curve) for c in curves.values()):
         raise BudgetError("no whole band curve in the parameters")
     if band is None:
         band = bandlib.pick_band(curves, values["vcal_m"], target)

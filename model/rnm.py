@@ -95,11 +95,11 @@ def required_names(case, params, band=None):
 
 
 def band_names(params, band, nv):
-    """A band's names: fm_B where the set gives the band at V_CAL_M alone."""
-    whole = [f"f_{band}_{k}" for k in range(nv)]
-    if f"fm_{band}" in params and not all(name in params for name in whole):
+    """A band's names: fm_B where the set gives the band at V_CAL_M alone
+    (no f_B_0), as the qvco model reads it."""
+    if f"fm_{band}" in params and f"f_{band}_0" not in params:
         return [f"fm_{band}"]
-    return whole
+    return [f"f_{band}_{k}" for k in range(nv)]
 
 
 def target_band(params, nv):
