@@ -26,7 +26,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import SpiceError, run  # noqa: E402
+from spice import SpiceError, cpu_minutes, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -251,6 +251,7 @@ def main():
         print(f"quadrature: ngspice analysis {result.analysis_s:.1f} s")
     print(f"error_deg = {error:.3f}")
     print(f"settle_ns = {settle * 1e9 if settle is not None else STOP * 1e9:.1f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

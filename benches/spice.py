@@ -90,6 +90,16 @@ def run(folder, text, *, outputs=(), allowed=()):
     return Result(folder, log, analysis_s)
 
 
+def cpu_minutes():
+    """CPU minutes of this process and its finished children (the ngspice runs).
+
+    Every bench prints it last as cpu_minutes; .ci/signoff_all reads it from
+    each bench-corner's log for the CI budget.
+    """
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60.0
+
+
 def kit_header(corner, seed=""):
     """The model header that kit_header.sh writes for a named corner."""
     proc = subprocess.run(["bash", str(ROOT / "benches" / "kit_header.sh"), corner, seed or ""],

@@ -33,7 +33,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import waves  # noqa: E402
-from spice import SpiceError, run  # noqa: E402
+from spice import SpiceError, cpu_minutes, run  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1.0 / F_REF
@@ -394,6 +394,7 @@ def main():
     print(f"q_locked_fc = {q1 * 1e15:.3f}")
     print(f"v1_uv = {v1 * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

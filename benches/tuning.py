@@ -30,7 +30,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import SpiceError, run  # noqa: E402
+from spice import SpiceError, cpu_minutes, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
@@ -400,6 +400,7 @@ def main():
         print(f"tuning.py: {len(moved)} counts not settled (more than {DRIFT * 100:.3f}% "
               "between the halves of a count):\n  " + "\n  ".join(moved), file=sys.stderr)
     print(f"unsettled_counts = {len(moved)}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# cross_temperature.py : loop trimmed at one extreme, run at the other
+# -----------------------------------------------------------------------------
+"""Loop bandwidth and margin at one temperature extreme, trimmed at the other.
+
+signoff runs this bench at tt once for each extreme (the rows' at = {temp}),
+so SIGNOFF_TEMP is the temperature the loop runs at; the calibration (band
+search and pump trim) was done at the other extreme, -40 or 125 C, and
+keeps its band and code.
+
+At the trim's temperature, with the typical process and supply: the bias
+levels, two probe bands at V_CAL_M that place the bands the search can
+pick, those bands counted at V_CAL_M (widened while a pick sits on the
+edge of the range), and the bands picked counted at V_CAL_A and V_CAL_B,
+where the trim counts. At the run's temperature: the bias levels, the
+bands picked counted over the pump's whole range (wide grid), their
+C_VTUNE and feed resistance, the filter and the pump. A band whose lock
+point lies outside the pump's range is judged at the range's end
+(model/loop.py cross_temperature).
+
+Prints bw_xtemp_min_mhz, bw_xtemp_max_mhz and pm_xtemp_min_deg, the
+table of every target, each part's CPU and cpu_minutes. A simulation that
+fails exits non-zero.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import closed_loop as cl  # noqa: E402
+from closed_loop import bandlib, looplib, paramlib  # noqa: E402
+from spice import SpiceError, cpu_minutes  # noqa: E402
+import waves  # noqa: E402
+
+TEMP_COLD, TEMP_HOT = -40.0, 125.0
+PROBE_BANDS = (8, 24)       # 1/f^2 is near linear in the bank code between them
+EDGE_BANDS = 1              # bands beyond the predicted picks at each end
+GROW_BANDS = 2              # bands added at an end where a pick sits on it
+
+
+def other_extreme(temp):
+    if abs(temp - TEMP_COLD) < 1e-6:
+        return TEMP_HOT
+    if abs(temp - TEMP_HOT) < 1e-6:
+        return TEMP_COLD
+    raise cl.BenchError(f"SIGNOFF_TEMP {temp:g} is not a temperature extreme "
+                        f"({TEMP_COLD:g} or {TEMP_HOT:g} C)")
+
+
+def predicted_codes(probe, f_low=bandlib.F_LOW, f_high=bandlib.F_HIGH):
+    """Codes whose V_CAL_M frequency reaches f_high and f_low, from two probe bands.
+
+    The bank adds capacitance in equal steps, so 1/f^2 is close to linear
+    in the code; the frequency falls as the code rises.
+    """
+    (c1, f1), (c2, f2) = sorted(probe.items())
+    if not (c2 > c1 and f1 > f2 > 0):
+        raise cl.BenchError(f"probe bands do not fall in frequency with the code: {probe}")
+    slope = (f2 ** -2 - f1 ** -2) / (c2 - c1)
+
+    def code_at(f):
+        return c1 + (f ** -2 - f1 ** -2) / slope
+
+    return code_at(f_high), code_at(f_low)
+
+
+def search_range(probe):
+    """First range of bands to count at V_CAL_M: the predicted picks and EDGE_BANDS beyond."""
+    top, bottom = predicted_codes(probe)
+    low = int(min(31, max(0, np.floor(top) - EDGE_BANDS)))
+    high = int(max(low, min(31, np.ceil(bottom) + EDGE_BANDS)))
+    return low, high
+
+
+def grown(low, high, picks):
+    """The range widened at each end where a pick sits on it, or None when none does."""
+    grow_low = min(picks) == low and low > 0
+    grow_high = max(picks) == high and high < 31
+    if not (grow_low or grow_high):
+        return None
+    return (max(0, low - GROW_BANDS) if grow_low else low,
+            min(31, high + GROW_BANDS) if grow_high else high)
+
+
+def wide_grid_for(levels):
+    """The pump's range and the calibration levels, with the midpoints between.
+
+    A loop trimmed at one extreme follows the tank's drift with VTUNE, so at
+    the other its lock point may lie anywhere in the pump's matched range
+    (loop.py VTUNE_RANGE); the midpoints keep the spline's slope close.
+    """
+    a, m, b = cl.grid_for(levels)
+    low, high = looplib.VTUNE_RANGE
+    return [low, (low + a) / 2, a, m, b, (b + high) / 2, high]
+
+
+def trim_side(env, work, cpu):
+    """The band search and trim at env's temperature: the trimmed parameter set."""
+    bias = cl.bias_levels(env, os.path.join(work, "bias"))
+    vcal_m = bias["vcal_m"]
+    probe = cl.tuning_table(env, os.path.join(work, "tuning_probe"), PROBE_BANDS, [vcal_m])
+    at_m = {b: f[0] for b, f in probe.items()}
+    low, high = search_range(at_m)
+    while True:
+        todo = [c for c in range(low, high + 1) if c not in at_m]
+        if todo:
+            counted = cl.tuning_table(env, os.path.join(work, f"tuning_{low}_{high}"),
+                                      todo, [vcal_m])
+            at_m.update({b: f[0] for b, f in counted.items()})
+        search = {b: bandlib.Level(vcal_m, at_m[b], b) for b in range(low, high + 1)}
+        picks = cl.picked_bands(search, vcal_m)
+        wider = grown(low, high, picks)
+        if wider is None:
+            break
+        low, high = wider
+    print(f"bands counted at {env['SIGNOFF_TEMP']} C: {low} to {high}")
+    print(f"bands picked at {env['SIGNOFF_TEMP']} C: {' '.join(str(b) for b in picks)}")
+    cpu.mark("trim_search")
+    levels = cl.grid_for(bias)
+    ends = cl.tuning_table(env, os.path.join(work, "tuning_trim"), picks,
+                           [bias["vcal_a"], bias["vcal_b"]])
+    table = {b: [ends[b][0], at_m[b], ends[b][1]] for b in picks}
+    cpu.mark("trim_counts")
+    values = {"f_ref": cl.F_REF, "n_div": cl.N_DIV, "vdd": float(env["SIGNOFF_VDD"]),
+              "temp": float(env["SIGNOFF_TEMP"]),
+              "vcal_a": bias["vcal_a"], "vcal_m": vcal_m, "vcal_b": bias["vcal_b"]}
+    values.update(paramlib.table_values(levels, table))
+    values.update(paramlib.mid_values({b: f for b, f in at_m.items()
+                                       if low <= b <= high and b not in picks}))
+    return values, picks
+
+
+def run_side(env, work, picks, cpu):
+    """The picked bands, filter and pump at env's temperature: the running parameter set."""
+    bias = cl.bias_levels(env, os.path.join(work, "bias"))
+    wide_levels = wide_grid_for(bias)
+    wide = cl.tuning_table(env, os.path.join(work, "tuning_wide"), picks, wide_levels)
+    cpu.mark("run_counts")
+    cv, r_feed, _ = cl.qvco_figures(env, os.path.join(work, "qvco"), picks, bias["vcal_m"],
+                                    picks[len(picks) // 2])
+    cpu.mark("run_c_vtune")
+    filt = cl.filter_values(env, os.path.join(work, "filter"))
+    pump = cl.pump_values(env, os.path.join(work, "pump"), bias["vcal_m"], standby=False)
+    cpu.mark("run_pump")
+    return cl.corner_params(env, bias, wide_levels, wide, filt, cv, r_feed, pump)
+
+
+def bench(env):
+    work = env["SIGNOFF_DIR"]
+    running = float(env["SIGNOFF_TEMP"])
+    trimmed = other_extreme(running)
+    k_target = bandlib.read_k_target(looplib.CONTROL)
+    print(f"K_TARGET = {k_target}")
+    print(f"trimmed at {trimmed:g} C, run at {running:g} C")
+    cpu = cl.CpuLedger()
+
+    trim_env = cl.at_temperature(env, trimmed)
+    trim_values, picks = trim_side(trim_env, trim_env["SIGNOFF_DIR"], cpu)
+    trim_path = os.path.join(work, "params_trim.txt")
+    paramlib.write(trim_path, trim_values, comments=[
+        f"Posqua band search and trim at {trimmed:g} C, corner {env['SIGNOFF_CORNER']} "
+        "process and supply (benches/cross_temperature.py)",
+        "the bands picked on the calibration levels, the others counted at V_CAL_M (fm_B)"])
+    run_values = run_side(env, os.path.join(work, "run"), picks, cpu)
+    run_path = os.path.join(work, "params_run.txt")
+    paramlib.write(run_path, run_values, comments=[
+        f"Posqua loop at {running:g} C, corner {env['SIGNOFF_CORNER']} process and supply "
+        "(benches/cross_temperature.py)",
+        f"the bands picked at {trimmed:g} C over the pump's range, their C_VTUNE, filter, pump"])
+
+    required = ("f_ref", "n_div", "vcal_a", "vcal_m", "vcal_b")
+    rows = looplib.cross_temperature(paramlib.read(trim_path, required),
+                                     paramlib.read(run_path, paramlib.LOOP), k_target)
+    print(looplib.table(rows))
+    # a lock point outside the pump's range: the loop holds the band only
+    # until VTUNE reaches the range's end, where its row is judged (an
+    # estimate: the end's slope and this extreme's other parameters); past
+    # it the count shows loss of lock and the logic calibrates again
+    cl.print_figure("xtemp_targets", len(rows))
+    cl.print_figure("xtemp_at_range_end", sum(1 for r in rows if not r["held"]))
+    cl.print_figure("bw_xtemp_min_mhz", min(r["fc"] for r in rows) / 1e6)
+    cl.print_figure("bw_xtemp_max_mhz", max(r["fc"] for r in rows) / 1e6)
+    cl.print_figure("pm_xtemp_min_deg", min(r["pm"] for r in rows))
+    cpu.report()
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(bench(cl.environment()))
+    except (cl.BenchError, SpiceError, waves.MeasureError, paramlib.ParamsError,
+            bandlib.BandError, ValueError, OSError) as problem:
+        print(f"cross_temperature.py: {problem}", file=sys.stderr)
+        sys.exit(1)
