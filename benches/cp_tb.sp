@@ -5,10 +5,10 @@
 * with 1.5 pF of varactor estimate on VTUNE. Currents are read in Vhold:
 * i(Vhold) > 0: current flows out of the pump into the holding source.
 * States: UP alone, DN alone, both (the reset overlap: the net current is
-* the mismatch itself), EN low with UP and DN both high (leakage), PD high
-* (standby leakage and supply current), CAL with the hold released (the mux
-* drives the filter), and a CALSEL step from vcal_a to vcal_b that the
-* filter settles through the mux.
+* the mismatch itself), EN low with UP and DN both high (leakage), standby
+* (PD high, EN, UP and DN low: leakage and supply current), CAL with the
+* hold released (the mux drives the filter), and a CALSEL step from vcal_a
+* to vcal_b that the filter settles through the mux.
 .include header.spice
 .include cells.spice
 
@@ -143,12 +143,23 @@ dc vhold 0.40 1.30 0.05
 let ileak = maximum(abs(vhold#branch))*1e9
 echo "i_leak_en_na = $&ileak"
 
-* PD high, EN low: standby leakage at OUT and the pump's standby power
+* standby as the logic holds it: PD high, EN low, the pfd's UP and DN low
+* (UPB and DNB high): leakage at OUT and the pump's standby power
+alter vup dc = 0
+alter vupb dc = $vdv
+alter vdn dc = 0
+alter vdnb dc = $vdv
 alter vpd dc = $vdv
 alter ven dc = 0
 dc vhold 0.40 1.30 0.05
 let isb = maximum(abs(vhold#branch))*1e9
+let isb_lo = vhold#branch[0]*1e9
+let isb_mid = vhold#branch[10]*1e9
+let isb_hi = vhold#branch[18]*1e9
 echo "i_leak_pd_na = $&isb"
+echo "i_leak_pd_na_0v40 = $&isb_lo"
+echo "i_leak_pd_na_0v90 = $&isb_mid"
+echo "i_leak_pd_na_1v30 = $&isb_hi"
 op
 let psb = -vdd#branch*$vdv*1e6
 echo "power_standby_uw = $&psb"
