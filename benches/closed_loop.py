@@ -6,8 +6,9 @@
 
 model: every block measured through SIGNOFF_HEADER and SIGNOFF_NETLIST and
 written to SIGNOFF_DIR/params.txt; then model/loop.py over the bands judged,
-the RNM's cold start and relock, at tt the jitter estimate and the loop
-with the trim done at one temperature extreme and run at the other.
+the RNM's cold start and relock, and at tt the jitter estimate. The loop
+trimmed at one temperature extreme and run at the other is a bench of its
+own (benches/cross_temperature.py).
 
 loop: what the comparison presets (the locked band's curve and C_VTUNE, the
 pump and pfd, the filter), then the two-run form of the specification, since
@@ -20,7 +21,8 @@ bias block, pfd, pump and filter on transistors and the oscillator and
 dividers behavioural on the band's curve measured at the corner, which must
 settle within 5 ps. The RNM loop runs from each run's start (the same first
 error and the same oscillator frequency on the band's curve); agree_pct is
-its agreement with the transistor run. The locked band is the one nearest
+the worse of its agreement with the transistor run and with the settling
+run (both printed). The locked band is the one nearest
 4.000 GHz at V_CAL_M, found from three codes and a fit of the bank, then
 counted with its neighbours.
 
@@ -31,14 +33,11 @@ its first count, at V_CAL_A and V_CAL_B, where the trim counts, and at the
 midpoints, for their slope at lock. The other bands go to the parameter
 file at V_CAL_M alone (fm_B), where the RNM's band search reads them. C_VTUNE is measured in the bands
 judged only: the RNM reads it in the band it locks in and fails if that
-band has none. Across temperature only the bands judged at the corner and
-one each side are measured, on the three calibration levels. Each part's
-CPU is printed as cpu_PART_min.
+band has none. Each part's CPU is printed as cpu_PART_min.
 
 A block parameter that is measured but simply bad (the pump not matched
-within its wake window, the tank not started within its window, a
-cross-temperature tuning table that gives no lock point) does not stop the
-model bench: every figure that does not depend on it is still printed, each
+within its wake window, the tank not started within its window) does not
+stop the model bench: every figure that does not depend on it is still printed, each
 one that does is left out with the reason on stderr, and the bench exits 0
 if every simulation itself ran. An RNM cold start that finds no lock is
 printed the same way: coldstart_us is the search's end (a lower bound, said
@@ -83,7 +82,6 @@ TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
 ALIGN_CYCLES = 3            # FB edges from the release to the first compared one
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
 BEHAVIOURAL_STEP = 10e-12   # settling run: no oscillator to resolve, only the pfd and pump
-FB_EDGE_GAIN = 40.0         # behavioural FB: tanh(gain sin) gives edges of about 30 ps
 CURVE_POINTS = 121          # the band's spline, sampled for the behavioural oscillator
 T_SETTLE = 100e-9           # oscillator start and bias settling before RSTB rises
 SEARCH_FIT_CODES = (0, 16, 31)   # the bank fit that predicts the locked band
@@ -100,9 +98,6 @@ GRID_MARGIN = 0.1           # beyond vcal_a and vcal_b
 # point: the oscillator's frequency creeps up after a start with about 30 ns,
 # 0.86 MHz low at 90 ns and 0.10 MHz at 150 ns (doc/failures.md, tuning counts)
 JUDGED_START = 150e-9
-TEMP_COLD, TEMP_HOT = -40.0, 125.0
-TEMP_BANDS = 1              # bands each side of those judged at the corner; widened on demand
-TEMP_GROW = 2               # bands added at an edge where a pick sits on it
 
 # C_VTUNE deck: per band a settle, a VTUNE step up and one back down
 CV_START = 24e-9
@@ -114,7 +109,7 @@ CV_RAMP = 0.2e-9
 CV_SOURCE_OHM = 50.0
 BASELINE_SPAN = 1.5e-9
 PD_RELEASE = 1e-9
-START_LIMIT = 200e-9        # start-up run length
+START_LIMIT = 60e-9         # start-up run length: seven times the slowest start measured (8.1 ns, ss_hot)
 RUN_KICK = "Ikick in ip PULSE(0 2m 0.2n 20p 20p 60p 1)"
 START_NOISE = "Ikick in ip PULSE(0 0.1m 1.1n 20p 20p 60p 1n)"
 MIN_SWING = 0.3             # a tank below this has not started
@@ -533,8 +528,8 @@ def first_cycle_reaching(time, diff, level):
 # -----------------------------------------------------------------------------
 # div16 restart
 # -----------------------------------------------------------------------------
-def restart_latency(env, folder):
-    """2 GHz cycles from the RSTB release to FB's first rising edge (div16_tb.sp)."""
+def div16_deck(env):
+    """div16_tb.sp at 2.0 GHz on the corner's header and netlist."""
     with open(os.path.join(ROOT, "benches", "div16_tb.sp")) as handle:
         text = handle.read()
     swaps = [(".include header.spice", "\n".join(includes(env, coil=False))),
@@ -544,8 +539,47 @@ def restart_latency(env, folder):
         if text.count(old) != 1:
             raise BenchError(f"div16_tb.sp: expected one `{old}`")
         text = text.replace(old, new)
-    result = run(folder, text)
-    return echoed(result, ["latency_cycles_2000"])["latency_cycles_2000"]
+    return text
+
+
+def fb_edge(figures):
+    """FB's 10 to 90 % rise (s) from the div16 bench's figures at 2.0 GHz."""
+    if "fb_rise_ps_2000" not in figures:
+        raise BenchError("div16_tb.sp gave no fb_rise_ps_2000")
+    rise = float(figures["fb_rise_ps_2000"]) * 1e-12
+    if not 1e-12 < rise < 500e-12:
+        raise BenchError(f"div16_tb.sp: FB rise {rise * 1e12:g} ps is no edge")
+    return rise
+
+
+def div16_figures(env, folder):
+    """n_restart (2 GHz cycles from the RSTB release to FB's first rising edge),
+    the taps' delay and window and FB's rise, from one run of div16_tb.sp."""
+    figures = run(folder, div16_deck(env)).figures()
+    if "latency_cycles_2000" not in figures:
+        raise BenchError(f"{folder}: div16_tb.sp gave no latency_cycles_2000")
+    return {"n_restart": figures["latency_cycles_2000"], **tap_window(figures),
+            "fb_rise": fb_edge(figures)}
+
+
+TAP_FIGURES = ("state_first_change_ps_2000", "state_settled_ps_2000", "wrong_states_2000")
+
+
+def tap_window(figures, t_clk=1.0 / (N_DIV * F_REF / 2)):
+    """t_tap_delay (CLK rising edge to the first state-bit change) and t_taps
+    (first to last change) from the div16 bench's figures at 2.0 GHz."""
+    missing = [n for n in TAP_FIGURES if n not in figures]
+    if missing:
+        raise BenchError(f"div16_tb.sp gave no {', '.join(missing)}")
+    first, settled, wrong = (float(figures[n]) for n in TAP_FIGURES)
+    if not all(np.isfinite([first, settled, wrong])):
+        raise BenchError(f"div16_tb.sp: taps not finite: {first}, {settled}, {wrong}")
+    if wrong != 0:
+        raise BadValue(f"div16 read {wrong:g} wrong states, so its taps' window is bad")
+    if not 0.0 < first <= settled or (settled - first) * 1e-12 >= t_clk:
+        raise BenchError(f"div16_tb.sp: taps from {first} to {settled} ps are no window "
+                         f"within a {t_clk * 1e12:.0f} ps cycle")
+    return {"t_tap_delay": first * 1e-12, "t_taps": (settled - first) * 1e-12}
 
 
 # -----------------------------------------------------------------------------
@@ -565,21 +599,64 @@ def tuning_table(env, folder, codes, levels, start=TUNING_START):
 
 
 PUMP_NAMES = ("i_unit", *(f"icp_up_bit{k}" for k in range(5)),
-              *(f"icp_dn_bit{k}" for k in range(5)), "q_offset", "t_reset", "t_pfd")
+              *(f"icp_dn_bit{k}" for k in range(5)), "q_offset", "t_reset", "t_pfd",
+              "q_code", "k_pd", "ng")
+PUMP_CODE = 16              # the pump code where no lock point is known
 
 
-def pump_values(env, folder, v_out, standby=True):
-    """The pump's figures, with i_leak and t_wake when standby is asked for.
+def pump_values(env, folder, v_out, standby=True, code=PUMP_CODE, *, fb_rise):
+    """The pump's figures at one code, with i_leak and t_wake when standby is
+    asked for, and the detector's gain (k_pd and its curve), FB's edge rising
+    in fb_rise from 10 to 90 %.
 
     t_wake is None when the pump is not matched within its wake window.
     """
     measure = part("pump", "pump_figures" if standby else "lock_figures")
-    figures = measure(env, folder, v_out)
+    figures = measure(env, folder, v_out, code, fb_rise=fb_rise)
     names = PUMP_NAMES + (("i_leak", "t_wake") if standby else ())
     missing = [n for n in names if n not in figures]
     if missing:
         raise BenchError(f"the pump bench gave no {', '.join(missing)}")
-    return {n: None if figures[n] is None else float(figures[n]) for n in names}
+    curve = [f"g_{kind}_{k}" for kind in ("err", "q") for k in range(int(figures["ng"]))]
+    missing = [n for n in curve if figures.get(n) is None]
+    if missing:
+        raise BenchError(f"the pump bench gave no {', '.join(missing)}")
+    values = {n: None if figures[n] is None else float(figures[n]) for n in names + tuple(curve)}
+    values["q_code"], values["ng"] = int(figures["q_code"]), int(figures["ng"])
+    return values
+
+
+def print_gain(pump, cpu_s=None):
+    """k_pd and the charge beyond q_offset as a share of Icp at each error."""
+    icp = 0.5 * sum(pump[f"icp_{side}_bit{k}"] for side in ("up", "dn") for k in range(5)
+                    if (pump["q_code"] >> k) & 1)
+    print(f"pump_gain_code = {pump['q_code']}")
+    print(f"k_pd = {pump['k_pd']:.4f}")
+    for k in range(pump["ng"]):
+        error = pump[f"g_err_{k}"]
+        share = (pump[f"g_q_{k}"] - pump["q_offset"]) / (icp * error)
+        print(f"pump_share_{'p' if error > 0 else 'm'}{abs(error) * 1e12:.0f}ps = {share:.4f}")
+    if cpu_s is not None:
+        print(f"cpu_pump_detector_min = {cpu_s / 60:.2f}")
+
+
+def detector_cpu_s(folder):
+    """ngspice's analysis time of the pump's detector deck (zero error and gain), s."""
+    path = os.path.join(folder, "pump_detector", "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", handle.read())
+    except OSError as error:
+        raise BenchError(f"detector deck: {error}") from None
+    if not found:
+        raise BenchError(f"{path}: no analysis time")
+    return float(found[-1])
+
+
+def lock_point(curve, bias, k_target, target=F_TARGET):
+    """(VTUNE, code) where the calibration locks a band's curve at target."""
+    code, _, _ = bandlib.trim(curve, bias["vcal_a"], bias["vcal_b"], F_REF, k_target)
+    return curve.vtune_at(target), code
 
 
 # -----------------------------------------------------------------------------
@@ -655,12 +732,10 @@ def bench_model(env):
     for name in ("vcal_a", "vcal_m", "vcal_b"):
         print(f"{name} = {bias[name]:.4f}")
     cpu.mark("bias")
-    pump = pump_values(env, os.path.join(work, "pump"), bias["vcal_m"])
-    if pump["t_wake"] is None:
-        reason = "the pump is not matched within its wake window (pump_figures), so t_wake is bad"
-        left_out.update(coldstart_us=reason, relock_us=reason, relock_lol=reason)
-    cpu.mark("pump")
-    pump["n_restart"] = restart_latency(env, os.path.join(work, "div16"))
+    pump = {}                   # the pump's own figures follow the tuning: see below
+    pump.update(div16_figures(env, os.path.join(work, "div16")))
+    fb_rise = pump.pop("fb_rise")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.2f}")
     cpu.mark("div16")
     filt = filter_values(env, os.path.join(work, "filter"))
     cpu.mark("filter")
@@ -685,11 +760,28 @@ def bench_model(env):
                                          sorted(set(judged) | {start_band}),
                                          bias["vcal_m"], start_band)
     cpu.mark("c_vtune")
+
+    # the pump and detector at the lock point of the band that the cold start
+    # locks in (4.000 GHz), at the code the trim sets for it
+    if start_band not in fine:
+        raise BenchError(f"start band {start_band} is not among the bands judged {judged}")
+    v_lock, lock_code = lock_point(bandlib.Curve(fine_levels, fine[start_band], start_band),
+                                   bias, k_target)
+    print(f"pump_v_lock = {v_lock:.4f}")
+    measured = pump_values(env, os.path.join(work, "pump"), v_lock, code=lock_code,
+                           fb_rise=fb_rise)
+    detector_s = detector_cpu_s(os.path.join(work, "pump"))
+    pump.update(measured)
+    if pump["t_wake"] is None:
+        reason = "the pump is not matched within its wake window (pump_figures), so t_wake is bad"
+        left_out.update(coldstart_us=reason, relock_us=reason, relock_lol=reason)
+    print_gain(pump, detector_s)
+    cpu.mark("pump")
     values = corner_params(env, bias, levels, table, filt, cv, r_feed, pump)
     values.update(paramlib.table_values(fine_levels, fine, fine=True))
     values.update(paramlib.mid_values({b: f[0] for b, f in at_m.items() if b not in judged}))
     for name in ("r1", "c1", "c2", "r3", "c3", "r_feed", "i_unit", "n_restart",
-                 "q_offset", "t_reset", "t_pfd", "i_leak", "t_wake"):
+                 "q_offset", "t_reset", "t_pfd", "i_leak", "t_wake", "t_tap_delay", "t_taps"):
         if values[name] is not None:
             print(f"{name} = {values[name]:.5g}")
     print(f"tank_swing_v = {amplitude:.4f}")
@@ -720,6 +812,7 @@ def bench_model(env):
         "(benches/closed_loop.py --bench model) on transistors, schematic netlists",
         *([f"left out as measured bad: {', '.join(bad)}"] if bad else [])])
     values = paramlib.read(params_path, [n for n in paramlib.SCALARS if n not in bad])
+    paramlib.gain_curve(values)
 
     # RNM runs, unless a parameter they read is bad
     if "coldstart_us" not in left_out:
@@ -749,15 +842,6 @@ def bench_model(env):
             raise BenchError("rj_estimate gave no rj_ps")
         print_figure("rj_ps", float(estimate["rj_ps"]), 4)
         cpu.mark("noise")
-        # the trim at one temperature extreme, the loop at the other; a table
-        # that cannot give a band's lock point (its grid holds only the three
-        # calibration levels) leaves these figures out, as a bad parameter does
-        try:
-            cross_temperature(env, work, judged, k_target, values, bias, cpu)
-        except (waves.MeasureError, bandlib.BandError) as error:
-            reason = f"the cross-temperature tuning table gave no lock point: {error}"
-            left_out.update(bw_xtemp_min_mhz=reason, bw_xtemp_max_mhz=reason,
-                            pm_xtemp_min_deg=reason)
 
     cpu.report()
     print(f"cpu_minutes = {cpu_minutes(started):.2f}")
@@ -776,18 +860,6 @@ def merged(levels, freqs, more_levels, more_freqs):
     return [found[v] for v in sorted(found)]
 
 
-def wide_grid_for(levels):
-    """The grid of a band run at the other extreme: the pump's range and the calibration levels.
-
-    A loop trimmed at one extreme follows the tank's drift with VTUNE, so at
-    the other its lock point may lie anywhere in the pump's matched range
-    (loop.py VTUNE_RANGE); the midpoints keep the spline's slope close.
-    """
-    a, m, b = grid_for(levels)
-    low, high = looplib.VTUNE_RANGE
-    return [low, (low + a) / 2, a, m, b, (b + high) / 2, high]
-
-
 def picked_bands(search, vcal_m):
     """The bands that the band search picks for the targets, from V_CAL_M.
 
@@ -795,119 +867,6 @@ def picked_bands(search, vcal_m):
     """
     points, _ = bandlib.targets(search, vcal_m)
     return sorted({bandlib.pick_band(search, vcal_m, t) for t in points})
-
-
-def table_curves(levels, table):
-    return {b: bandlib.Curve(levels, table[b], b) for b in table}
-
-
-def band_shift(env, folder, values, bias, t_bias, judged):
-    """Bands by which the picks move from the corner to env's temperature.
-
-    One band counted at env's V_CAL_M, against its frequency at the corner's;
-    the band step is the corner's mean between adjacent bands at V_CAL_M.
-    The frequency falls as the band code rises.
-    """
-    probe = judged[len(judged) // 2]
-    here = tuning_table(env, folder, [probe], [t_bias["vcal_m"]])[probe][0]
-    levels = paramlib.grid(values)
-    at_m = [bandlib.Curve(levels, paramlib.curve(values, b), b).frequency(bias["vcal_m"])
-            for b in judged]
-    step = float(np.mean([a - b for a, b in zip(at_m, at_m[1:])]))
-    if step <= 0:
-        raise BenchError(f"bands {judged} do not fall in frequency with the code at V_CAL_M")
-    return int(round((here - at_m[len(judged) // 2]) / step))
-
-
-def cross_temperature(env, work, judged, k_target, values, bias, cpu):
-    """bw and margin at each extreme with the band and code trimmed at the other.
-
-    At each extreme: the bias levels and unit current, the filter, and the
-    bands that the band search picks there, counted on the three calibration
-    levels. The range of bands counted starts from those judged at the
-    corner, moved by the drift of one band counted first, and is widened
-    while a pick sits on its edge (so that no nearer band is left
-    uncounted). Then, at each extreme, the bands picked at the other one are
-    counted on the wide grid (the pump's matched range), where the loop
-    trimmed there has to hold them, with their C_VTUNE.
-    """
-    ratio = {}
-    sets = {}
-    for temp in (TEMP_COLD, TEMP_HOT):
-        hot_env = at_temperature(env, temp)
-        folder = hot_env["SIGNOFF_DIR"]
-        t_bias = bias_levels(hot_env, os.path.join(folder, "bias"))
-        t_levels = grid_for(t_bias)
-        shift = band_shift(hot_env, os.path.join(folder, "tuning_probe"), values, bias, t_bias,
-                           judged)
-        print(f"band shift at {temp:g} C: {shift:+d}")
-        low = min(31, max(0, min(judged) + shift - TEMP_BANDS))
-        high = max(low, min(31, max(judged) + shift + TEMP_BANDS))
-        table = {}
-        while True:
-            todo = [c for c in range(low, high + 1) if c not in table]
-            table.update(tuning_table(hot_env, os.path.join(folder, f"tuning_{low}_{high}"),
-                                      todo, t_levels))
-            picks = picked_bands(table_curves(t_levels, table), t_bias["vcal_m"])
-            grow_low = min(picks) == low and low > 0
-            grow_high = max(picks) == high and high < 31
-            if not (grow_low or grow_high):
-                break
-            low = max(0, low - TEMP_GROW) if grow_low else low
-            high = min(31, high + TEMP_GROW) if grow_high else high
-        print(f"bands picked at {temp:g} C: {' '.join(str(b) for b in picks)}")
-        filt = filter_values(hot_env, os.path.join(folder, "filter"))
-        ratio[temp] = t_bias["i_bias_cp"] / bias["i_bias_cp"]
-        sets[temp] = (hot_env, t_bias, t_levels, table, filt, picks)
-    cpu.mark("xtemp_tuning")
-    params = {}
-    for temp, (hot_env, t_bias, t_levels, table, filt, _) in sets.items():
-        folder = hot_env["SIGNOFF_DIR"]
-        # the bands trimmed at the other extreme, on the pump's whole range here
-        other = sets[TEMP_HOT if temp == TEMP_COLD else TEMP_COLD][5]
-        todo = [c for c in other if c not in table]
-        if todo:
-            table.update(tuning_table(hot_env, os.path.join(folder, "tuning_other"), todo,
-                                      t_levels))
-        wide_levels = wide_grid_for(t_bias)
-        wide = tuning_table(hot_env, os.path.join(folder, "tuning_wide"), other,
-                            [v for v in wide_levels if v not in t_levels])
-        wide = {b: merged(t_levels, table[b], wide_levels, wide[b]) for b in other}
-        cpu.mark("xtemp_wide")
-        cv, r_feed, _ = qvco_figures(hot_env, os.path.join(folder, "qvco"), other,
-                                        t_bias["vcal_m"], other[len(other) // 2])
-        cpu.mark("xtemp_c_vtune")
-        # the pump mirrors the bias block's icp output: the bit currents scale with it
-        pump = {name: values[name] * ratio[temp] for name in
-                ["i_unit", *(f"icp_up_bit{k}" for k in range(5)),
-                 *(f"icp_dn_bit{k}" for k in range(5))]}
-        for name in ("q_offset", "t_reset", "t_pfd"):
-            pump[name] = values[name]
-        t_values = corner_params(hot_env, t_bias, t_levels, table, filt, cv, r_feed, pump)
-        t_values.update(paramlib.table_values(wide_levels, wide, fine=True))
-        path = os.path.join(work, f"params_{'cold' if temp < 0 else 'hot'}.txt")
-        paramlib.write(path, t_values, comments=[
-            f"Posqua model parameters at {temp:g} C, corner {env['SIGNOFF_CORNER']} process and supply,",
-            "for the loop across temperature (model bench); pump currents scaled by the bias;",
-            "the finer grid and C_VTUNE: the bands picked at the other extreme, over the pump's range"])
-        params[temp] = paramlib.read(path, paramlib.LOOP + ("vcal_a", "vcal_m", "vcal_b"))
-        print(f"i_unit_ratio_{'cold' if temp < 0 else 'hot'} = {ratio[temp]:.4f}")
-    points = []
-    for trimmed, running in ((TEMP_COLD, TEMP_HOT), (TEMP_HOT, TEMP_COLD)):
-        rows = looplib.cross_temperature(params[trimmed], params[running], k_target)
-        name = f"trimmed_{'cold' if trimmed < 0 else 'hot'}"
-        print(f"trimmed at {trimmed:g} C, run at {running:g} C")
-        print(looplib.table(rows))
-        # a lock point outside the pump's range: the loop holds the band only
-        # until VTUNE reaches the range's end, where its row is judged (an
-        # estimate: the end's slope and the extreme's other parameters); past
-        # it the count shows loss of lock and the logic calibrates again
-        print_figure(f"xtemp_{name}_targets", len(rows))
-        print_figure(f"xtemp_{name}_at_range_end", sum(1 for r in rows if not r["held"]))
-        points += rows
-    print_figure("bw_xtemp_min_mhz", min(r["fc"] for r in points) / 1e6)
-    print_figure("bw_xtemp_max_mhz", max(r["fc"] for r in points) / 1e6)
-    print_figure("pm_xtemp_min_deg", min(r["pm"] for r in points))
 
 
 def cpu_minutes(started):
@@ -982,7 +941,10 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
 
     lines.append("* the synthesizer, mixer switch gates on its outputs")
     lines.append("Xtop vdd vss ref pd_n pd en rstb cal cs1 cs0 b4 b3 b2 b1 b0 c4 c3 c2 c1 c0")
-    lines.append("+ lo_i lo_ib lo_q lo_qb fb lockwin s3 s2 s1 s0 vtune posqua_top")
+    lines.append("+ lo_i lo_ib lo_q lo_qb fb lockwin s3 s2 s1 s0 vtune")
+    lines.append("+ gate gate2 k3 k2 k1 k0 posqua_top")
+    lines.append("* count gate idle low, as between counts")
+    lines.append("Rgate gate vss 1k")
     for out in ("lo_i", "lo_ib", "lo_q", "lo_qb"):
         lines.append(f"Cmix_{out} {out} vss 30f")
 
@@ -1042,6 +1004,7 @@ def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
     return {
         "f_osc": (span.size - 1) / (span[-1] - span[0]),
         "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
+        "fb_rise": waves.first_rise(t, v["fb"], 0.1 * vdd, 0.9 * vdd, t_rstb),
     }
 
 
@@ -1121,6 +1084,14 @@ def agreement(transistor, model):
                  / abs(transistor[0])), compared
 
 
+def worse_agreement(*parts):
+    """The largest of the agreement figures (%); refuses none or a non-finite one."""
+    parts = [float(p) for p in parts]
+    if not parts or not all(np.isfinite(parts)) or min(parts) < 0:
+        raise BenchError(f"agreement figures not finite and positive: {parts}")
+    return max(parts)
+
+
 def read_step(path):
     rows = []
     with open(path) as handle:
@@ -1153,9 +1124,23 @@ def bench_loop(env):
     kvco = curve.slope(v_lock)
     cv, r_feed, _ = qvco_figures(env, os.path.join(work, "qvco"), [band], v_lock, band)
     filt = filter_values(env, os.path.join(work, "filter"))
-    pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False)
+
+    # one pre-run, pump idle, divider released once the oscillator has settled:
+    # the top level's frequency at the band curve's lock voltage gives the
+    # offset of the whole top level from the tuning bench, which moves the
+    # preset along the curve's own shape; its first FB edge is the edge that
+    # the pump decks and the settling run give their behavioural FB
+    t_rstb = T_SETTLE
+    pre = prerun(env, band, pump, v_lock, t_rstb, vdd, "prerun")
+    print(f"fb_rise_ps = {pre['fb_rise'] * 1e12:.2f}")
+
+    # the pump at the lock point and the trimmed code, as the loop runs it
+    pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False, code=pump,
+                               fb_rise=pre["fb_rise"])
+    print_gain(pump_figures, detector_cpu_s(os.path.join(work, "pump")))
     loop_values = {"f_ref": F_REF, "n_div": N_DIV, "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"])}
     loop_values.update({n: pump_figures[n] for n in paramlib.LOOP if n in pump_figures})
+    loop_values.update(paramlib.gain_values(pump_figures))
     loop_values.update(filt)
     loop_values["r_feed"] = r_feed
     loop_values.update(paramlib.table_values(levels, table))
@@ -1164,7 +1149,7 @@ def bench_loop(env):
     paramlib.write(params_path, loop_values, comments=[
         f"Posqua loop parameters of band {band}, corner {env['SIGNOFF_CORNER']}, measured by",
         "the loop bench (benches/closed_loop.py --bench loop) on transistors, schematic netlists"])
-    paramlib.read(params_path, paramlib.LOOP)
+    paramlib.gain_curve(paramlib.read(params_path, paramlib.LOOP))
     up, dn = paramlib.bit_currents(loop_values)
     icp = bandlib.pump_current(pump, up, dn)
     report.update(vcal=bias, band=band, v_lock=v_lock, kvco_mhz_per_v=kvco / 1e6,
@@ -1176,12 +1161,6 @@ def bench_loop(env):
     print(f"icp_ma = {icp * 1e3:.4f}")
     print(f"c_vtune_pf = {cv[band] * 1e12:.4f}")
 
-    # one pre-run, pump idle, divider released once the oscillator has settled:
-    # the top level's frequency at the band curve's lock voltage gives the
-    # offset of the whole top level from the tuning bench, which moves the
-    # preset along the curve's own shape
-    t_rstb = T_SETTLE
-    pre = prerun(env, band, pump, v_lock, t_rstb, vdd, "prerun")
     offset_hz = pre["f_osc"] - curve.frequency(v_lock)
     report["prerun"] = {"v_lock": v_lock, "f_osc": pre["f_osc"], "offset_hz": offset_hz}
     print(f"prerun_f_osc_ghz = {pre['f_osc'] / 1e9:.5f}")
@@ -1238,7 +1217,7 @@ def bench_loop(env):
     # oscillator and dividers behavioural on the band's measured curve, from
     # the same lock voltage on that curve and a REF edge 50 ps early
     text = settling_deck(env, curve=curve, pump=pump, vtune=v_lock, cv=cv[band], r_feed=r_feed,
-                         cycles=CLOSED_CYCLES)
+                         cycles=CLOSED_CYCLES, fb_rise=pre["fb_rise"])
     folder = os.path.join(work, "settling")
     settling = run_timed(folder, text)
     ts, vs = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["ref", "fb", "vtune"])
@@ -1258,15 +1237,19 @@ def bench_loop(env):
     # oscillator frequency on the band's curve
     model_err = rnm_step(work, params_path, band, pump, v_lock, float(error[0]), error.size,
                          "rnm_step.txt")
-    agree, compared = agreement(error, model_err)
+    agree_transistors, compared = agreement(error, model_err)
     model_settling = rnm_step(work, params_path, band, pump, v_lock, float(s_error[0]),
                               s_error.size, "rnm_step_settling.txt")
     agree_settling, _ = agreement(s_error, model_settling)
+    # the row judges the worse of the two runs: the ten transistor cycles
+    # show the proportional path only, the settling run the whole step
+    agree = worse_agreement(agree_transistors, agree_settling)
 
     report.update(error_ps=[e * 1e12 for e in error], counts=counts, right_count=right_count,
                   right_sign=right_sign, vtune_move_mv=(v_last - v_first) * 1e3,
                   settling_error_ps=[e * 1e12 for e in s_error], settled=settled,
-                  agree_pct=agree, compared_cycles=compared,
+                  agree_pct=agree, agree_transistors_pct=agree_transistors,
+                  compared_cycles=compared,
                   model_error_ps=[e * 1e12 for e in model_err],
                   model_settling_error_ps=[e * 1e12 for e in model_settling],
                   agree_settling_pct=agree_settling, locked=locked,
@@ -1291,8 +1274,9 @@ def bench_loop(env):
     print(f"settled = {settled}")
     print(f"locked = {locked}")
     print(f"compared_cycles = {compared}")
-    print(f"agree_pct = {agree:.1f}")
+    print(f"agree_transistors_pct = {agree_transistors:.1f}")
     print(f"agree_settling_pct = {agree_settling:.1f}")
+    print(f"agree_pct = {agree:.1f}")
     print(f"power_mw = {power:.3f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"standby_mw = {standby:.4f}")
@@ -1334,7 +1318,7 @@ def curve_table(curve, points=CURVE_POINTS):
     return [(float(x), curve.frequency(float(x)) / N_DIV - F_REF) for x in v]
 
 
-def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles):
+def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles, fb_rise):
     """The settling run of the two-run form.
 
     The bias block, pfd, pump and filter are the transistor netlists, wired as
@@ -1343,7 +1327,8 @@ def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles):
     VTUNE, and the FB phase in cycles integrated on a 1 nF node from the
     band's measured curve, FB = f_osc/32 less f_ref, so that the node holds
     the phase against REF's frequency, not a growing count. FB's edges are
-    tanh(40 sin) of that phase, about 30 ps, through 100 ohm; they rise when
+    tanh(g sin) of that phase, rising in fb_rise from 10 to 90 % (the
+    transistor FB of the pre-run), through 100 ohm; they rise when
     f_ref t + phase passes an integer, which puts FB's first compared edge at
     24 ns and REF's 50 ps before it.
     """
@@ -1387,7 +1372,7 @@ def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles):
         f"Cvar  vvar vss {cv:.6g}",
         "Bph   vss ph I = 1e-9 * pwl(v(vvar), " + ", ".join(f"{x:.6f},{y:.6f}" for x, y in pairs) + ")",
         "Cph   ph vss 1n",
-        f"Bfb   fb_s vss V = {vdd / 2:.4f} * (1 + tanh({FB_EDGE_GAIN:g} * sin(2 * pi * "
+        f"Bfb   fb_s vss V = {vdd / 2:.4f} * (1 + tanh({part('pump', 'edge_gain')(fb_rise):.6g} * sin(2 * pi * "
         f"({F_REF:.6e} * time + v(ph)))))",
         "Rfb   fb_s fb 100",
         f".ic v(vtune)={vtune:.5f} v(vvar)={vtune:.5f} v(ph)=0",

@@ -15,7 +15,8 @@ pick, those bands counted at V_CAL_M (widened while a pick sits on the
 edge of the range), and the bands picked counted at V_CAL_A and V_CAL_B,
 where the trim counts. At the run's temperature: the bias levels, the
 bands picked counted over the pump's whole range (wide grid), their
-C_VTUNE and feed resistance, the filter and the pump. A band whose lock
+C_VTUNE and feed resistance, the filter, FB's edge (div16 bench) and the
+pump with its detector gain at the middle target's code and lock point. A band whose lock
 point lies outside the pump's range is judged at the range's end
 (model/loop.py cross_temperature).
 
@@ -133,8 +134,26 @@ def trim_side(env, work, cpu):
     return values, picks
 
 
-def run_side(env, work, picks, cpu):
-    """The picked bands, filter and pump at env's temperature: the running parameter set."""
+def pump_point(trim_values, wide_levels, wide, k_target):
+    """(OUT voltage, code) of the middle target: its code as trimmed, its
+    lock VTUNE here on the band's wide curve, held to the pump's range."""
+    search = looplib.search_bands(trim_values)
+    rows = bandlib.judged(search, trim_values["vcal_a"], trim_values["vcal_m"],
+                          trim_values["vcal_b"], trim_values["f_ref"], k_target)
+    row = rows[len(rows) // 2]
+    curve = bandlib.Curve(wide_levels, wide[row["band"]], row["band"])
+    low, high = looplib.VTUNE_RANGE
+    if curve.frequency(low) <= row["target"] <= curve.frequency(high):
+        return curve.vtune_at(row["target"]), row["code"]
+    return (low if row["target"] < curve.frequency(low) else high), row["code"]
+
+
+def run_side(env, work, picks, trim_values, k_target, cpu):
+    """The picked bands, filter and pump at env's temperature: the running parameter set.
+
+    The pump is measured at the middle target's code and lock point, with
+    FB's edge from the div16 bench at this temperature.
+    """
     bias = cl.bias_levels(env, os.path.join(work, "bias"))
     wide_levels = wide_grid_for(bias)
     wide = cl.tuning_table(env, os.path.join(work, "tuning_wide"), picks, wide_levels)
@@ -143,7 +162,13 @@ def run_side(env, work, picks, cpu):
                                     picks[len(picks) // 2])
     cpu.mark("run_c_vtune")
     filt = cl.filter_values(env, os.path.join(work, "filter"))
-    pump = cl.pump_values(env, os.path.join(work, "pump"), bias["vcal_m"], standby=False)
+    fb_rise = cl.div16_figures(env, os.path.join(work, "div16"))["fb_rise"]
+    v_out, code = pump_point(trim_values, wide_levels, wide, k_target)
+    print(f"pump_v_out = {v_out:.4f}")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.2f}")
+    pump = cl.pump_values(env, os.path.join(work, "pump"), v_out, standby=False, code=code,
+                          fb_rise=fb_rise)
+    cl.print_gain(pump)
     cpu.mark("run_pump")
     return cl.corner_params(env, bias, wide_levels, wide, filt, cv, r_feed, pump)
 
@@ -164,7 +189,7 @@ def bench(env):
         f"Posqua band search and trim at {trimmed:g} C, corner {env['SIGNOFF_CORNER']} "
         "process and supply (benches/cross_temperature.py)",
         "the bands picked on the calibration levels, the others counted at V_CAL_M (fm_B)"])
-    run_values = run_side(env, os.path.join(work, "run"), picks, cpu)
+    run_values = run_side(env, os.path.join(work, "run"), picks, trim_values, k_target, cpu)
     run_path = os.path.join(work, "params_run.txt")
     paramlib.write(run_path, run_values, comments=[
         f"Posqua loop at {running:g} C, corner {env['SIGNOFF_CORNER']} process and supply "

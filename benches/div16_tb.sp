@@ -35,12 +35,16 @@ Crst_w   rstb     0   5f
 Vclkin   clk      clk_dut 0
 Xdut     vdd_div 0 clk_dut rstb s3 s2 s1 s0 out div16
 
-* next stages: pfd FB input 5 fF plus 10 fF wire, counter logic 3 fF a bit
+* next stages: pfd FB input 5 fF plus 10 fF wire; cap16 on CLK and S3..S0,
+* as in posqua_top, its gate idle low and its outputs on the logic's 3 fF
 Cout     out      0   15f
-Cs3      s3       0   3f
-Cs2      s2       0   3f
-Cs1      s1       0   3f
-Cs0      s0       0   3f
+Rgate    gate     0   1k
+Xcap     vdd_div 0 clk_dut gate s3 s2 s1 s0 gate2 k3 k2 k1 k0 cap16
+Cgate2   gate2    0   8f
+Ck3      k3       0   3f
+Ck2      k2       0   3f
+Ck1      k1       0   3f
+Ck0      k0       0   3f
 
 .control
 set num_threads=1
@@ -192,6 +196,14 @@ foreach fmhz 2000 500 3000
   let idd_ua = idd * 1e6
   let p_uw = pwr * 1e6
   let pdrv_uw = pdrv * 1e6
+
+  * OUT's second rising edge after release, 10 to 90 %: the FB edge that
+  * the pfd sees, which sets the behavioural FB of the pump and loop decks
+  let v10 = 0.2 * vh
+  let v90 = 1.8 * vh
+  let fb_rise = -1
+  meas tran fb_rise trig v(out) val=$&v10 rise=2 targ v(out) val=$&v90 rise=2
+  let fb_rise_ps = fb_rise * 1e12
   echo "fout_mhz_$fmhz = $&fout_mhz"
   echo "ratio_$fmhz = $&ratio"
   echo "out_edges_$fmhz = $&n_out"
@@ -209,6 +221,7 @@ foreach fmhz 2000 500 3000
   echo "power_uw_$fmhz = $&p_uw"
   echo "clock_driver_uw_$fmhz = $&pdrv_uw"
   echo "clk_input_ff_$fmhz = $&cin_ff"
+  echo "fb_rise_ps_$fmhz = $&fb_rise_ps"
 end
 
 * reset release phase at 2.0 GHz: RSTB swept across one cycle in ten steps,

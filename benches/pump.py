@@ -4,24 +4,38 @@
 # -----------------------------------------------------------------------------
 """Pump and detector measurements at one corner, on transistors.
 
-pump_figures(env, work, v_out) is what the model bench calls: env holds the
-SIGNOFF_* variables (HEADER, NETLIST with every cell, VDD, TEMP, CORNER),
-work is a folder of the caller's, v_out the OUT voltage (vcal_m). It returns
+pump_figures(env, work, v_out, code) is what the model bench calls: env
+holds the SIGNOFF_* variables (HEADER, NETLIST with every cell, VDD, TEMP,
+CORNER), work is a folder of the caller's, v_out the OUT voltage and code
+the pump code (the locked band's lock point and trimmed code). It returns
 the parameter file's pump and detector entries:
 
     i_unit                      mean of UP and DN for one unit (A)
     icp_up_bit0..4, _dn_        each DAC bit alone at OUT = v_out (A)
     q_offset                    net charge into the filter a REF cycle at
-                                zero phase error, pfd driving the pump,
-                                the filter free on OUT from v_out (C)
+                                zero phase error, pfd driving the pump at
+                                code, the filter free on OUT from v_out (C)
+    q_code                      that code
+    ng, g_err_K, g_q_K          the detector's gain on the same filter: each
+                                phase error (s, ascending; FB late is
+                                positive, REF leads and UP is the wider
+                                pulse) and the net charge of the last of
+                                GAIN_DWELL cycles held at it (C)
+    k_pd                        small-signal gain as a share of Icp: the
+                                charge beyond q_offset over Icp x error,
+                                central difference over the smallest error
+                                of each sign; Icp is the code's bit sum
     t_reset, t_pfd              UP and DN overlap; REF edge to UP (s)
     i_leak                      VTUNE current in standby, positive up (A)
     t_wake                      PD release, after 100 us of standby, to
                                 the first REF cycle from which every net
                                 charge stays within 2 fC of q_offset (s)
 
+lock_figures(env, work, v_out, code) gives all but i_leak and t_wake (the
+loop bench). The zero-error cycles and the errors share one transient.
+
 As a command, `pump.py --corner NAME` runs the same at a kit_header corner
-in build/pump/NAME and prints the figures.
+in build/pump/NAME (or --out) and prints the figures.
 """
 
 import argparse
@@ -38,8 +52,10 @@ from spice import SpiceError, run  # noqa: E402
 import waves  # noqa: E402
 
 T_REF = 8e-9
+F_REF = 1.0 / T_REF
 REF_FIRST = 2e-9
-EDGE = 40e-12
+REF_EDGE = 50e-12          # the loop bench's REF source
+FB_RISE_PS = 40.0          # command only: FB's 10 to 90 % rise where none is given (div16 bench, tt)
 CODE = 16                  # the code at which q_offset is taken
 DETECTOR_CYCLES = 10       # REF cycles; the last is measured, the one before checks it
 WAKE_CYCLES = 44           # REF cycles after PD release: 352 ns, 1.5 times the longest wake measured (232 ns, ss_hot)
@@ -48,9 +64,21 @@ WAKE_RELEASE = 1e-9       # PD release in the wake deck
 HELD = ("xcp.vbp", "xcp.x", "xcp.dump")   # pump nodes echoed at the end of standby
 Q_WAKE = 2e-15             # net charge a cycle that counts as matched
 Q_SETTLED = 1e-15          # last two detector cycles agree within this
+# the detector's gain: errors in ps, each held for GAIN_DWELL REF cycles after
+# GAIN_SETTLE cycles at zero error; the lock's static error is under 5 ps and a
+# phase step of 50 ps is the loop bench's, so the smallest errors set k_pd
+GAIN_ERRORS = (10e-12, -10e-12, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
+GAIN_SETTLE = 8
+GAIN_DWELL = 2
 KEYS = (["i_unit"] + [f"icp_up_bit{k}" for k in range(5)]
         + [f"icp_dn_bit{k}" for k in range(5)]
-        + ["q_offset", "t_reset", "t_pfd", "i_leak", "t_wake"])
+        + ["q_offset", "q_code", "k_pd", "t_reset", "t_pfd", "i_leak", "t_wake"])
+
+
+def gain_keys(figures):
+    """ng and the curve's names of a measurement that holds ng points."""
+    count = int(figures["ng"])
+    return ["ng"] + [f"g_err_{k}" for k in range(count)] + [f"g_q_{k}" for k in range(count)]
 
 
 class PumpError(RuntimeError):
@@ -102,6 +130,63 @@ def settle_time(charges, starts, origin, reference=0.0, limit=Q_WAKE):
     if last == charges.size - 1:
         return None
     return starts[last + 1] - origin
+
+
+def gain_schedule(errors=GAIN_ERRORS, settle=GAIN_SETTLE, dwell=GAIN_DWELL):
+    """FB's delay behind REF in each REF cycle of the gain deck (s)."""
+    if settle < 2 or dwell < 1 or not errors:
+        raise PumpError("the gain deck needs two settling cycles, a dwell and errors")
+    if any(e == 0 or not math.isfinite(e) for e in errors):
+        raise PumpError(f"gain errors must be finite and not zero: {errors}")
+    schedule = [0.0] * settle
+    for error in errors:
+        schedule += [float(error)] * dwell
+    return schedule
+
+
+def gain_from_charges(charges, schedule, icp, settled=Q_SETTLED):
+    """q_offset, the curve and k_pd from the cycle charges of the detector deck.
+
+    charges[k] is the net charge of REF cycle k, schedule[k] its error.
+    q_offset is the last zero-error cycle's charge, which must agree with the one
+    before within settled; each error's charge is its last cycle's.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.size != len(schedule) or not np.all(np.isfinite(charges)):
+        raise PumpError(f"{charges.size} cycle charges for {len(schedule)} cycles, or not finite")
+    if not math.isfinite(icp) or icp <= 0:
+        raise PumpError(f"pump current {icp} not positive")
+    zeros = [k for k, e in enumerate(schedule) if e == 0]
+    last_zero = max(zeros, default=-1)
+    if len(zeros) < 2 or zeros[-2:] != [last_zero - 1, last_zero]:
+        raise PumpError("the gain deck needs two zero-error cycles in a row before the errors")
+    if abs(charges[last_zero] - charges[last_zero - 1]) > settled:
+        raise PumpError(f"net charge at zero error still moving: {charges[last_zero - 1] * 1e15:.2f} "
+                        f"then {charges[last_zero] * 1e15:.2f} fC")
+    q_lock = float(charges[last_zero])
+    held = {}
+    for k, error in enumerate(schedule):
+        if error != 0:
+            held[error] = float(charges[k])
+    errors = sorted(held)
+    if not any(e > 0 for e in errors) or not any(e < 0 for e in errors):
+        raise PumpError("the gain needs errors of both signs")
+    e_up, e_dn = min(e for e in errors if e > 0), max(e for e in errors if e < 0)
+    k_pd = (held[e_up] - held[e_dn]) / (icp * (e_up - e_dn))
+    if not k_pd > 0:
+        raise PumpError(f"the charge does not rise with the error: k_pd {k_pd:.3f}")
+    out = {"q_offset": q_lock, "k_pd": float(k_pd), "ng": len(errors)}
+    for k, error in enumerate(errors):
+        out[f"g_err_{k}"] = error
+        out[f"g_q_{k}"] = held[error]
+    return out
+
+
+def shares(figures, icp):
+    """{error: charge beyond q_offset per Icp x error} of a gain measurement."""
+    count = int(figures["ng"])
+    return {figures[f"g_err_{k}"]: (figures[f"g_q_{k}"] - figures["q_offset"])
+            / (icp * figures[f"g_err_{k}"]) for k in range(count)}
 
 
 # -----------------------------------------------------------------------------
@@ -162,14 +247,42 @@ def currents_deck(env, v_out):
     return "\n".join(lines) + "\n"
 
 
-def detector_deck(env, v_out, code=CODE, held=None):
+def delay_source(start, delays):
+    """FB's delay behind REF in REF cycles, a PWL that steps while FB is low.
+
+    Each cycle's delay takes hold a quarter cycle before its edge, where the
+    behavioural FB sits at its low rail, over a 100 ps ramp.
+    """
+    points = [f"0 {F_REF * delays[0]:.9e}"]
+    for k in range(1, len(delays)):
+        t = start + k * T_REF - T_REF / 4
+        points += [f"{t:.9e} {F_REF * delays[k - 1]:.9e}",
+                   f"{t + 100e-12:.9e} {F_REF * delays[k]:.9e}"]
+    lines = [f"Vdly dly 0 PWL({points[0]}"]
+    lines += [f"+ {' '.join(points[k:k + 4])}" for k in range(1, len(points), 4)]
+    lines[-1] += ")"
+    return lines
+
+
+def edge_gain(fb_rise):
+    """Gain g of the behavioural FB, tanh(g sin) of the phase, whose 10 to 90 % rise is fb_rise.
+
+    Near the edge tanh(g 2 pi f t) runs from -0.8 to 0.8 in 2 atanh(0.8) / (g 2 pi f).
+    """
+    if not 0 < fb_rise < T_REF / 20:
+        raise PumpError(f"FB rise {fb_rise} s is no edge of a {T_REF * 1e9:g} ns cycle")
+    return 2 * math.atanh(0.8) / (2 * math.pi * F_REF * fb_rise)
+
+
+def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise):
     """The pfd driving the pump at zero phase error, the filter on OUT from v_out.
 
     With held (node voltages at the end of standby), the pump starts in
     standby from those voltages, PD falls at 1 ns and EN and the clocks
-    start with it: the wake.
+    start with it: the wake. FB's edge rises in fb_rise from 10 to 90 %.
     """
     vdd = float(env["SIGNOFF_VDD"])
+    gain = edge_gain(fb_rise)
     lines = _head(env, "pump and detector" + (", wake" if held else ""))
     if held:
         start = WAKE_RELEASE + REF_FIRST
@@ -184,18 +297,31 @@ def detector_deck(env, v_out, code=CODE, held=None):
         ] + [".ic " + " ".join(ic[k:k + 6]) for k in range(0, len(ic), 6)]
     else:
         start = REF_FIRST
-        stop = start + DETECTOR_CYCLES * T_REF
+        cycles = DETECTOR_CYCLES if delays is None else len(delays)
+        # the last cycle's window closes 3/4 of a REF cycle after its edge
+        stop = start + (cycles - 0.25 + 0.1) * T_REF
         lines += ["Vpd  pd_s 0 0", f"Ven  en_s 0 {vdd}"]
+    if delays is None:
+        delays = [0.0] * (WAKE_CYCLES if held else DETECTOR_CYCLES)
     lines += [
         "Rpd  pd_s pd 200",
         "Ren  en_s en 200",
-        "* REF and FB: equal edges through 200 ohm, zero phase error",
-        f"Vref ref_s 0 PULSE(0 {vdd} {start:.6e} {EDGE:.0e} {EDGE:.0e} {T_REF / 2 - EDGE:.6e} {T_REF:.0e})",
-        "Rref ref_s ref 200",
-        f"Vfb  fb_s 0 PULSE(0 {vdd} {start:.6e} {EDGE:.0e} {EDGE:.0e} {T_REF / 2 - EDGE:.6e} {T_REF:.0e})",
-        "Rfb  fb_s fb 200",
+        "* REF as the loop bench drives it, 50 ps edges through 50 ohm; FB as its",
+        f"* settling run's behavioural FB, tanh({gain:.4g} sin) of the phase through 100 ohm",
+        f"* ({fb_rise * 1e12:.1f} ps from 10 to 90 %, FB as div16 drives it at this corner):",
+        "* the net charge at zero error moves with the edges' shapes (doc/failures.md)",
+        f"Vref ref_s 0 PULSE(0 {vdd} {start - REF_EDGE / 2:.6e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
+        f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.0e})",
+        "Rref ref_s ref 50",
+        *delay_source(start, delays),
+        f"Bfb  fb_s 0 V = {vdd / 2:.4f} * (1 + tanh({gain:.6g} * sin(2 * pi * "
+        f"({F_REF:.6e} * (time - {start:.6e}) - v(dly)))))",
+        "Rfb  fb_s fb 100",
         "Xpfd vdd 0 ref fb en up upb dn dnb lockwin pfd",
         "Clw  lockwin 0 3f",
+        "* posqua_top's wire-load estimates on the detector's nets",
+        *(f"Cw_{n} {n} 0 {c}" for n, c in (("up", "4f"), ("upb", "4f"), ("dn", "4f"),
+                                            ("dnb", "4f"), ("ref", "10f"), ("fb", "10f"))),
     ]
     lines += _controls({**_code_levels(code), "cal": 0, "cs1": 0, "cs0": 0}, vdd)
     lines += [
@@ -211,6 +337,7 @@ def detector_deck(env, v_out, code=CODE, held=None):
         "option method=trap",
         f"tran 1p {stop:.6e} 0 5p",
         "wrdata pump.txt v(ref) v(up) v(dn) i(vprobe) v(upb) v(dnb)",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -323,15 +450,24 @@ def _figure(result, name):
     return figures[name]
 
 
-def lock_figures(env, work, v_out):
-    """The pump and detector entries that a locked loop needs: bit currents,
-    i_unit, q_offset, t_reset and t_pfd."""
+def _check(env, v_out):
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                            "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not env.get(k)]
     if missing:
         raise PumpError("missing environment: " + ", ".join(missing))
     if not 0.2 < v_out < float(env["SIGNOFF_VDD"]) - 0.2:
         raise PumpError(f"OUT voltage {v_out} V outside the pump's range")
+
+
+def lock_figures(env, work, v_out, code=CODE, *, fb_rise):
+    """The pump and detector entries that a locked loop needs at one code:
+    bit currents, i_unit, q_offset, t_reset, t_pfd and the detector's gain.
+
+    One transient: FB at zero phase error for DETECTOR_CYCLES (q_offset from
+    the last, which must agree with the one before; t_reset and t_pfd from
+    its edges), then at each error of GAIN_ERRORS for GAIN_DWELL cycles.
+    """
+    _check(env, v_out)
     work = Path(work)
     vdd = float(env["SIGNOFF_VDD"])
     out = {}
@@ -343,34 +479,45 @@ def lock_figures(env, work, v_out):
             out[f"icp_{side}_bit{k}"] = _figure(result, f"icp_{side}_bit{k}")
     out["i_unit"] = 0.5 * (out["icp_up_bit0"] + out["icp_dn_bit0"])
 
-    # detector at zero phase error
-    text, start = detector_deck(env, v_out)
+    # detector: zero phase error, then the errors of the gain
+    schedule = gain_schedule(settle=DETECTOR_CYCLES)
+    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise)
     result = run(work / "pump_detector", text, outputs=["pump.txt"])
     t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
     ref = waves.crossings(t, v["ref"], vdd / 2)
     up_r, up_f = waves.crossings(t, v["up"], vdd / 2), waves.crossings(t, v["up"], vdd / 2, False)
     dn_r, dn_f = waves.crossings(t, v["dn"], vdd / 2), waves.crossings(t, v["dn"], vdd / 2, False)
-    if min(ref.size, up_r.size, up_f.size, dn_r.size, dn_f.size) < DETECTOR_CYCLES:
+    if min(ref.size, up_r.size, up_f.size, dn_r.size, dn_f.size) < len(schedule):
         raise PumpError(f"{result.folder}: missing REF, UP or DN edges")
-    starts = [start + (DETECTOR_CYCLES - 2 + k) * T_REF - T_REF / 4 for k in range(2)]
+    starts = [start + k * T_REF - T_REF / 4 for k in range(len(schedule))]
     charges = cycle_charges(t, v["i"], starts, T_REF)
-    if abs(charges[-1] - charges[-2]) > Q_SETTLED:
-        raise PumpError(f"{result.folder}: net charge still moving, "
-                        f"{charges[-2] * 1e15:.2f} then {charges[-1] * 1e15:.2f} fC")
-    out["q_offset"] = float(charges[-1])
+    try:
+        out.update(gain_from_charges(charges, schedule, code_current(out, code)))
+    except PumpError as error:
+        raise PumpError(f"{result.folder}: {error}") from None
+    out["q_code"] = int(code)
     last = DETECTOR_CYCLES - 1
     out["t_reset"] = pulse_overlap(up_r[last], up_f[last], dn_r[last], dn_f[last])
     out["t_pfd"] = float(up_r[last] - ref[last])
+    out["detector_cpu_s"] = result.analysis_s
     return out
 
 
-def pump_figures(env, work, v_out):
+def code_current(figures, code):
+    """Icp of a code from the bit currents, mean of UP and DN (A)."""
+    if not 1 <= code <= 31:
+        raise PumpError(f"code {code} outside 1 to 31")
+    bits = [k for k in range(5) if (code >> k) & 1]
+    return 0.5 * sum(figures[f"icp_up_bit{k}"] + figures[f"icp_dn_bit{k}"] for k in bits)
+
+
+def pump_figures(env, work, v_out, code=CODE, *, fb_rise):
     """Every pump and detector entry of the parameter file at env's corner.
 
     t_wake is None when the pump is not matched within its wake window: a
     measured result, which the model reports; a failed run still raises.
     """
-    out = lock_figures(env, work, v_out)
+    out = lock_figures(env, work, v_out, code, fb_rise=fb_rise)
     work = Path(work)
 
     # standby leakage on VTUNE
@@ -378,9 +525,9 @@ def pump_figures(env, work, v_out):
     out["i_leak"] = _figure(result, "i_leak")
 
     # standby for STANDBY, then the wake from the state it left
-    result = run(work / "pump_standby", standby_deck(env, v_out), outputs=["standby.raw"])
+    result = run(work / "pump_standby", standby_deck(env, v_out, code), outputs=["standby.raw"])
     held = final_state(result.folder / "standby.raw")
-    text, start = detector_deck(env, v_out, held=held)
+    text, start = detector_deck(env, v_out, code=code, held=held, fb_rise=fb_rise)
     result = run(work / "pump_wake", text, outputs=["pump.txt"])
     t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
     starts = [start + k * T_REF - T_REF / 4 for k in range(WAKE_CYCLES)]
@@ -393,7 +540,7 @@ def pump_figures(env, work, v_out):
               f"last cycle {(charges[-1] - out['q_offset']) * 1e15:+.2f} fC from q_offset",
               file=sys.stderr)
     out["t_wake"] = wake
-    return {name: out[name] for name in KEYS}
+    return {name: out[name] for name in KEYS + gain_keys(out) + ["detector_cpu_s"]}
 
 
 # -----------------------------------------------------------------------------
@@ -404,9 +551,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vout", type=float, default=None,
                         help="OUT voltage (default 0.9 V)")
+    parser.add_argument("--code", type=int, default=CODE, help=f"pump code (default {CODE})")
+    parser.add_argument("--lock", action="store_true",
+                        help="the locked loop's figures only: no standby, leak or wake")
+    parser.add_argument("--out", default=None, help="work folder (default build/pump/CORNER)")
+    parser.add_argument("--fb-rise-ps", type=float, default=FB_RISE_PS,
+                        help=f"FB's 10 to 90 %% rise (default {FB_RISE_PS:g} ps)")
     args = parser.parse_args(argv)
     from spice import cells, kit_header
-    work = ROOT / "build" / "pump" / args.corner
+    work = Path(args.out).resolve() if args.out else ROOT / "build" / "pump" / args.corner
     work.mkdir(parents=True, exist_ok=True)
     header = kit_header(args.corner)
     (work / "header.spice").write_text(header)
@@ -419,16 +572,22 @@ def main(argv=None):
            "SIGNOFF_CORNER": args.corner}
     v_out = args.vout if args.vout is not None else 0.9
     try:
-        figures = pump_figures(env, work, v_out)
+        if args.lock:
+            figures = lock_figures(env, work, v_out, args.code, fb_rise=args.fb_rise_ps * 1e-12)
+        else:
+            figures = pump_figures(env, work, v_out, args.code, fb_rise=args.fb_rise_ps * 1e-12)
     except (PumpError, SpiceError, waves.MeasureError) as error:
         print(f"pump.py: {error}", file=sys.stderr)
         return 1
+    icp = code_current(figures, args.code)
+    for error, share in shares(figures, icp).items():
+        print(f"share_{'p' if error > 0 else 'm'}{abs(error) * 1e12:.0f}ps = {share:.4f}")
     for name, value in figures.items():
         if value is None:
             print(f"pump.py: no {name} (see above)", file=sys.stderr)
         else:
             print(f"{name} = {value:.6e}")
-    return 0 if figures["t_wake"] is not None else 1
+    return 0 if args.lock or figures["t_wake"] is not None else 1
 
 
 if __name__ == "__main__":

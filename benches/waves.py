@@ -46,6 +46,19 @@ def crossings(time, value, level, rising=True):
     return t0 + (t1 - t0) * (-v0) / (v1 - v0)
 
 
+def first_rise(time, value, low, high, after):
+    """Time of the first rising edge after `after` from low to high (a 10 to 90 % rise)."""
+    starts = crossings(time, value, low)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise MeasureError(f"no rising edge through {low:g} after {after:g} s")
+    ends = crossings(time, value, high)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise MeasureError(f"the edge at {starts[0]:g} s never reaches {high:g}")
+    return float(ends[0] - starts[0])
+
+
 def pair_edges(ref_edges, fb_edges, t_ref):
     """Each FB edge with the REF edge nearest to it (within half a period).
 

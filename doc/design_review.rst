@@ -4,8 +4,9 @@ Posqua design review
 The plan was reviewed three times before and between the design steps: once before any circuit
 existed (O, L and B findings), once after the first loop landed on transistors (R1 to R7), and
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
-four cases through by hand (second review, cases 1 to 4), and a held-out settling check ran the
-whole transistor loop from a larger step (H1). Each table below gives the failing case
+four cases through by hand (second review, cases 1 to 4), a held-out settling check ran the
+whole transistor loop from a larger step (H1), and a review of the corners read the netlists,
+benches, logic and a clean-clone CI run of the corners' release (C1 to C10). Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -283,7 +284,8 @@ in that review.
      - high
      - The gate retimed into div16's 2 GHz clock, S3..S0 captured at both gate edges
      - logic bench, the trim over several start phases
-     - open: cap16 capture block built with its bench, 0 of 40 gate edges missed at tt, ss_hot, ff_cold, ss_cold and ff_hot; not wired into posqua_ctrl and the RNM yet (signoff/pending)
+     - closed: cap16 wired into posqua_top, posqua_ctrl and the RNM (C1); logic bench gate_walk
+       worst 0 counts, trim_phases
 
 5. Findings of the loop bench in this release
 ---------------------------------------------
@@ -408,4 +410,128 @@ size on the whole transistor loop at tt: the error overshot to +18.9 ps and deca
      - model bench: relock_us and relock_first_ps_max (the RNM's worst first-edge error at
        wake), every corner
      - open: relock met (relock row); first-edge error above the 0.3 ns aim
+
+7. Review of the corners
+------------------------
+
+The review of the corners read the netlists of the qvco, cp and lpf, the benches, posqua_ctrl and
+its bench, the sign-off configuration and the waveforms of a clean-clone CI run, and made
+held-out runs on that run's own headers and netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - The logic bench's cold start at tt on the model bench's sets ends on band 14 (+12.3 MHz)
+       where band 15 (-10.1 MHz) is nearest: a band window closed 1 ps inside a change of
+       div16's taps and read 0000, a state that never existed
+     - high
+     - The count gate runs through cap16 in posqua_top, posqua_ctrl and the RNM: cap16 retimes
+       it into div16's clock (GATE2) and holds the state that stood at the edge that moved it;
+       posqua_ctrl copies its FB counts on GATE2's edges. The RNM's div16 moves its taps over
+       the window that the model bench measures (t_tap_delay, t_taps from the div16 bench:
+       397 and 106 ps at tt, 545 and 140 ps at ss_hot, 293 and 93 ps at ff_cold)
+     - logic bench, gate_walk (the gate edge walked in 40 steps through the taps' window):
+       worst 0 counts at every corner's set, against 8 counts with the former REF/2 sampling;
+       coldstart_tt
+     - closed: coldstart_tt ends on band 15
+   * - C2
+     - The pump delivers 0.59 to 0.81 of Icp times the phase error into the filter (pump
+       bench's detector deck, filter free on OUT); loop.py and the RNM took 1.0, so every
+       crossover was 10 to 30% high
+     - high
+     - The model bench measures the detector at the lock point and trimmed code of the band the
+       cold start locks in: after ten cycles at zero error FB is held at +-10, +-20, +-50 and
+       +-100 ps. loop.py and the noise budget take k_pd x Icp (k_pd over +-10 ps), the RNM the
+       curve. The pump's unit current rose to 75 uA (IUNIT diode at 4/5 of a unit) and
+       K_TARGET to 14100 to centre the crossover near 4 MHz
+     - model bench, bandwidth_low, bandwidth_high and phase_margin at every corner; the pump
+       fault (bandwidth_low_ss_hot); tests/test_pump.py, tests/test_loop_model.py
+     - answered (sign-off run figures in the datasheet, section 4); the pump's lost charge
+       itself (F4) is not mended
+   * - C3
+     - model_agreement judged the ten transistor cycles only (8.1, 12.7 and 9.6%); over the
+       150-cycle settling run the RNM differed by 18 to 20% and settled to +4 ps where the
+       transistors settled to -3.5 ps at tt
+     - high
+     - agree_pct is the worse of the two runs. The sign: the settling run's behavioural FB rose
+       in 71 ps where the transistor FB rises in 45 to 65 ps over the corners, and the pfd's
+       zero moves with FB's edge (about 9 fC from 45 to 71 ps); the model's q_offset came from
+       40 ps ramps at code 16. The pump decks and the settling run now drive FB with the edge
+       of the corner's transistor FB (the loop bench's pre-run; the div16 bench in the model
+       bench) and measure at the lock point and trimmed code
+     - loop bench, model_agreement, lock and lock_typical at every corner
+     - see the datasheet, section 5.2, for the sign-off run's figures
+   * - C4
+     - The model bench at tt ran 49 CPU minutes in CI (its cross-temperature part about 28),
+       so CI took 66 minutes of wall time for 194 core-minutes
+     - high
+     - The cross-temperature part is a bench of its own, xtemp, run at tt once for each
+       temperature extreme (each run measures the trim at the other extreme itself); every
+       bench prints cpu_minutes and .ci/run prints each bench-corner's CPU and the longest; the
+       qvco start run is 60 ns long (was 200); one div16 run serves the model bench
+     - the CPU table that .ci/run prints
+     - see signoff/pending (ci_budget) for the figures of the sign-off run
+   * - C5
+     - Cold start, 8 us in TRACK, oscillator 15% high, then START: CAL_FAIL with EN low, but
+       lol_armed stays 1 and LOL and EVENTS are set although the loop never closed
+     - medium
+     - START clears lol_armed and the loss-of-lock mask timer
+     - logic bench, restart_after_fail (two misses on the former RTL)
+     - closed
+   * - C6
+     - An oscillator that never starts (CAL_FAIL, EN low, CAL high), then standby and wake:
+       the wake raises EN, VTUNE runs to 1.75 V and loss of lock follows
+     - medium
+     - Standby stores EN and CAL as it found them and the wake restores them; the loss-of-lock
+       mask is armed only when EN comes back high
+     - logic bench, wake_from_fail (VTUNE 1.750 V on the former RTL, 0.726 V now)
+     - closed
+   * - C7
+     - Three checks of the logic bench could not fail: standby_steps never left a locked loop,
+       the registers case never set MANUAL_CODE, lol_retry's status was set by the first loss
+     - low
+     - The relock case checks from LOCKED that EN falls and LOCKED clears before PD rises; the
+       registers case writes code 0 with MANUAL_CODE set and watches the pump code every
+       cycle; lol_retry reads EVENTS before and after the second loss
+     - logic bench, relock, registers, lol_retry
+     - closed
+   * - C8
+     - qvco bench, band 16, VTUNE 0.85 V, ideal 100 uA, tt: 4.0631, 3.9581 and 3.8375 GHz at
+       -40, 27 and 125 C, -340 ppm/K
+     - medium
+     - Split by element (drift bench, make drift): the PMOS pairs make 96% of the drift,
+       through their threshold's temperature term (-8.1 MHz with it at zero, -221.6 MHz with
+       the junction terms at zero); the pair's headroom falls from 0.650 to 0.583 V and its
+       large-signal capacitance rises from 197 to 266 fF. The mending, in a later attempt,
+       holds the pair's headroom over temperature or cuts its share of the tank by about 2.4
+       times
+     - make drift (tt); the cross-temperature rows
+     - measured; open (bandwidth_cross_temperature_low in signoff/pending)
+   * - C9
+     - The cp bench's standby case held UP and DN high under PD (53 nA at ss_hot, 716 nA at
+       ff_hot), a state standby never has
+     - low
+     - The case holds PD high and EN, UP and DN low: 0.02 nA at most over 0.40 to 1.30 V at
+       ss_hot, 2.95 nA at 1.30 V at fs_hot. The 4.3 nA that VTUNE loses in standby at ss_hot
+       is the varactors' junctions, which the pump bench's leak deck gives the model
+     - make cp CORNER=ss_hot
+     - closed: the pending row pump_standby_leak is removed
+   * - C10
+     - Supply pushing about -190 MHz/V against Kvco's 290 (qvco bench, ideal bias)
+     - medium
+     - Measured on the bias block (pushing bench, make pushing): -199.7 (tt), -302.0 (ss_hot)
+       and -165.5 MHz/V (ff_cold); the spur row allows a supply tone of 6.6 mV at 125 MHz and
+       0.53 mV at 10 MHz at ss_hot, and 93 nV/sqrt(Hz) of white supply noise adds as much
+       jitter as the estimate at tt (datasheet, section 5.1); a regulated oscillator supply is
+       later work
+     - make pushing CORNER=tt, ss_hot, ff_cold (recorded, not in CI)
+     - measured
 

@@ -4,7 +4,11 @@
 # -----------------------------------------------------------------------------
 """Linear phase-domain model of the Posqua charge-pump loop.
 
-    G(s) = (Icp / 2 pi) * Z(s) * (2 pi Kvco / s) / N * exp(-s T_ref / 2)
+    G(s) = (k_pd Icp / 2 pi) * Z(s) * (2 pi Kvco / s) / N * exp(-s T_ref / 2)
+
+k_pd is the detector's small-signal gain as a share of Icp, measured with
+the filter free on the pump's output (benches/pump.py): the pump delivers
+less than Icp times the phase error into the filter.
 
 Z(s) is the transimpedance from the pump output to the varactors of the
 whole third-order network: R1 in series with C1, C2 shunt, R3 to VTUNE,
@@ -123,16 +127,28 @@ def search_bands(values):
     return bands
 
 
+def detector_gain(values):
+    """k_pd of a parameter set: measured, positive and at most 1.5."""
+    paramlib.need(values, ["k_pd"])
+    k_pd = values["k_pd"]
+    if not 0.0 < k_pd <= 1.5:
+        raise paramlib.ParamsError(f"k_pd {k_pd} is not a detector gain (0 to 1.5 of Icp)")
+    return k_pd
+
+
 def judge_row(row, values, curve, icp):
-    """Crossover, margin and closed-loop bandwidth of one judged point."""
+    """Crossover, margin and closed-loop bandwidth of one judged point;
+    icp is the code's current, which the detector delivers times k_pd."""
     name = f"cv_{row['band']}"
     paramlib.need(values, [name, "r_feed", "n_div", "f_ref"])
     filt = paramlib.filter_values(values)
     c_vtune, r_feed = values[name], values["r_feed"]
     n, f_ref = values["n_div"], values["f_ref"]
-    fc, pm = crossover_and_margin(icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
-    f3db = closed_loop_bandwidth(icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
-    return {**row, "icp": icp, "c_vtune": c_vtune, "fc": fc, "pm": pm, "f3db": f3db}
+    k_pd = detector_gain(values)
+    fc, pm = crossover_and_margin(k_pd * icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
+    f3db = closed_loop_bandwidth(k_pd * icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
+    return {**row, "icp": icp, "k_pd": k_pd, "c_vtune": c_vtune, "fc": fc, "pm": pm,
+            "f3db": f3db}
 
 
 def evaluate(values, k_target):
@@ -193,12 +209,12 @@ def summary(rows):
 
 def table(rows):
     lines = [f"{'target GHz':>10} {'band':>4} {'VTUNE V':>7} {'Kvco MHz/V':>10} "
-             f"{'slope/sec':>9} {'dcount':>6} {'code':>4} {'Icp mA':>7} {'C_VT pF':>7} "
+             f"{'slope/sec':>9} {'dcount':>6} {'code':>4} {'Icp mA':>7} {'k_pd':>5} {'C_VT pF':>7} "
              f"{'f_c MHz':>7} {'PM deg':>6} {'f_3dB MHz':>9}"]
     for r in rows:
         lines.append(f"{r['target'] / 1e9:>10.4f} {r['band']:>4d} {r['vtune']:>7.4f} "
                      f"{r['kvco'] / 1e6:>10.1f} {r['ratio']:>9.3f} {r['dcount']:>6d} "
-                     f"{r['code']:>4d} {r['icp'] * 1e3:>7.3f} {r['c_vtune'] * 1e12:>7.3f} "
+                     f"{r['code']:>4d} {r['icp'] * 1e3:>7.3f} {r['k_pd']:>5.3f} {r['c_vtune'] * 1e12:>7.3f} "
                      f"{r['fc'] / 1e6:>7.3f} {r['pm']:>6.1f} {r['f3db'] / 1e6:>9.3f}"
                      + ("" if r.get("held", True) else "  at range end"))
     return "\n".join(lines)

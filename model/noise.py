@@ -288,9 +288,12 @@ def loop_point(values, band=None, code=None, k_target=None):
                             k_target)[0]
     up, dn = paramlib.bit_currents(values)
     paramlib.need(values, [f"cv_{band}"])
+    # the detector delivers k_pd of the code's current for a phase error,
+    # which sets the loop's shapes and refers the pump's noise to its input
     return {
         "band": band, "vtune": vtune, "kvco": kvco, "code": code,
-        "icp": bandlib.pump_current(code, up, dn), "c_vtune": values[f"cv_{band}"],
+        "icp": looplib.detector_gain(values) * bandlib.pump_current(code, up, dn),
+        "c_vtune": values[f"cv_{band}"],
         "r_feed": values["r_feed"], "filter": paramlib.filter_values(values),
         "n_div": values["n_div"], "f_ref": values["f_ref"], "t_reset": values["t_reset"],
     }

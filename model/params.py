@@ -28,9 +28,9 @@ SCALARS = (
     "i_unit",
     *(f"icp_up_bit{k}" for k in range(BITS)),
     *(f"icp_dn_bit{k}" for k in range(BITS)),
-    "q_offset", "t_reset", "t_pfd",
+    "q_offset", "t_reset", "t_pfd", "q_code", "k_pd", "ng",
     "r1", "c1", "c2", "r3", "c3", "r_feed",
-    "n_restart", "t_start", "i_leak", "t_wake",
+    "n_restart", "t_start", "i_leak", "t_wake", "t_tap_delay", "t_taps",
 )
 
 # the pump, the pfd and the filter: what a loop run needs besides its band
@@ -38,7 +38,7 @@ LOOP = (
     "f_ref", "n_div", "vdd", "temp", "i_unit",
     *(f"icp_up_bit{k}" for k in range(BITS)),
     *(f"icp_dn_bit{k}" for k in range(BITS)),
-    "q_offset", "t_reset", "t_pfd",
+    "q_offset", "t_reset", "t_pfd", "q_code", "k_pd", "ng",
     "r1", "c1", "c2", "r3", "c3", "r_feed",
 )
 
@@ -195,6 +195,33 @@ def bit_currents(values):
     need(values, names)
     return ([values[f"icp_up_bit{k}"] for k in range(BITS)],
             [values[f"icp_dn_bit{k}"] for k in range(BITS)])
+
+
+def gain_curve(values):
+    """(errors, charges) of the detector's gain: ng points, g_err_K (s)
+    ascending with both signs and no zero, g_q_K the net charge a cycle (C)."""
+    need(values, ["ng"])
+    count = values["ng"]
+    if count != int(count) or count < 2:
+        raise ParamsError(f"ng must be a whole number of 2 or more, not {count}")
+    names = [f"g_err_{k}" for k in range(int(count))] + [f"g_q_{k}" for k in range(int(count))]
+    need(values, names, "detector gain")
+    errors = [values[f"g_err_{k}"] for k in range(int(count))]
+    charges = [values[f"g_q_{k}"] for k in range(int(count))]
+    if any(b <= a for a, b in zip(errors, errors[1:])) or 0.0 in errors:
+        raise ParamsError(f"gain errors not ascending or one is zero: {errors}")
+    if errors[0] >= 0 or errors[-1] <= 0:
+        raise ParamsError(f"gain errors need both signs: {errors}")
+    return errors, charges
+
+
+def gain_values(values):
+    """ng, g_err_K and g_q_K of a set, checked, for another set to carry."""
+    errors, charges = gain_curve(values)
+    out = {"ng": len(errors)}
+    out.update({f"g_err_{k}": e for k, e in enumerate(errors)})
+    out.update({f"g_q_{k}": q for k, q in enumerate(charges)})
+    return out
 
 
 def filter_values(values):

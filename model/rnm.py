@@ -32,7 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rnm"
 MODELS = ["rnm_pkg", "bias", "pfd", "cp", "lpf", "qvco", "div2", "buf", "div16",
-          "rnm_loop", "rnm_host"]
+          "cap16", "rnm_loop", "rnm_host"]
 SOURCES = ([ROOT / "model" / "rnm" / "rnm_pkg.sv", ROOT / "rtl" / "posqua_ctrl.sv"] +
            [ROOT / "model" / "rnm" / f"{name}.sv" for name in MODELS[1:]])
 VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O1", "--unroll-count", "8",
@@ -80,6 +80,10 @@ def required_names(case, params, band=None):
     lpf = ["r1", "c1", "c2", "r3", "c3", "r_feed"]
     nv = int(params["nv"]) if "nv" in params else 0
     grid = ["nv"] + [f"v_{k}" for k in range(nv)]
+    # the detector's measured gain and its curve
+    count = int(params["ng"]) if "ng" in params else 0
+    pump += ["ng", "q_code", "k_pd"] + [f"g_{kind}_{k}" for kind in ("err", "q")
+                                        for k in range(count)]
     if case == "step":
         return pump + pfd + lpf + grid + [f"f_{band}_{k}" for k in range(nv)] + [f"cv_{band}"]
     # every band on the whole grid, or at V_CAL_M alone (fm_B, which the
@@ -91,7 +95,7 @@ def required_names(case, params, band=None):
     if picked is not None:
         bands.append(f"cv_{picked}")
     return (["f_ref", "n_div", "vdd", "vcal_a", "vcal_m", "vcal_b", "i_unit", "n_restart",
-             "t_start", "i_leak", "t_wake"] + pump + pfd + lpf + grid + bands)
+             "t_tap_delay", "t_taps", "t_start", "i_leak", "t_wake"] + pump + pfd + lpf + grid + bands)
 
 
 def band_names(params, band, nv):

@@ -65,8 +65,8 @@ endmodule
 /* verilator lint_on DECLFILENAME */
 
 module posqua_ctrl #(
-  // code x dcount for f_c = 4 MHz: I_u 60 uA, R1 2.4 kohm, dV_cal 0.3 V, 300 MHz/V
-  parameter int K_TARGET = 13700,
+  // code x dcount for f_c near 4 MHz with the pump's measured gain, k_pd 0.73 to 0.81 (model bench)
+  parameter int K_TARGET = 14100,
   parameter int BIAS_CYCLES   = 32,      // 0.51 us of REF/2
   parameter int START_CYCLES  = 16,      // qvco amplitude before RSTB
   parameter int SETTLE_CYCLES = 32,      // 0.51 us after every switch
@@ -77,13 +77,16 @@ module posqua_ctrl #(
   parameter int MASK_CYCLES   = 313,     // 5.0 us
   parameter int WAKE_DEFAULT  = 12,      // 192 ns, above t_start and t_wake
   parameter int FB_TIMEOUT    = 64,
-  parameter int SEARCH_LIMIT  = 64       // 62.5 MHz from 4.000 GHz
+  parameter int SEARCH_LIMIT  = 64,      // 62.5 MHz from 4.000 GHz
+  parameter int FOLLOW_LIMIT  = 16       // GATE2 follows in 3 ns; 256 ns means no CLK
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        fb,
   input  logic        lockwin,
-  input  logic [3:0]  s,
+  output logic        gate,      // count gate, to cap16
+  input  logic        gate2,     // the gate retimed into div16's clock by cap16
+  input  logic [3:0]  cap,       // div16's state captured by cap16 at GATE2's edges
 
   output logic        bus_clk,
   input  logic        bus_write,
@@ -163,22 +166,52 @@ module posqua_ctrl #(
   assign rst2_n = reset_sync[1];
 
   // ---------------------------------------------------------------------------
-  // Frequency count: FB count and div16 state sampled together
+  // Frequency count: FB counts copied at GATE2's edges beside cap16's state
   // ---------------------------------------------------------------------------
   logic [11:0] rise_gray, half_gray;
-  logic [11:0] rise_sample, half_sample;
-  logic [3:0]  state_sample;
-  logic [11:0] fb_rise, fb_half, fb_whole;
+  logic [11:0] rise_sample, fb_rise;
+  logic [11:0] open_rise, open_half, close_rise, close_half;
+  logic [11:0] word_rise, word_half;
+  logic        gate2_sample;
+  logic [3:0]  cap_sample;
+  logic [11:0] fb_whole;
   logic [15:0] cycles_now;
 
   posqua_fb_counter #(.WIDTH(12)) fb_counter (
     .fb(fb), .rst_n(rst_n), .rise_gray(rise_gray), .half_gray(half_gray));
 
-  // S3..S0 and both Gray counts sampled on the same edge
-  posqua_sync #(.WIDTH(28)) count_sync (
+  // both FB counts copied at each edge of GATE2; cap16 holds the state that
+  // stood at the CLK edge that moved it, and FB moves at least three CLK
+  // cycles away from the states at which each copy is read
+  always_ff @(posedge gate2 or negedge rst_n)
+    if (!rst_n) begin
+      open_rise <= '0;
+      open_half <= '0;
+    end else begin
+      open_rise <= rise_gray;
+      open_half <= half_gray;
+    end
+
+  always_ff @(negedge gate2 or negedge rst_n)
+    if (!rst_n) begin
+      close_rise <= '0;
+      close_half <= '0;
+    end else begin
+      close_rise <= rise_gray;
+      close_half <= half_gray;
+    end
+
+  // the running FB count, for the FB check and the lock windows
+  posqua_sync #(.WIDTH(12)) fb_sync (
+    .clk(clk), .rst_n(rst2_n), .d(rise_gray), .q(rise_sample));
+
+  // GATE2, the copies of the edge that GATE last asked for and the captured
+  // state; read only once GATE2 has followed GATE for two cycles, so that
+  // all of them have stood still for a whole cycle before the first flop
+  posqua_sync #(.WIDTH(29)) word_sync (
     .clk(clk), .rst_n(rst2_n),
-    .d({rise_gray, half_gray, s}),
-    .q({rise_sample, half_sample, state_sample}));
+    .d({gate2, gate ? open_rise : close_rise, gate ? open_half : close_half, cap}),
+    .q({gate2_sample, word_rise, word_half, cap_sample}));
 
   function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
     logic [11:0] binary;
@@ -192,11 +225,10 @@ module posqua_ctrl #(
   // the wrap has passed, so 16 x FB count + state is one coherent word.
   always_comb begin
     fb_rise = gray_to_binary(rise_sample);
-    fb_half = gray_to_binary(half_sample);
-    if (state_sample >= 4'd4 && state_sample <= 4'd11) fb_whole = fb_rise;
-    else if (state_sample <= 4'd3)                     fb_whole = fb_half + 12'd1;
-    else                                               fb_whole = fb_half;
-    cycles_now = {fb_whole, state_sample};
+    if (cap_sample >= 4'd4 && cap_sample <= 4'd11) fb_whole = gray_to_binary(word_rise);
+    else if (cap_sample <= 4'd3)                   fb_whole = gray_to_binary(word_half) + 12'd1;
+    else                                           fb_whole = gray_to_binary(word_half);
+    cycles_now = {fb_whole, cap_sample};
   end
 
   // ---------------------------------------------------------------------------
@@ -300,39 +332,71 @@ module posqua_ctrl #(
   logic        measure_start, measure_done, measure_busy;
   logic [10:0] measure_half;
   logic [10:0] measure_timer;
-  logic        measure_settling;
+  logic        measure_settling, measure_closing, measure_opened;
+  logic [1:0]  follow;
   logic [15:0] cycles_first, measure_count;
   logic [11:0] fb_first, measure_fb;
 
+  // The gate is open for measure_half cycles; the word is taken at each end
+  // once GATE2 has followed for two cycles (follow = 2). A gate that GATE2
+  // does not follow within FOLLOW_LIMIT cycles (no CLK) counts 0.
   always_ff @(posedge clk or negedge rst2_n)
     if (!rst2_n) begin
       measure_busy     <= 1'b0;
       measure_settling <= 1'b0;
+      measure_closing  <= 1'b0;
+      measure_opened   <= 1'b0;
       measure_timer    <= '0;
       measure_done     <= 1'b0;
+      gate             <= 1'b0;
+      follow           <= '0;
       cycles_first     <= '0;
       fb_first         <= '0;
       measure_count    <= '0;
       measure_fb       <= '0;
     end else begin
       measure_done <= 1'b0;
+      if (gate2_sample != gate) follow <= '0;
+      else if (follow != 2'd3)  follow <= follow + 2'd1;
       if (measure_start) begin
         measure_busy     <= 1'b1;
         measure_settling <= 1'b1;
+        measure_closing  <= 1'b0;
+        measure_opened   <= 1'b0;
         measure_timer    <= 11'(SETTLE_CYCLES);
+        gate             <= 1'b0;
+        follow           <= '0;
       end else if (measure_busy) begin
-        if (measure_timer != 0) begin
-          measure_timer <= measure_timer - 11'd1;
-        end else if (measure_settling) begin
-          measure_settling <= 1'b0;
-          measure_timer    <= measure_half - 11'd1;
-          cycles_first     <= cycles_now;
-          fb_first         <= fb_rise;
-        end else begin
+        if (measure_settling) begin
+          if (measure_timer != 0) begin
+            measure_timer <= measure_timer - 11'd1;
+          end else begin
+            measure_settling <= 1'b0;
+            measure_timer    <= measure_half - 11'd1;
+            gate             <= 1'b1;
+            follow           <= '0;
+            fb_first         <= fb_rise;
+          end
+        end else if (!measure_closing) begin
+          if (follow == 2'd2 && !measure_opened) begin
+            measure_opened <= 1'b1;
+            cycles_first   <= cycles_now;
+          end
+          if (measure_timer != 0) begin
+            measure_timer <= measure_timer - 11'd1;
+          end else begin
+            measure_closing <= 1'b1;
+            measure_timer   <= 11'(FOLLOW_LIMIT);
+            gate            <= 1'b0;
+            follow          <= '0;
+          end
+        end else if (follow == 2'd2 || measure_timer == 0) begin
           measure_busy  <= 1'b0;
           measure_done  <= 1'b1;
-          measure_count <= cycles_now - cycles_first;
+          measure_count <= (follow == 2'd2 && measure_opened) ? cycles_now - cycles_first : 16'd0;
           measure_fb    <= fb_rise - fb_first;
+        end else begin
+          measure_timer <= measure_timer - 11'd1;
         end
       end
     end
@@ -355,6 +419,7 @@ module posqua_ctrl #(
   logic        en_request, cal_request;
   logic [1:0]  calsel;
   logic        locked, lol, cal_fail, clamped, retried, need_cal;
+  logic        en_held, cal_held;
   cause_t      cause;
   logic [3:0]  good_windows;
   logic [9:0]  lock_timer;
@@ -427,6 +492,8 @@ module posqua_ctrl #(
       clamped        <= 1'b0;
       retried        <= 1'b0;
       need_cal       <= 1'b0;
+      en_held        <= 1'b0;
+      cal_held       <= 1'b0;
       cause          <= CAUSE_NONE;
       good_windows   <= '0;
       lock_timer     <= '0;
@@ -474,12 +541,20 @@ module posqua_ctrl #(
         retried     <= 1'b0;
         need_cal    <= 1'b0;
         cause       <= CAUSE_NONE;
+        // a failed calibration after it must not judge the old lock
+        lol_armed   <= 1'b0;
+        mask_timer  <= '0;
       end else if (reg_standby && state != S_OFF && state != S_STOP && state != S_STANDBY) begin
         // EN low first; PD follows once EN has fallen on REF
         state      <= S_STOP;
         timer      <= 9'd2;
         en_request <= 1'b0;
         locked     <= 1'b0;
+        // a standby during a wake keeps what the first standby found
+        if (state != S_WAKE) begin
+          en_held  <= en_request;
+          cal_held <= cal_request;
+        end
         if (calibrating || state == S_BIAS || state == S_CLOSE) need_cal <= 1'b1;
       end else begin
         unique case (state)
@@ -732,13 +807,16 @@ module posqua_ctrl #(
                 cal_request <= 1'b1;
                 calsel      <= 2'b00;
               end else begin
+                // EN and CAL as standby found them: a failed calibration
+                // stays open, and only a closed loop is judged for loss
                 rstb         <= 1'b1;
-                en_request   <= 1'b1;
+                en_request   <= en_held;
+                cal_request  <= cal_held;
                 state        <= state_t'(cal_fail ? S_FAIL : S_TRACK);
                 lock_waiting <= 1'b1;
                 lock_first   <= fb_rise;
                 good_windows <= '0;
-                mask_timer   <= 9'(MASK_CYCLES);
+                mask_timer   <= en_held ? 9'(MASK_CYCLES) : 9'd0;
                 lol_armed    <= 1'b0;
               end
             end

@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * cp.sp : 5-bit charge pump, dump amplifier and replica loop
 * -----------------------------------------------------------------------------
-* Icp = code x I_u, I_u = 60 uA into IUNIT. Each bit is a slice of its own:
+* Icp = code x I_u, I_u = 75 uA from 60 uA into IUNIT (its diode 4/5 of a unit). Each bit is a slice of its own:
 * source switch, unit array at L = 2 um (13x minimum, for flicker and output
 * resistance) and a steering pair to OUT or to the dump node, every device at
 * one current density. The source switches take the code and PD, so the array
@@ -69,10 +69,12 @@ XPh4    gn4     gp4     VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.5    l=0.15
 XNh4    gn4     gp4     VSS     VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * unit bias: IUNIT diode behind an always-on source switch of one unit
-XNdio   IUNIT   IUNIT   nsd     VSS  sky130_fd_pr__nfet_01v8     w=40     l=2    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32
-*                                                        N array unit, receives I_u; its gate is vbn (IUNIT)
-XNdsw   nsd     VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
-*                                                        one unit of source switch, the drop that the arrays see
+XNdio   IUNIT   IUNIT   nsd     VSS  sky130_fd_pr__nfet_01v8     w=32     l=2    nf=4   ad=9.28   as=9.28   pd=66.32   ps=66.32
+*                                                        4/5 of an N array unit: it receives 60 uA, so a
+*                                                        unit carries I_u = 75 uA; on the filter the pump
+*                                                        delivers about 0.8 of Icp x error (k_pd)
+XNdsw   nsd     VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3.2    l=0.15 nf=1   ad=0.93   as=0.93   pd=6.98    ps=6.98
+*                                                        4/5 of a unit's source switch, the drop that the arrays see
 
 * replica slice: one unit each side, both steering switches on, node x
 XPrs    prs     VSS     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58

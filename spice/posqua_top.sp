@@ -1,10 +1,14 @@
 * -----------------------------------------------------------------------------
 * posqua_top.sp : Posqua synthesizer, every block instanced
 * -----------------------------------------------------------------------------
-* Benches include this after the leaf cells and spice/coil.sp.
+* Benches include this after the leaf cells, spice/coil.sp and spice/cap16.sp.
+* GATE is the logic's count gate; GATE2 and K3..K0 go back to the logic: the
+* gate retimed into div16's clock and div16's state S3..S0 as cap16 captured
+* it at GATE2's edges (C4..C0 here are the pump code).
 .subckt posqua_top VDD VSS REF PD_N PD EN RSTB CAL CALSEL1 CALSEL0
 + B4 B3 B2 B1 B0 C4 C3 C2 C1 C0
 + LO_I LO_IB LO_Q LO_QB FB LOCKWIN S3 S2 S1 S0 VTUNE
++ GATE GATE2 K3 K2 K1 K0
 
 * bias
 Xbias   VDD VSS PD_N ivco icml icp ibuf vcal_a vcal_m vcal_b bias
@@ -31,6 +35,9 @@ Xdiv2   VDD VSS IP IN D2IP D2IN D2QP D2QN icml PD div2
 Xtwin   VDD VSS QP QN T2IP T2IN T2QP T2QN icml PD div2
 Xc2c    VDD VSS D2IP CK2G PD buf
 Xdiv16  VDD VSS CK2G RSTB S3 S2 S1 S0 FB div16
+
+* count gate retimed into div16's clock, S3..S0 captured at its edges
+Xcap16  VDD VSS CK2G GATE S3 S2 S1 S0 GATE2 K3 K2 K1 K0 cap16
 
 * wire load estimate
 Cw_ip    IP     VSS 8f
@@ -59,6 +66,8 @@ Cw_t2in  T2IN   VSS 4f
 Cw_t2qp  T2QP   VSS 4f
 Cw_t2qn  T2QN   VSS 4f
 Cw_ck2g  CK2G   VSS 6f
+Cw_gate  GATE   VSS 5f
+Cw_gate2 GATE2  VSS 5f
 Cw_fb    FB     VSS 10f
 Cw_ref   REF    VSS 10f
 .ends posqua_top

@@ -42,6 +42,9 @@ CASES = [
     ("count_sign",        "tt",      []),
     ("locked_sweep",      "tt",      []),
     ("registers",         "tt",      []),
+    ("gate_walk",         "tt",      []),
+    ("restart_after_fail", "tt",     []),
+    ("wake_from_fail",    "tt",      []),
 ]
 
 FIGURE = re.compile(r"^(case_failures|case_checks|reset_x|reset_samples)\s*=\s*(\d+)\s*$", re.M)
@@ -110,7 +113,9 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {ran}")
     print(f"reset_x = {unknown}")
-    print(f"logic: {time.process_time() - start + children.children_user:.0f} s of CPU with the build")
+    cpu_s = time.process_time() - start + children.children_user + children.children_system
+    print(f"logic: {cpu_s:.0f} s of CPU with the build")
+    print(f"cpu_minutes = {cpu_s / 60:.2f}")
     return 0 if ran == len(CASES) else 1
 
 

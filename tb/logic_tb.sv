@@ -62,6 +62,23 @@ module logic_tb;
     return error <= best + resolution;
   endfunction
 
+  // the band nearest 4.000 GHz at V_CAL_M: one the model bench measured whole
+  function automatic int nearest_band();
+    real error, best;
+    int  chosen;
+    best = 1e30;
+    chosen = -1;
+    for (int b = 0; b < 32; b++) begin
+      error = vco(b, param("vcal_m")) - 32.0 * param("f_ref");
+      if (error < 0.0) error = -error;
+      if (error < best) begin
+        best = error;
+        chosen = b;
+      end
+    end
+    return chosen;
+  endfunction
+
   function automatic real ideal_code(int b);
     real dcount;
     dcount = (vco(b, param("vcal_b")) - vco(b, param("vcal_a"))) / 2.0 * 2048.0 / param("f_ref");
@@ -76,11 +93,14 @@ module logic_tb;
     return i;
   endfunction
 
-  // mid-band crossover Icp R1 Kvco / (2 pi N), Kvco the slope at lock
+  // mid-band crossover k_pd Icp R1 Kvco / (2 pi N), Kvco the slope at lock
+  // and k_pd the pump's measured gain share where the set gives its curve
+  // (the RNM's pump reads the curve then, an ideal detector otherwise)
   function automatic real crossover(int b, int c, real v_lock);
-    real kvco;
+    real kvco, k_pd;
     kvco = (vco(b, v_lock + 0.01) - vco(b, v_lock - 0.01)) / 0.02;
-    return pump_current(c) * param("r1") * kvco / (TWO_PI * param("n_div"));
+    k_pd = has("ng") ? param("k_pd") : 1.0;
+    return k_pd * pump_current(c) * param("r1") * kvco / (TWO_PI * param("n_div"));
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -256,6 +276,28 @@ module logic_tb;
     end
   endtask
 
+  // standby from LOCKED: EN falls and LOCKED clears before PD rises
+  task automatic standby_order();
+    real t_en, t_locked, t_pd;
+    t_en = -1.0;
+    t_locked = -1.0;
+    t_pd = -1.0;
+    fork
+      host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
+    join_none
+    // every REF edge at the logic, after its registers have moved
+    for (int i = 0; i < 64; i++) begin
+      @(host.ref_ctrl);
+      #1;
+      if (t_en < 0.0 && !host.dut.en) t_en = $realtime;
+      if (t_locked < 0.0 && !host.dut.ctrl.locked) t_locked = $realtime;
+      if (t_pd < 0.0 && host.dut.pd) t_pd = $realtime;
+    end
+    expect_true(t_en > 0.0 && t_locked > 0.0 && t_pd > t_en && t_pd > t_locked,
+                $sformatf("standby from LOCKED: EN low %.1f ns and LOCKED clear %.1f ns before PD",
+                          (t_pd - t_en) / 1e3, (t_pd - t_locked) / 1e3));
+  endtask
+
   // standby and wake with loss of lock enabled, past two windows (O5; second review, case 2)
   task automatic case_relock();
     bit reached, settled;
@@ -266,7 +308,7 @@ module logic_tb;
     cold_start(host.LOL_ENABLE);
     host.wait_locked(20000, reached);
     expect_true(reached, "locked before standby");
-    host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
+    standby_order();
     run_for(100.0);
     events = host.dut.ctrl.lol_events;
     host.dut.watch();
@@ -319,7 +361,7 @@ module logic_tb;
     int band, low, high, count_low, count_high;
     real code_ideal;
     power_on();
-    band = 11;
+    band = nearest_band();
     host.write(host.A_BAND, 16'(band));
     low = 99; high = -1; count_low = 1 << 30; count_high = -1;
     for (int k = 0; k < 6; k++) begin
@@ -347,7 +389,7 @@ module logic_tb;
   task automatic case_lol_retry();
     bit reached, settled;
     bit [15:0] seen;
-    logic [15:0] status;
+    logic [15:0] status, events_before, events_after;
     power_on();
     cold_start(host.LOL_ENABLE);
     wait_until(TRACK, 100.0, reached);
@@ -362,15 +404,172 @@ module logic_tb;
     wait_until(TRACK, 100.0, reached);
     run_for(8.0);
     expect_true(reached && !host.dut.ctrl.cal_fail, "recalibrated and tracking");
+    host.read(host.A_EVENTS, events_before);
+    expect_true(host.dut.ctrl.lol_armed || host.dut.ctrl.locked,
+                $sformatf("loss of lock judged again before the second loss (events %0d)", events_before));
     host.dut.u_qvco.v_hold = host.dut.v_var;
     host.dut.u_qvco.hold = 1'b1;
     host.dut.u_qvco.f_offset = 20e6;
     watch_states(40.0, seen);
     host.read(host.A_STATUS, status);
-    expect_true(!seen[SEARCH] && status[5] && status[9] && host.dut.ctrl.lol_events == 2,
-                $sformatf("second loss reported, no restart (events %0d)", host.dut.ctrl.lol_events));
+    host.read(host.A_EVENTS, events_after);
+    expect_true(events_after == events_before + 16'd1 && !host.dut.ctrl.lol_armed && !host.dut.ctrl.locked,
+                $sformatf("second loss counted by EVENTS %0d to %0d", events_before, events_after));
+    expect_true(!seen[SEARCH] && status[9] && host.dut.ctrl.state == TRACK,
+                "second loss only reported: no restart");
     host.dut.u_qvco.hold = 1'b0;
     host.dut.u_qvco.f_offset = 0.0;
+  endtask
+
+  // a restart after a failed calibration reports no loss of lock (design review C5)
+  task automatic case_restart_after_fail();
+    bit reached;
+    bit [15:0] seen;
+    logic [15:0] status, events_before, events_after;
+    power_on();
+    cold_start(host.LOL_ENABLE);
+    wait_until(TRACK, 100.0, reached);
+    run_for(8.0);
+    expect_true(reached && host.dut.ctrl.lol_armed, "8 us in tracking, loss of lock armed");
+    host.read(host.A_EVENTS, events_before);
+    // START, then the oscillator 15% high: no band brackets 4.000 GHz
+    host.write(host.A_CTRL, host.ENABLE | host.START | host.LOL_ENABLE);
+    host.dut.u_qvco.f_scale = 1.15;
+    wait_until(FAIL, 60.0, reached);
+    expect_true(reached && host.dut.ctrl.cause == 2'd1 && !host.dut.en && host.dut.cal,
+                "CAL_FAIL for no bracketing band, EN low, CAL high");
+    expect_true(!host.dut.ctrl.lol_armed && host.dut.ctrl.mask_timer == 0,
+                "START cleared the loss-of-lock arming and its mask");
+    watch_states(40.0, seen);
+    host.read(host.A_STATUS, status);
+    host.read(host.A_EVENTS, events_after);
+    expect_true(seen == (16'd1 << FAIL) && !status[5] && events_after == events_before,
+                $sformatf("40 us in CAL_FAIL: no LOL, EVENTS %0d to %0d", events_before, events_after));
+    host.dut.u_qvco.f_scale = 1.0;
+  endtask
+
+  // a wake from CAL_FAIL leaves the loop open (design review C6)
+  task automatic case_wake_from_fail();
+    bit reached, en_seen, cal_dropped;
+    logic [15:0] status, events_before, events_after;
+    power_on();
+    host.dut.u_qvco.dead = 1'b1;
+    cold_start(host.LOL_ENABLE);
+    wait_until(FAIL, 10.0, reached);
+    expect_true(reached && host.dut.ctrl.cause == 2'd3 && !host.dut.en && host.dut.cal,
+                "CAL_FAIL for no FB, EN low, CAL high");
+    host.read(host.A_EVENTS, events_before);
+    host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
+    run_for(20.0);
+    expect_true(host.dut.pd && !host.dut.en && !host.dut.cal, "standby: PD high, EN and CAL low");
+    host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE);
+    reached = 1'b0;
+    for (int i = 0; i < 200 && !reached; i++) begin
+      @(posedge host.bus_clk);
+      reached = !host.dut.pd && host.dut.ctrl.state == FAIL;
+    end
+    expect_true(reached, "wake back to CAL_FAIL");
+    repeat (8) @(posedge host.bus_clk);
+    // past the 5 us mask and two lock windows
+    en_seen = 1'b0;
+    cal_dropped = 1'b0;
+    repeat (int'(25.0 * US / (2.0 * host.period))) begin
+      @(posedge host.bus_clk);
+      if (host.dut.en) en_seen = 1'b1;
+      if (!host.dut.cal) cal_dropped = 1'b1;
+    end
+    host.read(host.A_STATUS, status);
+    host.read(host.A_EVENTS, events_after);
+    expect_true(!en_seen && !cal_dropped && host.dut.ctrl.state == FAIL,
+                "after the wake EN stays low and CAL high, as standby found them");
+    expect_true(host.dut.v_tune > param("vcal_m") - 0.05 && host.dut.v_tune < param("vcal_m") + 0.05,
+                $sformatf("VTUNE %.3f V held at V_CAL_M %.3f V", host.dut.v_tune, param("vcal_m")));
+    expect_true(!status[5] && events_after == events_before,
+                $sformatf("no loss of lock: EVENTS %0d to %0d", events_before, events_after));
+  endtask
+
+  // the count gate's edges walked across div16's state changes (design
+  // review C1). At 3.9912109375 GHz a band window counts 4087 CLK cycles, 7
+  // mod 16, so its two ends meet different state changes (k to k + 1 and
+  // k + 7 to k + 8, which tear differently) at the same phase of the CLK cycle. As each count settles, the logic's clock is moved so that
+  // the gate opens at the next step of a walk from half the taps' window
+  // before their first move to half of it after their last, in 40 steps:
+  // the frequency and REF are exact, so the gate's phase is known in advance.
+  task automatic case_gate_walk();
+    localparam int STARTS = 5;
+    localparam int STEPS = 40;
+    real f_clk, t_clk, t_first, t_window, t_rise, base_delay;
+    real ideal, deviation, worst, aim_error;
+    int  counted, walked, in_window;
+    bit  reached;
+    f_clk      = 3.9912109375e9 / 2.0;
+    t_clk      = 1e12 / f_clk;
+    t_first    = param("t_tap_delay") * 1e12;
+    t_window   = param("t_taps") * 1e12;
+    base_delay = host.clock_delay;
+    counted    = 0;
+    walked     = 0;
+    in_window  = 0;
+    worst      = 0.0;
+    aim_error  = 0.0;
+    t_rise     = 0.0;
+    power_on();
+    host.dut.u_qvco.f_force = 2.0 * f_clk;
+    fork
+      forever begin
+        @(posedge host.dut.clk_div);
+        t_rise = $realtime;
+      end
+      forever begin
+        real t_open, phase, aim, shift;
+        // the gate opens SETTLE_CYCLES + 1 cycles after the settling starts
+        @(posedge host.dut.ctrl.measure_settling);
+        t_open = $realtime + real'(host.dut.ctrl.SETTLE_CYCLES + 1) * 2.0 * host.period;
+        phase  = t_open - t_rise - t_first;
+        aim    = -0.5 * t_window + 2.0 * t_window * (real'(walked % STEPS) + 0.5) / real'(STEPS);
+        shift  = aim - phase;
+        shift  = shift - t_clk * $floor(shift / t_clk);
+        host.clock_delay = base_delay +
+                           (host.clock_delay - base_delay + shift) -
+                           t_clk * $floor((host.clock_delay - base_delay + shift) / t_clk);
+        @(posedge host.dut.count_gate);
+        // phase after the taps' first move, in (-t_clk / 2, t_clk / 2]
+        phase = $realtime - t_rise - t_first;
+        phase = phase - t_clk * $floor(phase / t_clk + 0.5);
+        if (phase - aim > aim_error) aim_error = phase - aim;
+        if (aim - phase > aim_error) aim_error = aim - phase;
+        if (phase >= 0.0 && phase <= t_window) in_window++;
+        walked++;
+      end
+    join_none
+    for (int j = 0; j < STARTS; j++) begin
+      host.write(host.A_CTRL, 16'h0000);
+      cold_start(16'h0000);
+      reached = 1'b0;
+      for (int i = 0; i < 4000 && !reached; i++) begin
+        @(posedge host.bus_clk);
+        if (host.dut.ctrl.measure_done) begin
+          ideal = f_clk * 2.0 * real'(host.dut.ctrl.measure_half) * host.period * 1e-12;
+          deviation = real'(host.dut.ctrl.measure_count) - ideal;
+          if (deviation < 0.0) deviation = -deviation;
+          if (deviation > worst) worst = deviation;
+          if (deviation > 1.0)
+            $display("gate walk step %0d: count %0d against %.2f", counted, host.dut.ctrl.measure_count, ideal);
+          counted++;
+        end
+        reached = host.dut.ctrl.state == FAIL;
+      end
+    end
+    host.clock_delay = base_delay;
+    host.dut.u_qvco.f_force = 0.0;
+    $display("gate walk: %0d counts, %0d gates inside the taps' window, aim within %.2f ps, worst %.2f counts",
+             counted, in_window, aim_error, worst);
+    expect_true(counted >= STEPS && walked >= STEPS,
+                $sformatf("%0d band counts over %0d walked gates", counted, walked));
+    expect_true(aim_error < 1.0 && in_window >= STEPS / 2,
+                $sformatf("%0d gates opened inside the taps' %.0f ps window, each within %.2f ps of its step",
+                          in_window, t_window, aim_error));
+    expect_true(worst <= 1.0, $sformatf("every count within one of F/2 times the window (worst %.2f)", worst));
   endtask
 
   // FB at 3.96 and 4.04 GHz counted with the right sign (L2)
@@ -387,7 +586,7 @@ module logic_tb;
       host.read(host.A_SEARCH, value);
       expect_true(reached && (i == 0 ? value < 16'd4096 : value > 16'd4096),
                   $sformatf("%.2f GHz: band count %0d on the right side of 4096", forced[i] / 1e9, value));
-      host.write(host.A_BAND, 16'd11);
+      host.write(host.A_BAND, 16'(nearest_band()));
       host.write(host.A_CODE, 16'd20);
       host.write(host.A_CTRL, 16'h0000);
       cold_start(host.MANUAL_BAND | host.MANUAL_CODE);
@@ -430,7 +629,7 @@ module logic_tb;
         join_none
       end
     join_none
-    host.write(host.A_BAND, 16'd11);
+    host.write(host.A_BAND, 16'(nearest_band()));
     host.write(host.A_CODE, 16'd20);
     cold_start(host.MANUAL_BAND | host.MANUAL_CODE | host.LOL_ENABLE);
     host.wait_locked(20000, reached);
@@ -456,14 +655,24 @@ module logic_tb;
   // register writes out of range are refused and flagged
   task automatic case_registers();
     logic [15:0] value, status;
+    int code_zero = 0;
     power_on();
     host.read(host.A_STATUS, status);
     expect_true(status[3:0] == OFF && status[8] == 1'b0, "state OFF and no flag after reset");
+    // manual code on, so that a code written reaches the pump at once
+    host.write(host.A_CTRL, host.MANUAL_CODE);
+    fork
+      forever begin
+        @(posedge host.bus_clk);
+        if (host.dut.code == 5'd0) code_zero++;
+      end
+    join_none
     host.write(host.A_CODE, 16'd0);
+    repeat (4) @(posedge host.bus_clk);
     host.read(host.A_CODE, value);
     host.read(host.A_STATUS, status);
     expect_true(value == 16'd16 && status[8], "code 0 refused and flagged");
-    host.write(host.A_CTRL, host.START);
+    host.write(host.A_CTRL, host.MANUAL_CODE | host.START);
     host.read(host.A_STATUS, status);
     expect_true(!status[8], "start clears the flag");
     host.write(host.A_CODE, 16'd32);
@@ -472,14 +681,18 @@ module logic_tb;
     expect_true(value == 16'd16 && status[8], "code 32 refused and flagged");
     host.write(host.A_CODE, 16'd31);
     host.read(host.A_CODE, value);
-    expect_true(value == 16'd31, "code 31 accepted");
+    repeat (2) @(posedge host.bus_clk);
+    expect_true(value == 16'd31 && host.dut.code == 5'd31, "code 31 accepted and at the pump");
+    host.write(host.A_CODE, 16'd0);
+    repeat (4) @(posedge host.bus_clk);
     host.write(host.A_BAND, 16'd40);
     host.read(host.A_BAND, value);
     expect_true(value == 16'd16, "band 40 refused");
     host.write(host.A_WAKE, 16'd0);
     host.read(host.A_WAKE, value);
     expect_true(value != 16'd0, "wake wait 0 refused");
-    expect_true(host.dut.code != 5'd0, "pump code never 0");
+    expect_true(code_zero == 0 && host.dut.code == 5'd31,
+                $sformatf("pump code never 0 with MANUAL_CODE set (%0d cycles at 0)", code_zero));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -503,6 +716,9 @@ module logic_tb;
       "count_sign":    case_count_sign();
       "locked_sweep":  case_locked_sweep();
       "registers":     case_registers();
+      "gate_walk":     case_gate_walk();
+      "restart_after_fail": case_restart_after_fail();
+      "wake_from_fail": case_wake_from_fail();
       default: $fatal(1, "logic_tb: unknown case %s", name);
     endcase
     expect_true(host.dut.assertion_failures == 0,

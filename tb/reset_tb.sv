@@ -11,20 +11,22 @@ module reset_tb;
   logic [15:0] bus_wdata = 16'h0000;
   logic        bus_clk;
   logic [15:0] bus_rdata;
-  logic        pd_n, pd, en, rstb, cal, calsel1, calsel0;
+  logic        pd_n, pd, en, rstb, cal, calsel1, calsel0, gate;
   logic [4:0]  band, code;
-  logic [33:0] outputs;
+  logic [34:0] outputs;
   int          unknown = 0;
   int          samples = 0;
 
-  // FB, LOCKWIN and the div16 state never move; the bus inputs start known
+  // FB, LOCKWIN, GATE2 and the captured state never move (no CLK); the bus
+  // inputs start known
   posqua_ctrl dut (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(1'b0), .lockwin(1'b0), .s(4'b0001),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(1'b0), .lockwin(1'b0),
+    .gate(gate), .gate2(1'b0), .cap(4'b0001),
     .bus_clk(bus_clk), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
     .bus_rdata(bus_rdata), .pd_n(pd_n), .pd(pd), .en(en), .rstb(rstb), .cal(cal),
     .calsel1(calsel1), .calsel0(calsel0), .band(band), .code(code));
 
-  assign outputs = {bus_clk, bus_rdata, pd_n, pd, en, rstb, cal, calsel1, calsel0, band, code};
+  assign outputs = {bus_clk, bus_rdata, pd_n, pd, en, rstb, cal, calsel1, calsel0, gate, band, code};
 
   always #4000 ref_clk = ~ref_clk;
 

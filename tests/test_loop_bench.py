@@ -82,8 +82,10 @@ def test_settling_deck_wires_the_measured_values():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt",
            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
     text = closed_loop.settling_deck(env, curve=curve, pump=19, vtune=0.9, cv=1.7e-12,
-                                     r_feed=380.0, cycles=75)
-    assert "Rfeed vtune vvar 380" in text and "Cvar  vvar vss 1.7e-12" in text
+                                     r_feed=380.0, cycles=75, fb_rise=65e-12)
+    assert "Rfeed vtune vvar 380" in text
+    # FB's edge from the gain that gives 65 ps from 10 to 90 %
+    assert "tanh(43.0399 " in text and "Cvar  vvar vss 1.7e-12" in text
     # code 19 = 10011: c4, c1 and c0 high
     assert "Rc4 c4 vdd" in text and "Rc3 c3 vss" in text and "Rc0 c0 vdd" in text
     assert ".ic v(vtune)=0.90000" in text

@@ -192,6 +192,7 @@ def parameter_set(table, temp=27.0, unit=60e-6):
         values[f"icp_dn_bit{k}"] = unit * 2 ** k
     values.update(params.table_values(GRID, table))
     values.update({f"cv_{b}": 1.0e-12 for b in table})
+    values["k_pd"] = 1.0
     return values
 
 
@@ -375,12 +376,14 @@ def fake_pump(monkeypatch, wake):
     names = ["i_unit", *(f"icp_up_bit{k}" for k in range(5)),
              *(f"icp_dn_bit{k}" for k in range(5)), "q_offset", "t_reset", "t_pfd"]
     locked = {n: 1e-4 * (k + 1) for k, n in enumerate(names)}
+    locked.update(q_code=19, k_pd=0.8, ng=2, g_err_0=-2e-11, g_err_1=2e-11,
+                  g_q_0=-1.7e-14, g_q_1=1.9e-14)
 
-    def lock_figures(env, folder, v_out):
-        return dict(locked)
+    def lock_figures(env, folder, v_out, code, fb_rise):
+        return {**locked, "q_code": code}
 
-    def pump_figures(env, folder, v_out):
-        return {**locked, "i_leak": 1.5e-3, "t_wake": wake}
+    def pump_figures(env, folder, v_out, code, fb_rise):
+        return {**locked, "q_code": code, "i_leak": 1.5e-3, "t_wake": wake}
 
     module.lock_figures, module.pump_figures = lock_figures, pump_figures
     monkeypatch.setitem(sys.modules, "pump", module)
@@ -389,28 +392,28 @@ def fake_pump(monkeypatch, wake):
 
 def test_an_unmatched_wake_keeps_every_other_pump_figure(monkeypatch):
     fake_pump(monkeypatch, None)
-    got = closed_loop.pump_values({}, "unused", 0.83)
+    got = closed_loop.pump_values({}, "unused", 0.83, fb_rise=45e-12)
     assert got["t_wake"] is None
     assert got["i_unit"] == pytest.approx(1e-4) and got["i_leak"] == pytest.approx(1.5e-3)
 
 
 def test_a_matched_wake_is_given(monkeypatch):
     fake_pump(monkeypatch, 0.4e-6)
-    assert closed_loop.pump_values({}, "unused", 0.83)["t_wake"] == pytest.approx(0.4e-6)
+    assert closed_loop.pump_values({}, "unused", 0.83, fb_rise=45e-12)["t_wake"] == pytest.approx(0.4e-6)
 
 
 def test_the_loop_bench_asks_for_no_standby_figure(monkeypatch):
     fake_pump(monkeypatch, None)
-    got = closed_loop.pump_values({}, "unused", 0.83, standby=False)
+    got = closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
     assert "t_wake" not in got and "i_leak" not in got
     assert got["t_pfd"] == pytest.approx(1.4e-3)
 
 
 def test_a_pump_figure_missing_fails(monkeypatch):
     module = fake_pump(monkeypatch, 0.4e-6)
-    module.lock_figures = lambda env, folder, v_out: {"i_unit": 1e-4}
+    module.lock_figures = lambda env, folder, v_out, code, fb_rise: {"i_unit": 1e-4}
     with pytest.raises(closed_loop.BenchError):
-        closed_loop.pump_values({}, "unused", 0.83, standby=False)
+        closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
 
 
 def test_cpu_ledger_adds_a_part_measured_twice(monkeypatch):
@@ -466,3 +469,75 @@ def test_evaluate_with_the_other_bands_at_v_cal_m_alone_gives_the_same_rows():
     del part["f_16_0"]
     with pytest.raises(params.ParamsError, match="16"):
         loop.evaluate(part, 13700)
+
+
+# -----------------------------------------------------------------------------
+# the detector's gain in the loop model and the bench
+# -----------------------------------------------------------------------------
+def test_the_detector_gain_scales_the_pump_current_in_the_loop():
+    whole = parameter_set(linear_table())
+    share = {**whole, "k_pd": 0.8}
+    weak = parameter_set(linear_table(), unit=0.8 * 60e-6)
+    rows, rows_weak = loop.evaluate(share, 13700), loop.evaluate(weak, 13700)
+    assert [r["fc"] for r in rows] == pytest.approx([r["fc"] for r in rows_weak], rel=1e-9)
+    assert [r["pm"] for r in rows] == pytest.approx([r["pm"] for r in rows_weak], rel=1e-9)
+    assert rows[0]["fc"] < 0.85 * loop.evaluate(whole, 13700)[0]["fc"]
+    assert {r["code"] for r in rows} == {19} and rows[0]["k_pd"] == 0.8
+
+
+@pytest.mark.parametrize("k_pd", [None, 0.0, -0.8, 2.0])
+def test_a_missing_or_impossible_detector_gain_fails(k_pd):
+    values = parameter_set(linear_table())
+    if k_pd is None:
+        del values["k_pd"]
+    else:
+        values["k_pd"] = k_pd
+    with pytest.raises(params.ParamsError):
+        loop.evaluate(values, 13700)
+
+
+@pytest.mark.parametrize("parts, worse", [((8.1, 19.1), 19.1), ((19.1, 8.1), 19.1),
+                                          ((12.7, 12.7), 12.7)])
+def test_agreement_is_the_worse_of_both_runs_in_either_order(parts, worse):
+    assert closed_loop.worse_agreement(*parts) == worse
+
+
+@pytest.mark.parametrize("parts", [(), (8.1, float("nan")), (float("inf"), 3.0), (-1.0, 3.0)])
+def test_agreement_without_both_finite_parts_fails(parts):
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.worse_agreement(*parts)
+
+
+def test_lock_point_is_the_curve_at_target_and_the_trimmed_code():
+    curve = bands.Curve(GRID, linear_table()[16], 16)
+    bias = {"vcal_a": 0.70, "vcal_m": 0.85, "vcal_b": 1.00}
+    vtune, code = closed_loop.lock_point(curve, bias, 13700, target=4.0e9)
+    assert vtune == pytest.approx(0.85 + (4.0e9 - curve.frequency(0.85)) / KVCO, abs=1e-6)
+    assert code == bands.trim(curve, 0.70, 1.00, 125e6, 13700)[0]
+
+
+def test_the_bench_asks_the_pump_at_the_lock_code_and_keeps_its_gain(monkeypatch):
+    fake_pump(monkeypatch, 0.4e-6)
+    got = closed_loop.pump_values({}, "unused", 0.83, code=21, fb_rise=45e-12)
+    assert got["q_code"] == 21 and got["ng"] == 2
+    assert got["k_pd"] == pytest.approx(0.8) and got["g_q_1"] == pytest.approx(1.9e-14)
+
+
+def test_a_gain_curve_point_missing_fails(monkeypatch):
+    module = fake_pump(monkeypatch, 0.4e-6)
+    whole = module.lock_figures
+    module.lock_figures = lambda env, folder, v_out, code, fb_rise: {
+        n: v for n, v in whole(env, folder, v_out, code, fb_rise).items() if n != "g_q_1"}
+    with pytest.raises(closed_loop.BenchError, match="g_q_1"):
+        closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
+
+
+def test_the_printed_shares_are_the_charge_beyond_the_offset(monkeypatch, capsys):
+    fake_pump(monkeypatch, 0.4e-6)
+    got = closed_loop.pump_values({}, "unused", 0.83, code=3, fb_rise=45e-12)
+    closed_loop.print_gain(got, 90.0)
+    out = capsys.readouterr().out
+    icp = 0.5 * sum(got[f"icp_{s}_bit{k}"] for s in ("up", "dn") for k in (0, 1))
+    share = (1.9e-14 - got["q_offset"]) / (icp * 2e-11)
+    assert f"pump_share_p20ps = {share:.4f}" in out
+    assert "cpu_pump_detector_min = 1.50" in out

@@ -244,16 +244,22 @@ def parameter_set():
 
 
 def test_lock_point_picks_band_and_slope():
-    point = budget.loop_point(parameter_set(), code=5)
+    point = budget.loop_point({**parameter_set(), "k_pd": 0.8}, code=5)
     assert point["band"] == 1
     assert point["vtune"] == pytest.approx(0.85 - 0.02e9 / 250e6, rel=1e-6)
     assert point["kvco"] == pytest.approx(250e6, rel=1e-6)
-    assert point["icp"] == pytest.approx(0.5 * (60e-6 + 62e-6) * 5, rel=1e-9)
+    # the detector's share of the code's current
+    assert point["icp"] == pytest.approx(0.8 * 0.5 * (60e-6 + 62e-6) * 5, rel=1e-9)
     assert point["c_vtune"] == pytest.approx(2e-12)
 
 
+def test_lock_point_without_the_detector_gain_fails():
+    with pytest.raises(ValueError):
+        budget.loop_point(parameter_set(), code=5)
+
+
 def test_lock_point_without_its_capacitance_fails():
-    values = parameter_set()
+    values = {**parameter_set(), "k_pd": 0.8}
     del values["cv_1"]
     with pytest.raises(ValueError):
         budget.loop_point(values, code=5)

@@ -138,3 +138,28 @@ def test_a_band_at_v_cal_m_outside_the_bank_fails():
         params.mid_values({32: 3.6e9})
     with pytest.raises(params.ParamsError):
         params.mid_values({-1: 3.6e9})
+
+
+# the detector's gain
+GAIN = {"ng": 3, "g_err_0": -5e-11, "g_err_1": 1e-11, "g_err_2": 5e-11,
+        "g_q_0": -3.5e-14, "g_q_1": 1.2e-14, "g_q_2": 3.9e-14}
+
+
+def test_the_gain_curve_reads_back():
+    errors, charges = params.gain_curve(GAIN)
+    assert errors == [-5e-11, 1e-11, 5e-11] and charges == [-3.5e-14, 1.2e-14, 3.9e-14]
+    assert params.gain_values(GAIN) == GAIN
+
+
+@pytest.mark.parametrize("change", [{"g_q_2": None}, {"ng": 2.5}, {"ng": 1},
+                                    {"g_err_1": -6e-11}, {"g_err_1": 0.0},
+                                    {"g_err_0": 1e-12}])
+def test_a_gain_curve_missing_a_point_or_out_of_order_fails(change):
+    values = dict(GAIN)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(params.ParamsError):
+        params.gain_curve(values)

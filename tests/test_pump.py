@@ -144,11 +144,134 @@ def test_a_missing_raw_file_fails(tmp_path):
 # entry point
 def test_pump_figures_refuses_a_missing_environment(tmp_path):
     with pytest.raises(pump.PumpError):
-        pump.pump_figures({"SIGNOFF_VDD": "1.8"}, tmp_path, 0.9)
+        pump.pump_figures({"SIGNOFF_VDD": "1.8"}, tmp_path, 0.9, fb_rise=45e-12)
 
 
 def test_pump_figures_refuses_an_out_voltage_off_range(tmp_path):
     env = {k: "x" for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
     env.update(SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     with pytest.raises(pump.PumpError):
-        pump.pump_figures(env, tmp_path, 1.75)
+        pump.pump_figures(env, tmp_path, 1.75, fb_rise=45e-12)
+
+
+# detector gain
+ICP = 1.2e-3
+Q0 = 4.0e-15
+
+
+def gain_charges(schedule, share_up=0.8, share_dn=0.9, q0=Q0, icp=ICP):
+    """Cycle charges of a detector whose gain is share_up for FB late, share_dn early."""
+    return [q0 + icp * e * (share_up if e > 0 else share_dn) for e in schedule]
+
+
+def test_the_schedule_settles_then_holds_each_error():
+    schedule = pump.gain_schedule((10e-12, -10e-12), settle=3, dwell=2)
+    assert schedule == [0.0, 0.0, 0.0, 10e-12, 10e-12, -10e-12, -10e-12]
+
+
+@pytest.mark.parametrize("errors", [(), (10e-12, 0.0), (float("nan"),)])
+def test_a_schedule_without_errors_or_with_a_zero_fails(errors):
+    with pytest.raises(pump.PumpError):
+        pump.gain_schedule(errors)
+
+
+def test_gain_of_a_known_detector():
+    schedule = pump.gain_schedule()
+    got = pump.gain_from_charges(gain_charges(schedule), schedule, ICP)
+    assert got["q_offset"] == pytest.approx(Q0)
+    # central difference over +-10 ps: (0.8 * 10 + 0.9 * 10) / 20
+    assert got["k_pd"] == pytest.approx(0.85, rel=1e-9)
+    assert got["ng"] == 8
+    assert [got[f"g_err_{k}"] for k in range(8)] == sorted(pump.GAIN_ERRORS)
+    shares = pump.shares(got, ICP)
+    assert shares[100e-12] == pytest.approx(0.8) and shares[-100e-12] == pytest.approx(0.9)
+
+
+def test_a_gain_of_half_is_not_taken_for_one():
+    schedule = pump.gain_schedule()
+    got = pump.gain_from_charges(gain_charges(schedule, 0.5, 0.5), schedule, ICP)
+    assert got["k_pd"] == pytest.approx(0.5)
+
+
+def test_the_order_of_the_errors_does_not_matter():
+    one = pump.gain_schedule((10e-12, -10e-12, 50e-12, -50e-12))
+    other = pump.gain_schedule((-50e-12, 50e-12, -10e-12, 10e-12))
+    a = pump.gain_from_charges(gain_charges(one, 0.7, 0.9), one, ICP)
+    b = pump.gain_from_charges(gain_charges(other, 0.7, 0.9), other, ICP)
+    assert a == pytest.approx(b)
+    assert a["k_pd"] == pytest.approx(0.8)
+
+
+def test_each_error_takes_its_last_cycle():
+    schedule = pump.gain_schedule((20e-12, -20e-12), settle=2, dwell=2)
+    charges = gain_charges(schedule, 1.0, 1.0)
+    charges[2] += 5e-15                   # the first cycle at +20 ps, still recovering
+    got = pump.gain_from_charges(charges, schedule, ICP)
+    assert got["g_q_1"] == pytest.approx(Q0 + ICP * 20e-12)
+
+
+def test_a_swapped_sign_fails():
+    schedule = pump.gain_schedule()
+    with pytest.raises(pump.PumpError):
+        pump.gain_from_charges(gain_charges(schedule, -0.8, -0.9), schedule, ICP)
+
+
+def test_an_unsettled_offset_fails():
+    schedule = pump.gain_schedule()
+    charges = gain_charges(schedule)
+    charges[pump.GAIN_SETTLE - 1] += 3e-15
+    with pytest.raises(pump.PumpError, match="still moving"):
+        pump.gain_from_charges(charges, schedule, ICP)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "one sign", "no current"])
+def test_missing_or_garbled_gain_input_fails(change):
+    schedule = pump.gain_schedule()
+    charges = gain_charges(schedule)
+    icp = ICP
+    if change == "short":
+        charges = charges[:-1]
+    elif change == "nan":
+        charges[-1] = float("nan")
+    elif change == "one sign":
+        schedule = pump.gain_schedule((10e-12, 20e-12))
+        charges = gain_charges(schedule)
+    else:
+        icp = 0.0
+    with pytest.raises(pump.PumpError):
+        pump.gain_from_charges(charges, schedule, icp)
+
+
+def test_fb_delay_steps_while_fb_is_low():
+    lines = pump.delay_source(2e-9, [0.0, 0.0, 20e-12])
+    text = " ".join(line.lstrip("+") for line in lines)
+    numbers = [float(x) for x in text.replace("Vdly dly 0 PWL(", "").rstrip(")").split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    # the third cycle's delay, in REF cycles, from a quarter cycle before its edge
+    assert points[-1] == pytest.approx((2e-9 + 2 * T - T / 4 + 100e-12, 20e-12 / T))
+    assert points[-2] == pytest.approx((2e-9 + 2 * T - T / 4, 0.0))
+
+
+def test_code_current_sums_the_bits():
+    bits = {f"icp_{s}_bit{k}": 60e-6 * 2 ** k * (1.01 if s == "up" else 0.99)
+            for s in ("up", "dn") for k in range(5)}
+    assert pump.code_current(bits, 19) == pytest.approx(19 * 60e-6)
+    with pytest.raises(pump.PumpError):
+        pump.code_current(bits, 0)
+
+
+def test_edge_gain_gives_the_rise_asked_for():
+    import math
+    for rise in (33e-12, 45e-12, 65e-12):
+        gain = pump.edge_gain(rise)
+        t = np.linspace(-200e-12, 200e-12, 400001)
+        v = 0.5 * (1 + np.tanh(gain * np.sin(2 * math.pi * pump.F_REF * t)))
+        t10, t90 = t[np.argmax(v >= 0.1)], t[np.argmax(v >= 0.9)]
+        assert t90 - t10 == pytest.approx(rise, rel=1e-3)
+    assert pump.edge_gain(45e-12) == pytest.approx(2 * pump.edge_gain(90e-12))
+
+
+@pytest.mark.parametrize("rise", [0.0, -10e-12, 1e-9])
+def test_edge_gain_refuses_no_edge(rise):
+    with pytest.raises(pump.PumpError):
+        pump.edge_gain(rise)

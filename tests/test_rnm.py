@@ -24,6 +24,17 @@ icp_dn_bit4 9.5e-4
 q_offset -1.5e-15
 t_reset 2.1e-10
 t_pfd 1.5e-10
+q_code 16
+k_pd 0.82
+ng 4
+g_err_0 -5.0e-11
+g_err_1 -2.0e-11
+g_err_2 2.0e-11
+g_err_3 5.0e-11
+g_q_0 -3.9e-14
+g_q_1 -1.75e-14
+g_q_2 1.45e-14
+g_q_3 3.6e-14
 r1 2400
 c1 1.09e-10
 c2 4.9e-13
@@ -53,7 +64,7 @@ def test_known_file_reads_back(tmp_path):
     assert values["q_offset"] == pytest.approx(-1.5e-15, rel=1e-12)
     assert values["icp_dn_bit4"] == pytest.approx(9.5e-4)
     assert values["icp_up_bit4"] == pytest.approx(9.6e-4)
-    assert len(values) == 27
+    assert len(values) == 38
     rnm.check_params("step", values, 7)
 
 
@@ -61,6 +72,24 @@ def test_missing_name_fails(tmp_path):
     values = rnm.read_params(write(tmp_path, STEP_SET.replace("cv_7 7.1e-13\n", "")))
     with pytest.raises(rnm.ModelError, match="cv_7"):
         rnm.check_params("step", values, 7)
+
+
+@pytest.mark.parametrize("line", ["k_pd 0.82\n", "g_q_3 3.6e-14\n", "ng 4\n", "q_code 16\n"])
+def test_a_step_set_without_the_whole_gain_fails(tmp_path, line):
+    values = rnm.read_params(write(tmp_path, STEP_SET.replace(line, "")))
+    with pytest.raises(rnm.ModelError, match="lacks"):
+        rnm.check_params("step", values, 7)
+
+
+def test_a_cold_start_set_needs_the_whole_gain(tmp_path):
+    values = rnm.read_params(write(tmp_path, STEP_SET))
+    whole = rnm.required_names("coldstart", values)
+    assert {"ng", "k_pd", "q_code", "g_err_3", "g_q_3"} <= set(whole)
+    # part of it, or none of it: the rest is asked for, never taken as ideal
+    del values["k_pd"], values["g_q_3"]
+    assert {"k_pd", "g_q_3"} <= set(rnm.required_names("coldstart", values))
+    del values["ng"], values["q_code"]
+    assert {"ng", "k_pd", "q_code"} <= set(rnm.required_names("coldstart", values))
 
 
 def test_other_band_is_missing(tmp_path):
@@ -117,9 +146,12 @@ def test_committed_sets_are_complete():
 def cold_set(cv_bands, f_mid=lambda b: 3.60e9 + 25e6 * b):
     """A whole cold-start set: band b runs at f_mid(b) at V_CAL_M, 45 MHz either side."""
     values = {name: 1.0 for name in ("vdd", "vcal_a", "vcal_b", "i_unit", "n_restart",
+                                     "t_tap_delay", "t_taps",
                                      "t_start", "i_leak", "t_wake", "t_reset", "t_pfd",
                                      "r1", "c1", "c2", "r3", "c3", "r_feed", "q_offset")}
     values.update({f"icp_{s}_bit{k}": 1e-4 for s in ("up", "dn") for k in range(5)})
+    values.update({"q_code": 20, "k_pd": 0.8, "ng": 2, "g_err_0": -2e-11, "g_err_1": 2e-11,
+                   "g_q_0": -1.6e-14, "g_q_1": 1.6e-14})
     values.update({"f_ref": 125e6, "n_div": 32, "vcal_m": 0.83, "nv": 3,
                    "v_0": 0.68, "v_1": 0.83, "v_2": 0.98})
     for b in range(32):
@@ -185,4 +217,13 @@ def test_a_band_with_neither_its_curve_nor_fm_fails():
     values = mid_only_set([5])
     del values["fm_5"]
     with pytest.raises(rnm.ModelError, match="f_5_0"):
+        rnm.check_params("coldstart", values)
+
+
+@pytest.mark.parametrize("name", ["t_tap_delay", "t_taps"])
+def test_cold_start_needs_the_taps_window(name):
+    # div16's taps and cap16's capture are placed by them (div16 bench)
+    values = cold_set([16])
+    del values[name]
+    with pytest.raises(rnm.ModelError, match=name):
         rnm.check_params("coldstart", values)

@@ -91,3 +91,19 @@ def test_repeated_breakpoint_time_keeps_the_later_sample(tmp_path):
     path.write_text("0 0\n2e-9 1\n1e-9 2\n3e-9 3\n")
     with pytest.raises(waves.MeasureError):
         waves.read_wrdata(str(path), ["a"])
+
+
+def test_first_rise_known_answer():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.clip((t - 2e-9) / 100e-12, 0, 1) + np.clip((t - 6e-9) / 50e-12, 0, 1)
+    # ramps of 100 ps and, after 4 ns, 50 ps: 10 to 90 % is 80 and 40 ps
+    assert waves.first_rise(t, v, 0.1, 0.9, 0.0) == pytest.approx(80e-12, rel=1e-3)
+    assert waves.first_rise(t, v - 1, 0.1, 0.9, 4e-9) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_first_rise_refuses_no_edge():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(waves.MeasureError):
+        waves.first_rise(t, np.zeros_like(t), 0.1, 0.9, 0.0)
+    with pytest.raises(waves.MeasureError):
+        waves.first_rise(t, 0.5 * (t > 0.5e-9), 0.1, 0.9, 0.0)

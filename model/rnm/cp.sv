@@ -31,9 +31,23 @@ module rnm_cp (
   localparam real Q_WAKE   = 20e-15;
   localparam real Q_SETTLE = 2e-15;
 
+  // The detector's gain on the filter (pump bench, filter free on OUT): the
+  // charge beyond q_offset of a pulse pair is share(e) times what the pump
+  // drives in its single-sided part, e = DN's rise less UP's (REF leading is
+  // positive). share is the measured curve, (g_q_K - q_offset) / (Icp e_K)
+  // at code q_code, with k_pd at zero error, linear between its points and
+  // held beyond its ends; the part beyond Icp e rides the overlap with
+  // q_offset. A set without the curve (the logic bench's hand-made sets)
+  // takes the detector as ideal, share 1.
+  localparam int G_MAX = 16;
+
   real bit_up[5], bit_dn[5];
   real vdd, q_offset, t_reset, i_leak, t_wake, tau_wake;
   real t_release;
+  int  n_share;
+  real e_at[G_MAX], share_at[G_MAX];
+  real t_up, t_dn, q_fix;
+  bit  was_up, was_dn, in_overlap;
 
   initial begin
     for (int k = 0; k < 5; k++) begin
@@ -47,12 +61,66 @@ module rnm_cp (
     t_wake    = param_unless_step("t_wake", 1e-9);
     tau_wake  = t_wake / $ln(Q_WAKE / Q_SETTLE);
     t_release = -1.0;
+    load_gain();
+    t_up       = 0.0;
+    t_dn       = 0.0;
+    q_fix      = 0.0;
+    was_up     = 1'b0;
+    was_dn     = 1'b0;
+    in_overlap = 1'b0;
     i_out     = 0.0;
     g_cal     = 0.0;
     v_cal     = 0.0;
   end
 
   always @(negedge pd) t_release = $realtime * 1e-12;
+
+  function automatic real code_current(int code);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < 5; k++)
+      if ((code >> k) & 1) sum += 0.5 * (bit_up[k] + bit_dn[k]);
+    return sum;
+  endfunction
+
+  // the measured points with k_pd at zero error between the two signs
+  function automatic void load_gain();
+    int  count, code;
+    real icp, e, last;
+    n_share = 0;
+    if (!has("ng")) return;
+    count = int'(param("ng"));
+    code  = int'(param("q_code"));
+    if (count < 2 || count > G_MAX - 1 || code < 1 || code > 31)
+      $fatal(1, "rnm: gain curve of %0d points at code %0d", count, code);
+    icp  = code_current(code);
+    last = -1.0;
+    for (int k = 0; k < count; k++) begin
+      e = param($sformatf("g_err_%0d", k));
+      if (k > 0 && e <= last) $fatal(1, "rnm: gain errors not ascending at g_err_%0d", k);
+      if (last < 0.0 && e > 0.0) begin
+        e_at[n_share] = 0.0;
+        share_at[n_share] = param("k_pd");
+        n_share++;
+      end
+      e_at[n_share] = e;
+      share_at[n_share] = (param($sformatf("g_q_%0d", k)) - q_offset) / (icp * e);
+      n_share++;
+      last = e;
+    end
+    if (e_at[0] >= 0.0 || e_at[n_share - 1] <= 0.0)
+      $fatal(1, "rnm: the gain curve needs errors of both signs");
+  endfunction
+
+  function automatic real share(real e);
+    if (n_share == 0) return 1.0;
+    if (e <= e_at[0]) return share_at[0];
+    for (int k = 1; k < n_share; k++)
+      if (e <= e_at[k])
+        return share_at[k - 1] + (share_at[k] - share_at[k - 1]) *
+               (e - e_at[k - 1]) / (e_at[k] - e_at[k - 1]);
+    return share_at[n_share - 1];
+  endfunction
 
   function automatic real clip(real headroom);
     real x;
@@ -71,6 +139,11 @@ module rnm_cp (
       end
     g_cal = 0.0;
     v_cal = 0.0;
+    if (up && !was_up) t_up = $realtime * 1e-12;
+    if (dn && !was_dn) t_dn = $realtime * 1e-12;
+    was_up = up;
+    was_dn = dn;
+    if (!(up && dn)) in_overlap = 1'b0;
     if (pd) begin
       i_out = i_leak;
     end else if (cal) begin
@@ -80,8 +153,17 @@ module rnm_cp (
     end else if (!en) begin
       i_out = 0.0;
     end else if (up && dn) begin
-      // the overlap carries the measured net charge, plus what wake leaves
-      q_net = q_offset;
+      // the overlap carries the measured net charge, the gain's share of the
+      // single-sided part, and what wake leaves
+      if (!in_overlap) begin
+        real e, q_single;
+        in_overlap = 1'b1;
+        e = t_dn - t_up;
+        q_single = e > 0.0 ? i_up * (vdd > 0.0 ? clip(vdd - v_out) : 1.0) * e
+                           : i_dn * clip(v_out) * e;
+        q_fix = (share(e) - 1.0) * q_single;
+      end
+      q_net = q_offset + q_fix;
       if (t_release >= 0.0)
         q_net += Q_WAKE * $exp(-($realtime * 1e-12 - t_release) / tau_wake);
       i_out = q_net / t_reset;

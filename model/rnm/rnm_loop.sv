@@ -31,10 +31,12 @@ module rnm_loop (
   logic       pd_n, pd, en, rstb, cal, calsel1, calsel0;
   logic [4:0] band, code;
   logic       fb, lockwin;
-  logic [3:0] s;
+  logic [3:0] s, cap;
+  logic       count_gate, gate2;
 
   posqua_ctrl ctrl (
-    .ref_clk(ref_ctrl), .rst_n(rst_n), .fb(fb), .lockwin(lockwin), .s(s),
+    .ref_clk(ref_ctrl), .rst_n(rst_n), .fb(fb), .lockwin(lockwin),
+    .gate(count_gate), .gate2(gate2), .cap(cap),
     .bus_clk(bus_clk), .bus_write(bus_write), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .pd_n(ctrl_pd_n), .pd(ctrl_pd), .en(ctrl_en), .rstb(ctrl_rstb), .cal(ctrl_cal),
@@ -102,6 +104,8 @@ module rnm_loop (
   rnm_buf u_c2c (.in(clk_i), .pd(pd), .out(clk_div));
 
   rnm_div16 u_div16 (.clk(clk_div), .rstb(rstb), .s(s), .out(fb_div16));
+
+  rnm_cap16 u_cap16 (.clk(clk_div), .gate(count_gate), .s(s), .gate2(gate2), .c(cap));
 
   // LO buffers carry only whether the carrier is on
   rnm_buf u_buf_i  (.in(running), .pd(pd), .out(lo_i));

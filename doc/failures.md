@@ -24,6 +24,10 @@ Each failure met while building Posqua, with its symptom, cause and fix. The new
 
 **REF edge placed 25 ps late.** Symptom: the first compared error was 27 ps, not 50 ps. Cause: the bench subtracted the source's half rise time from the REF path delay and did not add it back when placing the edge. Fix: the edge is placed at the FB edge less 50 ps, less the path delay, less half the rise time.
 
+**Pushing counted while the tank still settles.** Symptom: the supply pushing read -160 to -193 MHz/V when counted from 10 to 58 ns after start (tt), and each count moved 130 to 210 ppm between its halves at 50 ns. Cause: after a start the wells, the varactor gates and the tail gate settle with a time constant near 30 ns, and the frequency and its supply slope with them. Fix: the pushing bench counts from 80 to 96 ns and fails when the pushing of the two halves of the count differs by more than 2% (0.6% at tt).
+
+**No temperature of its own for one kit FET.** Symptom: `alter` of `[temp]` or `[dtemp]` on a kit FET instance answers "no such parameter" in ngspice 45. Cause: ngspice's BSIM4 has neither instance parameter. Fix: the drift bench splits the drift by each element's measured large-signal capacitance, and finds the physical term with a renamed copy of the kit's PMOS model that has one set of temperature terms at zero.
+
 ## 3. Blocks
 
 Each block's first cut met failures of its own; the notes below keep them.
@@ -85,6 +89,10 @@ Each block's first cut met failures of its own; the notes below keep them.
 **cp: VTUNE leakage in standby.** Symptom: -33 nA at ss_hot with the dump switches opened in PD. Cause: the array drains floated and the main switches leaked. Fix: the dump switches stay on in PD (+4.3 nA at 0.9 V). The leakage at 0.4 and 1.3 V at the hot corners (53 to 716 nA) is still open.
 
 **cp: no match after standby.** Symptom: after 100 µs of PD the net charge was hundreds of fC a cycle for 150 ns, then 12 to 19 fC for microseconds. Cause: at wake the arrays' channels re-form and take charge from vbp and vbn (±120 mV at tt); the P and N arrays then started about 1 ns apart, and the 1 pC difference dragged the dump node 0.3 to 0.5 V off OUT. Cutting the replica node from 8 pF to 0.5 pF changed nothing, and keeping the source switches on reversed the kick. Fix: a MOS capacitor at 0.6 of each slice's array area on each gate bus, stepped the other way by the same bit, and a weaker N source-switch pull-up so that N starts with P. t_wake 176 ns (tt), 208 ns (ss_hot), 144 ns (ff_cold).
+
+**qvco: the tank drifts -340 ppm/K.** Symptom: 4.0631, 3.9581 and 3.8375 GHz at -40, 27 and 125 C (band 16, VTUNE 0.85 V, ideal 100 µA, tt), with the varactor gate bias flat within 6 mV. Cause: the LVT PMOS pairs' threshold falls with temperature while the NMOS pairs raise the tank's common mode, so the PMOS drain-source headroom shrinks from 0.650 to 0.583 V, the pair runs in triode for more of each cycle, and its large-signal capacitance rises from 197 to 266 fF (36% of the tank). The pairs make 96% of the drift (drift bench, `make drift`, split by element); with their threshold temperature terms at zero the drift is -8.1 MHz, with their junction terms at zero -221.6 MHz. Fix: open. The mending holds the pair's headroom over temperature, or cuts its share of the tank by about 2.4 times (datasheet section 5.1).
+
+**cp bench: standby leak read in a state that standby never has.** Symptom: 53 to 716 nA at OUT under PD at the hot corners. Cause: the standby case left UP and DN high from the case before it, while in standby EN is low and the pfd holds both low. Fix: the case sets PD high and EN, UP and DN low: 0.02 nA at most over 0.40 to 1.30 V at ss_hot, at most 2.95 nA at 1.30 V (fs_hot). The 4.3 nA that VTUNE loses in standby at ss_hot is the qvco varactors' junctions (4.31 nA into the qvco's VTUNE pin in power-down), which the pump bench's leak deck already gives the model.
 
 ## 4. Benches, model and logic
 
@@ -161,3 +169,19 @@ The benches, the model and the control logic met failures of their own; the note
 **CI: 356.8 core-minutes against the budget of 240.** Symptom: the .ci/run of c75343b took 356.8 core-minutes. Cause, from one bench at one corner each on this machine (signoff sim, schematic): the model bench at ff_cold took 27.9 CPU minutes, 13.4 of them in its tuning table (all 32 bands at three levels in one transient, 1.42 µs of the loaded qvco at about 2.2 ms a time point), 3.7 in the finer grid of the bands judged and 5.3 in the pump (4.5 in its 64-cycle wake transient at 5 ps steps); the loop bench at ff_cold 22.4 (transistor run 6.7, settling run 6.6, pre-run 3.6); the tuning bench at tt 7.9; the quadrature bench at tt about 7.7 (46 s a sample); the spur bench at ss_hot about 5. A fault run simulates the row it names at all that row's corners, so the pump fault ran the model bench at three corners, the cross-temperature part at tt included, and the bank fault the tuning bench at three. Fix: ngspice's KLU solver in the run helper (the loaded qvco deck 12% faster, its frequency the same within 6e-8); the model bench counts every band at V_CAL_M, where the band search counts, and only the bands judged at V_CAL_A, V_CAL_B and the midpoints (its tuning at ss_hot took 8.3 CPU minutes in a trial, against about 17); the pump's wake transient 44 REF cycles (352 ns, 1.5 times the longest wake measured); the bank and pump faults judged by own rows at one corner each (band_overlap_tt, bandwidth_low_ss_hot), which caught them in trial runs on patched copies (overlap −0.47 band at tt; least bandwidth 2.28 MHz at ss_hot). The .ci/run of f4c13ed took 229.8 core-minutes, the model bench 20.7 (ff_cold), 17.4 (ss_hot) and 54.2 (tt, with the jitter estimate and the cross-temperature part) CPU minutes. The first run with KLU (4b43e06) stopped in the jitter estimate at tt: ngspice 45 has no noise analysis under KLU ('Noise simulation is not (yet) supported'), so the run helper keeps Sparse for a deck with one. Not changed: the pump decks keep their 5 ps step, since at 10 ps the net charge at zero phase error moved by 0.2 fC and at 20 ps by 1.6 fC (pump detector at ff_cold).
 
 **Wake: the first FB edge lands 0.7 to 1.1 ns late.** Symptom: the RNM's relock case at ss_hot (parameters of a model bench trial on this release's cells) gave first-edge errors of +0.70 to +1.14 ns over its eight restart phases, against the 0.3 ns aim, and relocked in 1.256 µs (row: 1.5). Cause: posqua_ctrl releases RSTB on a REF rising edge, and div16's restart latency is 17.2 cycles of 2 GHz at ss_hot (8.6 ns), so the first FB edge lands 0.6 ns after the next REF edge, plus the oscillator's phase within one 2 GHz cycle. Fix: not made yet (review table, H1): a div16 preset one count ahead or a release that takes the measured latency off; the model bench now prints relock_first_ps_max.
+
+**Count: the state sampled in the REF/2 domain.** Symptom: with the model bench's sets the logic bench's cold start at tt ended on band 14 (+12.3 MHz) where band 15 (-10.1 MHz) is nearest; a band window ended 1 ps inside a change of S3..S0 and read 0000, a state that never existed. Cause: posqua_ctrl sampled S3..S0 beside the Gray counts through a plain two-flop synchroniser on REF/2; near 4.000 GHz the sampling phase stands still, and div16's taps move over 93 to 140 ps of each 500 ps cycle (div16 bench). Fix: cap16 between div16 and posqua_ctrl in posqua_top, the RTL and the RNM: the logic drives a count gate, cap16 retimes it into CLK (GATE2) and holds the state that stood at the edge that moved it, and posqua_ctrl copies its FB counts on GATE2's edges and reads the word once GATE2 has followed for two cycles. The RNM's div16 moves its taps over the measured window (t_tap_delay, t_taps from the div16 bench in the model bench) and its cap16 takes the state in the middle of the taps' stable time. The logic bench's gate_walk case (the gate edge walked in 40 steps through the taps' window) reads within 0 counts at every corner's set, against 8 counts with the REF/2 sampling. The earlier trial's fault (the RNM's taps placed by the fraction of n_restart) is closed by the same change.
+
+**A restart after a failed calibration reported a false loss of lock.** Symptom: cold start, 8 µs in TRACK, then START with the oscillator 15% high: CAL_FAIL followed with EN low, and LOL and EVENTS were set although the loop never closed. Cause: START left lol_armed and the mask timer as tracking had left them. Fix: START clears both (logic bench, restart_after_fail).
+
+**A wake from CAL_FAIL closed the loop.** Symptom: an oscillator that never starts (CAL_FAIL, EN low, CAL high), then standby and wake: the wake raised EN and dropped CAL, VTUNE ran to 1.75 V and loss of lock followed the 5 µs mask. Cause: the wake always raised EN and left CAL low. Fix: standby stores EN and CAL as it found them, the wake restores them, and the loss-of-lock mask is armed only when EN comes back high (logic bench, wake_from_fail: VTUNE 0.726 V).
+
+**Three checks of the logic bench could not fail.** Symptom: standby_steps never entered standby from a locked loop, the registers case never set MANUAL_CODE, and lol_retry's status bits were already set by the first loss. Fix: the relock case checks from LOCKED that EN falls and LOCKED clears before PD rises (44 and 48 ns before, interim tt set), the registers case writes code 0 with MANUAL_CODE set and watches the pump code every cycle, and lol_retry reads EVENTS before and after the second loss.
+
+**The logic bench's manual-band cases used band 11.** Symptom: with the model bench's sets band 11 carries only its V_CAL_M count (fm_11), a flat curve with no C_VTUNE. Cause: a number taken from the hand-made sets. Fix: those cases use the band nearest 4.000 GHz at V_CAL_M in the set.
+
+**The model took the pump's charge as Icp times the error.** Symptom: loop.py and the RNM gave crossovers 10 to 30% above what the pump delivers, and the transistor loop followed a step more slowly than the RNM. Cause: with the filter free on OUT the pump delivers 0.58 to 0.81 of Icp times the error (F4: the array drains carry OUT's bump back to the dump node), falling with the error (tt, code 19, 0.822 V: 0.81 at ±10 ps, 0.67 to 0.72 at ±100 ps). Fix: the pump bench's detector deck holds FB at ±10, ±20, ±50 and ±100 ps after its zero-error cycles (one transient, two cycles an error, the second taken); loop.py and the noise budget take k_pd x Icp, the RNM the curve, measured at the lock point and trimmed code. The unit current rose to 75 µA (the pump's IUNIT diode at 4/5 of a unit) and K_TARGET from 13700 to 14100, which centre the crossover near 4 MHz with the measured gain. Raising K_TARGET alone, by 1/0.79, was worked by hand on the interim hand-made sets (no k_pd) and put the logic bench's cold starts at 4.5 to 5.2 MHz, past its check; with the measured sets the bench estimates the crossover with k_pd.
+
+**The pump's charge at zero error depends on FB's edge.** Symptom: the settling run settled at -3.5 ps at tt where the RNM settled at +4 ps; later, with a fixed 45 ps behavioural FB, the settling run at ss_hot held +7.1 ps and missed lock. Cause: the pfd's zero moves with the shape of FB's edge, about 9 fC between a 45 and a 71 ps rise (tt, code 19, 0.822 V: -4.9 fC with equal 40 ps ramps, +4.3 fC with the settling run's 71 ps FB). The settling run's FB rose in 71 ps, the model's q_offset came from 40 ps ramps at code 16, and the transistor FB rises in about 40 ps at tt and 65 ps at ss_hot (loop bench, whole top level), while the div16 bench gives 39.8 and 50.5 ps. Fix: the pump decks and the settling run drive FB through 100 ohm with a tanh edge whose 10 to 90% rise is the corner's: the loop bench takes it from its pre-run's first FB edge (the whole top level), the model and cross-temperature benches from the div16 bench (FB on 15 fF, cap16 on CLK and S3..S0); div16_tb.sp prints fb_rise_ps. Why the top level's FB is slower than the div16 bench's at ss_hot was not found.
+
+**Raising the unit current did not shrink the static error.** Symptom: with I_u 75 µA and the 71 ps FB the settling run at tt held -4.9 ps and the RNM's cold start at ff_cold found no lock (static error -7.9 ps). Cause: the edge-dependent part of the zero-error charge is a time (about 10 ps), so it does not scale down with Icp. Fix: FB's edge as above.
