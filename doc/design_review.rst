@@ -454,7 +454,7 @@ held-out runs on that run's own headers and netlists.
        K_TARGET to 14100 to centre the crossover near 4 MHz
      - model bench, bandwidth_low, bandwidth_high and phase_margin at every corner; the pump
        fault (bandwidth_low_ss_hot); tests/test_pump.py, tests/test_loop_model.py
-     - answered (sign-off run figures in the datasheet, section 4); the pump's lost charge
+     - answered: crossover 4.00 to 4.50, 3.76 to 4.43 and 3.67 to 4.05 MHz, least margin 61.4 deg (model bench, sign-off run of 02d9cb4); the pump's lost charge
        itself (F4) is not mended
    * - C3
      - model_agreement judged the ten transistor cycles only (8.1, 12.7 and 9.6%); over the
@@ -468,7 +468,7 @@ held-out runs on that run's own headers and netlists.
        of the corner's transistor FB (the loop bench's pre-run; the div16 bench in the model
        bench) and measure at the lock point and trimmed code
      - loop bench, model_agreement, lock and lock_typical at every corner
-     - see the datasheet, section 5.2, for the sign-off run's figures
+     - answered: agree_pct 13.6, 12.3 and 12.9% at tt, ss_hot and ff_cold on the worse run; the settling run holds +1.52, +4.17 and +1.29 ps (loop bench, sign-off run of 02d9cb4)
    * - C4
      - The model bench at tt ran 49 CPU minutes in CI (its cross-temperature part about 28),
        so CI took 66 minutes of wall time for 194 core-minutes
@@ -478,7 +478,7 @@ held-out runs on that run's own headers and netlists.
        bench prints cpu_minutes and .ci/run prints each bench-corner's CPU and the longest; the
        qvco start run is 60 ns long (was 200); one div16 run serves the model bench
      - the CPU table that .ci/run prints
-     - see signoff/pending (ci_budget) for the figures of the sign-off run
+     - open: 247.7 core-minutes, longest bench-corner 26.0 CPU minutes (model at tt), 53 minutes of wall time on 8 cores (.ci/run of 02d9cb4; signoff/pending, ci_budget)
    * - C5
      - Cold start, 8 us in TRACK, oscillator 15% high, then START: CAL_FAIL with EN low, but
        lol_armed stays 1 and LOL and EVENTS are set although the loop never closed

@@ -10,13 +10,14 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
     │   ┌────────┐ 125M  ┌─────────┐ 2G CMOS              └────────────┘ └─ QP QN ─► div2 twin (equal load)
     └───┤ div16  │◄──────┤ c2c buf │◄──────── div2 OIP
         │ TSPC   │ S3..0 └─────────┘
-        └────────┘──► posqua_ctrl (62.5 MHz): sequencer, band search, trim, lock, standby, registers
+        └────────┘──► cap16 (gate retimed into the 2 GHz clock, S3..0 captured) ◄─► posqua_ctrl (62.5 MHz):
+                      sequencer, band search, trim, lock, standby, registers
  bias: beta multiplier with a CTAT branch and start-up ─► ivco icml icp ibuf, V_CAL_A/M/B
 ```
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` on this release (transistors on the schematic netlists of spice/, with the kit's models, junction areas and estimated wire loads, as no block is drawn yet; the model rows use parameters measured that way at the corner).
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone (transistors on the schematic netlists of spice/, with the kit's models, junction areas and estimated wire loads, as no block is drawn yet; the model rows use parameters measured that way at the corner).
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -24,26 +25,26 @@ The table gives each row of the specification as it stands in this release. Ever
 | highest frequency | at least 4.10 GHz | 4.544 | 4.545 | 4.469 | tuning bench, sign-off run | met |
 | band overlap | at least 0.25 band | 0.853 | 0.855 | 0.846 | tuning bench, sign-off run | met |
 | tuning counts settled (own row) | 0 unsettled | 0 | 0 | 0 | tuning bench, sign-off run | met |
-| loop bandwidth, least | at least 3 MHz | 3.79 | 3.94 | 3.73 | model bench, sign-off run | met |
-| loop bandwidth, greatest | at most 5 MHz | 4.31 | 4.60 | 4.06 | model bench, sign-off run | met |
-| phase margin | at least 55 deg | 63.5 | 60.7 | 63.7 | model bench, sign-off run | met |
-| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.446 (estimate) | | | model bench, sign-off run | met |
-| reference spur | at most −42 dBc | | −59.2 | | spur bench, sign-off run | met |
+| loop bandwidth, least | at least 3 MHz | 4.00 | 3.76 | 3.67 | model bench, sign-off run (the pump's measured detector gain) | met |
+| loop bandwidth, greatest | at most 5 MHz | 4.50 | 4.43 | 4.05 | model bench, sign-off run | met |
+| phase margin | at least 55 deg | 63.1 | 61.4 | 63.8 | model bench, sign-off run | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.445 (estimate) | | | model bench, sign-off run | met |
+| reference spur | at most −42 dBc | | −57.7 | | spur bench, sign-off run | met |
 | quadrature error, worst of ten samples | at most 3 deg | 2.42 | 2.27 | 2.35 | quadrature bench, sign-off run | met |
-| relock after 100 µs of standby | at most 1.5 µs | 1.024 | 1.256 | 0.848 | model bench (RNM), sign-off run | met |
-| locked power | at most 36 mW | 31.8 | | | loop bench (transistor run of the two-run form), sign-off run | met |
-| lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 528, 264 and 512 ns | met |
-| model against transistors | at most 20% | 8.1 | 12.7 | 9.6 | loop bench, two-run form, sign-off run (RNM against the ten transistor cycles) | met |
-| bandwidth across temperature, least (own row) | at least 3 MHz | 1.72 | | | model bench, cross-temperature part at tt, sign-off run; every target judged at the end of the pump's range (datasheet section 4) | pending |
-| bandwidth across temperature, greatest (own row) | at most 5 MHz | 3.06 | | | as above | met |
-| phase margin across temperature (own row) | at least 55 deg | 62.8 | | | as above | met |
-| cold start (stretch) | at most 60 µs | 56.8 | 57.1 | 56.5 | model bench (RNM), sign-off run | met |
+| relock after 100 µs of standby | at most 1.5 µs | 1.192 | 1.256 | 0.848 | model bench (RNM), sign-off run | met |
+| locked power | at most 36 mW | 33.5 | | | loop bench (transistor run of the two-run form), sign-off run | met |
+| lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 144, 80 and 200 ns (ss_hot at +4.17 ps) | met |
+| model against transistors | at most 20% | 13.6 | 12.3 | 12.9 | loop bench, sign-off run (the worse of the RNM against the ten transistor cycles and against the settling run) | met |
+| bandwidth across temperature, least (own row) | at least 3 MHz | 1.11 | | | cross-temperature bench at tt, sign-off run; every target judged at the end of the pump's range (datasheet section 4) | pending |
+| bandwidth across temperature, greatest (own row) | at most 5 MHz | 1.70 | | | as above | met |
+| phase margin across temperature (own row) | at least 55 deg | 56.0 | | | as above | met |
+| cold start (stretch) | at most 60 µs | 57.7 | 57.9 | 57.3 | model bench (RNM), sign-off run | met |
 | duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, sign-off run | reported |
-| standby power (reported) | none | 3.46 mW | 2.95 | 4.13 | loop bench, sign-off run | reported |
-| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 16, 0 | | | logic bench (RTL with the RNM, interim parameter sets), sign-off run | met |
+| standby power (reported) | none | 3.77 mW | 3.21 | 4.60 | loop bench, sign-off run | reported |
+| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 19, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
-The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the model bench at tt. Two more own rows, band_overlap_tt and bandwidth_low_ss_hot, judge the band overlap at tt and the least loop bandwidth at ss_hot with the specification's limits: the planted bank and pump faults are judged by them, since a fault run simulates only the row it names, and so each fault costs one corner of its bench (their figures are the tt and ss_hot columns above).
+The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the cross-temperature bench, which runs at tt once for each temperature extreme with the trim done at the other. Two more own rows, band_overlap_tt and bandwidth_low_ss_hot, judge the band overlap at tt and the least loop bandwidth at ss_hot with the specification's limits: the planted bank and pump faults are judged by them, since a fault run simulates only the row it names, and so each fault costs one corner of its bench (their figures are the tt and ss_hot columns above).
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 
@@ -56,9 +57,9 @@ Two commands serve a fresh machine with the sky130A kit in `$PDK_ROOT` and the t
 | what | command |
 |---|---|
 | the main job: the closed loop on transistors at the typical corner, with its lock-transient plot in doc/plots | `python3 -m pip install -r requirements.txt && make loop CORNER=tt` |
-| the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/, and the core-minutes of each) |
+| the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/, the CPU minutes of each bench-corner, the longest, and the core-minutes of each configuration) |
 
-Block benches run one corner each: `make bias pfd cp pump lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, ss_rclow, ff_rchigh). The signed-off benches run one at a time through `signoff sim`: `make tuning quadrature spur model loop CORNER=tt`, and `make logic` runs the logic bench. `make plots` redraws the tuning curves from `make tuning` at the three corners, `make noise` re-budgets the jitter estimate of the last model run at tt, and `make logic-cases` copies the model bench's parameter sets into tests/cases/ for the logic bench.
+Block benches run one corner each: `make bias pfd cp pump lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, ss_rclow, ff_rchigh). The signed-off benches run one at a time through `signoff sim`: `make tuning quadrature spur model loop CORNER=tt` and `make xtemp`, and `make logic` runs the logic bench. `make drift` splits the qvco's temperature drift by element and `make pushing CORNER=tt` measures its supply pushing (both recorded in the datasheet, not in the sign-off run), `make plots` redraws the tuning curves from `make tuning` at the three corners, `make noise` re-budgets the jitter estimate of the last model run at tt, and `make logic-cases` copies the model bench's parameter sets into tests/cases/ for the logic bench.
 
 ## Tools
 
@@ -70,8 +71,8 @@ The folders hold the following.
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, buf) and posqua_top.sp, which instances them |
-| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, noise, pump) and spice.py, the one ngspice run helper |
+| spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, cap16, buf) and posqua_top.sp, which instances them |
+| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, cross_temperature, noise, pump), the drift and pushing benches, and spice.py, the one ngspice run helper |
 | model/ | params.py (the parameter file), bands.py (bands judged and the trim), loop.py (gain, crossover, margin, −3 dB bandwidth), noise.py (the random-jitter budget), rnm.py and rnm/ (real-number models of every block, closed around posqua_ctrl) |
 | rtl/ | posqua_ctrl.sv |
 | tb/ | the self-checking logic bench, the Icarus reset test and logic.py, which runs both |

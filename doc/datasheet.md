@@ -22,11 +22,13 @@ The analog top level, spice/posqua_top.sp, has the ports below; posqua_ctrl driv
 | RSTB | input | div16 reset, low active, release retimed into div16's clock |
 | CAL, CALSEL1, CALSEL0 | input | calibration: the pump opened and VTUNE driven from V_CAL_M (00, 11), V_CAL_A (01) or V_CAL_B (10) |
 | B4..B0 | input | bank code, both tanks; a set bit adds capacitance |
-| C4..C0 | input | pump code, Icp = code × 60 µA; code 0 is never applied |
+| C4..C0 | input | pump code, Icp = code × I_u with I_u = 1.25 × icp (75 µA at tt); code 0 is never applied |
 | LO_I, LO_IB, LO_Q, LO_QB | output | CMOS LO outputs, 30 fF mixer gate each; Q lags I by 90° |
 | FB | output | divided feedback, 125 MHz |
 | LOCKWIN | output | high while UP XOR DN lasts past the detector's window |
-| S3..S0 | output | div16 state |
+| S3..S0 | output | div16 state, for test |
+| GATE | input | count gate from posqua_ctrl, in the REF/2 domain |
+| GATE2, K3..K0 | output | the count gate retimed into div16's 2 GHz clock, and div16's state as cap16 captured it at GATE2's last edge |
 | VTUNE | analog | fine-tune node of the loop filter, for test |
 
 ## 3. Blocks
@@ -37,55 +39,53 @@ The blocks are one subcircuit each in spice/, with the reason for each size besi
 |---|---|---|---|
 | bias | references and calibration levels | weak-inversion beta multiplier with res_high_po, a V_GS/R branch that cancels its temperature slope, start-up injector; cascoded LVT PMOS outputs ivco 100 µA, icml 200 µA, icp 60 µA, ibuf 50 µA; V_CAL_M from a replica of one side of the qvco core, V_CAL_A,B = V_CAL_M ∓ 0.15 V, each behind a follower | 0.33 mA of its own |
 | pfd | phase-frequency detector | two resettable flip-flops, NOR reset with a 210 ps pulse, EN gating, matched UPB/DNB, LOCKWIN from UP XOR DN against a 0.5 to 1.0 ns RC delay | 0.08 mA |
-| cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.02 mW at code 16; 1.29 mW in standby |
+| cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; the IUNIT diode is 4/5 of a unit, so a unit carries 1.25 times the bias block's icp; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.02 mW at code 16; 1.29 mW in standby |
 | lpf | loop filter | R1 2.40 kΩ, C1 109 pF, C2 0.49 pF, R3 0.50 kΩ, C3 0.49 pF (res_high_po, cap_mim_m3_1) | none |
 | qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails six times one 266.5/3 µm reference diode that a 5:1 mirror of ivco feeds with 500 µA, so that pbias settles in about 35 ns under the tails' gate charge; well dividers of 5 kΩ; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias | 5.95 mA and 0.095 mA in power-down before the 500 µA reference (qvco bench); about 0.4 mA more in both since (loop bench standby power) |
 | coil | tank inductor (model) | 2.5 nH differential with 5.02 Ω, 35 fF and 400 Ω to substrate at each end: Q = 11 at 4 GHz | none |
 | div2 | CML divide-by-2 | master-slave latches, MIM-coupled clock pairs, 300 µA tails, 1.94 kΩ res_high_po loads; a twin on the Q tank | 0.69 mA each |
 | div16 | TSPC divide-by-16 | four ripple TSPC stages, RSTB retimed by two TSPC stages, first FB edge on the 16th CLK edge after release, tapped and aligned state outputs, a three-stage FB driver | 0.16 mA |
+| cap16 | count-gate capture | five C2MOS falling-edge flops retime GATE into div16's clock (GATE2, 4 to 6 cycles after GATE); S3..S0 captured on ckd, CLK through a replica of div16's clock-to-tap delay, so the capture lands in the state's stable time at every corner | 868 µW at tt (cap16 bench) |
 | buf | CML-to-CMOS buffer | 640 fF MIM coupling, self-biased 36/14 µm first stage with 17 kΩ res_high_po feedback, a matched 27/10.5 µm second stage and a 22/7.4 µm output stage; inverting | 1.58 mA at 4 GHz into 30 fF |
 
 ## 4. Loop and model
 
 The loop is a type-2 charge-pump PLL. Its open-loop gain is modelled in model/loop.py as
 
-G(s) = (Icp / 2π) · Z(s) · (2π Kvco / s) / N · exp(−s T_ref / 2),
+G(s) = (k_pd · Icp / 2π) · Z(s) · (2π Kvco / s) / N · exp(−s T_ref / 2),
 
-where Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
+where k_pd is the share of Icp times the phase error that the pump delivers into the filter (measured, 0.72 to 0.81 at lock), Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
 
-The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the net charge at zero phase error, the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
+The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency, the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and k_pd·Icp the detector's gain; the RNM takes the whole measured charge curve. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench of the sign-off run of this release at each corner (`signoff run`, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, the closed-loop −3 dB bandwidth is given beside it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench at each corner (the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bands judged | 10 to 19 | 9 to 17 | 9 to 19 |
-| pump codes | 18 to 22 | 17 to 20 | 21 to 24 |
-| crossover (MHz) | 3.79 to 4.31 | 3.94 to 4.60 | 3.73 to 4.06 |
-| closed-loop −3 dB bandwidth (MHz) | 6.04 to 7.15 | 6.61 to 8.08 | 5.80 to 6.43 |
-| least phase margin (deg) | 63.5 | 60.7 | 63.7 |
-| slope at lock against the secant | 0.98 to 1.11 | 1.01 to 1.20 | 0.98 to 1.06 |
-| unit current (µA) | 60.5 | 52.3 | 70.7 |
-| R1 (kΩ), C1 (pF) | 2.40, 109.1 | 2.86, 122.4 | 2.01, 96.5 |
-| varactor feed r_feed (Ω) | 380 | 433 | 332 |
-| div16 restart latency (2 GHz cycles) | 16.73 | 17.17 | 16.42 |
-| qvco start (ns) | 5.6 | 8.1 | 4.1 |
-| pump wake (ns) | 176 | 232 | 144 |
-| cold start, band search and trim to lock (µs) | 56.8 | 57.1 | 56.5 |
-| relock after 100 µs of standby (µs) | 1.024 | 1.256 | 0.848 |
-| first-edge error at wake, worst of eight phases (ns, RNM) | 0.88 | 1.14 | 0.75 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.446 | | |
+| crossover (MHz) | 4.00 to 4.50 | 3.76 to 4.43 | 3.67 to 4.05 |
+| least phase margin (deg) | 63.1 | 61.4 | 63.8 |
+| detector gain k_pd at lock, code | 0.820, 21 | 0.727, 19 | 0.759, 23 |
+| net charge at zero phase error at lock (fC) | +0.69 | −5.01 | −2.02 |
+| bands judged, pump codes | 10 to 19, 19 to 22 | 9 to 17, 18 to 21 | 9 to 19, 21 to 25 |
+| unit current (µA), pump wake (ns) | 75.7, 200 | 65.8, 232 | 89.3, 168 |
+| FB rise, div16 bench (ps) | 39.8 | 50.5 | 33.2 |
+| div16 taps: first change, window (ps) | 397, 106 | 545, 140 | 292, 93 |
+| cold start, band search and trim to lock (µs) | 57.7 | 57.9 | 57.3 |
+| relock after 100 µs of standby (µs) | 1.192 | 1.256 | 0.848 |
+| first-edge error at wake, worst of eight phases (ns, RNM) | 0.87 | 1.13 | 0.75 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.445 | | |
+| CPU of the bench (min) | 26.0 | 17.8 | 20.8 |
 
-**Across temperature (second review, case 1).** At tt the model bench also measures the loop trimmed at one temperature extreme and run at the other: at −40 and 125 °C the bias levels and I_u, the filter, and the bands the band search picks, counted on the three calibration levels (the range of bands counted starts from the corner's, moved by the drift of one band counted first, and grows while a pick sits on its edge); then at each extreme the bands picked at the other are counted over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, and the pump's bit currents are the corner's scaled by the bias block's icp output. Each target keeps the band and code of the trim; its lock point is where that band reaches the target at the running temperature, and a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again, one retry). Model bench at tt, sign-off run of this release (the same figures came from the sign-off run of cf2a99c and from a run of the cross-temperature part alone):
+The jitter estimate (0.445 ps at tt, model bench of the sign-off run) takes the detector's gain k_pd·Icp in the loop's shapes and refers the pump's noise current to the input through it.
 
-| trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | crossover (MHz) | least margin (deg) |
-|---|---|---|---|---|---|
-| −40 °C, 125 °C | 14 to 23 | 35 of 35, at 1.30 V | 139 to 166 | 1.97 to 2.20 | 64.8 |
-| 125 °C, −40 °C | 5 to 14 | 35 of 35, at 0.40 V | 104 to 212 | 1.72 to 3.06 | 62.8 |
+**Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The figures are the cross-temperature bench of the sign-off run of this release (transistors, schematic, for every measured parameter; loop.py for the figures), and its two runs took 19.3 and 20.1 CPU minutes.
 
-The tank drifts about nine bands over the range (a band counted at V_CAL_M moves +3 bands at −40 °C and −5 at 125 °C from 27 °C), more than the pump's range follows, so the loop does not hold lock from one extreme to the other; the least crossover, 1.72 MHz, misses the 3 MHz of the project's row (review table, F6). I_u·R stays within +1.9 / −0.5% of its 27 °C value at the extremes (bias bench, section 5.5); the bandwidth is lost to Kvco at the range's ends.
+| trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | k_pd there | crossover (MHz) | least margin (deg) |
+|---|---|---|---|---|---|---|
+| 125 °C, −40 °C | 5 to 14 | 35 of 35, at 0.40 V | 98 to 185 | 0.50 | 1.11 to 1.70 | 56.0 |
+| −40 °C, 125 °C | 14 to 23 | 35 of 35, at 1.30 V | 140 to 178 | 0.50 | 1.38 to 1.53 | 61.1 |
 
-The jitter estimate at the model bench's lock point at tt is led by the dividers (0.32 ps) and the qvco (0.29 ps); the pump contributes 0.09 ps, the pfd 0.05, the filter 0.05, the varactor feed 0.02 and the buffers 0.01 ps, added in power. The model's pump is the measured one: each bit's current with OUT held, and the net charge at zero phase error into the filter (section 5.3); it does not model the pump's reduced charge on the filter (about 0.65 to 0.78 of Icp times the error, review table F4), so the transistor loop's crossover would lie below these figures by about that factor; that is an inference from the pump's charge, not a run of the model.
+The tank drifts about nine bands over the range, more than the pump's range follows, so the loop does not hold lock from one extreme to the other; at the range's ends Kvco falls and the pump, near its rails, delivers half of Icp times the error, so the least crossover misses the 3 MHz of the project's row (review table, F6 and C8). The drift is the PMOS pairs' (section 5.1).
 
 ## 5. Measured figures
 
@@ -123,47 +123,76 @@ The table gives the sign-off run of this release (`signoff run`, ten samples a c
 
 The buffer delay sigma comes from ten seeds at ss_hot with mismatch on the buffers alone, each buffer's delay solved from the four spacings. The 1.5° design target is missed at every corner in this run, and the 0.25 ps buffer target at ss_hot.
 
+**Frequency drift by element.** The tank drifts −225.6 MHz from −40 to 125 °C (−340 ppm/K) at band 16 and VTUNE 0.85 V on an ideal 100 µA (drift bench, benches/qvco_drift.py, `make drift`, tt at −40, 27 and 125 °C, transistors, schematic). Each element's large-signal capacitance in the differential mode is taken from the fundamental of its current into the I tank, through 0 V ammeters in a copy of the qvco. The PMOS pairs make 96% of the drift through their threshold's temperature term: with that term at zero in a copy of the kit's LVT PMOS model the drift is −8.1 MHz, with the junction terms at zero −221.6 MHz. The pair's drain-source headroom falls from 0.650 to 0.583 V as the tank's common mode rises, so it spends more of each cycle in triode. A core that holds that headroom over temperature, or PMOS pairs with about 2.4 times less of the tank's capacitance, would mend it; neither is built yet. The split is given in the table below.
+
+| element | C at 27 °C (fF) | Δf at −40 °C (MHz) | Δf at 125 °C (MHz) | share |
+|---|---|---|---|---|
+| PMOS pairs | 226.9 | +93.2 | −123.5 | 96.0% |
+| varactors | 59.8 | +9.4 | −12.4 | 9.7% |
+| NMOS pairs | 24.4 | +2.8 | −2.3 | 2.3% |
+| LO buffers and divider | 36.0 | +3.1 | −3.2 | 2.8% |
+| bank (band 16) | 147.5 | −0.2 | +0.7 | −0.4% |
+| coupling network | 104.6 | −5.7 | +12.2 | −7.9% |
+| coil | 2.581 nH | −1.8 | +1.9 | −1.6% |
+| measured | 3.95811 GHz | +105.0 | −120.6 | −225.6 MHz |
+
+The shares add to 100.8%, since the split is first order.
+
+**Supply pushing.** With the bias block on the same supply, band 16 and VTUNE 0.85 V, the frequency falls as the supply rises (pushing bench, benches/pushing.py, `make pushing CORNER=x`, the corner's VDD and 50 mV either side, counted 80 to 96 ns after start, transistors, schematic; not in the sign-off run). A supply tone A at f_m gives a sideband of 20 log10(|K_push| A / (2 f_m)) with no help from the loop, and white supply noise is taken through the loop as a 4 MHz high pass. The figures are given in the table below.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pushing K_push (MHz/V) | −199.7 | −302.0 | −165.5 |
+| supply tone for −42 dBc at 125 MHz (mV) | 9.9 | 6.6 | 12.0 |
+| supply tone for −42 dBc at 10 MHz (mV) | 0.80 | 0.53 | 0.96 |
+| white supply noise that adds as much jitter as the estimate (nV/√Hz) | 93 | | |
+| white supply noise that uses the whole 1.5 ps (nV/√Hz) | 297 | | |
+
+A regulated oscillator supply is left for later work.
+
 ### 5.2 Loop on transistors
 
 The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 5.7 CPU minutes in this session's runs, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
 - **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
-- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve. It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
+- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump's net charge taken on the filter (section 5.3). agree_pct compares it with the transistor run. The figures below are the loop bench of the sign-off run of this release (trial runs before it on the same cells gave the same figures), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, code | 14, 19 | 13, 18 | 14, 22 |
+| band, code | 14, 20 | 13, 19 | 14, 23 |
 | lock VTUNE, loaded qvco / whole top level (V) | 0.822 / 0.869 | 0.903 / 0.946 | 0.821 / 0.875 |
-| transistors: first error, error after ten cycles (ps) | 51.1, −1.2 | 51.8, +4.0 | 50.8, +1.1 |
+| FB rise, whole top level (ps) | 43.8 | 55.5 | 36.5 |
+| transistors: first error, error after ten cycles (ps) | 51.1, −7.6 | 51.7, −2.5 | 51.0, −6.4 |
 | transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
-| settling run: least error, error after 150 cycles, worst of the last ten (ps) | −11.5, −3.5, 3.5 | −6.2, +0.4, 0.4 | −13.7, −3.9, 3.9 |
-| settling run: within 5 ps from (ns) | 528 | 264 | 512 |
+| settling run: error after 150 cycles, worst of the last ten (ps) | +1.52, 1.52 | +4.17, 4.17 | +1.29, 1.29 |
+| settling run: within 5 ps from (ns) | 144 | 80 | 200 |
 | locked (both runs) | 1 | 1 | 1 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 8.1 / 19.1 | 12.7 / 18.1 | 9.6 / 20.1 |
-| locked power (mW) | 31.8 | 26.5 | 38.2 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 13.6 / 3.6 | 12.3 / 2.8 | 12.9 / 3.0 |
+| locked power (mW) | 33.5 | 28.0 | 40.4 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
-| standby power (mW) | 3.46 | 2.95 | 4.13 |
-| CPU of the bench (min) | 22.2 | 19.9 | 22.8 |
+| standby power (mW) | 3.77 | 3.21 | 4.60 |
+| CPU of the bench (min) | 22.7 | 22.2 | 24.2 |
 
-The loop locks at all three corners. In the previous release the settling run held some 20 ps off: the N switches of the pump ran 22 ps ahead of the P switches and bounced OUT, which only C2 holds, while array drains were switched, and the model took the pump's net charge with OUT held. The pump now matches the two chains' delays, and the model takes the net charge on the filter (doc/failures.md). The transistor loop still follows a step more slowly than the RNM at first (least error −11.5 ps at tt against −7 ps for the RNM): with the filter on OUT the pump delivers about 0.65 to 0.78 of Icp times the error, since the array drains are carried back to the dump node with OUT's bump on them (review table, F4). doc/plots/lock_transient_tt.png shows both runs and the RNM at tt.
+The loop locks at all three corners; at ss_hot the settling run holds +4.17 ps, inside the 5 ps of the lock rows by a thin margin, from the pump's −3.6 fC at zero error there (section 5.3). The power row is judged at tt; the 75 µA unit current adds about 2 mW to the pump at ff_cold. doc/plots/lock_transient_tt.png (written by the loop bench at tt, `signoff sim` on this release's tree) shows both runs and the RNM.
 
 ### 5.3 Detector, pump and spur
 
-The net charge at zero phase error is given two ways: with OUT held by a source (pfd bench, make pfd, code 16, OUT at 0.9 V), and into the filter left free on OUT from V_CAL_M (pump bench, benches/pump.py, code 16), which is what the loop's filter takes and what the model uses; a held OUT shorts the pump's fast bump on OUT and so counts charge that the filter never sees (doc/failures.md). The wake time comes from the pump bench (100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE. The figures are from the sign-off run of this release, or from runs of this session on its cells, unless the table says otherwise.
+The net charge at zero phase error is given two ways: with OUT held by a source (pfd bench, make pfd, code 16, OUT at 0.9 V), and into the filter left free on OUT (pump bench, benches/pump.py, at the lock point and the trimmed code, REF with 50 ps edges through 50 Ω and FB through 100 Ω with the corner's rise), which is what the loop's filter takes and what the model uses; a held OUT shorts the pump's fast bump on OUT and so counts charge that the filter never sees (doc/failures.md). The wake time comes from the pump bench (100 µs of PD, then PD release to the first cycle from which every cycle stays within 2 fC of the matched value). The spur bench (benches/spur.py) measures Kvco at lock on the loaded qvco, then runs pfd, cp and lpf with C_VTUNE behind the feed resistance, locked after trim, and gives spur = 20 log10(Kvco·V1 / (2 f_ref)) from the 125 MHz component V1 of VTUNE. The figures are from the sign-off run of this release, or from runs of this session on its cells, unless the table says otherwise.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench |
-| net charge at zero phase error, on the filter (fC) | −2.5 | −6.7 | −4.0 | pump bench (model bench) |
-| Icp at code 16 (µA) | 947 to 962 over the corners | | | cp bench, an earlier session (DC figures, which the delay match does not touch) |
-| static UP/DN mismatch at 0.9 V, code 16 | 0.14 to 0.27% over the corners | | | cp bench, an earlier session (DC figures) |
-| wake to 2 fC a cycle (ns) | 176 | 232 | 144 | pump bench (model bench) |
-| standby leakage on VTUNE at 0.9 V | 7.6 pA | 4.3 nA | 6.5 pA | pump bench (tt this session; ss_hot and ff_cold an earlier session) |
-| reference spur (dBc) | | −59.2 | | spur bench, sign-off run |
+| net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench, an earlier release's cp (before the 75 µA unit) |
+| net charge at zero phase error, on the filter (fC) | −0.83 | −3.64 | −0.70 | pump bench in the loop bench (FB edge of the whole top level) |
+| the same (fC) | +0.69 | −5.01 | −2.02 | pump bench in the model bench (FB edge of the div16 bench) |
+| detector gain k_pd, share at −100 / +100 ps | 0.805, 0.71 / 0.68 | 0.721, 0.69 / 0.58 | 0.757, 0.67 / 0.62 | pump bench in the loop bench |
+| wake to 2 fC a cycle (ns) | 200 | 232 | 168 | pump bench (model bench) |
+| standby leakage at OUT, 0.40 to 1.30 V | 0.009 nA | 0.02 nA | | cp bench, standby state (PD high, EN, UP and DN low) |
+| standby leakage on VTUNE at 0.9 V (qvco varactors' junctions) | | 4.3 nA | | pump bench; qvco's VTUNE pin in power-down, 4.31 nA |
+| reference spur (dBc) | | −57.7 | | spur bench, sign-off run (Kvco 335 MHz/V, code 18) |
 
-With OUT held, the net charge at zero phase error at the crossings is +9.0 fC (ss_cold), +13.1 (ff_hot), +13.6 (sf_hot), +8.2 (sf_cold), +3.9 (fs_hot), +3.6 (fs_cold), +6.5 (ss_rclow) and +6.9 fC (ff_rchigh), so the 2 fC aim of the review is missed at every corner in that measure; before the delay match of the N chains it was −1.8 to +6.8 fC. On the filter the pump leaves −2.5 to −6.7 fC at the three corners, and the loop settles within 5 ps at all three (section 5.2). The standby leakage at OUT reaches 53 to 716 nA at 0.4 or 1.3 V at the hot corners (cp bench, an earlier session).
+The pump delivers 0.58 to 0.81 of Icp times the phase error into the filter, falling with the error, because its array drains carry OUT's bump back to the dump node (review table, F4); the model takes that measured gain. The net charge at zero error moves with FB's edge, about 9 fC between a 45 and a 71 ps rise at tt, and the top level's FB rises about 10% slower than the div16 bench's, so the model bench's figure differs from the loop bench's; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
 
 ### 5.4 Random jitter (estimate)
 
@@ -211,7 +240,9 @@ The logic has the ports below.
 | rst_n | input | reset, low active |
 | fb | input | FB from div16; both edges clock the FB-domain counters |
 | lockwin | input | LOCKWIN from the pfd, caught by four set-dominant latches taking turns, one a REF/2 period, each held one period before it is read and cleared |
-| s[3:0] | input | div16 state S3..S0 |
+| gate | output | count gate, opened and closed on REF/2 edges, to cap16 |
+| gate2 | input | GATE2, the gate retimed into div16's 2 GHz clock by cap16 |
+| cap[3:0] | input | K3..K0, div16's state as cap16 captured it at GATE2's last edge |
 | bus_clk | output | REF/2, the register bus clock |
 | bus_write, bus_addr[3:0], bus_wdata[15:0] | input | write strobe, address and data, sampled on the rising edge of bus_clk |
 | bus_rdata[15:0] | output | contents of bus_addr, one bus_clk cycle later |
@@ -223,7 +254,7 @@ The logic has the ports below.
 | band[4:0] | output | B4..B0 |
 | code[4:0] | output | C4..C0, never 0 |
 
-A count-gate capture block, cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`; second review, case 4), retimes the count gate into div16's 2 GHz clock and captures S3..S0 at both gate edges. It is not wired into posqua_top, posqua_ctrl or the RNM in this release. It samples S3..S0 on ckd, div16's clock through a replica of its clock-to-tap delay, so that the capture edge lands in the state's stable time at every corner, and moves GATE2 4 to 6 CLK falling edges after GATE (5 to 6 at ss_hot). Its bench (40 gate edges over 20 phases a corner, transistors, schematic) gave 0 capture errors at tt, ss_hot and ff_cold (`make cap16`, run at those three corners), and at ss_cold and ff_hot in a single run each; it draws 868 µW at tt (790 at ss_hot, 950 at ff_cold). posqua_ctrl still samples S3..S0 in the REF/2 domain, as the section below describes.
+The count-gate capture block cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`) stands in posqua_top between div16 and the logic. It retimes the count gate into div16's 2 GHz clock and holds div16's state as it stood at the edge that moved GATE2. It samples S3..S0 on ckd, div16's clock through a replica of its clock-to-tap delay, so that the capture edge lands in the state's stable time at every corner, and moves GATE2 4 to 6 CLK falling edges after GATE. Its bench (40 gate edges over 20 phases a corner, transistors, schematic) gave 0 capture errors at tt, ss_hot and ff_cold, and at ss_cold and ff_hot in a single run each; it draws 868 µW at tt.
 
 ### 6.2 Registers
 
@@ -244,29 +275,29 @@ The register map is given below. A write to an unlisted address, a band above 31
 
 ### 6.3 Sequence
 
-The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 13700. At CLOSE div16 is restarted and EN rises on the following REF falling edge.
+The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 14100, set for a crossover near 4 MHz with the pump's measured detector gain (section 4). At CLOSE div16 is restarted and EN rises on the following REF falling edge.
 
-A count is the number of 2 GHz cycles (div2's output) in the gate. The gate's edges are REF/2 edges; at each, S3..S0 are sampled with two Gray-coded FB counts (one on FB rising, one on FB falling), and the sampled state picks the count that cannot be changing, so 16 × count + S is one coherent word. The div16 bench shows the state bits changing over 100 to 160 ps of each 500 ps cycle, which the RNM does not yet model (it takes 3 ps a bit).
+A count is the number of 2 GHz cycles (div2's output) in the gate. The logic opens and closes GATE on REF/2 edges; cap16 retimes it into div16's clock as GATE2 and captures S3..S0 at the same edge. posqua_ctrl copies its two Gray-coded FB counts (one on FB rising, one on FB falling) at each GATE2 edge, and once GATE2 has followed GATE for two REF/2 cycles it takes 16 × count + state as one word, the captured state picking the count that cannot be changing; a GATE2 that does not follow within 16 cycles (no clock) counts 0. The RNM's div16 moves its state bits over the window that the model bench measures from the div16 bench (397 to 503 ps after the CLK edge at tt), and its cap16 takes the state in the middle of the stable time, as ckd does.
 
-LOCKED is set after 8 windows of 1024 REF cycles with |dN| ≤ 1 and no LOCKWIN. Loss of lock is |dN| ≥ 2, or LOCKWIN flagged in 2 of the last 8 REF/2 periods (which always catches 4 REF cycles in 16). Loss of lock restarts calibration once, then reports. CAL_FAIL (no bracketing band, a code outside 1 to 31, or no FB) is sticky until START; with it set nothing restarts on its own.
+LOCKED is set after 8 windows of 1024 REF cycles with |dN| ≤ 1 and no LOCKWIN. Loss of lock is |dN| ≥ 2, or LOCKWIN flagged in 2 of the last 8 REF/2 periods (which always catches 4 REF cycles in 16). Loss of lock restarts calibration once, then reports. CAL_FAIL (no bracketing band, a code outside 1 to 31, or no FB) is sticky until START; with it set nothing restarts on its own. START also clears the loss-of-lock arming and its mask timer.
 
-Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the codes are kept and the bias and logic stay on, which the qvco's fast restart relies on. Wake turns the oscillator and pump on, waits WAKE cycles, releases RSTB on a REF/2 edge and raises EN on the next REF falling edge. The lock counters restart from the first FB edge, no window that overlaps standby or start-up is judged, and loss of lock is masked until lock or 5 µs. Standby during calibration aborts it, and wake then recalibrates.
+Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the codes are kept and the bias and logic stay on, which the qvco's fast restart relies on. Wake turns the oscillator and pump on, waits WAKE cycles, releases RSTB on a REF/2 edge and raises EN on the next REF falling edge. The lock counters restart from the first FB edge, no window that overlaps standby or start-up is judged, and loss of lock is masked until lock or 5 µs. Standby during calibration aborts it, and wake then recalibrates. Standby keeps EN and CAL as it found them and the wake restores them, so a wake from CAL_FAIL leaves the loop open; the loss-of-lock mask is armed only when EN comes back high.
 
 ### 6.4 Logic bench
 
-The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are interim hand-made ones until `make logic-cases` copies the model bench's; the first line of each says which. Run on copies of the model bench's sets from the .ci/run of c75343b, the bench failed one case of 16: the cold start at ss_hot locked with f_c 4.591 MHz at VTUNE 0.902 V, past the review's 4 MHz ±12% (review table, F7), so those sets are not committed yet (signoff/pending). On them it ran 16 cases with no failure and no unknown output after reset: cold start at each corner's parameters (f_c after trim 3.55, 4.13 and 3.84 MHz by the mid-band estimate), the target swept across a band step with random FB phase (nearest band every time, f_c 3.55 to 4.09 MHz), the trim over six start phases (dcount 620 to 621, code 22 every time), slow slips of both signs with the logic clock 0.75 ns behind REF (loss of lock 72 ns after the error passed the window), FB forced to 3.96 and 4.04 GHz (counts 4055 and 4137 against 4096), 1000 locked windows with the FB edge swept ±100 ps (no false loss), a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3 (code clamped to 31, CAL_FAIL), a VCO that never starts, standby at each calibration step, standby and wake with loss of lock enabled past two windows, loss of lock with one retry, and register writes out of range. posqua_ctrl passes `verilator --lint-only -Wall` with two waivers explained at their lines, and yosys (read_slang, synth) maps it to 3094 generic cells with 418 flip-flops.
+The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On them it ran 19 cases with no failure and no unknown output after reset (`python3 tb/logic.py`, 98 s of CPU with the build): cold start at each corner's set (bands 15, 13 and 14, nearest to 4.000 GHz at V_CAL_M; codes 21, 19 and 23; f_c by the bench's estimate with k_pd 4.46, 4.04 and 3.67 MHz; 57.3 to 57.9 µs), the target swept across a band step with random FB phase, the trim over six start phases (dcount 683 to 684, code 21), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked in 40 steps across the taps' window (every count within 0.00 counts of its ideal; 8 counts with the former REF/2 sampling), a restart after a failed calibration (no false loss of lock) and a wake from CAL_FAIL (the loop stays open).
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit f4c13ed on a clean clone, with an empty HOME (`signoff run signoff/posqua.toml`), ended in SIGNOFF OPEN with exit 0: 22 of 26 spec items met, the four missed ones all on the pending list (bandwidth across temperature, least, 1.72 MHz; setup and hold slack and routing, not built); the three faults were caught; it took 229.8 core-minutes against the 240 budget. The commits after it change only this documentation, the review table, doc/failures.md and signoff/pending. The run before it, of 4b43e06, stopped in the model bench at tt: ngspice 45 has no noise analysis under the KLU solver, which the run helper now leaves out of a deck with one (doc/failures.md).
+The .ci/run of commit 02d9cb4 on a clean clone, beside a copy of shared/ and with an empty HOME, ran `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in 53 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from the loop bench at tt).
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth across temperature, least | 1.72 MHz (every target judged at the range's end) | at least 3 MHz | model bench at tt, sign-off run (section 4) |
+| bandwidth across temperature, least (the project's own row) | 1.11 MHz (every target judged at the range's end) | at least 3 MHz | cross-temperature bench, sign-off run (section 4) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-The pump's net charge at zero phase error misses the review's 2 fC aim: with OUT held at every corner (+3.6 to +13.6 fC), and on the filter at ss_hot and ff_cold (−6.7 and −4.0 fC); on the filter the pump also delivers only about 0.65 to 0.78 of Icp times the error (review table, F4 and F5). Its standby leakage reaches 53 to 716 nA at the hot corners at the ends of the VTUNE range; the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
+CI's CPU missed its budget in that run: 247.7 core-minutes against 200, and the longest bench-corner 26.0 CPU minutes against 22. The bench-corners above 22 CPU minutes are the model bench at tt (26.0, of which the jitter estimate 6.7, the judged bands' finer grid 6.3 and the pump 4.7) and the loop bench (22.7, 22.2 and 24.2 at tt, ss_hot and ff_cold); signoff/pending lists it as ci_budget. The pump's net charge at zero phase error misses the review's 2 fC aim with OUT held at every corner (+3.6 to +13.6 fC) and on the filter at ss_hot (−3.6 fC, which leaves the settling run at +4.17 ps, inside the lock rows' 5 ps by a thin margin); the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
 
 The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. The QVCO is not drawn yet, so the tuning, quadrature and spur rows are judged on the schematic; the layout, its extraction and the flow of posqua_ctrl through OpenROAD are the next steps.

@@ -185,3 +185,7 @@ The benches, the model and the control logic met failures of their own; the note
 **The pump's charge at zero error depends on FB's edge.** Symptom: the settling run settled at -3.5 ps at tt where the RNM settled at +4 ps; later, with a fixed 45 ps behavioural FB, the settling run at ss_hot held +7.1 ps and missed lock. Cause: the pfd's zero moves with the shape of FB's edge, about 9 fC between a 45 and a 71 ps rise (tt, code 19, 0.822 V: -4.9 fC with equal 40 ps ramps, +4.3 fC with the settling run's 71 ps FB). The settling run's FB rose in 71 ps, the model's q_offset came from 40 ps ramps at code 16, and the transistor FB rises in about 40 ps at tt and 65 ps at ss_hot (loop bench, whole top level), while the div16 bench gives 39.8 and 50.5 ps. Fix: the pump decks and the settling run drive FB through 100 ohm with a tanh edge whose 10 to 90% rise is the corner's: the loop bench takes it from its pre-run's first FB edge (the whole top level), the model and cross-temperature benches from the div16 bench (FB on 15 fF, cap16 on CLK and S3..S0); div16_tb.sp prints fb_rise_ps. Why the top level's FB is slower than the div16 bench's at ss_hot was not found.
 
 **Raising the unit current did not shrink the static error.** Symptom: with I_u 75 µA and the 71 ps FB the settling run at tt held -4.9 ps and the RNM's cold start at ff_cold found no lock (static error -7.9 ps). Cause: the edge-dependent part of the zero-error charge is a time (about 10 ps), so it does not scale down with Icp. Fix: FB's edge as above.
+
+**Across temperature the pump delivers half its charge.** Symptom: with the cross-temperature part as a bench of its own, measuring the pump at each extreme itself, the least crossover fell from 1.72 to 1.11 MHz and the least margin from 62.8 to 56.0 deg (cross-temperature bench, sign-off run). Cause: every target's lock point lies past the end of the pump's range, where the loop is judged, and the pump measured there (0.40 V at −40 °C, 1.30 V at 125 °C, at the middle target's code) delivers k_pd 0.50 of Icp times the error, against 0.72 to 0.82 at the lock points of the three corners; the earlier figure took the pump's charge as Icp times the error and its currents scaled from 27 °C. Fix: none yet; the figure is the measured one (signoff/pending), and the tank's drift, which puts the lock points there, is the part to mend (review table, C8).
+
+**CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Fix: open (signoff/pending, ci_budget).
