@@ -37,8 +37,8 @@ module rnm_cp (
   // positive). share is the measured curve, (g_q_K - q_offset) / (Icp e_K)
   // at code q_code, with k_pd at zero error, linear between its points and
   // held beyond its ends; the part beyond Icp e rides the overlap with
-  // q_offset. A set without the curve (the logic bench's hand-made sets)
-  // takes the detector as ideal, share 1.
+  // q_offset. model/rnm.py refuses a set without the curve; a run given
+  // none here would take the detector as ideal, share 1.
   localparam int G_MAX = 16;
 
   real bit_up[5], bit_dn[5];
