@@ -628,8 +628,7 @@ def pump_values(env, folder, v_out, standby=True, code=PUMP_CODE, *, fb_rise):
 
 def print_gain(pump, cpu_s=None):
     """k_pd and the charge beyond q_offset as a share of Icp at each error."""
-    icp = 0.5 * sum(pump[f"icp_{side}_bit{k}"] for side in ("up", "dn") for k in range(5)
-                    if (pump["q_code"] >> k) & 1)
+    icp = bandlib.pump_current(pump["q_code"], *paramlib.bit_currents(pump))
     print(f"pump_gain_code = {pump['q_code']}")
     print(f"k_pd = {pump['k_pd']:.4f}")
     for k in range(pump["ng"]):
