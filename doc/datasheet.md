@@ -289,7 +289,7 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 02d9cb4 on a clean clone, beside a copy of shared/ and with an empty HOME, ran `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in 53 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from the loop bench at tt), and one comment in model/rnm/cp.sv.
+The .ci/run of commit 02d9cb4 on a clean clone, beside a copy of shared/ and with an empty HOME, ran `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in 53 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from the loop bench at tt), one comment in model/rnm/cp.sv, and print_gain in benches/closed_loop.py, which now takes the code's Icp from bandlib.pump_current (the same formula; pytest run, no .ci/run).
 
 The rows not met are listed below with their best figures.
 
