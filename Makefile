@@ -7,12 +7,12 @@ RUN    := $(PYTHON) benches/spice.py
 CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
-        cap16 model tuning xtemp quadrature spur loop plots logic logic-cases noise drift pushing \
+        cap16 model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
         test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
-	@echo "loop:           make behavioural model tuning xtemp loop"
+	@echo "loop:           make behavioural model tuning xtemp pump-dac loop"
 	@echo "qvco studies:   make drift (tt, -40/27/125 C, split by element)  make pushing [CORNER=...]"
 	@echo "checks:         make test signoff ci"
 
@@ -68,6 +68,9 @@ spur:
 
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNER) --out build/sim_tuning/$(CORNER)
+
+pump-dac:
+	signoff sim $(CONFIG) pump --corner $(CORNER) --out build/sim_pump/$(CORNER)
 
 # loop trimmed at one temperature extreme and run at the other, both ways (tt)
 xtemp:

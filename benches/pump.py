@@ -192,19 +192,76 @@ def shares(figures, icp):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def _head(env, title):
+def _head(env, title, point=None, qvco=False):
+    """Deck head: supply and the bias block, or with point (bias_point) its outputs.
+
+    With point, the pump's unit current and the three calibration levels are
+    ideal sources at the values the bias block gives at this corner: its 115
+    transistors took about a quarter of each time step, and the detector
+    deck's cycle charges moved by 0.004 fC at most (loop bench at tt, code
+    19, doc/failures.md).
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    return [
+    lines = [
         f"* {title}, {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".temp {env['SIGNOFF_TEMP']}",
         "",
-        "* supply, bias block, its pump current into the pump",
-        f"Vdd   vdd 0 {vdd}",
-        f"Vpdn  pdn 0 {vdd}",
-        "Xbias vdd 0 pdn ivco icml icp ibuf vcala vcalm vcalb bias",
     ]
+    if point is None:
+        return lines + [
+            "* supply, bias block, its pump current into the pump",
+            f"Vdd   vdd 0 {vdd}",
+            f"Vpdn  pdn 0 {vdd}",
+            "Xbias vdd 0 pdn ivco icml icp ibuf vcala vcalm vcalb bias",
+        ]
+    return lines + [
+        "* supply; the bias block's pump current and levels at this corner (bias_point)",
+        f"Vdd   vdd 0 {vdd}",
+        f"Iicp  vdd icp {point['i_icp']:.6e}",
+        *([f"Iivco vdd ivco {point['i_ivco']:.6e}"] if qvco else []),
+        *(f"V{name} {name} 0 {point[name]:.6f}" for name in BIAS_LEVELS),
+    ]
+
+
+BIAS_LEVELS = ("vcala", "vcalm", "vcalb")
+
+
+def bias_point(env, folder, v_out):
+    """The bias block's outputs into the pump at OUT = v_out, EN high, code 16:
+    {i_icp, i_ivco (into the qvco's diode, for the leak deck), vcala, vcalm, vcalb}."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = _head(env, "pump, the bias block's outputs")
+    lines[-1] = "Xbias vdd 0 pdn ivco_b icml icp_b ibuf vcala vcalm vcalb bias"
+    lines += [
+        "Vmicp  icp_b icp 0",
+        "Vmivco ivco_b ivco 0",
+        "Xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32",
+        "Vup  up  0 0", f"Vupb upb 0 {vdd}", "Vdn  dn  0 0", f"Vdnb dnb 0 {vdd}",
+    ]
+    lines += _controls({**_code_levels(CODE), "en": 1, "pd": 0, "cal": 0, "cs1": 0, "cs0": 0},
+                       vdd)
+    lines += [
+        "Xcp vdd 0 up upb dn dnb c4 c3 c2 c1 c0 en pd cal cs1 cs0 icp vcala vcalm vcalb out cp",
+        f"Vhold out 0 {v_out:.4f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let i_icp = vmicp#branch",
+        "let i_ivco = vmivco#branch",
+        'echo "i_icp = $&i_icp"',
+        'echo "i_ivco = $&i_ivco"',
+        *(f'echo "{name} = $&v({name})"' for name in BIAS_LEVELS),
+        ".endc",
+        ".end",
+    ]
+    result = run(folder, "\n".join(lines) + "\n")
+    point = {name: _figure(result, name) for name in ("i_icp", "i_ivco", *BIAS_LEVELS)}
+    if not (point["i_icp"] > 0 and point["i_ivco"] > 0):
+        raise PumpError(f"{result.folder}: bias currents not positive: {point}")
+    return point
 
 
 def _controls(levels, vdd):
@@ -216,10 +273,10 @@ def _code_levels(code):
     return {f"c{k}": (code >> k) & 1 for k in range(5)}
 
 
-def currents_deck(env, v_out):
+def currents_deck(env, v_out, point=None):
     """DC: each bit alone, UP alone and DN alone, OUT held at v_out."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = _head(env, "pump bit currents")
+    lines = _head(env, "pump bit currents", point)
     lines += [
         "* logic levels as sources, so that the sweep can alter them",
         "Vup  up  0 0", "Vupb upb 0 0", "Vdn  dn  0 0", "Vdnb dnb 0 0",
@@ -274,7 +331,7 @@ def edge_gain(fb_rise):
     return 2 * math.atanh(0.8) / (2 * math.pi * F_REF * fb_rise)
 
 
-def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise):
+def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise, point=None):
     """The pfd driving the pump at zero phase error, the filter on OUT from v_out.
 
     With held (node voltages at the end of standby), the pump starts in
@@ -283,13 +340,13 @@ def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise):
     """
     vdd = float(env["SIGNOFF_VDD"])
     gain = edge_gain(fb_rise)
-    lines = _head(env, "pump and detector" + (", wake" if held else ""))
+    lines = _head(env, "pump and detector" + (", wake" if held else ""), point)
     if held:
         start = WAKE_RELEASE + REF_FIRST
         stop = start + WAKE_CYCLES * T_REF
         ic = [f"v({node})={value:.6g}" for node, value in held.items()
               if node not in ("vdd", "pdn", "nhold", "ref_s", "fb_s", "pd_s", "en_s",
-                              "out", "vtune", "xlpf.n1")]
+                              "out", "vtune", "xlpf.n1", *BIAS_LEVELS)]
         lines += [
             "* PD released at 1 ns, EN with it; every node starts where standby left it",
             f"Vpd  pd_s 0 PWL(0 {vdd} {WAKE_RELEASE:.3e} {vdd} {WAKE_RELEASE + 100e-12:.4e} 0)",
@@ -344,7 +401,7 @@ def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise):
     return "\n".join(lines) + "\n", start
 
 
-def standby_deck(env, v_out, code=CODE):
+def standby_deck(env, v_out, code=CODE, point=None):
     """STANDBY of PD high from a settled start, no clocks.
 
     Every node voltage at its end goes to standby.raw, from which the wake
@@ -352,7 +409,7 @@ def standby_deck(env, v_out, code=CODE):
     charge only if the whole state carries over.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    lines = _head(env, "pump standby")
+    lines = _head(env, "pump standby", point)
     lines += [
         f"Vpd  pd_s 0 PWL(0 0 2n 0 2.1n {vdd})",
         f"Ven  en_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
@@ -413,10 +470,10 @@ def final_state(path):
     return state
 
 
-def leak_deck(env, v_out):
+def leak_deck(env, v_out, point=None):
     """Standby: pump PD high and EN low, qvco in power-down, VTUNE held."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = _head(env, "standby leakage")
+    lines = _head(env, "standby leakage", point, qvco=True)
     lines += [f".include {ROOT / 'spice' / 'coil.sp'}"]
     lines += _controls({**_code_levels(31), "en": 0, "pd": 1, "cal": 0, "cs1": 0, "cs0": 0,
                         "up": 0, "upb": 1, "dn": 0, "dnb": 1,
@@ -459,7 +516,7 @@ def _check(env, v_out):
         raise PumpError(f"OUT voltage {v_out} V outside the pump's range")
 
 
-def lock_figures(env, work, v_out, code=CODE, *, fb_rise):
+def lock_figures(env, work, v_out, code=CODE, *, fb_rise, point=None):
     """The pump and detector entries that a locked loop needs at one code:
     bit currents, i_unit, q_offset, t_reset, t_pfd and the detector's gain.
 
@@ -471,9 +528,11 @@ def lock_figures(env, work, v_out, code=CODE, *, fb_rise):
     work = Path(work)
     vdd = float(env["SIGNOFF_VDD"])
     out = {}
+    if point is None:
+        point = bias_point(env, work / "pump_bias", v_out)
 
     # bit currents
-    result = run(work / "pump_currents", currents_deck(env, v_out))
+    result = run(work / "pump_currents", currents_deck(env, v_out, point))
     for k in range(5):
         for side in ("up", "dn"):
             out[f"icp_{side}_bit{k}"] = _figure(result, f"icp_{side}_bit{k}")
@@ -481,7 +540,8 @@ def lock_figures(env, work, v_out, code=CODE, *, fb_rise):
 
     # detector: zero phase error, then the errors of the gain
     schedule = gain_schedule(settle=DETECTOR_CYCLES)
-    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise)
+    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise,
+                                point=point)
     result = run(work / "pump_detector", text, outputs=["pump.txt"])
     t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
     ref = waves.crossings(t, v["ref"], vdd / 2)
@@ -517,17 +577,20 @@ def pump_figures(env, work, v_out, code=CODE, *, fb_rise):
     t_wake is None when the pump is not matched within its wake window: a
     measured result, which the model reports; a failed run still raises.
     """
-    out = lock_figures(env, work, v_out, code, fb_rise=fb_rise)
+    _check(env, v_out)
     work = Path(work)
+    point = bias_point(env, work / "pump_bias", v_out)
+    out = lock_figures(env, work, v_out, code, fb_rise=fb_rise, point=point)
 
     # standby leakage on VTUNE
-    result = run(work / "pump_leak", leak_deck(env, v_out))
+    result = run(work / "pump_leak", leak_deck(env, v_out, point))
     out["i_leak"] = _figure(result, "i_leak")
 
     # standby for STANDBY, then the wake from the state it left
-    result = run(work / "pump_standby", standby_deck(env, v_out, code), outputs=["standby.raw"])
+    result = run(work / "pump_standby", standby_deck(env, v_out, code, point),
+                 outputs=["standby.raw"])
     held = final_state(result.folder / "standby.raw")
-    text, start = detector_deck(env, v_out, code=code, held=held, fb_rise=fb_rise)
+    text, start = detector_deck(env, v_out, code=code, held=held, fb_rise=fb_rise, point=point)
     result = run(work / "pump_wake", text, outputs=["pump.txt"])
     t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
     starts = [start + k * T_REF - T_REF / 4 for k in range(WAKE_CYCLES)]

@@ -212,8 +212,67 @@ def pwl(changes, values):
 # -----------------------------------------------------------------------------
 # simulation
 # -----------------------------------------------------------------------------
-def deck(env, points, levels, start=START):
-    """The loaded qvco deck that counts points [(level index, code)] in order."""
+def bias_sources(currents):
+    """The bias block's outputs as the currents it delivers (bias_currents).
+
+    The tuning decks carry no bias block: its 115 transistors took over a
+    third of each time step, and with its outputs as ideal sources at its
+    own operating-point currents the 32 counts of the model bench at tt on
+    the sign-off netlists moved by 1.8 kHz at most (doc/failures.md).
+    """
+    return [f"Iivco vdd ivco {currents['ivco']:.6e}",
+            f"Iicml vdd icml {currents['icml']:.6e}"]
+
+
+def bias_deck(env):
+    """Operating point of the bias block driving the loaded qvco, ammeters on its outputs."""
+    vdd = float(env["SIGNOFF_VDD"])
+    return "\n".join([
+        "tuning, the bias block's output currents",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'coil.sp'}",
+        f".temp {env['SIGNOFF_TEMP']}",
+        "",
+        "* supply and the bias block, its pump output into a diode like the pump's",
+        f"Vdd   vdd 0 {vdd}",
+        f"Vpdn  pdn 0 {vdd}",
+        "Xbias vdd 0 pdn ivco_b icml_b icp ibuf vcala vcalm vcalb bias",
+        "Xicp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Vmivco ivco_b ivco 0",
+        "Vmicml icml_b icml 0",
+        "Vpd   pd 0 0",
+        *[f"Rb{bit}   b{bit} 0 1k" for bit in range(BITS)],
+        "Vtune vtune 0 0.85",
+        *LOADED_QVCO,
+        ".control",
+        "op",
+        "let ivco = vmivco#branch",
+        "let icml = vmicml#branch",
+        'echo "ivco = $&ivco"',
+        'echo "icml = $&icml"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def bias_currents(env, folder):
+    """{ivco, icml}: the currents the bias block delivers into the loaded qvco (A)."""
+    figures = run(folder, bias_deck(env)).figures()
+    currents = {name: figures.get(name) for name in ("ivco", "icml")}
+    bad = [name for name, value in currents.items() if value is None or not value > 0]
+    if bad:
+        raise SpiceError(f"{folder}: no positive bias current for {', '.join(bad)}: {currents}")
+    return currents
+
+
+def deck(env, points, levels, start=START, currents=None):
+    """The loaded qvco deck that counts points [(level index, code)] in order.
+
+    currents are the bias block's output currents (bias_currents).
+    """
+    if currents is None:
+        raise SpiceError("tuning deck: no bias currents")
     windows, changes, stop = timeline(points, start)
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -223,11 +282,9 @@ def deck(env, points, levels, start=START):
         f".include {ROOT / 'spice' / 'coil.sp'}",
         f".temp {env['SIGNOFF_TEMP']}",
         "",
-        "* supply and the bias block, its pump output into a diode like the pump's",
+        "* supply; the bias block's currents at this corner (bias_currents)",
         f"Vdd   vdd 0 {vdd}",
-        f"Vpdn  pdn 0 {vdd}",
-        "Xbias vdd 0 pdn ivco icml icp ibuf vcala vcalm vcalb bias",
-        "Xicp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        *bias_sources(currents),
         "Vpd   pdsrc 0 0",
         "Rpd   pdsrc pd 1k",
         "",
@@ -293,9 +350,9 @@ def node_drift(time, value, start, stop):
     return second.mean() - first.mean()
 
 
-def run_chunk(env, folder, points, levels, start=START):
+def run_chunk(env, folder, points, levels, start=START, currents=None):
     """Counts of one chunk: [(level index, code, Hz, drift, worst node drift V, node)]."""
-    text, windows = deck(env, points, levels, start)
+    text, windows = deck(env, points, levels, start, currents)
     result = run(folder, text, outputs=["wave.txt"])
     time, columns = read_wave(folder / "wave.txt", ("diff",) + PROBES)
     counts = []
@@ -335,10 +392,12 @@ def sweep_counts(env, work, codes, levels, workers=1, start=START):
     if not codes or not levels:
         raise SpiceError("tuning: no codes or no levels to count")
     work = Path(work)
+    currents = bias_currents(env, work / "bias_op")
     chunks = split(sweep(codes, levels), workers)
     table, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-        jobs = [pool.submit(run_chunk, env, work / f"chunk{k:02d}", chunk, levels, start)
+        jobs = [pool.submit(run_chunk, env, work / f"chunk{k:02d}", chunk, levels, start,
+                            currents)
                 for k, chunk in enumerate(chunks)]
         for job in jobs:
             counts, result = job.result()

@@ -308,7 +308,7 @@ the settling run at tt.
        oscillator drifted 20 MHz after a start
      - high
      - Reference at 500 uA, tails six times it, well feeds at 5 kohm
-     - loop bench pre-run: within about 1 MHz 100 ns after the start
+     - loop bench pre-run, while the bench had one: within about 1 MHz 100 ns after the start
      - answered
    * - F2
      - The whole loop on transistors takes about 40 CPU minutes a corner
@@ -452,8 +452,9 @@ held-out runs on that run's own headers and netlists.
        +-100 ps. loop.py and the noise budget take k_pd x Icp (k_pd over +-10 ps), the RNM the
        curve. The pump's unit current rose to 75 uA (IUNIT diode at 4/5 of a unit) and
        K_TARGET to 14100 to centre the crossover near 4 MHz
-     - model bench, bandwidth_low, bandwidth_high and phase_margin at every corner; the pump
-       fault (bandwidth_low_ss_hot); tests/test_pump.py, tests/test_loop_model.py
+     - model bench, bandwidth_low, bandwidth_high and phase_margin at every corner;
+       tests/test_pump.py, tests/test_loop_model.py (the pump fault, once judged by
+       bandwidth_low_ss_hot, is now judged by the pump bench's pump_binary_weights)
      - answered: crossover 4.00 to 4.50, 3.76 to 4.43 and 3.67 to 4.05 MHz, least margin 61.4 deg (model bench, sign-off run of 02d9cb4); the pump's lost charge
        itself (F4) is not mended
    * - C3
@@ -465,7 +466,7 @@ held-out runs on that run's own headers and netlists.
        in 71 ps where the transistor FB rises in 45 to 65 ps over the corners, and the pfd's
        zero moves with FB's edge (about 9 fC from 45 to 71 ps); the model's q_offset came from
        40 ps ramps at code 16. The pump decks and the settling run now drive FB with the edge
-       of the corner's transistor FB (the loop bench's pre-run; the div16 bench in the model
+       of the corner's transistor FB (the loop bench's transistor run; the div16 bench in the model
        bench) and measure at the lock point and trimmed code
      - loop bench, model_agreement, lock and lock_typical at every corner
      - answered: agree_pct 13.6, 12.3 and 12.9% at tt, ss_hot and ff_cold on the worse run; the settling run holds +1.52, +4.17 and +1.29 ps (loop bench, sign-off run of 02d9cb4)
@@ -476,7 +477,12 @@ held-out runs on that run's own headers and netlists.
      - The cross-temperature part is a bench of its own, xtemp, run at tt once for each
        temperature extreme (each run measures the trim at the other extreme itself); every
        bench prints cpu_minutes and .ci/run prints each bench-corner's CPU and the longest; the
-       qvco start run is 60 ns long (was 200); one div16 run serves the model bench
+       qvco start run is 60 ns long (was 200); one div16 run serves the model bench. Second
+       attempt: the loaded-qvco and pump decks take the bias block's outputs as ideal sources
+       at the values its operating point gives at the corner (counts within 1.8 kHz, cycle
+       charges within 0.004 fC); the loop bench's transistor run gives REF 32 periods of the
+       top level's oscillator instead of a pre-run; the pump fault is judged by the pump
+       bench's binary-weights row instead of a model run at ss_hot
      - the CPU table that .ci/run prints
      - open: 247.7 core-minutes, longest bench-corner 26.0 CPU minutes (model at tt), 53 minutes of wall time on 8 cores (.ci/run of 02d9cb4; signoff/pending, ci_budget)
    * - C5

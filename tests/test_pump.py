@@ -275,3 +275,17 @@ def test_edge_gain_gives_the_rise_asked_for():
 def test_edge_gain_refuses_no_edge(rise):
     with pytest.raises(pump.PumpError):
         pump.edge_gain(rise)
+
+
+def test_decks_take_the_bias_point_as_ideal_sources():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
+    point = {"i_icp": 6e-5, "i_ivco": 1e-4, "vcala": 0.71, "vcalm": 0.86, "vcalb": 1.01}
+    text, _ = pump.detector_deck(env, 0.85, fb_rise=40e-12, point=point)
+    lines = text.splitlines()
+    assert "Iicp  vdd icp 6.000000e-05" in lines and "Vvcalm vcalm 0 0.860000" in lines
+    # no qvco in the detector deck: an ivco source there would float
+    assert not any(line.startswith(("Xbias", "Iivco")) for line in lines)
+    leak = pump.leak_deck(env, 0.85, point).splitlines()
+    assert "Iivco vdd ivco 1.000000e-04" in leak
+    assert any(line.startswith("Xbias") for line in pump.currents_deck(env, 0.85).splitlines())

@@ -209,7 +209,8 @@ def test_split_keeps_order_and_covers_every_point():
 def test_deck_drives_each_bit_from_the_schedule():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
-    text, windows = tuning.deck(env, [(0, 8), (0, 24), (1, 24)], (0.4, 1.3))
+    text, windows = tuning.deck(env, [(0, 8), (0, 24), (1, 24)], (0.4, 1.3),
+                                currents={"ivco": 1e-4, "icml": 2e-4})
     b4 = next(line for line in text.splitlines() if line.startswith("Vb4 "))
     b3 = next(line for line in text.splitlines() if line.startswith("Vb3 "))
     vtune = next(line for line in text.splitlines() if line.startswith("Vtune "))
@@ -218,6 +219,27 @@ def test_deck_drives_each_bit_from_the_schedule():
     assert "0.0000n 1.8000" in b3 and b3.count("n ") == 1
     assert "0.4000" in vtune and "1.3000" in vtune
     assert len(windows) == 3
+
+
+def test_deck_takes_the_bias_block_as_its_currents():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
+    text, _ = tuning.deck(env, [(0, 8)], (0.4,), currents={"ivco": 1.01e-4, "icml": 2.02e-4})
+    lines = text.splitlines()
+    assert "Iivco vdd ivco 1.010000e-04" in lines and "Iicml vdd icml 2.020000e-04" in lines
+    assert not any(line.startswith("Xbias") for line in lines)
+    with pytest.raises(tuning.SpiceError):
+        tuning.deck(env, [(0, 8)], (0.4,))
+
+
+def test_bias_deck_measures_both_outputs_on_the_loaded_qvco():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
+    text = tuning.bias_deck(env)
+    assert "Xbias vdd 0 pdn ivco_b icml_b icp ibuf vcala vcalm vcalb bias" in text
+    assert "Vmivco ivco_b ivco 0" in text and "Vmicml icml_b icml 0" in text
+    assert all(line in text for line in tuning.LOADED_QVCO)
+    assert 'echo "ivco = $&ivco"' in text and 'echo "icml = $&icml"' in text
 
 
 # waveform file

@@ -44,7 +44,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 19, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
-The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the cross-temperature bench, which runs at tt once for each temperature extreme with the trim done at the other. Two more own rows, band_overlap_tt and bandwidth_low_ss_hot, judge the band overlap at tt and the least loop bandwidth at ss_hot with the specification's limits: the planted bank and pump faults are judged by them, since a fault run simulates only the row it names, and so each fault costs one corner of its bench (their figures are the tt and ss_hot columns above).
+The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the cross-temperature bench, which runs at tt once for each temperature extreme with the trim done at the other. The own row band_overlap_tt judges the band overlap at tt with the specification's limit, and the own row pump_binary_weights checks at every corner that the pump's DAC is binary-weighted, as the specification asks (each bit alone, UP and DN, OUT at 0.40, 0.85 and 1.30 V, its current in units of bit 0's rounding to 2^k; pump bench, benches/pump_dac.py). The planted bank and pump faults are judged by these two rows, since a fault run simulates only the row it names: the bank fault costs one tuning run at tt, the pump fault three operating points at each corner.
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
 
@@ -72,7 +72,7 @@ The folders hold the following.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, cap16, buf) and posqua_top.sp, which instances them |
-| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, cross_temperature, noise, pump), the drift and pushing benches, and spice.py, the one ngspice run helper |
+| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, cross_temperature, noise, pump, pump_dac for the pump DAC's bit weights), the drift and pushing benches, and spice.py, the one ngspice run helper |
 | model/ | params.py (the parameter file), bands.py (bands judged and the trim), loop.py (gain, crossover, margin, −3 dB bandwidth), noise.py (the random-jitter budget), rnm.py and rnm/ (real-number models of every block, closed around posqua_ctrl) |
 | rtl/ | posqua_ctrl.sv |
 | tb/ | the self-checking logic bench, the Icarus reset test and logic.py, which runs both |

@@ -154,10 +154,10 @@ A regulated oscillator supply is left for later work.
 
 The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 5.7 CPU minutes in this session's runs, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
-- **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
-- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
+- **Transistors, ten REF cycles started in lock.** VTUNE starts at the staircase's lock voltage. The run releases the divider at 100 ns and stops at 112 ns; there it counts 20 cycles of the top level's oscillator (the whole top level runs about 13.7 MHz below the loaded-qvco deck, from posqua_top's estimated wire loads) and gives REF a period of 32 of them, so that the loop starts in lock at that voltage, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes; the first compared edge and the ten REF cycles after it are judged. (Until this release a pre-run of the whole top level moved the lock voltage by the offset instead and REF stayed at 8 ns; the pre-run took 4.2 CPU minutes a corner.) It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
+- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the transistor run's first FB edge after the release (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error and lock voltage, with the RNM's REF at 125 MHz on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

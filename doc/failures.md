@@ -188,4 +188,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Across temperature the pump delivers half its charge.** Symptom: with the cross-temperature part as a bench of its own, measuring the pump at each extreme itself, the least crossover fell from 1.72 to 1.11 MHz and the least margin from 62.8 to 56.0 deg (cross-temperature bench, sign-off run). Cause: every target's lock point lies past the end of the pump's range, where the loop is judged, and the pump measured there (0.40 V at −40 °C, 1.30 V at 125 °C, at the middle target's code) delivers k_pd 0.50 of Icp times the error, against 0.72 to 0.82 at the lock points of the three corners; the earlier figure took the pump's charge as Icp times the error and its currents scaled from 27 °C. Fix: none yet; the figure is the measured one (signoff/pending), and the tank's drift, which puts the lock points there, is the part to mend (review table, C8).
 
-**CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Fix: open (signoff/pending, ci_budget).
+**CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Second attempt, from timed runs at one corner each (signoff sim, schematic): the bias block's 115 transistors took over a third of each time step of the loaded-qvco decks (a 60 ns slice of the model bench's tuning deck at tt: 24.3 s of analysis with the bias block, 15.3 s with its outputs as ideal sources) and about a quarter of the pump decks'; the loop bench's pre-run simulated again the 112 ns that the transistor run starts with; and the pump fault ran the whole model bench at ss_hot (16.6 CPU minutes) to see the bit weights through the loop bandwidth. Fix: the tuning, C_VTUNE and start decks take the bias block's ivco and icml currents as ideal sources at the values an operating point of the bias block driving the loaded qvco gives at the corner (tuning.bias_currents; the 32 counts of the model bench's tuning deck at tt moved by 1.8 kHz at most, and the tuning bench's three figures at tt came out the same to the digit), and the pump decks take its pump current and three levels the same way (pump.bias_point; the detector deck's 25 cycle charges at tt, code 20, moved by 0.004 fC at most, and the model bench at tt printed the same k_pd, q_offset, t_wake and i_leak). The loop bench's transistor run starts at the band curve's lock voltage and, where it stops to place REF, counts 20 cycles of the top level's oscillator and gives REF a period of 32 of them, instead of a pre-run that moved the lock voltage by the top level's offset (−13.7 MHz at tt); it compares the first edge and the ten REF cycles after it as before. The pump fault is judged by the pump bench's binary-weights row (pump_binary_weights, each bit alone at three OUT voltages, seconds a corner), which weighed bits 3 and 4 of the patched copy at 13.4 to 13.7 and 8.7 to 8.9 units at ss_hot. In the trials: the model bench at tt 19.3 CPU minutes (was 26.0; bandwidth, margin, cold start, relock and jitter as in the sign-off run of 02d9cb4 within the last digit), the loop bench at tt 15.0 (was 22.7; locked, the settling run at +1.52 ps as before, agreement with the transistor run 15.3% over the twelve edges that the trial compared, 14.7% over the first edge and ten cycles as computed from its per-cycle errors, against 13.6% with the pre-run; the bench now compares the first edge and ten cycles), the tuning bench at tt 4.1 (was 6.9, figures the same). A slip on the way: the first pump decks with ideal sources fed ivco in every deck, where only the leak deck has the qvco; the floating node stopped the detector deck at −40 C (KLU could not stamp it) and the bit-current operating point at ff_cold. Now only the leak deck carries the ivco source.
