@@ -16,9 +16,7 @@ the whole loop on transistors until settled takes some 40 CPU minutes a
 corner (2360 s projected at tt on this machine, against 30 minutes): ten
 REF cycles of the whole top level on transistors, started in lock with a REF
 edge 50 ps early, which must show 32 oscillator cycles a REF cycle and a
-correction of the right sign (VTUNE preset at the band curve's lock voltage,
-REF's period set in the run to 32 of the top level's oscillator cycles
-there); and the settling run, 150 REF cycles with the
+correction of the right sign; and the settling run, 150 REF cycles with the
 bias block, pfd, pump and filter on transistors and the oscillator and
 dividers behavioural on the band's curve measured at the corner, which must
 settle within 5 ps. The RNM loop runs from each run's start (the same first
@@ -93,8 +91,6 @@ REF_SOURCE_FIRST = 2e-9
 KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
 KICK_Q = (0.90, 0.90)
 COUNT_SPAN = 6e-9
-OSC_CYCLES = 20             # the top level's oscillator counted before the REF is placed
-TOP_PERIOD_SPAN = 0.01      # the top level's REF period within 1% of 8 ns (40 MHz at the LO)
 
 # tuning table
 GRID_MARGIN = 0.1           # beyond vcal_a and vcal_b
@@ -912,13 +908,10 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     """One transient of the whole top level.
 
     mode "open":   VTUNE preset and floating on the filter, pump idle.
-    mode "aligned": as open until align["hold"], where the run stops and
-    measures the REF path's delay at REF's first edge, the top level's
-    oscillator period over OSC_CYCLES cycles ending at the stop, and FB's
-    first edge after the release. It sets REF's period to N_DIV oscillator
-    periods, REF to lead the FB edge align["cycles"] later by REF_LEAD and
-    EN to rise on the REF falling edge before it, and resumes; it echoes that
-    FB edge as first_fb, REF's period as t_ref_top and the path as ref_path.
+    mode "aligned": as open until align["hold"], where the run stops, measures
+    FB's first edge after the release, sets REF to lead the FB edge
+    align["cycles"] later by REF_LEAD and EN to rise on the REF falling edge
+    before it, and resumes; it echoes that FB edge as first_fb.
     """
     if mode not in ("open", "aligned"):
         raise BenchError(f"deck: no mode {mode!r}")
@@ -944,8 +937,8 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     lines.append("Rrst rst_s rstb 100")
 
     lines.append("* reference, 50 ps edges through 50 ohm")
-    # aligned: placed and given the top level's period when the run stops
-    lines.append(ref_source(vdd, REF_SOURCE_FIRST))
+    # aligned: held low until the run stops and sets it
+    lines.append(ref_source(vdd, 1.0 if mode == "aligned" else REF_SOURCE_FIRST))
     lines.append("Rref ref_s ref 50")
 
     lines.append("* the synthesizer, mixer switch gates on its outputs")
@@ -964,25 +957,16 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     vectors = probes or ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)"]
     lines += ["", ".control", "option method=trap klu"]
     if mode == "aligned":
-        hold = align["hold"]
-        lines += [f"stop when time > {hold:.6e}",
+        lead = REF_LEAD + align["ref_path"] + REF_EDGE / 2
+        lines += [f"stop when time > {align['hold']:.6e}",
                   f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
-                  f"meas tran ref_first when v(ref)={vdd / 2:.4f} rise=1",
-                  f"let ref_path = ref_first - {REF_SOURCE_FIRST + REF_EDGE / 2:.6e}",
-                  "let tank = v(xtop.ip) - v(xtop.in)",
-                  f"meas tran osc_a when tank=0 rise=1 from={hold - COUNT_SPAN:.6e}",
-                  f"meas tran osc_b when tank=0 rise={OSC_CYCLES + 1} from={hold - COUNT_SPAN:.6e}",
-                  f"let t_ref_top = {N_DIV} * (osc_b - osc_a) / {OSC_CYCLES}",
                   f"meas tran fb_release when v(fb)={vdd / 2:.4f} rise=1 from={t_rstb:.6e}",
-                  f"let first_fb = fb_release + {align['cycles']} * t_ref_top",
-                  f"let ref_delay = first_fb - {REF_LEAD + REF_EDGE / 2:.6e} - ref_path - t_ref_top",
-                  f"let en_delay = first_fb - {REF_LEAD:.6e} - t_ref_top / 2",
-                  f"let ref_width = t_ref_top / 2 - {REF_EDGE:.3e}",
+                  f"let first_fb = fb_release + {align['cycles']} * {T_REF:.6e}",
+                  f"let ref_delay = first_fb - {lead:.6e} - {T_REF:.6e}",
+                  f"let en_delay = first_fb - {REF_LEAD:.6e} - {T_REF / 2:.6e}",
                   "echo first_fb = $&first_fb",
-                  "echo t_ref_top = $&t_ref_top",
-                  "echo ref_path = $&ref_path",
                   f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} "
-                  "$&ref_width $&t_ref_top ]",
+                  f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e} ]",
                   f"alter @ven[pulse] = [ 0 {vdd} $&en_delay 100p 100p 1 2 ]",
                   "delete all",
                   "resume"]
@@ -998,6 +982,32 @@ def run_timed(folder, text, outputs=("waves.txt",)):
     if result.analysis_s is None:
         raise BenchError(f"no analysis time in {folder}/run.log")
     return result
+
+
+def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
+    """Pump idle: FB edges, the oscillator frequency and the REF path delay."""
+    t_stop = t_rstb + FIRST_EDGE_MAX
+    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_stop,
+                t_rstb=t_rstb)
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    run_timed(folder, text)
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["ref", "fb", "tank", "vtune"])
+    fb = waves.crossings(t, v["fb"], vdd / 2)
+    fb = fb[fb > t_rstb]
+    if fb.size < 1:
+        raise BenchError(f"{name}: no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
+    vco = waves.crossings(t, v["tank"], 0.0)
+    span = vco[vco > t_stop - COUNT_SPAN]
+    if span.size < 20:
+        raise BenchError(f"{name}: oscillator not running at the end of the pre-run")
+    ref = waves.crossings(t, v["ref"], vdd / 2)
+    if ref.size < 1:
+        raise BenchError(f"{name}: no REF edge")
+    return {
+        "f_osc": (span.size - 1) / (span[-1] - span[0]),
+        "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
+        "fb_rise": waves.first_rise(t, v["fb"], 0.1 * vdd, 0.9 * vdd, t_rstb),
+    }
 
 
 def standby_power(env, band, pump, vdd):
@@ -1117,49 +1127,18 @@ def bench_loop(env):
     cv, r_feed, _ = qvco_figures(env, os.path.join(work, "qvco"), [band], v_lock, band)
     filt = filter_values(env, os.path.join(work, "filter"))
 
-    # run 1, transistors: ten REF cycles started in lock. VTUNE is preset at
-    # the band curve's lock voltage; the divider is released once the
-    # oscillator has settled. The run stops once FB runs, counts the top
-    # level's oscillator there, gives REF a period of 32 of its cycles (the
-    # whole top level runs about 14 MHz below the loaded-qvco deck, posqua_top's
-    # wire loads), and sets REF to lead the FB edge ALIGN_CYCLES later by 50
-    # ps, with EN rising on the REF falling edge before it (the FB phase at
-    # the release follows the whole start, so nothing before the run can
-    # place it). Its first FB edge after the release is the edge that the
-    # pump decks and the settling run give their behavioural FB.
+    # one pre-run, pump idle, divider released once the oscillator has settled:
+    # the top level's frequency at the band curve's lock voltage gives the
+    # offset of the whole top level from the tuning bench, which moves the
+    # preset along the curve's own shape; its first FB edge is the edge that
+    # the pump decks and the settling run give their behavioural FB
     t_rstb = T_SETTLE
-    hold = t_rstb + FIRST_EDGE_MAX
-    t_stop = hold + (ALIGN_CYCLES + TRANSISTOR_CYCLES + 0.5) * T_REF * (1 + TOP_PERIOD_SPAN)
-    probes = ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)",
-              "v(lo_i)", "v(lo_ib)", "v(lo_q)", "v(lo_qb)", "i(vdd)"]
-    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="aligned", t_stop=t_stop,
-                t_rstb=t_rstb, probes=probes, align={"hold": hold, "cycles": ALIGN_CYCLES})
-    folder = os.path.join(work, "transistors")
-    closed = run_timed(folder, text)
-    placed = echoed(closed, ["first_fb", "t_ref_top", "ref_path"])
-    first, t_ref_top = placed["first_fb"], placed["t_ref_top"]
-    if not abs(t_ref_top / T_REF - 1) < TOP_PERIOD_SPAN:
-        raise BenchError(f"transistor run: the top level's oscillator gives a REF period of "
-                         f"{t_ref_top * 1e9:.4f} ns, not within {TOP_PERIOD_SPAN:.0%} of 8 ns")
-    if not hold + t_ref_top < first < t_stop - TRANSISTOR_CYCLES * t_ref_top:
-        raise BenchError(f"transistor run: FB edge {first * 1e9:.3f} ns is not where the run can compare")
-    t_en = first - REF_LEAD - t_ref_top / 2
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
-                             ["ref", "fb", "tank", "vtune", "lo_i", "lo_ib", "lo_q",
-                              "lo_qb", "idd"])
-    fb_rise = waves.first_rise(t, v["fb"], 0.1 * vdd, 0.9 * vdd, t_rstb)
-    f_top = N_DIV / t_ref_top
-    print(f"fb_rise_ps = {fb_rise * 1e12:.2f}")
-    print(f"top_f_osc_ghz = {f_top / 1e9:.5f}")
-    print(f"top_offset_mhz = {(f_top - curve.frequency(v_lock)) / 1e6:.2f}")
-    print(f"ref_period_ns = {t_ref_top * 1e9:.5f}")
-    print(f"ref_path_ps = {placed['ref_path'] * 1e12:.2f}")
-    report.update(f_osc_top=f_top, offset_hz=f_top - curve.frequency(v_lock),
-                  t_ref_top=t_ref_top, ref_path=placed["ref_path"], fb_rise=fb_rise)
+    pre = prerun(env, band, pump, v_lock, t_rstb, vdd, "prerun")
+    print(f"fb_rise_ps = {pre['fb_rise'] * 1e12:.2f}")
 
     # the pump at the lock point and the trimmed code, as the loop runs it
     pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False, code=pump,
-                               fb_rise=fb_rise)
+                               fb_rise=pre["fb_rise"])
     print_gain(pump_figures, detector_cpu_s(os.path.join(work, "pump")))
     loop_values = {"f_ref": F_REF, "n_div": N_DIV, "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"])}
     loop_values.update({n: pump_figures[n] for n in paramlib.LOOP if n in pump_figures})
@@ -1184,16 +1163,44 @@ def bench_loop(env):
     print(f"icp_ma = {icp * 1e3:.4f}")
     print(f"c_vtune_pf = {cv[band] * 1e12:.4f}")
 
+    offset_hz = pre["f_osc"] - curve.frequency(v_lock)
+    report["prerun"] = {"v_lock": v_lock, "f_osc": pre["f_osc"], "offset_hz": offset_hz}
+    print(f"prerun_f_osc_ghz = {pre['f_osc'] / 1e9:.5f}")
+    if not curve.reaches(F_TARGET - offset_hz):
+        raise BenchError(f"the band's curve does not reach {(F_TARGET - offset_hz) / 1e9:.5f} GHz, "
+                         "its lock point once the top level's offset is counted")
+    v_top = curve.vtune_at(F_TARGET - offset_hz)
+    report["v_lock_top"] = v_top
+    print(f"v_lock_top = {v_top:.4f}")
+
+    # run 1, transistors: ten REF cycles started in lock. The run stops once
+    # FB runs, takes FB's first edge after the release, and sets REF to lead
+    # the FB edge ALIGN_CYCLES later by 50 ps, with EN rising on the REF
+    # falling edge before it (the FB phase at the release follows the whole
+    # start, so no pre-run can place it)
+    hold = t_rstb + FIRST_EDGE_MAX
+    t_stop = hold + (ALIGN_CYCLES + TRANSISTOR_CYCLES + 0.5) * T_REF
+    probes = ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)",
+              "v(lo_i)", "v(lo_ib)", "v(lo_q)", "v(lo_qb)", "i(vdd)"]
+    text = deck(env, band=band, pump=pump, vtune=v_top, mode="aligned", t_stop=t_stop,
+                t_rstb=t_rstb, probes=probes,
+                align={"hold": hold, "cycles": ALIGN_CYCLES, "ref_path": pre["ref_path"]})
+    folder = os.path.join(work, "transistors")
+    closed = run_timed(folder, text)
+    first = echoed(closed, ["first_fb"])["first_fb"]
+    if not hold + T_REF < first < t_stop - TRANSISTOR_CYCLES * T_REF:
+        raise BenchError(f"transistor run: FB edge {first * 1e9:.3f} ns is not where the run can compare")
+    t_en = first - REF_LEAD - T_REF / 2
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
+                             ["ref", "fb", "tank", "vtune", "lo_i", "lo_ib", "lo_q",
+                              "lo_qb", "idd"])
     ref = waves.crossings(t, v["ref"], vdd / 2)
     fb = waves.crossings(t, v["fb"], vdd / 2)
     vco = waves.crossings(t, v["tank"], 0.0)
     fb = fb[fb > t_en]
     ref_pair, fb_pair = waves.pair_edges(ref, fb, T_REF)
-    # the first compared edge and the ten REF cycles after it; the run's end
-    # leaves room for REF's period to differ from 8 ns
-    ref_pair, fb_pair = ref_pair[:TRANSISTOR_CYCLES + 1], fb_pair[:TRANSISTOR_CYCLES + 1]
     error = fb_pair - ref_pair
-    if error.size < TRANSISTOR_CYCLES + 1:
+    if error.size < TRANSISTOR_CYCLES:
         raise BenchError(f"transistor run: only {error.size} compared edges")
     counts = [waves.cycles_between(vco, a, b) for a, b in zip(fb_pair[:-1], fb_pair[1:])]
     right_count = int(all(c == N_DIV for c in counts))
@@ -1208,11 +1215,12 @@ def bench_loop(env):
     duty = waves.worst_from_half(duties)
     standby = standby_power(env, band, pump, vdd)
 
-    # run 2, the settling run: pfd, pump, filter and bias on transistors, the
+    # run 2, the settling run: pfd, pump and filter on transistors, the
     # oscillator and dividers behavioural on the band's measured curve, from
     # the same lock voltage on that curve and a REF edge 50 ps early
+    point = part("pump", "bias_point")(env, os.path.join(work, "settling_bias"), v_lock)
     text = settling_deck(env, curve=curve, pump=pump, vtune=v_lock, cv=cv[band], r_feed=r_feed,
-                         cycles=CLOSED_CYCLES, fb_rise=fb_rise)
+                         cycles=CLOSED_CYCLES, fb_rise=pre["fb_rise"], point=point)
     folder = os.path.join(work, "settling")
     settling = run_timed(folder, text)
     ts, vs = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["ref", "fb", "vtune"])
@@ -1228,9 +1236,8 @@ def bench_loop(env):
     settle = settle_time(list(s_error), LOCK_TOLERANCE, LOCK_WINDOW)
     locked = int(settled and right_count and right_sign)
 
-    # the RNM loop from each run's start: the same first error and VTUNE, in
-    # lock there (the RNM's REF at 125 MHz on the band's curve, the transistor
-    # run's REF at 32 periods of the top level's oscillator)
+    # the RNM loop from each run's start: the same first error, the same
+    # oscillator frequency on the band's curve
     model_err = rnm_step(work, params_path, band, pump, v_lock, float(error[0]), error.size,
                          "rnm_step.txt")
     agree_transistors, compared = agreement(error, model_err)
@@ -1314,17 +1321,20 @@ def curve_table(curve, points=CURVE_POINTS):
     return [(float(x), curve.frequency(float(x)) / N_DIV - F_REF) for x in v]
 
 
-def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles, fb_rise):
+def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles, fb_rise, point):
     """The settling run of the two-run form.
 
-    The bias block, pfd, pump and filter are the transistor netlists, wired as
-    posqua_top wires them with its wire-load estimates. The oscillator and the
+    The pfd, pump and filter are the transistor netlists, wired as posqua_top
+    wires them with its wire-load estimates; the bias block's pump current and
+    calibration levels are ideal sources at its operating point at the corner
+    (pump.bias_point at the lock voltage; at ss_hot the 150 errors moved by
+    0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and the
     dividers are behavioural, fitted at this corner: C_VTUNE behind r_feed on
     VTUNE, and the FB phase in cycles integrated on a 1 nF node from the
     band's measured curve, FB = f_osc/32 less f_ref, so that the node holds
     the phase against REF's frequency, not a growing count. FB's edges are
     tanh(g sin) of that phase, rising in fb_rise from 10 to 90 % (the
-    transistor FB of the transistor run), through 100 ohm; they rise when
+    transistor FB of the pre-run), through 100 ohm; they rise when
     f_ref t + phase passes an integer, which puts FB's first compared edge at
     24 ns and REF's 50 ps before it.
     """
@@ -1345,17 +1355,15 @@ def settling_deck(env, *, curve, pump, vtune, cv, r_feed, cycles, fb_rise):
         ref_source(vdd, ref_delay),
         "Rref ref_s ref 50",
         "",
-        "* bias, detector, pump and filter on transistors, as posqua_top wires them",
-        "Xbias vdd vss pd_n ivco icml icp ibuf vcal_a vcal_m vcal_b bias",
+        "* detector, pump and filter on transistors, as posqua_top wires them; the bias",
+        "* block's pump current and levels at its operating point (pump.bias_point)",
+        f"Iicp  vdd icp {point['i_icp']:.6e}",
+        *(f"V{name} {name} vss {point[name.replace('_', '')]:.6f}"
+          for name in ("vcal_a", "vcal_m", "vcal_b")),
         "Xpfd  vdd vss ref fb en up upb dn dnb lockwin pfd",
         "Xcp   vdd vss up upb dn dnb c4 c3 c2 c1 c0 en pd cal cs1 cs0 icp",
         "+     vcal_a vcal_m vcal_b cpout cp",
         "Xlpf  vss cpout vtune lpf",
-        "* the bias outputs of the behavioural blocks, each into a resistor at its",
-        "* diode's voltage: 100 uA, 200 uA and 50 uA at about 0.6 V",
-        "Rivco ivco vss 6k",
-        "Ricml icml vss 3k",
-        "Ribuf ibuf vss 12k",
         "* posqua_top's wire-load estimates on these nets",
         *(f"Cw_{n} {n} vss {c}" for n, c in (("up", "4f"), ("upb", "4f"), ("dn", "4f"),
                                               ("dnb", "4f"), ("cpout", "10f"), ("vtune", "15f"),

@@ -6,7 +6,7 @@ existed (O, L and B findings), once after the first loop landed on transistors (
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
 four cases through by hand (second review, cases 1 to 4), a held-out settling check ran the
 whole transistor loop from a larger step (H1), and a review of the corners read the netlists,
-benches, logic and a clean-clone CI run of the corners' release (C1 to C10). Each table below gives the failing case
+benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -478,11 +478,10 @@ held-out runs on that run's own headers and netlists.
        temperature extreme (each run measures the trim at the other extreme itself); every
        bench prints cpu_minutes and .ci/run prints each bench-corner's CPU and the longest; the
        qvco start run is 60 ns long (was 200); one div16 run serves the model bench. Second
-       attempt: the loaded-qvco and pump decks take the bias block's outputs as ideal sources
-       at the values its operating point gives at the corner (counts within 1.8 kHz, cycle
-       charges within 0.004 fC); the loop bench's transistor run gives REF 32 periods of the
-       top level's oscillator instead of a pre-run; the pump fault is judged by the pump
-       bench's binary-weights row instead of a model run at ss_hot
+       attempt: the loaded-qvco, pump and settling decks take the bias block's outputs as
+       ideal sources at the values its operating point gives at the corner (counts within
+       1.8 kHz, cycle charges within 0.004 fC, settling errors within 0.18 ps); the pump fault
+       is judged by the pump bench's binary-weights row instead of a model run at ss_hot
      - the CPU table that .ci/run prints
      - open: 247.7 core-minutes, longest bench-corner 26.0 CPU minutes (model at tt), 53 minutes of wall time on 8 cores (.ci/run of 02d9cb4; signoff/pending, ci_budget)
    * - C5
@@ -540,4 +539,25 @@ held-out runs on that run's own headers and netlists.
        later work
      - make pushing CORNER=tt, ss_hot, ff_cold (recorded, not in CI)
      - measured
+   * - C11
+     - A loop bench without its pre-run (.ci/run of 13f8d7b, a CPU trial): the transistor run
+       started at the band curve's lock voltage with REF at 32 periods of the top level's
+       oscillator (8.028 ns at ss_hot). At ss_hot, at 0.903 V, the transistors closed the
+       50 ps step about a quarter faster than the RNM from the same voltage (-6.6 against
+       +3.9 ps after ten cycles, agreement 21.1%), though the band's curve gives Kvco 310 to
+       326 MHz/V from 0.81 to 1.03 V; with the pre-run (VTUNE at the top level's own lock
+       voltage, 0.946 V, REF at 125 MHz) the agreement is 12.3%
+     - medium
+     - The pre-run stays, as the architecture presets VTUNE at the top level's lock value
+       with REF at 125 MHz. Read from that trial's transistor waveforms (tank cycles counted
+       each 8 ns, less Kvco times VTUNE's move): the top level's oscillator still rose by
+       0.8 MHz from 112 to 208 ns, so FB gained up to 1.6 ps a REF cycle on a REF period set
+       at 112 ns, about the gap to the RNM. The same start drift runs under the pre-run's
+       arrangement (loop bench at ss_hot on this tree: 0.78 MHz from 112 to 208 ns, starting
+       0.18 MHz below 4 GHz, which offsets about 3.6 ps of it over ten cycles), so its 12.3%
+       holds partly by that offset; a longer settle before the release, or a drift the RNM
+       is given, is not done yet
+     - loop bench at ss_hot with the trial's arrangement (doc/failures.md, CI past its CPU
+       budget)
+     - open (signoff/pending, review_c11)
 

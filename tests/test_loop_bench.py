@@ -82,8 +82,12 @@ def test_settling_deck_wires_the_measured_values():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt",
            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
     text = closed_loop.settling_deck(env, curve=curve, pump=19, vtune=0.9, cv=1.7e-12,
-                                     r_feed=380.0, cycles=75, fb_rise=65e-12)
+                                     r_feed=380.0, cycles=75, fb_rise=65e-12,
+                                     point={"i_icp": 6e-5, "vcala": 0.71, "vcalm": 0.86,
+                                            "vcalb": 1.01})
     assert "Rfeed vtune vvar 380" in text
+    assert "Iicp  vdd icp 6.000000e-05" in text and "Vvcal_m vcal_m vss 0.860000" in text
+    assert "Xbias" not in text
     # FB's edge from the gain that gives 65 ps from 10 to 90 %
     assert "tanh(43.0399 " in text and "Cvar  vvar vss 1.7e-12" in text
     # code 19 = 10011: c4, c1 and c0 high

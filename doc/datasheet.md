@@ -56,7 +56,7 @@ G(s) = (k_pd · Icp / 2π) · Z(s) · (2π Kvco / s) / N · exp(−s T_ref / 2),
 
 where k_pd is the share of Icp times the phase error that the pump delivers into the filter (measured, 0.72 to 0.81 at lock), Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
 
-The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency, the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and k_pd·Icp the detector's gain; the RNM takes the whole measured charge curve. When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
+The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency, the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and k_pd·Icp the detector's gain; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
 The table below gives the model bench at each corner (the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, and the codes are those the trim sets in the bands judged.
 
@@ -91,7 +91,7 @@ The tank drifts about nine bands over the range, more than the pump's range foll
 
 ### 5.1 Oscillator
 
-The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled: a count that moves more than 0.02% between its halves is printed as unsettled_counts, which the project's own row tuning_settled holds at zero. The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The figures are transistors, schematic.
+The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled: a count that moves more than 0.02% between its halves is printed as unsettled_counts, which the project's own row tuning_settled holds at zero. Its deck, and the loaded-qvco decks of the model, loop and cross-temperature benches, drive the qvco's and dividers' bias inputs with ideal currents at the values that an operating point of the bias block driving the same loads gives at the corner; the bias block's 115 transistors took over a third of each time step, and the model bench's 32 counts at tt moved by 1.8 kHz at most against the bias block on transistors (doc/failures.md). The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The figures are transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -154,10 +154,10 @@ A regulated oscillator supply is left for later work.
 
 The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 5.7 CPU minutes in this session's runs, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
-- **Transistors, ten REF cycles started in lock.** VTUNE starts at the staircase's lock voltage. The run releases the divider at 100 ns and stops at 112 ns; there it counts 20 cycles of the top level's oscillator (the whole top level runs about 13.7 MHz below the loaded-qvco deck, from posqua_top's estimated wire loads) and gives REF a period of 32 of them, so that the loop starts in lock at that voltage, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes; the first compared edge and the ten REF cycles after it are judged. (Until this release a pre-run of the whole top level moved the lock voltage by the offset instead and REF stayed at 8 ns; the pre-run took 4.2 CPU minutes a corner.) It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
-- **Settling run, 150 REF cycles.** The bias block, pfd, pump and filter are transistors, wired as in posqua_top. The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the transistor run's first FB edge after the release (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
+- **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
+- **Settling run, 150 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error and lock voltage, with the RNM's REF at 125 MHz on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
