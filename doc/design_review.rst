@@ -455,7 +455,7 @@ held-out runs on that run's own headers and netlists.
      - model bench, bandwidth_low, bandwidth_high and phase_margin at every corner;
        tests/test_pump.py, tests/test_loop_model.py (the pump fault, once judged by
        bandwidth_low_ss_hot, is now judged by the pump bench's pump_binary_weights)
-     - answered: crossover 4.00 to 4.50, 3.76 to 4.43 and 3.67 to 4.05 MHz, least margin 61.4 deg (model bench, sign-off run of 02d9cb4); the pump's lost charge
+     - answered: crossover 4.00 to 4.50, 3.76 to 4.43 and 3.67 to 4.05 MHz, least margin 61.4 deg (model bench, sign-off run of 80cba7a); the pump's lost charge
        itself (F4) is not mended
    * - C3
      - model_agreement judged the ten transistor cycles only (8.1, 12.7 and 9.6%); over the
@@ -469,7 +469,7 @@ held-out runs on that run's own headers and netlists.
        of the corner's transistor FB (the loop bench's transistor run; the div16 bench in the model
        bench) and measure at the lock point and trimmed code
      - loop bench, model_agreement, lock and lock_typical at every corner
-     - answered: agree_pct 13.6, 12.3 and 12.9% at tt, ss_hot and ff_cold on the worse run; the settling run holds +1.52, +4.17 and +1.29 ps (loop bench, sign-off run of 02d9cb4)
+     - answered: agree_pct 13.5, 12.3 and 12.8% at tt, ss_hot and ff_cold on the worse run; the settling run holds +1.52, +4.17 and +1.29 ps (loop bench, sign-off run of 80cba7a); see C11 for the start drift under the transistor run
    * - C4
      - The model bench at tt ran 49 CPU minutes in CI (its cross-temperature part about 28),
        so CI took 66 minutes of wall time for 194 core-minutes
@@ -483,7 +483,7 @@ held-out runs on that run's own headers and netlists.
        1.8 kHz, cycle charges within 0.004 fC, settling errors within 0.18 ps); the pump fault
        is judged by the pump bench's binary-weights row instead of a model run at ss_hot
      - the CPU table that .ci/run prints
-     - open: 247.7 core-minutes, longest bench-corner 26.0 CPU minutes (model at tt), 53 minutes of wall time on 8 cores (.ci/run of 02d9cb4; signoff/pending, ci_budget)
+     - closed: 150.2 core-minutes, longest bench-corner 17.1 CPU minutes (model at tt), about 27 minutes of wall time on 8 cores (.ci/run of 80cba7a); 247.7 and 26.0 in the .ci/run of 02d9cb4
    * - C5
      - Cold start, 8 us in TRACK, oscillator 15% high, then START: CAL_FAIL with EN low, but
        lol_armed stays 1 and LOL and EVENTS are set although the loop never closed

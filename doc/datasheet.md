@@ -58,7 +58,7 @@ where k_pd is the share of Icp times the phase error that the pump delivers into
 
 The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency, the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and k_pd·Icp the detector's gain; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench at each corner (the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of 80cba7a on a clean clone, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -69,16 +69,16 @@ The table below gives the model bench at each corner (the sign-off run of this r
 | bands judged, pump codes | 10 to 19, 19 to 22 | 9 to 17, 18 to 21 | 9 to 19, 21 to 25 |
 | unit current (µA), pump wake (ns) | 75.7, 200 | 65.8, 232 | 89.3, 168 |
 | FB rise, div16 bench (ps) | 39.8 | 50.5 | 33.2 |
-| div16 taps: first change, window (ps) | 397, 106 | 545, 140 | 292, 93 |
+| div16 taps: first change, window (ps) | 397, 104 | 546, 135 | 292, 93 |
 | cold start, band search and trim to lock (µs) | 57.7 | 57.9 | 57.3 |
 | relock after 100 µs of standby (µs) | 1.192 | 1.256 | 0.848 |
 | first-edge error at wake, worst of eight phases (ns, RNM) | 0.87 | 1.13 | 0.75 |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.445 | | |
-| CPU of the bench (min) | 26.0 | 17.8 | 20.8 |
+| CPU of the bench (min) | 17.1 | 10.7 | 12.2 |
 
 The jitter estimate (0.445 ps at tt, model bench of the sign-off run) takes the detector's gain k_pd·Icp in the loop's shapes and refers the pump's noise current to the input through it.
 
-**Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The figures are the cross-temperature bench of the sign-off run of this release (transistors, schematic, for every measured parameter; loop.py for the figures), and its two runs took 19.3 and 20.1 CPU minutes.
+**Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The figures are the cross-temperature bench of the sign-off run of this release (transistors, schematic, for every measured parameter; loop.py for the figures), and its two runs took 10.9 and 11.3 CPU minutes.
 
 | trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | k_pd there | crossover (MHz) | least margin (deg) |
 |---|---|---|---|---|---|---|
@@ -152,28 +152,28 @@ A regulated oscillator supply is left for later work.
 
 ### 5.2 Loop on transistors
 
-The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 5.7 CPU minutes in this session's runs, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
+The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 6.3 CPU minutes in the sign-off run, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
 - **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
 - **Settling run, 150 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 02d9cb4 on a clean clone; `signoff sim` runs of the same benches on the same tree gave the same figures to the digit), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 80cba7a on a clean clone), transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, code | 14, 20 | 13, 19 | 14, 23 |
 | lock VTUNE, loaded qvco / whole top level (V) | 0.822 / 0.869 | 0.903 / 0.946 | 0.821 / 0.875 |
 | FB rise, whole top level (ps) | 43.8 | 55.5 | 36.5 |
-| transistors: first error, error after ten cycles (ps) | 51.1, −7.6 | 51.7, −2.5 | 51.0, −6.4 |
+| transistors: first error, error after ten cycles (ps) | 51.2, −7.6 | 51.7, −2.5 | 50.1, −6.3 |
 | transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
 | settling run: error after 150 cycles, worst of the last ten (ps) | +1.52, 1.52 | +4.17, 4.17 | +1.29, 1.29 |
-| settling run: within 5 ps from (ns) | 144 | 80 | 200 |
+| settling run: within 5 ps from (ns) | 144 | 80 | 192 |
 | locked (both runs) | 1 | 1 | 1 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 13.6 / 3.6 | 12.3 / 2.8 | 12.9 / 3.0 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 13.5 / 3.6 | 12.3 / 2.7 | 12.8 / 3.1 |
 | locked power (mW) | 33.5 | 28.0 | 40.4 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
 | standby power (mW) | 3.77 | 3.21 | 4.60 |
-| CPU of the bench (min) | 22.7 | 22.2 | 24.2 |
+| CPU of the bench (min) | 15.5 | 14.9 | 16.8 |
 
 The loop locks at all three corners; at ss_hot the settling run holds +4.17 ps, inside the 5 ps of the lock rows by a thin margin, from the pump's −3.6 fC at zero error there (section 5.3). The power row is judged at tt; the 75 µA unit current adds about 2 mW to the pump at ff_cold. doc/plots/lock_transient_tt.png (written by the loop bench at tt, `signoff sim` on this release's tree) shows both runs and the RNM.
 
@@ -184,7 +184,7 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench, an earlier release's cp (before the 75 µA unit) |
-| net charge at zero phase error, on the filter (fC) | −0.83 | −3.64 | −0.70 | pump bench in the loop bench (FB edge of the whole top level) |
+| net charge at zero phase error, on the filter (fC) | −0.82 | −3.64 | −0.69 | pump bench in the loop bench (FB edge of the whole top level) |
 | the same (fC) | +0.69 | −5.01 | −2.02 | pump bench in the model bench (FB edge of the div16 bench) |
 | detector gain k_pd, share at −100 / +100 ps | 0.805, 0.71 / 0.68 | 0.721, 0.69 / 0.58 | 0.757, 0.67 / 0.62 | pump bench in the loop bench |
 | wake to 2 fC a cycle (ns) | 200 | 232 | 168 | pump bench (model bench) |
@@ -289,7 +289,7 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 02d9cb4 on a clean clone, beside a copy of shared/ and with an empty HOME, ran `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in 53 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from the loop bench at tt), one comment in model/rnm/cp.sv, and print_gain in benches/closed_loop.py, which now takes the code's Icp from bandlib.pump_current (the same formula; pytest run, no .ci/run).
+The .ci/run of commit 80cba7a on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest (352 passed) and `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in about 27 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from that run's loop bench at tt); no .ci/run after them.
 
 The rows not met are listed below with their best figures.
 
@@ -298,6 +298,6 @@ The rows not met are listed below with their best figures.
 | bandwidth across temperature, least (the project's own row) | 1.11 MHz (every target judged at the range's end) | at least 3 MHz | cross-temperature bench, sign-off run (section 4) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget in that run: 247.7 core-minutes against 200, and the longest bench-corner 26.0 CPU minutes against 22. The bench-corners above 22 CPU minutes are the model bench at tt (26.0, of which the jitter estimate 6.7, the judged bands' finer grid 6.3 and the pump 4.7) and the loop bench (22.7, 22.2 and 24.2 at tt, ss_hot and ff_cold); signoff/pending lists it as ci_budget. The pump's net charge at zero phase error misses the review's 2 fC aim with OUT held at every corner (+3.6 to +13.6 fC) and on the filter at ss_hot (−3.6 fC, which leaves the settling run at +4.17 ps, inside the lock rows' 5 ps by a thin margin); the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
+CI's CPU held its budget in that run: 150.2 core-minutes against 200, and the longest bench-corner 17.1 CPU minutes against 22 (the model bench at tt, 5.8 of them the jitter estimate); the loop bench took 15.5, 14.9 and 16.8 at tt, ss_hot and ff_cold, the cross-temperature bench 10.9 and 11.3, and the pump fault 0.4 in all. The run before this release's CPU changes (02d9cb4) took 247.7 and 26.0 (doc/failures.md, CI past its CPU budget). A trial without the loop bench's pre-run left model_agreement at 21.1% at ss_hot and was dropped; the top level's start drift behind it is open (review table, C11). The pump's net charge at zero phase error misses the review's 2 fC aim with OUT held at every corner (+3.6 to +13.6 fC) and on the filter at ss_hot (−3.6 fC, which leaves the settling run at +4.17 ps, inside the lock rows' 5 ps by a thin margin); the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
 
 The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. The QVCO is not drawn yet, so the tuning, quadrature and spur rows are judged on the schematic; the layout, its extraction and the flow of posqua_ctrl through OpenROAD are the next steps.

@@ -188,4 +188,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Across temperature the pump delivers half its charge.** Symptom: with the cross-temperature part as a bench of its own, measuring the pump at each extreme itself, the least crossover fell from 1.72 to 1.11 MHz and the least margin from 62.8 to 56.0 deg (cross-temperature bench, sign-off run). Cause: every target's lock point lies past the end of the pump's range, where the loop is judged, and the pump measured there (0.40 V at −40 °C, 1.30 V at 125 °C, at the middle target's code) delivers k_pd 0.50 of Icp times the error, against 0.72 to 0.82 at the lock points of the three corners; the earlier figure took the pump's charge as Icp times the error and its currents scaled from 27 °C. Fix: none yet; the figure is the measured one (signoff/pending), and the tank's drift, which puts the lock points there, is the part to mend (review table, C8).
 
-**CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Second attempt, from timed runs at one corner each (signoff sim, schematic): the bias block's 115 transistors took over a third of each time step of the loaded-qvco decks (a 60 ns slice of the model bench's tuning deck at tt: 24.3 s of analysis with the bias block, 15.3 s with its outputs as ideal sources) and about a quarter of the pump decks'; the loop bench's pre-run simulated again the 112 ns that the transistor run starts with; and the pump fault ran the whole model bench at ss_hot (16.6 CPU minutes) to see the bit weights through the loop bandwidth. Fix: the tuning, C_VTUNE and start decks take the bias block's ivco and icml currents as ideal sources at the values an operating point of the bias block driving the loaded qvco gives at the corner (tuning.bias_currents; the 32 counts of the model bench's tuning deck at tt moved by 1.8 kHz at most, and the tuning bench's three figures at tt came out the same to the digit), and the pump decks take its pump current and three levels the same way (pump.bias_point; the detector deck's 25 cycle charges at tt, code 20, moved by 0.004 fC at most, and the model bench at tt printed the same k_pd, q_offset, t_wake and i_leak). The loop bench's settling run takes the bias block's pump current and levels the same way (at ss_hot its 150 errors moved by 0.18 ps at most, the last from +4.23 to +4.25 ps as this comparison pairs the edges, and the run took 212 s against 298). The pump fault is judged by the pump bench's binary-weights row (pump_binary_weights, each bit alone at three OUT voltages, seconds a corner), which weighed bits 3 and 4 of the patched copy at 13.4 to 13.7 and 8.7 to 8.9 units at ss_hot. In the trials: the model bench at tt 19.3 CPU minutes (was 26.0; bandwidth, margin, cold start, relock and jitter as in the sign-off run of 02d9cb4 within the last digit), the tuning bench at tt 4.1 (was 6.9, figures the same), the cross-temperature bench 11.4 at −40 C (was 19.3, figures within the fourth digit). Tried and dropped: a loop bench without its pre-run, whose transistor run started at the band curve's lock voltage and, where it stops to place REF, counted 20 cycles of the top level's oscillator and gave REF a period of 32 of them (8.028 ns at ss_hot) instead of moving VTUNE to the top level's own lock voltage. In the .ci/run of 13f8d7b (147.8 core-minutes, longest bench-corner 17.2) it agreed with the RNM within 14.7, 21.1 and 8.0% at tt, ss_hot and ff_cold, against 13.6, 12.3 and 12.9% with the pre-run: at ss_hot, at 0.903 V, the transistors closed the 50 ps step about a quarter faster than the RNM from the same voltage (−6.6 against +3.9 ps after ten cycles), though the band's curve gives Kvco 310 to 326 MHz/V from 0.81 to 1.03 V. The architecture presets VTUNE at the top level's lock value with REF at 125 MHz, which the pre-run gives, so the pre-run stays; in that trial's transistor waveforms at ss_hot the top level's oscillator, less Kvco times VTUNE's move, still rose by 0.8 MHz from 112 to 208 ns (the start drift of the tuning counts' entry above), so FB gained up to 1.6 ps a REF cycle on the period set at 112 ns, about the gap to the RNM; the same drift runs under the pre-run's arrangement (0.78 MHz from 112 to 208 ns at ss_hot in a loop bench run of this tree, from 0.18 MHz below 4 GHz, an offset that takes back about 3.6 ps of it over ten cycles, so the 12.3% holds partly by that offset), and it is left open (review table, C11). The pump fault's row and the bias-point decks stand. A slip on the way: the first pump decks with ideal sources fed ivco in every deck, where only the leak deck has the qvco; the floating node stopped the detector deck at −40 C (KLU could not stamp it) and the bit-current operating point at ff_cold. Now only the leak deck carries the ivco source.
+**CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Second attempt, from timed runs at one corner each (signoff sim, schematic): the bias block's 115 transistors took over a third of each time step of the loaded-qvco decks (a 60 ns slice of the model bench's tuning deck at tt: 24.3 s of analysis with the bias block, 15.3 s with its outputs as ideal sources) and about a quarter of the pump decks'; the loop bench's pre-run simulated again the 112 ns that the transistor run starts with; and the pump fault ran the whole model bench at ss_hot (16.6 CPU minutes) to see the bit weights through the loop bandwidth. Fix: the tuning, C_VTUNE and start decks take the bias block's ivco and icml currents as ideal sources at the values an operating point of the bias block driving the loaded qvco gives at the corner (tuning.bias_currents; the 32 counts of the model bench's tuning deck at tt moved by 1.8 kHz at most, and the tuning bench's three figures at tt came out the same to the digit), and the pump decks take its pump current and three levels the same way (pump.bias_point; the detector deck's 25 cycle charges at tt, code 20, moved by 0.004 fC at most, and the model bench at tt printed the same k_pd, q_offset, t_wake and i_leak). The loop bench's settling run takes the bias block's pump current and levels the same way (at ss_hot its 150 errors moved by 0.18 ps at most, the last from +4.23 to +4.25 ps as this comparison pairs the edges, and the run took 212 s against 298). The pump fault is judged by the pump bench's binary-weights row (pump_binary_weights, each bit alone at three OUT voltages, seconds a corner), which weighed bits 3 and 4 of the patched copy at 13.4 to 13.7 and 8.7 to 8.9 units at ss_hot. In the trials: the model bench at tt 19.3 CPU minutes (was 26.0; bandwidth, margin, cold start, relock and jitter as in the sign-off run of 02d9cb4 within the last digit), the tuning bench at tt 4.1 (was 6.9, figures the same), the cross-temperature bench 11.4 at −40 C (was 19.3, figures within the fourth digit). Tried and dropped: a loop bench without its pre-run, whose transistor run started at the band curve's lock voltage and, where it stops to place REF, counted 20 cycles of the top level's oscillator and gave REF a period of 32 of them (8.028 ns at ss_hot) instead of moving VTUNE to the top level's own lock voltage. In the .ci/run of 13f8d7b (147.8 core-minutes, longest bench-corner 17.2) it agreed with the RNM within 14.7, 21.1 and 8.0% at tt, ss_hot and ff_cold, against 13.6, 12.3 and 12.9% with the pre-run: at ss_hot, at 0.903 V, the transistors closed the 50 ps step about a quarter faster than the RNM from the same voltage (−6.6 against +3.9 ps after ten cycles), though the band's curve gives Kvco 310 to 326 MHz/V from 0.81 to 1.03 V. The architecture presets VTUNE at the top level's lock value with REF at 125 MHz, which the pre-run gives, so the pre-run stays; in that trial's transistor waveforms at ss_hot the top level's oscillator, less Kvco times VTUNE's move, still rose by 0.8 MHz from 112 to 208 ns (the start drift of the tuning counts' entry above), so FB gained up to 1.6 ps a REF cycle on the period set at 112 ns, about the gap to the RNM; the same drift runs under the pre-run's arrangement (0.78 MHz from 112 to 208 ns at ss_hot in a loop bench run of this tree, from 0.18 MHz below 4 GHz, an offset that takes back about 3.6 ps of it over ten cycles, so the 12.3% holds partly by that offset), and it is left open (review table, C11). The pump fault's row and the bias-point decks stand. A slip on the way: the first pump decks with ideal sources fed ivco in every deck, where only the leak deck has the qvco; the floating node stopped the detector deck at −40 C (KLU could not stamp it) and the bit-current operating point at ff_cold. Now only the leak deck carries the ivco source. Result: the .ci/run of 80cba7a took 150.2 core-minutes (budget 200) and its longest bench-corner 17.1 CPU minutes (model at tt; budget 22): loop 15.5, 14.9 and 16.8, model 17.1, 10.7 and 12.2, cross-temperature 10.9 and 11.3, tuning 3.4 to 4.0, quadrature 5.5 to 6.2, pump fault 0.4 in all; every figure as in the .ci/run of 02d9cb4 within its last printed digit, except in the loop bench, whose staircase now comes from the ideal-source deck: the transistor run's first error at tt and ff_cold (51.2 and 50.1 ps, were 51.1 and 51.0), the agreement there (13.5 and 12.8%, were 13.6 and 12.9) and the settling time at ff_cold (192 ns, was 200).
