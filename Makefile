@@ -8,12 +8,13 @@ CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
         cap16 model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
-        test signoff ci clean
+        qvco-alone test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
 	@echo "loop:           make behavioural model tuning xtemp pump-dac loop"
 	@echo "qvco studies:   make drift (tt, -40/27/125 C, split by element)  make pushing [CORNER=...]"
+	@echo "qvco alone:     make qvco-alone [CORNER=tt|ss_hot|ff_cold] (start time, signoff/qvco.toml)"
 	@echo "checks:         make test signoff ci"
 
 # block benches, one corner each
@@ -71,6 +72,10 @@ tuning:
 
 pump-dac:
 	signoff sim $(CONFIG) pump --corner $(CORNER) --out build/sim_pump/$(CORNER)
+
+# the qvco alone with its coils: start from power-down (its own configuration)
+qvco-alone:
+	signoff sim signoff/qvco.toml qvco_alone --corner $(CORNER) --out build/qvco_alone/$(CORNER)
 
 # loop trimmed at one temperature extreme and run at the other, both ways (tt)
 xtemp:

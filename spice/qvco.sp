@@ -63,23 +63,19 @@ XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 XKCQN  IP     kqn    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
 XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 
-* well bias and well diode
+* well bias
 * The wells sit about 0.2 V above the pair sources, so the well swing leaves
 * every source and drain junction below 0.3 V of forward bias at 125 C.
 XWPI   wui    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ opens the divider in power-down, 10 mV drop
 XWPQ   wuq    PD     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XWBIU  wui    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4       $ divider puts the wells above the pair sources; 2.5k halves settle it in 20 ns
-XWBID  wbi    topi   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
-XWBQU  wuq    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4
-XWBQD  wbq    topq   VSS    sky130_fd_pr__res_high_po w=0.35 l=4
-XWRIP  wip    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=5       $ 5k to the divider: the well's DC settles in 20 ns with 3.6 pF
-XWRIN  win    wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
-XWRQP  wqp    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
-XWRQN  wqn    wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=5
-XDWIP  VSS    wip    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ 10 x 20 um well around 16 fingers
-XDWIN  VSS    win    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
-XDWQP  VSS    wqp    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
-XDWQN  VSS    wqn    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
+XWBIU  wui    wbi    VSS    sky130_fd_pr__res_high_po_0p35 l=3.82       $ divider puts the wells above the pair sources; 2.5k halves settle it in 20 ns
+XWBID  wbi    topi   VSS    sky130_fd_pr__res_high_po_0p35 l=3.82
+XWBQU  wuq    wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=3.82
+XWBQD  wbq    topq   VSS    sky130_fd_pr__res_high_po_0p35 l=3.82
+XWRIP  wip    wbi    VSS    sky130_fd_pr__res_high_po_0p35 l=4.70       $ 5k to the divider: the well's DC settles in 20 ns with 3.6 pF
+XWRIN  win    wbi    VSS    sky130_fd_pr__res_high_po_0p35 l=4.70
+XWRQP  wqp    wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=4.70
+XWRQN  wqn    wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=4.70
 
 * well reset after release
 * Release drops the tank common mode by about 1 V, and the coupling and
@@ -87,17 +83,17 @@ XDWQN  VSS    wqn    sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=
 * 5k feeds they take about 50 ns to return, and the amplitude with them. For
 * 25 ns after release a delayed copy of PD ties the wells to the divider and
 * switches in a stiffer one of about the same ratio.
-XRDL   PD     pdd    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k
+XRDL   PD     pdd    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49      $ 38k
 XCDL   pdd    VSS    sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4          $ 1 pF: 38 ns, 25 ns to the inverter's threshold
 XSHP   shn    pdd    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XSHN   shn    pdd    VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XFUI   wfi    shn    VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 0.5k on, open outside the reset
-XFRIU  wfi    wbi    VSS    sky130_fd_pr__res_high_po w=1 l=0.5        $ 0.54k halves, a ninth of the divider's
-XFRID  wbi    wfli   VSS    sky130_fd_pr__res_high_po w=1 l=0.5
+XFRIU  wfi    wbi    VSS    sky130_fd_pr__res_high_po w=1 l=0.52       $ 0.55k halves, a ninth of the divider's
+XFRID  wbi    wfli   VSS    sky130_fd_pr__res_high_po w=1 l=0.52
 XFLI   wfli   shn    topi   VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XFUQ   wfq    shn    VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XFRQU  wfq    wbq    VSS    sky130_fd_pr__res_high_po w=1 l=0.5
-XFRQD  wbq    wflq   VSS    sky130_fd_pr__res_high_po w=1 l=0.5
+XFRQU  wfq    wbq    VSS    sky130_fd_pr__res_high_po w=1 l=0.52
+XFRQD  wbq    wflq   VSS    sky130_fd_pr__res_high_po w=1 l=0.52
 XFLQ   wflq   shn    topq   VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSWIP  wip    shn    wbi    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1.1k on, 5 fF off: equal on all four wells
 XSWIN  win    shn    wbi    VDD    sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -117,16 +113,16 @@ XRTQ   VTUNE  vtq    VSS    sky130_fd_pr__res_high_po w=1 l=1.2
 XCTVI  vti    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65        $ 0.5 pF: 2f ripple at vti 20x below the tank's
 XCTVQ  vtq    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XVCIP  IP     vgip   sky130_fd_pr__cap_mim_m3_1 w=24 l=24              $ 1.2 pF, 5x the varactor's Cmax
-XVRIP  vgip   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5     $ 5k, the varactor gate sits at the divider
+XVRIP  vgip   wbi    VSS    sky130_fd_pr__res_high_po_0p35 l=4.26     $ 5k, the varactor gate sits at the divider
 XVIP   vti    vgip   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103    $ inversion mode, Kvco 270 MHz/V at vcal_m in band 16
 XVCIN  IN     vgin   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XVRIN  vgin   wbi    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVRIN  vgin   wbi    VSS    sky130_fd_pr__res_high_po_0p35 l=4.26
 XVIN   vti    vgin   vti    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
 XVCQP  QP     vgqp   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XVRQP  vgqp   wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVRQP  vgqp   wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=4.26
 XVQP   vtq    vgqp   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
 XVCQN  QN     vgqn   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XVRQN  vgqn   wbq    VSS    sky130_fd_pr__res_high_po w=0.35 l=4.5
+XVRQN  vgqn   wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=4.26
 XVQN   vtq    vgqn   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
 
 * fixed tank capacitance
@@ -151,122 +147,54 @@ XB0N   b0n    B0     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf
 XI4CA  IP     i4a    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33     $ 16 units in one MIM of their area
 XI4CB  IN     i4b    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 XI4S   i4a    B4     i4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
-XI4RA  i4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40      $ 38k, far above the unit's reactance
-XI4RB  i4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI3CA  IP     i3a    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968     $ 8 units
-XI3CB  IN     i3b    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
+XI4RA  i4a    b4n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49      $ 38k, far above the unit's reactance
+XI4RB  i4b    b4n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI3CA  IP     i3a    sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97     $ 8 units
+XI3CB  IN     i3b    sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
 XI3S   i3a    B3     i3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
-XI3RA  i3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI3RB  i3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI3RA  i3a    b3n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI3RB  i3b    b3n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 XI2CA  IP     i2a    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59      $ 4 units
 XI2CB  IN     i2b    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XI2S   i2a    B2     i2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
-XI2RA  i2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI2RB  i2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI1CA  IP     i1a    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909      $ 2 units
-XI1CB  IN     i1b    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
+XI2RA  i2a    b2n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI2RB  i2b    b2n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI1CA  IP     i1a    sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91      $ 2 units
+XI1CB  IN     i1b    sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
 XI1S   i1a    B1     i1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
-XI1RA  i1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI1RB  i1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI1RA  i1a    b1n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI1RB  i1b    b1n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 XI0CA  IP     i0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72          $ unit 16.5 fF with the kit's edge growth
 XI0CB  IN     i0b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
 XI0S   i0a    B0     i0b    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ switch Q about 40 at 4 GHz
-XI0RA  i0a    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XI0RB  i0b    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XI0RA  i0a    b0n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XI0RB  i0b    b0n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 
 * Q bank, binary
 XQ4CA  QP     q4a    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 XQ4CB  QN     q4b    sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 XQ4S   q4a    B4     q4b    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.15 nf=16 ad=13.92  as=13.92  pd=105.3  ps=105.3
-XQ4RA  q4a    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ4RB  q4b    b4n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ3CA  QP     q3a    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
-XQ3CB  QN     q3b    sky130_fd_pr__cap_mim_m3_1 w=7.968 l=7.968
+XQ4RA  q4a    b4n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ4RB  q4b    b4n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ3CA  QP     q3a    sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
+XQ3CB  QN     q3b    sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
 XQ3S   q3a    B3     q3b    VSS    sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=8  ad=6.96   as=6.96   pd=52.64  ps=52.64
-XQ3RA  q3a    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ3RB  q3b    b3n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ3RA  q3a    b3n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ3RB  q3b    b3n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 XQ2CA  QP     q2a    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XQ2CB  QN     q2b    sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XQ2S   q2a    B2     q2b    VSS    sky130_fd_pr__nfet_01v8     w=12    l=0.15 nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32
-XQ2RA  q2a    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ2RB  q2b    b2n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ1CA  QP     q1a    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
-XQ1CB  QN     q1b    sky130_fd_pr__cap_mim_m3_1 w=3.909 l=3.909
+XQ2RA  q2a    b2n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ2RB  q2b    b2n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ1CA  QP     q1a    sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
+XQ1CB  QN     q1b    sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
 XQ1S   q1a    B1     q1b    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=1.74   as=1.74   pd=13.16  ps=13.16
-XQ1RA  q1a    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ1RB  q1b    b1n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ1RA  q1a    b1n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ1RB  q1b    b1n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 XQ0CA  QP     q0a    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
 XQ0CB  QN     q0b    sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
 XQ0S   q0a    B0     q0b    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XQ0RA  q0a    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
-XQ0RB  q0b    b0n    VSS    sky130_fd_pr__res_high_po w=0.35 l=40
+XQ0RA  q0a    b0n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
+XQ0RB  q0b    b0n    VSS    sky130_fd_pr__res_high_po_0p35 l=35.49
 
-* wire load estimate
-Cw_ip      IP      VSS  20f
-Cw_in      IN      VSS  20f
-Cw_qp      QP      VSS  20f
-Cw_qn      QN      VSS  20f
-Cw_vtune   VTUNE   VSS  10f
-Cw_vti     vti     VSS  5f
-Cw_vtq     vtq     VSS  5f
-Cw_ibias   IBIAS   VSS  5f
-Cw_pd      PD      VSS  3f
-Cw_pdb     pdb     VSS  5f
-Cw_pbias   pbias   VSS  8f
-Cw_topi    topi    VSS  10f
-Cw_topq    topq    VSS  10f
-Cw_footi   footi   VSS  5f
-Cw_footq   footq   VSS  5f
-Cw_wip     wip     VSS  3f
-Cw_kip     kip     VSS  2f
-Cw_vgip    vgip    VSS  3f
-Cw_win     win     VSS  3f
-Cw_kin     kin     VSS  2f
-Cw_vgin    vgin    VSS  3f
-Cw_wqp     wqp     VSS  3f
-Cw_kqp     kqp     VSS  2f
-Cw_vgqp    vgqp    VSS  3f
-Cw_wqn     wqn     VSS  3f
-Cw_kqn     kqn     VSS  2f
-Cw_vgqn    vgqn    VSS  3f
-Cw_wui     wui     VSS  2f
-Cw_wuq     wuq     VSS  2f
-Cw_wbi     wbi     VSS  3f
-Cw_wbq     wbq     VSS  3f
-Cw_pdd     pdd     VSS  3f
-Cw_shn     shn     VSS  5f
-Cw_wfi     wfi     VSS  2f
-Cw_wfli    wfli    VSS  2f
-Cw_wfq     wfq     VSS  2f
-Cw_wflq    wflq    VSS  2f
-Cw_b0      B0      VSS  3f
-Cw_b0n     b0n     VSS  3f
-Cw_b1      B1      VSS  3f
-Cw_b1n     b1n     VSS  3f
-Cw_b2      B2      VSS  3f
-Cw_b2n     b2n     VSS  3f
-Cw_b3      B3      VSS  3f
-Cw_b3n     b3n     VSS  3f
-Cw_b4      B4      VSS  3f
-Cw_b4n     b4n     VSS  3f
-Cw_i0a     i0a     VSS  1f
-Cw_i0b     i0b     VSS  1f
-Cw_i1a     i1a     VSS  1f
-Cw_i1b     i1b     VSS  1f
-Cw_i2a     i2a     VSS  2f
-Cw_i2b     i2b     VSS  2f
-Cw_i3a     i3a     VSS  2f
-Cw_i3b     i3b     VSS  2f
-Cw_i4a     i4a     VSS  3f
-Cw_i4b     i4b     VSS  3f
-Cw_q0a     q0a     VSS  1f
-Cw_q0b     q0b     VSS  1f
-Cw_q1a     q1a     VSS  1f
-Cw_q1b     q1b     VSS  1f
-Cw_q2a     q2a     VSS  2f
-Cw_q2b     q2b     VSS  2f
-Cw_q3a     q3a     VSS  2f
-Cw_q3b     q3b     VSS  2f
-Cw_q4a     q4a     VSS  3f
-Cw_q4b     q4b     VSS  3f
 .ends qvco

@@ -1,0 +1,828 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# qvco.py : the qvco cell drawn with klayout.db
+# -----------------------------------------------------------------------------
+"""The QVCO core with its banks, drawn for sky130A.
+
+Run as `make layout` (or `$PYTHON_EXE layout/qvco.py OUT.gds [PNG]`). The
+devices are drawn here from the kit's layer rules (periphery rules of the
+SKY130 design rules: licon, li, mcon, via, capm, rpm); the placements, the
+channel tracks of each net and the stubs to them are written out below.
+
+Floorplan, bottom to top: the tail array (XTI and XTQ interdigitated, common
+centroid), the bias and power-down row, then the I half on the left and its
+mirror image, the Q half, on the right: per half a device row (cross pair,
+feet, switches, varactors), a resistor block, the bank row and the MIM row.
+Every pin reaches its net's track in the channel beside its row by one
+straight met2 stub; tracks are met3, risers between channels met4.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+
+# GDS layers (layer, datatype)
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "bound": (235, 4),
+    "m1pin": (68, 16), "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
+    "m1lbl": (68, 5), "m2lbl": (69, 5), "m3lbl": (70, 5), "m4lbl": (71, 5),
+}
+
+# rules used below (um)
+LICON = 0.17
+MCON = 0.17
+VIA1 = 0.15
+VIA2 = 0.20
+VIA3 = 0.20
+GATE_LICON = 0.085      # licon to gate, above licon.11's 0.055
+SD_IN = LICON + 2 * GATE_LICON
+SD_END = 0.06 + LICON + GATE_LICON
+STRIP = 0.26            # met1 on a source or drain: holds via1 with 0.055
+ENDCAP = 0.13           # poly.8
+IMPLANT = 0.125         # nsdm/psdm around diff and tap
+WELL = 0.18             # nwell around pdiff and ntap
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def to_dbu(v):
+    return int(round(v / DBU))
+
+
+class Cell:
+    """A klayout cell with shapes by layer name, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins = {}          # name -> list of (x, y, side, net-width hint)
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        idx = self.layout.layer(*L[layer])
+        box = db.Box(*(to_dbu(snap(v)) for v in (x1, y1, x2, y2)))
+        self.cell.shapes(idx).insert(box)
+
+    def label(self, layer, x, y, text):
+        idx = self.layout.layer(*L[layer])
+        self.cell.shapes(idx).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
+
+    def pin(self, name, x, y, side):
+        self.pins.setdefault(name, []).append((x, y, side))
+
+    def bbox(self):
+        b = self.cell.dbbox()
+        return b.left, b.bottom, b.right, b.top
+
+
+# -----------------------------------------------------------------------------
+# cuts
+# -----------------------------------------------------------------------------
+def cut_array(c, layer, size, space, x1, y1, x2, y2):
+    """Cuts of one size, centred in the box, as many as fit."""
+    nx = max(1, int((x2 - x1 + space + 1e-9) // (size + space)))
+    ny = max(1, int((y2 - y1 + space + 1e-9) // (size + space)))
+    wx = nx * size + (nx - 1) * space
+    wy = ny * size + (ny - 1) * space
+    x0 = snap(x1 + (x2 - x1 - wx) / 2)
+    y0 = snap(y1 + (y2 - y1 - wy) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            c.box(layer, x, y, x + size, y + size)
+
+
+def via12(c, x1, y1, x2, y2):
+    """via1 cuts with met1 and met2 over them; the box is the cut area."""
+    cut_array(c, "via1", VIA1, 0.17, x1, y1, x2, y2)
+    c.box("m1", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    c.box("m2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+
+
+def via23(c, x1, y1, x2, y2):
+    cut_array(c, "via2", VIA2, 0.20, x1, y1, x2, y2)
+    c.box("m2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    c.box("m3", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
+
+
+def via34(c, x1, y1, x2, y2):
+    cut_array(c, "via3", VIA3, 0.20, x1, y1, x2, y2)
+    c.box("m3", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
+    c.box("m4", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
+
+
+def cuts_line(c, layer, size, space, x1, x2, y):
+    """A row of cuts along x, centred in [x1, x2], bottom at y."""
+    n = max(1, int((x2 - x1 + space + 1e-9) // (size + space)))
+    w = n * size + (n - 1) * space
+    x0 = snap(x1 + (x2 - x1 - w) / 2)
+    return [x0 + i * (size + space) for i in range(n)], y
+
+
+def via1_at(c, x, y1, y2, m1=True):
+    """via1 cuts in a column at x from y1 to y2, met2 around, met1 optional."""
+    cut_array(c, "via1", VIA1, 0.17, x - 0.075, y1 + 0.055, x + 0.075, y2 - 0.055)
+    c.box("m2", x - 0.16, y1, x + 0.16, y2)
+    if m1:
+        c.box("m1", x - 0.13, y1 - 0.03, x + 0.13, y2 + 0.03)
+
+
+# -----------------------------------------------------------------------------
+# transistor: vertical fingers, drain bar and gate bar above, source bar and
+# body tap below. Pins: D and G at the top edge, S and B at the bottom edge.
+# -----------------------------------------------------------------------------
+def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
+    c = Cell(layout, name)
+    pch = kind.startswith("p")
+    pitch = l + SD_IN
+    centres = [0.06 + LICON / 2]
+    for k in range(1, nf + 1):
+        centres.append(SD_END + (k - 1) * pitch + l + GATE_LICON + LICON / 2)
+    X = centres[-1] + LICON / 2 + 0.06
+    gates = [SD_END + i * pitch for i in range(nf)]
+    c.box("diff", 0, 0, X, wf)
+    c.box("psdm" if pch else "nsdm", -IMPLANT, -IMPLANT, X + IMPLANT, wf + IMPLANT)
+    # source/drain columns
+    n = max(1, int((wf - 0.12 + 0.17 + 1e-9) // 0.34))
+    yl = snap((wf - (n * 0.17 + (n - 1) * 0.17)) / 2)
+    y_d1 = wf + 0.25
+    y_d2 = y_d1 + bar_d
+    y_s2 = -0.25
+    y_s1 = y_s2 - bar_s
+    for k, x in enumerate(centres):
+        for j in range(n):
+            y = yl + j * 0.34
+            c.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
+        ly1, ly2 = yl - 0.08, yl + (n - 1) * 0.34 + 0.17 + 0.08
+        c.box("li", x - 0.085, ly1, x + 0.085, ly2)
+        nm = max(1, int((ly2 - ly1 + 0.19 + 1e-9) // 0.36))
+        ym = snap(ly1 + (ly2 - ly1 - (nm * 0.17 + (nm - 1) * 0.19)) / 2)
+        for j in range(nm):
+            c.box("mcon", x - 0.085, ym + j * 0.36, x + 0.085, ym + j * 0.36 + 0.17)
+        if k % 2:       # drain: up to the drain bar
+            c.box("m1", x - STRIP / 2, min(ly1, ym - 0.06), x + STRIP / 2, y_d2)
+            via1_at(c, x, y_d1, y_d2)
+        else:           # source: down to the source bar
+            c.box("m1", x - STRIP / 2, y_s1, x + STRIP / 2, max(ly2, ym + (nm - 1) * 0.36 + 0.23))
+            via1_at(c, x, y_s1, y_s2)
+    dx = [x for k, x in enumerate(centres) if k % 2]
+    sx = [x for k, x in enumerate(centres) if not k % 2]
+    c.box("m2", dx[0] - 0.16, y_d1, dx[-1] + 0.16, y_d2)
+    c.box("m2", sx[0] - 0.16, y_s1, sx[-1] + 0.16, y_s2)
+    # gates and the gate bar
+    y_g = y_d2 + 0.25
+    for g in gates:
+        c.box("poly", g, -ENDCAP, g + l, y_g)
+    gx1, gx2 = gates[0], gates[-1] + l
+    if gx2 - gx1 < 0.33:
+        m = (gx1 + gx2) / 2
+        gx1, gx2 = m - 0.165, m + 0.165
+    c.box("poly", gx1, y_g, gx2, y_g + 0.33)
+    xs, _ = cuts_line(c, "licon", 0.17, 0.17, gx1 + 0.05, gx2 - 0.05, 0)
+    for x in xs:
+        c.box("licon", x, y_g + 0.08, x + 0.17, y_g + 0.25)
+    c.box("npc", xs[0] - 0.1, y_g - 0.02, xs[-1] + 0.27, y_g + 0.35)
+    c.box("li", xs[0] - 0.08, y_g + 0.08, xs[-1] + 0.25, y_g + 0.25)
+    ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+    for x in ms:
+        c.box("mcon", x, y_g + 0.08, x + 0.17, y_g + 0.25)
+    gm1 = (ms[0] - 0.06, y_g + 0.035, ms[-1] + 0.23, y_g + 0.295)
+    if gm1[2] - gm1[0] < 0.6:
+        m = (gm1[0] + gm1[2]) / 2
+        gm1 = (m - 0.3, gm1[1], m + 0.3, gm1[3])
+    c.box("m1", *gm1)
+    c.gate_bar = gm1
+    # threshold implant
+    if kind.endswith("lvt"):
+        c.box("lvtn", gates[0] - 0.18, -0.18, gates[-1] + l + 0.18, wf + 0.18)
+    # body tap
+    y_t2 = y_s1 - 0.3
+    y_t1 = y_t2 - 0.41
+    if tap:
+        c.box("tap", 0, y_t1, X, y_t2)
+        c.box("nsdm" if pch else "psdm", -IMPLANT, y_t1 - IMPLANT, X + IMPLANT, y_t2 + IMPLANT)
+        xs, _ = cuts_line(c, "licon", 0.17, 0.17, 0.12, X - 0.12, 0)
+        for x in xs:
+            c.box("licon", x, y_t1 + 0.12, x + 0.17, y_t1 + 0.29)
+        c.box("li", xs[0] - 0.08, y_t1 + 0.12, xs[-1] + 0.25, y_t1 + 0.29)
+        ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+        for x in ms:
+            c.box("mcon", x, y_t1 + 0.12, x + 0.17, y_t1 + 0.29)
+        c.box("m1", ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
+        c.tap_bar = (ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
+    if pch:
+        c.box("nwell", -WELL, (y_t1 if tap else 0) - WELL, X + WELL, wf + WELL)
+    # pins: stubs leave the bars at these points
+    c.pins = {"D": [((dx[0] + dx[-1]) / 2, y_d2, "up", 0.32)],
+              "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", 0.32)]}
+    c.s_bar = (y_s1, y_s2)
+    c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
+    c.X, c.wf, c.y_top, c.y_bot = X, wf, y_g + 0.33, (y_t1 if tap else y_s1)
+    return c
+
+
+def pin_via1(c, x, y1, y2):
+    """A met1-to-met2 landing at x on a horizontal met1 bar from y1 to y2."""
+    cut_array(c, "via1", VIA1, 0.17, x - 0.075, y1 + 0.055, x + 0.075, y2 - 0.055)
+    c.box("m2", x - 0.16, y1, x + 0.16, y2)
+    c.box("m1", x - 0.16, y1, x + 0.16, y2)
+
+
+def mos_pins(c, s_up=False):
+    """Gate pin left of the device on the gate bar; body pin left on the tap
+    bar; the source pin up at the left end strip when s_up."""
+    x1, y1, x2, y2 = c.gate_bar
+    g = -0.45
+    c.box("m1", g - 0.16, y1, x2, y2)
+    pin_via1(c, g, y1, y2)
+    c.pins["G"] = [(g, y2, "up", 0.32)]
+    if hasattr(c, "tap_bar"):
+        x1, y1, x2, y2 = c.tap_bar
+        c.box("m1", g - 0.16, y1, x2, y2)
+        pin_via1(c, g, y1, y2)
+        c.pins["B"] = [(g, y1, "down", 0.32)]
+    if s_up:
+        x = c.xs["S"][0] + 0.16
+        c.pins["S"] = [(x, c.y_top, "up", 0.32)]
+        c.box("m2", x - 0.16, c.s_bar[1], x + 0.16, c.y_top)
+    return c
+
+
+# -----------------------------------------------------------------------------
+# MIM (cap_mim_m3_1): capm on met3, via3 to the met4 top plate. Pins at the
+# bottom edge: T (top plate, the netlist's first terminal) and B (met3).
+# -----------------------------------------------------------------------------
+def mim(layout, name, w, l):
+    c = Cell(layout, name)
+    w, l = snap(w), snap(l)
+    c.box("capm", 0, 0, w, l)
+    c.box("m3", -0.2, -0.2, w + 0.2, l + 0.2)
+    cut_array(c, "via3", VIA3, 0.20, 0.3, 0.3, w - 0.3, l - 0.3)
+    c.box("m4", 0.2, 0.2, w - 0.2, l - 0.2)
+    # bottom plate tab, left
+    tb = min(1.0, w / 3)
+    c.box("m3", 0.1, -0.9, 0.1 + tb, -0.2)
+    cut_array(c, "via2", VIA2, 0.2, 0.1 + 0.065, -0.9 + 0.065, 0.1 + tb - 0.065, -0.2 - 0.065)
+    c.box("m2", 0.1, -0.9, 0.1 + tb, -0.2)
+    # top plate strip down to a met3 island, right
+    x2 = w - 0.2
+    x1 = x2 - max(0.6, min(1.0, w / 3))
+    c.box("m4", x1, -2.9, x2, 0.6)
+    c.box("m3", x1, -2.9, x2, -2.2)
+    cut_array(c, "via3", VIA3, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    c.box("m2", x1, -2.9, x2, -2.2)
+    c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, -2.9, "down", x2 - x1)]}
+    c.w, c.l = w, l
+    return c
+
+
+# -----------------------------------------------------------------------------
+# res_high_po: body along x, heads at both ends. Pins A (left) and B (right)
+# on the heads' met1, leaving up or down.
+# -----------------------------------------------------------------------------
+def res(layout, name, w, l):
+    c = Cell(layout, name)
+    w, l = snap(w), snap(l)
+    c.box("poly", -2.08, 0, l + 2.08, w)
+    c.box("polyres", 0, 0, l, w)
+    g = 0.46            # rpm.1a's 1.27 um at w = 0.35; overlaps its neighbours in a stack
+    c.box("rpm", -2.28, -g, l + 2.28, w + g)
+    c.box("psdm", -2.19, -0.11, l + 2.19, w + 0.11)
+    c.box("npc", -2.175, -0.095, l + 2.175, w + 0.095)
+    n = max(1, int((w - 0.16 + 0.52 + 1e-9) // 0.71))
+    y0 = snap((w - (n * 0.19 + (n - 1) * 0.52)) / 2)
+    for hx in (-2.0, l):
+        for j in range(n):
+            c.box("licon", hx, y0 + j * 0.71, hx + 2.0, y0 + j * 0.71 + 0.19)
+        c.box("li", hx - 0.08, 0, hx + 2.08, w)
+        nm = max(1, int((w + 0.19 + 1e-9) // 0.36))
+        ym = snap((w - (nm * 0.17 + (nm - 1) * 0.19)) / 2)
+        for j in range(nm):
+            for i in range(6):
+                x = hx + 0.01 + i * 0.36
+                c.box("mcon", x, ym + j * 0.36, x + 0.17, ym + j * 0.36 + 0.17)
+        my1 = min(ym - 0.06, w / 2 - 0.145)
+        my2 = max(ym + (nm - 1) * 0.36 + 0.23, w / 2 + 0.145)
+        c.box("m1", hx + 0.01 - 0.06, my1, hx + 0.01 + 5 * 0.36 + 0.23, my2)
+    c.head_m1 = (my1, my2)
+    c.l, c.w = l, w
+    c.pins = {}
+    return c
+
+
+def res_pin(c, end, side, x=None):
+    """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down."""
+    my1, my2 = c.head_m1
+    hx = -1.0 if end == "A" else c.l + 1.0
+    px = hx if x is None else x
+    if my2 - my1 < 0.5:
+        y1, y2 = my1, my2
+    else:
+        y1, y2 = (my2 - 0.4, my2) if side == "up" else (my1, my1 + 0.4)
+    cut_array(c, "via1", VIA1, 0.17, px - 0.075, y1 + 0.055, px + 0.075, y2 - 0.055)
+    c.box("m2", px - 0.16, y1, px + 0.16, y2)
+    c.pins[end] = [(px, y2 if side == "up" else y1, side, 0.32)]
+    return c
+
+
+# -----------------------------------------------------------------------------
+# the two tails, interdigitated: ROWS rows of pairs of fingers sharing a drain,
+# ABBA along a row and BAAB in the next (common centroid). Sources on a met2
+# bar below each row, the drains on two met2 bars above it, one gate bar;
+# met3 spines gather them at the sides: VDD and topi left, topq and pbias right.
+# -----------------------------------------------------------------------------
+def tails(layout, name, wf, l, pairs_per_row, rows):
+    c = Cell(layout, name)
+    pitch = l + SD_IN
+    nfr = 2 * pairs_per_row
+    centres = [0.06 + LICON / 2] + [SD_END + (k - 1) * pitch + l + GATE_LICON + LICON / 2
+                                    for k in range(1, nfr + 1)]
+    X = centres[-1] + LICON / 2 + 0.06
+    gates = [SD_END + i * pitch for i in range(nfr)]
+    bar = 0.6
+    n = max(1, int((wf - 0.12 + 0.17 + 1e-9) // 0.34))
+    yl = snap((wf - (n * 0.17 + (n - 1) * 0.17)) / 2)
+    # row frame (relative to the row's diff bottom)
+    t1, t2 = -2.3, -1.89          # tap
+    s1, s2 = -0.25 - bar, -0.25   # source bar
+    a1, a2 = wf + 0.25, wf + 0.25 + bar               # topi bar
+    b1, b2 = a2 + 0.3, a2 + 0.3 + bar                  # topq bar
+    g1 = b2 + 0.3                                      # gate bar poly bottom
+    row_h = g1 + 0.33 + 0.3 - t1
+    sp = {"VDD": (-6.0, -4.0), "topi": (-3.4, -1.4), "topq": (X + 1.4, X + 3.4),
+          "pbias": (X + 4.0, X + 6.0)}
+    top = (rows - 1) * row_h + g1 + 0.33
+    for r in range(rows):
+        y0 = r * row_h
+        c.box("diff", 0, y0, X, y0 + wf)
+        c.box("psdm", -IMPLANT, y0 - IMPLANT, X + IMPLANT, y0 + wf + IMPLANT)
+        c.box("tap", 0, y0 + t1, X, y0 + t2)
+        c.box("nsdm", -IMPLANT, y0 + t1 - IMPLANT, X + IMPLANT, y0 + t2 + IMPLANT)
+        xs, _ = cuts_line(c, "licon", 0.17, 0.17, 0.12, X - 0.12, 0)
+        for x in xs:
+            c.box("licon", x, y0 + t1 + 0.12, x + 0.17, y0 + t1 + 0.29)
+        c.box("li", xs[0] - 0.08, y0 + t1 + 0.12, xs[-1] + 0.25, y0 + t1 + 0.29)
+        ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+        for x in ms:
+            c.box("mcon", x, y0 + t1 + 0.12, x + 0.17, y0 + t1 + 0.29)
+        c.box("m1", ms[0] - 0.06, y0 + t1 + 0.075, ms[-1] + 0.23, y0 + t1 + 0.335)
+        # the tap bar to the VDD spine on met2
+        c.box("m1", sp["VDD"][0], y0 + t1 + 0.075, ms[0], y0 + t1 + 0.335)
+        via1_at(c, sp["VDD"][0] + 1.0, y0 + t1 + 0.045, y0 + t1 + 0.365, m1=False)
+        cut_array(c, "via2", VIA2, 0.2, sp["VDD"][0] + 0.2, y0 + t1 + 0.045, sp["VDD"][1] - 0.2,
+                  y0 + t1 + 0.365)
+        c.box("m2", sp["VDD"][0], y0 + t1 + 0.0, sp["VDD"][1], y0 + t1 + 0.41)
+        # fingers
+        order = "ABBA" if r % 2 == 0 else "BAAB"
+        kinds = [order[p % 4] for p in range(pairs_per_row)]
+        for k, x in enumerate(centres):
+            for j in range(n):
+                y = y0 + yl + j * 0.34
+                c.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
+            ly1, ly2 = y0 + yl - 0.08, y0 + yl + (n - 1) * 0.34 + 0.25
+            c.box("li", x - 0.085, ly1, x + 0.085, ly2)
+            nm = max(1, int((ly2 - ly1 + 0.19 + 1e-9) // 0.36))
+            ym = snap(ly1 + (ly2 - ly1 - (nm * 0.17 + (nm - 1) * 0.19)) / 2)
+            for j in range(nm):
+                c.box("mcon", x - 0.085, ym + j * 0.36, x + 0.085, ym + j * 0.36 + 0.17)
+            if k % 2:
+                hi = a2 if kinds[k // 2] == "A" else b2
+                lo = a1 if kinds[k // 2] == "A" else b1
+                c.box("m1", x - STRIP / 2, ym - 0.06, x + STRIP / 2, y0 + hi)
+                via1_at(c, x, y0 + lo, y0 + hi)
+            else:
+                c.box("m1", x - STRIP / 2, y0 + s1, x + STRIP / 2, ym + (nm - 1) * 0.36 + 0.23)
+                via1_at(c, x, y0 + s1, y0 + s2)
+        c.box("m2", sp["VDD"][0], y0 + s1, centres[-1] + 0.16, y0 + s2)
+        ax = [x for k, x in enumerate(centres) if k % 2 and kinds[k // 2] == "A"]
+        bx = [x for k, x in enumerate(centres) if k % 2 and kinds[k // 2] == "B"]
+        c.box("m2", sp["topi"][0], y0 + a1, ax[-1] + 0.16, y0 + a2)
+        c.box("m2", bx[0] - 0.16, y0 + b1, sp["topq"][1], y0 + b2)
+        for g in gates:
+            c.box("poly", g, y0 - ENDCAP, g + l, y0 + g1)
+        c.box("poly", gates[0], y0 + g1, gates[-1] + l, y0 + g1 + 0.33)
+        xs, _ = cuts_line(c, "licon", 0.17, 0.17, gates[0] + 0.05, gates[-1] + l - 0.05, 0)
+        for x in xs:
+            c.box("licon", x, y0 + g1 + 0.08, x + 0.17, y0 + g1 + 0.25)
+        c.box("npc", xs[0] - 0.1, y0 + g1 - 0.02, xs[-1] + 0.27, y0 + g1 + 0.35)
+        c.box("li", xs[0] - 0.08, y0 + g1 + 0.08, xs[-1] + 0.25, y0 + g1 + 0.25)
+        ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+        for x in ms:
+            c.box("mcon", x, y0 + g1 + 0.08, x + 0.17, y0 + g1 + 0.25)
+        c.box("m1", ms[0] - 0.06, y0 + g1 + 0.035, sp["pbias"][0] - 0.6, y0 + g1 + 0.295)
+        via1_at(c, sp["pbias"][0] - 1.0, y0 + g1 + 0.005, y0 + g1 + 0.325, m1=False)
+        c.box("m2", sp["pbias"][0] - 1.2, y0 + g1 - 0.04, sp["pbias"][1], y0 + g1 + 0.37)
+        cut_array(c, "via2", VIA2, 0.2, sp["pbias"][0] + 0.2, y0 + g1 - 0.04 + 0.04,
+                  sp["pbias"][1] - 0.2, y0 + g1 + 0.37 - 0.04)
+        # spines' vias
+        for net, (p1, p2) in (("VDD", (s1, s2)), ("topi", (a1, a2)), ("topq", (b1, b2))):
+            x1, x2 = sp[net]
+            cut_array(c, "via2", VIA2, 0.2, x1 + 0.2, y0 + p1 + 0.065, x2 - 0.2, y0 + p2 - 0.065)
+    c.box("nwell", -WELL - 0.5, t1 - WELL, X + WELL + 0.5, top + 0.5)
+    ytop = top + 1.5
+    c.pins = {}
+    for net, (x1, x2) in sp.items():
+        c.box("m3", x1, t1, x2, ytop)
+        cut_array(c, "via2", VIA2, 0.2, x1 + 0.2, ytop - 0.9, x2 - 0.2, ytop - 0.1)
+        c.box("m2", x1, ytop - 1.0, x2, ytop)
+        c.pins[net] = [((x1 + x2) / 2, ytop, "up", x2 - x1)]
+    c.X = X
+    return c
+
+
+# -----------------------------------------------------------------------------
+# the schematic: device sizes and nets come from spice/qvco.sp, the LVS
+# reference, so that the drawing and the reference cannot drift apart
+# -----------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parents[1]
+KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
+         "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt",
+         "sky130_fd_pr__cap_mim_m3_1": "mim", "sky130_fd_pr__res_high_po": "res",
+         "sky130_fd_pr__res_high_po_0p35": "res"}
+PINS = {"mim": ("T", "B"), "res": ("A", "B", "SUB")}
+
+
+def schematic(path=ROOT / "spice" / "qvco.sp"):
+    """Devices of the qvco subcircuit: name -> (kind, nets by pin, params)."""
+    devices, inside = {}, False
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if line.lower().startswith(".subckt qvco"):
+            inside = True
+            continue
+        if line.lower().startswith(".ends"):
+            inside = False
+        if not inside or not line.startswith("X"):
+            continue
+        words = line.split()
+        model = next(w for w in words if w in KINDS)
+        at = words.index(model)
+        kind = KINDS[model]
+        nets = words[1:at]
+        names = PINS.get(kind, ("D", "G", "S", "B"))
+        params = dict(w.split("=") for w in words[at + 1:])
+        params = {k: float(v) for k, v in params.items()}
+        if model.endswith("_0p35"):
+            params["w"] = 0.35
+        devices[words[0]] = (kind, dict(zip(names, nets)), params)
+    if not devices:
+        raise SystemExit("qvco.py: no devices read from " + str(path))
+    return devices
+
+
+# I half to Q half: nets and device names
+Q_OF = {"IP": "QP", "IN": "QN", "QP": "IN", "QN": "IP"}
+for a in ("kip", "kin", "wip", "win", "topi", "footi", "wui", "wbi", "wfi", "wfli", "vti",
+          "vgip", "vgin"):
+    Q_OF[a] = a.replace("i", "q", 1) if not a.startswith("vgi") else "vgq" + a[3:]
+for k in range(5):
+    Q_OF[f"i{k}a"], Q_OF[f"i{k}b"] = f"q{k}a", f"q{k}b"
+Q_OF["topi"], Q_OF["footi"] = "topq", "footq"
+Q_OF["kip"], Q_OF["kin"], Q_OF["wip"], Q_OF["win"] = "kqp", "kqn", "wqp", "wqn"
+Q_OF["wui"], Q_OF["wbi"], Q_OF["wfi"], Q_OF["wfli"], Q_OF["vti"] = "wuq", "wbq", "wfq", "wflq", "vtq"
+
+
+def q_net(net):
+    return Q_OF.get(net, net)
+
+
+def q_dev(name):
+    return name[:1] + name[1:].replace("I", "Q", 1)
+
+
+# -----------------------------------------------------------------------------
+# floorplan: rows from the bottom, channels between them. Each row has its
+# shared devices in the middle (left to right) and the I half's devices from
+# the middle outwards; the Q half is the I half mirrored about x = 0.
+# Options: flip (upside down: D and G down, S and B up), s_up (source pin up
+# at the left end), pins (resistor heads: A and B, "up" or "down"), stack
+# (drawn above the one before it, offset in x so that the stubs pass; a
+# stack of resistors runs from the longest to the shortest, so that the
+# heads' pins stay in order).
+# -----------------------------------------------------------------------------
+ROWS = [
+    ("T", "up", ["XCK", "TAILS", "XCDL", "XCB"],
+     ["XCTI"]),
+    ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
+                 "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
+     ["XFTI/flip", "XNIP", "XNIN", "XPIP", "XPIN", "XSWIP/s_up", "XSWIN/s_up", "XFLI",
+      "XFUI", "XWPI"]),
+    ("B", None, ["XRDL:AdBd"],
+     ["XVIP/s_up", "XVIN/s_up", "XI4S/s_up", "XI3S/s_up", "XI2S/s_up", "XI1S/s_up",
+      "XI0S/s_up",
+      "XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
+      "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
+      "XI4RA:AuBd", "XI4RB:AuBd+", "XI3RA:AuBd+", "XI3RB:AuBd+", "XI2RA:AuBd+",
+      "XI2RB:AuBd+", "XI1RA:AuBd+", "XI1RB:AuBd+", "XI0RA:AuBd+", "XI0RB:AuBd+"]),
+    ("C", "down", [],
+     ["XI4CA", "XI4CB+", "XI3CA", "XI3CB+", "XI2CA", "XI2CB+", "XI1CA", "XI1CB", "XI0CA",
+      "XI0CB", "XFIP", "XFIN", "XCTVI", "XVCIP", "XVCIN+", "XKCIP", "XKRIP:AdBd",
+      "XKRIN:AdBd", "XKCIN"]),
+]
+GAP = 1.6           # between devices in a row
+MIDDLE_GAP = 3.0    # between the middle and each half
+WELL_GAP = 2.0      # around a device in its own n-well
+
+# channel tracks, bottom to top; an I-half net implies its Q twin on the
+# same track to the right of the axis. In each channel: first the nets whose
+# pins come only from the row below, then those with pins from both rows,
+# last those only from the row above, so that stubs from the two rows cross
+# only on nets of the middle group.
+CHANNELS = {
+    1: ["pbias", "pdd",
+        "VDD", "topi", "pdb", "VSS",
+        "footi", "wip", "win"],
+    2: ["IP", "IN", "QP", "QN", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "pdd", "VSS", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "wui", "wfi", "wfli", "wbi",
+        "wip", "win",
+        "topi"],
+    3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
+        "vti", "vgip", "vgin", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b", "i1a", "i1b", "i0a",
+        "i0b",
+        "VSS", "IP", "IN", "QP", "QN", "kip", "kin", "wip", "win"],
+}
+WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 1.0, "IN": 1.0, "QP": 1.0, "QN": 1.0, "topi": 1.0,
+        "topq": 1.0, "pbias": 0.8}
+SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "IP", "IN", "QP",
+          "QN"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
+PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
+         "PD"]
+
+
+class Placed:
+    """A device cell placed in the top cell."""
+
+    def __init__(self, name, cell, x, y, mirror, flip):
+        self.name, self.cell = name, cell
+        self.trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0) if not flip else \
+            db.DTrans(db.DTrans.R180 if mirror else db.DTrans.M0)
+        b = self.trans * cell.cell.dbbox()
+        dx = round((x - b.left) / 0.01) * 0.01
+        dy = round((y - b.bottom) / 0.01) * 0.01
+        self.trans = db.DTrans(dx, dy) * self.trans
+        self.mirror, self.flip = mirror, flip
+
+    def box(self):
+        return self.trans * self.cell.cell.dbbox()
+
+    def pins(self):
+        out = {}
+        for pin, entries in self.cell.pins.items():
+            for (x, y, side, w) in entries:
+                p = self.trans * db.DPoint(x, y)
+                if self.flip:
+                    side = "up" if side == "down" else "down"
+                out.setdefault(pin, []).append((p.x, p.y, side, w))
+        return out
+
+
+def draw_device(ly, sch, name, opts, cache):
+    if name in cache:
+        return cache[name]
+    kind, nets, p = sch[name]
+    if kind == "mim":
+        c = mim(ly, name, p["w"], p["l"])
+    elif kind == "res":
+        c = res(ly, name, p["w"], p["l"])
+        sides = opts.get("pins", "AdBd")
+        res_pin(c, "A", "up" if sides[1] == "u" else "down")
+        res_pin(c, "B", "up" if sides[3] == "u" else "down")
+    else:
+        nf = int(p.get("nf", 1))
+        c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf)
+        mos_pins(c, s_up=opts.get("s_up", False))
+    cache[name] = c
+    return c
+
+
+def parse_item(item):
+    """'XNAME/flip', 'XNAME/s_up', 'XNAME:AuBd', a trailing '+' stacks."""
+    opts = {}
+    if item.endswith("+"):
+        opts["stack"] = True
+        item = item[:-1]
+    if ":" in item:
+        item, opts["pins"] = item.split(":")
+    if "/" in item:
+        item, flag = item.split("/")
+        opts[flag] = True
+    return item, opts
+
+
+# risers on met4 between the channels' tracks of one net, at these x (um);
+# an I-half net's riser is mirrored for its Q twin
+RISERS = {"IP": [-104.0], "IN": [-107.0], "QP": [104.0], "QN": [107.0],
+          "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
+          "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
+          "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
+TRACK_SPACE = 0.5
+CHANNEL_MARGIN = 1.2
+
+
+def build(out_gds):
+    ly = db.Layout()
+    ly.dbu = DBU
+    sch = schematic()
+    top = Cell(ly, "qvco")
+    cache = {}
+    placed = []            # (row index, Placed, nets by pin)
+    y = 0.0
+    row_tops = []
+    row_bottoms = []
+    channel_y = {}
+    for r, (row, orient, middle, half) in enumerate(ROWS):
+        if r > 0:
+            # the channel below this row
+            ch = r
+            y += CHANNEL_MARGIN
+            tracks = {}
+            for net in CHANNELS[ch]:
+                w = WIDE.get(net, 0.5)
+                tracks[net] = (y, y + w)
+                y += w + TRACK_SPACE
+            y += CHANNEL_MARGIN - TRACK_SPACE
+            channel_y[ch] = tracks
+        y0 = y
+        row_bottoms.append(y0)
+        flip_row = orient == "up"
+        items = []
+        # middle: left to right, centred
+        mids = []
+        for item in middle:
+            name, opts = parse_item(item)
+            if name == "TAILS":
+                kind, nets, p = sch["XTI"]
+                nf = int(p["nf"])
+                if "TAILS" not in cache:
+                    cache["TAILS"] = tails(ly, "tails", snap(p["w"] / nf), p["l"], 32, nf // 32)
+                mids.append(("TAILS", cache["TAILS"], opts))
+            else:
+                mids.append((name, draw_device(ly, sch, name, opts, cache), opts))
+        width = sum(c.cell.dbbox().width() for _, c, _ in mids) + GAP * max(0, len(mids) - 1)
+        x = -width / 2
+        for name, c, opts in mids:
+            flip = (flip_row and name != "TAILS" and sch[name][0] == "mim") or opts.get("flip", False)
+            pl = Placed(name, c, x, y0, False, flip)
+            placed.append((r, pl, name))
+            x = pl.box().right + GAP
+        edge = width / 2 + MIDDLE_GAP if mids else MIDDLE_GAP
+        # I half, from the middle outwards; Q half mirrored
+        cursor = -edge
+        base = None
+        left_of_stack = None
+        for item in half:
+            name, opts = parse_item(item)
+            c = draw_device(ly, sch, name, opts, cache)
+            flip = (flip_row and sch[name][0] == "mim") or opts.get("flip", False)
+            w = c.cell.dbbox().width()
+            if opts.get("stack"):
+                kind = sch[name][0]
+                dx, gap = (1.5, 1.3) if kind == "mim" else (0.5, -0.32)
+                b = base.box()
+                pl = Placed(name, c, b.left - dx if kind == "mim" else b.left - dx, b.top + gap,
+                            False, flip)
+                left_of_stack = min(left_of_stack, pl.box().left)
+            else:
+                if left_of_stack is not None:
+                    cursor = left_of_stack - GAP
+                pl = Placed(name, c, cursor - w, y0, False, flip)
+                left_of_stack = pl.box().left
+            base = pl
+            placed.append((r, pl, name))
+            b = pl.box()
+            q = Placed(q_dev(name), c, -b.right, b.bottom, True, flip)
+            placed.append((r, q, q_dev(name)))
+        y = max(pl.box().top for rr, pl, _ in placed if rr == r)
+        row_tops.append(y)
+    # instances
+    for r, pl, name in placed:
+        top.cell.insert(db.DCellInstArray(pl.cell.cell.cell_index(), pl.trans))
+    # stubs
+    spans = {}
+    stubs = []
+    landings = {}
+    def track_of(ch, net):
+        tracks = channel_y[ch]
+        if net in tracks:
+            return net, tracks[net]
+        for a in tracks:
+            if q_net(a) == net and a not in SHARED:
+                return a, tracks[a]
+        raise SystemExit(f"qvco.py: net {net} has no track in channel {ch}")
+    for r, pl, name in placed:
+        if name == "TAILS":
+            nets = {n: n for n in pl.cell.pins}
+        else:
+            nets = sch[name][1]
+        for pin, entries in pl.pins().items():
+            net = nets[pin]
+            for (x, yp, side, w) in entries:
+                ch = r + 1 if side == "up" else r
+                key, (t1, t2) = track_of(ch, net)
+                y1, y2 = (yp, t2) if side == "up" else (t1, yp)
+                top.box("m2", x - w / 2, y1, x + w / 2, y2)
+                stubs.append((x - w / 2, y1, x + w / 2, y2, net, name + "." + pin))
+                landings.setdefault((t1, t2), []).append((x - w / 2, x + w / 2))
+                spans.setdefault((ch, net), []).append((x - w / 2, x + w / 2))
+    # via2 where stubs meet their tracks, one array for stubs that overlap
+    for (t1, t2), xs in landings.items():
+        xs.sort()
+        merged = [list(xs[0])]
+        for a, b in xs[1:]:
+            if a <= merged[-1][1] + 0.3:
+                merged[-1][1] = max(merged[-1][1], b)
+            else:
+                merged.append([a, b])
+        for a, b in merged:
+            cut_array(top, "via2", VIA2, 0.2, a + 0.05, t1 + 0.065, b - 0.05, t2 - 0.065)
+            if b - a > 0:
+                top.box("m2", a, t1, b, t2)
+    clash = stub_clashes(stubs)
+    for a, b in clash:
+        print(f"qvco.py: stubs too close: {a[5]} ({a[4]}) at x {a[0]:.2f} and "
+              f"{b[5]} ({b[4]}) at x {b[0]:.2f}")
+    # risers
+    for net, xs in RISERS.items():
+        for nn, sign in ((net, 1), (q_net(net), -1)):
+            if sign < 0 and (net in SHARED or nn == net):
+                continue
+            chans = sorted(ch for (ch, n) in spans if n == nn)
+            if len(chans) < 2:
+                raise SystemExit(f"qvco.py: riser for {nn} but it is in channels {chans}")
+            w = 1.2 if nn in WIDE else 0.6
+            for xr in xs:
+                xr = sign * xr
+                lo = track_of(chans[0], nn)[1]
+                hi = track_of(chans[-1], nn)[1]
+                top.box("m4", xr - w / 2, lo[0], xr + w / 2, hi[1])
+                for ch in chans:
+                    t1, t2 = track_of(ch, nn)[1]
+                    top.box("m3", xr - w / 2, t1, xr + w / 2, t2)
+                    cut_array(top, "via3", VIA3, 0.2, xr - w / 2 + 0.09, t1 + 0.065,
+                              xr + w / 2 - 0.09, t2 - 0.065)
+                    spans[(ch, nn)].append((xr - w / 2, xr + w / 2))
+    # tracks
+    labelled = set()
+    for (ch, net), xs in sorted(spans.items()):
+        key, (t1, t2) = track_of(ch, net)
+        x1 = min(a for a, b in xs) - 0.3
+        x2 = max(b for a, b in xs) + 0.3
+        top.box("m3", x1, t1, x2, t2)
+        if net in PORTS and net not in labelled:
+            top.box("m3pin", x1, t1, x1 + 0.6, t2)
+            top.label("m3lbl", x1 + 0.3, (t1 + t2) / 2, net)
+            labelled.add(net)
+    for (ch, net), xs in sorted(spans.items()):
+        chans = [c for (c, n) in spans if n == net]
+        if len(chans) > 1 and net not in RISERS and q_net(net) not in RISERS and \
+                not any(q_net(k) == net for k in RISERS):
+            print(f"qvco.py: {net} is in channels {sorted(chans)} with no riser")
+    missing = [p for p in PORTS if p not in labelled]
+    if missing:
+        raise SystemExit(f"qvco.py: ports with no track: {missing}")
+    b = top.cell.dbbox()
+    top.box("bound", b.left, b.bottom, b.right, b.top)
+    ly.write(str(out_gds))
+    return ly, top, placed
+
+
+def stub_clashes(stubs, space=0.14):
+    """Pairs of stubs of different nets closer than met2's spacing."""
+    out = []
+    order = sorted(stubs)
+    for i, a in enumerate(order):
+        for b in order[i + 1:]:
+            if b[0] >= a[2] + space:
+                break
+            if a[4] != b[4] and b[1] < a[3] + space and a[1] < b[3] + space:
+                out.append((a, b))
+    return out
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "qvco.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly, top, placed = build(out)
+    b = top.cell.dbbox()
+    print(f"qvco.py: wrote {out}: {b.width():.1f} x {b.height():.1f} um, "
+          f"{len(placed)} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
