@@ -4,17 +4,20 @@
 CORNER ?= tt
 PYTHON ?= python3
 RUN    := $(PYTHON) benches/spice.py
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
         cap16 model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
-        qvco-alone test signoff ci clean
+        qvco-alone gds layout plot-layout test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
 	@echo "loop:           make behavioural model tuning xtemp pump-dac loop"
 	@echo "qvco studies:   make drift (tt, -40/27/125 C, split by element)  make pushing [CORNER=...]"
 	@echo "qvco alone:     make qvco-alone [CORNER=tt|ss_hot|ff_cold] (start time, signoff/qvco.toml)"
+	@echo "layout:         make layout (build/layout/qvco.gds, its extraction build/layout/qvco.spice)"
+	@echo "                make gds (the GDS alone)  make plot-layout (doc/plots/qvco_layout.png)"
 	@echo "checks:         make test signoff ci"
 
 # block benches, one corner each
@@ -120,7 +123,19 @@ logic-cases:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn qvco and the netlist that the benches simulate (never committed):
+# build/layout/qvco.gds, Magic's extraction, its fingers merged
+gds:
+	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds
+
+layout: gds
+	signoff extract -D merged= --out build/layout/extract signoff/qvco.toml qvco
+	$(PYTHON) layout/fingers.py build/extracted/qvco.spice build/layout/qvco.spice
+
+plot-layout:
+	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds doc/plots/qvco_layout.png
+
+signoff: layout
 	bash .ci/signoff_all
 
 ci: test signoff

@@ -297,6 +297,13 @@ def mim(layout, name, w, l):
 # -----------------------------------------------------------------------------
 def res(layout, name, w, l):
     c = Cell(layout, name)
+    c.head_m1 = res_body(c, w, l)
+    c.l, c.w = snap(l), snap(w)
+    return c
+
+
+def res_body(c, w, l):
+    """The resistor's layers, body along x; returns the heads' met1 y range."""
     w, l = snap(w), snap(l)
     c.box("poly", -2.08, 0, l + 2.08, w)
     c.box("polyres", 0, 0, l, w)
@@ -319,9 +326,30 @@ def res(layout, name, w, l):
         my1 = min(ym - 0.06, w / 2 - 0.145)
         my2 = max(ym + (nm - 1) * 0.36 + 0.23, w / 2 + 0.145)
         c.box("m1", hx + 0.01 - 0.06, my1, hx + 0.01 + 5 * 0.36 + 0.23, my2)
-    c.head_m1 = (my1, my2)
-    c.l, c.w = l, w
-    c.pins = {}
+    return (my1, my2)
+
+
+class Transposed:
+    """Draws into a cell with x and y exchanged."""
+
+    def __init__(self, cell):
+        self.c = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.c.box(layer, y1, x1, y2, x2)
+
+
+def res_v(layout, name, w, l):
+    """res_high_po with its body along y: A's head below, B's above; pins
+    leave the heads' outer ends (A down, B up)."""
+    c = Cell(layout, name)
+    t = Transposed(c)
+    res_body(t, w, l)
+    w, l = snap(w), snap(l)
+    for end, y1, y2, side in (("A", -2.05, -1.65, "down"), ("B", l + 1.65, l + 2.05, "up")):
+        cut_array(c, "via1", VIA1, 0.17, w / 2 - 0.075, y1 + 0.085, w / 2 + 0.075, y2 - 0.085)
+        c.box("m2", w / 2 - 0.16, y1, w / 2 + 0.16, y2)
+        c.pins[end] = [(w / 2, y1 if side == "down" else y2, side, 0.32)]
     return c
 
 
@@ -344,7 +372,8 @@ def res_pin(c, end, side, x=None):
 # the two tails, interdigitated: ROWS rows of pairs of fingers sharing a drain,
 # ABBA along a row and BAAB in the next (common centroid). Sources on a met2
 # bar below each row, the drains on two met2 bars above it, one gate bar;
-# met3 spines gather them at the sides: VDD and topi left, topq and pbias right.
+# met3 spines gather them at the sides, the same on both: topi or topq, VDD
+# and pbias.
 # -----------------------------------------------------------------------------
 def tails(layout, name, wf, l, pairs_per_row, rows):
     c = Cell(layout, name)
@@ -364,8 +393,8 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
     b1, b2 = a2 + 0.3, a2 + 0.3 + bar                  # topq bar
     g1 = b2 + 0.3                                      # gate bar poly bottom
     row_h = g1 + 0.33 + 0.3 - t1
-    sp = {"VDD": (-6.0, -4.0), "topi": (-3.4, -1.4), "topq": (X + 1.4, X + 3.4),
-          "pbias": (X + 4.0, X + 6.0)}
+    sp = {"topi": (-3.4, -1.4), "VDD": (-6.0, -4.0), "pbias": (-8.6, -6.6),
+          "topq": (X + 1.4, X + 3.4), "VDD_r": (X + 4.0, X + 6.0), "pbias_r": (X + 6.6, X + 8.6)}
     top = (rows - 1) * row_h + g1 + 0.33
     for r in range(rows):
         y0 = r * row_h
@@ -382,13 +411,17 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
             c.box("mcon", x, y0 + t1 + 0.12, x + 0.17, y0 + t1 + 0.29)
         c.box("m1", ms[0] - 0.06, y0 + t1 + 0.075, ms[-1] + 0.23, y0 + t1 + 0.335)
         # the tap bar to the VDD spine on met2
-        c.box("m1", sp["VDD"][0], y0 + t1 + 0.075, ms[0], y0 + t1 + 0.335)
-        via1_at(c, sp["VDD"][0] + 1.0, y0 + t1 + 0.045, y0 + t1 + 0.365, m1=False)
-        cut_array(c, "via2", VIA2, 0.2, sp["VDD"][0] + 0.2, y0 + t1 + 0.045, sp["VDD"][1] - 0.2,
-                  y0 + t1 + 0.365)
-        c.box("m2", sp["VDD"][0], y0 + t1 + 0.0, sp["VDD"][1], y0 + t1 + 0.41)
+        c.box("m1", sp["VDD"][0], y0 + t1 + 0.075, sp["VDD_r"][1], y0 + t1 + 0.335)
+        for v in ("VDD", "VDD_r"):
+            via1_at(c, sp[v][0] + 1.0, y0 + t1 + 0.045, y0 + t1 + 0.365, m1=False)
+            cut_array(c, "via2", VIA2, 0.2, sp[v][0] + 0.2, y0 + t1 + 0.045, sp[v][1] - 0.2,
+                      y0 + t1 + 0.365)
+            c.box("m2", sp[v][0], y0 + t1 + 0.0, sp[v][1], y0 + t1 + 0.41)
         # fingers
         order = "ABBA" if r % 2 == 0 else "BAAB"
+        # the drain bars swap places from row to row, so that each tail's
+        # drain sees the same neighbours
+        ya, yb = ((a1, a2), (b1, b2)) if r % 2 == 0 else ((b1, b2), (a1, a2))
         kinds = [order[p % 4] for p in range(pairs_per_row)]
         for k, x in enumerate(centres):
             for j in range(n):
@@ -401,18 +434,18 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
             for j in range(nm):
                 c.box("mcon", x - 0.085, ym + j * 0.36, x + 0.085, ym + j * 0.36 + 0.17)
             if k % 2:
-                hi = a2 if kinds[k // 2] == "A" else b2
-                lo = a1 if kinds[k // 2] == "A" else b1
+                hi = ya[1] if kinds[k // 2] == "A" else yb[1]
+                lo = ya[0] if kinds[k // 2] == "A" else yb[0]
                 c.box("m1", x - STRIP / 2, ym - 0.06, x + STRIP / 2, y0 + hi)
                 via1_at(c, x, y0 + lo, y0 + hi)
             else:
                 c.box("m1", x - STRIP / 2, y0 + s1, x + STRIP / 2, ym + (nm - 1) * 0.36 + 0.23)
                 via1_at(c, x, y0 + s1, y0 + s2)
-        c.box("m2", sp["VDD"][0], y0 + s1, centres[-1] + 0.16, y0 + s2)
+        c.box("m2", sp["VDD"][0], y0 + s1, sp["VDD_r"][1], y0 + s2)
         ax = [x for k, x in enumerate(centres) if k % 2 and kinds[k // 2] == "A"]
         bx = [x for k, x in enumerate(centres) if k % 2 and kinds[k // 2] == "B"]
-        c.box("m2", sp["topi"][0], y0 + a1, ax[-1] + 0.16, y0 + a2)
-        c.box("m2", bx[0] - 0.16, y0 + b1, sp["topq"][1], y0 + b2)
+        c.box("m2", sp["topi"][0], y0 + ya[0], ax[-1] + 0.16, y0 + ya[1])
+        c.box("m2", bx[0] - 0.16, y0 + yb[0], sp["topq"][1], y0 + yb[1])
         for g in gates:
             c.box("poly", g, y0 - ENDCAP, g + l, y0 + g1)
         c.box("poly", gates[0], y0 + g1, gates[-1] + l, y0 + g1 + 0.33)
@@ -424,23 +457,27 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
         ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
         for x in ms:
             c.box("mcon", x, y0 + g1 + 0.08, x + 0.17, y0 + g1 + 0.25)
-        c.box("m1", ms[0] - 0.06, y0 + g1 + 0.035, sp["pbias"][0] - 0.6, y0 + g1 + 0.295)
-        via1_at(c, sp["pbias"][0] - 1.0, y0 + g1 + 0.005, y0 + g1 + 0.325, m1=False)
-        c.box("m2", sp["pbias"][0] - 1.2, y0 + g1 - 0.04, sp["pbias"][1], y0 + g1 + 0.37)
-        cut_array(c, "via2", VIA2, 0.2, sp["pbias"][0] + 0.2, y0 + g1 - 0.04 + 0.04,
-                  sp["pbias"][1] - 0.2, y0 + g1 + 0.37 - 0.04)
+        c.box("m1", sp["pbias"][1] + 0.6, y0 + g1 + 0.035, sp["pbias_r"][0] - 0.6,
+              y0 + g1 + 0.295)
+        for x1, x2, xv in ((sp["pbias"][0], sp["pbias"][1] + 1.2, sp["pbias"][1] + 1.0),
+                           (sp["pbias_r"][0] - 1.2, sp["pbias_r"][1], sp["pbias_r"][0] - 1.0)):
+            via1_at(c, xv, y0 + g1 + 0.005, y0 + g1 + 0.325, m1=False)
+            c.box("m2", x1, y0 + g1 - 0.04, x2, y0 + g1 + 0.37)
+        for v in ("pbias", "pbias_r"):
+            cut_array(c, "via2", VIA2, 0.2, sp[v][0] + 0.2, y0 + g1, sp[v][1] - 0.2, y0 + g1 + 0.33)
         # spines' vias
-        for net, (p1, p2) in (("VDD", (s1, s2)), ("topi", (a1, a2)), ("topq", (b1, b2))):
+        for net, (p1, p2) in (("VDD", (s1, s2)), ("VDD_r", (s1, s2)), ("topi", ya),
+                              ("topq", yb)):
             x1, x2 = sp[net]
             cut_array(c, "via2", VIA2, 0.2, x1 + 0.2, y0 + p1 + 0.065, x2 - 0.2, y0 + p2 - 0.065)
     c.box("nwell", -WELL - 0.5, t1 - WELL, X + WELL + 0.5, top + 0.5)
     ytop = top + 1.5
     c.pins = {}
-    for net, (x1, x2) in sp.items():
+    for spine, (x1, x2) in sp.items():
         c.box("m3", x1, t1, x2, ytop)
         cut_array(c, "via2", VIA2, 0.2, x1 + 0.2, ytop - 0.9, x2 - 0.2, ytop - 0.1)
         c.box("m2", x1, ytop - 1.0, x2, ytop)
-        c.pins[net] = [((x1 + x2) / 2, ytop, "up", x2 - x1)]
+        c.pins.setdefault(spine.replace("_r", ""), []).append(((x1 + x2) / 2, ytop, "up", x2 - x1))
     c.X = X
     return c
 
@@ -497,19 +534,31 @@ Q_OF["kip"], Q_OF["kin"], Q_OF["wip"], Q_OF["win"] = "kqp", "kqn", "wqp", "wqn"
 Q_OF["wui"], Q_OF["wbi"], Q_OF["wfi"], Q_OF["wfli"], Q_OF["vti"] = "wuq", "wbq", "wfq", "wflq", "vtq"
 
 
+# the coupling network's nets cross between the halves: the map takes the Q
+# half's back to the I half's (QP to IN, QN to IP above)
+Q_OF.update({"kqp": "kin", "kqn": "kip", "wqp": "win", "wqn": "wip"})
+
+
 def q_net(net):
     return Q_OF.get(net, net)
 
 
-def q_dev(name):
-    return name[:1] + name[1:].replace("I", "Q", 1)
+def q_dev(name, sch):
+    """The Q half's twin of an I-half device: the one whose nets are the map's."""
+    kind, nets, params = sch[name]
+    want = {pin: q_net(net) for pin, net in nets.items()}
+    twins = [n for n, (k, ns, ps) in sch.items() if k == kind and ns == want and ps == params]
+    if len(twins) != 1:
+        raise SystemExit(f"qvco.py: {name} has {len(twins)} twins in the Q half")
+    return twins[0]
 
 
 # -----------------------------------------------------------------------------
 # floorplan: rows from the bottom, channels between them. Each row has its
 # shared devices in the middle (left to right) and the I half's devices from
 # the middle outwards; the Q half is the I half mirrored about x = 0.
-# Options: flip (upside down: D and G down, S and B up), s_up (source pin up
+# Options: flip (upside down: D and G down, S and B up), mx (mirrored left to
+# right: a tank's P and N devices side by side as mirror images), s_up (source pin up
 # at the left end), pins (resistor heads: A and B, "up" or "down"), stack
 # (drawn above the one before it, offset in x so that the stubs pass; a
 # stack of resistors runs from the longest to the shortest, so that the
@@ -520,19 +569,22 @@ ROWS = [
      ["XCTI"]),
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
-     ["XFTI/flip", "XNIP", "XNIN", "XPIP", "XPIN", "XSWIP/s_up", "XSWIN/s_up", "XFLI",
+     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP", "XPIN/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
       "XFUI", "XWPI"]),
     ("B", None, ["XRDL:AdBd"],
-     ["XVIP/s_up", "XVIN/s_up", "XI4S/s_up", "XI3S/s_up", "XI2S/s_up", "XI1S/s_up",
-      "XI0S/s_up",
-      "XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
+     ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
       "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
-      "XI4RA:AuBd", "XI4RB:AuBd+", "XI3RA:AuBd+", "XI3RB:AuBd+", "XI2RA:AuBd+",
-      "XI2RB:AuBd+", "XI1RA:AuBd+", "XI1RB:AuBd+", "XI0RA:AuBd+", "XI0RB:AuBd+"]),
+      "SPACE:84.5",
+      "XI4S/s_up", "XI4RB:v/flip", "XI4RA:v/flip", "SPACE:9.2",
+      "XI3S/s_up", "XI3RB:v/flip", "XI3RA:v/flip", "SPACE:6.1",
+      "XI2S/s_up", "XI2RB:v/flip", "XI2RA:v/flip", "SPACE:3.8",
+      "XI1S/s_up", "XI1RB:v/flip", "XI1RA:v/flip", "SPACE:1.4",
+      "XI0S/s_up", "XI0RB:v/flip", "XI0RA:v/flip",
+      "SPACE:24.7", "XVIP/s_up", "SPACE:13.3", "XVIN/s_up/mx"]),
     ("C", "down", [],
-     ["XI4CA", "XI4CB+", "XI3CA", "XI3CB+", "XI2CA", "XI2CB+", "XI1CA", "XI1CB", "XI0CA",
-      "XI0CB", "XFIP", "XFIN", "XCTVI", "XVCIP", "XVCIN+", "XKCIP", "XKRIP:AdBd",
-      "XKRIN:AdBd", "XKCIN"]),
+     ["XKCQN", "XKCQP/mx", "XKRIP:AdBd", "XKRIN:AdBd/mx",
+      "XI4CA", "XI4CB/mx", "XI3CA", "XI3CB/mx", "XI2CA", "XI2CB/mx", "XI1CA", "XI1CB/mx",
+      "XI0CA", "XI0CB/mx", "XCTVI", "XVCIP", "XVCIN/mx"]),
 ]
 GAP = 1.6           # between devices in a row
 MIDDLE_GAP = 3.0    # between the middle and each half
@@ -546,20 +598,21 @@ WELL_GAP = 2.0      # around a device in its own n-well
 CHANNELS = {
     1: ["pbias", "pdd",
         "VDD", "topi", "pdb", "VSS",
-        "footi", "wip", "win"],
-    2: ["IP", "IN", "QP", "QN", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
-        "pdd", "VSS", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "wui", "wfi", "wfli", "wbi",
-        "wip", "win",
+        "wip", "-", "footi", "-", "win"],
+    2: ["pbias", "-", "IP", "-", "IN", "-", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfli", "wip", "-", "wbi",
+        "-", "win", "wfi",
         "topi"],
     3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
-        "vti", "vgip", "vgin", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b", "i1a", "i1b", "i0a",
-        "i0b",
-        "VSS", "IP", "IN", "QP", "QN", "kip", "kin", "wip", "win"],
+        "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
+        "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
+        "VSS", "-", "kip", "-", "kqp", "-", "wip", "-", "IP", "-", "IN", "-", "win", "-", "kqn",
+        "-", "kin"],
 }
-WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 1.0, "IN": 1.0, "QP": 1.0, "QN": 1.0, "topi": 1.0,
+WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 0.6, "IN": 0.6, "QP": 0.6, "QN": 0.6, "topi": 1.0,
         "topq": 1.0, "pbias": 0.8}
-SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "IP", "IN", "QP",
-          "QN"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
+SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
+          "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
          "PD"]
 
@@ -597,6 +650,8 @@ def draw_device(ly, sch, name, opts, cache):
     kind, nets, p = sch[name]
     if kind == "mim":
         c = mim(ly, name, p["w"], p["l"])
+    elif kind == "res" and opts.get("pins") == "v":
+        c = res_v(ly, name, p["w"], p["l"])
     elif kind == "res":
         c = res(ly, name, p["w"], p["l"])
         sides = opts.get("pins", "AdBd")
@@ -611,22 +666,23 @@ def draw_device(ly, sch, name, opts, cache):
 
 
 def parse_item(item):
-    """'XNAME/flip', 'XNAME/s_up', 'XNAME:AuBd', a trailing '+' stacks."""
+    """'XNAME', then ':PINS' (resistor heads, e.g. AuBd, or v for a vertical
+    body), then '/flag' (flip, s_up) any number of times, then '+' (stack)."""
     opts = {}
     if item.endswith("+"):
         opts["stack"] = True
         item = item[:-1]
+    item, *flags = item.split("/")
+    for flag in flags:
+        opts[flag] = True
     if ":" in item:
         item, opts["pins"] = item.split(":")
-    if "/" in item:
-        item, flag = item.split("/")
-        opts[flag] = True
     return item, opts
 
 
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
-RISERS = {"IP": [-104.0], "IN": [-107.0], "QP": [104.0], "QN": [107.0],
+RISERS = {"IP": [-104.0], "IN": [-107.0],
           "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
@@ -652,6 +708,9 @@ def build(out_gds):
             y += CHANNEL_MARGIN
             tracks = {}
             for net in CHANNELS[ch]:
+                if net == "-":          # a wider space between two tracks
+                    y += 1.5
+                    continue
                 w = WIDE.get(net, 0.5)
                 tracks[net] = (y, y + w)
                 y += w + TRACK_SPACE
@@ -687,6 +746,12 @@ def build(out_gds):
         left_of_stack = None
         for item in half:
             name, opts = parse_item(item)
+            if name == "SPACE":         # SPACE:n, n um more before the next item
+                if left_of_stack is None:
+                    cursor -= float(opts["pins"])
+                else:
+                    left_of_stack -= float(opts["pins"])
+                continue
             c = draw_device(ly, sch, name, opts, cache)
             flip = (flip_row and sch[name][0] == "mim") or opts.get("flip", False)
             w = c.cell.dbbox().width()
@@ -700,13 +765,14 @@ def build(out_gds):
             else:
                 if left_of_stack is not None:
                     cursor = left_of_stack - GAP
-                pl = Placed(name, c, cursor - w, y0, False, flip)
+                pl = Placed(name, c, cursor - w, y0, opts.get("mx", False), flip)
                 left_of_stack = pl.box().left
             base = pl
             placed.append((r, pl, name))
             b = pl.box()
-            q = Placed(q_dev(name), c, -b.right, b.bottom, True, flip)
-            placed.append((r, q, q_dev(name)))
+            twin = q_dev(name, sch)
+            q = Placed(twin, c, -b.right, b.bottom, not opts.get("mx", False), flip)
+            placed.append((r, q, twin))
         y = max(pl.box().top for rr, pl, _ in placed if rr == r)
         row_tops.append(y)
     # instances
@@ -756,6 +822,8 @@ def build(out_gds):
     for a, b in clash:
         print(f"qvco.py: stubs too close: {a[5]} ({a[4]}) at x {a[0]:.2f} and "
               f"{b[5]} ({b[4]}) at x {b[0]:.2f}")
+    if clash:
+        raise SystemExit("qvco.py: move a device or reorder a channel's tracks")
     # risers
     for net, xs in RISERS.items():
         for nn, sign in ((net, 1), (q_net(net), -1)):
@@ -814,6 +882,31 @@ def stub_clashes(stubs, space=0.14):
     return out
 
 
+PICTURE = [("nwell", 0x9090ff), ("diff", 0x20a020), ("poly", 0xd02020), ("m1", 0x2040ff),
+           ("m2", 0xe040e0), ("m3", 0x20c0c0), ("m4", 0xd0a000), ("capm", 0x805000)]
+
+
+def picture(gds, png, width=1200):
+    """A PNG of the layout's main layers, drawn by KLayout from the GDS."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    index = view.load_layout(str(gds), True)
+    view.clear_layers()
+    for name, colour in PICTURE:
+        props = lay.LayerProperties()
+        props.source = f"{L[name][0]}/{L[name][1]}@{index + 1}"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    b = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), width, int(width * b.height() / b.width()))
+
+
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "qvco.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -821,6 +914,9 @@ def main(argv):
     b = top.cell.dbbox()
     print(f"qvco.py: wrote {out}: {b.width():.1f} x {b.height():.1f} um, "
           f"{len(placed)} instances")
+    if len(argv) > 2:
+        picture(out, argv[2])
+        print(f"qvco.py: wrote {argv[2]}")
     return 0
 
 

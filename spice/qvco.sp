@@ -125,12 +125,6 @@ XVCQN  QN     vgqn   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XVRQN  vgqn   wbq    VSS    sky130_fd_pr__res_high_po_0p35 l=4.26
 XVQN   vtq    vgqn   vtq    VSS    sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=13.92  as=13.92  pd=103    ps=103
 
-* fixed tank capacitance
-XFIP   IP     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                $ 34 fF trim: band 16 near 3.97 GHz at vcal_m
-XFIN   IN     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XFQP   QP     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XFQN   QN     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
 * bank drivers
 XB4P   b4n    B4     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow control, minimum
 XB4N   b4n    B4     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42

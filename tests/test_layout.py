@@ -1,0 +1,129 @@
+# -----------------------------------------------------------------------------
+# test_layout.py : the qvco layout script's netlist reading and its checks
+# -----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import fingers  # noqa: E402
+
+klayout = pytest.importorskip("klayout.db", reason="the layout script needs klayout.db")
+import qvco  # noqa: E402
+
+
+FINGERS = """* three fingers of one device, one drawn source-first
+.subckt cell A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=5 l=0.15
+X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=3 pd=8 as=0.5 ps=3 w=5 l=0.15
+X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=5 l=0.15
+X3 A B VSS sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+C0 A B 1e-15
+.ends cell
+"""
+
+
+def merged(text):
+    return [line.split() for line in fingers.merge(text.splitlines(keepends=True))]
+
+
+def test_fingers_become_one_device_with_summed_junctions():
+    lines = merged(FINGERS)
+    fets = [w for w in lines if w[0].startswith("XF")]
+    assert len(fets) == 1
+    words = fets[0]
+    assert words[1:5] == ["A", "G", "B", "VSS"]
+    params = dict(w.split("=") for w in words[6:])
+    assert float(params["w"]) == 15 and int(params["nf"]) == 3
+    # the second finger is drawn B-first: its as is the first's ad
+    assert float(params["ad"]) == pytest.approx(1 + 0.5 + 1)
+    assert float(params["as"]) == pytest.approx(2 + 3 + 2)
+    assert float(params["pd"]) == pytest.approx(4 + 3 + 4)
+    assert float(params["ps"]) == pytest.approx(6 + 8 + 6)
+
+
+def test_other_elements_are_kept():
+    lines = merged(FINGERS)
+    assert ["X3", "A", "B", "VSS", "sky130_fd_pr__cap_mim_m3_1", "l=4", "w=4"] in lines
+    assert ["C0", "A", "B", "1e-15"] in lines
+    assert lines[-1][0] == ".ends"
+
+
+def test_fingers_with_other_gates_or_lengths_stay_apart():
+    text = FINGERS.replace("X2 A G B", "X2 A B B").replace(
+        "X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=3 pd=8 as=0.5 ps=3 w=5 l=0.15",
+        "X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=3 pd=8 as=0.5 ps=3 w=5 l=0.3")
+    fets = [w for w in merged(text) if w[0].startswith("XF")]
+    assert len(fets) == 3
+
+
+@pytest.mark.parametrize("bad", [
+    "X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=five l=0.15\n",
+    "X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 ps=6 w=5 l=0.15\n",
+    "X0 A G VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=5 l=0.15\n",
+    "X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=5 l=0.15 nf=2\n",
+    "+ ad=1\n",
+])
+def test_garbled_transistor_lines_fail(bad):
+    text = ".subckt cell A B G VSS\n" + bad + ".ends cell\n"
+    with pytest.raises(ValueError):
+        fingers.merge(text.splitlines(keepends=True))
+
+
+def test_a_netlist_without_one_subcircuit_fails():
+    with pytest.raises(ValueError):
+        fingers.merge(["C0 A B 1e-15\n"])
+
+
+def test_missing_input_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        fingers.main(["fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+def test_stub_clashes_found_in_both_orders():
+    a = (0.0, 0.0, 0.32, 10.0, "IP", "X1.D")
+    b = (0.40, 5.0, 0.72, 20.0, "IN", "X2.G")          # 0.08 um apart, overlapping in y
+    assert len(qvco.stub_clashes([a, b])) == 1
+    assert len(qvco.stub_clashes([b, a])) == 1
+
+
+def test_stubs_of_one_net_or_apart_do_not_clash():
+    a = (0.0, 0.0, 0.32, 10.0, "IP", "X1.D")
+    same = (0.40, 5.0, 0.72, 20.0, "IP", "X2.D")
+    far_x = (0.50, 5.0, 0.82, 20.0, "IN", "X2.G")      # 0.18 um apart
+    far_y = (0.40, 10.2, 0.72, 20.0, "IN", "X2.G")     # ends 0.2 um above
+    assert qvco.stub_clashes([a, same]) == []
+    assert qvco.stub_clashes([a, far_x]) == []
+    assert qvco.stub_clashes([far_y, a]) == []
+
+
+def test_schematic_is_read_with_sizes_and_nets():
+    devices = qvco.schematic()
+    kind, nets, params = devices["XTI"]
+    assert kind == "p" and nets == {"D": "topi", "G": "pbias", "S": "VDD", "B": "VDD"}
+    assert params["w"] == 1600 and params["nf"] == 160
+    kind, nets, params = devices["XI0RA"]
+    assert kind == "res" and params["w"] == 0.35 and nets["A"] == "i0a"
+    kind, nets, params = devices["XKCIP"]
+    assert kind == "mim" and nets == {"T": "QP", "B": "kip"}
+
+
+def test_q_half_is_the_i_half_renamed():
+    devices = qvco.schematic()
+    halves = [name for name in devices if "I" in name[1:] and name != "XTI"]
+    assert len(halves) > 40
+    for name in halves:
+        kind, nets, params = devices[name]
+        twin = devices[qvco.q_dev(name, devices)]
+        assert twin[0] == kind and twin[2] == params
+        assert twin[1] == {pin: qvco.q_net(net) for pin, net in nets.items()}
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.sp"
+    path.write_text(".subckt other A B\nR1 A B 1k\n.ends other\n")
+    with pytest.raises(SystemExit):
+        qvco.schematic(path)
