@@ -57,7 +57,6 @@ GROUPS = (
     ("varactor", re.compile(r"^XVC[I][PN]$")),
     ("bank", re.compile(r"^XI[0-4]C[AB]$")),
     ("coupling", re.compile(r"^XKCQ[PN]$")),
-    ("fixed", re.compile(r"^(XF[I][PN]|Cw_i[pn])$")),
 )
 OUTSIDE = ("coil", "buffers", "divider")
 ORDER = tuple(name for name, _ in GROUPS) + OUTSIDE
