@@ -574,15 +574,15 @@ ROWS = [
     ("B", None, ["XRDL:AdBd"],
      ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
       "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
-      "SPACE:84.5",
+      "SPACE:94.0",
       "XI4S/s_up", "XI4RB:v/flip", "XI4RA:v/flip", "SPACE:9.2",
       "XI3S/s_up", "XI3RB:v/flip", "XI3RA:v/flip", "SPACE:6.1",
       "XI2S/s_up", "XI2RB:v/flip", "XI2RA:v/flip", "SPACE:3.8",
-      "XI1S/s_up", "XI1RB:v/flip", "XI1RA:v/flip", "SPACE:1.4",
+      "XI1S/s_up", "XI1RB:v/flip", "XI1RA:v/flip", "SPACE:3.2",
       "XI0S/s_up", "XI0RB:v/flip", "XI0RA:v/flip",
       "SPACE:24.7", "XVIP/s_up", "SPACE:13.3", "XVIN/s_up/mx"]),
     ("C", "down", [],
-     ["XKCQN", "XKCQP/mx", "XKRIP:AdBd", "XKRIN:AdBd/mx",
+     ["SPACE:6", "XKCQN", "SPACE:4", "XKCQP/mx", "XKRIP:AdBd", "XKRIN:AdBd/mx",
       "XI4CA", "XI4CB/mx", "XI3CA", "XI3CB/mx", "XI2CA", "XI2CB/mx", "XI1CA", "XI1CB/mx",
       "XI0CA", "XI0CB/mx", "XCTVI", "XVCIP", "XVCIN/mx"]),
 ]
@@ -594,20 +594,21 @@ WELL_GAP = 2.0      # around a device in its own n-well
 # same track to the right of the axis. In each channel: first the nets whose
 # pins come only from the row below, then those with pins from both rows,
 # last those only from the row above, so that stubs from the two rows cross
-# only on nets of the middle group.
+# only on nets of the middle group. "-" leaves a wider space, "=" draws a VSS
+# shield: the four coupling nets that cross the axis each run between two.
 CHANNELS = {
     1: ["pbias", "pdd",
         "VDD", "topi", "pdb", "VSS",
-        "wip", "-", "footi", "-", "win"],
-    2: ["pbias", "-", "IP", "-", "IN", "-", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
-        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfli", "wip", "-", "wbi",
-        "-", "win", "wfi",
+        "footi", "wip", "win"],
+    2: ["IP", "-", "IN", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi",
+        "wip", "win",
         "topi"],
     3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
         "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
         "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
-        "VSS", "-", "kip", "-", "kqp", "-", "wip", "-", "IP", "-", "IN", "-", "win", "-", "kqn",
-        "-", "kin"],
+        "wip", "-", "IP", "-", "IN", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
+        "=", "kin", "="],
 }
 WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 0.6, "IN": 0.6, "QP": 0.6, "QN": 0.6, "topi": 1.0,
         "topq": 1.0, "pbias": 0.8}
@@ -687,6 +688,7 @@ RISERS = {"IP": [-104.0], "IN": [-107.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
 TRACK_SPACE = 0.5
+EQUAL = ("kip", "kin", "kqp", "kqn")
 CHANNEL_MARGIN = 1.2
 
 
@@ -701,6 +703,7 @@ def build(out_gds):
     row_tops = []
     row_bottoms = []
     channel_y = {}
+    shields = []
     for r, (row, orient, middle, half) in enumerate(ROWS):
         if r > 0:
             # the channel below this row
@@ -710,6 +713,10 @@ def build(out_gds):
             for net in CHANNELS[ch]:
                 if net == "-":          # a wider space between two tracks
                     y += 1.5
+                    continue
+                if net == "=":          # a VSS shield, tied to the VSS risers
+                    shields.append((y, y + 0.5))
+                    y += 0.5 + TRACK_SPACE
                     continue
                 w = WIDE.get(net, 0.5)
                 tracks[net] = (y, y + w)
@@ -837,6 +844,8 @@ def build(out_gds):
                 xr = sign * xr
                 lo = track_of(chans[0], nn)[1]
                 hi = track_of(chans[-1], nn)[1]
+                if nn == "VSS" and shields:
+                    hi = (hi[0], max(hi[1], max(b for a, b in shields)))
                 top.box("m4", xr - w / 2, lo[0], xr + w / 2, hi[1])
                 for ch in chans:
                     t1, t2 = track_of(ch, nn)[1]
@@ -844,12 +853,24 @@ def build(out_gds):
                     cut_array(top, "via3", VIA3, 0.2, xr - w / 2 + 0.09, t1 + 0.065,
                               xr + w / 2 - 0.09, t2 - 0.065)
                     spans[(ch, nn)].append((xr - w / 2, xr + w / 2))
-    # tracks
+    # shields: from the outermost VSS riser to the other
+    reach = max(abs(x) for x in RISERS["VSS"]) + 0.6
+    for t1, t2 in shields:
+        top.box("m3", -reach, t1, reach, t2)
+        for xr in RISERS["VSS"]:
+            cut_array(top, "via3", VIA3, 0.2, xr - 0.6 + 0.09, t1 + 0.065, xr + 0.6 - 0.09,
+                      t2 - 0.065)
+    # tracks; the coupling nets that cross the axis run over one span, so that
+    # the four have equal lengths
+    equal = max(max(abs(a), abs(b)) for (ch, net), xs in spans.items() if net in EQUAL
+                for a, b in xs) + 0.3
     labelled = set()
     for (ch, net), xs in sorted(spans.items()):
         key, (t1, t2) = track_of(ch, net)
         x1 = min(a for a, b in xs) - 0.3
         x2 = max(b for a, b in xs) + 0.3
+        if net in EQUAL:
+            x1, x2 = -equal, equal
         top.box("m3", x1, t1, x2, t2)
         if net in PORTS and net not in labelled:
             top.box("m3pin", x1, t1, x1 + 0.6, t2)

@@ -189,3 +189,15 @@ The benches, the model and the control logic met failures of their own; the note
 **Across temperature the pump delivers half its charge.** Symptom: with the cross-temperature part as a bench of its own, measuring the pump at each extreme itself, the least crossover fell from 1.72 to 1.11 MHz and the least margin from 62.8 to 56.0 deg (cross-temperature bench, sign-off run). Cause: every target's lock point lies past the end of the pump's range, where the loop is judged, and the pump measured there (0.40 V at −40 °C, 1.30 V at 125 °C, at the middle target's code) delivers k_pd 0.50 of Icp times the error, against 0.72 to 0.82 at the lock points of the three corners; the earlier figure took the pump's charge as Icp times the error and its currents scaled from 27 °C. Fix: none yet; the figure is the measured one (signoff/pending), and the tank's drift, which puts the lock points there, is the part to mend (review table, C8).
 
 **CI past its CPU budget.** Symptom: the .ci/run of 02d9cb4 took 247.7 core-minutes against 200, and four bench-corners ran over 22 CPU minutes: the model bench at tt (26.0) and the loop bench at tt, ss_hot and ff_cold (22.7, 22.2, 24.2). Cause: the model bench at tt carries the jitter estimate (6.7 CPU minutes) beside the finer grid of the bands judged (6.3) and the pump with its wake and detector gain (4.7); the loop bench's transistor run and settling run each take about 7, and every CPU figure rises by 10 to 30% with eight simulations sharing the machine. The cross-temperature part, 28 minutes inside the model bench at tt before, now runs as two bench-corners of 19.3 and 20.1. Second attempt, from timed runs at one corner each (signoff sim, schematic): the bias block's 115 transistors took over a third of each time step of the loaded-qvco decks (a 60 ns slice of the model bench's tuning deck at tt: 24.3 s of analysis with the bias block, 15.3 s with its outputs as ideal sources) and about a quarter of the pump decks'; the loop bench's pre-run simulated again the 112 ns that the transistor run starts with; and the pump fault ran the whole model bench at ss_hot (16.6 CPU minutes) to see the bit weights through the loop bandwidth. Fix: the tuning, C_VTUNE and start decks take the bias block's ivco and icml currents as ideal sources at the values an operating point of the bias block driving the loaded qvco gives at the corner (tuning.bias_currents; the 32 counts of the model bench's tuning deck at tt moved by 1.8 kHz at most, and the tuning bench's three figures at tt came out the same to the digit), and the pump decks take its pump current and three levels the same way (pump.bias_point; the detector deck's 25 cycle charges at tt, code 20, moved by 0.004 fC at most, and the model bench at tt printed the same k_pd, q_offset, t_wake and i_leak). The loop bench's settling run takes the bias block's pump current and levels the same way (at ss_hot its 150 errors moved by 0.18 ps at most, the last from +4.23 to +4.25 ps as this comparison pairs the edges, and the run took 212 s against 298). The pump fault is judged by the pump bench's binary-weights row (pump_binary_weights, each bit alone at three OUT voltages, seconds a corner), which weighed bits 3 and 4 of the patched copy at 13.4 to 13.7 and 8.7 to 8.9 units at ss_hot. In the trials: the model bench at tt 19.3 CPU minutes (was 26.0; bandwidth, margin, cold start, relock and jitter as in the sign-off run of 02d9cb4 within the last digit), the tuning bench at tt 4.1 (was 6.9, figures the same), the cross-temperature bench 11.4 at −40 C (was 19.3, figures within the fourth digit). Tried and dropped: a loop bench without its pre-run, whose transistor run started at the band curve's lock voltage and, where it stops to place REF, counted 20 cycles of the top level's oscillator and gave REF a period of 32 of them (8.028 ns at ss_hot) instead of moving VTUNE to the top level's own lock voltage. In the .ci/run of 13f8d7b (147.8 core-minutes, longest bench-corner 17.2) it agreed with the RNM within 14.7, 21.1 and 8.0% at tt, ss_hot and ff_cold, against 13.6, 12.3 and 12.9% with the pre-run: at ss_hot, at 0.903 V, the transistors closed the 50 ps step about a quarter faster than the RNM from the same voltage (−6.6 against +3.9 ps after ten cycles), though the band's curve gives Kvco 310 to 326 MHz/V from 0.81 to 1.03 V. The architecture presets VTUNE at the top level's lock value with REF at 125 MHz, which the pre-run gives, so the pre-run stays; in that trial's transistor waveforms at ss_hot the top level's oscillator, less Kvco times VTUNE's move, still rose by 0.8 MHz from 112 to 208 ns (the start drift of the tuning counts' entry above), so FB gained up to 1.6 ps a REF cycle on the period set at 112 ns, about the gap to the RNM; the same drift runs under the pre-run's arrangement (0.78 MHz from 112 to 208 ns at ss_hot in a loop bench run of this tree, from 0.18 MHz below 4 GHz, an offset that takes back about 3.6 ps of it over ten cycles, so the 12.3% holds partly by that offset), and it is left open (review table, C11). The pump fault's row and the bias-point decks stand. A slip on the way: the first pump decks with ideal sources fed ivco in every deck, where only the leak deck has the qvco; the floating node stopped the detector deck at −40 C (KLU could not stamp it) and the bit-current operating point at ff_cold. Now only the leak deck carries the ivco source. Result: the .ci/run of 80cba7a took 150.2 core-minutes (budget 200) and its longest bench-corner 17.1 CPU minutes (model at tt; budget 22): loop 15.5, 14.9 and 16.8, model 17.1, 10.7 and 12.2, cross-temperature 10.9 and 11.3, tuning 3.4 to 4.0, quadrature 5.5 to 6.2, pump fault 0.4 in all; every figure as in the .ci/run of 02d9cb4 within its last printed digit, except in the loop bench, whose staircase now comes from the ideal-source deck: the transistor run's first error at tt and ff_cold (51.2 and 50.1 ps, were 51.1 and 51.0), the agreement there (13.5 and 12.8%, were 13.6 and 12.9) and the settling time at ff_cold (192 ns, was 200).
+
+## 5. The drawn QVCO
+
+**The extraction ran eight times slower.** Symptom: the qvco_alone bench on the first extraction took 7.4 to 8.3 CPU minutes a corner against 0.6 on the schematic; 40 ns of it at tt took 40.1 s of analysis against 4.3 s. Cause: Magic extracts every gate finger as a transistor of its own, 636 of them for the schematic's 53 (the two tails alone 320), and the time went into their model evaluations, not into the 900 wiring capacitors. Fix: layout/fingers.py merges the fingers that share model, length, finger width, gate, bulk and the pair of source and drain into one device with their summed width, junction areas and perimeters, nf their count (the schematic's own form); every capacitor and net is kept, and signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. The same 40 ns took 5.2 s.
+
+**LVS: the 0.35 um resistors were another device.** Symptom: Magic extracted every 0.35 um res_high_po as sky130_fd_pr__res_high_po_0p35, the schematic's generic res_high_po w=0.35 did not match, and the reset resistors' 0.5 um bodies raised Magic's "xhrpoly resistor width < 0.35um". Cause: Magic's rules name the kit's fixed-width resistor by its width, and take 0.08 um of each end of a body into its contacts. Fix: the schematic uses the kit's res_high_po_0p35 with each length set for the same resistance at tt (4 to 3.82, 4.5 to 4.26, 5 to 4.70, 40 to 35.49 um; equal within 0.03% at tt, ss and ff), and the reset resistors are 0.52 um long (0.55 kohm). LVS compares resistor lengths.
+
+**The well diodes could not be drawn.** Symptom: the schematic's four diode_ps2dn well diodes have no device in Magic's extraction of an n-well. Fix: they left the schematic; the extraction gives each well's area and perimeter capacitance to the substrate (about 35 fF a well).
+
+**The top band fell 0.6 GHz in the extraction.** Symptom: the tuning bench on the first extraction (tt) gave 3.33 to 3.81 GHz against 3.59 to 4.54 on the schematic, and tune_high (4.1 GHz) was lost. Cause: each tank node carried about 0.37 pF more in the top band: direct wiring (about 40 fF to ground, 30 fF to the other node of the tank, 23 fF to the pair's source), the varactor gate's own wiring (vgip about 110 fF in all, 65 fF of it beside its MIM), and the bank's switch nodes, whose tracks ran 120 um from the resistors past the switches to the MIMs with a's and b's side by side (i4a to i4b 22.6 fF across each open switch). Fix, first attempt: the bank drawn as columns, each bit's MIMs above its switch and its two resistors stood upright, tracks spaced; the 34 fF fixed MIMs removed (3.94 GHz at tt). Second attempt: the coupling MIMs beside their own tank (below). Third: the coil from 2.5 to 2.2 nH at the same Q of 11.0 (R1 4.50 ohm), which the tuning bench put at 4.20 GHz at tt; the PMOS pairs 10 and 20% narrower were also tried on the extraction (4.00 and 4.06 GHz at tt) and dropped.
+
+**Quadrature 10 degrees off on the first drawn layout.** Symptom: the quadrature bench on the extraction at tt left every sample 9.6 to 9.9 degrees from quadrature before its window (the schematic's ten were within 0.4 to 2.5). Cause: the coupling MIMs sat in the half of the tank they drive, so each tank net crossed the axis to its coupling MIM on a track of its own, and the I and Q tanks saw different neighbours; the tank's sensitivity is about 16 degrees for 1% of one tank's capacitance. Fix: each coupling MIM sits beside its own tank and its bottom plate's net (kip, kqp, kin, kqn) crosses instead, so every tank net lives in one half and its twin is its mirror image on the same track (IP 341.43 against QP 341.24 fF); the tails' drain bars change places from row to row (topi 558.5 against topq 563.2 fF, were 545.1 and 573.8); the P and N devices of each tank are mirrored pairs side by side and the tank tracks have like neighbours (IP 341.4 against IN 337.5 fF, were 342.9 and 367.7 with the N-side MIMs stacked above the P side's).
