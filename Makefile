@@ -130,7 +130,7 @@ gds:
 
 layout: gds
 	signoff extract -D merged= --out build/layout/extract signoff/qvco.toml qvco
-	$(PYTHON) layout/fingers.py build/extracted/qvco.spice build/layout/qvco.spice
+	$(PYTHON) layout/fingers.py build/extracted/qvco.spice build/layout/qvco.spice spice/qvco.sp
 
 plot-layout:
 	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds doc/plots/qvco_layout.png

@@ -561,3 +561,71 @@ held-out runs on that run's own headers and netlists.
        budget)
      - open (signoff/pending, review_c11)
 
+
+8. Review of the drawn QVCO
+---------------------------
+
+The qvco was drawn (layout/qvco.py), checked in both DRC decks and by LVS, and its extraction
+(Magic's, with each device's fingers merged by layout/fingers.py) replaced the schematic in
+every bench that lists the qvco. The findings below came from reading the extraction's
+capacitances and from the tuning and quadrature benches on it at tt, one bench at one corner,
+while the layout was changed; the sign-off figures are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - D1
+     - The extraction's 636 fingers took eight times the schematic's CPU (qvco_alone 7.4 to
+       8.3 CPU minutes a corner against 0.6); every bench that lists the qvco would have
+       broken CI's budget
+     - medium
+     - layout/fingers.py merges parallel fingers into the schematic's one device each
+       (nf their count, junctions summed); all wiring capacitance kept; signoff's pex check
+       matches the merged netlist against the schematic and Magic's capacitance
+     - make layout; signoff run signoff/qvco.toml (pex); tests/test_layout.py
+     - closed
+   * - D2
+     - The top band fell from 4.54 to 3.81 GHz at tt on the first extraction: about 0.37 pF
+       more on each tank node in band 0 (tank wiring, the varactor gate's wiring, and the
+       bank's a and b tracks side by side across each open switch)
+     - high
+     - Bank drawn as columns under their MIMs, tracks spaced, the fixed 34 fF MIMs removed,
+       coil 2.2 nH at Q 11.0 (doc/failures.md, section 5)
+     - tuning bench at every corner (tune_high, tune_low, band_overlap)
+     - closed if the sign-off run meets tune_high (datasheet, section 5.1)
+   * - D3
+     - Quadrature 9.6 to 9.9 degrees off at tt on the first drawn layout; after the tanks
+       were made mirror images, 1.1 to 2.3 degrees nominal, set by 0.6 to 2 fF of
+       difference between the I and Q drives' coupling nets
+     - high
+     - Coupling MIMs beside their own tank, their bottom-plate nets crossing the axis over
+       one span between VSS shields in the order kip, kqp, kqn, kin; P and N devices as
+       mirrored pairs; the tails' drain bars alternating (nominal 0.16 degrees at tt)
+     - quadrature bench, ten mismatch samples at each corner
+     - closed if the sign-off run meets quadrature
+   * - D4
+     - The schematic's diode_ps2dn well diodes and generic 0.35 um res_high_po had no
+       counterpart in Magic's extraction; the 0.5 um reset resistors broke Magic's
+       xhrpoly rule
+     - medium
+     - Well diodes removed (the extraction's n-well capacitance stands in); 0.35 um
+       resistors as the kit's res_high_po_0p35 at equal resistance; reset resistors 0.52 um
+     - signoff run signoff/qvco.toml (lvs, drc)
+     - closed
+   * - D5
+     - The floorplan is not all that the plan asks: the coupling networks sit in the MIM
+       row, not beside their wells; no guard ring is drawn; each bank bit is one MIM of its
+       total area, not an array of unit MIMs; IP and IN differ by 3.9 fF (341.4 and
+       337.5 fF in all), the I and Q tank nets by 0.2 fF
+     - low
+     - Left as drawn: the quadrature and tuning rows are judged on this extraction; a
+       guard ring and unit arrays are later work
+     - read from the layout and its extraction
+     - open

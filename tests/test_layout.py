@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import fingers  # noqa: E402
 
-klayout = pytest.importorskip("klayout.db", reason="the layout script needs klayout.db")
-import qvco  # noqa: E402
+import qvco  # noqa: E402  (needs klayout.db, from requirements.txt)
 
 
 FINGERS = """* three fingers of one device, one drawn source-first
@@ -127,3 +126,21 @@ def test_schematic_without_the_cell_fails(tmp_path):
     path.write_text(".subckt other A B\nR1 A B 1k\n.ends other\n")
     with pytest.raises(SystemExit):
         qvco.schematic(path)
+
+
+def test_merged_devices_take_the_schematic_names_and_order():
+    reference = fingers.schematic_fets(
+        "X1 B G A VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 $ the device\n")
+    lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
+    fets = [w for w in lines if w and w[0].startswith("X") and fingers.is_fet(w)]
+    assert fets[0][:5] == ["X1", "B", "G", "A", "VSS"]
+    params = dict(w.split("=") for w in fets[0][6:])
+    # drain and source exchanged: the drain's area is the first finger's source's
+    assert float(params["ad"]) == pytest.approx(2 + 3 + 2)
+    assert float(params["as"]) == pytest.approx(1 + 0.5 + 1)
+
+
+def test_a_merged_device_with_no_schematic_twin_keeps_a_generated_name():
+    reference = fingers.schematic_fets("X9 A G B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15\n")
+    lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
+    assert any(w and w[0] == "XF0" for w in lines)

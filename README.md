@@ -66,7 +66,7 @@ Block benches run one corner each: `make bias pfd cp pump lpf qvco modes div2 di
 
 ## Tools
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Python 3 with the packages of requirements.txt, GNU make and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/posqua.toml` runs every bench at the typical, slow and fast corners and compares the project's copy of the locked limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
+The project needs ngspice 45, Verilator, Icarus Verilog, Python 3 with the packages of requirements.txt (the klayout module among them, for layout/qvco.py), Magic, Netgen and KLayout (signoff's DRC, LVS and extraction of the drawn qvco), GNU make and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/posqua.toml` runs every bench at the typical, slow and fast corners and compares the project's copy of the locked limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 
 ## Layout of the project
 
@@ -79,6 +79,7 @@ The folders hold the following.
 | model/ | params.py (the parameter file), bands.py (bands judged and the trim), loop.py (gain, crossover, margin, −3 dB bandwidth), noise.py (the random-jitter budget), rnm.py and rnm/ (real-number models of every block, closed around posqua_ctrl) |
 | rtl/ | posqua_ctrl.sv |
 | tb/ | the self-checking logic bench, the Icarus reset test and logic.py, which runs both |
-| signoff/ | posqua.toml, the locked limits copies, pending |
+| layout/ | qvco.py, the klayout.db script that draws the qvco (`make layout`: build/layout/qvco.gds, never committed), and fingers.py, which merges the fingers of Magic's extraction into the netlist the benches simulate |
+| signoff/ | posqua.toml (the PLL), qvco.toml (the drawn qvco alone: DRC, LVS, extraction and its start row), the locked limits copies, pending |
 | doc/ | datasheet, design review table, design failures, plots |
 | tests/ | pytest tests of the measurement and model code, cases and planted faults |

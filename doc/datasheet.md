@@ -6,7 +6,7 @@ Posqua generates the quadrature local oscillator of a direct-conversion receiver
 
 posqua_ctrl (rtl/posqua_ctrl.sv) runs the start-up, the band search, the pump trim, lock detection, standby and the register bus at 62.5 MHz from REF. The trim sets the pump code of each band from one ratiometric measurement, so that Kvco·Icp and with it the loop bandwidth and phase margin stay put over process, supply and temperature.
 
-Every figure in this datasheet names the run that made it. "Transistors" means the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; no block is drawn yet. "Model" means model/loop.py or the real-number models of model/rnm/ on parameters measured at the corner. Random jitter and phase noise are estimates and are labelled so.
+Every figure in this datasheet names the run that made it. "Transistors" means the netlists of spice/ with the kit's models and junction areas; of the blocks, only the qvco is drawn (layout/qvco.py, section 5.6), and "extracted" marks the figures of runs that simulate its extraction (Magic's, with parallel fingers merged), while every other block is still a schematic with its estimated wire loads. Figures of earlier runs on the schematic qvco say "schematic". "Model" means model/loop.py or the real-number models of model/rnm/ on parameters measured at the corner. Random jitter and phase noise are estimates and are labelled so.
 
 ## 2. Ports
 
@@ -41,8 +41,8 @@ The blocks are one subcircuit each in spice/, with the reason for each size besi
 | pfd | phase-frequency detector | two resettable flip-flops, NOR reset with a 210 ps pulse, EN gating, matched UPB/DNB, LOCKWIN from UP XOR DN against a 0.5 to 1.0 ns RC delay | 0.08 mA |
 | cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; the IUNIT diode is 4/5 of a unit, so a unit carries 1.25 times the bias block's icp; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.02 mW at code 16; 1.29 mW in standby |
 | lpf | loop filter | R1 2.40 kΩ, C1 109 pF, C2 0.49 pF, R3 0.50 kΩ, C3 0.49 pF (res_high_po, cap_mim_m3_1) | none |
-| qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails six times one 266.5/3 µm reference diode that a 5:1 mirror of ivco feeds with 500 µA, so that pbias settles in about 35 ns under the tails' gate charge; well dividers of 5 kΩ; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias | 5.95 mA and 0.095 mA in power-down before the 500 µA reference (qvco bench); about 0.4 mA more in both since (loop bench standby power) |
-| coil | tank inductor (model) | 2.5 nH differential with 5.02 Ω, 35 fF and 400 Ω to substrate at each end: Q = 11 at 4 GHz | none |
+| qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails six times one 266.5/3 µm reference diode that a 5:1 mirror of ivco feeds with 500 µA, so that pbias settles in about 35 ns under the tails' gate charge; well dividers of 5 kΩ; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias; no fixed trim MIM since it was drawn (570 × 283 µm, section 5.6) | 5.95 mA and 0.095 mA in power-down before the 500 µA reference (qvco bench); about 0.4 mA more in both since (loop bench standby power) |
+| coil | tank inductor (model) | 2.2 nH differential with 4.50 Ω, 35 fF and 400 Ω to substrate at each end: Q = 11.0 at 4 GHz (2.5 nH before the qvco was drawn; section 5.6) | none |
 | div2 | CML divide-by-2 | master-slave latches, MIM-coupled clock pairs, 300 µA tails, 1.94 kΩ res_high_po loads; a twin on the Q tank | 0.69 mA each |
 | div16 | TSPC divide-by-16 | four ripple TSPC stages, RSTB retimed by two TSPC stages, first FB edge on the 16th CLK edge after release, tapped and aligned state outputs, a three-stage FB driver | 0.16 mA |
 | cap16 | count-gate capture | five C2MOS falling-edge flops retime GATE into div16's clock (GATE2, 4 to 6 cycles after GATE); S3..S0 captured on ckd, CLK through a replica of div16's clock-to-tap delay, so the capture lands in the state's stable time at every corner | 868 µW at tt (cap16 bench) |
