@@ -44,7 +44,8 @@ BOLTZMANN = 1.380649e-23
 
 # transient settings
 T_START = 40e-9             # bias settling and oscillator start
-STEP_FINE = 1.25e-12        # 200 points a 4 GHz cycle for the kicked runs
+STEP_FINE = 2e-12           # 125 points a 4 GHz cycle for the kicked runs: the ISF as at
+                            # 1.25 ps within 0.3% at tt (extracted qvco), 2.7 CPU minutes less
 STEP_COARSE = 5e-12         # frequency plateaus, 50 points a cycle
 KICKS = 20                  # phases around the cycle
 KICK_SPACING = 10           # cycles between kicks: amplitude settles
