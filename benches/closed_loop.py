@@ -1449,4 +1449,5 @@ if __name__ == "__main__":
     except (BenchError, SpiceError, waves.MeasureError, paramlib.ParamsError,
             bandlib.BandError, ValueError, OSError) as problem:
         print(f"closed_loop.py: {problem}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes(0.0):.2f}")        # CI counts a failed run's CPU too
         sys.exit(1)

@@ -220,4 +220,5 @@ if __name__ == "__main__":
     except (cl.BenchError, SpiceError, waves.MeasureError, paramlib.ParamsError,
             bandlib.BandError, ValueError, OSError) as problem:
         print(f"cross_temperature.py: {problem}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")     # CI counts a failed run's CPU too
         sys.exit(1)

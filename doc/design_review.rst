@@ -622,8 +622,8 @@ while the layout was changed; the sign-off figures are in the datasheet.
    * - D5
      - The floorplan is not all that the plan asks: the coupling networks sit in the MIM
        row, not beside their wells; no guard ring is drawn; each bank bit is one MIM of its
-       total area, not an array of unit MIMs; IP and IN differ by 3.9 fF (341.4 and
-       337.5 fF in all), the I and Q tank nets by 0.2 fF
+       total area, not an array of unit MIMs; IP and IN differ by 5.7 fF (348.4 and
+       342.7 fF in all), the I and Q tank nets by under 0.01 fF
      - low
      - Left as drawn: the quadrature and tuning rows are judged on this extraction; a
        guard ring and unit arrays are later work

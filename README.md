@@ -17,7 +17,7 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` in the .ci/run of 80cba7a on a clean clone (transistors on the schematic netlists of spice/, with the kit's models, junction areas and estimated wire loads, as no block is drawn yet; the model rows use parameters measured that way at the corner).
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of @CICOMMIT@ on a clean clone. The qvco is drawn (layout/qvco.py) and every run that includes it simulates its extraction (Magic's, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner. The figures of the tuning, quadrature, spur, model, loop and cross-temperature benches are therefore from the extracted qvco (datasheet, section 5.6).
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|

@@ -226,6 +226,32 @@ The figures below are from the block benches at the corner named, transistors, s
 
 Each block's shortest bench was run once at the crossings ss_cold, ff_hot (1.71 V), sf and fs at both temperature ends (sf_hot, sf_cold, fs_hot, fs_cold) and with the passives against the transistors (ss_rclow, ff_rchigh). The bias block starts (8.2 to 9.6 µs to 99%) and holds I_u × R within −1.2 to +3.3% over temperature at every one; div2 divides 4 GHz with 292 to 474 mV of differential swing; div16 divides by 16 at 0.5, 2 and 3 GHz with no wrong state and the first FB edge on the 16th clock edge; the filter ran at all eleven corners. The pump's misses are in section 5.3. The buffer and qvco benches were not run at the crossings.
 
+### 5.6 The drawn qvco
+
+The qvco is drawn by layout/qvco.py, a klayout.db script for this cell alone (`make layout` writes build/layout/qvco.gds, its extraction and the merged netlist; `make plot-layout` draws doc/plots/qvco_layout.png from the GDS). It measures 570.2 × 283.4 µm (about 0.16 mm²), with the two coils outside the cell and its ports labelled on metal 3 (IP, IN, QP, QN are the coil terminals). The figure below shows its diffusion, poly, metals 1 to 4 and MIM layer.
+
+![qvco layout](plots/qvco_layout.png)
+
+The floorplan runs in rows from the bottom: the two tails interdigitated in five rows of 64 fingers (ABBA and BAAB, common centroid; the drain bars change places from row to row) with the bias and power-down MIMs beside them; the transistor row (cross pairs, feet, well switches, bias and bank drivers in the middle); the resistor and bank-switch row; the MIM row (coupling MIMs and resistors, the bank's MIMs above their switches and resistors, the varactor MIMs above the varactors). The Q half is the I half mirrored about the vertical axis, each device drawn once and placed twice; the P and N devices of a tank stand side by side as mirror images; each back-gated PMOS has its own n-well. Every pin reaches its net's metal-3 track in the channel beside its row by one metal-2 stub; metal-4 risers join a net's tracks in different channels. The coupling MIM of each tank sits beside that tank, and the four coupling nets that cross the axis run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that the I and Q drives see the same wiring. Not drawn as the plan asks: the coupling networks sit in the MIM row rather than beside their wells, no guard ring is drawn, and each bank bit is one MIM of its total area rather than an array of unit MIMs (review table, D5).
+
+The extraction is Magic's, capacitance only, with each device's parallel fingers merged into the schematic's one device by layout/fingers.py (Magic's 636 fingers took eight times the schematic's CPU; doc/failures.md, section 5); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. Every bench that lists the qvco in signoff/posqua.toml simulates it: tuning, quadrature, spur, model, loop and cross-temperature. The other blocks (bias, pfd, cp, lpf, div2, div16, cap16, buf) are still schematics with their estimated wire loads, and so is the top level's wiring between them. Magic gives 7678 fF of wiring capacitance in 791 capacitors (build/layout/qvco.spice of this release). Each tank node carries 343 to 348 fF of wiring (IP and QP 348.4, IN and QN 342.7 fF), 154 fF of it beside its coupling MIM and 50 fF beside its varactor MIM; the tails' sources 557 and 561 fF; each coupling node 80 to 82 fF to ground, most of it the coupling MIM's bottom plate over the substrate.
+
+Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5).
+
+The table below gives how far the figures moved. The first column is the last release's sign-off run (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second this release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third this release's extracted qvco (sign-off run, tt, unless marked).
+
+| figure at tt | schematic, last release | schematic, this release | extracted, this release |
+|---|---|---|---|
+| lowest / highest frequency (GHz) | 3.595 / 4.544 | 3.940 / 5.081 | @FLOW@ / @FHIGH@ |
+| least band overlap (band) | 0.853 | 0.877 | @OVL@ |
+| lock band, Kvco at lock (MHz/V), C_VTUNE at lock (pF) | band 16 at V_CAL_M: 268, 1.70 at 0.85 V (qvco bench) | band 31, 274.4, 1.717 (spur bench) | band 7, 215.0, 1.921 (spur bench, `signoff sim`) |
+| quadrature, worst of ten samples (deg) | 2.42 | 2.53 (`signoff sim`) | @QUAD@ |
+| loop bandwidth least / greatest (MHz), phase margin (deg) | 4.00 / 4.50, 63.1 | none: no band reaches 3.9 GHz at V_CAL_M (model bench) | @BW@ |
+| relock (µs), cold start (µs) | 1.192, 57.7 | none, as above | @RELOCK@ |
+| lock on transistors, model against transistors (%) | 1, 13.5 | not run | @LOCK@ |
+| random jitter (ps, estimate) | 0.445 | not run | @RJ@ |
+| start from power-down, qvco alone (ns) | 4.79 (qvco_alone bench, `signoff sim`, with the 2.5 nH coil) | not run | @START@ |
+
 ## 6. Control logic
 
 posqua_ctrl (rtl/posqua_ctrl.sv) is clocked at 62.5 MHz (REF/2, made inside it from REF); the frequency counters run on FB. Resets assert asynchronously and release synchronously in each clock domain, so a stopped FB leaves no output unknown.
