@@ -811,7 +811,7 @@ def bench_model(env):
     bad = sorted(n for n, v in values.items() if v is None)
     paramlib.write(params_path, {n: v for n, v in values.items() if v is not None}, comments=[
         f"Posqua model parameters, corner {corner}, measured by the model bench",
-        "(benches/closed_loop.py --bench model) on transistors, schematic netlists",
+        "(benches/closed_loop.py --bench model) on transistors, the qvco extracted, other blocks schematic",
         *([f"left out as measured bad: {', '.join(bad)}"] if bad else [])])
     values = paramlib.read(params_path, [n for n in paramlib.SCALARS if n not in bad])
     paramlib.gain_curve(values)
@@ -1150,7 +1150,7 @@ def bench_loop(env):
     params_path = os.path.join(work, "params.txt")
     paramlib.write(params_path, loop_values, comments=[
         f"Posqua loop parameters of band {band}, corner {env['SIGNOFF_CORNER']}, measured by",
-        "the loop bench (benches/closed_loop.py --bench loop) on transistors, schematic netlists"])
+        "the loop bench (benches/closed_loop.py --bench loop) on transistors, the qvco extracted, other blocks schematic"])
     paramlib.gain_curve(paramlib.read(params_path, paramlib.LOOP))
     up, dn = paramlib.bit_currents(loop_values)
     icp = bandlib.pump_current(pump, up, dn)

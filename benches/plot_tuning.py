@@ -52,7 +52,7 @@ def main(argv):
         ax.set_xlabel("VTUNE (V)")
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("f (GHz), band 0 at the top")
-    fig.suptitle("Loaded qvco bands at the counted VTUNE levels, transistors (schematic), "
+    fig.suptitle("Loaded qvco bands at the counted VTUNE levels, transistors (qvco extracted), "
                  "tuning bench", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)

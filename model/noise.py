@@ -366,7 +366,7 @@ def rj_estimate(env, work, params, band=None, code=None, k_target=None,
     with open(os.path.join(work, "noise_budget.json"), "w") as handle:
         json.dump(result, handle, indent=1)
     plot(sources, loop, os.path.join(work, "phase_noise.png"),
-         f"model bench, {env['SIGNOFF_CORNER']}, transistors (schematic); qvco band "
+         f"model bench, {env['SIGNOFF_CORNER']}, transistors (qvco extracted, other blocks schematic); qvco band "
          f"{qvco_band} at V_CAL_M, loop band {loop['band']} code {loop['code']}")
     print(f"# random jitter, {LABEL}")
     for name, value in result["sources_ps"].items():
@@ -399,7 +399,7 @@ def main(argv=None):
         result = budget(sources, loop)
         if args.plot:
             plot(sources, loop, args.plot, args.title or
-                 f"{sources.get('corner', '?')}, transistors (schematic); loop band "
+                 f"{sources.get('corner', '?')}, transistors (qvco extracted, other blocks schematic); loop band "
                  f"{loop['band']} code {loop['code']}")
     except (OSError, ValueError, KeyError, paramlib.ParamsError, bandlib.BandError) as error:
         print(f"noise.py: {error}", file=sys.stderr)

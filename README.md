@@ -17,39 +17,41 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of @CICOMMIT@ on a clean clone. The qvco is drawn (layout/qvco.py) and every run that includes it simulates its extraction (Magic's, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner. The figures of the tuning, quadrature, spur, model, loop and cross-temperature benches are therefore from the extracted qvco (datasheet, section 5.6).
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of 9143aa2 on a clean clone. The qvco is drawn (layout/qvco.py) and every run that includes it simulates its extraction (Magic's, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner. The figures of the tuning, quadrature, spur, model, loop and cross-temperature benches are therefore from the extracted qvco (datasheet, section 5.6).
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| lowest frequency | at most 3.90 GHz | 3.595 | 3.519 | 3.636 | tuning bench, sign-off run | met |
-| highest frequency | at least 4.10 GHz | 4.544 | 4.545 | 4.469 | tuning bench, sign-off run | met |
-| band overlap | at least 0.25 band | 0.853 | 0.855 | 0.846 | tuning bench, sign-off run | met |
-| tuning counts settled (own row) | 0 unsettled | 0 | 0 | 0 | tuning bench, sign-off run | met |
-| pump DAC binary-weighted (own row) | 0 bits off 2^k units | 0 | 0 | 0 | pump bench, sign-off run (worst weight 0.0003, 0.046 and 0.030 units off) | met |
-| loop bandwidth, least | at least 3 MHz | 4.00 | 3.76 | 3.67 | model bench, sign-off run (the pump's measured detector gain) | met |
-| loop bandwidth, greatest | at most 5 MHz | 4.50 | 4.43 | 4.05 | model bench, sign-off run | met |
-| phase margin | at least 55 deg | 63.1 | 61.4 | 63.8 | model bench, sign-off run | met |
-| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.445 (estimate) | | | model bench, sign-off run | met |
-| reference spur | at most −42 dBc | | −57.7 | | spur bench, sign-off run | met |
-| quadrature error, worst of ten samples | at most 3 deg | 2.42 | 2.27 | 2.35 | quadrature bench, sign-off run | met |
-| relock after 100 µs of standby | at most 1.5 µs | 1.192 | 1.256 | 0.848 | model bench (RNM), sign-off run | met |
-| locked power | at most 36 mW | 33.5 | | | loop bench (transistor run of the two-run form), sign-off run | met |
-| lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run: ten transistor cycles count 32 and correct the right way, and the settling runs hold within 5 ps from 144, 80 and 192 ns (ss_hot at +4.17 ps) | met |
-| model against transistors | at most 20% | 13.5 | 12.3 | 12.8 | loop bench, sign-off run (the worse of the RNM against the ten transistor cycles and against the settling run) | met |
-| bandwidth across temperature, least (own row) | at least 3 MHz | 1.11 | | | cross-temperature bench at tt, sign-off run; every target judged at the end of the pump's range (datasheet section 4) | pending |
-| bandwidth across temperature, greatest (own row) | at most 5 MHz | 1.70 | | | as above | met |
-| phase margin across temperature (own row) | at least 55 deg | 56.0 | | | as above | met |
-| cold start (stretch) | at most 60 µs | 57.7 | 57.9 | 57.3 | model bench (RNM), sign-off run | met |
+| lowest frequency | at most 3.90 GHz | 3.593 | 3.529 | 3.626 | tuning bench, sign-off run, extracted qvco | met |
+| highest frequency | at least 4.10 GHz | 4.249 | 4.252 | 4.199 | tuning bench, sign-off run, extracted qvco | met |
+| band overlap | at least 0.25 band | 0.556 | 0.532 | 0.565 | tuning bench, sign-off run, extracted qvco | met |
+| tuning counts settled (own row) | 0 unsettled | 0 | 0 | 0 | tuning bench, sign-off run, extracted qvco | met |
+| qvco start from power-down (qvco alone) | at most 100 ns | 5.39 | 8.21 | 3.62 | qvco_alone bench, sign-off run of signoff/qvco.toml, extracted qvco | met |
+| qvco DRC, LVS, extraction | zero errors, matched | 0, matched | | | signoff run signoff/qvco.toml (KLayout deck and Magic's full rules; Magic and Netgen) | met |
+| pump DAC binary-weighted (own row) | 0 bits off 2^k units | 0 | 0 | 0 | pump bench, sign-off run | met |
+| loop bandwidth, least | at least 3 MHz | 3.64 | 3.03 | 3.16 | model bench, sign-off run, extracted qvco | met |
+| loop bandwidth, greatest | at most 5 MHz | 4.41 | 4.06 | 3.72 | model bench, sign-off run, extracted qvco | met |
+| phase margin | at least 55 deg | 62.4 | 62.0 | 63.2 | model bench, sign-off run, extracted qvco | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.362 (estimate) | | | model bench, sign-off run, extracted qvco | met |
+| reference spur | at most −42 dBc | | −57.5 | | spur bench, sign-off run, extracted qvco | met |
+| quadrature error, worst of ten samples | at most 3 deg | 2.35 | 2.28 | 2.13 | quadrature bench, sign-off run, extracted qvco | met |
+| relock after 100 µs of standby | at most 1.5 µs | 1.144 | 1.544 | 0.816 | model bench (RNM), sign-off run, extracted qvco | pending |
+| locked power | at most 36 mW | 34.2 | | | loop bench (transistor run of the two-run form), sign-off run, extracted qvco | met |
+| lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run, extracted qvco | met |
+| model against transistors | at most 20% | 11.8 | 13.9 | 8.8 | loop bench, sign-off run, extracted qvco | met |
+| bandwidth across temperature, least (own row) | at least 3 MHz | 1.32 at 125 °C; the −40 °C run stopped | | | cross-temperature bench at tt, sign-off run, extracted qvco | pending |
+| bandwidth across temperature, greatest (own row) | at most 5 MHz | 1.49 at 125 °C; the −40 °C run stopped | | | as above | pending |
+| phase margin across temperature (own row) | at least 55 deg | 60.2 at 125 °C; the −40 °C run stopped | | | as above | pending |
+| cold start (stretch) | at most 60 µs | 57.7 | 58.0 | 57.5 | model bench (RNM), sign-off run, extracted qvco | met |
 | duty cycle (reported) | none | 49.9% | 53.5% | 48.0% | loop bench, sign-off run | reported |
-| standby power (reported) | none | 3.77 mW | 3.21 | 4.60 | loop bench, sign-off run | reported |
+| standby power (reported) | none | 3.75 mW | 3.21 | 4.59 | loop bench, sign-off run | reported |
 | logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 19, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
 The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock, and a 150-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the cross-temperature bench, which runs at tt once for each temperature extreme with the trim done at the other. The own row band_overlap_tt judges the band overlap at tt with the specification's limit, and the own row pump_binary_weights checks at every corner that the pump's DAC is binary-weighted, as the specification asks (each bit alone, UP and DN, OUT at 0.40, 0.85 and 1.30 V, its current in units of bit 0's rounding to 2^k; pump bench, benches/pump_dac.py). The planted bank and pump faults are judged by these two rows, since a fault run simulates only the row it names: the bank fault costs one tuning run at tt, the pump fault three operating points at each corner.
 
-The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png).
+The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png), and the drawn qvco (doc/plots/qvco_layout.png, `make plot-layout` from the GDS).
 
-The .ci/run of 80cba7a took 150.2 core-minutes against the budget of 200, its longest bench-corner 17.1 CPU minutes (the model bench at tt) against 22, and about 27 minutes of wall time on 8 cores.
+The .ci/run of 9143aa2 took 225.9 core-minutes against the budget of 200 and its longest bench-corner 26.4 CPU minutes (the loop bench at ff_cold) against 22: with the extracted qvco the CPU budget is missed, and stands in signoff/pending (ci_budget) with its two attempts. @CI2README@
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 

@@ -91,12 +91,13 @@ The tank drifts about nine bands over the range, more than the pump's range foll
 
 ### 5.1 Oscillator
 
-The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled: a count that moves more than 0.02% between its halves is printed as unsettled_counts, which the project's own row tuning_settled holds at zero. Its deck, and the loaded-qvco decks of the model, loop and cross-temperature benches, drive the qvco's and dividers' bias inputs with ideal currents at the values that an operating point of the bias block driving the same loads gives at the corner; the bias block's 115 transistors took over a third of each time step, and the model bench's 32 counts at tt moved by 1.8 kHz at most against the bias block on transistors (doc/failures.md). The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The figures are transistors, schematic.
+The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 V in one transient after one start-up, stepping the bank in Gray order with holds sized by bit and direction, and checks that every count has settled: a count that moves more than 0.02% between its halves is printed as unsettled_counts, which the project's own row tuning_settled holds at zero. Its deck, and the loaded-qvco decks of the model, loop and cross-temperature benches, drive the qvco's and dividers' bias inputs with ideal currents at the values that an operating point of the bias block driving the same loads gives at the corner; the bias block's 115 transistors took over a third of each time step, and the model bench's 32 counts at tt moved by 1.8 kHz at most against the bias block on transistors (doc/failures.md). The qvco bench (benches/qvco_tb.sp) runs band 16 at VTUNE = 0.85 V with every load of the top level. The tuning and qvco_alone figures are of the extracted qvco; the qvco bench's rows below it are of the schematic qvco before it was drawn (with its estimated wire loads and the 2.5 nH coil), not run again.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| lowest / highest frequency (GHz) | 3.592 / 4.540 | 3.516 / 4.538 | 3.633 / 4.463 | tuning bench, `signoff sim` |
-| least band overlap (band) | 0.859 | 0.856 | 0.851 | tuning bench, `signoff sim` |
+| lowest / highest frequency (GHz) | 3.593 / 4.249 | 3.529 / 4.252 | 3.626 / 4.199 | tuning bench, sign-off run of 9143aa2, extracted |
+| least band overlap (band) | 0.556 | 0.532 | 0.565 | tuning bench, sign-off run of 9143aa2, extracted |
+| start after power-down, qvco alone with its coils, band 16 at 0.85 V (ns) | 5.39 | 8.21 | 3.62 | qvco_alone bench, sign-off run of signoff/qvco.toml (9143aa2), extracted (row qvco_start, at most 100) |
 | frequency, band 16 at 0.85 V (GHz) | 3.946 | 3.879 | 4.023 | qvco bench |
 | single-ended amplitude (V) | 0.519 | 0.390 | 0.567 | qvco bench |
 | tank common mode (V) | 0.781 | 0.847 | 0.706 | qvco bench |
@@ -112,7 +113,7 @@ The coupling m is the coupled frequency offset, m = 2Q(f_coupled − f_free)/f_f
 
 The quadrature bench (benches/quadrature.py) runs the qvco from the bias block with both coils, four buffers on 30 fF wired as in the top level, div2, its twin and the c2c buffer, at band 16 with VTUNE at V_CAL_M. Each mismatch sample is started with Q leading I; the error is the worst deviation from 90° of the four rising-edge spacings LO_I to LO_Q to LO_IB to LO_QB to LO_I, measured over the last 8 ns of an 80 ns run.
 
-The table gives the sign-off run of this release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
+On the extracted qvco the sign-off run of 9143aa2 (ten samples a corner, seeds 1 to 10) gave a worst error of 2.35° at tt (0.53 to 2.35), 2.28° at ss_hot (0.30 to 2.28) and 2.13° at ff_cold (0.28 to 2.13), each sample within 90 ± 3° after 15.9 to 67.6 ns; the nominal run without mismatch at tt gave 0.16° (section 5.6). The table below is of the schematic qvco of the last release. It gives the sign-off run of that release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -175,7 +176,7 @@ The RNM's step case runs from each run's start (the same first error, the same f
 | standby power (mW) | 3.77 | 3.21 | 4.60 |
 | CPU of the bench (min) | 15.5 | 14.9 | 16.8 |
 
-The loop locks at all three corners; at ss_hot the settling run holds +4.17 ps, inside the 5 ps of the lock rows by a thin margin, from the pump's −3.6 fC at zero error there (section 5.3). The power row is judged at tt; the 75 µA unit current adds about 2 mW to the pump at ff_cold. doc/plots/lock_transient_tt.png (written by the loop bench at tt, `signoff sim` on this release's tree) shows both runs and the RNM.
+The loop locks at all three corners; at ss_hot the settling run holds +4.17 ps, inside the 5 ps of the lock rows by a thin margin, from the pump's −3.6 fC at zero error there (section 5.3). The power row is judged at tt; the 75 µA unit current adds about 2 mW to the pump at ff_cold. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of 9143aa2, extracted qvco) shows both runs and the RNM. The table above is of the schematic qvco of the last release; on the extracted qvco the same sign-off run locked at every corner with agreement 11.8, 13.9 and 8.8% and a locked power of 34.2 mW at tt (section 7).
 
 ### 5.3 Detector, pump and spur
 
@@ -196,7 +197,7 @@ The pump delivers 0.58 to 0.81 of Icp times the phase error into the filter, fal
 
 ### 5.4 Random jitter (estimate)
 
-The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. The table below is a stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC, transistors, schematic) at the loop bench's lock point (band 12, Kvco 282 MHz/V, code 20); doc/plots/phase_noise.png shows the phase noise by source.
+The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. The table below is a stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC, transistors, schematic) at the loop bench's lock point (band 12, Kvco 282 MHz/V, code 20); doc/plots/phase_noise.png shows the phase noise by source from the model bench at tt of the .ci/run of 9143aa2, on the extracted qvco (0.362 ps: 0.127 the qvco, 0.320 the dividers, 0.090 the pump); its subtitle still reads "transistors (schematic)", a label corrected in the code since, and the table below is the older stand-alone run on the schematic qvco.
 
 | source | estimate (ps rms) | budget (ps) |
 |---|---|---|
@@ -238,19 +239,19 @@ The extraction is Magic's, capacitance only, with each device's parallel fingers
 
 Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5).
 
-The table below gives how far the figures moved. The first column is the last release's sign-off run (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second this release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third this release's extracted qvco (sign-off run, tt, unless marked).
+The table below gives how far the figures moved. The first column is the last release's sign-off run (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second this release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third this release's extracted qvco (sign-off run, tt, unless marked). "Sign-off run" here is the .ci/run of 9143aa2 (section 7).
 
 | figure at tt | schematic, last release | schematic, this release | extracted, this release |
 |---|---|---|---|
-| lowest / highest frequency (GHz) | 3.595 / 4.544 | 3.940 / 5.081 | @FLOW@ / @FHIGH@ |
-| least band overlap (band) | 0.853 | 0.877 | @OVL@ |
+| lowest / highest frequency (GHz) | 3.595 / 4.544 | 3.940 / 5.081 | 3.593 / 4.249 |
+| least band overlap (band) | 0.853 | 0.877 | 0.556 |
 | lock band, Kvco at lock (MHz/V), C_VTUNE at lock (pF) | band 16 at V_CAL_M: 268, 1.70 at 0.85 V (qvco bench) | band 31, 274.4, 1.717 (spur bench) | band 7, 215.0, 1.921 (spur bench, `signoff sim`) |
-| quadrature, worst of ten samples (deg) | 2.42 | 2.53 (`signoff sim`) | @QUAD@ |
-| loop bandwidth least / greatest (MHz), phase margin (deg) | 4.00 / 4.50, 63.1 | none: no band reaches 3.9 GHz at V_CAL_M (model bench) | @BW@ |
-| relock (µs), cold start (µs) | 1.192, 57.7 | none, as above | @RELOCK@ |
-| lock on transistors, model against transistors (%) | 1, 13.5 | not run | @LOCK@ |
-| random jitter (ps, estimate) | 0.445 | not run | @RJ@ |
-| start from power-down, qvco alone (ns) | 4.79 (qvco_alone bench, `signoff sim`, with the 2.5 nH coil) | not run | @START@ |
+| quadrature, worst of ten samples (deg) | 2.42 | 2.53 (`signoff sim`) | 2.35 (0.53 to 2.35) |
+| loop bandwidth least / greatest (MHz), phase margin (deg) | 4.00 / 4.50, 63.1 | none: no band reaches 3.9 GHz at V_CAL_M (model bench) | 3.64 / 4.41, 62.4 |
+| relock (µs), cold start (µs) | 1.192, 57.7 | none, as above | 1.144, 57.7 |
+| lock on transistors, model against transistors (%) | 1, 13.5 | not run | 1, 11.8 |
+| random jitter (ps, estimate) | 0.445 | not run | 0.362 |
+| start from power-down, qvco alone (ns) | 4.79 (qvco_alone bench, `signoff sim`, with the 2.5 nH coil) | not run | 5.39 (qvco_alone bench, sign-off run of signoff/qvco.toml) |
 
 ## 6. Control logic
 
@@ -315,15 +316,19 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 80cba7a on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest (352 passed) and `signoff run signoff/posqua.toml`: SIGNOFF OPEN with exit 0, 22 of 26 spec items met and the four missed ones all on the pending list (bandwidth across temperature, least, 1.11 MHz; setup and hold slack and routing, not built), the three faults caught, and .ci/run green in about 27 minutes of wall time on 8 cores. The commits after it change only this datasheet, README.md, doc/failures.md, doc/design_review.rst, signoff/pending and doc/plots/lock_transient_tt.png (copied from that run's loop bench at tt); no .ci/run after them.
+The .ci/run of commit 9143aa2 on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF FAIL: relock missed at ss_hot (1.544 µs against 1.5), the cross-temperature bench stopped at −40 °C, and the bank fault's patch no longer applied to the changed schematic. 89d5ea9 re-planted that fault in the bank switches' gates (rebuilt with `make layout`, since the benches simulate the extraction), made a bench that stops on an error still print its CPU, and put the rows not met in signoff/pending; @CI2@
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth across temperature, least (the project's own row) | 1.11 MHz (every target judged at the range's end) | at least 3 MHz | cross-temperature bench, sign-off run (section 4) |
+| relock after 100 µs of standby | 1.544 µs at ss_hot (1.144 at tt, 0.816 at ff_cold) | at most 1.5 µs | model bench (RNM on the parameters measured with the extracted qvco), sign-off run of 9143aa2 |
+| bandwidth across temperature, least (the project's own row) | 1.32 MHz at 125 °C trimmed at −40 °C; the −40 °C run stopped (band 0 reaches 4.0769 GHz against the highest target 4.0778) | at least 3 MHz | cross-temperature bench, sign-off run of 9143aa2 |
+| bandwidth across temperature, greatest, and phase margin across temperature (own rows) | 1.49 MHz and 60.2° at 125 °C; the −40 °C run stopped | at most 5 MHz; at least 55° | as above |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU held its budget in that run: 150.2 core-minutes against 200, and the longest bench-corner 17.1 CPU minutes against 22 (the model bench at tt, 5.8 of them the jitter estimate); the loop bench took 15.5, 14.9 and 16.8 at tt, ss_hot and ff_cold, the cross-temperature bench 10.9 and 11.3, and the pump fault 0.4 in all. The run before this release's CPU changes (02d9cb4) took 247.7 and 26.0 (doc/failures.md, CI past its CPU budget). A trial without the loop bench's pre-run left model_agreement at 21.1% at ss_hot and was dropped; the top level's start drift behind it is open (review table, C11). The pump's net charge at zero phase error misses the review's 2 fC aim with OUT held at every corner (+3.6 to +13.6 fC) and on the filter at ss_hot (−3.6 fC, which leaves the settling run at +4.17 ps, inside the lock rows' 5 ps by a thin margin); the 1.5° quadrature target and the 0.25 ps buffer target are missed as design targets while the row is met.
+CI's CPU missed its budget in that run: 225.9 core-minutes against 200, and four bench-corners over 22 CPU minutes (the loop bench at ff_cold 26.4, tt 24.7 and ss_hot 22.1, the model bench at tt 23.1); the qvco's own configuration took 3.6. Every deck with the extracted qvco costs about a fifth more a time step than with the schematic, and the model bench judges 11 to 15 bands on its fine grid (12 at tt) now that the bands are narrower (least overlap 0.53 to 0.57 band, was 0.85). Two attempts are recorded (doc/failures.md, section 5): the extraction's fingers merged, and the ISF's kicked runs at 2 ps steps. The row stands in signoff/pending as ci_budget.
 
-The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. The QVCO is not drawn yet, so the tuning, quadrature and spur rows are judged on the schematic; the layout, its extraction and the flow of posqua_ctrl through OpenROAD are the next steps.
+The loop still locks on transistors at every corner with the extracted qvco (ten cycles counting 32 and the settling runs holding within 5 ps; agreement with the RNM 11.8, 13.9 and 8.8% at tt, ss_hot and ff_cold), the locked power at tt is 34.2 mW, the bandwidth 3.03 to 4.41 MHz with a least margin of 62.0°, the reference spur −57.5 dBc at ss_hot and the random jitter estimate 0.362 ps at tt (0.320 ps of it the dividers, a figure that depends on which edge the estimate samples; doc/failures.md, section 5).
+
+The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. Of the blocks only the qvco is drawn; the flow of posqua_ctrl through OpenROAD is the next step.
