@@ -599,7 +599,8 @@ while the layout was changed; the sign-off figures are in the datasheet.
      - Bank drawn as columns under their MIMs, tracks spaced, the fixed 34 fF MIMs removed,
        coil 2.2 nH at Q 11.0 (doc/failures.md, section 5)
      - tuning bench at every corner (tune_high, tune_low, band_overlap)
-     - closed if the sign-off run meets tune_high (datasheet, section 5.1)
+     - closed: 4.249, 4.252 and 4.199 GHz at tt, ss_hot and ff_cold (sign-off run of
+       9143aa2)
    * - D3
      - Quadrature 9.6 to 9.9 degrees off at tt on the first drawn layout; after the tanks
        were made mirror images, 1.1 to 2.3 degrees nominal, set by 0.6 to 2 fF of
@@ -609,7 +610,7 @@ while the layout was changed; the sign-off figures are in the datasheet.
        one span between VSS shields in the order kip, kqp, kqn, kin; P and N devices as
        mirrored pairs; the tails' drain bars alternating (nominal 0.16 degrees at tt)
      - quadrature bench, ten mismatch samples at each corner
-     - closed if the sign-off run meets quadrature
+     - closed: worst of ten 2.35, 2.28 and 2.13 degrees (sign-off run of 9143aa2)
    * - D4
      - The schematic's diode_ps2dn well diodes and generic 0.35 um res_high_po had no
        counterpart in Magic's extraction; the 0.5 um reset resistors broke Magic's
@@ -629,3 +630,22 @@ while the layout was changed; the sign-off figures are in the datasheet.
        guard ring and unit arrays are later work
      - read from the layout and its extraction
      - open
+   * - D6
+     - With the extracted qvco, Kvco at the lock point fell (242.6 MHz/V at ss_hot) and the
+       least bandwidth at ss_hot to 3.03 MHz (3.76 on the schematic); relock at ss_hot took
+       1.544 us against 1.5, and the cross-temperature bench's run at -40 C stopped with
+       band 0 short of the highest target (4.0769 against 4.0778 GHz)
+     - high
+     - None yet: K_TARGET within the greatest bandwidth (4.41 MHz at tt), the varactor's share
+       of the tank, a top band with margin at -40 C
+     - model bench at ss_hot; cross-temperature bench
+     - open (signoff/pending: relock and the three cross-temperature rows)
+   * - D7
+     - CI's CPU with the extraction: 225.9 core-minutes against 200 in the .ci/run of 9143aa2,
+       four bench-corners over 22 (loop at ff_cold 26.4, tt 24.7, ss_hot 22.1; model at tt
+       23.1); 209.8 and one (loop at ff_cold, 23.0) in the run of 89d5ea9
+     - medium
+     - Two attempts recorded (fingers merged; the ISF's kicked runs at 2 ps); the loop bench's
+       transistor run and the fine grid of the bands judged are next
+     - .ci/run
+     - open (signoff/pending, ci_budget)

@@ -51,7 +51,7 @@ The loop bench runs the two-run form of the specification (ten REF cycles of the
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files), the lock transient at tt of the loop bench (both runs of the two-run form, with the RNM's step case from each start; doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png), and the drawn qvco (doc/plots/qvco_layout.png, `make plot-layout` from the GDS).
 
-The .ci/run of 9143aa2 took 225.9 core-minutes against the budget of 200 and its longest bench-corner 26.4 CPU minutes (the loop bench at ff_cold) against 22: with the extracted qvco the CPU budget is missed, and stands in signoff/pending (ci_budget) with its two attempts. @CI2README@
+The .ci/run of 9143aa2 took 225.9 core-minutes against the budget of 200 and its longest bench-corner 26.4 CPU minutes (the loop bench at ff_cold) against 22: with the extracted qvco the CPU budget is missed, and stands in signoff/pending (ci_budget) with its two attempts. The .ci/run of 89d5ea9, which added the pending rows and re-planted the bank fault, ended green with the same figures: pytest 391 passed, SIGNOFF OPEN on signoff/posqua.toml (exit 0, the three faults caught), SIGNOFF PASS on signoff/qvco.toml, 209.8 core-minutes and a longest bench-corner of 23.0 (the loop bench at ff_cold), about 41 minutes of wall time on 8 cores.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 

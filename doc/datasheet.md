@@ -316,7 +316,7 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 9143aa2 on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF FAIL: relock missed at ss_hot (1.544 µs against 1.5), the cross-temperature bench stopped at −40 °C, and the bank fault's patch no longer applied to the changed schematic. 89d5ea9 re-planted that fault in the bank switches' gates (rebuilt with `make layout`, since the benches simulate the extraction), made a bench that stops on an error still print its CPU, and put the rows not met in signoff/pending; @CI2@
+The .ci/run of commit 9143aa2 on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF FAIL: relock missed at ss_hot (1.544 µs against 1.5), the cross-temperature bench stopped at −40 °C, and the bank fault's patch no longer applied to the changed schematic. 89d5ea9 re-planted that fault in the bank switches' gates (rebuilt with `make layout`, since the benches simulate the extraction), made a bench that stops on an error still print its CPU, and put the rows not met in signoff/pending; its .ci/run on a clean clone (the same conditions) ran pytest (391 passed) and ended SIGNOFF OPEN on signoff/posqua.toml with exit 0 (19 of 26 spec items met, the seven missed all on the pending list, the three faults caught, every figure as in 9143aa2) and SIGNOFF PASS on signoff/qvco.toml, in 209.8 core-minutes with the longest bench-corner 23.0 CPU minutes (the loop bench at ff_cold). The commits after it change only the documents, the plots and the labels that two benches print.
 
 The rows not met are listed below with their best figures.
 
@@ -327,7 +327,7 @@ The rows not met are listed below with their best figures.
 | bandwidth across temperature, greatest, and phase margin across temperature (own rows) | 1.49 MHz and 60.2° at 125 °C; the −40 °C run stopped | at most 5 MHz; at least 55° | as above |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget in that run: 225.9 core-minutes against 200, and four bench-corners over 22 CPU minutes (the loop bench at ff_cold 26.4, tt 24.7 and ss_hot 22.1, the model bench at tt 23.1); the qvco's own configuration took 3.6. Every deck with the extracted qvco costs about a fifth more a time step than with the schematic, and the model bench judges 11 to 15 bands on its fine grid (12 at tt) now that the bands are narrower (least overlap 0.53 to 0.57 band, was 0.85). Two attempts are recorded (doc/failures.md, section 5): the extraction's fingers merged, and the ISF's kicked runs at 2 ps steps. The row stands in signoff/pending as ci_budget.
+CI's CPU missed its budget: the run of 9143aa2 took 225.9 core-minutes against 200, with four bench-corners over 22 CPU minutes (the loop bench at ff_cold 26.4, tt 24.7 and ss_hot 22.1, the model bench at tt 23.1), and the run of 89d5ea9, the same simulations, 209.8 with one (the loop bench at ff_cold, 23.0; loop tt 21.9, model tt 21.4), the difference being the load that other runs put on the machine; the qvco's own configuration took 3.6. Every deck with the extracted qvco costs about a fifth more a time step than with the schematic, and the model bench judges 11 to 15 bands on its fine grid (12 at tt) now that the bands are narrower (least overlap 0.53 to 0.57 band, was 0.85). Two attempts are recorded (doc/failures.md, section 5): the extraction's fingers merged, and the ISF's kicked runs at 2 ps steps. The row stands in signoff/pending as ci_budget.
 
 The loop still locks on transistors at every corner with the extracted qvco (ten cycles counting 32 and the settling runs holding within 5 ps; agreement with the RNM 11.8, 13.9 and 8.8% at tt, ss_hot and ff_cold), the locked power at tt is 34.2 mW, the bandwidth 3.03 to 4.41 MHz with a least margin of 62.0°, the reference spur −57.5 dBc at ss_hot and the random jitter estimate 0.362 ps at tt (0.320 ps of it the dividers, a figure that depends on which edge the estimate samples; doc/failures.md, section 5).
 

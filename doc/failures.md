@@ -198,8 +198,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 **The well diodes could not be drawn.** Symptom: the schematic's four diode_ps2dn well diodes have no device in Magic's extraction of an n-well. Fix: they left the schematic; the extraction gives each well's area and perimeter capacitance to the substrate (about 35 fF a well).
 
-**The top band fell 0.6 GHz in the extraction.** Symptom: the tuning bench on the first extraction (tt) gave 3.33 to 3.81 GHz against 3.59 to 4.54 on the schematic, and tune_high (4.1 GHz) was lost. Cause: each tank node carried about 0.37 pF more in the top band: direct wiring (about 40 fF to ground, 30 fF to the other node of the tank, 23 fF to the pair's source), the varactor gate's own wiring (vgip about 110 fF in all, 65 fF of it beside its MIM), and the bank's switch nodes, whose tracks ran 120 um from the resistors past the switches to the MIMs with a's and b's side by side (i4a to i4b 22.6 fF across each open switch). Fix, first attempt: the bank drawn as columns, each bit's MIMs above its switch and its two resistors stood upright, tracks spaced; the 34 fF fixed MIMs removed (3.94 GHz at tt). Second attempt: the coupling MIMs beside their own tank (below). Third: the coil from 2.5 to 2.2 nH at the same Q of 11.0 (R1 4.50 ohm), which the tuning bench put at 4.20 GHz at tt; the PMOS pairs 10 and 20% narrower were also tried on the extraction (4.00 and 4.06 GHz at tt) and dropped.
+**The top band fell 0.6 GHz in the extraction.** Symptom: the tuning bench on the first extraction (tt) gave 3.33 to 3.81 GHz against 3.59 to 4.54 on the schematic, and tune_high (4.1 GHz) was lost. Cause: each tank node carried about 0.37 pF more in the top band: direct wiring (about 40 fF to ground, 30 fF to the other node of the tank, 23 fF to the pair's source), the varactor gate's own wiring (vgip about 110 fF in all, 65 fF of it beside its MIM), and the bank's switch nodes, whose tracks ran 120 um from the resistors past the switches to the MIMs with a's and b's side by side (i4a to i4b 22.6 fF across each open switch). Fix, first attempt: the bank drawn as columns, each bit's MIMs above its switch and its two resistors stood upright, tracks spaced; the 34 fF fixed MIMs removed (3.94 GHz at tt). Second attempt: the coupling MIMs beside their own tank (below). Third: the coil from 2.5 to 2.2 nH at the same Q of 11.0 (R1 4.50 ohm); on the final layout the sign-off run of 9143aa2 gave 4.249, 4.252 and 4.199 GHz at tt, ss_hot and ff_cold. The PMOS pairs 10 and 20% narrower were also tried on an earlier extraction (4.00 and 4.06 GHz at tt, against 3.94 as drawn) and dropped.
 
 **Quadrature 10 degrees off on the first drawn layout.** Symptom: the quadrature bench on the extraction at tt left every sample 9.6 to 9.9 degrees from quadrature before its window (the schematic's ten were within 0.4 to 2.5). Cause: the coupling MIMs sat in the half of the well they drive, so each tank net crossed the axis to its coupling MIM on a track of its own, and the I and Q tanks saw different neighbours; the tank's sensitivity is about 16 degrees for 1% of one tank's capacitance. Fix, first attempt: each coupling MIM sits beside its own tank and its bottom plate's net (kip, kqp, kin, kqn) crosses instead, so every tank net lives in one half and its twin is its mirror image on the same track; the tails' drain bars change places from row to row (topi against topq 545.1 and 573.8 fF before, 556.8 and 561.5 after): eight or nine of ten samples within 0.3 to 2.6 degrees, one or two at 3.2 to 3.5. Second attempt: a tank's P and N devices as mirrored pairs side by side instead of the N-side MIMs stacked above the P side's (IN 367.7 against IP 342.9 fF before); the nominal run (no mismatch, quadrature bench on the tt header) still gave 1.1 to 2.3 degrees, one-signed between the I and Q spacings. Removing the coupling nets' wiring capacitances from the extraction brought that run to 0.09 degrees, and setting them equal to 0.08: the four coupling nodes each carry about 80 fF (most of it the MIM's bottom plate over the substrate), and a difference of 0.6 fF in the coupling between a drive's two nets, or 2 fF between the I and Q drives' capacitance to ground, moved the quadrature by 1 to 1.4 degrees. Third attempt: the four crossing tracks run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that each drive's two stubs add to the same length, and the coupling MIMs and resistors are mirrored pairs (kip 82.0, kqp 81.0, kqn 80.8, kin 79.9 fF to ground; 2.57 and 2.61 fF within each drive): the nominal run at tt gave 0.16 degrees.
 
-**The model bench at tt ran past 22 CPU minutes on the extraction.** Symptom: the model bench at tt on the extracted qvco took 23.05 CPU minutes (`signoff sim` at tt), against 17.1 on the schematic in the last CI run; the jitter estimate took 7.9 of them, the fine grid of twelve bands judged 4.4. Cause: every loaded-qvco deck costs about a fifth more a step with the extraction's 790 wiring capacitors, and the two kicked runs of the ISF held a 1.25 ps step for 98 ns each. Fix: the kicked runs at 2 ps steps (125 points a cycle); on the same sets the qvco's ISF came out within 0.3% and its jitter 0.1269 against 0.1270 ps, and the two runs took 98 s each against 289 and 295. The divider's share moved from 0.94 to 0.32 ps between the two runs: it reads the slopes of one edge of div2 and the c2c converter at the end of the run, and that edge moved by 0.25 ns with the step, so the divider figure of the jitter estimate depends on which edge it samples (left as it is; the estimate says so).
+**The model bench at tt ran past 22 CPU minutes on the extraction.** Symptom: the model bench at tt on the extracted qvco took 23.05 CPU minutes (`signoff sim` at tt), against 17.1 on the schematic in the last CI run; the jitter estimate took 7.9 of them, the fine grid of twelve bands judged 4.4. Cause: every loaded-qvco deck costs about a fifth more a step with the extraction's 790 wiring capacitors, and the two kicked runs of the ISF held a 1.25 ps step for 98 ns each. Fix: the kicked runs at 2 ps steps (125 points a cycle); on the same sets the qvco's ISF came out within 0.3% and its jitter 0.1269 against 0.1270 ps, and the two runs took 98 s each against 289 and 295. The divider's share moved from 0.94 to 0.32 ps between the two runs: it reads the slopes of one edge of div2 and the c2c converter at the end of the run, and that edge moved by 0.25 ns with the step, so the divider figure of the jitter estimate depends on which edge it samples (left as it is; the estimate says so). Result: the model bench at tt took 23.1 CPU minutes in the .ci/run of 9143aa2 and 21.4 in that of 89d5ea9; the loop bench went past 22 at ff_cold in both (26.4 and 23.0), and the CI budget stays open (signoff/pending, ci_budget).
