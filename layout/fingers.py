@@ -5,7 +5,7 @@
 """The qvco's extracted netlist as the benches simulate it.
 
 Magic extracts every gate finger as a transistor of its own: the drawn qvco
-gives 636 fingers for the schematic's 57 transistors, and ngspice spends
+gives 636 fingers for the schematic's 53 transistors, and ngspice spends
 about eight times as long on it (the qvco alone at tt, 40 ns: 40.1 s against
 5.2 s merged, KLU, one thread). Fingers of one model, one length and one
 finger width that share gate, bulk and the pair of source and drain are one

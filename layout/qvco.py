@@ -9,12 +9,15 @@ devices are drawn here from the kit's layer rules (periphery rules of the
 SKY130 design rules: licon, li, mcon, via, capm, rpm); the placements, the
 channel tracks of each net and the stubs to them are written out below.
 
-Floorplan, bottom to top: the tail array (XTI and XTQ interdigitated, common
-centroid), the bias and power-down row, then the I half on the left and its
-mirror image, the Q half, on the right: per half a device row (cross pair,
-feet, switches, varactors), a resistor block, the bank row and the MIM row.
-Every pin reaches its net's track in the channel beside its row by one
-straight met2 stub; tracks are met3, risers between channels met4.
+Floorplan, bottom to top (ROWS below): the tails (XTI and XTQ interdigitated,
+common centroid) with the bias and power-down MIMs; the transistor row (cross
+pairs, feet, well switches; bias and bank drivers in the middle); the
+resistor and bank-switch row (varactors, bank switches, their resistors); the
+MIM row (coupling MIMs and resistors, the bank's MIMs above their switches,
+the varactor MIMs above the varactors). The I half is on the left, its
+mirror image, the Q half, on the right. Every pin reaches its net's track in
+the channel beside its row by one straight met2 stub; tracks are met3,
+risers between channels met4.
 """
 
 import sys
@@ -104,25 +107,6 @@ def cut_array(c, layer, size, space, x1, y1, x2, y2):
             x = x0 + i * (size + space)
             y = y0 + j * (size + space)
             c.box(layer, x, y, x + size, y + size)
-
-
-def via12(c, x1, y1, x2, y2):
-    """via1 cuts with met1 and met2 over them; the box is the cut area."""
-    cut_array(c, "via1", VIA1, 0.17, x1, y1, x2, y2)
-    c.box("m1", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-    c.box("m2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-
-
-def via23(c, x1, y1, x2, y2):
-    cut_array(c, "via2", VIA2, 0.20, x1, y1, x2, y2)
-    c.box("m2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-    c.box("m3", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
-
-
-def via34(c, x1, y1, x2, y2):
-    cut_array(c, "via3", VIA3, 0.20, x1, y1, x2, y2)
-    c.box("m3", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
-    c.box("m4", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
 
 
 def cuts_line(c, layer, size, space, x1, x2, y):
@@ -231,7 +215,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
               "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", 0.32)]}
     c.s_bar = (y_s1, y_s2)
     c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
-    c.X, c.wf, c.y_top, c.y_bot = X, wf, y_g + 0.33, (y_t1 if tap else y_s1)
+    c.y_top = y_g + 0.33
     return c
 
 
@@ -287,7 +271,6 @@ def mim(layout, name, w, l):
     cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
     c.box("m2", x1, -2.9, x2, -2.2)
     c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, -2.9, "down", x2 - x1)]}
-    c.w, c.l = w, l
     return c
 
 
@@ -298,7 +281,7 @@ def mim(layout, name, w, l):
 def res(layout, name, w, l):
     c = Cell(layout, name)
     c.head_m1 = res_body(c, w, l)
-    c.l, c.w = snap(l), snap(w)
+    c.l = snap(l)
     return c
 
 
@@ -353,11 +336,11 @@ def res_v(layout, name, w, l):
     return c
 
 
-def res_pin(c, end, side, x=None):
+def res_pin(c, end, side):
     """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down."""
     my1, my2 = c.head_m1
     hx = -1.0 if end == "A" else c.l + 1.0
-    px = hx if x is None else x
+    px = hx
     if my2 - my1 < 0.5:
         y1, y2 = my1, my2
     else:
@@ -478,7 +461,6 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
         cut_array(c, "via2", VIA2, 0.2, x1 + 0.2, ytop - 0.9, x2 - 0.2, ytop - 0.1)
         c.box("m2", x1, ytop - 1.0, x2, ytop)
         c.pins.setdefault(spine.replace("_r", ""), []).append(((x1 + x2) / 2, ytop, "up", x2 - x1))
-    c.X = X
     return c
 
 
