@@ -31,8 +31,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import closed_loop as cl  # noqa: E402
-from closed_loop import bandlib, looplib, paramlib  # noqa: E402
+import block_figures as cl  # noqa: E402
+from block_figures import bandlib, looplib, paramlib  # noqa: E402
 from spice import SpiceError, cpu_minutes  # noqa: E402
 import waves  # noqa: E402
 

@@ -8,7 +8,7 @@ The qvco with its two coils and nothing else on the tank nodes, band 16 and
 VTUNE 0.85 V through the logic's 1k and the filter's R3 and C3, its tail
 current from an ideal 100 uA reference through a 1:1 kit PMOS mirror into
 IBIAS. PD falls from the DC point with the edge and the small kicks of the
-model bench's start run (closed_loop.start_figure), which stand in for the
+model bench's start run (block_figures.start_figure), which stand in for the
 noise that starts the tank. start_ns runs from the middle of PD's edge to
 the end of the first cycle of IP-IN (rising zero crossing to the next) whose
 peak |IP-IN| reaches 90% of the settled amplitude: the mean cycle peak over
@@ -29,8 +29,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from closed_loop import (MAX_STEP, PD_RELEASE, START_NOISE,  # noqa: E402
-                         first_cycle_reaching)
+from block_figures import (MAX_STEP, PD_RELEASE, START_NOISE,  # noqa: E402
+                           first_cycle_reaching)
 from spice import SpiceError, cpu_minutes, run  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import closed_loop  # noqa: E402
+import block_figures  # noqa: E402
 import cross_temperature as xtemp  # noqa: E402
 
 
@@ -33,7 +33,7 @@ def test_predicted_codes_either_order():
 
 
 def test_predicted_codes_refuses_a_bank_that_does_not_fall():
-    with pytest.raises(closed_loop.BenchError):
+    with pytest.raises(block_figures.BenchError):
         xtemp.predicted_codes({8: bank(24), 24: bank(8)})
 
 
@@ -58,5 +58,5 @@ def test_grown_widens_only_the_end_a_pick_sits_on():
 def test_other_extreme():
     assert xtemp.other_extreme(-40.0) == 125.0
     assert xtemp.other_extreme(125.0) == -40.0
-    with pytest.raises(closed_loop.BenchError):
+    with pytest.raises(block_figures.BenchError):
         xtemp.other_extreme(27.0)

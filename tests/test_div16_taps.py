@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import closed_loop  # noqa: E402
+import block_figures  # noqa: E402
 
 
 def figures(first=397.0, settled=503.0, wrong=0.0):
@@ -16,49 +16,49 @@ def figures(first=397.0, settled=503.0, wrong=0.0):
 
 
 def test_tap_window_known_answer():
-    taps = closed_loop.tap_window(figures())
+    taps = block_figures.tap_window(figures())
     assert taps["t_tap_delay"] == pytest.approx(397e-12)
     assert taps["t_taps"] == pytest.approx(106e-12)
 
 
 def test_tap_window_follows_each_figure():
     # a later first change moves the delay, not the window; a later settle the window
-    assert closed_loop.tap_window(figures(545.0, 685.0))["t_tap_delay"] == pytest.approx(545e-12)
-    assert closed_loop.tap_window(figures(545.0, 685.0))["t_taps"] == pytest.approx(140e-12)
-    assert closed_loop.tap_window(figures(293.0, 586.0))["t_taps"] == pytest.approx(293e-12)
+    assert block_figures.tap_window(figures(545.0, 685.0))["t_tap_delay"] == pytest.approx(545e-12)
+    assert block_figures.tap_window(figures(545.0, 685.0))["t_taps"] == pytest.approx(140e-12)
+    assert block_figures.tap_window(figures(293.0, 586.0))["t_taps"] == pytest.approx(293e-12)
 
 
 def test_tap_window_delay_may_pass_a_period():
     # at ss_hot the taps move after the next CLK edge; only the window must fit in a cycle
-    taps = closed_loop.tap_window(figures(845.0, 985.0))
+    taps = block_figures.tap_window(figures(845.0, 985.0))
     assert taps["t_tap_delay"] == pytest.approx(845e-12)
 
 
 @pytest.mark.parametrize("bad", [figures(503.0, 397.0), figures(0.0, 106.0),
                                  figures(100.0, 700.0), figures(float("nan"), 503.0)])
 def test_tap_window_refuses_no_window(bad):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.tap_window(bad)
+    with pytest.raises(block_figures.BenchError):
+        block_figures.tap_window(bad)
 
 
 def test_tap_window_refuses_wrong_states():
-    with pytest.raises(closed_loop.BadValue):
-        closed_loop.tap_window(figures(wrong=2.0))
+    with pytest.raises(block_figures.BadValue):
+        block_figures.tap_window(figures(wrong=2.0))
 
 
-@pytest.mark.parametrize("name", closed_loop.TAP_FIGURES)
+@pytest.mark.parametrize("name", block_figures.TAP_FIGURES)
 def test_tap_window_refuses_missing_figure(name):
     given = figures()
     del given[name]
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.tap_window(given)
+    with pytest.raises(block_figures.BenchError):
+        block_figures.tap_window(given)
 
 
 def test_fb_edge_known_answer():
-    assert closed_loop.fb_edge({"fb_rise_ps_2000": 50.4}) == pytest.approx(50.4e-12)
+    assert block_figures.fb_edge({"fb_rise_ps_2000": 50.4}) == pytest.approx(50.4e-12)
 
 
 @pytest.mark.parametrize("given", [{}, {"fb_rise_ps_2000": -1.0}, {"fb_rise_ps_2000": 900.0}])
 def test_fb_edge_refuses_a_missing_or_impossible_rise(given):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.fb_edge(given)
+    with pytest.raises(block_figures.BenchError):
+        block_figures.fb_edge(given)

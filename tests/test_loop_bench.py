@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import closed_loop  # noqa: E402
+import block_figures  # noqa: E402
+import loop_bench  # noqa: E402
+import model_bench  # noqa: E402
 
 
 def bank(code, f0=4.5e9, unit=0.04, bend=0.0002):
@@ -18,44 +20,44 @@ def bank(code, f0=4.5e9, unit=0.04, bend=0.0002):
 def test_predicted_band_known_answer():
     freqs = {c: bank(c) for c in (0, 16, 31)}
     # band 6 is 4.029 GHz and band 7 3.962 GHz
-    assert closed_loop.predicted_band(freqs) == 6
+    assert loop_bench.predicted_band(freqs) == 6
 
 
 def test_predicted_band_follows_target():
     freqs = {c: bank(c) for c in (0, 16, 31)}
-    assert closed_loop.predicted_band(freqs, target=bank(20)) == 20
-    assert closed_loop.predicted_band(freqs, target=bank(3)) == 3
+    assert loop_bench.predicted_band(freqs, target=bank(20)) == 20
+    assert loop_bench.predicted_band(freqs, target=bank(3)) == 3
 
 
 def test_predicted_band_order_of_codes_does_not_matter():
     freqs = {31: bank(31), 0: bank(0), 16: bank(16)}
-    assert closed_loop.predicted_band(freqs) == 6
+    assert loop_bench.predicted_band(freqs) == 6
 
 
 @pytest.mark.parametrize("freqs", [{0: 4.5e9, 31: 3.6e9},
                                    {0: 4.5e9, 16: float("nan"), 31: 3.6e9},
                                    {0: 4.5e9, 16: -1.0, 31: 3.6e9}])
 def test_predicted_band_refuses_bad_input(freqs):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.predicted_band(freqs)
+    with pytest.raises(block_figures.BenchError):
+        loop_bench.predicted_band(freqs)
 
 
 # the two-run form's judgement of the transistor run
 def test_correction_right_when_ref_leads_and_vtune_rises():
-    assert closed_loop.correction_right([50e-12, 30e-12, 10e-12], 0.004, 288e6) == 1
+    assert loop_bench.correction_right([50e-12, 30e-12, 10e-12], 0.004, 288e6) == 1
 
 
 def test_correction_wrong_sign_of_vtune_move():
-    assert closed_loop.correction_right([50e-12, 30e-12, 10e-12], -0.004, 288e6) == 0
+    assert loop_bench.correction_right([50e-12, 30e-12, 10e-12], -0.004, 288e6) == 0
 
 
 def test_correction_follows_sign_of_kvco_and_error():
-    assert closed_loop.correction_right([-50e-12, -20e-12], -0.004, 288e6) == 1
-    assert closed_loop.correction_right([50e-12, 20e-12], -0.004, -288e6) == 1
+    assert loop_bench.correction_right([-50e-12, -20e-12], -0.004, 288e6) == 1
+    assert loop_bench.correction_right([50e-12, 20e-12], -0.004, -288e6) == 1
 
 
 def test_correction_must_close_the_error():
-    assert closed_loop.correction_right([50e-12, 60e-12], 0.004, 288e6) == 0
+    assert loop_bench.correction_right([50e-12, 60e-12], 0.004, 288e6) == 0
 
 
 @pytest.mark.parametrize("error,move,kvco", [([50e-12], 0.004, 288e6),
@@ -63,14 +65,14 @@ def test_correction_must_close_the_error():
                                              ([50e-12, float("nan")], 0.004, 288e6),
                                              ([50e-12, 1e-12], 0.004, 0.0)])
 def test_correction_refuses_bad_input(error, move, kvco):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.correction_right(error, move, kvco)
+    with pytest.raises(block_figures.BenchError):
+        loop_bench.correction_right(error, move, kvco)
 
 
 def test_curve_table_is_fb_frequency_less_ref():
     import bands
     curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
-    pairs = closed_loop.curve_table(curve, points=5)
+    pairs = loop_bench.curve_table(curve, points=5)
     assert pairs[0] == pytest.approx((0.5, 3.8e9 / 32 - 125e6))
     assert pairs[2][1] == pytest.approx(0.0, abs=1.0)
     assert pairs[-1] == pytest.approx((1.3, 4.2e9 / 32 - 125e6))
@@ -81,7 +83,7 @@ def test_settling_deck_wires_the_measured_values():
     curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt",
            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    text = closed_loop.settling_deck(env, curve=curve, pump=19, vtune=0.9, cv=1.7e-12,
+    text = loop_bench.settling_deck(env, curve=curve, pump=19, vtune=0.9, cv=1.7e-12,
                                      r_feed=380.0, cycles=75, fb_rise=65e-12,
                                      point={"i_icp": 6e-5, "vcala": 0.71, "vcalm": 0.86,
                                             "vcalb": 1.01})
@@ -98,12 +100,12 @@ def test_settling_deck_wires_the_measured_values():
 
 
 def test_largest_magnitude_keeps_the_sign_in_both_orders():
-    assert closed_loop.largest_magnitude([12.5, -310.0, 40.0]) == -310.0
-    assert closed_loop.largest_magnitude([40.0, -310.0, 12.5]) == -310.0
-    assert closed_loop.largest_magnitude([-2.0, 300.0]) == 300.0
+    assert model_bench.largest_magnitude([12.5, -310.0, 40.0]) == -310.0
+    assert model_bench.largest_magnitude([40.0, -310.0, 12.5]) == -310.0
+    assert model_bench.largest_magnitude([-2.0, 300.0]) == 300.0
 
 
 @pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
 def test_largest_magnitude_refuses_bad_input(values):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.largest_magnitude(values)
+    with pytest.raises(block_figures.BenchError):
+        model_bench.largest_magnitude(values)

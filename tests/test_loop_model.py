@@ -12,7 +12,9 @@ HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import bands  # noqa: E402
-import closed_loop  # noqa: E402
+import block_figures  # noqa: E402
+import loop_bench  # noqa: E402
+import model_bench  # noqa: E402
 import loop  # noqa: E402
 import params  # noqa: E402
 
@@ -240,7 +242,7 @@ def test_cross_temperature_judges_a_lock_point_past_the_range_at_its_end():
 
 
 # -----------------------------------------------------------------------------
-# closed_loop.py measures
+# block_figures.py and loop_bench.py measures
 # -----------------------------------------------------------------------------
 def test_filter_from_admittances_of_a_known_network():
     values = {"r1": 2.4e3, "c1": 109e-12, "c2": 0.51e-12, "r3": 0.5e3, "c3": 0.51e-12}
@@ -252,21 +254,21 @@ def test_filter_from_admittances_of_a_known_network():
     y = {"ylo_r": y_branch(10e3).real, "ylo_i": y_branch(10e3).imag,
          "yhi_r": y_branch(1e9).real, "yhi_i": y_branch(1e9).imag,
          "g3": 1 / values["r3"], "b3": 2 * math.pi * 10e6 * values["c3"]}
-    got = closed_loop.filter_from_admittances(y)
+    got = block_figures.filter_from_admittances(y)
     for name, value in values.items():
         assert got[name] == pytest.approx(value, rel=1e-3), name
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.filter_from_admittances({**y, "g3": -y["g3"]})
+    with pytest.raises(block_figures.BenchError):
+        block_figures.filter_from_admittances({**y, "g3": -y["g3"]})
 
 
 def pin_current(plan, c_vtune, tau, drift=(-3e-6, 40.0)):
     """Pin current of steps of CV_STEP with smooth edges, a drift and 2f ripple."""
-    t = np.arange(0.0, plan[-1][3] + closed_loop.CV_HOLD, 2e-12)
+    t = np.arange(0.0, plan[-1][3] + block_figures.CV_HOLD, 2e-12)
     v = np.zeros_like(t)
-    width = closed_loop.CV_RAMP / 4
+    width = block_figures.CV_RAMP / 4
     for _, _, t_up, t_down in plan:
-        v += closed_loop.CV_STEP / 2 * (np.tanh((t - t_up - closed_loop.CV_RAMP) / width)
-                                        - np.tanh((t - t_down - closed_loop.CV_RAMP) / width))
+        v += block_figures.CV_STEP / 2 * (np.tanh((t - t_up - block_figures.CV_RAMP) / width)
+                                        - np.tanh((t - t_down - block_figures.CV_RAMP) / width))
     # first-order response of the charge, q' = (C v - q) / tau
     q = np.zeros_like(t)
     for k in range(1, t.size):
@@ -279,19 +281,19 @@ def pin_current(plan, c_vtune, tau, drift=(-3e-6, 40.0)):
 
 
 def test_cv_figures_recover_capacitance_and_time_constant():
-    plan, _ = closed_loop.cv_schedule([12, 13])
+    plan, _ = block_figures.cv_schedule([12, 13])
     t, current = pin_current(plan, 0.7e-12, 0.9e-9)
-    result = closed_loop.cv_figures(t, current, plan)
+    result = block_figures.cv_figures(t, current, plan)
     for band in (12, 13):
         c, tau = result[band]
         assert c == pytest.approx(0.7e-12, rel=0.02)
         assert tau == pytest.approx(0.9e-9, rel=0.05)
     t, current = pin_current(plan, 2.0e-12, 0.5e-9)
-    c, tau = closed_loop.cv_figures(t, current, plan)[13]
+    c, tau = block_figures.cv_figures(t, current, plan)[13]
     assert c == pytest.approx(2.0e-12, rel=0.02)
     assert tau == pytest.approx(0.5e-9, rel=0.08)
     with pytest.raises(Exception):
-        closed_loop.cv_figures(t, -current, plan)
+        block_figures.cv_figures(t, -current, plan)
 
 
 def test_start_is_the_first_cycle_at_90_percent():
@@ -299,48 +301,48 @@ def test_start_is_the_first_cycle_at_90_percent():
     start = 1e-9
     envelope = np.where(t > start, 1.0 - np.exp(-(t - start) / 2e-9), 0.0)
     diff = envelope * np.sin(2 * math.pi * 4e9 * t)
-    reached = closed_loop.first_cycle_reaching(t, diff, 0.9)
+    reached = block_figures.first_cycle_reaching(t, diff, 0.9)
     assert reached - start == pytest.approx(2e-9 * math.log(10), abs=0.3e-9)
-    assert closed_loop.first_cycle_reaching(t, 0.5 * diff, 0.9) is None
+    assert block_figures.first_cycle_reaching(t, 0.5 * diff, 0.9) is None
 
 
 def test_agreement_is_the_largest_difference_over_the_first_error():
     transistor = [50e-12, 30e-12, 10e-12, 0.0]
     model = [50e-12, 36e-12, 8e-12, 1e-12, 5e-12]
-    agree, compared = closed_loop.agreement(transistor, model)
+    agree, compared = loop_bench.agreement(transistor, model)
     assert compared == 4
     assert agree == pytest.approx(12.0)
-    agree_neg, _ = closed_loop.agreement([-50e-12, -30e-12], [-50e-12, -24e-12])
+    agree_neg, _ = loop_bench.agreement([-50e-12, -30e-12], [-50e-12, -24e-12])
     assert agree_neg == pytest.approx(12.0)
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.agreement([0.0, 1e-12], [0.0, 1e-12])
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.agreement([50e-12], [50e-12])
+    with pytest.raises(block_figures.BenchError):
+        loop_bench.agreement([0.0, 1e-12], [0.0, 1e-12])
+    with pytest.raises(block_figures.BenchError):
+        loop_bench.agreement([50e-12], [50e-12])
 
 
 def test_the_rnm_step_file_is_read_strictly(tmp_path):
     path = tmp_path / "step.txt"
     path.write_text("0 5.0e-11\n1 3.1e-11\n2 1.0e-11\n")
-    assert closed_loop.read_step(path) == [5.0e-11, 3.1e-11, 1.0e-11]
+    assert loop_bench.read_step(path) == [5.0e-11, 3.1e-11, 1.0e-11]
     for text in ("0 5.0e-11\n2 1.0e-11\n", "0 5.0e-11 x\n", "0 fifty\n", ""):
         path.write_text(text)
-        with pytest.raises(closed_loop.BenchError):
-            closed_loop.read_step(path)
+        with pytest.raises(block_figures.BenchError):
+            loop_bench.read_step(path)
 
 
 def test_cv_schedule_walks_a_gray_count_and_waits_longer_after_upper_bits():
-    order = closed_loop.gray_order(range(32))
+    order = block_figures.gray_order(range(32))
     assert order[:5] == [0, 1, 3, 2, 6]
     assert sorted(order) == list(range(32))
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-    plan, _ = closed_loop.cv_schedule([7, 15, 13])          # 7 -> 15 toggles bit 3
+    plan, _ = block_figures.cv_schedule([7, 15, 13])          # 7 -> 15 toggles bit 3
     settle = [t_up - t_band for _, t_band, t_up, _ in plan]
-    assert settle[1] == pytest.approx(closed_loop.CV_SETTLE_LONG, abs=5e-12)
-    assert settle[2] == pytest.approx(closed_loop.CV_SETTLE, abs=5e-12)
+    assert settle[1] == pytest.approx(block_figures.CV_SETTLE_LONG, abs=5e-12)
+    assert settle[2] == pytest.approx(block_figures.CV_SETTLE, abs=5e-12)
 
 
 # -----------------------------------------------------------------------------
-# closed_loop.py: grids, parts, bad values
+# block_figures.py and model_bench.py: grids, parts, bad values
 # -----------------------------------------------------------------------------
 def test_band_curves_take_the_finer_grid_where_a_band_has_one():
     values = params.table_values([0.6, 0.8, 1.0], {3: [3.90e9, 4.00e9, 4.10e9],
@@ -356,17 +358,17 @@ def test_band_curves_take_the_finer_grid_where_a_band_has_one():
 
 def test_grids_are_the_calibration_levels_and_their_midpoints():
     bias = {"vcal_a": 0.68, "vcal_m": 0.83, "vcal_b": 0.98}
-    assert closed_loop.grid_for(bias) == [0.68, 0.83, 0.98]
-    assert closed_loop.fine_grid_for(bias) == pytest.approx([0.68, 0.755, 0.83, 0.905, 0.98])
+    assert block_figures.grid_for(bias) == [0.68, 0.83, 0.98]
+    assert block_figures.fine_grid_for(bias) == pytest.approx([0.68, 0.755, 0.83, 0.905, 0.98])
     # the levels themselves, unrounded: the trim reads the curve at them
-    assert closed_loop.grid_for({**bias, "vcal_a": 0.712364})[0] == 0.712364
+    assert block_figures.grid_for({**bias, "vcal_a": 0.712364})[0] == 0.712364
 
 
 def test_merged_puts_both_grids_in_order():
-    got = closed_loop.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2, 4])
+    got = model_bench.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2, 4])
     assert got == [1, 2, 3, 4, 5]
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2])
+    with pytest.raises(block_figures.BenchError):
+        model_bench.merged([0.6, 0.8, 1.0], [1, 3, 5], [0.6, 0.7, 0.8, 0.9, 1.0], [2])
 
 
 def fake_pump(monkeypatch, wake):
@@ -392,19 +394,19 @@ def fake_pump(monkeypatch, wake):
 
 def test_an_unmatched_wake_keeps_every_other_pump_figure(monkeypatch):
     fake_pump(monkeypatch, None)
-    got = closed_loop.pump_values({}, "unused", 0.83, fb_rise=45e-12)
+    got = block_figures.pump_values({}, "unused", 0.83, fb_rise=45e-12)
     assert got["t_wake"] is None
     assert got["i_unit"] == pytest.approx(1e-4) and got["i_leak"] == pytest.approx(1.5e-3)
 
 
 def test_a_matched_wake_is_given(monkeypatch):
     fake_pump(monkeypatch, 0.4e-6)
-    assert closed_loop.pump_values({}, "unused", 0.83, fb_rise=45e-12)["t_wake"] == pytest.approx(0.4e-6)
+    assert block_figures.pump_values({}, "unused", 0.83, fb_rise=45e-12)["t_wake"] == pytest.approx(0.4e-6)
 
 
 def test_the_loop_bench_asks_for_no_standby_figure(monkeypatch):
     fake_pump(monkeypatch, None)
-    got = closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
+    got = block_figures.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
     assert "t_wake" not in got and "i_leak" not in got
     assert got["t_pfd"] == pytest.approx(1.4e-3)
 
@@ -412,14 +414,14 @@ def test_the_loop_bench_asks_for_no_standby_figure(monkeypatch):
 def test_a_pump_figure_missing_fails(monkeypatch):
     module = fake_pump(monkeypatch, 0.4e-6)
     module.lock_figures = lambda env, folder, v_out, code, fb_rise: {"i_unit": 1e-4}
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
+    with pytest.raises(block_figures.BenchError):
+        block_figures.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
 
 
 def test_cpu_ledger_adds_a_part_measured_twice(monkeypatch):
     clock = iter([10.0, 70.0, 100.0, 220.0])
-    monkeypatch.setattr(closed_loop.CpuLedger, "now", staticmethod(lambda: next(clock)))
-    ledger = closed_loop.CpuLedger()
+    monkeypatch.setattr(block_figures.CpuLedger, "now", staticmethod(lambda: next(clock)))
+    ledger = block_figures.CpuLedger()
     ledger.mark("tuning")
     ledger.mark("pump")
     ledger.mark("tuning")
@@ -499,26 +501,26 @@ def test_a_missing_or_impossible_detector_gain_fails(k_pd):
 @pytest.mark.parametrize("parts, worse", [((8.1, 19.1), 19.1), ((19.1, 8.1), 19.1),
                                           ((12.7, 12.7), 12.7)])
 def test_agreement_is_the_worse_of_both_runs_in_either_order(parts, worse):
-    assert closed_loop.worse_agreement(*parts) == worse
+    assert loop_bench.worse_agreement(*parts) == worse
 
 
 @pytest.mark.parametrize("parts", [(), (8.1, float("nan")), (float("inf"), 3.0), (-1.0, 3.0)])
 def test_agreement_without_both_finite_parts_fails(parts):
-    with pytest.raises(closed_loop.BenchError):
-        closed_loop.worse_agreement(*parts)
+    with pytest.raises(block_figures.BenchError):
+        loop_bench.worse_agreement(*parts)
 
 
 def test_lock_point_is_the_curve_at_target_and_the_trimmed_code():
     curve = bands.Curve(GRID, linear_table()[16], 16)
     bias = {"vcal_a": 0.70, "vcal_m": 0.85, "vcal_b": 1.00}
-    vtune, code = closed_loop.lock_point(curve, bias, 13700, target=4.0e9)
+    vtune, code = block_figures.lock_point(curve, bias, 13700, target=4.0e9)
     assert vtune == pytest.approx(0.85 + (4.0e9 - curve.frequency(0.85)) / KVCO, abs=1e-6)
     assert code == bands.trim(curve, 0.70, 1.00, 125e6, 13700)[0]
 
 
 def test_the_bench_asks_the_pump_at_the_lock_code_and_keeps_its_gain(monkeypatch):
     fake_pump(monkeypatch, 0.4e-6)
-    got = closed_loop.pump_values({}, "unused", 0.83, code=21, fb_rise=45e-12)
+    got = block_figures.pump_values({}, "unused", 0.83, code=21, fb_rise=45e-12)
     assert got["q_code"] == 21 and got["ng"] == 2
     assert got["k_pd"] == pytest.approx(0.8) and got["g_q_1"] == pytest.approx(1.9e-14)
 
@@ -528,14 +530,14 @@ def test_a_gain_curve_point_missing_fails(monkeypatch):
     whole = module.lock_figures
     module.lock_figures = lambda env, folder, v_out, code, fb_rise: {
         n: v for n, v in whole(env, folder, v_out, code, fb_rise).items() if n != "g_q_1"}
-    with pytest.raises(closed_loop.BenchError, match="g_q_1"):
-        closed_loop.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
+    with pytest.raises(block_figures.BenchError, match="g_q_1"):
+        block_figures.pump_values({}, "unused", 0.83, standby=False, fb_rise=45e-12)
 
 
 def test_the_printed_shares_are_the_charge_beyond_the_offset(monkeypatch, capsys):
     fake_pump(monkeypatch, 0.4e-6)
-    got = closed_loop.pump_values({}, "unused", 0.83, code=3, fb_rise=45e-12)
-    closed_loop.print_gain(got, 90.0)
+    got = block_figures.pump_values({}, "unused", 0.83, code=3, fb_rise=45e-12)
+    block_figures.print_gain(got, 90.0)
     out = capsys.readouterr().out
     icp = 0.5 * sum(got[f"icp_{s}_bit{k}"] for s in ("up", "dn") for k in (0, 1))
     share = (1.9e-14 - got["q_offset"]) / (icp * 2e-11)

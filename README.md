@@ -77,7 +77,7 @@ The folders hold the following.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block (bias, pfd, cp, lpf, qvco, coil, div2, div16, cap16, buf) and posqua_top.sp, which instances them |
-| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, closed_loop for the model and loop benches, cross_temperature, noise, pump, pump_dac for the pump DAC's bit weights), the drift and pushing benches, and spice.py, the one ngspice run helper |
+| benches/ | the block benches' ngspice decks, the signed-off bench scripts (tuning, quadrature, spur, model_bench and loop_bench with block_figures, the block measurements they share, cross_temperature, noise, pump, pump_dac for the pump DAC's bit weights), the drift and pushing benches, and spice.py, the one ngspice run helper |
 | model/ | params.py (the parameter file), bands.py (bands judged and the trim), loop.py (gain, crossover, margin, −3 dB bandwidth), noise.py (the random-jitter budget), rnm.py and rnm/ (real-number models of every block, closed around posqua_ctrl) |
 | rtl/ | posqua_ctrl.sv |
 | tb/ | the self-checking logic bench, the Icarus reset test and logic.py, which runs both |
