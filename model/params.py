@@ -30,7 +30,8 @@ SCALARS = (
     *(f"icp_dn_bit{k}" for k in range(BITS)),
     "q_offset", "t_reset", "t_pfd", "q_code", "k_pd", "ng",
     "r1", "c1", "c2", "r3", "c3", "r_feed",
-    "n_restart", "t_start", "i_leak", "t_wake", "t_tap_delay", "t_taps",
+    "n_wake", "t_wake_ckd", "t_wake_cko", "t_start", "i_leak", "t_wake",
+    "t_tap_delay", "t_taps",
 )
 
 # the pump, the pfd and the filter: what a loop run needs besides its band

@@ -39,6 +39,10 @@ VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O1", "--unroll-c
              "-CFLAGS", "-O1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
 F_REF = 125e6     # the specification's reference, when a step set omits f_ref
 RELOCK_WAKES = 8  # wakes of the relock case (rnm_run.sv), each printing its first edge's error
+# div16's release (wake bench): whole CLK cycles from the edge whose ckd
+# sample takes REF high to the edge that launches FB, the ckd delay, and
+# the launching edge to FB's first rising edge
+WAKE = ("n_wake", "t_wake_ckd", "t_wake_cko")
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -94,7 +98,7 @@ def required_names(case, params, band=None):
     picked = target_band(params, nv)
     if picked is not None:
         bands.append(f"cv_{picked}")
-    return (["f_ref", "n_div", "vdd", "vcal_a", "vcal_m", "vcal_b", "i_unit", "n_restart",
+    return (["f_ref", "n_div", "vdd", "vcal_a", "vcal_m", "vcal_b", "i_unit", *WAKE,
              "t_tap_delay", "t_taps", "t_start", "i_leak", "t_wake"] + pump + pfd + lpf + grid + bands)
 
 
@@ -140,6 +144,23 @@ def check_params(case, params, band=None):
         raise ModelError(f"VTUNE grid not ascending: {grid}")
     if case != "step" and (params["f_ref"] <= 0 or params["n_div"] != 32):
         raise ModelError(f"f_ref {params['f_ref']} and n_div {params['n_div']} do not fit the logic")
+    if case != "step":
+        check_wake(params)
+
+
+def check_wake(params):
+    """The release's figures: n_wake whole, both delays at least zero, and
+    the release flop's sample back before the launching edge."""
+    cycles = params["n_wake"]
+    if cycles != int(cycles) or cycles < 2:
+        raise ModelError(f"n_wake {cycles:g} is not a whole number of 2 or more")
+    for name in ("t_wake_ckd", "t_wake_cko"):
+        if params[name] < 0:
+            raise ModelError(f"{name} {params[name]:g} s is below zero")
+    t_clk = 2.0 / (params["f_ref"] * params["n_div"])
+    if cycles * t_clk <= params["t_wake_ckd"]:
+        raise ModelError(f"n_wake {cycles:g} cycles of {t_clk * 1e12:.0f} ps end before "
+                         f"the release flop's {params['t_wake_ckd'] * 1e12:.0f} ps")
 
 
 # -----------------------------------------------------------------------------

@@ -75,7 +75,7 @@ module posqua_ctrl #(
   parameter int LOCK_HALF     = 512,     // 1024 REF cycles a lock window
   parameter int LOCK_WINDOWS  = 8,
   parameter int MASK_CYCLES   = 313,     // 5.0 us
-  parameter int WAKE_DEFAULT  = 12,      // 192 ns, above t_start and t_wake
+  parameter int WAKE_DEFAULT  = 16,      // 256 ns: t_wake 232 ns at ss_hot, 10% more
   parameter int FB_TIMEOUT    = 64,
   parameter int SEARCH_LIMIT  = 64,      // 62.5 MHz from 4.000 GHz
   parameter int FOLLOW_LIMIT  = 16       // GATE2 follows in 3 ns; 256 ns means no CLK
@@ -416,7 +416,7 @@ module posqua_ctrl #(
   logic [15:0] delta_count;
   logic [4:0]  code_trial;
   logic [2:0]  code_step;
-  logic        en_request, cal_request;
+  logic        en_request, cal_request, rstb_request;
   logic [1:0]  calsel;
   logic        locked, lol, cal_fail, clamped, retried, need_cal;
   logic        en_held, cal_held;
@@ -485,7 +485,7 @@ module posqua_ctrl #(
       calsel         <= 2'b00;
       pd_n           <= 1'b0;
       pd             <= 1'b1;
-      rstb           <= 1'b0;
+      rstb_request   <= 1'b0;
       locked         <= 1'b0;
       lol            <= 1'b0;
       cal_fail       <= 1'b0;
@@ -524,14 +524,14 @@ module posqua_ctrl #(
         cal_request <= 1'b0;
         pd          <= 1'b1;
         pd_n        <= 1'b0;
-        rstb        <= 1'b0;
+        rstb_request <= 1'b0;
         locked      <= 1'b0;
       end else if (start) begin
         state       <= S_BIAS;
         timer       <= 9'(BIAS_CYCLES);
         pd_n        <= 1'b1;
         pd          <= 1'b1;
-        rstb        <= 1'b0;
+        rstb_request <= 1'b0;
         en_request  <= 1'b0;
         cal_request <= 1'b0;
         locked      <= 1'b0;
@@ -572,11 +572,11 @@ module posqua_ctrl #(
 
           // RSTB released after the amplitude has built, then FB must run
           S_VCO:
-            if (timer == 0 && !rstb) begin
-              rstb  <= 1'b1;
-              timer <= 9'(FB_TIMEOUT);
-              lock_first <= fb_rise;
-            end else if (rstb && fb_rise != lock_first) begin
+            if (timer == 0 && !rstb_request) begin
+              rstb_request <= 1'b1;
+              timer        <= 9'(FB_TIMEOUT);
+              lock_first   <= fb_rise;
+            end else if (rstb_request && fb_rise != lock_first) begin
               if (reg_manual_band && reg_manual_code) begin
                 state    <= S_CLOSE;
                 code_now <= reg_code;
@@ -592,7 +592,7 @@ module posqua_ctrl #(
                 measure_half  <= 11'(SEARCH_HALF);
                 measure_start <= 1'b1;
               end
-            end else if (rstb && timer == 0) begin
+            end else if (rstb_request && timer == 0) begin
               state    <= S_FAIL;
               cal_fail <= 1'b1;
               cause    <= CAUSE_NO_FB;
@@ -713,15 +713,16 @@ module posqua_ctrl #(
               state <= S_CLOSE;
             end
 
-          // div16 restarted so that its first edge meets a REF edge, then
-          // CAL low and EN high together on the REF falling edge before it
+          // div16 restarted: RSTB arms its release on a REF falling edge,
+          // where CAL falls; EN follows one REF period later, before the
+          // first FB edge (see the output registers)
           S_CLOSE:
-            if (rstb) begin
-              rstb     <= 1'b0;
-              timer    <= 9'd2;
-              code_out <= code_now;
+            if (rstb_request) begin
+              rstb_request <= 1'b0;
+              timer        <= 9'd2;
+              code_out     <= code_now;
             end else if (timer == 0) begin
-              rstb         <= 1'b1;
+              rstb_request <= 1'b1;
               cal_request  <= 1'b0;
               calsel       <= 2'b00;
               en_request   <= 1'b1;
@@ -739,8 +740,14 @@ module posqua_ctrl #(
             if (mask_timer == 9'd1) lol_armed <= 1'b1;
             if (lockwin_flag) window_lockwin <= 1'b1;
 
-            // windows start at the first FB edge after EN
-            if (lock_waiting) begin
+            // windows count only while the loop is closed (EN high, CAL
+            // low), from the first FB edge after EN: an open loop near
+            // 4 GHz would otherwise read as locked
+            if (!en || cal) begin
+              lock_waiting <= 1'b1;
+              lock_first   <= fb_rise;
+              good_windows <= '0;
+            end else if (lock_waiting) begin
               if (fb_rise != lock_first) begin
                 lock_waiting   <= 1'b0;
                 lock_first     <= fb_rise;
@@ -785,9 +792,9 @@ module posqua_ctrl #(
           S_STOP:
             if (timer == 0) begin
               state <= S_STANDBY;
-              pd    <= 1'b1;
-              rstb  <= 1'b0;
-              cal_request <= 1'b0;
+              pd           <= 1'b1;
+              rstb_request <= 1'b0;
+              cal_request  <= 1'b0;
             end
 
           S_STANDBY:
@@ -797,7 +804,7 @@ module posqua_ctrl #(
               timer <= 9'(reg_wake);
             end
 
-          // RSTB on a REF rising edge, EN on the falling edge after it
+          // RSTB armed on a REF falling edge, EN one REF period later
           S_WAKE:
             if (timer == 0) begin
               if (need_cal) begin
@@ -809,7 +816,7 @@ module posqua_ctrl #(
               end else begin
                 // EN and CAL as standby found them: a failed calibration
                 // stays open, and only a closed loop is judged for loss
-                rstb         <= 1'b1;
+                rstb_request <= 1'b1;
                 en_request   <= en_held;
                 cal_request  <= cal_held;
                 state        <= state_t'(cal_fail ? S_FAIL : S_TRACK);
@@ -829,15 +836,27 @@ module posqua_ctrl #(
   // ---------------------------------------------------------------------------
   // Outputs and register read
   // ---------------------------------------------------------------------------
-  // EN and CAL move on a REF falling edge, between two compared edges
+  // EN, CAL and RSTB's release move on a REF falling edge, between two
+  // compared edges. RSTB only arms the release: div16's release flop
+  // (cap16's ckd) takes the next REF rising edge, and FB's first edge
+  // lands on the REF edge after that. EN therefore rises one REF period
+  // after the arm, past the REF edge taken and before FB's first edge.
+  logic rstb_armed;
+
   always_ff @(negedge ref_clk or negedge rst2_n)
     if (!rst2_n) begin
-      en  <= 1'b0;
-      cal <= 1'b0;
+      en         <= 1'b0;
+      cal        <= 1'b0;
+      rstb_armed <= 1'b0;
     end else begin
-      en  <= en_request;
-      cal <= cal_request;
+      en         <= en_request && rstb_armed;
+      cal        <= cal_request;
+      rstb_armed <= rstb_request;
     end
+
+  // rises on the falling edge, falls with the request (no glitch: the
+  // request is steady high whenever the armed copy moves up)
+  assign rstb = rstb_request && rstb_armed;
 
   assign calsel1 = calsel[1];
   assign calsel0 = calsel[0];

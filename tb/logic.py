@@ -6,8 +6,15 @@
 the real-number models) and the Icarus reset test with FB stopped, and
 prints failures, cases and reset_x. It exits non-zero when a case, the
 build or the reset test cannot run.
+
+    logic.py [--cases DIR]
+
+DIR holds the parameter sets logic_params_{tt,ss_hot,ff_cold}.txt and the
+cap16 mismatch samples ckd_mismatch_tt.txt (tests/cases unless given).
 """
 
+import argparse
+import math
 import os
 import re
 import shutil
@@ -22,6 +29,7 @@ import rnm  # noqa: E402
 
 BUILD = ROOT / "build" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
+CKD_FILE = "ckd_mismatch_tt.txt"
 
 # case, parameter set, bench knobs
 CASES = [
@@ -45,14 +53,66 @@ CASES = [
     ("gate_walk",         "tt",      []),
     ("restart_after_fail", "tt",     []),
     ("wake_from_fail",    "tt",      []),
+    ("failed_trim_near",  "tt",      []),
+    ("failed_trim_wake",  "tt",      []),
+    ("wake_phases_tt",    "tt",      []),
+    ("wake_phases_ss_hot", "ss_hot", []),
+    ("wake_phases_ff_cold", "ff_cold", []),
 ]
+# cases that take the cap16 mismatch samples as knobs
+CKD_CASES = ("gate_walk",)
 
 FIGURE = re.compile(r"^(case_failures|case_checks|reset_x|reset_samples)\s*=\s*(\d+)\s*$", re.M)
 
 
-def run_case(binary, name, corner, knobs, logs):
+def read_ckd_samples(path):
+    """[(seed, t_ckd_ps, t_first_ps, t_settled_ps)] of cap16 mismatch samples
+    on transistors, one `seed t_ckd_ps t_first_ps t_settled_ps` line each
+    ('#' starts a comment line): t_ckd is the copy's delay from CLK's edge
+    (the capture sits at the falling edge plus t_ckd), t_first and
+    t_settled the taps' first move and settling after the rising edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise rnm.ModelError(f"{path}: no such cap16 mismatch file")
+    samples, seeds = [], set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 4:
+            raise rnm.ModelError(f"{where}: expected 'seed t_ckd_ps t_first_ps t_settled_ps', got {line!r}")
+        if not fields[0].isdigit():
+            raise rnm.ModelError(f"{where}: seed {fields[0]!r} is not a whole number")
+        try:
+            times = [float(text) for text in fields[1:]]
+        except ValueError:
+            raise rnm.ModelError(f"{where}: garbled time in {line!r}") from None
+        if not all(math.isfinite(t) and t > 0 for t in times):
+            raise rnm.ModelError(f"{where}: times must be finite and above zero: {line!r}")
+        seed, (ckd, first, settled) = int(fields[0]), times
+        if settled <= first:
+            raise rnm.ModelError(f"{where}: taps settle at {settled:g} ps, not after their first move {first:g}")
+        if seed in seeds:
+            raise rnm.ModelError(f"{where}: seed {seed} given twice")
+        seeds.add(seed)
+        samples.append((seed, ckd, first, settled))
+    if not samples:
+        raise rnm.ModelError(f"{path}: no samples")
+    return samples
+
+
+def ckd_knobs(samples):
+    """Plusargs that hand the samples to gate_walk."""
+    knobs = [f"+ckd_count={len(samples)}"]
+    for k, (_, ckd, first, settled) in enumerate(samples):
+        knobs += [f"+ckd_{k}={ckd}", f"+first_{k}={first}", f"+settled_{k}={settled}"]
+    return knobs
+
+
+def run_case(binary, name, corner, knobs, logs, cases_dir=CASES_DIR):
     """(failures, ran) of one case; a crash counts as one failure and not run."""
-    params = CASES_DIR / f"logic_params_{corner}.txt"
+    params = Path(cases_dir) / f"logic_params_{corner}.txt"
     values = rnm.read_params(params)
     rnm.check_params("coldstart", values)
     result = subprocess.run([str(binary), f"+params={params}", f"+case={name}",
@@ -92,7 +152,12 @@ def reset_test(logs):
     return int(found["reset_x"])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cases", default=str(CASES_DIR),
+                        help="folder of the parameter sets and cap16 samples")
+    args = parser.parse_args(argv)
+    cases_dir = Path(args.cases)
     BUILD.mkdir(parents=True, exist_ok=True)
     logs = Path(os.environ.get("SIGNOFF_DIR", BUILD))
     logs.mkdir(parents=True, exist_ok=True)
@@ -106,7 +171,13 @@ def main():
 
     failures, ran = 0, 0
     for name, corner, knobs in CASES:
-        case_failures, complete = run_case(binary, name, corner, knobs, logs)
+        try:
+            if name in CKD_CASES:
+                knobs = knobs + ckd_knobs(read_ckd_samples(cases_dir / CKD_FILE))
+            case_failures, complete = run_case(binary, name, corner, knobs, logs, cases_dir)
+        except rnm.ModelError as error:
+            print(f"logic: case {name} cannot run: {error}", file=sys.stderr)
+            case_failures, complete = 1, False
         failures += case_failures
         ran += complete
     children = os.times()

@@ -104,6 +104,35 @@ module logic_tb;
   endfunction
 
   // ---------------------------------------------------------------------------
+  // Monitors: FB and REF edges, the longest UP or DN pulse while watched
+  // ---------------------------------------------------------------------------
+  int  fb_edges = 0;
+  int  ref_edges = 0;
+  bit  pulse_watch = 1'b0;
+  real pulse_max = 0.0;
+  real t_pulse = -1.0;
+
+  always @(posedge host.dut.fb) fb_edges++;
+  always @(posedge host.ref_clk) ref_edges++;
+
+  // the last PD fall, RSTB rise and EN rise
+  real t_pd_fall = -1.0;
+  real t_rstb_rise = -1.0;
+  real t_en_rise = -1.0;
+
+  always @(negedge host.dut.pd) t_pd_fall = $realtime;
+  always @(posedge host.dut.rstb) t_rstb_rise = $realtime;
+  always @(posedge host.dut.en) t_en_rise = $realtime;
+
+  always @(host.dut.up, host.dut.dn) begin
+    if ((host.dut.up || host.dut.dn) && t_pulse < 0.0) t_pulse = $realtime;
+    if (!host.dut.up && !host.dut.dn && t_pulse >= 0.0) begin
+      if (pulse_watch && $realtime - t_pulse > pulse_max) pulse_max = $realtime - t_pulse;
+      t_pulse = -1.0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Steps shared by the cases
   // ---------------------------------------------------------------------------
   task automatic power_on();
@@ -252,6 +281,11 @@ module logic_tb;
       expect_true(reached, $sformatf("state %0d reached", steps[i]));
       // the code search lasts six cycles: standby must land inside it
       if (steps[i] != CODE) repeat (5) @(posedge host.bus_clk);
+      // tracking: standby from LOCKED, so that LOCKED has something to clear
+      if (steps[i] == TRACK) begin
+        host.wait_locked(20000, reached);
+        expect_true(reached, "LOCKED before the standby from tracking");
+      end
       host.write(host.A_CTRL, host.ENABLE | host.STANDBY);
       repeat (2) @(posedge host.bus_clk);
       expect_true(!host.dut.en && !host.dut.ctrl.locked,
@@ -448,16 +482,23 @@ module logic_tb;
     host.dut.u_qvco.f_scale = 1.0;
   endtask
 
-  // a wake from CAL_FAIL leaves the loop open (design review C6)
+  // A wake from a CAL_FAIL whose loop is closed (the code clamped at 31,
+  // EN high): the loop is judged again, loss of lock masked for 5 us
+  // (design review C6, Q4). A REF phase step of 2.5 ns inside the mask sets
+  // LOCKWIN for several cycles and is no loss; the same step past the mask is.
   task automatic case_wake_from_fail();
-    bit reached, en_seen, cal_dropped;
-    logic [15:0] status, events_before, events_after;
+    bit reached, settled, persisted;
+    logic [15:0] status, events_before, events_mask, events_after;
     power_on();
-    host.dut.u_qvco.dead = 1'b1;
+    host.dut.u_qvco.kvco_scale = 0.3;
     cold_start(host.LOL_ENABLE);
-    wait_until(FAIL, 10.0, reached);
-    expect_true(reached && host.dut.ctrl.cause == 2'd3 && !host.dut.en && host.dut.cal,
-                "CAL_FAIL for no FB, EN low, CAL high");
+    wait_until(FAIL, 80.0, reached);
+    repeat (4) @(posedge host.bus_clk);
+    expect_true(reached && host.dut.ctrl.cause == 2'd2 && host.dut.ctrl.clamped &&
+                host.dut.en && !host.dut.cal && host.dut.code == 5'd31,
+                "CAL_FAIL for the code, clamped at 31, loop closed (EN high, CAL low)");
+    wait_settled(30.0, settled);
+    expect_true(settled, "the clamped loop settles before standby");
     host.read(host.A_EVENTS, events_before);
     host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
     run_for(20.0);
@@ -466,110 +507,222 @@ module logic_tb;
     reached = 1'b0;
     for (int i = 0; i < 200 && !reached; i++) begin
       @(posedge host.bus_clk);
-      reached = !host.dut.pd && host.dut.ctrl.state == FAIL;
+      reached = host.dut.en && host.dut.ctrl.state == FAIL;
     end
-    expect_true(reached, "wake back to CAL_FAIL");
-    repeat (8) @(posedge host.bus_clk);
-    // past the 5 us mask and two lock windows
+    expect_true(reached && !host.dut.cal, "wake back to CAL_FAIL with the loop closed as standby found it");
+    // inside the mask: FB running, LOCKWIN persists, no loss
+    run_for(1.0);
+    host.ref_shift = 2500.0;
+    persisted = 1'b0;
+    repeat (int'(3.0 * US / (2.0 * host.period))) begin
+      @(posedge host.bus_clk);
+      if (host.dut.ctrl.lockwin_recent >= 4'd2) persisted = 1'b1;
+    end
+    host.read(host.A_EVENTS, events_mask);
+    expect_true(persisted, "the step inside the mask sets LOCKWIN in 2 of 8 REF/2 cycles");
+    expect_true(events_mask == events_before && !host.dut.ctrl.lol,
+                $sformatf("no loss of lock inside the mask: EVENTS %0d to %0d", events_before, events_mask));
+    // past the mask the closed loop is judged: the same step is a loss
+    run_for(4.0);
+    expect_true(host.dut.ctrl.lol_armed || host.dut.ctrl.locked, "loss of lock judged once the mask ends");
+    host.ref_shift = 2500.0;
+    run_for(3.0);
+    host.read(host.A_STATUS, status);
+    host.read(host.A_EVENTS, events_after);
+    expect_true(events_after == events_mask + 16'd1 && status[5] && host.dut.ctrl.state == FAIL,
+                $sformatf("the step past the mask is reported: EVENTS %0d to %0d, no restart from CAL_FAIL",
+                          events_mask, events_after));
+    host.dut.u_qvco.kvco_scale = 1.0;
+  endtask
+
+  // A failed trim (Kvco 0) on a band whose V_CAL_M frequency sits 2 MHz
+  // above 4 GHz leaves CAL_FAIL with EN low and CAL high: every lock window
+  // of that open loop would count good, and LOCKED must never rise (Q3).
+  // With wake, the same after a standby and a wake from CAL_FAIL (C6).
+  task automatic case_failed_trim(bit wake);
+    bit reached, locked_seen, en_seen, cal_dropped;
+    logic [15:0] status, events_before, events_after;
+    int b, fb_before, ref_before, slip;
+    power_on();
+    b = nearest_band();
+    host.dut.u_qvco.f_offset = 32.0 * param("f_ref") + 2e6 - vco(b, param("vcal_m"));
+    host.dut.u_qvco.kvco_scale = 0.0;
+    cold_start(host.LOL_ENABLE);
+    wait_until(FAIL, 100.0, reached);
+    repeat (4) @(posedge host.bus_clk);
+    expect_true(reached && host.dut.ctrl.cause == 2'd2 && host.dut.band == 5'(b) &&
+                !host.dut.en && host.dut.cal,
+                $sformatf("trim failed in band %0d: CAL_FAIL with EN low and CAL high", b));
+    host.read(host.A_EVENTS, events_before);
+    if (wake) begin
+      host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
+      run_for(10.0);
+      expect_true(host.dut.pd && !host.dut.en && !host.dut.cal, "standby: PD high, EN and CAL low");
+      host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE);
+      reached = 1'b0;
+      for (int i = 0; i < 200 && !reached; i++) begin
+        @(posedge host.bus_clk);
+        reached = !host.dut.pd && host.dut.ctrl.state == FAIL && host.dut.cal;
+      end
+      expect_true(reached, "wake back to CAL_FAIL, CAL high");
+      run_for(1.0);
+    end
+    // 100 us: past eight lock windows and the 5 us mask
+    locked_seen = 1'b0;
     en_seen = 1'b0;
     cal_dropped = 1'b0;
-    repeat (int'(25.0 * US / (2.0 * host.period))) begin
+    fb_before = fb_edges;
+    ref_before = ref_edges;
+    repeat (int'(100.0 * US / (2.0 * host.period))) begin
       @(posedge host.bus_clk);
+      if (host.dut.ctrl.locked) locked_seen = 1'b1;
       if (host.dut.en) en_seen = 1'b1;
       if (!host.dut.cal) cal_dropped = 1'b1;
     end
+    slip = (fb_edges - fb_before) - (ref_edges - ref_before);
     host.read(host.A_STATUS, status);
     host.read(host.A_EVENTS, events_after);
+    expect_true(slip >= -12 && slip <= 12,
+                $sformatf("FB within 4 MHz of 4 GHz: %0d FB edges against REF in 100 us", slip));
+    expect_true(!locked_seen && !status[4], "LOCKED never set with the loop open");
     expect_true(!en_seen && !cal_dropped && host.dut.ctrl.state == FAIL,
-                "after the wake EN stays low and CAL high, as standby found them");
+                "EN stays low and CAL high in CAL_FAIL");
     expect_true(host.dut.v_tune > param("vcal_m") - 0.05 && host.dut.v_tune < param("vcal_m") + 0.05,
                 $sformatf("VTUNE %.3f V held at V_CAL_M %.3f V", host.dut.v_tune, param("vcal_m")));
     expect_true(!status[5] && events_after == events_before,
                 $sformatf("no loss of lock: EVENTS %0d to %0d", events_before, events_after));
+    host.dut.u_qvco.f_offset = 0.0;
+    host.dut.u_qvco.kvco_scale = 1.0;
   endtask
 
-  // the count gate's edges walked across div16's state changes (design
-  // review C1). At 3.9912109375 GHz a band window counts 4087 CLK cycles, 7
-  // mod 16, so its two ends meet different state changes (k to k + 1 and
-  // k + 7 to k + 8, which tear differently) at the same phase of the CLK cycle. As each count settles, the logic's clock is moved so that
-  // the gate opens at the next step of a walk from half the taps' window
-  // before their first move to half of it after their last, in 40 steps:
-  // the frequency and REF are exact, so the gate's phase is known in advance.
+  // Sixteen wakes, the oscillator's phase at restart stepped across one CLK
+  // period (Q1): FB's first edge within 0.3 ns of a REF edge, the pump's
+  // first pulses short; the wake wait at least the pump's wake time and
+  // the qvco's start at this corner's set (Q5).
+  task automatic case_wake_phases();
+    localparam int PHASES = 16;
+    bit reached, settled;
+    logic [15:0] wake;
+    real wait_s, t_wake, wait_least, pulse_worst, error, worst;
+    int edges_before;
+    power_on();
+    host.read(host.A_WAKE, wake);
+    wait_s = real'(wake) * 2.0 / param("f_ref");
+    expect_true(wait_s >= param("t_wake"),
+                $sformatf("wake wait %0d cycles, %.0f ns, at least the pump's wake %.0f ns",
+                          wake, wait_s * 1e9, param("t_wake") * 1e9));
+    expect_true(wait_s >= param("t_start"),
+                $sformatf("wake wait %.0f ns at least the qvco's start %.1f ns",
+                          wait_s * 1e9, param("t_start") * 1e9));
+    cold_start(host.LOL_ENABLE);
+    wait_until(TRACK, 100.0, reached);
+    wait_settled(20.0, settled);
+    expect_true(reached && settled, "tracking and settled before the wakes");
+    run_for(2.0);
+    wait_least = 1.0;
+    pulse_worst = 0.0;
+    worst = 0.0;
+    for (int k = 0; k < PHASES; k++) begin
+      host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE | host.STANDBY);
+      run_for(1.0);
+      // the locked phase, moved by k sixteenths of a CLK period (two VCO cycles)
+      host.dut.u_qvco.phase = host.dut.u_qvco.phase + 2.0 * real'(k) / real'(PHASES);
+      edges_before = host.dut.first_edges;
+      t_wake = $realtime;
+      host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE);
+      for (int i = 0; i < 400 && !host.dut.en; i++) @(host.ref_clk);
+      if (!host.dut.en || t_pd_fall < t_wake || t_rstb_rise < t_pd_fall) begin
+        expect_true(1'b0, $sformatf("restart phase %0d/16: PD, RSTB and EN move at the wake", k));
+        return;
+      end
+      if ((t_rstb_rise - t_pd_fall) * 1e-12 < wait_least) wait_least = (t_rstb_rise - t_pd_fall) * 1e-12;
+      pulse_max = 0.0;
+      pulse_watch = 1'b1;
+      #(16.0 * host.period);
+      pulse_watch = 1'b0;
+      if (t_pulse >= 0.0 && $realtime - t_pulse > pulse_max) pulse_max = $realtime - t_pulse;
+      if (pulse_max > pulse_worst) pulse_worst = pulse_max;
+      error = host.dut.first_edge_ps;
+      expect_true(host.dut.first_edges == edges_before + 1 && error >= -300.0 && error <= 300.0,
+                  $sformatf("restart phase %0d/16: FB's first edge %.1f ps from REF", k, error));
+      if (error > worst) worst = error;
+      if (-error > worst) worst = -error;
+      run_for(3.0);
+    end
+    $display("wake_first_ps_max_%s = %.1f", name.substr(12, name.len() - 1), worst);
+    expect_true(pulse_worst < 1000.0,
+                $sformatf("the pump's first pulses after EN at most %.0f ps (no REF edge without FB)", pulse_worst));
+    expect_true(wait_least >= wait_s,
+                $sformatf("PD to RSTB at least the wake wait: %.0f ns", wait_least * 1e9));
+  endtask
+
+  // cap16's capture walked against div16's taps over the copy delay's
+  // spread (design review C1, Q4): each cap16 mismatch sample on
+  // transistors at tt (+ckd_K, +first_K, +settled_K in ps, from
+  // tests/cases/ckd_mismatch_tt.txt) places the RNM's capture at the CLK
+  // falling edge plus t_ckd and the taps' moves from t_first to t_settled
+  // after the rising edge; a cold start then counts its band windows. At
+  // 3.9912109375 GHz a band window counts 4087 CLK cycles, 7 mod 16, so its
+  // two ends meet different state changes, and GATE's phase is drawn anew
+  // for each window. A capture inside the taps' window reads a torn word.
   task automatic case_gate_walk();
-    localparam int STARTS = 5;
-    localparam int STEPS = 40;
-    real f_clk, t_clk, t_first, t_window, t_rise, base_delay;
-    real ideal, deviation, worst, aim_error;
-    int  counted, walked, in_window;
+    int  samples, counted, starts;
+    real f_clk, t_clk, base_delay, t_ckd, t_first, t_settled;
+    real early, late, margin, ideal, deviation, worst, worst_sample;
     bit  reached;
+    samples = int'(knob("ckd_count", 0.0));
+    expect_true(samples >= 1, $sformatf("%0d cap16 mismatch samples given", samples));
+    if (samples < 1) return;
     f_clk      = 3.9912109375e9 / 2.0;
     t_clk      = 1e12 / f_clk;
-    t_first    = param("t_tap_delay") * 1e12;
-    t_window   = param("t_taps") * 1e12;
     base_delay = host.clock_delay;
-    counted    = 0;
-    walked     = 0;
-    in_window  = 0;
+    margin     = 1e9;
     worst      = 0.0;
-    aim_error  = 0.0;
-    t_rise     = 0.0;
+    counted    = 0;
+    starts     = 0;
     power_on();
     host.dut.u_qvco.f_force = 2.0 * f_clk;
-    fork
-      forever begin
-        @(posedge host.dut.clk_div);
-        t_rise = $realtime;
-      end
-      forever begin
-        real t_open, phase, aim, shift;
-        // the gate opens SETTLE_CYCLES + 1 cycles after the settling starts
-        @(posedge host.dut.ctrl.measure_settling);
-        t_open = $realtime + real'(host.dut.ctrl.SETTLE_CYCLES + 1) * 2.0 * host.period;
-        phase  = t_open - t_rise - t_first;
-        aim    = -0.5 * t_window + 2.0 * t_window * (real'(walked % STEPS) + 0.5) / real'(STEPS);
-        shift  = aim - phase;
-        shift  = shift - t_clk * $floor(shift / t_clk);
-        host.clock_delay = base_delay +
-                           (host.clock_delay - base_delay + shift) -
-                           t_clk * $floor((host.clock_delay - base_delay + shift) / t_clk);
-        @(posedge host.dut.count_gate);
-        // phase after the taps' first move, in (-t_clk / 2, t_clk / 2]
-        phase = $realtime - t_rise - t_first;
-        phase = phase - t_clk * $floor(phase / t_clk + 0.5);
-        if (phase - aim > aim_error) aim_error = phase - aim;
-        if (aim - phase > aim_error) aim_error = aim - phase;
-        if (phase >= 0.0 && phase <= t_window) in_window++;
-        walked++;
-      end
-    join_none
-    for (int j = 0; j < STARTS; j++) begin
+    for (int j = 0; j < samples; j++) begin
+      t_ckd     = knob($sformatf("ckd_%0d", j), -1.0);
+      t_first   = knob($sformatf("first_%0d", j), -1.0);
+      t_settled = knob($sformatf("settled_%0d", j), -1.0);
+      host.dut.u_div16.t_first   = t_first;
+      host.dut.u_div16.t_window  = t_settled - t_first;
+      host.dut.u_cap16.t_capture = t_ckd;
+      // the capture after the taps settle, and before the next edge moves them
+      early = t_clk / 2.0 + t_ckd - t_settled;
+      late  = t_clk + t_first - (t_clk / 2.0 + t_ckd);
+      if (early < margin) margin = early;
+      if (late < margin) margin = late;
+      worst_sample = 0.0;
       host.write(host.A_CTRL, 16'h0000);
       cold_start(16'h0000);
+      starts++;
       reached = 1'b0;
       for (int i = 0; i < 4000 && !reached; i++) begin
         @(posedge host.bus_clk);
+        if (host.dut.ctrl.measure_start)
+          host.clock_delay = base_delay + t_clk * uniform();
         if (host.dut.ctrl.measure_done) begin
           ideal = f_clk * 2.0 * real'(host.dut.ctrl.measure_half) * host.period * 1e-12;
           deviation = real'(host.dut.ctrl.measure_count) - ideal;
           if (deviation < 0.0) deviation = -deviation;
-          if (deviation > worst) worst = deviation;
-          if (deviation > 1.0)
-            $display("gate walk step %0d: count %0d against %.2f", counted, host.dut.ctrl.measure_count, ideal);
+          if (deviation > worst_sample) worst_sample = deviation;
           counted++;
         end
         reached = host.dut.ctrl.state == FAIL;
       end
+      $display("gate walk sample %0d: capture %.1f ps after the taps settle, %.1f ps before they move, worst %.2f counts",
+               j, early, late, worst_sample);
+      if (worst_sample > worst) worst = worst_sample;
     end
     host.clock_delay = base_delay;
     host.dut.u_qvco.f_force = 0.0;
-    $display("gate walk: %0d counts, %0d gates inside the taps' window, aim within %.2f ps, worst %.2f counts",
-             counted, in_window, aim_error, worst);
-    expect_true(counted >= STEPS && walked >= STEPS,
-                $sformatf("%0d band counts over %0d walked gates", counted, walked));
-    expect_true(aim_error < 1.0 && in_window >= STEPS / 2,
-                $sformatf("%0d gates opened inside the taps' %.0f ps window, each within %.2f ps of its step",
-                          in_window, t_window, aim_error));
-    expect_true(worst <= 1.0, $sformatf("every count within one of F/2 times the window (worst %.2f)", worst));
+    expect_true(counted >= 6 * samples,
+                $sformatf("%0d band counts over %0d cap16 samples", counted, samples));
+    expect_true(worst <= 1.0,
+                $sformatf("every count within one of F/2 times the window (worst %.2f, least capture margin %.1f ps)",
+                          worst, margin));
   endtask
 
   // FB at 3.96 and 4.04 GHz counted with the right sign (L2)
@@ -719,6 +872,9 @@ module logic_tb;
       "gate_walk":     case_gate_walk();
       "restart_after_fail": case_restart_after_fail();
       "wake_from_fail": case_wake_from_fail();
+      "failed_trim_near": case_failed_trim(1'b0);
+      "failed_trim_wake": case_failed_trim(1'b1);
+      "wake_phases_tt", "wake_phases_ss_hot", "wake_phases_ff_cold": case_wake_phases();
       default: $fatal(1, "logic_tb: unknown case %s", name);
     endcase
     expect_true(host.dut.assertion_failures == 0,

@@ -132,6 +132,11 @@ def test_missing_file_fails(tmp_path):
         rnm.read_params(tmp_path / "absent.txt")
 
 
+# The committed sets are copies of the model bench's params.txt (make
+# logic-cases), made before the model bench wrote div16's release figures:
+# strict, so that the marker must go once they are regenerated.
+@pytest.mark.xfail(strict=True, raises=rnm.ModelError,
+                   reason="sets from before n_wake, t_wake_ckd and t_wake_cko; make logic-cases")
 def test_committed_sets_are_complete():
     for corner in ("tt", "ss_hot", "ff_cold"):
         path = ROOT / "tests" / "cases" / f"logic_params_{corner}.txt"
@@ -145,13 +150,14 @@ def test_committed_sets_are_complete():
 # -----------------------------------------------------------------------------
 def cold_set(cv_bands, f_mid=lambda b: 3.60e9 + 25e6 * b):
     """A whole cold-start set: band b runs at f_mid(b) at V_CAL_M, 45 MHz either side."""
-    values = {name: 1.0 for name in ("vdd", "vcal_a", "vcal_b", "i_unit", "n_restart",
+    values = {name: 1.0 for name in ("vdd", "vcal_a", "vcal_b", "i_unit",
                                      "t_tap_delay", "t_taps",
                                      "t_start", "i_leak", "t_wake", "t_reset", "t_pfd",
                                      "r1", "c1", "c2", "r3", "c3", "r_feed", "q_offset")}
     values.update({f"icp_{s}_bit{k}": 1e-4 for s in ("up", "dn") for k in range(5)})
     values.update({"q_code": 20, "k_pd": 0.8, "ng": 2, "g_err_0": -2e-11, "g_err_1": 2e-11,
                    "g_q_0": -1.6e-14, "g_q_1": 1.6e-14})
+    values.update({"n_wake": 16, "t_wake_ckd": 0.89e-9, "t_wake_cko": 0.64e-9})
     values.update({"f_ref": 125e6, "n_div": 32, "vcal_m": 0.83, "nv": 3,
                    "v_0": 0.68, "v_1": 0.83, "v_2": 0.98})
     for b in range(32):
@@ -227,3 +233,48 @@ def test_cold_start_needs_the_taps_window(name):
     del values[name]
     with pytest.raises(rnm.ModelError, match=name):
         rnm.check_params("coldstart", values)
+
+
+# -----------------------------------------------------------------------------
+# div16's release: n_wake, t_wake_ckd, t_wake_cko
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["n_wake", "t_wake_ckd", "t_wake_cko"])
+def test_cold_start_needs_the_release(name):
+    values = cold_set([16])
+    del values[name]
+    with pytest.raises(rnm.ModelError, match=name):
+        rnm.check_params("coldstart", values)
+
+
+def test_the_release_is_not_asked_of_a_step_set(tmp_path):
+    values = rnm.read_params(write(tmp_path, STEP_SET))
+    assert not {"n_wake", "t_wake_ckd", "t_wake_cko"} & set(rnm.required_names("step", values, 7))
+    rnm.check_params("step", values, 7)
+
+
+@pytest.mark.parametrize("cycles", [16.5, 15.999, 1, 0, -16])
+def test_n_wake_must_be_whole_and_two_or_more(cycles):
+    values = cold_set([16])
+    values["n_wake"] = cycles
+    with pytest.raises(rnm.ModelError, match="n_wake"):
+        rnm.check_params("coldstart", values)
+
+
+@pytest.mark.parametrize("name", ["t_wake_ckd", "t_wake_cko"])
+def test_a_release_delay_below_zero_fails(name):
+    values = cold_set([16])
+    values[name] = -1e-12
+    with pytest.raises(rnm.ModelError, match=name):
+        rnm.check_params("coldstart", values)
+
+
+def test_the_ckd_sample_must_be_back_before_the_launching_edge():
+    # 2 cycles of 500 ps end at 1.0 ns: a 0.99 ns sample is in time, 1.0 ns is not
+    values = cold_set([16])
+    values.update(n_wake=2, t_wake_ckd=0.99e-9)
+    rnm.check_params("coldstart", values)
+    values["t_wake_ckd"] = 1.0e-9
+    with pytest.raises(rnm.ModelError, match="release flop"):
+        rnm.check_params("coldstart", values)
+    values.update(n_wake=3)
+    rnm.check_params("coldstart", values)

@@ -46,6 +46,8 @@ module rnm_host;
   real clock_delay = 300.0;
   bit  ref_running = 1'b0;
   real ref_start = 1000.0;
+  // a bench's one-off phase step: the next REF rising edge this much later
+  real ref_shift = 0.0;
 
   rnm_loop dut (
     .ref_clk(ref_clk), .ref_ctrl(ref_ctrl), .rst_n(rst_n), .bus_clk(bus_clk),
@@ -70,7 +72,8 @@ module rnm_host;
       ref_clk = 1'b1;
       #(period / 2.0);
       ref_clk = 1'b0;
-      #(period / 2.0);
+      #(period / 2.0 + ref_shift);
+      ref_shift = 0.0;
     end
   end
 

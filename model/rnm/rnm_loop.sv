@@ -103,7 +103,8 @@ module rnm_loop (
 
   rnm_buf u_c2c (.in(clk_i), .pd(pd), .out(clk_div));
 
-  rnm_div16 u_div16 (.clk(clk_div), .rstb(rstb), .s(s), .out(fb_div16));
+  // REF at the detector reaches div16's release flop
+  rnm_div16 u_div16 (.clk(clk_div), .rstb(rstb), .ref_clk(ref_clk), .s(s), .out(fb_div16));
 
   rnm_cap16 u_cap16 (.clk(clk_div), .gate(count_gate), .s(s), .gate2(gate2), .c(cap));
 
@@ -125,8 +126,13 @@ module rnm_loop (
   int    settled = 0;
   real   t_settled = -1.0;
   real   t_candidate;
-  real   first_error_ps = 0.0;
+  real   first_pair_ps = 0.0;
   bit    first_pending = 1'b0;
+  real   first_edge_ps = 0.0;
+  int    first_edges = 0;
+  bit    edge_pending = 1'b0;
+  real   t_ref_last = -1.0;
+  real   ref_period = 8000.0;
   int    trace_fd = 0;
   int    trace_first = 0;
   int    trace_count = 0;
@@ -136,7 +142,7 @@ module rnm_loop (
     error_ps = error;
     cycles   = cycles + 1;
     if (first_pending && en) begin
-      first_error_ps = error;
+      first_pair_ps = error;
       first_pending  = 1'b0;
     end
     if (trace_errors && en)
@@ -166,6 +172,23 @@ module rnm_loop (
     ref_open = 1'b0;
     fb_open  = 1'b0;
   end
+
+  // FB's first rising edge after each release of RSTB, against the nearest
+  // REF edge at the detector (REF runs at a steady period)
+  always @(posedge ref_clk) begin
+    if (t_ref_last >= 0.0) ref_period = $realtime - t_ref_last;
+    t_ref_last = $realtime;
+  end
+
+  always @(posedge rstb) edge_pending = 1'b1;
+
+  always @(posedge fb)
+    if (edge_pending && !fb_override && t_ref_last >= 0.0) begin
+      edge_pending  = 1'b0;
+      first_edge_ps = $realtime - t_ref_last;
+      if (first_edge_ps > ref_period / 2.0) first_edge_ps = first_edge_ps - ref_period;
+      first_edges   = first_edges + 1;
+    end
 
   always @(posedge ref_clk) begin
     if (ref_open) settled = 0;
@@ -215,10 +238,14 @@ module rnm_loop (
     cal_biased:   assert (!(cal && !pd_n)) else failed("CAL high with the bias off");
   end
 
-  // EN and CAL move only on a REF falling edge
+  // EN and CAL move only on a REF falling edge, and so does RSTB's rise
   always @(en, cal)
     if (!bypass)
       en_on_fall: assert (ref_ctrl == 1'b0) else failed("EN or CAL moved away from a REF falling edge");
+
+  always @(posedge rstb)
+    if (!bypass)
+      rstb_on_fall: assert (ref_ctrl == 1'b0) else failed("RSTB rose away from a REF falling edge");
 
   // codes never move while locked
   always @(band, code)

@@ -62,7 +62,7 @@ module rnm_run;
       // the worst relock is the figure
       real  t_wake, t_end, worst;
       bit   reached;
-      int   events_before;
+      int   events_before, edges_before;
       coldstart(t_lock_us, locked);
       if (!locked) $fatal(1, "rnm: no lock from cold start, so no relock to measure");
       host.wait_locked(12000, reached);
@@ -74,6 +74,7 @@ module rnm_run;
         #(100.0 * US);
         host.dut.u_qvco.phase = host.dut.u_qvco.phase + 0.25 * real'(k);
         host.dut.watch();
+        edges_before = host.dut.first_edges;
         t_wake = $realtime;
         host.write(host.A_CTRL, host.ENABLE | host.LOL_ENABLE);
         // past two whole count windows after the counters restart
@@ -82,7 +83,10 @@ module rnm_run;
         if (host.dut.t_settled < 0.0)
           $fatal(1, "rnm: no relock within %.1f us of wake %0d", (t_end - t_wake) / US, k);
         $display("relock_phase%0d_us = %.3f", k, (host.dut.t_settled - t_wake) / US);
-        $display("relock_phase%0d_first_ps = %.1f", k, host.dut.first_error_ps);
+        // FB's first edge after the release, against the nearest REF edge
+        if (host.dut.first_edges != edges_before + 1)
+          $fatal(1, "rnm: wake %0d released div16 %0d times", k, host.dut.first_edges - edges_before);
+        $display("relock_phase%0d_first_ps = %.1f", k, host.dut.first_edge_ps);
         if ((host.dut.t_settled - t_wake) / US > worst) worst = (host.dut.t_settled - t_wake) / US;
       end
       $display("relock_us = %.3f", worst);
