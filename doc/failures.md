@@ -203,3 +203,15 @@ The benches, the model and the control logic met failures of their own; the note
 **Quadrature 10 degrees off on the first drawn layout.** Symptom: the quadrature bench on the extraction at tt left every sample 9.6 to 9.9 degrees from quadrature before its window (the schematic's ten were within 0.4 to 2.5). Cause: the coupling MIMs sat in the half of the well they drive, so each tank net crossed the axis to its coupling MIM on a track of its own, and the I and Q tanks saw different neighbours; the tank's sensitivity is about 16 degrees for 1% of one tank's capacitance. Fix, first attempt: each coupling MIM sits beside its own tank and its bottom plate's net (kip, kqp, kin, kqn) crosses instead, so every tank net lives in one half and its twin is its mirror image on the same track; the tails' drain bars change places from row to row (topi against topq 545.1 and 573.8 fF before, 556.8 and 561.5 after): eight or nine of ten samples within 0.3 to 2.6 degrees, one or two at 3.2 to 3.5. Second attempt: a tank's P and N devices as mirrored pairs side by side instead of the N-side MIMs stacked above the P side's (IN 367.7 against IP 342.9 fF before); the nominal run (no mismatch, quadrature bench on the tt header) still gave 1.1 to 2.3 degrees, one-signed between the I and Q spacings. Removing the coupling nets' wiring capacitances from the extraction brought that run to 0.09 degrees, and setting them equal to 0.08: the four coupling nodes each carry about 80 fF (most of it the MIM's bottom plate over the substrate), and a difference of 0.6 fF in the coupling between a drive's two nets, or 2 fF between the I and Q drives' capacitance to ground, moved the quadrature by 1 to 1.4 degrees. Third attempt: the four crossing tracks run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that each drive's two stubs add to the same length, and the coupling MIMs and resistors are mirrored pairs (kip 82.0, kqp 81.0, kqn 80.8, kin 79.9 fF to ground; 2.57 and 2.61 fF within each drive): the nominal run at tt gave 0.16 degrees.
 
 **The model bench at tt ran past 22 CPU minutes on the extraction.** Symptom: the model bench at tt on the extracted qvco took 23.05 CPU minutes (`signoff sim` at tt), against 17.1 on the schematic in the last CI run; the jitter estimate took 7.9 of them, the fine grid of twelve bands judged 4.4. Cause: every loaded-qvco deck costs about a fifth more a step with the extraction's 790 wiring capacitors, and the two kicked runs of the ISF held a 1.25 ps step for 98 ns each. Fix: the kicked runs at 2 ps steps (125 points a cycle); on the same sets the qvco's ISF came out within 0.3% and its jitter 0.1269 against 0.1270 ps, and the two runs took 98 s each against 289 and 295. The divider's share moved from 0.94 to 0.32 ps between the two runs: it reads the slopes of one edge of div2 and the c2c converter at the end of the run, and that edge moved by 0.25 ns with the step, so the divider figure of the jitter estimate depends on which edge it samples (left as it is; the estimate says so). Result: the model bench at tt took 23.1 CPU minutes in the .ci/run of 9143aa2 and 21.4 in that of 89d5ea9; the loop bench went past 22 at ff_cold in both (26.4 and 23.0), and the CI budget stays open (signoff/pending, ci_budget).
+
+## 6. Wake release and the logic bench (review of the drawn QVCO, Q1, Q3 to Q5)
+
+**Wake: the first FB edge lands 0.75 to 1.13 ns late (Q1).** Symptom: see section 4, "Wake: the first FB edge lands 0.7 to 1.1 ns late"; relock from standby 1.144, 1.544 and 0.816 µs (model bench). Cause: RSTB released on a REF edge in the REF/2 domain carries REF-to-RSTB, the random wait for the CLK edge that takes RSTB, and div16's CLK-to-OUT, which spreads 0.34 ns over the corners. Fix: posqua_ctrl's RSTB only arms the release, on a REF falling edge (a negedge register of the request, ANDed with the request so that RSTB low acts at once); a flop on cap16's ckd samples REF and hands the release to div16, and the RNM's div16 models it by n_wake, t_wake_ckd and t_wake_cko (n_restart dropped). A hazard met in the design: with EN rising on the arm's edge, as CAL falls, the detector sees the REF edge that the release takes and no FB edge until the next one, an 8 ns UP pulse; EN therefore rises one REF period after the arm (shown on a patched copy: the logic bench's wake_phases_tt printed the pump's first pulse at 8.4 ns). Result on scratch sets (the model bench's copies plus n_wake 16, t_wake_cko 0.64, 0.84, 0.51 ns and t_wake_ckd 0.25 ns above it; not measured): the logic bench's sixteen restart phases put FB's first edge within 249.4, 245.0 and 248.5 ps of REF at tt, ss_hot and ff_cold, and rnm.py's relock case gave 0.888 µs at tt and 0.840 µs at ff_cold (worst of eight wakes). The armed-on-a-rising-edge release, tried on a patched copy, gave 0.81 to 1.63 ns.
+
+**RNM relock at ss_hot: the locked error sits at 5.68 ps.** Symptom: rnm.py's relock case on the ss_hot scratch set stopped at its second wake, "no relock within 20.4 us"; the first had settled in 0.392 µs. Cause: at ss_hot the set's pump offset q_offset (−5.01 fC a cycle, against the plan's 2 fC) holds the locked phase error at +5.68 ps in the RNM, before this change as after it (the cold start of the release before it ends there too), so the relock row's "under 5 ps for ten cycles" is met only while the transient passes through zero; the late release of before swept through zero from +1 ns, the aligned one may approach +5.68 ps from below and never dwell under 5 ps. Fix: open (the pump's offset at ss_hot); reported to the lead.
+
+**LOCKED set while the loop is open (Q3).** Symptom: a failed trim (Kvco 0) ends in CAL_FAIL with EN low and CAL high; a band within 4 MHz of 4 GHz at V_CAL_M counts every lock window good, and LOCKED rose. Cause: the lock windows ran in S_TRACK and S_FAIL whatever EN and CAL were. Fix: while EN is low or CAL high the windows restart (no window ends, no good window counts) and start at the first FB edge once the loop is closed. Cases failed_trim_near and failed_trim_wake (the band 2 MHz above 4 GHz, 100 µs watched, before and after a wake from CAL_FAIL); on a patched copy without the gate both reported "LOCKED never set with the loop open" as FAIL.
+
+**Three checks of the logic bench could not fail (Q4).** Symptom: gate_walk walked GATE's phase while cap16 captured at a fixed delay after CLK; wake_from_fail ran with the oscillator dead and EN low, so no window ended; standby_steps found LOCKED clear in seven of its eight states whatever the logic did. Fix: gate_walk places the RNM's capture and taps by each cap16 mismatch sample (tests/cases/ckd_mismatch_tt.txt, from the wake bench; a scratch file of ten made-up samples stood in) and draws GATE's phase anew for each window; wake_from_fail wakes a CAL_FAIL whose loop is closed (code clamped at 31) with FB running, and steps REF by 2.5 ns inside the 5 µs mask (LOCKWIN set, no loss) and past it (a loss reported); standby_steps waits for LOCKED before its standby from tracking. Each failed on a patched copy: the capture timed from CLK's rising edge (worst count 4.00), no mask at the wake (a loss inside the mask), LOCKED kept in standby.
+
+**The wake wait was shorter than the pump's wake (Q5).** Symptom: WAKE_DEFAULT 12 gave 192 ns against the pump's measured 200 ns at tt and 232 ns at ss_hot. Fix: WAKE_DEFAULT 16 (256 ns, 10% above ss_hot's 232 ns; each REF/2 cycle adds 16 ns to relock); the wake_phases cases assert, with each corner's set, the register's reset value times 16 ns at least t_wake and t_start, and PD-to-RSTB in simulation at least that wait (276 ns). With 12 on a patched copy the tt and ss_hot cases failed.
