@@ -3,7 +3,8 @@
 // -----------------------------------------------------------------------------
 `timescale 1ps / 1fs
 
-// RSTB low holds the count at 1 (S3..S0 = 0001, OUT high). RSTB high only
+// RSTB low holds the count at 7 (S3..S0 = 0111, OUT high), the transistor
+// div16's preset. RSTB high only
 // arms the release: at each CLK rising edge t_n a flop on cap16's delayed
 // copy of CLK (ckd) samples REF at t_n + t_wake_ckd, and the first edge
 // whose sample finds REF high takes the release. The edge n_wake CLK cycles
@@ -24,8 +25,8 @@ module rnm_div16 (
 );
   import rnm_pkg::*;
 
-  // count held in reset
-  localparam int HELD = 1;
+  // count held in reset (spice/div16.sp presets 7)
+  localparam int HELD = 7;
 
   int  n_wake;
   real t_ckd, t_cko;
@@ -113,12 +114,12 @@ module rnm_div16 (
   endtask
 
   // The count wraps to 0 at the launching edge; before that it climbs from
-  // HELD over the last 15 edges, or holds HELD while the release is not taken.
+  // HELD over the last 16 - HELD edges, and holds HELD until then.
   always @(posedge clk)
     if (rstb) begin
       edges = edges + 1;
       if (launch < 0) sample_ref(edges, epoch);
-      if (launch >= 0 && edges - launch >= -15) count = ((edges - launch) % 16 + 16) % 16;
+      if (launch >= 0 && edges - launch >= HELD - 15) count = ((edges - launch) % 16 + 16) % 16;
       launch_taps(count, epoch);
       if ((count < 8) != level) begin
         level = (count < 8);
