@@ -12,28 +12,19 @@
 * clock; in reset every node is held static, with CLK running or stopped.
 * y may pulse once, at a CLK falling edge between RSTB rising and x falling;
 * stage 0 ignores it, as its clock is low then, and the presets are weak.
-.subckt div16 VDD VSS CLK RSTB S3 S2 S1 S0 OUT
+.subckt div16 VDD VSS CLK RSTB REL S3 S2 S1 S0 OUT
 
-* retime 1: rising-edge TSPC, x = RSTB sampled, inverted
-XF1p1    fpa    RSTB   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input stack, RSTB is slow
-XF1p2    fa     CLK    fpa    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clocked input gate
-XF1n1    fa     RSTB   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XF1p3    fb     CLK    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ precharge, small clock load
-XF1n2    fb     fa     fnb    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ evaluate stack
-XF1n3    fnb    CLK    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ evaluate stack, x falls in T/2
-XF1p4    x      fb     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output pull-up
-XF1n4    x      CLK    fnd    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clock next to x: no charge sharing
-XF1n5    fnd    fb     fns    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
-XF1n6    fns    RSTB   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ opens while RSTB low
-XF1p6    x      RSTB   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds x high while RSTB low
+* release input: x = not REL (cap16 clears REL while RSTB is low)
+XF1p     x      REL    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one light gate pair on REL's wire
+XF1n     x      REL    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * retime 2: falling-edge TSPC, y = x sampled, inverted
 XF2n1    gna    x      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input stack
 XF2n2    ga     CLK    gna    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked input gate
 XF2p1    ga     x      VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input pull-up
 XF2n3    gb     CLK    gnr    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ predischarge
-XF2n6    gnr    RSTB   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ opens while RSTB low
-XF2p6    gb     RSTB   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds gb high, so y low, while RSTB low
+XF2n6    gnr    REL    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ opens while REL low
+XF2p6    gb     REL    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds gb high, so y low, while REL low (armed or reset)
 XF2p2    gb     ga     gpb    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
 XF2p3    gpb    CLK    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
 XF2n4    y      gb     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
@@ -72,7 +63,7 @@ X1n3     nb1    qb0    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186
 X1p4     qb1    b1     VDD    VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up, the ripple edge
 X1n4     qb1    qb0    nd1    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clock next to qb1
 X1n5     nd1    b1     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
-X1p6     qb1    RSTN   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset high, weak: pull-down off as qb0 is low
+X1n6     qb1    RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset low, weak: pull-up off as b1 is precharged, clock qb0 low
 
 * stage 2: qb1 / 2, preset qb2 high (S2 = 0)
 X2p1     pa2    qb2    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ input stack
@@ -81,11 +72,10 @@ X2n1     a2     qb2    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 X2p3     b2     qb1    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ precharge
 X2n2     b2     a2     nb2    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
 X2n3     nb2    qb1    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
-X2n7     b2     RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds b2 low in reset, qb1 is high
 X2p4     qb2    b2     VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ output pull-up, the ripple edge
 X2n4     qb2    qb1    nd2    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clock next to qb2
 X2n5     nd2    b2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
-X2p6     qb2    RSTN   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset high, weak: pull-down off as b2 is low
+X2n6     qb2    RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset low, weak: pull-up off as b2 is precharged, clock qb1 low
 
 * stage 3: qb2 / 2, preset qb3 high (S3 = 0)
 X3p1     pa3    qb3    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ input stack
@@ -94,11 +84,10 @@ X3n1     a3     qb3    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 X3p3     b3     qb2    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ precharge
 X3n2     b3     a3     nb3    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
 X3n3     nb3    qb2    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack
-X3n7     b3     RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds b3 low in reset, qb2 is high
 X3p4     qb3    b3     VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ output pull-up
 X3n4     qb3    qb2    nd3    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clock next to qb3
 X3n5     nd3    b3     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
-X3p6     qb3    RSTN   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset high, weak: pull-down off as b3 is low
+X3p6     qb3    RSTN   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset high, weak: pull-down off as clock qb2 is low, b3 precharged
 
 * state taps, each pair about one stage delay
 * S0: three stage delays
@@ -156,13 +145,8 @@ XOn      OUT    ob     VSS    VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=0.87 
 * wire load estimate
 Cw_clk   CLK    VSS    4f
 Cw_rstb  RSTB   VSS    2f
-Cw_fpa   fpa    VSS    0.5f
-Cw_fa    fa     VSS    1f
-Cw_fb    fb     VSS    1f
-Cw_fnb   fnb    VSS    0.5f
+Cw_rel   REL    VSS    1f
 Cw_x     x      VSS    1f
-Cw_fnd   fnd    VSS    0.5f
-Cw_fns   fns    VSS    0.5f
 Cw_gna   gna    VSS    0.5f
 Cw_ga    ga     VSS    1f
 Cw_gb    gb     VSS    1f
