@@ -8,11 +8,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/posqua.toml
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
-        cap16 model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
+        cap16 wake ckd-mismatch model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
         qvco-alone gds layout plot-layout test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
+	@echo "wake:           make wake [CORNER=...] (first FB edge after a wake, eight REF phases)"
 	@echo "loop:           make behavioural model tuning xtemp pump-dac loop"
 	@echo "qvco studies:   make drift (tt, -40/27/125 C, split by element)  make pushing [CORNER=...]"
 	@echo "qvco alone:     make qvco-alone [CORNER=tt|ss_hot|ff_cold] (start time, signoff/qvco.toml)"
@@ -41,6 +42,10 @@ cap16:
 	$(RUN) benches/cap16_tb.sp $(CORNER) div16 cap16
 buf:
 	$(RUN) benches/buf_tb.sp $(CORNER) buf
+
+# first FB edge after a phase-aligned wake: c2c, div16, cap16, eight REF phases
+wake:
+	$(PYTHON) benches/wake.py --corner $(CORNER)
 
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)

@@ -51,8 +51,13 @@ Vgate    gate_src 0   pulse(0 {vdd} {tgate} 50p 50p {twidth} {tper})
 Rgate    gate_src gate 1k
 Cgate_w  gate     0   5f
 
-Xdiv     vdd_div 0 clk rstb s3 s2 s1 s0 out div16
-Xdut     vdd_cap 0 clk gate s3 s2 s1 s0 gate2 c3 c2 c1 c0 cap16
+* the release: REF's rising edges after RSTB rises release div16
+Vref     ref_src  0   pulse(0 {vdd} {trstb+2n} 50p 50p {4n-50p} 8n)
+Rref     ref_src  ref 50
+Cref_w   ref      0   15f
+Xdiv     vdd_div 0 clk rstb rel s3 s2 s1 s0 out div16
+Xdut     vdd_cap 0 clk gate ref rstb s3 s2 s1 s0 gate2 c3 c2 c1 c0 rel cap16
+Crel_w   rel      0   4f
 
 * next stages: pfd FB input and wire on OUT; S3..S0 now feed cap16 and a
 * wire; GATE2 a clock buffer of the logic and wire; C3..C0 logic inputs

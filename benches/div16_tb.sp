@@ -25,21 +25,29 @@ XD2p     clk      clk_b  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad
 XD2n     clk      clk_b  0       0       sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 Cclk_w   clk      0   10f
 
-* reset from logic: 50 ps edge through 1 kohm, released at trstb,
-* a fraction rphase of a cycle after a rising edge of the clock source
+* RSTB from the logic, high after the first cycle; the release REL as
+* cap16 drives it (here from a source): 50 ps edge through 1 kohm, rising
+* at trstb, a fraction rphase of a cycle after a rising edge of the clock
+* source. The vectors named rstb below are REL.
+Varm     arm_src  0   pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
+Rarm     arm_src  arm 1k
+Carm_w   arm      0   5f
 Vrst     rst_src  0   pwl(0 0 {trstb} 0 {trstb+50p} {vdd})
 Rrst     rst_src  rstb 1k
 Crst_w   rstb     0   5f
 
 * device under test, its clock input current read by Vclkin
 Vclkin   clk      clk_dut 0
-Xdut     vdd_div 0 clk_dut rstb s3 s2 s1 s0 out div16
+Xdut     vdd_div 0 clk_dut arm rstb s3 s2 s1 s0 out div16
 
 * next stages: pfd FB input 5 fF plus 10 fF wire; cap16 on CLK and S3..S0,
-* as in posqua_top, its gate idle low and its outputs on the logic's 3 fF
+* as in posqua_top, its gate and REF idle low, its outputs on the logic's
+* 3 fF and its own release (unused here) on its wire
 Cout     out      0   15f
 Rgate    gate     0   1k
-Xcap     vdd_div 0 clk_dut gate s3 s2 s1 s0 gate2 k3 k2 k1 k0 cap16
+Xcap     vdd_div 0 clk_dut gate refl arm s3 s2 s1 s0 gate2 k3 k2 k1 k0 relc cap16
+Rrefl    refl     0   1k
+Crelc    relc     0   4f
 Cgate2   gate2    0   8f
 Ck3      k3       0   3f
 Ck2      k2       0   3f
@@ -77,9 +85,9 @@ foreach fmhz 2000 500 3000
     let uf_$sname = up[0,n-2] * (1 - up[1,n-1])
   end
 
-  * RSTB release and r1, the CLK rising edge that took it: the release y
-  * (internal node) last rises before stage 0's first toggle, after the
-  * falling edge that follows r1
+  * REL's release and r1, the CLK rising edge before the falling edge f1
+  * that took it: the release y (internal node) last rises before stage 0's
+  * first toggle, after f1
   let m = ur_rstb
   let t_rstb = vecmin(tx_rstb * m + (1 - m))
   let sd = v(xdut.qb0) - vh
@@ -145,7 +153,7 @@ foreach fmhz 2000 500 3000
   let dmax = vecmax(dl)
 
   * state check: S3..S0 sampled in the middle of the window (dmax, tc + dmin)
-  * after each CLK edge r_k must read k mod 16 (the preset 1 up to r1); OUT,
+  * after each CLK edge r_k must read (k + 6) mod 16 (the preset 7 up to r1); OUT,
   * sampled half a cycle after its own delay, must be high for counts 0 to 7
   let win = tc + dmin - dmax
   let tau = (dmax + tc + dmin) / 2
@@ -157,7 +165,7 @@ foreach fmhz 2000 500 3000
   let k = floor(u + 0.5) + 1
   let inw = (abs(u - k + 1) lt hw / tc) * (tt gt 2 * tc) * (k le 84)
   let kk = k * (k ge 1) + (k lt 1)
-  let expect = kk % 16
+  let expect = (kk + 6) % 16
   let word = (v(s0) gt vh) + 2 * (v(s1) gt vh) + 4 * (v(s2) gt vh) + 8 * (v(s3) gt vh)
   let bad = inw * (word ne expect)
   let badn = bad[1,n-1] * (1 - bad[0,n-2])
@@ -165,7 +173,7 @@ foreach fmhz 2000 500 3000
   let k = floor(u + 0.5) + 1
   let inw = (abs(u - k + 1) lt 0.1) * (tt gt 2 * tc) * (k le 84)
   let kk = k * (k ge 1) + (k lt 1)
-  let expect = kk % 16
+  let expect = (kk + 6) % 16
   let bad = inw * ((v(out) gt vh) ne (expect lt 8))
   let bado = bad[1,n-1] * (1 - bad[0,n-2])
   let wrong = mean(badn + bado) * length(badn)
@@ -266,9 +274,9 @@ while pk lt 15
     let uf_$sname = up[0,n-2] * (1 - up[1,n-1])
   end
 
-  * RSTB release and r1, the CLK rising edge that took it: the release y
-  * (internal node) last rises before stage 0's first toggle, after the
-  * falling edge that follows r1
+  * REL's release and r1, the CLK rising edge before the falling edge f1
+  * that took it: the release y (internal node) last rises before stage 0's
+  * first toggle, after f1
   let m = ur_rstb
   let t_rstb = vecmin(tx_rstb * m + (1 - m))
   let sd = v(xdut.qb0) - vh
@@ -309,7 +317,7 @@ while pk lt 15
   let n_first = floor((rn - r1) / tc + 0.5) + 1
   let t_cko = t_out1 - rn
   let lead = r1 - t_rstb
-  if n_first ne 16
+  if n_first ne 10
     let n_bad = n_bad + 1
   end
   let lead_ps = lead * 1e12
@@ -350,6 +358,6 @@ let su_ok = l_lo * 1e12
 let su_miss = (l_hi - tc) * 1e12
 echo "rstb_setup_ps = $&su_ok"
 echo "rstb_missed_lead_ps = $&su_miss"
-echo "phase_latency_not_16 = $&n_bad"
+echo "phase_latency_not_10 = $&n_bad"
 .endc
 .end

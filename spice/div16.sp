@@ -1,24 +1,26 @@
 * -----------------------------------------------------------------------------
-* div16.sp : TSPC ripple divide-by-16 with retimed reset
+* div16.sp : TSPC ripple divide-by-16 released in its clock
 * -----------------------------------------------------------------------------
 * Four TSPC toggle stages in a ripple: each is clocked by the output of the
 * one before, so OUT follows CLK by four stage delays, and the taps S0..S2
 * are delayed to switch with S3 so that S3..S0 form one valid word a cycle.
-* RSTB low forces the count 1 (S3..S0 = 0001, OUT high) at once. Its release
-* is retimed by x (CLK rising) and y (CLK falling), so stage 0 is freed while
-* CLK is low: OUT's first rising edge is launched by the 16th CLK rising edge,
-* counting as the first the edge that takes RSTB high.
+* RSTB low forces the count 7 (S3..S0 = 0111, OUT high) at once. The release
+* REL comes from cap16 already in CLK's time (section Wake of the
+* architecture); the falling-edge stage y takes it, so stage 0 is freed while
+* CLK is low and counts from the next CLK rising edge: OUT's first rising
+* edge is launched by the 10th CLK rising edge after the falling edge that
+* takes REL, 16 cycles after the CLK rising edge whose delayed copy in cap16
+* found REF high. While REL is low, gb is held high and y low, so y stays
+* quiet while the release is armed.
 * Nodes a, b and qb of each stage are dynamic for half a period of their own
 * clock; in reset every node is held static, with CLK running or stopped.
-* y may pulse once, at a CLK falling edge between RSTB rising and x falling;
-* stage 0 ignores it, as its clock is low then, and the presets are weak.
 .subckt div16 VDD VSS CLK RSTB REL S3 S2 S1 S0 OUT
 
 * release input: x = not REL (cap16 clears REL while RSTB is low)
 XF1p     x      REL    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one light gate pair on REL's wire
 XF1n     x      REL    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* retime 2: falling-edge TSPC, y = x sampled, inverted
+* release stage: falling-edge TSPC, y = x sampled, inverted (y = REL)
 XF2n1    gna    x      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input stack
 XF2n2    ga     CLK    gna    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked input gate
 XF2p1    ga     x      VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input pull-up
@@ -53,7 +55,7 @@ X0n4     qb0    CLK    nd0    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365
 X0n5     nd0    b0     VSS    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ output pull-down
 X0n6     qb0    RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset low, weak: only fights leakage
 
-* stage 1: qb0 / 2, preset qb1 high (S1 = 0)
+* stage 1: qb0 / 2, preset qb1 low (S1 = 1)
 X1p1     pa1    qb1    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ input stack
 X1p2     a1     qb0    pa1    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clocked input gate
 X1n1     a1     qb1    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -65,7 +67,7 @@ X1n4     qb1    qb0    nd1    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186
 X1n5     nd1    b1     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output pull-down
 X1n6     qb1    RST    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset low, weak: pull-up off as b1 is precharged, clock qb0 low
 
-* stage 2: qb1 / 2, preset qb2 high (S2 = 0)
+* stage 2: qb1 / 2, preset qb2 low (S2 = 1)
 X2p1     pa2    qb2    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ input stack
 X2p2     a2     qb1    pa2    VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ clocked input gate
 X2n1     a2     qb2    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum

@@ -34,10 +34,11 @@ Xbuf_qb VDD VSS QP LO_QB PD buf
 Xdiv2   VDD VSS IP IN D2IP D2IN D2QP D2QN icml PD div2
 Xtwin   VDD VSS QP QN T2IP T2IN T2QP T2QN icml PD div2
 Xc2c    VDD VSS D2IP CK2G PD buf
-Xdiv16  VDD VSS CK2G RSTB S3 S2 S1 S0 FB div16
+Xdiv16  VDD VSS CK2G RSTB REL S3 S2 S1 S0 FB div16
 
-* count gate retimed into div16's clock, S3..S0 captured at its edges
-Xcap16  VDD VSS CK2G GATE S3 S2 S1 S0 GATE2 K3 K2 K1 K0 cap16
+* count gate retimed into div16's clock, S3..S0 captured at its edges;
+* the release armed by RSTB, decided on REF in div16's clock (REL)
+Xcap16  VDD VSS CK2G GATE REF RSTB S3 S2 S1 S0 GATE2 K3 K2 K1 K0 REL cap16
 
 * wire load estimate
 Cw_ip    IP     VSS 8f
@@ -68,6 +69,8 @@ Cw_t2qn  T2QN   VSS 4f
 Cw_ck2g  CK2G   VSS 6f
 Cw_gate  GATE   VSS 5f
 Cw_gate2 GATE2  VSS 5f
+Cw_rel   REL    VSS 4f
+Cw_rstb  RSTB   VSS 5f
 Cw_fb    FB     VSS 10f
 Cw_ref   REF    VSS 10f
 .ends posqua_top

@@ -203,3 +203,11 @@ The benches, the model and the control logic met failures of their own; the note
 **Quadrature 10 degrees off on the first drawn layout.** Symptom: the quadrature bench on the extraction at tt left every sample 9.6 to 9.9 degrees from quadrature before its window (the schematic's ten were within 0.4 to 2.5). Cause: the coupling MIMs sat in the half of the well they drive, so each tank net crossed the axis to its coupling MIM on a track of its own, and the I and Q tanks saw different neighbours; the tank's sensitivity is about 16 degrees for 1% of one tank's capacitance. Fix, first attempt: each coupling MIM sits beside its own tank and its bottom plate's net (kip, kqp, kin, kqn) crosses instead, so every tank net lives in one half and its twin is its mirror image on the same track; the tails' drain bars change places from row to row (topi against topq 545.1 and 573.8 fF before, 556.8 and 561.5 after): eight or nine of ten samples within 0.3 to 2.6 degrees, one or two at 3.2 to 3.5. Second attempt: a tank's P and N devices as mirrored pairs side by side instead of the N-side MIMs stacked above the P side's (IN 367.7 against IP 342.9 fF before); the nominal run (no mismatch, quadrature bench on the tt header) still gave 1.1 to 2.3 degrees, one-signed between the I and Q spacings. Removing the coupling nets' wiring capacitances from the extraction brought that run to 0.09 degrees, and setting them equal to 0.08: the four coupling nodes each carry about 80 fF (most of it the MIM's bottom plate over the substrate), and a difference of 0.6 fF in the coupling between a drive's two nets, or 2 fF between the I and Q drives' capacitance to ground, moved the quadrature by 1 to 1.4 degrees. Third attempt: the four crossing tracks run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that each drive's two stubs add to the same length, and the coupling MIMs and resistors are mirrored pairs (kip 82.0, kqp 81.0, kqn 80.8, kin 79.9 fF to ground; 2.57 and 2.61 fF within each drive): the nominal run at tt gave 0.16 degrees.
 
 **The model bench at tt ran past 22 CPU minutes on the extraction.** Symptom: the model bench at tt on the extracted qvco took 23.05 CPU minutes (`signoff sim` at tt), against 17.1 on the schematic in the last CI run; the jitter estimate took 7.9 of them, the fine grid of twelve bands judged 4.4. Cause: every loaded-qvco deck costs about a fifth more a step with the extraction's 790 wiring capacitors, and the two kicked runs of the ISF held a 1.25 ps step for 98 ns each. Fix: the kicked runs at 2 ps steps (125 points a cycle); on the same sets the qvco's ISF came out within 0.3% and its jitter 0.1269 against 0.1270 ps, and the two runs took 98 s each against 289 and 295. The divider's share moved from 0.94 to 0.32 ps between the two runs: it reads the slopes of one edge of div2 and the c2c converter at the end of the run, and that edge moved by 0.25 ns with the step, so the divider figure of the jitter estimate depends on which edge it samples (left as it is; the estimate says so). Result: the model bench at tt took 23.1 CPU minutes in the .ci/run of 9143aa2 and 21.4 in that of 89d5ea9; the loop bench went past 22 at ff_cold in both (26.4 and 23.0), and the CI budget stays open (signoff/pending, ci_budget).
+
+## 6. Wake release (Q1)
+
+**Release flop follows REF.** Symptom: in the first wake bench at tt, FB's first edge came 1.4 to 1.8 ns early and y pulsed every CLK cycle. Cause: the release flop sampled REF every ks edge, so REL fell again when REF fell, and div16's y stage, held only by RSTB, ran free while REL was low (its TSPC output rises for a moment at each CLK falling edge while gb is being evaluated); the pulses on RST let the weak presets go and a stage flipped. Fix: the sampling flop's master is the NOR of REF and its own output, so it holds once set, and div16 holds gb high with REL (not RSTB), so y is quiet while the release is armed.
+
+**One crossing from ckd's time to CLK's slips a cycle.** Symptom: with REL handed from a ckd-clocked flop through one intermediate flop to div16's CLK falling edge, the wake bench gave n_wake 16 at tt and 17 at ss_hot (first FB edge 423 to 860 ps late at ss_hot). Cause: the sampling edge follows CLK by div16's CLK-to-FB, 500 ps at ff_cold and 890 ps at ss_hot, so the release reaches CLK's time with a spread near a whole cycle; a flop's setup and clock-to-output at ss_hot (about 120 and 130 ps) leave no single cycle that suits every corner. Fix: the release line: the release steps back one CLK cycle at a time through flops on taps of a copy of the delay (rl5 to rl1, then ckb), each step shorter than a cycle less a flop's delays at ss_cold, so each takes exactly one cycle at every corner; div16's preset counts the seven steps.
+
+**Replica stages in the release line ate the clock pulse.** Symptom: the rl4 flop missed a cycle at ss_cold; the tap's high time was 83 ps. Cause: the line first copied the replica's stages, whose slow NMOS stack delays one edge more than the other; four in a row narrowed the pulse until the slave had no time (with 0.3 um gates both ways the pulse vanished at ss_hot after four stages). Fix: each tap is four minimum inverters, each edge through two NMOS and two PMOS, so the line keeps CLK's duty cycle within 30% at every corner.
