@@ -47,6 +47,11 @@ buf:
 wake:
 	$(PYTHON) benches/wake.py --corner $(CORNER)
 
+# cap16's capture edge against div16's taps, ten mismatch seeds at tt
+# (writes tests/cases/ckd_mismatch_tt.txt)
+ckd-mismatch:
+	$(PYTHON) benches/ckd_mismatch.py --corner tt
+
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)
 
