@@ -10,7 +10,8 @@ last change), which the capture edge must stay clear of.
 div16 runs from a 2 GHz clock through two inverters (as its bench drives it),
 released early; cap16 sits on CLK and S3..S0 with its gate and REF idle.
 Each seed is one run of the kit's mismatch models (MC_MM_SWITCH=1, .option
-seed). Writes tests/cases/ckd_mismatch_<corner>.txt (or --out): a header,
+seed). Each delay is a phase within the cycle placed in (T/2, 3T/2], where
+both lie at tt (cap16's header: ckd 520 ps, taps 397 to 503 ps). Writes tests/cases/ckd_mismatch_<corner>.txt (or --out): a header,
 then one line a seed: seed t_ckd_ps t_first_ps t_settled_ps.
 """
 
@@ -72,6 +73,17 @@ class MismatchError(RuntimeError):
     """A run whose edges give no delay or window."""
 
 
+def unwrap(phases, t_clk=T_CLK):
+    """Phases within a cycle, made contiguous around their circular mean and
+    placed with that mean in (T/2, 3T/2]."""
+    phases = np.asarray(phases, dtype=float) % t_clk
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases / t_clk)))
+    centre = (angle / (2 * np.pi) * t_clk) % t_clk
+    if centre <= t_clk / 2:
+        centre += t_clk
+    return centre + ((phases - centre + t_clk / 2) % t_clk) - t_clk / 2
+
+
 def figures(t, v, vdd):
     """t_ckd, t_first, t_settled (s) from one run's waves at vdd."""
     level = vdd / 2
@@ -82,8 +94,9 @@ def figures(t, v, vdd):
     ckd_fall = ckd_fall[ckd_fall > MEASURE_FROM]
     if ckd_fall.size < 4 or clk_fall.size < 4:
         raise MismatchError("ckd or CLK is not running")
-    # ckd's delay is under a cycle at tt: its edge comes from the last CLK fall
-    delays = [f - clk_fall[clk_fall < f][-1] for f in ckd_fall]
+    # both delays pass T/2 and may pass T: each is taken as a phase within
+    # the cycle, placed in (T/2, 3T/2] as cap16's header gives them at tt
+    delays = unwrap([f - clk_fall[clk_fall < f][-1] for f in ckd_fall])
     changes = []
     for bit in ("s0", "s1", "s2", "s3"):
         for rising in (True, False):
@@ -91,7 +104,8 @@ def figures(t, v, vdd):
             changes += [e - clk_rise[clk_rise < e][-1] for e in edges]
     if len(changes) < 8:
         raise MismatchError("the state bits do not move")
-    return float(np.median(delays)), float(min(changes)), float(max(changes))
+    changes = unwrap(changes)
+    return float(np.median(delays)), float(np.min(changes)), float(np.max(changes))
 
 
 def main(argv=None):
