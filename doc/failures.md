@@ -215,3 +215,11 @@ The benches, the model and the control logic met failures of their own; the note
 **Three checks of the logic bench could not fail (Q4).** Symptom: gate_walk walked GATE's phase while cap16 captured at a fixed delay after CLK; wake_from_fail ran with the oscillator dead and EN low, so no window ended; standby_steps found LOCKED clear in seven of its eight states whatever the logic did. Fix: gate_walk places the RNM's capture and taps by each cap16 mismatch sample (tests/cases/ckd_mismatch_tt.txt, from the wake bench; a scratch file of ten made-up samples stood in) and draws GATE's phase anew for each window; wake_from_fail wakes a CAL_FAIL whose loop is closed (code clamped at 31) with FB running, and steps REF by 2.5 ns inside the 5 µs mask (LOCKWIN set, no loss) and past it (a loss reported); standby_steps waits for LOCKED before its standby from tracking. Each failed on a patched copy: the capture timed from CLK's rising edge (worst count 4.00), no mask at the wake (a loss inside the mask), LOCKED kept in standby.
 
 **The wake wait was shorter than the pump's wake (Q5).** Symptom: WAKE_DEFAULT 12 gave 192 ns against the pump's measured 200 ns at tt and 232 ns at ss_hot. Fix: WAKE_DEFAULT 16 (256 ns, 10% above ss_hot's 232 ns; each REF/2 cycle adds 16 ns to relock); the wake_phases cases assert, with each corner's set, the register's reset value times 16 ns at least t_wake and t_start, and PD-to-RSTB in simulation at least that wait (276 ns). With 12 on a patched copy the tt and ss_hot cases failed.
+
+## 7. Wake release circuit (Q1)
+
+**Release flop follows REF.** Symptom: in the first wake bench at tt, FB's first edge came 1.4 to 1.8 ns early and y pulsed every CLK cycle. Cause: the release flop sampled REF every ks edge, so REL fell again when REF fell, and div16's y stage, held only by RSTB, ran free while REL was low (its TSPC output rises for a moment at each CLK falling edge while gb is being evaluated); the pulses on RST let the weak presets go and a stage flipped. Fix: the sampling flop's master is the NOR of REF and its own output, so it holds once set, and div16 holds gb high with REL (not RSTB), so y is quiet while the release is armed.
+
+**One crossing from ckd's time to CLK's slips a cycle.** Symptom: with REL handed from a ckd-clocked flop through one intermediate flop to div16's CLK falling edge, the wake bench gave n_wake 16 at tt and 17 at ss_hot (first FB edge 423 to 860 ps late at ss_hot). Cause: the sampling edge follows CLK by div16's CLK-to-FB, 500 ps at ff_cold and 890 ps at ss_hot, so the release reaches CLK's time with a spread near a whole cycle; a flop's setup and clock-to-output at ss_hot (about 120 and 130 ps) leave no single cycle that suits every corner. Fix: the release line: the release steps back one CLK cycle at a time through flops on taps of a copy of the delay (rl5 to rl1, then ckb), each step shorter than a cycle less a flop's delays at ss_cold, so each takes exactly one cycle at every corner; div16's preset counts the seven steps.
+
+**Replica stages in the release line ate the clock pulse.** Symptom: the rl4 flop missed a cycle at ss_cold; the tap's high time was 83 ps. Cause: the line first copied the replica's stages, whose slow NMOS stack delays one edge more than the other; four in a row narrowed the pulse until the slave had no time (with 0.3 um gates both ways the pulse vanished at ss_hot after four stages). Fix: each tap is four minimum inverters, each edge through two NMOS and two PMOS, so the line keeps CLK's duty cycle within 30% at every corner.
