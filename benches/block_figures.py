@@ -497,13 +497,12 @@ def fb_edge(figures):
 
 
 def div16_figures(env, folder):
-    """n_restart (2 GHz cycles from the RSTB release to FB's first rising edge),
-    the taps' delay and window and FB's rise, from one run of div16_tb.sp."""
+    """The taps' delay and window and FB's rise, from one run of div16_tb.sp.
+
+    The release's latency is the wake bench's (benches/wake.py): div16 now
+    starts from cap16's REL, decided in its own clock."""
     figures = run(folder, div16_deck(env)).figures()
-    if "latency_cycles_2000" not in figures:
-        raise BenchError(f"{folder}: div16_tb.sp gave no latency_cycles_2000")
-    return {"n_restart": figures["latency_cycles_2000"], **tap_window(figures),
-            "fb_rise": fb_edge(figures)}
+    return {**tap_window(figures), "fb_rise": fb_edge(figures)}
 
 
 TAP_FIGURES = ("state_first_change_ps_2000", "state_settled_ps_2000", "wrong_states_2000")

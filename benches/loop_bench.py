@@ -45,9 +45,11 @@ ALIGN_CYCLES = 3            # FB edges from the release to the first compared on
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
 BEHAVIOURAL_STEP = 10e-12   # settling run: no oscillator to resolve, only the pfd and pump
 CURVE_POINTS = 121          # the band's spline, sampled for the behavioural oscillator
-T_SETTLE = 100e-9           # oscillator start and bias settling before RSTB rises
+# RSTB arms the release 0.5 ns after a REF falling edge, as posqua_ctrl arms
+# it, once 100 ns of oscillator start and bias settling have passed
+T_SETTLE = 102.525e-9
 SEARCH_FIT_CODES = (0, 16, 31)   # the bank fit that predicts the locked band
-FIRST_EDGE_MAX = 12e-9      # RSTB release to the first FB edge, with margin
+FIRST_EDGE_MAX = 16e-9      # RSTB to the first FB edge: the next REF rise, then 16 CLK cycles
 REF_EDGE = 50e-12
 REF_SOURCE_FIRST = 2e-9
 KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
@@ -112,8 +114,9 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     lines.append("Rrst rst_s rstb 100")
 
     lines.append("* reference, 50 ps edges through 50 ohm")
-    # aligned: held low until the run stops and sets it
-    lines.append(ref_source(vdd, 1.0 if mode == "aligned" else REF_SOURCE_FIRST))
+    # running from the start, since cap16 releases div16 on a REF edge;
+    # aligned: moved where the run stops, REF low then and EN still low
+    lines.append(ref_source(vdd, REF_SOURCE_FIRST))
     lines.append("Rref ref_s ref 50")
 
     lines.append("* the synthesizer, mixer switch gates on its outputs")

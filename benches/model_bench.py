@@ -45,6 +45,7 @@ from block_figures import (  # noqa: E402
     lock_point, looplib, paramlib, part, picked_bands, preflight, print_figure, print_gain,
     pump_values, qvco_figures, rnm, run_bench, start_figure, tuning_table)
 from rnm import RELOCK_WAKES  # noqa: E402
+from wake import wake_figures  # noqa: E402
 
 # The judged bands' transient counts its first point 150 ns after the DC
 # point: the oscillator's frequency creeps up after a start with about 30 ns,
@@ -81,9 +82,14 @@ def bench_model(env):
     cpu.mark("div16")
     filt = filter_values(env, os.path.join(work, "filter"))
     cpu.mark("filter")
-    # (the wake release's figures, benches/wake.py's wake_figures(env, folder),
-    # join the parameter set here: n_wake, t_wake_ckd, t_wake_cko and
-    # wake_first_max_ps, each marked with cpu.mark("wake"))
+    # the release decided in div16's clock: first FB edge after a wake
+    wake = wake_figures(env, os.path.join(work, "wake"))
+    print(f"n_wake = {wake['n_wake']:.0f}")
+    print(f"t_wake_ckd_ps = {wake['t_wake_ckd'] * 1e12:.1f}")
+    print(f"t_wake_cko_ps = {wake['t_wake_cko'] * 1e12:.1f}")
+    print_figure("wake_first_max_ps", float(wake.pop("wake_first_max_ps")), 1)
+    pump.update(wake)
+    cpu.mark("wake")
 
     # every band at V_CAL_M, where the band search counts; the bands judged
     # (those it picks for the targets) on the finer grid, after a settled start
@@ -125,7 +131,7 @@ def bench_model(env):
     values = corner_params(env, bias, levels, table, filt, cv, r_feed, pump)
     values.update(paramlib.table_values(fine_levels, fine, fine=True))
     values.update(paramlib.mid_values({b: f[0] for b, f in at_m.items() if b not in judged}))
-    for name in ("r1", "c1", "c2", "r3", "c3", "r_feed", "i_unit", "n_restart",
+    for name in ("r1", "c1", "c2", "r3", "c3", "r_feed", "i_unit", "n_wake", "t_wake_ckd", "t_wake_cko",
                  "q_offset", "t_reset", "t_pfd", "i_leak", "t_wake", "t_tap_delay", "t_taps"):
         if values[name] is not None:
             print(f"{name} = {values[name]:.5g}")
