@@ -45,13 +45,15 @@ ALIGN_CYCLES = 3            # FB edges from the release to the first compared on
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
 BEHAVIOURAL_STEP = 10e-12   # settling run: no oscillator to resolve, only the pfd and pump
 CURVE_POINTS = 121          # the band's spline, sampled for the behavioural oscillator
-# RSTB arms the release 0.5 ns after a REF falling edge, as posqua_ctrl arms
-# it, once 100 ns of oscillator start and bias settling have passed
-T_SETTLE = 102.525e-9
 SEARCH_FIT_CODES = (0, 16, 31)   # the bank fit that predicts the locked band
 FIRST_EDGE_MAX = 16e-9      # RSTB to the first FB edge: the next REF rise, then 16 CLK cycles
 REF_EDGE = 50e-12
-REF_SOURCE_FIRST = 2e-9
+# REF starts once 98 ns of oscillator start and bias settling have passed
+# (with REF running from 2 ns the pump's transient stopped at 14 ns on a
+# time step too small, at tt), and RSTB arms the release 0.5 ns after its
+# first falling edge, as posqua_ctrl arms it
+REF_SOURCE_FIRST = 98e-9
+T_SETTLE = REF_SOURCE_FIRST + T_REF / 2 + REF_EDGE / 2 + 0.5e-9
 KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
 KICK_Q = (0.90, 0.90)
 COUNT_SPAN = 6e-9
