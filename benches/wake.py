@@ -50,10 +50,16 @@ T_REF = 16 * T_CLK         # 125 MHz
 PHASES = 8
 REF_EDGE = 50e-12
 FIRST_RELEASE = 18e-9      # the c2c buffer's self-bias settles first
+SPACING = 2 * T_REF        # from wake to wake, plus the phase step
 ARM_DELAY = 0.5e-9         # the logic's RSTB after the REF falling edge
 RESET_AFTER = 1e-9         # RSTB falls this long after the meeting REF edge
 RSTB_EDGE = 50e-12
 MAX_STEP = 10e-12
+# wake_figures' shorter run: CLK's duty is within 1.2 ps of its final value
+# by 6 ns, RSTB stays low 2 ns between wakes, and a 20 ps step; no figure
+# moves by 10 ps against the full run (make wake) at the five corners
+QUICK = {"first": 8e-9, "spacing": 2 * T_REF - 1.5e-9, "max_step": 20e-12}
+FULL = {"first": FIRST_RELEASE, "spacing": SPACING, "max_step": MAX_STEP}
 
 # cap16's sampling path, from the release flop's output back to CLK's
 # falling edge: (node, polarity of its edge) in order
@@ -74,11 +80,15 @@ class WakeError(RuntimeError):
     """A wake run or fit that gives no trustworthy figure."""
 
 
-def release_edges(phases=PHASES, t_clk=T_CLK):
-    """Each wake's releasing REF rising edge (source, VDD/2): two REF periods
-    apart, plus a phase step of t_clk / phases."""
-    step = 2 * T_REF + t_clk / phases
-    return [FIRST_RELEASE + k * step for k in range(phases)]
+def release_edges(phases=PHASES, t_clk=T_CLK, first=FIRST_RELEASE, spacing=SPACING):
+    """Each wake's releasing REF rising edge (source, VDD/2): spacing apart
+    (two REF periods in the full run), plus a phase step of t_clk / phases."""
+    low = spacing - 1.5 * T_REF - RESET_AFTER + ARM_DELAY
+    if low < 1e-9:
+        raise WakeError(f"wakes {spacing * 1e9:.2f} ns apart leave RSTB low only "
+                        f"{low * 1e9:.2f} ns")
+    step = spacing + t_clk / phases
+    return [first + k * step for k in range(phases)]
 
 
 def ref_pwl(vdd, releases):
@@ -119,7 +129,7 @@ def columns():
     return ["clk", "ref", "rstb", "fb"] + [node for node, _ in LAUNCH_TRACE + TAKE_TRACE]
 
 
-def deck(include_lines, vdd, releases, waves_file="waves.txt"):
+def deck(include_lines, vdd, releases, waves_file="waves.txt", max_step=MAX_STEP):
     t_stop = releases[-1] + T_REF + 2 * RESET_AFTER
     vectors = [f"v({name})" for name in columns()]
     lines = [
@@ -154,7 +164,7 @@ def deck(include_lines, vdd, releases, waves_file="waves.txt"):
         "",
         ".control",
         "option method=trap",
-        f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
         f"wrdata {waves_file} " + " ".join(vectors),
         ".endc",
         ".end",
@@ -244,22 +254,24 @@ def fit(rows, t_clk=T_CLK):
             "errors_ps": [float(e) * 1e12 for e in error]}
 
 
-def simulate(include_lines, vdd, folder):
-    releases = release_edges()
-    result = run(folder, deck(include_lines, vdd, releases), outputs=["waves.txt"])
+def simulate(include_lines, vdd, folder, timing=FULL):
+    releases = release_edges(first=timing["first"], spacing=timing["spacing"])
+    result = run(folder, deck(include_lines, vdd, releases, max_step=timing["max_step"]),
+                 outputs=["waves.txt"])
     t, v = waves.read_wrdata(Path(folder) / "waves.txt", columns())
     return measure(t, v, vdd, releases), result
 
 
-def wake_figures(env, folder):
-    """The model bench's wake parameters at env's corner (one transient)."""
+def wake_figures(env, folder, timing=QUICK):
+    """The model bench's wake parameters at env's corner (one transient, the
+    shorter run: under 0.8 CPU minutes at every corner)."""
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                if not env.get(k)]
     if missing:
         raise WakeError("missing environment: " + ", ".join(missing))
     include_lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                      f".temp {env['SIGNOFF_TEMP']}"]
-    rows, _ = simulate(include_lines, float(env["SIGNOFF_VDD"]), folder)
+    rows, _ = simulate(include_lines, float(env["SIGNOFF_VDD"]), folder, timing)
     figures = fit(rows)
     return {name: figures[name] for name in ("n_wake", "t_wake_ckd", "t_wake_cko",
                                               "wake_first_max_ps")}
@@ -269,6 +281,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="wake bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None, help="work folder (default build/wake/CORNER)")
+    parser.add_argument("--quick", action="store_true",
+                        help="wake_figures' shorter run instead of the full record")
     args = parser.parse_args(argv)
     from spice import cells, cpu_minutes, kit_header
     work = Path(args.out).resolve() if args.out else ROOT / "build" / "wake" / args.corner
@@ -278,7 +292,8 @@ def main(argv=None):
         (work / "header.spice").write_text(header)
         (work / "cells.spice").write_text(cells(["buf", "div16", "cap16"]))
         vdd = float(header.split(".param vdd=")[1].split()[0])
-        rows, result = simulate([".include header.spice", ".include cells.spice"], vdd, work)
+        rows, result = simulate([".include header.spice", ".include cells.spice"], vdd, work,
+                                QUICK if args.quick else FULL)
         figures = fit(rows)
     except (WakeError, SpiceError, waves.MeasureError, OSError) as error:
         print(f"wake.py: {error}", file=sys.stderr)

@@ -18,7 +18,7 @@
 
 * release input: x = not REL (cap16 clears REL while RSTB is low)
 XF1p     x      REL    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one light gate pair on REL's wire
-XF1n     x      REL    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XF1n     x      REL    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x falls fast: REL is taken at the next CLK falling edge at ss_cold
 
 * release stage: falling-edge TSPC, y = x sampled, inverted (y = REL)
 XF2n1    gna    x      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input stack

@@ -115,3 +115,25 @@ def test_sources_run_forward_and_place_the_phases():
         arm = release - wake.T_REF / 2 + wake.ARM_DELAY
         level = [v for t, v in ref if t <= arm][-1]
         assert level == 0.0
+
+
+def test_the_quick_run_places_eight_phases_with_rstb_low_between():
+    quick = wake.QUICK
+    releases = wake.release_edges(first=quick["first"], spacing=quick["spacing"])
+    assert len(releases) == wake.PHASES
+    steps = [b - a for a, b in zip(releases, releases[1:])]
+    assert all(s == pytest.approx(quick["spacing"] + wake.T_CLK / wake.PHASES) for s in steps)
+    assert quick["max_step"] <= 20e-12 and quick["spacing"] < wake.FULL["spacing"]
+    rstb = wake.rstb_pwl(1.8, releases)
+    times = [t for t, _ in rstb]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    # RSTB low for at least 2 ns before each later arm
+    for before, release in zip(releases, releases[1:]):
+        low_from = before + wake.T_REF + wake.RESET_AFTER
+        arm = release - wake.T_REF / 2 + wake.ARM_DELAY
+        assert arm - low_from >= 2e-9
+
+
+def test_wakes_too_close_are_refused():
+    with pytest.raises(wake.WakeError):
+        wake.release_edges(spacing=wake.T_REF)

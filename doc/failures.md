@@ -223,3 +223,13 @@ The benches, the model and the control logic met failures of their own; the note
 **One crossing from ckd's time to CLK's slips a cycle.** Symptom: with REL handed from a ckd-clocked flop through one intermediate flop to div16's CLK falling edge, the wake bench gave n_wake 16 at tt and 17 at ss_hot (first FB edge 423 to 860 ps late at ss_hot). Cause: the sampling edge follows CLK by div16's CLK-to-FB, 500 ps at ff_cold and 890 ps at ss_hot, so the release reaches CLK's time with a spread near a whole cycle; a flop's setup and clock-to-output at ss_hot (about 120 and 130 ps) leave no single cycle that suits every corner. Fix: the release line: the release steps back one CLK cycle at a time through flops on taps of a copy of the delay (rl5 to rl1, then ckb), each step shorter than a cycle less a flop's delays at ss_cold, so each takes exactly one cycle at every corner; div16's preset counts the seven steps.
 
 **Replica stages in the release line ate the clock pulse.** Symptom: the rl4 flop missed a cycle at ss_cold; the tap's high time was 83 ps. Cause: the line first copied the replica's stages, whose slow NMOS stack delays one edge more than the other; four in a row narrowed the pulse until the slave had no time (with 0.3 um gates both ways the pulse vanished at ss_hot after four stages). Fix: each tap is four minimum inverters, each edge through two NMOS and two PMOS, so the line keeps CLK's duty cycle within 30% at every corner.
+
+**The release line's complement clocks were shorted onto the line.** Symptom: cap16's bench gave 2283 µW at tt (868 before the release), 1775 at ss_hot and 2895 at ff_cold, with the release line running all the time. Cause: each tap's complement inverter (for its flop) drove the node named rl1b..rl5b, which was already the tap's second inverter; with the tap's third and fourth inverters that made a three-inverter ring fighting the line at every tap, so the line burned crowbar current and its timing was the fight's, not the inverters'. Fix: no separate complement: each flop takes its complement clock from its tap's third inverter (rl1c..rl6c), whose load then matches the tap's own.
+
+**With the short removed, the line died at ss_cold.** Symptom: wake bench debug run at ss_cold (two wakes, transistors, schematic): the taps' high time fell 211, 169, 154, 131, 77 ps from ckb to rl4 (rl4 swung to 1.04 V only) and rl5 never switched. Cause: minimum inverters with PMOS twice the NMOS rise more slowly than they fall at ss_cold, so each tap took 15 to 40 ps off the high time. Fix: the line's PMOS three times its NMOS (the first inverter, on ckb, unchanged so that ckd's path keeps its load): high time 226 to 228 ps a tap at tt and 190 to 179 ps at ss_cold, every tap switching.
+
+**The release's first step took 0 or 1 cycle with REF's phase.** Symptom: wake bench at tt with the line repaired: launch after take 15 cycles at seven phases and 16 at one ("not one count"). Cause: q2 took q1 on rl5's rising edge only 206 ps after ks at tt (163 at ff_hot), while q1 settles 102 to 135 ps after ks (longer when REF comes close to ks) and q2 needs about 80 ps before its clock: the step fell in the flop's aperture. Fix: a sixth tap: q2 takes q1 on rl6, 383 ps after ks at tt and 494 at ss_cold, long after q1 settles; q3..q8 follow on rl5..rl1 and ckb, so the count of cycles stays 16.
+
+**REL missed div16's CLK falling edge at ss_cold.** Symptom: make wake CORNER=ss_cold: n_wake 17, first FB edge 203 to 641 ps late. Cause: q8's new keeper loaded q8 and the run NAND loaded reln, so REL rose only 73 ps before the CLK falling edge that takes it (div16's x inverter had a minimum NMOS). Fix: q8 holds itself through REL instead of q8, REL's buffer twice as strong, div16's x NMOS 0.84 µm: REL 116 ps before that edge at ss_cold, n_wake 16 at all five corners.
+
+**ss_cold's centre not moved.** The sawtooth's centre (t_wake_cko − t_wake_ckd + T/2) is −78 ps at ss_cold, −24 at tt and +57 at ff_hot (make wake at each, ±31 ps from the eighth-cycle resolution of t_wake_ckd): ks's delay tracks div16's CLK-to-FB 135 ps worse from ff_hot to ss_cold, and a shift of ks moves every corner by about the same, so moving ss_cold by more than about 10 ps costs ff_hot the same. Open: better tracking of ks against CLK-to-FB (between the eight phases the error can reach 250 ps plus the centre, about 328 ps at ss_cold and 307 at ff_hot).
