@@ -55,11 +55,15 @@ ARM_DELAY = 0.5e-9         # the logic's RSTB after the REF falling edge
 RESET_AFTER = 1e-9         # RSTB falls this long after the meeting REF edge
 RSTB_EDGE = 50e-12
 MAX_STEP = 10e-12
-# wake_figures' shorter run: CLK's duty is within 1.2 ps of its final value
-# by 6 ns, RSTB stays low 2 ns between wakes, and a 20 ps step; no figure
-# moves by 10 ps against the full run (make wake) at the five corners
-QUICK = {"first": 8e-9, "spacing": 2 * T_REF - 1.5e-9, "max_step": 20e-12}
-FULL = {"first": FIRST_RELEASE, "spacing": SPACING, "max_step": MAX_STEP}
+# wake_figures' shorter run: the release armed 2 ns (not 3.5) before REF
+# rises, CLK's duty within 2 ps of its final value by the first arm, RSTB
+# low 1.5 ns between wakes, the run stopped 0.8 ns after the last meeting
+# edge, a 20 ps step and reltol 2e-3; no figure moves by 10 ps against the
+# full run (make wake) at the five corners
+QUICK = {"first": 6e-9, "spacing": T_REF + 4.5e-9, "max_step": 20e-12, "low_before": 2.5e-9,
+         "tail": 0.8e-9, "options": "reltol=2e-3 vntol=1e-5 abstol=1e-10"}
+FULL = {"first": FIRST_RELEASE, "spacing": SPACING, "max_step": MAX_STEP, "low_before": T_REF / 2,
+        "tail": 2 * RESET_AFTER, "options": ""}
 
 # cap16's sampling path, from the release flop's output back to CLK's
 # falling edge: (node, polarity of its edge) in order
@@ -80,10 +84,14 @@ class WakeError(RuntimeError):
     """A wake run or fit that gives no trustworthy figure."""
 
 
-def release_edges(phases=PHASES, t_clk=T_CLK, first=FIRST_RELEASE, spacing=SPACING):
+def release_edges(phases=PHASES, t_clk=T_CLK, first=FIRST_RELEASE, spacing=SPACING,
+                  low_before=T_REF / 2):
     """Each wake's releasing REF rising edge (source, VDD/2): spacing apart
     (two REF periods in the full run), plus a phase step of t_clk / phases."""
-    low = spacing - 1.5 * T_REF - RESET_AFTER + ARM_DELAY
+    if not ARM_DELAY + 1e-9 < low_before <= T_REF / 2:
+        raise WakeError(f"REF low {low_before * 1e9:.2f} ns before the release: "
+                        "the arm needs a nanosecond or more of CLK before REF rises")
+    low = spacing - T_REF - RESET_AFTER - low_before + ARM_DELAY
     if low < 1e-9:
         raise WakeError(f"wakes {spacing * 1e9:.2f} ns apart leave RSTB low only "
                         f"{low * 1e9:.2f} ns")
@@ -91,31 +99,37 @@ def release_edges(phases=PHASES, t_clk=T_CLK, first=FIRST_RELEASE, spacing=SPACI
     return [first + k * step for k in range(phases)]
 
 
-def ref_pwl(vdd, releases):
-    """REF: a cycle before each release, the release's cycle, the meeting edge.
+def ref_pwl(vdd, releases, low_before=T_REF / 2):
+    """REF: a cycle before the first release, each release's cycle, the
+    meeting edge; REF is low for low_before before each release.
 
     The high time after the meeting edge takes the phase step, while RSTB
     is low."""
     points = [(0.0, 0.0)]
     for k, release in enumerate(releases):
-        rises = [release - T_REF, release, release + T_REF] if k == 0 else [release, release + T_REF]
+        rises = [release, release + T_REF]
+        if k == 0 and release - T_REF > REF_EDGE:
+            rises.insert(0, release - T_REF)
         for rise in rises:
             last = k == len(releases) - 1 and rise == release + T_REF
             fall = rise + T_REF / 2
+            if rise == release - T_REF:
+                fall = release - low_before
             if rise == release + T_REF and not last:
-                fall = releases[k + 1] - T_REF / 2
+                fall = releases[k + 1] - low_before
             start = rise - REF_EDGE / 2
             points += [(start, 0.0), (start + REF_EDGE, vdd)]
             points += [(fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
     return points
 
 
-def rstb_pwl(vdd, releases):
-    """RSTB: armed after the REF falling edge before each release, low from
-    a nanosecond after the wake's first FB edge until the next arm."""
+def rstb_pwl(vdd, releases, low_before=T_REF / 2):
+    """RSTB: armed after the REF falling edge before each release (low_before
+    ahead of it), low from a nanosecond after the wake's first FB edge until
+    the next arm."""
     points = [(0.0, 0.0)]
     for release in releases:
-        arm = release - T_REF / 2 + ARM_DELAY
+        arm = release - low_before + ARM_DELAY
         reset = release + T_REF + RESET_AFTER
         points += [(arm, 0.0), (arm + RSTB_EDGE, vdd), (reset, vdd), (reset + RSTB_EDGE, 0.0)]
     return points
@@ -129,8 +143,9 @@ def columns():
     return ["clk", "ref", "rstb", "fb"] + [node for node, _ in LAUNCH_TRACE + TAKE_TRACE]
 
 
-def deck(include_lines, vdd, releases, waves_file="waves.txt", max_step=MAX_STEP):
-    t_stop = releases[-1] + T_REF + 2 * RESET_AFTER
+def deck(include_lines, vdd, releases, waves_file="waves.txt", max_step=MAX_STEP,
+         low_before=T_REF / 2, tail=2 * RESET_AFTER, options=""):
+    t_stop = releases[-1] + T_REF + tail
     vectors = [f"v({name})" for name in columns()]
     lines = [
         "wake bench: c2c, div16, cap16 and the release, eight REF phases",
@@ -145,11 +160,11 @@ def deck(include_lines, vdd, releases, waves_file="waves.txt", max_step=MAX_STEP
         "Xc2c  vdd 0 d2ip clk pd buf",
         "Cw_ck clk 0 6f",
         "* REF through 50 ohm, its wire and the pfd's input",
-        f"Vref  ref_s 0 PWL({pwl(ref_pwl(vdd, releases))})",
+        f"Vref  ref_s 0 PWL({pwl(ref_pwl(vdd, releases, low_before))})",
         "Rref  ref_s ref 50",
         "Cref  ref 0 15f",
         "* RSTB from the logic through 1 kohm",
-        f"Vrst  rst_s 0 PWL({pwl(rstb_pwl(vdd, releases))})",
+        f"Vrst  rst_s 0 PWL({pwl(rstb_pwl(vdd, releases, low_before))})",
         "Rrst  rst_s rstb 1k",
         "Crst  rstb 0 5f",
         "Xdiv  vdd 0 clk rstb rel s3 s2 s1 s0 fb div16",
@@ -163,7 +178,7 @@ def deck(include_lines, vdd, releases, waves_file="waves.txt", max_step=MAX_STEP
         *[f"Cs{n}  s{n} 0 1f" for n in range(4)],
         "",
         ".control",
-        "option method=trap",
+        f"option method=trap {options}".rstrip(),
         f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
         f"wrdata {waves_file} " + " ".join(vectors),
         ".endc",
@@ -255,9 +270,11 @@ def fit(rows, t_clk=T_CLK):
 
 
 def simulate(include_lines, vdd, folder, timing=FULL):
-    releases = release_edges(first=timing["first"], spacing=timing["spacing"])
-    result = run(folder, deck(include_lines, vdd, releases, max_step=timing["max_step"]),
-                 outputs=["waves.txt"])
+    releases = release_edges(first=timing["first"], spacing=timing["spacing"],
+                             low_before=timing["low_before"])
+    result = run(folder, deck(include_lines, vdd, releases, max_step=timing["max_step"],
+                              low_before=timing["low_before"], tail=timing["tail"],
+                              options=timing["options"]), outputs=["waves.txt"])
     t, v = waves.read_wrdata(Path(folder) / "waves.txt", columns())
     return measure(t, v, vdd, releases), result
 

@@ -119,21 +119,29 @@ def test_sources_run_forward_and_place_the_phases():
 
 def test_the_quick_run_places_eight_phases_with_rstb_low_between():
     quick = wake.QUICK
-    releases = wake.release_edges(first=quick["first"], spacing=quick["spacing"])
+    releases = wake.release_edges(first=quick["first"], spacing=quick["spacing"],
+                                  low_before=quick["low_before"])
     assert len(releases) == wake.PHASES
     steps = [b - a for a, b in zip(releases, releases[1:])]
     assert all(s == pytest.approx(quick["spacing"] + wake.T_CLK / wake.PHASES) for s in steps)
     assert quick["max_step"] <= 20e-12 and quick["spacing"] < wake.FULL["spacing"]
-    rstb = wake.rstb_pwl(1.8, releases)
-    times = [t for t, _ in rstb]
-    assert all(b > a for a, b in zip(times, times[1:]))
-    # RSTB low for at least 2 ns before each later arm
-    for before, release in zip(releases, releases[1:]):
-        low_from = before + wake.T_REF + wake.RESET_AFTER
-        arm = release - wake.T_REF / 2 + wake.ARM_DELAY
-        assert arm - low_from >= 2e-9
+    ref = wake.ref_pwl(1.8, releases, quick["low_before"])
+    rstb = wake.rstb_pwl(1.8, releases, quick["low_before"])
+    for points in (ref, rstb):
+        times = [t for t, _ in points]
+        assert times[0] == 0.0 and all(b > a for a, b in zip(times, times[1:]))
+    for before, release in zip([None] + releases, releases):
+        arm = release - quick["low_before"] + wake.ARM_DELAY
+        # REF low at the arm, high at the release, RSTB low 1.5 ns before it
+        assert [v for t, v in ref if t <= arm][-1] == 0.0
+        assert [v for t, v in ref if t <= release + wake.REF_EDGE][-1] == 1.8
+        if before is not None:
+            low_from = before + wake.T_REF + wake.RESET_AFTER
+            assert 1.5e-9 <= arm - low_from <= 1.5e-9 + wake.T_CLK
 
 
-def test_wakes_too_close_are_refused():
+def test_wakes_too_close_or_armed_too_late_are_refused():
     with pytest.raises(wake.WakeError):
         wake.release_edges(spacing=wake.T_REF)
+    with pytest.raises(wake.WakeError):
+        wake.release_edges(low_before=wake.ARM_DELAY)

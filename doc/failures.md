@@ -232,4 +232,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 **REL missed div16's CLK falling edge at ss_cold.** Symptom: make wake CORNER=ss_cold: n_wake 17, first FB edge 203 to 641 ps late. Cause: q8's new keeper loaded q8 and the run NAND loaded reln, so REL rose only 73 ps before the CLK falling edge that takes it (div16's x inverter had a minimum NMOS). Fix: q8 holds itself through REL instead of q8, REL's buffer twice as strong, div16's x NMOS 0.84 µm: REL 116 ps before that edge at ss_cold, n_wake 16 at all five corners.
 
+**A regular step of the line slipped a cycle at ss_hot.** Symptom: make wake CORNER=ss_hot with the repaired line: n_wake 18, first FB edge up to 1232 ps late. Cause: each step has a cycle less a tap (about 255 ps at ss_hot), and the master closes when its tap's third inverter falls, some 40 ps before the tap rises; the masters' 0.64 µm pull-down stacks took longer than the rest (q4 took q3 a cycle late). Fix: the q2..q7 masters' NMOS 1.0 µm: q3 settles 233 ps before q4's edge at ss_hot, n_wake 16.
+
+**wake_figures cost 1.1 to 1.7 CPU minutes a corner.** Symptom: the full wake run (18 ns start, wakes 16 ns apart, 10 ps step) took 1.24 to 1.67 CPU minutes (make wake, five corners). Cause: the run is long and the 2 GHz clock's edges hold the step; a coarser step alone saved less than expected (a 30 ps step at ff_cold took 1.07 CPU minutes and moved tt's errors by 20 ps; Gear integration at 20 ps took 1.18). Fix: wake_figures runs a shorter transient (6 ns start, armed 2 ns before REF rises, RSTB low 1.5 ns between wakes, 0.8 ns tail, 20 ps step, reltol 2e-3): 0.49, 0.46, 0.71, 0.44 and 0.39 CPU minutes at tt, ss_hot, ff_cold, ss_cold and ff_hot, with t_wake_cko within 3.9 to 6.5 ps, t_wake_ckd within 1.6 ps and wake_first_max_ps within 8.6 ps of the full run; make wake keeps the full run.
+
 **ss_cold's centre not moved.** The sawtooth's centre (t_wake_cko − t_wake_ckd + T/2) is −78 ps at ss_cold, −24 at tt and +57 at ff_hot (make wake at each, ±31 ps from the eighth-cycle resolution of t_wake_ckd): ks's delay tracks div16's CLK-to-FB 135 ps worse from ff_hot to ss_cold, and a shift of ks moves every corner by about the same, so moving ss_cold by more than about 10 ps costs ff_hot the same. Open: better tracking of ks against CLK-to-FB (between the eight phases the error can reach 250 ps plus the centre, about 328 ps at ss_cold and 307 at ff_hot).
