@@ -6,6 +6,9 @@ PYTHON ?= python3
 RUN    := $(PYTHON) benches/spice.py
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/posqua.toml
+# the drawn qvco's merged extraction, which every signoff sim of the qvco reads
+EXTRACTED := build/layout/qvco.spice
+LAYOUT_SOURCES := spice/qvco.sp layout/qvco.py layout/fingers.py
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
         cap16 model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
@@ -59,38 +62,42 @@ pushing:
 behavioural:
 	$(RUN) benches/loop_behavioural.sp $(CORNER) lpf
 
-model:
+model: $(EXTRACTED)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	$(PYTHON) model/loop.py build/signoff/posqua.sim.model/spec/model/$(CORNER)/params.txt
 
 # signed-off benches, one corner
-quadrature:
+quadrature: $(EXTRACTED)
 	signoff sim $(CONFIG) quadrature --corner $(CORNER) -j 4 --out build/sim_quadrature/$(CORNER)
 
-spur:
+spur: $(EXTRACTED)
 	signoff sim $(CONFIG) spur --corner $(CORNER) --out build/sim_spur/$(CORNER)
 
-tuning:
+tuning: $(EXTRACTED)
 	signoff sim $(CONFIG) tuning --corner $(CORNER) --out build/sim_tuning/$(CORNER)
 
 pump-dac:
 	signoff sim $(CONFIG) pump --corner $(CORNER) --out build/sim_pump/$(CORNER)
 
 # the qvco alone with its coils: start from power-down (its own configuration)
-qvco-alone:
+qvco-alone: $(EXTRACTED)
 	signoff sim signoff/qvco.toml qvco_alone --corner $(CORNER) --out build/qvco_alone/$(CORNER)
 
 # loop trimmed at one temperature extreme and run at the other, both ways (tt)
-xtemp:
+xtemp: $(EXTRACTED)
 	signoff sim $(CONFIG) xtemp --corner tt --out build/sim_xtemp
 
 # tuning curves of the three corners, from make tuning at each
 plots:
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png $(foreach c,tt ss_hot ff_cold,$(c)=build/sim_tuning/$(c)/spec/tuning/$(c)/tuning_curves.csv)
 
-loop:
+# the main job: its plot goes to build/plots; doc/plots holds the copies
+# that the datasheet names, each from the run it names
+loop: $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/posqua.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
+	mkdir -p build/plots
+	cp build/signoff/posqua.sim.loop/spec/loop/$(CORNER)/lock_transient.png build/plots/lock_transient_$(CORNER).png
+	@echo "loop: build/plots/lock_transient_$(CORNER).png"
 
 # random-jitter estimate: re-budget and plot the model bench's last tt run
 noise:
@@ -103,7 +110,7 @@ logic:
 # copies of the model bench's params.txt at each corner: from a new
 # `signoff sim` run, or with FROM=<folder> from the model bench folders of a
 # sign-off run already made (FROM/<corner>/params.txt), RUN naming that run
-logic-cases:
+logic-cases: $(EXTRACTED)
 	@set -e; for corner in tt ss_hot ff_cold; do \
 	  if [ -n "$(FROM)" ]; then \
 	    test -n "$(RUN)" || { echo "logic-cases: FROM needs RUN, the run it names" >&2; exit 1; }; \
@@ -125,12 +132,17 @@ test:
 
 # the drawn qvco and the netlist that the benches simulate (never committed):
 # build/layout/qvco.gds, Magic's extraction, its fingers merged
+# (make layout always redraws, as the bank fault's build asks; a bench's
+# target redraws only when a source is newer than the netlist)
 gds:
 	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds
 
 layout: gds
 	signoff extract -D merged= --out build/layout/extract signoff/qvco.toml qvco
-	$(PYTHON) layout/fingers.py build/extracted/qvco.spice build/layout/qvco.spice spice/qvco.sp
+	$(PYTHON) layout/fingers.py build/extracted/qvco.spice $(EXTRACTED) spice/qvco.sp
+
+$(EXTRACTED): $(LAYOUT_SOURCES)
+	$(MAKE) layout
 
 plot-layout:
 	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds doc/plots/qvco_layout.png

@@ -472,8 +472,16 @@ def first_cycle_reaching(time, diff, level):
 # -----------------------------------------------------------------------------
 # div16 restart
 # -----------------------------------------------------------------------------
+PHASE_SWEEP = "* reset release phase at 2.0 GHz"
+
+
 def div16_deck(env):
-    """div16_tb.sp at 2.0 GHz on the corner's header and netlist."""
+    """div16_tb.sp's run at 2.0 GHz on the corner's header and netlist.
+
+    The block bench's reset-phase sweep (fifteen more transients, about
+    four fifths of its CPU) gives no figure that these benches read, so
+    the deck ends before it.
+    """
     with open(os.path.join(ROOT, "benches", "div16_tb.sp")) as handle:
         text = handle.read()
     swaps = [(".include header.spice", "\n".join(includes(env, coil=False))),
@@ -483,7 +491,10 @@ def div16_deck(env):
         if text.count(old) != 1:
             raise BenchError(f"div16_tb.sp: expected one `{old}`")
         text = text.replace(old, new)
-    return text
+    head, found, tail = text.partition(PHASE_SWEEP)
+    if not found or tail.count(PHASE_SWEEP) or tail.count("\n.endc") != 1:
+        raise BenchError(f"div16_tb.sp: expected one `{PHASE_SWEEP}` before its .endc")
+    return head + tail[tail.index("\n.endc") + 1:]
 
 
 def fb_edge(figures):

@@ -32,7 +32,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from block_figures import (  # noqa: E402
-    F_REF, F_TARGET, MAX_STEP, N_DIV, ROOT, T_REF, BenchError, bandlib, bias_levels, cpu_minutes,
+    F_REF, F_TARGET, N_DIV, ROOT, T_REF, BenchError, CpuLedger, bandlib, bias_levels, cpu_minutes,
     detector_cpu_s, echoed, filter_values, includes, paramlib, part, preflight, print_gain,
     pump_values, qvco_figures, rnm, run, run_bench, tuning_table, waves, window_mean)
 
@@ -293,14 +293,17 @@ def bench_loop(env):
     vdd = float(env["SIGNOFF_VDD"])
     started = time.process_time()
     report = {"corner": env["SIGNOFF_CORNER"]}
+    cpu = CpuLedger()
     k_target = preflight(env["SIGNOFF_CORNER"], "loop")
 
     # what the comparison presets
     bias = bias_levels(env, os.path.join(work, "bias"))
     band, levels, table, curve, pump, dcount, v_lock = locked_band(env, work, bias, k_target)
     kvco = curve.slope(v_lock)
+    cpu.mark("band")
     cv, r_feed, _ = qvco_figures(env, os.path.join(work, "qvco"), [band], v_lock, band)
     filt = filter_values(env, os.path.join(work, "filter"))
+    cpu.mark("c_vtune")
 
     # one pre-run, pump idle, divider released once the oscillator has settled:
     # the top level's frequency at the band curve's lock voltage gives the
@@ -310,11 +313,13 @@ def bench_loop(env):
     t_rstb = T_SETTLE
     pre = prerun(env, band, pump, v_lock, t_rstb, vdd, "prerun")
     print(f"fb_rise_ps = {pre['fb_rise'] * 1e12:.2f}")
+    cpu.mark("prerun")
 
     # the pump at the lock point and the trimmed code, as the loop runs it
     pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False, code=pump,
                                fb_rise=pre["fb_rise"])
     print_gain(pump_figures, detector_cpu_s(os.path.join(work, "pump")))
+    cpu.mark("pump")
     loop_values = {"f_ref": F_REF, "n_div": N_DIV, "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"])}
     loop_values.update({n: pump_figures[n] for n in paramlib.LOOP if n in pump_figures})
     loop_values.update(paramlib.gain_values(pump_figures))
@@ -388,7 +393,9 @@ def bench_loop(env):
     power = idd * vdd * 1e3
     duties = [waves.duty_cycle(t, v[o], vdd / 2, *window) for o in ("lo_i", "lo_ib", "lo_q", "lo_qb")]
     duty = waves.worst_from_half(duties)
+    cpu.mark("transistors")
     standby = standby_power(env, band, pump, vdd)
+    cpu.mark("standby")
 
     # run 2, the settling run: pfd, pump and filter on transistors, the
     # oscillator and dividers behavioural on the band's measured curve, from
@@ -410,6 +417,7 @@ def bench_loop(env):
     settled = int(bool(np.all(np.abs(s_last) <= LOCK_TOLERANCE)))
     settle = settle_time(list(s_error), LOCK_TOLERANCE, LOCK_WINDOW)
     locked = int(settled and right_count and right_sign)
+    cpu.mark("settling")
 
     # the RNM loop from each run's start: the same first error, the same
     # oscillator frequency on the band's curve
@@ -422,6 +430,7 @@ def bench_loop(env):
     # the row judges the worse of the two runs: the ten transistor cycles
     # show the proportional path only, the settling run the whole step
     agree = worse_agreement(agree_transistors, agree_settling)
+    cpu.mark("rnm")
 
     report.update(error_ps=[e * 1e12 for e in error], counts=counts, right_count=right_count,
                   right_sign=right_sign, vtune_move_mv=(v_last - v_first) * 1e3,
@@ -460,6 +469,7 @@ def bench_loop(env):
     print(f"standby_mw = {standby:.4f}")
     print(f"transistor_run_cpu_min = {closed.analysis_s / 60:.2f}")
     print(f"settling_run_cpu_min = {settling.analysis_s / 60:.2f}")
+    cpu.report()
     print(f"cpu_minutes = {cpu_minutes(started):.2f}")
     return 0
 

@@ -37,7 +37,9 @@ KICK_AT = 1.0e-9
 PERIOD = 1 / 3.95e9     # band 16 near vcal_m, sets the kick spacing
 KICK = 2e-3             # 80 fC into each tank
 TOLERANCE = 3.0
-SETTLE_LIMIT = 100e-9
+# 1.26 times the slowest wrong-mode exit of the extracted qvco's thirty
+# sign-off samples (67.6 ns, .ci/run of 9143aa2); it sets the run's length
+SETTLE_LIMIT = 85e-9
 WINDOW = 8e-9           # measured at the end of the run
 STEP = 5e-12            # 50 points a cycle
 FAILED = 180.0

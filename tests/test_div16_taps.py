@@ -62,3 +62,28 @@ def test_fb_edge_known_answer():
 def test_fb_edge_refuses_a_missing_or_impossible_rise(given):
     with pytest.raises(block_figures.BenchError):
         block_figures.fb_edge(given)
+
+
+ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice",
+       "SIGNOFF_TEMP": "27"}
+
+
+def test_div16_deck_keeps_the_2ghz_run_and_drops_the_phase_sweep():
+    text = block_figures.div16_deck(ENV)
+    assert "foreach fmhz 2000\n" in text
+    assert 'echo "fb_rise_ps_$fmhz = $&fb_rise_ps"' in text
+    assert "alterparam rphase = $&ph" not in text
+    assert "rstb_setup_ps" not in text
+    assert text.rstrip().endswith(".endc\n.end")
+    assert text.count(".control") == 1 and text.count(".endc") == 1
+    assert ".include /corner/header.spice" in text and ".include cells.spice" not in text
+
+
+def test_div16_deck_refuses_a_bench_without_its_phase_sweep(monkeypatch, tmp_path):
+    source = Path(block_figures.ROOT, "benches", "div16_tb.sp").read_text()
+    root = tmp_path / "copy"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "div16_tb.sp").write_text(source.replace(block_figures.PHASE_SWEEP, "* swept"))
+    monkeypatch.setattr(block_figures, "ROOT", str(root))
+    with pytest.raises(block_figures.BenchError):
+        block_figures.div16_deck(ENV)
