@@ -32,9 +32,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from block_figures import (  # noqa: E402
-    F_REF, F_TARGET, N_DIV, ROOT, T_REF, BenchError, CpuLedger, bandlib, bias_levels, cpu_minutes,
-    detector_cpu_s, echoed, filter_values, includes, paramlib, part, preflight, print_gain,
-    pump_values, qvco_figures, rnm, run, run_bench, tuning_table, waves, window_mean)
+    F_REF, F_TARGET, MAX_STEP, N_DIV, ROOT, T_REF, BenchError, CpuLedger, bandlib, bias_levels,
+    cpu_minutes, detector_cpu_s, echoed, filter_values, includes, paramlib, part, preflight,
+    print_gain, pump_values, qvco_figures, rnm, run, run_bench, tuning_table, waves, window_mean)
 
 REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run

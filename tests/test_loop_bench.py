@@ -78,6 +78,32 @@ def test_curve_table_is_fb_frequency_less_ref():
     assert pairs[-1] == pytest.approx((1.3, 4.2e9 / 32 - 125e6))
 
 
+ENV = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt",
+       "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+
+
+def test_open_deck_steps_the_top_level_at_4ps_from_the_preset():
+    text = loop_bench.deck(ENV, band=8, pump=25, vtune=0.8683, mode="open", t_stop=112e-9,
+                           t_rstb=100e-9)
+    assert "tran 1p 1.120000e-07 0 4.000e-12" in text
+    assert ".ic v(vtune)=0.86830" in text
+    # band 8 = 01000 and code 25 = 11001 through 1k to their rails
+    assert "Rb3 b3 vdd 1k" in text and "Rb4 b4 vss 1k" in text
+    assert "Rc4 c4 vdd 1k" in text and "Rc1 c1 vss 1k" in text
+    assert "Ven  en_s 0 0" in text and "PULSE(0 1.8 1.000000e-07" in text
+
+
+def test_aligned_deck_leads_fb_by_50ps_and_refuses_an_unknown_mode():
+    text = loop_bench.deck(ENV, band=8, pump=25, vtune=0.9, mode="aligned", t_stop=220e-9,
+                           t_rstb=100e-9, align={"hold": 112e-9, "cycles": 3, "ref_path": 5e-12})
+    assert "stop when time > 1.120000e-07" in text
+    assert "let first_fb = fb_release + 3 * 8.000000e-09" in text
+    # REF's edge leads by 50 ps, its path delay and half its own edge
+    assert "let ref_delay = first_fb - 8.000000e-11 - 8.000000e-09" in text
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.deck(ENV, band=8, pump=25, vtune=0.9, mode="closed", t_stop=1e-9)
+
+
 def test_settling_deck_wires_the_measured_values():
     import bands
     curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
