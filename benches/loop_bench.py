@@ -613,7 +613,7 @@ def plot(env, transistors, settling, vt_transistors, vt_settling):
     ax2.set_xlabel("time from the first compared edge (ns); VTUNE: time in its run (ns)")
     ax2.legend(fontsize=7)
     ax2.grid(alpha=0.3)
-    fig.suptitle(f"Posqua lock transient, {env['SIGNOFF_CORNER']}, two-run form (schematic)",
+    fig.suptitle(f"Posqua lock transient, {env['SIGNOFF_CORNER']}, two-run form (transistors, qvco extracted)",
                  fontsize=10)
     fig.tight_layout()
     fig.savefig(os.path.join(env["SIGNOFF_DIR"], "lock_transient.png"), dpi=90)
