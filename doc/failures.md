@@ -204,4 +204,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **The model bench at tt ran past 22 CPU minutes on the extraction.** Symptom: the model bench at tt on the extracted qvco took 23.05 CPU minutes (`signoff sim` at tt), against 17.1 on the schematic in the last CI run; the jitter estimate took 7.9 of them, the fine grid of twelve bands judged 4.4. Cause: every loaded-qvco deck costs about a fifth more a step with the extraction's 790 wiring capacitors, and the two kicked runs of the ISF held a 1.25 ps step for 98 ns each. Fix: the kicked runs at 2 ps steps (125 points a cycle); on the same sets the qvco's ISF came out within 0.3% and its jitter 0.1269 against 0.1270 ps, and the two runs took 98 s each against 289 and 295. The divider's share moved from 0.94 to 0.32 ps between the two runs: it reads the slopes of one edge of div2 and the c2c converter at the end of the run, and that edge moved by 0.25 ns with the step, so the divider figure of the jitter estimate depends on which edge it samples (left as it is; the estimate says so). Result: the model bench at tt took 23.1 CPU minutes in the .ci/run of 9143aa2 and 21.4 in that of 89d5ea9; the loop bench went past 22 at ff_cold in both (26.4 and 23.0), and the CI budget stays open (signoff/pending, ci_budget).
 
-**CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°). (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget).
+**CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget).
