@@ -49,7 +49,7 @@ CV_RAMP = 0.2e-9
 CV_SOURCE_OHM = 50.0
 BASELINE_SPAN = 1.5e-9
 PD_RELEASE = 1e-9
-START_LIMIT = 60e-9         # start-up run length: seven times the slowest start measured (8.1 ns, ss_hot)
+START_LIMIT = 30e-9         # start-up run length: 3.5 times the slowest start measured (8.6 ns, ss_hot)
 RUN_KICK = "Ikick in ip PULSE(0 2m 0.2n 20p 20p 60p 1)"
 START_NOISE = "Ikick in ip PULSE(0 0.1m 1.1n 20p 20p 60p 1n)"
 MIN_SWING = 0.3             # a tank below this has not started
@@ -472,8 +472,16 @@ def first_cycle_reaching(time, diff, level):
 # -----------------------------------------------------------------------------
 # div16 restart
 # -----------------------------------------------------------------------------
+PHASE_SWEEP = "* reset release phase at 2.0 GHz"
+
+
 def div16_deck(env):
-    """div16_tb.sp at 2.0 GHz on the corner's header and netlist."""
+    """div16_tb.sp's run at 2.0 GHz on the corner's header and netlist.
+
+    The block bench's reset-phase sweep (fifteen more transients, about
+    four fifths of its CPU) gives no figure that these benches read, so
+    the deck ends before it.
+    """
     with open(os.path.join(ROOT, "benches", "div16_tb.sp")) as handle:
         text = handle.read()
     swaps = [(".include header.spice", "\n".join(includes(env, coil=False))),
@@ -483,7 +491,10 @@ def div16_deck(env):
         if text.count(old) != 1:
             raise BenchError(f"div16_tb.sp: expected one `{old}`")
         text = text.replace(old, new)
-    return text
+    head, found, tail = text.partition(PHASE_SWEEP)
+    if not found or tail.count(PHASE_SWEEP) or tail.count("\n.endc") != 1:
+        raise BenchError(f"div16_tb.sp: expected one `{PHASE_SWEEP}` before its .endc")
+    return head + tail[tail.index("\n.endc") + 1:]
 
 
 def fb_edge(figures):

@@ -237,3 +237,7 @@ The benches, the model and the control logic met failures of their own; the note
 **wake_figures cost 1.1 to 1.7 CPU minutes a corner.** Symptom: the full wake run (18 ns start, wakes 16 ns apart, 10 ps step) took 1.24 to 1.67 CPU minutes (make wake, five corners). Cause: the run is long and the 2 GHz clock's edges hold the step; a coarser step alone saved less than expected (a 30 ps step at ff_cold took 1.07 CPU minutes and moved tt's errors by 20 ps; Gear integration at 20 ps took 1.18). Fix: wake_figures runs a shorter transient (6 ns start, armed 2 ns before REF rises, RSTB low 1.5 ns between wakes, 0.8 ns tail, 20 ps step, reltol 2e-3): 0.49, 0.46, 0.71, 0.44 and 0.39 CPU minutes at tt, ss_hot, ff_cold, ss_cold and ff_hot, with t_wake_cko within 3.9 to 6.5 ps, t_wake_ckd within 1.6 ps and wake_first_max_ps within 8.6 ps of the full run; make wake keeps the full run.
 
 **ss_cold's centre not moved.** The sawtooth's centre (t_wake_cko − t_wake_ckd + T/2) is −78 ps at ss_cold, −24 at tt and +57 at ff_hot (make wake at each, ±31 ps from the eighth-cycle resolution of t_wake_ckd): ks's delay tracks div16's CLK-to-FB 135 ps worse from ff_hot to ss_cold, and a shift of ks moves every corner by about the same, so moving ss_cold by more than about 10 ps costs ff_hot the same. Open: better tracking of ks against CLK-to-FB (between the eight phases the error can reach 250 ps plus the centre, about 328 ps at ss_cold and 307 at ff_hot).
+
+## 8. CI budget
+
+**CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget).
