@@ -70,6 +70,10 @@ Q_SETTLED = 1e-15          # last two detector cycles agree within this
 GAIN_ERRORS = (10e-12, -10e-12, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
 GAIN_SETTLE = 8
 GAIN_DWELL = 2
+# g_pd at the bands judged: one short detector deck at each corner of the
+# (code, v_lock) range, the small-signal errors only, and a bilinear blend
+POINT_ERRORS = (10e-12, -10e-12)
+POINT_SETTLE = 5
 KEYS = (["i_unit"] + [f"icp_up_bit{k}" for k in range(5)]
         + [f"icp_dn_bit{k}" for k in range(5)]
         + ["q_offset", "q_code", "k_pd", "t_reset", "t_pfd", "i_leak", "t_wake"])
@@ -187,6 +191,39 @@ def shares(figures, icp):
     count = int(figures["ng"])
     return {figures[f"g_err_{k}"]: (figures[f"g_q_{k}"] - figures["q_offset"])
             / (icp * figures[f"g_err_{k}"]) for k in range(count)}
+
+
+def gain_grid(points):
+    """(codes, levels) at whose crossings gain_at_points measures: the least
+    and greatest code and lock voltage of points, each once if they agree."""
+    points = [(int(code), float(level)) for code, level in points]
+    if not points:
+        raise PumpError("no (code, v_lock) points to measure g_pd at")
+    for code, level in points:
+        if not 1 <= code <= 31 or not math.isfinite(level):
+            raise PumpError(f"point ({code}, {level}) is no pump code and lock voltage")
+    codes = sorted({min(c for c, _ in points), max(c for c, _ in points)})
+    levels = sorted({min(v for _, v in points), max(v for _, v in points)})
+    return codes, levels
+
+
+def blend(grid, code, level):
+    """Bilinear interpolation of {(code, level): g} measured at the crossings of
+    gain_grid; a grid of one code or one level blends along the other alone."""
+    codes = sorted({c for c, _ in grid})
+    levels = sorted({v for _, v in grid})
+    if any((c, v) not in grid for c in codes for v in levels):
+        raise PumpError(f"g_pd grid incomplete: {sorted(grid)}")
+    if not (codes[0] <= code <= codes[-1] and levels[0] <= level <= levels[-1]):
+        raise PumpError(f"({code}, {level:.4f} V) lies outside the measured grid")
+
+    def share(axis, value):
+        return 0.0 if len(axis) == 1 else (value - axis[0]) / (axis[-1] - axis[0])
+
+    a, b = share(codes, code), share(levels, level)
+    low = (1 - a) * grid[codes[0], levels[0]] + a * grid[codes[-1], levels[0]]
+    high = (1 - a) * grid[codes[0], levels[-1]] + a * grid[codes[-1], levels[-1]]
+    return (1 - b) * low + b * high
 
 
 # -----------------------------------------------------------------------------
@@ -569,6 +606,48 @@ def code_current(figures, code):
         raise PumpError(f"code {code} outside 1 to 31")
     bits = [k for k in range(5) if (code >> k) & 1]
     return 0.5 * sum(figures[f"icp_up_bit{k}"] + figures[f"icp_dn_bit{k}"] for k in bits)
+
+
+def point_gain(env, work, v_out, code, *, fb_rise, point):
+    """g_pd of one code at one lock voltage: POINT_SETTLE cycles at zero
+    error, then FB held at each of POINT_ERRORS for GAIN_DWELL cycles."""
+    result = run(work / "pump_currents", currents_deck(env, v_out, point))
+    bits = {f"icp_{side}_bit{k}": _figure(result, f"icp_{side}_bit{k}")
+            for k in range(5) for side in ("up", "dn")}
+    schedule = gain_schedule(POINT_ERRORS, settle=POINT_SETTLE)
+    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise,
+                                point=point)
+    result = run(work / "pump_detector", text, outputs=["pump.txt"])
+    t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
+    starts = [start + k * T_REF - T_REF / 4 for k in range(len(schedule))]
+    charges = cycle_charges(t, v["i"], starts, T_REF)
+    try:
+        return gain_from_charges(charges, schedule, code_current(bits, code))["k_pd"]
+    except PumpError as error:
+        raise PumpError(f"{result.folder}: {error}") from None
+
+
+def gain_at_points(env, work, points, *, fb_rise, point=None):
+    """g_pd, the pump's small-signal charge gain (as k_pd), at each (code,
+    v_lock) of points, FB rising in fb_rise.
+
+    The detector is run at the crossings of the least and greatest code and
+    lock voltage of points (gain_grid: four short decks at most, about half
+    a CPU minute each) and each point takes the bilinear blend of those.
+    Returns ({point: g_pd}, {grid crossing: g_pd measured}).
+    """
+    codes, levels = gain_grid(points)
+    for level in levels:
+        _check(env, level)
+    work = Path(work)
+    if point is None:
+        point = bias_point(env, work / "gain_bias", 0.5 * (levels[0] + levels[-1]))
+    grid = {}
+    for code in codes:
+        for level in levels:
+            folder = work / f"gain_{code}_{level:.4f}"
+            grid[code, level] = point_gain(env, folder, level, code, fb_rise=fb_rise, point=point)
+    return {(int(c), float(v)): blend(grid, int(c), float(v)) for c, v in points}, grid
 
 
 def pump_figures(env, work, v_out, code=CODE, *, fb_rise):

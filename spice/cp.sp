@@ -6,12 +6,17 @@
 * resistance) and a steering pair to OUT or to the dump node, every device at
 * one current density. The source switches take the code and PD, so the array
 * gates stay on vbn and vbp whatever the code and through standby.
-* The steering switches swing rail to rail, so the array drains follow OUT:
-* the dump amplifier holds the dump node at OUT, so that a steering edge
-* moves no array drain. vbp comes from an eight-unit PMOS diode, low enough
-* in impedance that the arrays' drain steps do not move it; the replica loop
-* trims that diode's current so that a one-unit slice, switches on, carries
-* equal P and N currents at the voltage of OUT.
+* The steering switches swing rail to rail and drain into OUT or the dump
+* node each through a cascode of its own (gates vcq, vcr), so neither the
+* array drains nor the switch nodes follow OUT's bump: without them every
+* switched node followed OUT through the on switch and took part of each
+* pulse's charge back to the dump node at switch-off, and the pump delivered
+* 0.60 to 0.84 of Icp x error into the filter, falling with the error. The
+* dump amplifier holds the dump node at OUT. vbp comes from an eight-unit
+* PMOS diode, low enough in impedance that the arrays' drain steps do not
+* move it; the replica loop trims that diode's current so that a one-unit
+* slice, switches and cascodes on, carries equal P and N currents at the
+* voltage of OUT.
 * PD high opens every source switch and every main steering switch, so OUT
 * is high impedance; the dump switches keep the array drains on the dump
 * node, at OUT. The bias, the diodes, the replica loop and the dump
@@ -71,19 +76,22 @@ XNh4    gn4     gp4     VSS     VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15
 * unit bias: IUNIT diode behind an always-on source switch of one unit
 XNdio   IUNIT   IUNIT   nsd     VSS  sky130_fd_pr__nfet_01v8     w=32     l=2    nf=4   ad=9.28   as=9.28   pd=66.32   ps=66.32
 *                                                        4/5 of an N array unit: it receives 60 uA, so a
-*                                                        unit carries I_u = 75 uA; on the filter the pump
-*                                                        delivers about 0.8 of Icp x error (k_pd)
+*                                                        unit carries I_u = 75 uA
 XNdsw   nsd     VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3.2    l=0.15 nf=1   ad=0.93   as=0.93   pd=6.98    ps=6.98
 *                                                        4/5 of a unit's source switch, the drop that the arrays see
 
-* replica slice: one unit each side, both steering switches on, node x
+* replica slice: one unit each side, both steering switches and cascodes on, node x
 XPrs    prs     VSS     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58
 *                                                        source switch of one unit
 XPru    prd     vbp     prs     VDD  sky130_fd_pr__pfet_01v8     w=200    l=2    nf=10  ad=58     as=58     pd=405.8   ps=405.8
 *                                                        P array unit on vbp
-XPrw    x       VSS     prd     VDD  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+XPrw    rpc     VSS     prd     VDD  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
 *                                                        P steering switch, gate as when on
-XNrw    x       VDD     nrd     VSS  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1   ad=0.435  as=0.435  pd=3.58    ps=3.58
+XPrc    x       vcq     rpc     VDD  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1   ad=1.74   as=1.74   pd=12.58   ps=12.58
+*                                                        P output cascode of one unit
+XNrc    x       vcr     rnc     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+*                                                        N output cascode of one unit
+XNrw    rnc     VDD     nrd     VSS  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1   ad=0.435  as=0.435  pd=3.58    ps=3.58
 *                                                        N steering switch, gate as when on
 XNru    nrd     IUNIT   nrs     VSS  sky130_fd_pr__nfet_01v8     w=40     l=2    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32
 *                                                        N array unit on vbn
@@ -166,27 +174,38 @@ XNr6    rn2     ro      VSS     VSS  sky130_fd_pr__nfet_01v8     w=4      l=2   
 XCx     x       VSS                  sky130_fd_pr__cap_mim_m3_1  w=63 l=63
 *                                                        8 pF: x is the loop's dominant pole, near 20 kHz
 
-* N slices: 1, 2, 4, 8, 16 units, source switch, array, steering pair
+* N slices: 1, 2, 4, 8, 16 units, source switch, array, steering pair, each
+* switch into its output through a cascode at twice its width
 XNsw0   ns0     gn0     VSS     VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
 XNa0    nd0     IUNIT   ns0     VSS  sky130_fd_pr__nfet_01v8     w=40     l=2    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32
-XNm0    OUT     gdm     nd0     VSS  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1   ad=0.435  as=0.435  pd=3.58    ps=3.58
-XNx0    dump    gdd     nd0     VSS  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1   ad=0.435  as=0.435  pd=3.58    ps=3.58
+XNm0    cnm0    gdm     nd0     VSS  sky130_fd_pr__nfet_01v8      w=1.5    l=0.15 nf=1  ad=0.435 as=0.435 pd=3.58   ps=3.58
+XNcm0   OUT     vcr     cnm0    VSS  sky130_fd_pr__nfet_01v8      w=3      l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+XNx0    cnx0    gdd     nd0     VSS  sky130_fd_pr__nfet_01v8      w=1.5    l=0.15 nf=1  ad=0.435 as=0.435 pd=3.58   ps=3.58
+XNcx0   dump    vcr     cnx0    VSS  sky130_fd_pr__nfet_01v8      w=3      l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
 XNsw1   ns1     gn1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.15 nf=2   ad=2.32   as=2.32   pd=17.16   ps=17.16
 XNa1    nd1     IUNIT   ns1     VSS  sky130_fd_pr__nfet_01v8     w=80     l=2    nf=8   ad=23.2   as=23.2   pd=164.64  ps=164.64
-XNm1    OUT     gdm     nd1     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=2   ad=0.87   as=0.87   pd=7.16    ps=7.16
-XNx1    dump    gdd     nd1     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=2   ad=0.87   as=0.87   pd=7.16    ps=7.16
+XNm1    cnm1    gdm     nd1     VSS  sky130_fd_pr__nfet_01v8      w=3      l=0.15 nf=2  ad=0.87  as=0.87  pd=7.16   ps=7.16
+XNcm1   OUT     vcr     cnm1    VSS  sky130_fd_pr__nfet_01v8      w=6      l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16  ps=13.16
+XNx1    cnx1    gdd     nd1     VSS  sky130_fd_pr__nfet_01v8      w=3      l=0.15 nf=2  ad=0.87  as=0.87  pd=7.16   ps=7.16
+XNcx1   dump    vcr     cnx1    VSS  sky130_fd_pr__nfet_01v8      w=6      l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16  ps=13.16
 XNsw2   ns2     gn2     VSS     VSS  sky130_fd_pr__nfet_01v8     w=16     l=0.15 nf=4   ad=4.64   as=4.64   pd=34.32   ps=34.32
 XNa2    nd2     IUNIT   ns2     VSS  sky130_fd_pr__nfet_01v8     w=160    l=2    nf=16  ad=46.4   as=46.4   pd=329.28  ps=329.28
-XNm2    OUT     gdm     nd2     VSS  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=4   ad=1.74   as=1.74   pd=14.32   ps=14.32
-XNx2    dump    gdd     nd2     VSS  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=4   ad=1.74   as=1.74   pd=14.32   ps=14.32
+XNm2    cnm2    gdm     nd2     VSS  sky130_fd_pr__nfet_01v8      w=6      l=0.15 nf=4  ad=1.74  as=1.74  pd=14.32  ps=14.32
+XNcm2   OUT     vcr     cnm2    VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
+XNx2    cnx2    gdd     nd2     VSS  sky130_fd_pr__nfet_01v8      w=6      l=0.15 nf=4  ad=1.74  as=1.74  pd=14.32  ps=14.32
+XNcx2   dump    vcr     cnx2    VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
 XNsw3   ns3     gn3     VSS     VSS  sky130_fd_pr__nfet_01v8     w=32     l=0.15 nf=8   ad=9.28   as=9.28   pd=68.64   ps=68.64
 XNa3    nd3     IUNIT   ns3     VSS  sky130_fd_pr__nfet_01v8     w=320    l=2    nf=32  ad=92.8   as=92.8   pd=658.56  ps=658.56
-XNm3    OUT     gdm     nd3     VSS  sky130_fd_pr__nfet_01v8     w=12     l=0.15 nf=8   ad=3.48   as=3.48   pd=28.64   ps=28.64
-XNx3    dump    gdd     nd3     VSS  sky130_fd_pr__nfet_01v8     w=12     l=0.15 nf=8   ad=3.48   as=3.48   pd=28.64   ps=28.64
+XNm3    cnm3    gdm     nd3     VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.15 nf=8  ad=3.48  as=3.48  pd=28.64  ps=28.64
+XNcm3   OUT     vcr     cnm3    VSS  sky130_fd_pr__nfet_01v8      w=24     l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
+XNx3    cnx3    gdd     nd3     VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.15 nf=8  ad=3.48  as=3.48  pd=28.64  ps=28.64
+XNcx3   dump    vcr     cnx3    VSS  sky130_fd_pr__nfet_01v8      w=24     l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
 XNsw4   ns4     gn4     VSS     VSS  sky130_fd_pr__nfet_01v8     w=64     l=0.15 nf=16  ad=18.56  as=18.56  pd=137.28  ps=137.28
 XNa4    nd4     IUNIT   ns4     VSS  sky130_fd_pr__nfet_01v8     w=640    l=2    nf=64  ad=185.6  as=185.6  pd=1317.12 ps=1317.12
-XNm4    OUT     gdm     nd4     VSS  sky130_fd_pr__nfet_01v8     w=24     l=0.15 nf=16  ad=6.96   as=6.96   pd=57.28   ps=57.28
-XNx4    dump    gdd     nd4     VSS  sky130_fd_pr__nfet_01v8     w=24     l=0.15 nf=16  ad=6.96   as=6.96   pd=57.28   ps=57.28
+XNm4    cnm4    gdm     nd4     VSS  sky130_fd_pr__nfet_01v8      w=24     l=0.15 nf=16 ad=6.96  as=6.96  pd=57.28  ps=57.28
+XNcm4   OUT     vcr     cnm4    VSS  sky130_fd_pr__nfet_01v8      w=48     l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+XNx4    cnx4    gdd     nd4     VSS  sky130_fd_pr__nfet_01v8      w=24     l=0.15 nf=16 ad=6.96  as=6.96  pd=57.28  ps=57.28
+XNcx4   dump    vcr     cnx4    VSS  sky130_fd_pr__nfet_01v8      w=48     l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
 
 * wake charge cancellers. When a slice's source switch closes, its array
 * goes from cut off to saturation and its channel takes about 2/3 Cox W L
@@ -237,27 +256,71 @@ XPc4    kp4     vbp     kp4     VDD  sky130_fd_pr__pfet_01v8     w=1920   l=2   
 XNc4    kn4     IUNIT   kn4     VSS  sky130_fd_pr__nfet_01v8     w=384    l=2    nf=96  ad=111.4  as=111.4  pd=823.68  ps=823.68
 *                                                        0.6 of the slice's N array: 0.7 overshot vbn 11 mV
 
-* P slices: 1, 2, 4, 8, 16 units, source switch, array, steering pair
+* P slices: 1, 2, 4, 8, 16 units, source switch, array, steering pair, each
+* switch into its output through a cascode at twice its width
 XPsw0   ps0     gp0     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58
 XPa0    pd0     vbp     ps0     VDD  sky130_fd_pr__pfet_01v8     w=200    l=2    nf=10  ad=58     as=58     pd=405.8   ps=405.8
-XPm0    OUT     gum     pd0     VDD  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
-XPx0    dump    gud     pd0     VDD  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+XPm0    cpm0    gum     pd0     VDD  sky130_fd_pr__pfet_01v8      w=3      l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+XPcm0   OUT     vcq     cpm0    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.15 nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+XPx0    cpx0    gud     pd0     VDD  sky130_fd_pr__pfet_01v8      w=3      l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+XPcx0   dump    vcq     cpx0    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.15 nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 XPsw1   ps1     gp1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=32     l=0.15 nf=2   ad=9.28   as=9.28   pd=65.16   ps=65.16
 XPa1    pd1     vbp     ps1     VDD  sky130_fd_pr__pfet_01v8     w=400    l=2    nf=20  ad=116    as=116    pd=811.6   ps=811.6
-XPm1    OUT     gum     pd1     VDD  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=2   ad=1.74   as=1.74   pd=13.16   ps=13.16
-XPx1    dump    gud     pd1     VDD  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=2   ad=1.74   as=1.74   pd=13.16   ps=13.16
+XPm1    cpm1    gum     pd1     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16  ps=13.16
+XPcm1   OUT     vcq     cpm1    VDD  sky130_fd_pr__pfet_01v8      w=12     l=0.15 nf=2  ad=3.48  as=3.48  pd=25.16  ps=25.16
+XPx1    cpx1    gud     pd1     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16  ps=13.16
+XPcx1   dump    vcq     cpx1    VDD  sky130_fd_pr__pfet_01v8      w=12     l=0.15 nf=2  ad=3.48  as=3.48  pd=25.16  ps=25.16
 XPsw2   ps2     gp2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=64     l=0.15 nf=4   ad=18.56  as=18.56  pd=130.32  ps=130.32
 XPa2    pd2     vbp     ps2     VDD  sky130_fd_pr__pfet_01v8     w=800    l=2    nf=40  ad=232    as=232    pd=1623.2  ps=1623.2
-XPm2    OUT     gum     pd2     VDD  sky130_fd_pr__pfet_01v8     w=12     l=0.15 nf=4   ad=3.48   as=3.48   pd=26.32   ps=26.32
-XPx2    dump    gud     pd2     VDD  sky130_fd_pr__pfet_01v8     w=12     l=0.15 nf=4   ad=3.48   as=3.48   pd=26.32   ps=26.32
+XPm2    cpm2    gum     pd2     VDD  sky130_fd_pr__pfet_01v8      w=12     l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
+XPcm2   OUT     vcq     cpm2    VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15 nf=4  ad=6.96  as=6.96  pd=50.32  ps=50.32
+XPx2    cpx2    gud     pd2     VDD  sky130_fd_pr__pfet_01v8      w=12     l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
+XPcx2   dump    vcq     cpx2    VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15 nf=4  ad=6.96  as=6.96  pd=50.32  ps=50.32
 XPsw3   ps3     gp3     VDD     VDD  sky130_fd_pr__pfet_01v8     w=128    l=0.15 nf=8   ad=37.12  as=37.12  pd=260.64  ps=260.64
 XPa3    pd3     vbp     ps3     VDD  sky130_fd_pr__pfet_01v8     w=1600   l=2    nf=80  ad=464    as=464    pd=3246.4  ps=3246.4
-XPm3    OUT     gum     pd3     VDD  sky130_fd_pr__pfet_01v8     w=24     l=0.15 nf=8   ad=6.96   as=6.96   pd=52.64   ps=52.64
-XPx3    dump    gud     pd3     VDD  sky130_fd_pr__pfet_01v8     w=24     l=0.15 nf=8   ad=6.96   as=6.96   pd=52.64   ps=52.64
+XPm3    cpm3    gum     pd3     VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
+XPcm3   OUT     vcq     cpm3    VDD  sky130_fd_pr__pfet_01v8      w=48     l=0.15 nf=8  ad=13.92 as=13.92 pd=100.64 ps=100.64
+XPx3    cpx3    gud     pd3     VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
+XPcx3   dump    vcq     cpx3    VDD  sky130_fd_pr__pfet_01v8      w=48     l=0.15 nf=8  ad=13.92 as=13.92 pd=100.64 ps=100.64
 XPsw4   ps4     gp4     VDD     VDD  sky130_fd_pr__pfet_01v8     w=256    l=0.15 nf=16  ad=74.24  as=74.24  pd=521.28  ps=521.28
 XPa4    pd4     vbp     ps4     VDD  sky130_fd_pr__pfet_01v8     w=3200   l=2    nf=160 ad=928    as=928    pd=6492.8  ps=6492.8
-XPm4    OUT     gum     pd4     VDD  sky130_fd_pr__pfet_01v8     w=48     l=0.15 nf=16  ad=13.92  as=13.92  pd=105.28  ps=105.28
-XPx4    dump    gud     pd4     VDD  sky130_fd_pr__pfet_01v8     w=48     l=0.15 nf=16  ad=13.92  as=13.92  pd=105.28  ps=105.28
+XPm4    cpm4    gum     pd4     VDD  sky130_fd_pr__pfet_01v8      w=48     l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+XPcm4   OUT     vcq     cpm4    VDD  sky130_fd_pr__pfet_01v8      w=96     l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+XPx4    cpx4    gud     pd4     VDD  sky130_fd_pr__pfet_01v8      w=48     l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+XPcx4   dump    vcq     cpx4    VDD  sky130_fd_pr__pfet_01v8      w=96     l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+
+* cascode gates. A slice copy at 3/4 of a unit's current holds its array
+* just in triode (about 70 mV); its cascode copy runs at about six times
+* the slices' current density, so the slices' switch nodes sit 0.13 V (P)
+* and 0.06 V (N) lower and their arrays keep 0.30 V at tt. The cascodes
+* then leave OUT from about 0.5 to 1.2 V at tt; towards the range's ends
+* they fall into triode and the pump behaves as it did without them.
+XPqs    qps     VSS     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58
+*                                                        source switch of one unit
+XPqa    qpa     vbp     qps     VDD  sky130_fd_pr__pfet_01v8     w=200    l=2    nf=10  ad=58     as=58     pd=405.8   ps=405.8
+*                                                        P array unit, in triode at 3/4 of its current
+XPqw    qpw     VSS     qpa     VDD  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+*                                                        P steering switch of one unit, on
+XPqc    vcq     vcq     qpw     VDD  sky130_fd_pr__pfet_01v8     w=0.7    l=0.15 nf=1   ad=0.203  as=0.203  pd=1.98    ps=1.98
+*                                                        cascode copy, diode: 0.7 um for the current a slice carries in 4.5 um
+XNqf    vcq     IUNIT   qns     VSS  sky130_fd_pr__nfet_01v8     w=30     l=2    nf=3   ad=8.7    as=8.7    pd=61.74   ps=61.74
+*                                                        3/4 of an N unit
+XNqs    qns     VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+XPqd    VDD     vcq     VDD     VDD  sky130_fd_pr__pfet_01v8     w=240    l=4    nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
+*                                                        8 pF: holds vcq through the slices' edges
+XNrs2   rns     VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
+*                                                        source switch of one unit
+XNra    rna     IUNIT   rns     VSS  sky130_fd_pr__nfet_01v8     w=40     l=2    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32
+*                                                        N array unit, in triode at 3/4 of its current
+XNrw2   rnw     VDD     rna     VSS  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1   ad=0.435  as=0.435  pd=3.58    ps=3.58
+*                                                        N steering switch of one unit, on
+XNrc2   vcr     vcr     rnw     VSS  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+*                                                        cascode copy, diode at the kit's least width
+XPrf    vcr     vbp     rps     VDD  sky130_fd_pr__pfet_01v8     w=150    l=2    nf=15  ad=43.5   as=43.5   pd=303.6   ps=303.6
+*                                                        3/4 of a P unit
+XPrs2   rps     VSS     VDD     VDD  sky130_fd_pr__pfet_01v8     w=12     l=0.15 nf=1   ad=3.48   as=3.48   pd=24.58   ps=24.58
+XNrd    VSS     vcr     VSS     VSS  sky130_fd_pr__nfet_01v8     w=240    l=4    nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
+*                                                        8 pF: holds vcr through the slices' edges
 
 * steering gates. Each pfd output drives one NAND of one size, and each
 * pair's main and dump gates come through identical chains from UP and UPB
@@ -304,7 +367,10 @@ XPdm1   dm1     dnd     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15
 XPdm2   dm1     en      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm1   dm1     dnd     ndm1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm2   ndm1    en      VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=2   ad=4.06   as=4.06   pd=29.16   ps=29.16
+*                                                        N main on-edge: with the output cascodes the N main
+*                                                        switches came on some 30 ps after the P ones at w=8
+*                                                        (+42 fC a cycle at zero error, tt); w=14 trims it out
 XNdm3   gdm     dm1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
 * N dump: the same from DNB
 XPdd1   dd1     dnbd    VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
@@ -407,4 +473,28 @@ Cw_dnd     dnd     VSS 2f
 Cw_dnbd    dnbd    VSS 2f
 Cw_um2     um2     VSS 3f
 Cw_ud2     ud2     VSS 3f
+Cw_cpm0     cpm0     VSS 2f
+Cw_cpm1     cpm1     VSS 3f
+Cw_cpm2     cpm2     VSS 4f
+Cw_cpm3     cpm3     VSS 6f
+Cw_cpm4     cpm4     VSS 10f
+Cw_cpx0     cpx0     VSS 2f
+Cw_cpx1     cpx1     VSS 3f
+Cw_cpx2     cpx2     VSS 4f
+Cw_cpx3     cpx3     VSS 6f
+Cw_cpx4     cpx4     VSS 10f
+Cw_cnm0     cnm0     VSS 2f
+Cw_cnm1     cnm1     VSS 3f
+Cw_cnm2     cnm2     VSS 4f
+Cw_cnm3     cnm3     VSS 6f
+Cw_cnm4     cnm4     VSS 10f
+Cw_cnx0     cnx0     VSS 2f
+Cw_cnx1     cnx1     VSS 3f
+Cw_cnx2     cnx2     VSS 4f
+Cw_cnx3     cnx3     VSS 6f
+Cw_cnx4     cnx4     VSS 10f
+Cw_rpc     rpc     VSS 2f
+Cw_rnc     rnc     VSS 2f
+Cw_vcq     vcq     VSS 20f
+Cw_vcr     vcr     VSS 20f
 .ends cp

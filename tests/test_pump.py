@@ -289,3 +289,60 @@ def test_decks_take_the_bias_point_as_ideal_sources():
     leak = pump.leak_deck(env, 0.85, point).splitlines()
     assert "Iivco vdd ivco 1.000000e-04" in leak
     assert any(line.startswith("Xbias") for line in pump.currents_deck(env, 0.85).splitlines())
+
+
+# g_pd at the bands judged
+def plane(code, level):
+    """A gain that falls with the code and rises with the lock voltage, exactly bilinear."""
+    return 1.0 - 0.01 * (code - 9) + 0.1 * (level - 0.5) + 0.002 * (code - 9) * (level - 0.5)
+
+
+def test_the_grid_spans_the_points_in_either_order():
+    points = [(21, 0.86), (9, 1.2), (25, 0.52), (17, 0.91)]
+    assert pump.gain_grid(points) == ([9, 25], [0.52, 1.2])
+    assert pump.gain_grid(points[::-1]) == ([9, 25], [0.52, 1.2])
+
+
+def test_one_code_or_one_level_gives_a_smaller_grid():
+    assert pump.gain_grid([(19, 0.8), (19, 1.1)]) == ([19], [0.8, 1.1])
+    assert pump.gain_grid([(19, 0.8)]) == ([19], [0.8])
+
+
+def test_the_blend_is_exact_on_a_bilinear_gain():
+    grid = {(c, v): plane(c, v) for c in (9, 25) for v in (0.5, 1.3)}
+    for code, level in ((9, 0.5), (25, 1.3), (17, 0.9), (12, 1.25), (24, 0.55)):
+        assert pump.blend(grid, code, level) == pytest.approx(plane(code, level), abs=1e-12)
+
+
+def test_the_blend_does_not_swap_code_and_level():
+    grid = {(9, 0.5): 1.0, (25, 0.5): 0.5, (9, 1.3): 1.0, (25, 1.3): 0.5}
+    assert pump.blend(grid, 25, 0.5) == pytest.approx(0.5)
+    assert pump.blend(grid, 9, 1.3) == pytest.approx(1.0)
+    assert pump.blend(grid, 17, 0.9) == pytest.approx(0.75)
+
+
+def test_a_grid_of_one_code_blends_along_the_level():
+    grid = {(19, 0.6): 0.9, (19, 1.2): 1.2}
+    assert pump.blend(grid, 19, 0.8) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("points", [[], [(0, 0.8)], [(32, 0.8)], [(19, float("nan"))]])
+def test_no_or_garbled_points_fail(points):
+    with pytest.raises(pump.PumpError):
+        pump.gain_grid(points)
+
+
+def test_a_point_outside_or_an_incomplete_grid_fails():
+    grid = {(c, v): plane(c, v) for c in (9, 25) for v in (0.5, 1.3)}
+    with pytest.raises(pump.PumpError, match="outside"):
+        pump.blend(grid, 26, 0.9)
+    with pytest.raises(pump.PumpError, match="outside"):
+        pump.blend(grid, 17, 1.31)
+    del grid[25, 1.3]
+    with pytest.raises(pump.PumpError, match="incomplete"):
+        pump.blend(grid, 17, 0.9)
+
+
+def test_gain_at_points_refuses_a_missing_environment(tmp_path):
+    with pytest.raises(pump.PumpError):
+        pump.gain_at_points({}, tmp_path, [(19, 0.85)], fb_rise=40e-12)
