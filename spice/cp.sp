@@ -367,10 +367,11 @@ XPdm1   dm1     dnd     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15
 XPdm2   dm1     en      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm1   dm1     dnd     ndm1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm2   ndm1    en      VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=2   ad=4.06   as=4.06   pd=29.16   ps=29.16
+XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=14.5   l=0.15 nf=2   ad=4.205  as=4.205  pd=30.16   ps=30.16
 *                                                        N main on-edge: with the output cascodes the N main
 *                                                        switches came on some 30 ps after the P ones at w=8
-*                                                        (+42 fC a cycle at zero error, tt); w=14 trims it out
+*                                                        (+42 fC a cycle at zero error, tt); 14.5 centres the
+*                                                        net charge over tt, ss_hot and ff_cold
 XNdm3   gdm     dm1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
 * N dump: the same from DNB
 XPdd1   dd1     dnbd    VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58

@@ -1,10 +1,11 @@
 * -----------------------------------------------------------------------------
 * pfd.sp : tri-state phase-frequency detector with lock window
 * -----------------------------------------------------------------------------
-* Each flip-flop: node A arms while CK and RST are low and floats while CK is
-* high; B = NAND(CK, A) falls on the CK edge (Q = not B). RST pulls A low, so
-* B returns high at once even with CK still high. Weak keepers hold A in its
-* two floating states (a 125 C leak would otherwise move it within 4 ns).
+* Each flip-flop, clocked through an input buffer: node A arms while CK and
+* RST are low and floats while CK is high; B = NAND(CK, A) falls on the CK
+* edge (Q = not B). RST pulls A low, so B returns high at once even with CK
+* still high. Weak keepers hold A in its two floating states (a 125 C leak
+* would otherwise move it within 4 ns).
 * Reset: NOR(Bu, Bd), one inverter, NAND with EN; EN low holds RST high, so
 * UP and DN stay low. The loop sets the minimum UP/DN pulse, about 210 ps.
 * UP leaves Bu by a pass gate and one inverter, UPB by two inverters, so the
@@ -13,36 +14,52 @@
 * (res_high_po, MIM) and five gates, about 0.7 ns.
 .subckt pfd VDD VSS REF FB EN UP UPB DN DNB LOCKWIN
 
+* input buffers, the same on REF and FB. A flip-flop's own input gate
+* delays a slow edge by about a quarter of its extra rise time (0.26 ps a
+* ps at tt), so FB's edge, 33 to 65 ps over the corners against REF's
+* 50 ps, moved the detector's zero by several ps. A first inverter with a
+* strong NMOS, tripping below mid-supply, takes 0.02 to 0.13 ps a ps over
+* the corners; the flip-flops see its sharpened edge.
+XPib1   refa  REF   VDD   VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XNib1   refa  REF   VSS   VSS sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+*                                                        strong pull-down: the rising edge is the one timed
+XPib2   refk  refa  VDD   VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+XNib2   refk  refa  VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XPif1   fba   FB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XNif1   fba   FB    VSS   VSS sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XPif2   fbk   fba   VDD   VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+XNif2   fbk   fba   VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+
 * REF flip-flop: arm node
 XPu1    pau     rst   VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 *                                                        arming has the whole low half period: minimum size
-XPu2    au      REF   pau   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XPu2    au      refk   pau   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNu1    au      rst   VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 *                                                        pulls A low against the keeper
 XPuk    au      bu    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
 *                                                        weak keeper, A high while B low
 XNuk1   au      bu    nuk   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
-XNuk2   nuk     REF   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
+XNuk2   nuk     refk   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
 *                                                        weak keeper, A low while CK high and B high
 * REF flip-flop: B = NAND(REF, A)
-XPu3    bu      REF   VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XPu3    bu      refk   VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XPu4    bu      au    VDD   VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
 *                                                        the reset edge: wide, it closes the reset loop
-XNu2    bu      REF   nbu   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XNu2    bu      refk   nbu   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XNu3    nbu     au    VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 *                                                        B drives the reset NOR and both output paths
 
 * FB flip-flop: arm node
 XPd1    pad     rst   VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPd2    ad      FB    pad   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XPd2    ad      fbk    pad   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNd1    ad      rst   VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XPdk    ad      bd    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
 XNdk1   ad      bd    ndk   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
-XNdk2   ndk     FB    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
+XNdk2   ndk     fbk    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42 ps=1.42
 * FB flip-flop: B = NAND(FB, A)
-XPd3    bd      FB    VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XPd3    bd      fbk    VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XPd4    bd      ad    VDD   VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
-XNd2    bd      FB    nbd   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XNd2    bd      fbk    nbd   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XNd3    nbd     ad    VSS   VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 * reset: r0 = NOR(Bu, Bd), series PMOS wide for the rising (reset) edge
@@ -112,6 +129,10 @@ XPx11   LOCKWIN lwb   VDD   VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  a
 XNx11   LOCKWIN lwb   VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * wire load estimate
+Cw_refa refa  VSS 2f
+Cw_refk refk  VSS 3f
+Cw_fba  fba   VSS 2f
+Cw_fbk  fbk   VSS 3f
 Cw_ref     REF     VSS 3f
 Cw_fb      FB      VSS 3f
 Cw_en      EN      VSS 2f
