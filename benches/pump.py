@@ -34,6 +34,10 @@ the parameter file's pump and detector entries:
 lock_figures(env, work, v_out, code) gives all but i_leak and t_wake (the
 loop bench). The zero-error cycles and the errors share one transient.
 
+gain_at_points(env, work, points, fb_rise=...) gives g_pd, the small-signal
+gain as k_pd defines it, at each (code, v_lock) of the bands judged: short
+detector decks at the corners of their range, blended bilinearly.
+
 As a command, `pump.py --corner NAME` runs the same at a kit_header corner
 in build/pump/NAME (or --out) and prints the figures.
 """

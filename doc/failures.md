@@ -94,6 +94,12 @@ Each block's first cut met failures of its own; the notes below keep them.
 
 **cp bench: standby leak read in a state that standby never has.** Symptom: 53 to 716 nA at OUT under PD at the hot corners. Cause: the standby case left UP and DN high from the case before it, while in standby EN is low and the pfd holds both low. Fix: the case sets PD high and EN, UP and DN low: 0.02 nA at most over 0.40 to 1.30 V at ss_hot, at most 2.95 nA at 1.30 V (fs_hot). The 4.3 nA that VTUNE loses in standby at ss_hot is the qvco varactors' junctions (4.31 nA into the qvco's VTUNE pin in power-down), which the pump bench's leak deck already gives the model.
 
+**cp: the pump delivered 0.60 to 0.84 of Icp times the error, falling with the error (F4).** Symptom: on the free filter at the lock point and trimmed code the detector deck gave k_pd 0.823 at tt and 0.736 at ss_hot, and the share fell from 0.84 at -20 ps to 0.66 at +100 ps at tt and to 0.60 at ss_hot (pump.lock_figures at the model sets' lock points: tt code 21 at 0.863 V, ss_hot code 19 at 0.886 V, FB rise 39.8 and 50.5 ps, schematic). Cause, from 0 V probes in the steering switches' output and dump branches (scratch deck, tt): the P array's total charge a cycle was the same at every error, but at +100 ps the P main switches passed only 94 fC more than at zero error against the 167 fC of the wider UP pulse. While a main switch is on, its array drain and switch node follow OUT, which rose 160 mV in 120 ps, and about 0.3 pF there took 0.4 mA of the pulse; at switch-off that charge went to the dump node, which then sat 50 to 100 mV off OUT into the next cycle. Removing the arrays' drain junction areas raised k_pd by only 0.02, so most of the 0.3 pF is the switches, the arrays' overlap and the wiring of all five slices, since every slice's switches steer whatever the code. First attempt, not kept: the steering switches as cascodes, with their gates swinging from the rail to on-levels vgp and vgn from slice copies (the switch node then holds still while OUT moves). Each edge dumped the switch gates' charge into the on-level rails: vgp rose 120 mV in operation (40 pF and 225 uA behind it), the P arrays fell into triode and delivered 1.35 of 1.59 mA, the UP share stayed near 0.6, and the N switches' gates, pulled up from vgn through a PMOS with its body at VDD, did not reach their on-level within a 200 ps pulse. Second attempt, kept: rail-to-rail gates as before, and each of the twenty steering switches drains into OUT or the dump node through a cascode of twice its width (gates vcq and vcr from slice copies at 3/4 of a unit's current, the cascode copies at about six times the slices' density, so the arrays keep about 0.3 V at tt). k_pd 1.02 (tt), 1.04 (ss_hot) and 1.00 (ff_cold); the shares from 20 to 100 ps of either sign lie within 0.93 to 1.03, 0.91 to 1.05 and 0.89 to 1.02, against 0.66 to 0.84 and 0.60 to 0.76 at tt and ss_hot before (same decks; ff_cold was not rerun on the old pump). The price is the output range: the cascodes saturate for OUT from about 0.5 to 1.2 V at tt, and past that the pump falls back to the old behaviour.
+
+**cp: the output cascodes left +42 fC a cycle at zero error.** Symptom: with the cascodes the net charge at zero error was +42.4 (tt), +44.8 (ss_hot) and +41.6 fC (ff_cold). Cause: the N main switches came on about 40 ps after the P ones (probe of the gates and branch currents, tt), while both went off together; the old pump had hidden this behind OUT's bump. Fix: the N main on-edge driver XPdm3 from 8 to 14.5 um (11: +17 fC, 13: +5.3, 14: +0.1 at tt, then 14.5 with the detector change below). Tried and not kept: a weaker P main on-edge (XNum4 4 um, XPdm3 8) gave -1.33 (tt), -6.01 (ss_hot), +4.38 (ff_cold) and -3.59 fC (ss_cold); XPdm3 16 with a wider N NAND overshot to -48.6 fC at tt.
+
+**pfd: the detector's zero moved with FB's edge.** Symptom: with the cascoded pump at tt the net charge at zero error was -4.2, +0.1 and +8.7 fC with FB rising in 30, 39.8 and 60 ps, and it was +5.1 fC at ss_hot against -1.6 at ff_cold. Cause: the UP and DN widths themselves differed by +0.3, +2.8 and +8.1 ps: a flip-flop's input NAND delays a slower edge by about a quarter of its extra rise time (0.24 ps a ps in an inverter bench, whatever its P/N ratio), and FB rises in 33 to 65 ps over the corners against REF's 50 ps. Fix: REF and FB each through the same two-inverter buffer, the first with a strong 12 um NMOS (4 um PMOS), which takes 0.018 (ff_cold), 0.095 (ss_hot) and 0.127 ps a ps (ss_cold) in the inverter bench; the flip-flops see its sharpened edge. Net charge at zero error then -1.32 (tt), +1.30 (ss_hot) and +0.23 fC (ff_cold), that is +0.83, -1.01 and -0.11 ps (pump.lock_figures at the model sets' lock points and FB edges, schematic). Not met: ss_cold, -15.8 fC (+12.5 ps) with the same lock point and FB edge as ss_hot (the old pump gave +7.1 fC, -5.9 ps there with the buffered detector): the N on-edge driver that centres the three corners overshoots at -40 C at the slow corner.
+
 ## 4. Benches, model and logic
 
 The benches, the model and the control logic met failures of their own; the notes below keep them.
