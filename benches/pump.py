@@ -77,7 +77,7 @@ GAIN_DWELL = 2
 # g_pd at the bands judged: one short detector deck at each corner of the
 # (code, v_lock) range, the small-signal errors only, and a bilinear blend
 POINT_ERRORS = (10e-12, -10e-12)
-POINT_SETTLE = 5
+POINT_SETTLE = 4
 KEYS = (["i_unit"] + [f"icp_up_bit{k}" for k in range(5)]
         + [f"icp_dn_bit{k}" for k in range(5)]
         + ["q_offset", "q_code", "k_pd", "t_reset", "t_pfd", "i_leak", "t_wake"])

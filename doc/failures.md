@@ -98,7 +98,9 @@ Each block's first cut met failures of its own; the notes below keep them.
 
 **cp: the output cascodes left +42 fC a cycle at zero error.** Symptom: with the cascodes the net charge at zero error was +42.4 (tt), +44.8 (ss_hot) and +41.6 fC (ff_cold). Cause: the N main switches came on about 40 ps after the P ones (probe of the gates and branch currents, tt), while both went off together; the old pump had hidden this behind OUT's bump. Fix: the N main on-edge driver XPdm3 from 8 to 14.5 um (11: +17 fC, 13: +5.3, 14: +0.1 at tt, then 14.5 with the detector change below). Tried and not kept: a weaker P main on-edge (XNum4 4 um, XPdm3 8) gave -1.33 (tt), -6.01 (ss_hot), +4.38 (ff_cold) and -3.59 fC (ss_cold); XPdm3 16 with a wider N NAND overshot to -48.6 fC at tt.
 
-**pfd: the detector's zero moved with FB's edge.** Symptom: with the cascoded pump at tt the net charge at zero error was -4.2, +0.1 and +8.7 fC with FB rising in 30, 39.8 and 60 ps, and it was +5.1 fC at ss_hot against -1.6 at ff_cold. Cause: the UP and DN widths themselves differed by +0.3, +2.8 and +8.1 ps: a flip-flop's input NAND delays a slower edge by about a quarter of its extra rise time (0.24 ps a ps in an inverter bench, whatever its P/N ratio), and FB rises in 33 to 65 ps over the corners against REF's 50 ps. Fix: REF and FB each through the same two-inverter buffer, the first with a strong 12 um NMOS (4 um PMOS), which takes 0.018 (ff_cold), 0.095 (ss_hot) and 0.127 ps a ps (ss_cold) in the inverter bench; the flip-flops see its sharpened edge. Net charge at zero error then -1.32 (tt), +1.30 (ss_hot) and +0.23 fC (ff_cold), that is +0.83, -1.01 and -0.11 ps (pump.lock_figures at the model sets' lock points and FB edges, schematic). Not met: ss_cold, -15.8 fC (+12.5 ps) with the same lock point and FB edge as ss_hot (the old pump gave +7.1 fC, -5.9 ps there with the buffered detector): the N on-edge driver that centres the three corners overshoots at -40 C at the slow corner.
+**pfd: the detector's zero moved with FB's edge.** Symptom: with the cascoded pump at tt the net charge at zero error was -4.2, +0.1 and +8.7 fC with FB rising in 30, 39.8 and 60 ps, and it was +5.1 fC at ss_hot against -1.6 at ff_cold. Cause: the UP and DN widths themselves differed by +0.3, +2.8 and +8.1 ps: a flip-flop's input NAND delays a slower edge by about a quarter of its extra rise time (0.24 ps a ps in an inverter bench, whatever its P/N ratio), and FB rises in 33 to 65 ps over the corners against REF's 50 ps. Fix: REF and FB each through the same two-inverter buffer, the first with a strong 12 um NMOS (4 um PMOS), which takes 0.018 (ff_cold), 0.095 (ss_hot) and 0.127 ps a ps (ss_cold) in the inverter bench; the flip-flops see its sharpened edge. Net charge at zero error then -1.32 (tt), +1.30 (ss_hot) and +0.23 fC (ff_cold), that is +0.83, -1.01 and -0.11 ps (pump.lock_figures at the model sets' lock points and FB edges, schematic). Not met: ss_cold, -15.8 fC (+12.5 ps) with the same lock point and FB edge as ss_hot (the old pump gave +7.1 fC, -5.9 ps there with the buffered detector): the N on-edge driver that centres the three corners overshoots at -40 C at the slow corner. ff_hot, with ff_cold's lock point and FB edge, gave -0.81 fC (+0.42 ps).
+
+**cp: the net charge at zero error still moves with the lock point.** Symptom: the model bench at ss_hot (`signoff sim signoff/posqua.toml model --corner ss_hot`, extracted qvco, K_TARGET 14100) locks its start band at 0.962 V with code 24 and measured -6.85 fC (+4.5 ps) and k_pd 0.965, the share falling to 0.80 at +100 ps; at tt it locks at 0.870 V with code 25, -1.96 fC (+1.0 ps), k_pd 1.013. The three corners above had been trimmed at the lock points of the older model sets in tests/cases (0.863, 0.886 and 0.833 V), which the extracted qvco no longer uses. Cause, from the detector deck at ss_hot: 0.886 V gave +1.30 fC at code 19 and -1.36 fC at code 24, 0.962 V gave -1.73 fC at code 19 and -6.86 fC at code 24, so the large code at the higher voltage is the case: the P cascodes' sources sit at 1.23 V there (operating point, code 24), and OUT's bump at 1.56 mA takes them towards triode. Tried, not kept: the P cascode copy at 1.0 um (cascode sources higher) flattened the share at +100 ps to 0.89 but moved the net charge to +17.2 fC at the same point; a weaker P on-edge (above) and a blend of the two drivers (XPdm3 12, XNum4 6: -13.2 fC at ss_cold) did not hold every corner either. Open: the net charge within 2 ps over the lock points of every band judged needs the P cascodes' headroom and the N on-edge trimmed together at the model bench's own lock points.
 
 ## 4. Benches, model and logic
 
