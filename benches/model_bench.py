@@ -138,14 +138,25 @@ def bench_model(env):
     print(f"tank_swing_v = {amplitude:.4f}")
     print(f"start band: {start_band}")
 
-    # loop model over the judged bands
-    points = looplib.evaluate({n: v for n, v in values.items() if v is not None}, k_target)
+    # loop model over the judged bands, each at the pump's gain measured
+    # about its own code and lock point
+    known = {n: v for n, v in values.items() if v is not None}
+    points = looplib.evaluate(known, k_target)
+    at_points, grid = part("pump", "gain_at_points")(
+        env, os.path.join(work, "pump_gain"),
+        sorted({(r["code"], r["vtune"]) for r in points}), fb_rise=fb_rise)
+    for (code, level), gain in sorted(grid.items()):
+        print(f"g_pd_code{code}_{level:.4f}v = {gain:.4f}")
+    points = looplib.evaluate(known, k_target, at_points)
     print(looplib.table(points))
+    for band in sorted({r["band"] for r in points}):
+        gains = [r["k_pd"] for r in points if r["band"] == band]
+        print(f"g_pd_band{band} = {min(gains):.4f} to {max(gains):.4f}")
+    print_figure("g_pd_min", min(r["k_pd"] for r in points))
+    print_figure("g_pd_max", max(r["k_pd"] for r in points))
     for name, value in looplib.summary(points).items():
         print_figure(name, value)
     cpu.mark("loop_model")
-    # (the pump's g_pd at the bands judged's lock points, from benches/pump.py,
-    # is printed here beside the loop model's table)
 
     # the start time completes the parameter set that the RNM reads
     try:

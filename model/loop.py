@@ -136,31 +136,38 @@ def detector_gain(values):
     return k_pd
 
 
-def judge_row(row, values, curve, icp):
+def judge_row(row, values, curve, icp, k_pd=None):
     """Crossover, margin and closed-loop bandwidth of one judged point;
-    icp is the code's current, which the detector delivers times k_pd."""
+    icp is the code's current, which the detector delivers times k_pd (the
+    parameter set's, unless the point's own is given)."""
     name = f"cv_{row['band']}"
     paramlib.need(values, [name, "r_feed", "n_div", "f_ref"])
     filt = paramlib.filter_values(values)
     c_vtune, r_feed = values[name], values["r_feed"]
     n, f_ref = values["n_div"], values["f_ref"]
-    k_pd = detector_gain(values)
+    if k_pd is None:
+        k_pd = detector_gain(values)
+    elif not 0.0 < k_pd <= 1.5:
+        raise paramlib.ParamsError(f"k_pd {k_pd} is not a detector gain (0 to 1.5 of Icp)")
     fc, pm = crossover_and_margin(k_pd * icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
     f3db = closed_loop_bandwidth(k_pd * icp, row["kvco"], c_vtune, r_feed, filt, n, f_ref)
     return {**row, "icp": icp, "k_pd": k_pd, "c_vtune": c_vtune, "fc": fc, "pm": pm,
             "f3db": f3db}
 
 
-def evaluate(values, k_target):
-    """Every judged point of one corner's parameter set."""
+def evaluate(values, k_target, gains=None):
+    """Every judged point of one corner's parameter set; gains maps a point's
+    (code, VTUNE) to the pump's gain measured there, where it was."""
     curves = search_bands(values)
     if not any(isinstance(c, bandlib.Curve) for c in curves.values()):
         raise bandlib.BandError("no whole band curve in the parameter set")
     up, dn = paramlib.bit_currents(values)
     rows = bandlib.judged(curves, values["vcal_a"], values["vcal_m"], values["vcal_b"],
                           values["f_ref"], k_target)
+    gains = gains or {}
     return [judge_row(row, values, curves[row["band"]],
-                      bandlib.pump_current(row["code"], up, dn)) for row in rows]
+                      bandlib.pump_current(row["code"], up, dn),
+                      gains.get((row["code"], row["vtune"]))) for row in rows]
 
 
 def cross_temperature(trimmed, running, k_target):
