@@ -138,13 +138,16 @@ def bench_model(env):
     print(f"tank_swing_v = {amplitude:.4f}")
     print(f"start band: {start_band}")
 
-    # loop model over the judged bands, each at the pump's gain measured
-    # about its own code and lock point
+    # loop model over the judged bands, each at the pump's gain at its own
+    # lock point. The gain is measured at the middle code only: at one lock
+    # voltage it moved by 1.4% at most from the least code to the greatest
+    # (four-point grids, model bench at tt, ss_hot and ff_cold), and each
+    # code costs two detector decks
     known = {n: v for n, v in values.items() if v is not None}
     points = looplib.evaluate(known, k_target)
     at_points, grid = part("pump", "gain_at_points")(
         env, os.path.join(work, "pump_gain"),
-        sorted({(r["code"], r["vtune"]) for r in points}), fb_rise=fb_rise)
+        sorted({(r["code"], r["vtune"]) for r in points}), fb_rise=fb_rise, middle_code=True)
     for (code, level), gain in sorted(grid.items()):
         print(f"g_pd_code{code}_{level:.4f}v = {gain:.4f}")
     points = looplib.evaluate(known, k_target, at_points)

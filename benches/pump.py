@@ -197,9 +197,10 @@ def shares(figures, icp):
             / (icp * figures[f"g_err_{k}"]) for k in range(count)}
 
 
-def gain_grid(points):
+def gain_grid(points, middle_code=False):
     """(codes, levels) at whose crossings gain_at_points measures: the least
-    and greatest code and lock voltage of points, each once if they agree."""
+    and greatest code and lock voltage of points, each once if they agree;
+    with middle_code, the code halfway between them alone."""
     points = [(int(code), float(level)) for code, level in points]
     if not points:
         raise PumpError("no (code, v_lock) points to measure g_pd at")
@@ -208,6 +209,8 @@ def gain_grid(points):
             raise PumpError(f"point ({code}, {level}) is no pump code and lock voltage")
     codes = sorted({min(c for c, _ in points), max(c for c, _ in points)})
     levels = sorted({min(v for _, v in points), max(v for _, v in points)})
+    if middle_code:
+        codes = [int(math.floor(0.5 * (codes[0] + codes[-1]) + 0.5))]
     return codes, levels
 
 
@@ -218,7 +221,8 @@ def blend(grid, code, level):
     levels = sorted({v for _, v in grid})
     if any((c, v) not in grid for c in codes for v in levels):
         raise PumpError(f"g_pd grid incomplete: {sorted(grid)}")
-    if not (codes[0] <= code <= codes[-1] and levels[0] <= level <= levels[-1]):
+    inside = len(codes) == 1 or codes[0] <= code <= codes[-1]
+    if not (inside and levels[0] <= level <= levels[-1]):
         raise PumpError(f"({code}, {level:.4f} V) lies outside the measured grid")
 
     def share(axis, value):
@@ -631,7 +635,7 @@ def point_gain(env, work, v_out, code, *, fb_rise, point):
         raise PumpError(f"{result.folder}: {error}") from None
 
 
-def gain_at_points(env, work, points, *, fb_rise, point=None):
+def gain_at_points(env, work, points, *, fb_rise, point=None, middle_code=False):
     """g_pd, the pump's small-signal charge gain (as k_pd), at each (code,
     v_lock) of points, FB rising in fb_rise.
 
@@ -640,7 +644,7 @@ def gain_at_points(env, work, points, *, fb_rise, point=None):
     a CPU minute each) and each point takes the bilinear blend of those.
     Returns ({point: g_pd}, {grid crossing: g_pd measured}).
     """
-    codes, levels = gain_grid(points)
+    codes, levels = gain_grid(points, middle_code)
     for level in levels:
         _check(env, level)
     work = Path(work)

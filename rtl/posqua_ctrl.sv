@@ -65,8 +65,8 @@ endmodule
 /* verilator lint_on DECLFILENAME */
 
 module posqua_ctrl #(
-  // code x dcount for f_c near 3.9 MHz with the pump's measured gain, g_pd 0.97 to 1.04 (model bench)
-  parameter int K_TARGET = 11500,
+  // code x dcount for f_c near 3.9 MHz with the pump's measured gain, g_pd 0.94 to 1.05 (model bench)
+  parameter int K_TARGET = 11000,
   parameter int BIAS_CYCLES   = 32,      // 0.51 us of REF/2
   parameter int START_CYCLES  = 16,      // qvco amplitude before RSTB
   parameter int SETTLE_CYCLES = 32,      // 0.51 us after every switch

@@ -303,6 +303,20 @@ def test_the_grid_spans_the_points_in_either_order():
     assert pump.gain_grid(points[::-1]) == ([9, 25], [0.52, 1.2])
 
 
+def test_the_middle_code_alone_in_either_order():
+    points = [(21, 0.86), (18, 1.2), (25, 0.52)]
+    assert pump.gain_grid(points, middle_code=True) == ([22], [0.52, 1.2])
+    assert pump.gain_grid(points[::-1], middle_code=True) == ([22], [0.52, 1.2])
+
+
+def test_a_grid_of_one_code_serves_every_code_along_the_level():
+    grid = {(22, 0.6): 0.9, (22, 1.2): 1.2}
+    assert pump.blend(grid, 18, 0.8) == pytest.approx(1.0)
+    assert pump.blend(grid, 25, 1.2) == pytest.approx(1.2)
+    with pytest.raises(pump.PumpError, match="outside"):
+        pump.blend(grid, 22, 1.25)
+
+
 def test_one_code_or_one_level_gives_a_smaller_grid():
     assert pump.gain_grid([(19, 0.8), (19, 1.1)]) == ([19], [0.8, 1.1])
     assert pump.gain_grid([(19, 0.8)]) == ([19], [0.8])

@@ -132,11 +132,7 @@ def test_missing_file_fails(tmp_path):
         rnm.read_params(tmp_path / "absent.txt")
 
 
-# The committed sets are copies of the model bench's params.txt (make
-# logic-cases), made before the model bench wrote div16's release figures:
-# strict, so that the marker must go once they are regenerated.
-@pytest.mark.xfail(strict=True, raises=rnm.ModelError,
-                   reason="sets from before n_wake, t_wake_ckd and t_wake_cko; make logic-cases")
+# the committed sets are copies of the model bench's params.txt (make logic-cases)
 def test_committed_sets_are_complete():
     for corner in ("tt", "ss_hot", "ff_cold"):
         path = ROOT / "tests" / "cases" / f"logic_params_{corner}.txt"
