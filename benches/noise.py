@@ -773,8 +773,12 @@ def div16_circuit(env):
         "Rck  ck_s clk 100",
         f"Vrst rst_s 0 PULSE(0 {vdd} 1.1n 100p 100p 1 2)",
         "Rrst rst_s rstb 100",
+        "* the release, as cap16 hands it on: REL rises 0.5 ns after RSTB",
+        f"Vrel rel_s 0 PULSE(0 {vdd} 1.6n 100p 100p 1 2)",
+        "Rrel rel_s rel 100",
         instance(open(env["SIGNOFF_NETLIST"]).read(), "div16", "Xdiv", {
-            "VDD": "vdd", "VSS": "vss", "CLK": "clk", "RSTB": "rstb", "S3": "s3", "S2": "s2",
+            "VDD": "vdd", "VSS": "vss", "CLK": "clk", "RSTB": "rstb", "REL": "rel",
+            "S3": "s3", "S2": "s2",
             "S1": "s1", "S0": "s0", "OUT": "fb"}),
         "* the pfd's FB input and wire",
         "Cfb  fb vss 10f",
