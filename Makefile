@@ -12,7 +12,7 @@ LAYOUT_SOURCES := spice/qvco.sp layout/qvco.py layout/fingers.py
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
         cap16 wake ckd-mismatch model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
-        qvco-alone gds layout plot-layout test signoff ci clean
+        qvco-alone gds layout plot-layout bw-split test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
@@ -135,6 +135,12 @@ logic-cases: $(EXTRACTED)
 	    echo "# a copy of the model bench's params.txt at $$corner"; \
 	    cat $$params; } > tests/cases/logic_params_$$corner.txt; \
 	done
+
+# the bandwidth spread after trim split by cause, from the model bench
+# folders of a run (FROM/<corner>/params.txt and command.log)
+bw-split:
+	@test -n "$(FROM)" || { echo "bw-split: FROM=<folder of the model bench's corner folders>" >&2; exit 1; }
+	$(PYTHON) model/bw_split.py $(FROM)/tt $(FROM)/ss_hot $(FROM)/ff_cold
 
 # tests and sign-off
 test:

@@ -649,3 +649,147 @@ while the layout was changed; the sign-off figures are in the datasheet.
        transistor run and the fine grid of the bands judged are next
      - .ci/run
      - open (signoff/pending, ci_budget)
+
+
+9. Review of the drawn QVCO's release
+-------------------------------------
+
+The drawn QVCO's release (8e4f9b8) was reviewed by reading the qvco schematic and its layout
+script, the merged extraction, posqua_ctrl with its wake path and logic bench, signoff/, .ci/run
+and the pending list, and the waveforms of a clean-clone .ci/run of that release (Q1 to Q13).
+Q6 to Q9 (the core's drift and its drawing) belong to the next release and stand open in
+signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are taken in this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - Q1
+     - The first FB edge after a wake landed 0.87, 1.13 and 0.75 ns after REF at tt, ss_hot and
+       ff_cold (REF to RSTB, the wait for the CLK edge that takes RSTB, div16's CLK-to-OUT), and
+       relock from 100 us of standby took 1.144, 1.544 and 0.816 us against 1.5
+     - high
+     - The release decided in div16's clock: posqua_ctrl arms RSTB on a REF falling edge; cap16
+       samples REF on ks (ckd through a copy of div16's FB driver) and walks the release back
+       to CLK along a line of six taps and seven flops, one CLK cycle a step; div16 takes REL on
+       CLK's falling edge from preset 7, so the first FB edge is the 16th CLK edge after the one
+       that sampled REF (doc/failures.md, sections 6 and 7)
+     - make wake at tt, ss_hot, ff_cold, ss_cold and ff_hot (eight REF phases, transistors,
+       schematic); the logic bench's wake_phases cases (sixteen restart phases, each corner's
+       set); the relock row in the model bench at every corner
+     - closed: worst first-edge error 242, 232, 221, 297 and 276 ps (make wake, full run),
+       n_wake 16 at all five; relock @RELOCK@; between the simulated phases the error may reach
+       about 328 ps at ss_cold (an estimate, open in signoff/pending, wake_between_phases)
+   * - Q2
+     - No circuit fault moved a row of the model: the pump fault was judged by
+       pump_binary_weights on the pump bench, the bank fault by the tuning bench
+     - high
+     - The own row bandwidth_low_ss_hot (model.bw_min_mhz at least 3.0 MHz at ss_hot), and
+       pump_bits_swapped fails on it; pump_binary_weights stays a row of its own
+     - fault pump_bits_swapped in `signoff run signoff/posqua.toml`
+     - @Q2@
+   * - Q3
+     - After a failed trim (Kvco 0, FAIL with EN low and CAL high) on a band within 4 MHz of
+       4 GHz at V_CAL_M, LOCKED rose 90 us later with CAL_FAIL set, and the same after a wake
+       from CAL_FAIL: a host waiting on LOCKED would use a free-running LO
+     - medium-high
+     - Lock windows count only while EN is high and CAL low; they restart at the first FB edge
+       once the loop is closed
+     - logic cases failed_trim_near and failed_trim_wake; on a patched copy without the gate
+       both failed ("LOCKED never set with the loop open")
+     - closed
+   * - Q4
+     - Three logic checks could not fail: gate_walk walked GATE's phase while cap16 captured at
+       a fixed delay after CLK; wake_from_fail ran with the oscillator dead, so the loss-of-lock
+       mask was never tested; standby_steps found LOCKED clear in seven of eight states whatever
+       the logic did
+     - medium
+     - gate_walk places the RNM's capture and taps by ten cap16 mismatch samples on transistors
+       (tests/cases/ckd_mismatch_tt.txt, make ckd-mismatch at tt) and draws GATE's phase anew
+       each window; wake_from_fail wakes a closed loop with FB running and steps REF inside and
+       past the 5 us mask; standby_steps enters standby from LOCKED
+     - logic cases gate_walk, wake_from_fail, standby_steps; each failed once on a patched copy
+       (capture timed from CLK's rising edge: worst count 4.00; no mask at the wake: a loss
+       inside the mask; LOCKED kept in standby); no such patch is committed
+     - closed
+   * - Q5
+     - The wake wait (WAKE_DEFAULT 12, 192 ns) was shorter than the pump's measured wake (200 ns
+       at tt, 232 ns at ss_hot)
+     - low-medium
+     - WAKE_DEFAULT 16 (256 ns); the pump's cascoded switches also shortened its wake (72, 192
+       and 80 ns at tt, ss_hot and ff_cold, pump bench on the model sets' lock points)
+     - the wake_phases cases assert, with each corner's set, the wait at least t_wake and
+       t_start; with 12 on a patched copy the tt and ss_hot cases failed
+     - closed
+   * - Q6
+     - The tank drifts -340 ppm/K, 96% of it in the PMOS pairs; a loop calibrated at 27 C loses
+       lock over about 80 K of warming or cooling
+     - high
+     - Next release: the core's drift mended and V_CAL given a temperature slope
+     - cross-temperature bench; drift bench
+     - open (signoff/pending: review_q6_q9 and the cross-temperature rows)
+   * - Q7
+     - DC current through single cuts and 0.32 um metal-2 stubs (the pair feet 3 mA through one
+       via2)
+     - high
+     - Next release: straps for their current with via arrays
+     - a current-density table from the drawn widths
+     - open (signoff/pending, review_q6_q9)
+   * - Q8
+     - Wiring and n-well resistance that the capacitance-only extraction cannot show (about
+       0.3 kohm of n-well and 75 ohm of wiring on the back-gate drive; 19 to 30 ohm to the tank's
+       MIMs)
+     - high
+     - Next release: the compact core, wells tapped on both sides, resistances folded into the
+       schematic
+     - quadrature bench with those resistances
+     - open (signoff/pending, review_q6_q9)
+   * - Q9
+     - The Q half's ports are not the mirror of the I half's; VDD and VSS pinned at the I end
+       only
+     - medium
+     - Next release: mirrored ports at the coil-side edge, supplies on the axis
+     - read from the GDS's labels
+     - open (signoff/pending, review_q6_q9)
+   * - Q10
+     - The bandwidth after trim spread 3.03 (ss_hot) to 4.41 MHz (tt), a ratio of 1.46: the
+       trim's own shares fill +-12% before the pump's gain g_pd (0.73 to 0.82 at lock), which
+       the trim cannot see; the static offset held the settling run at +4.84 ps at ss_hot
+     - medium
+     - The pump flattened (cascodes on every steering switch, F4) and the detector's input
+       buffers matched on REF and FB (F5): g_pd @GPD@ at the bands judged; K_TARGET 11000 centres
+       the trim; the model bench measures g_pd at each band judged and judges each point at it
+     - model bench at tt, ss_hot and ff_cold (bandwidth_low, bandwidth_high, phase_margin);
+       loop bench's settling run
+     - @Q10@
+   * - Q11
+     - CI's budget did not close: 209.8 to 226 core-minutes against 200, the loop bench 23 to 26
+       CPU minutes a corner
+     - medium
+     - Three attempts (doc/failures.md, sections 5 and 8); the pump fault judged at ss_hot
+       rather than tt
+     - .ci/run's printed budget
+     - @Q11@
+   * - Q12
+     - The datasheet's relock figures disagreed with the pending list's; the lock-transient and
+       phase-noise plots were titled "schematic" though made on the extracted qvco; the power
+       split by block was stale
+     - low
+     - Each figure from the run it names; plot titles say the qvco is extracted; the power split
+       by block at tt from the block benches
+     - read at this release
+     - closed
+   * - Q13
+     - CI failed on a machine twice as slow: 463.6 core-minutes, the cross-temperature run at
+       125 C stopped by its 30-minute limit
+     - high
+     - Every bench's time limit at least 2.5 times its measured wall time (xtemp 65 minutes);
+       the budget of 150 core-minutes itself stays open with Q11
+     - .ci/run on a clean clone
+     - @Q13@
