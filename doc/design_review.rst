@@ -6,7 +6,7 @@ existed (O, L and B findings), once after the first loop landed on transistors (
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
 four cases through by hand (second review, cases 1 to 4), a held-out settling check ran the
 whole transistor loop from a larger step (H1), and a review of the corners read the netlists,
-benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. Each table below gives the failing case
+benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. The drawn QVCO was reviewed as it was drawn (D1 to D7), and its release by reading and a clean-clone CI run (Q1 to Q13). Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -636,10 +636,12 @@ while the layout was changed; the sign-off figures are in the datasheet.
        1.544 us against 1.5, and the cross-temperature bench's run at -40 C stopped with
        band 0 short of the highest target (4.0769 against 4.0778 GHz)
      - high
-     - None yet: K_TARGET within the greatest bandwidth (4.41 MHz at tt), the varactor's share
-       of the tank, a top band with margin at -40 C
+     - Relock: the phase-aligned wake and the flattened pump (section 9, Q1 and Q10); the
+       cross-temperature bench's run at -40 C: none yet (a top band with margin at -40 C, the
+       core's drift, review Q6)
      - model bench at ss_hot; cross-temperature bench
-     - open (signoff/pending: relock and the three cross-temperature rows)
+     - relock closed (0.944 us at ss_hot, .ci/run of ed7dbb2); the cross-temperature rows open
+       (signoff/pending)
    * - D7
      - CI's CPU with the extraction: 225.9 core-minutes against 200 in the .ci/run of 9143aa2,
        four bench-corners over 22 (loop at ff_cold 26.4, tt 24.7, ss_hot 22.1; model at tt
@@ -684,7 +686,7 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
        schematic); the logic bench's wake_phases cases (sixteen restart phases, each corner's
        set); the relock row in the model bench at every corner
      - closed: worst first-edge error 242, 232, 221, 297 and 276 ps (make wake, full run),
-       n_wake 16 at all five; relock @RELOCK@; between the simulated phases the error may reach
+       n_wake 16 at all five; relock 0.912, 0.944 and 0.864 us at tt, ss_hot and ff_cold (model bench, .ci/run of ed7dbb2); between the simulated phases the error may reach
        about 328 ps at ss_cold (an estimate, open in signoff/pending, wake_between_phases)
    * - Q2
      - No circuit fault moved a row of the model: the pump fault was judged by
@@ -693,7 +695,7 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
      - The own row bandwidth_low_ss_hot (model.bw_min_mhz at least 3.0 MHz at ss_hot), and
        pump_bits_swapped fails on it; pump_binary_weights stays a row of its own
      - fault pump_bits_swapped in `signoff run signoff/posqua.toml`
-     - @Q2@
+     - closed: caught by bandwidth_low_ss_hot at 2.233 MHz against 3 (.ci/run of ed7dbb2)
    * - Q3
      - After a failed trim (Kvco 0, FAIL with EN low and CAL high) on a band within 4 MHz of
        4 GHz at V_CAL_M, LOCKED rose 90 us later with CAL_FAIL set, and the same after a wake
@@ -763,11 +765,11 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
        the trim cannot see; the static offset held the settling run at +4.84 ps at ss_hot
      - medium
      - The pump flattened (cascodes on every steering switch, F4) and the detector's input
-       buffers matched on REF and FB (F5): g_pd @GPD@ at the bands judged; K_TARGET 11000 centres
+       buffers matched on REF and FB (F5): g_pd 0.94 to 1.05 at the bands judged; K_TARGET 11000 centres
        the trim; the model bench measures g_pd at each band judged and judges each point at it
      - model bench at tt, ss_hot and ff_cold (bandwidth_low, bandwidth_high, phase_margin);
        loop bench's settling run
-     - @Q10@
+     - closed for the bandwidth: 3.466 to 4.457 MHz over tt, ss_hot and ff_cold, least margin 60.5 deg (.ci/run of ed7dbb2); its spread split by cause in the datasheet (model/bw_split.py). Static offset: the settling run ends at -0.39, -0.13 and +2.88 ps, so the 2 ps aim is missed at ff_cold (open in signoff/pending, pump_charge_crossings)
    * - Q11
      - CI's budget did not close: 209.8 to 226 core-minutes against 200, the loop bench 23 to 26
        CPU minutes a corner
@@ -775,7 +777,7 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
      - Three attempts (doc/failures.md, sections 5 and 8); the pump fault judged at ss_hot
        rather than tt
      - .ci/run's printed budget
-     - @Q11@
+     - open (signoff/pending, ci_budget): 198.8 core-minutes against 150 and the loop bench 26.6 to 30.9 CPU minutes a corner in the .ci/run of ed7dbb2
    * - Q12
      - The datasheet's relock figures disagreed with the pending list's; the lock-transient and
        phase-noise plots were titled "schematic" though made on the extracted qvco; the power
@@ -792,4 +794,4 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
      - Every bench's time limit at least 2.5 times its measured wall time (xtemp 65 minutes);
        the budget of 150 core-minutes itself stays open with Q11
      - .ci/run on a clean clone
-     - @Q13@
+     - limits closed (the .ci/run of ed7dbb2 ended green in 48 minutes on 8 cores); the budget open with Q11

@@ -19,7 +19,7 @@ The analog top level, spice/posqua_top.sp, has the ports below; posqua_ctrl driv
 | PD_N | input | bias enable, high in operation and standby |
 | PD | input | standby: oscillator pair feet, dividers, buffers and the pump's arrays off, high active |
 | EN | input | detector and pump enable; low tri-states the pump and holds the filter |
-| RSTB | input | div16 reset, low active, release retimed into div16's clock |
+| RSTB | input | div16 reset, low active; its rise arms the wake release, which cap16 decides in div16's clock (section 5.7) |
 | CAL, CALSEL1, CALSEL0 | input | calibration: the pump opened and VTUNE driven from V_CAL_M (00, 11), V_CAL_A (01) or V_CAL_B (10) |
 | B4..B0 | input | bank code, both tanks; a set bit adds capacitance |
 | C4..C0 | input | pump code, Icp = code × I_u with I_u = 1.25 × icp (75 µA at tt); code 0 is never applied |
@@ -38,15 +38,31 @@ The blocks are one subcircuit each in spice/, with the reason for each size besi
 | cell | function | design | current at tt |
 |---|---|---|---|
 | bias | references and calibration levels | weak-inversion beta multiplier with res_high_po, a V_GS/R branch that cancels its temperature slope, start-up injector; cascoded LVT PMOS outputs ivco 100 µA, icml 200 µA, icp 60 µA, ibuf 50 µA; V_CAL_M from a replica of one side of the qvco core, V_CAL_A,B = V_CAL_M ∓ 0.15 V, each behind a follower | 0.33 mA of its own |
-| pfd | phase-frequency detector | two resettable flip-flops, NOR reset with a 210 ps pulse, EN gating, matched UPB/DNB, LOCKWIN from UP XOR DN against a 0.5 to 1.0 ns RC delay | 0.08 mA |
-| cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; the IUNIT diode is 4/5 of a unit, so a unit carries 1.25 times the bias block's icp; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.02 mW at code 16; 1.29 mW in standby |
+| pfd | phase-frequency detector | identical input buffers on REF and FB (so that the zero moves 0.02 to 0.13 ps per ps of FB's rise), two resettable flip-flops, NOR reset with a 210 ps pulse, EN gating, matched UPB/DNB, LOCKWIN from UP XOR DN against a 0.5 to 1.0 ns RC delay | 0.17 mW (pfd bench) |
+| cp | 5-bit charge pump | one slice a bit (source switch, unit array at L = 2 µm, rail-to-rail steering pair with an output cascode on every steering switch, so that the array drains no longer carry OUT's bump back to the dump node); a folded-cascode follower holds the dump node at OUT; vbp from an eight-unit PMOS diode that a replica loop trims so UP equals DN at OUT's voltage; the IUNIT diode is 4/5 of a unit, so a unit carries 1.25 times the bias block's icp; PD opens the sources and main switches with the bias and amplifiers kept on, and per-slice MOS capacitors cancel the wake charge; CAL mux of LVT transmission gates | 3.89 mW at code 16; 1.78 mW in standby (cp bench) |
 | lpf | loop filter | R1 2.40 kΩ, C1 109 pF, C2 0.49 pF, R3 0.50 kΩ, C3 0.49 pF (res_high_po, cap_mim_m3_1) | none |
 | qvco | quadrature oscillator | LVT PMOS pairs 160/0.35 µm and LVT NMOS pairs 20/0.15 µm on a 1600/3 µm standard-threshold tail a tank, both tails six times one 266.5/3 µm reference diode that a 5:1 mirror of ivco feeds with 500 µA, so that pbias settles in about 35 ns under the tails' gate charge; well dividers of 5 kΩ; wells driven through 3.6 pF and 91 Ω from the other tank; inversion-mode NMOS varactors 48/0.5 µm fed through 0.77 kΩ with 0.5 pF at each varactor node; 5-bit bank, one MIM a bit; power-down opens the NMOS pair feet and keeps the tail bias; no fixed trim MIM since it was drawn (570 × 283 µm, section 5.6) | 5.95 mA and 0.095 mA in power-down before the 500 µA reference (qvco bench); about 0.4 mA more in both since (loop bench standby power) |
 | coil | tank inductor (model) | 2.2 nH differential with 4.50 Ω, 35 fF and 400 Ω to substrate at each end: Q = 11.0 at 4 GHz (2.5 nH before the qvco was drawn; section 5.6) | none |
 | div2 | CML divide-by-2 | master-slave latches, MIM-coupled clock pairs, 300 µA tails, 1.94 kΩ res_high_po loads; a twin on the Q tank | 0.69 mA each |
-| div16 | TSPC divide-by-16 | four ripple TSPC stages, RSTB retimed by two TSPC stages, first FB edge on the 16th CLK edge after release, tapped and aligned state outputs, a three-stage FB driver | 0.16 mA |
-| cap16 | count-gate capture | five C2MOS falling-edge flops retime GATE into div16's clock (GATE2, 4 to 6 cycles after GATE); S3..S0 captured on ckd, CLK through a replica of div16's clock-to-tap delay, so the capture lands in the state's stable time at every corner | 868 µW at tt (cap16 bench) |
+| div16 | TSPC divide-by-16 | four ripple TSPC stages preset to state 7 while RSTB is low, released by REL from cap16 on a CLK falling edge, tapped and aligned state outputs, a three-stage FB driver | 2.21 mW at 2 GHz with cap16 (div16 bench, one supply for both) |
+| cap16 | count-gate capture | five C2MOS falling-edge flops retime GATE into div16's clock (GATE2, 4 to 6 cycles after GATE); S3..S0 captured on ckd, CLK through a replica of div16's clock-to-tap delay, so the capture lands in the state's stable time at every corner; the wake release (section 5.7): a flop on ks, CLK through a copy of div16's FB driver, samples REF once RSTB is high, and a line of six taps and seven flops walks the release back to CLK one cycle a step, so that div16's first FB edge after a wake is the 16th CLK edge after the one that sampled REF | 0.96 mW at tt (cap16 bench) |
 | buf | CML-to-CMOS buffer | 640 fF MIM coupling, self-biased 36/14 µm first stage with 17 kΩ res_high_po feedback, a matched 27/10.5 µm second stage and a 22/7.4 µm output stage; inverting | 1.58 mA at 4 GHz into 30 fF |
+
+The power by block at tt is given below, each from its own block bench (transistors, schematic qvco in the qvco bench, run at tt in this session on the tree of the sign-off run); each bench drives its block's bias inputs with its own sources, so the sum stands beside, not in place of, the loop bench's locked power of the whole top level (section 5.2).
+
+| block | power at tt (mW) | bench and condition |
+|---|---|---|
+| bias | 1.27 (0.61 of its own) | bias bench, every output loaded |
+| pfd | 0.17 | pfd bench |
+| cp | 3.89 (1.78 in standby) | cp bench, code 16 |
+| qvco | 11.16 (6.20 mA) | qvco bench, band 16 at 0.85 V |
+| div2 and its twin | 2.48 (0.69 mA each) | div2 bench, supply current |
+| c2c buffer | 1.73 | buf bench, 2 GHz |
+| div16 and cap16 | 2.21 | div16 bench, 2 GHz, both on the bench's one supply (cap16 alone 0.96, cap16 bench) |
+| four LO buffers | 11.37 (2.84 each) | buf bench, 4 GHz into 30 fF |
+| sum | 34.3 | |
+
+The div2 bench's later measures (the output period and the I/Q spacing) fail at tt and the figures after them are missing; its supply current above is read before them (signoff/pending, div2_bench_tt).
 
 ## 4. Loop and model
 
@@ -54,31 +70,46 @@ The loop is a type-2 charge-pump PLL. Its open-loop gain is modelled in model/lo
 
 G(s) = (k_pd · Icp / 2π) · Z(s) · (2π Kvco / s) / N · exp(−s T_ref / 2),
 
-where k_pd is the share of Icp times the phase error that the pump delivers into the filter (measured, 0.72 to 0.81 at lock), Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
+where k_pd (g_pd) is the share of Icp times the phase error that the pump delivers into the filter, measured by the model bench at each band judged (about 1.0 since the pump's steering switches were cascoded; 0.72 to 0.82 before), Z(s) is the transimpedance of the whole third-order filter from the pump to VTUNE, with the varactors' C_VTUNE behind the feed resistance r_feed, and the exponential is the REF sampling delay. The crossover is the unity-gain frequency of G, the phase margin 180° plus its angle there; loop.py also gives the closed-loop −3 dB bandwidth.
 
-The model bench (benches/closed_loop.py --bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, div16's restart latency, the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and k_pd·Icp the detector's gain; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
+The model bench (benches/model_bench.py, bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, the wake release (n_wake, t_wake_ckd and t_wake_cko from the wake bench's quick form, section 5.7), the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and g_pd·Icp the detector's gain, with g_pd measured by the pump bench about each band judged (at the middle of the trimmed codes, at the lowest and highest VTUNE of the band's points; the end codes differ by 1.4% at most) and each point judged at its own; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of 80cba7a on a clean clone, transistors, schematic, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of ed7dbb2 on a clean clone, transistors with the extracted qvco and the other blocks' schematics, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, each point judged at the g_pd measured about it, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| crossover (MHz) | 4.00 to 4.50 | 3.76 to 4.43 | 3.67 to 4.05 |
-| least phase margin (deg) | 63.1 | 61.4 | 63.8 |
-| detector gain k_pd at lock, code | 0.820, 21 | 0.727, 19 | 0.759, 23 |
-| net charge at zero phase error at lock (fC) | +0.69 | −5.01 | −2.02 |
-| bands judged, pump codes | 10 to 19, 19 to 22 | 9 to 17, 18 to 21 | 9 to 19, 21 to 25 |
-| unit current (µA), pump wake (ns) | 75.7, 200 | 65.8, 232 | 89.3, 168 |
-| FB rise, div16 bench (ps) | 39.8 | 50.5 | 33.2 |
-| div16 taps: first change, window (ps) | 397, 104 | 546, 135 | 292, 93 |
-| cold start, band search and trim to lock (µs) | 57.7 | 57.9 | 57.3 |
-| relock after 100 µs of standby (µs) | 1.192 | 1.256 | 0.848 |
-| first-edge error at wake, worst of eight phases (ns, RNM) | 0.87 | 1.13 | 0.75 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.445 | | |
-| CPU of the bench (min) | 17.1 | 10.7 | 12.2 |
+| crossover (MHz) | 3.489 to 4.213 | 3.543 to 4.457 | 3.466 to 4.074 |
+| least phase margin (deg) | 62.9 | 60.5 | 63.0 |
+| −3 dB closed-loop bandwidth (MHz) | 5.53 to 7.03 | 5.83 to 7.81 | 5.38 to 6.56 |
+| detector gain g_pd over the bands judged | 1.002 to 1.027 | 0.937 to 1.045 | 0.995 to 1.006 |
+| g_pd at the cold start's lock point, code | 1.026 at 0.870 V, 20 | 0.970 at 0.962 V, 19 | 1.003 at 0.728 V, 22 |
+| net charge at zero phase error at that point (fC) | −1.07 | −1.68 | −2.88 |
+| bands judged, pump codes | 4 to 15, 19 to 21 | 3 to 13, 17 to 20 | 1 to 15, 20 to 24 |
+| unit current (µA), pump wake (ns) | 74.0, 64 | 65.0, 192 | 86.4, 72 |
+| FB rise, div16 bench (ps) | 39.5 | 50.6 | 33.3 |
+| div16 taps: first change, window (ps) | 395, 103 | 543, 133 | 291, 91 |
+| wake: t_wake_ckd, t_wake_cko (ps, quick wake run), n_wake | 899.8, 632.2, 16 | 1057.3, 825.1, 16 | 743.7, 503.1, 16 |
+| wake: worst first FB edge − REF of eight phases (ps, quick wake run) | 234.8 | 238.0 | 224.4 |
+| cold start, band search and trim to lock (µs, RNM) | 57.48 | 57.23 | 57.22 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.912 | 0.944 | 0.864 |
+| first FB edge − REF in the relock case, worst (ps, RNM) | −249.4 | −230.7 | +251.5 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.357 | | |
+| CPU of the bench (min) | 16.36 | 11.73 | 13.92 |
 
-The jitter estimate (0.445 ps at tt, model bench of the sign-off run) takes the detector's gain k_pd·Icp in the loop's shapes and refers the pump's noise current to the input through it.
+The jitter estimate (0.357 ps at tt) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
 
-**Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The figures are the cross-temperature bench of the sign-off run of this release (transistors, schematic, for every measured parameter; loop.py for the figures), and its two runs took 10.9 and 11.3 CPU minutes.
+**The bandwidth's spread by cause.** The crossover after trim spans 3.466 to 4.457 MHz over the three corners (137 points judged), −11.9 to +13.3% about its geometric mean, within the aim of 3.2 to 4.7 MHz. model/bw_split.py (`make bw-split FROM=...`, on the model bench folders of the sign-off run) splits it with f_c ∝ g_pd · (slope/secant) · (code · dcount / K_TARGET) · (K_TARGET · I_u · R1 / ΔV_CAL) · shape, the last factor being what the first-order form leaves out (the filter's poles, C_VTUNE behind r_feed). Each factor's spread about its own geometric mean is given in the table below; the trim cannot see the band curve's slope against the secant it counts between V_CAL_A and V_CAL_B, which now makes most of the spread, while the pump's gain, 0.73 to 0.82 in the last release, is within −6.5 to +4.3%.
+
+| cause | all three corners (%) | tt (%) | ss_hot (%) | ff_cold (%) |
+|---|---|---|---|---|
+| bandwidth | −11.9 to +13.3 | −12.4 to +5.8 | −13.1 to +9.3 | −9.2 to +6.8 |
+| g_pd | −6.5 to +4.3 | −1.3 to +1.2 | −5.5 to +5.3 | −0.5 to +0.6 |
+| slope against secant | −15.3 to +11.8 | −11.3 to +6.3 | −17.4 to +9.0 | −11.0 to +5.9 |
+| code quantisation | −2.6 to +2.4 | −1.5 to +1.3 | −1.9 to +3.2 | −2.5 to +1.8 |
+| the corner's I_u · R1 / ΔV_CAL | −3.1 to +5.3 | 0 | 0 | 0 |
+| shape (filter poles, C_VTUNE) | −3.0 to +2.5 | −0.4 to +0.8 | −0.8 to +1.1 | −0.5 to +0.8 |
+
+**Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The table gives the cross-temperature bench of an earlier release's sign-off run (transistors, the schematic qvco, for every measured parameter; loop.py for the figures). In the sign-off run of ed7dbb2, on the extracted qvco, the run at 125 °C trimmed at −40 °C gave 1.46 to 1.64 MHz with a least margin of 61.6° (11.8 CPU minutes), and the run at −40 °C trimmed at 125 °C stopped because band 0 reaches only 4.0769 GHz at −40 °C against the highest target, 4.0778 GHz (8.2 CPU minutes).
 
 | trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | k_pd there | crossover (MHz) | least margin (deg) |
 |---|---|---|---|---|---|---|
@@ -95,9 +126,9 @@ The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| lowest / highest frequency (GHz) | 3.593 / 4.249 | 3.529 / 4.252 | 3.626 / 4.199 | tuning bench, sign-off run of 9143aa2, extracted |
-| least band overlap (band) | 0.556 | 0.532 | 0.565 | tuning bench, sign-off run of 9143aa2, extracted |
-| start after power-down, qvco alone with its coils, band 16 at 0.85 V (ns) | 5.39 | 8.21 | 3.62 | qvco_alone bench, sign-off run of signoff/qvco.toml (9143aa2), extracted (row qvco_start, at most 100) |
+| lowest / highest frequency (GHz) | 3.593 / 4.249 | 3.529 / 4.252 | 3.626 / 4.199 | tuning bench, sign-off runs of 9143aa2 and ed7dbb2 (the same figures), extracted |
+| least band overlap (band) | 0.556 | 0.532 | 0.565 | tuning bench, sign-off runs of 9143aa2 and ed7dbb2 (the same figures), extracted |
+| start after power-down, qvco alone with its coils, band 16 at 0.85 V (ns) | 5.39 | 8.21 | 3.62 | qvco_alone bench, sign-off runs of signoff/qvco.toml (9143aa2 and ed7dbb2, the same figures), extracted (row qvco_start, at most 100) |
 | frequency, band 16 at 0.85 V (GHz) | 3.946 | 3.879 | 4.023 | qvco bench |
 | single-ended amplitude (V) | 0.519 | 0.390 | 0.567 | qvco bench |
 | tank common mode (V) | 0.781 | 0.847 | 0.706 | qvco bench |
@@ -113,7 +144,7 @@ The coupling m is the coupled frequency offset, m = 2Q(f_coupled − f_free)/f_f
 
 The quadrature bench (benches/quadrature.py) runs the qvco from the bias block with both coils, four buffers on 30 fF wired as in the top level, div2, its twin and the c2c buffer, at band 16 with VTUNE at V_CAL_M. Each mismatch sample is started with Q leading I; the error is the worst deviation from 90° of the four rising-edge spacings LO_I to LO_Q to LO_IB to LO_QB to LO_I, measured over the last 8 ns of an 80 ns run.
 
-On the extracted qvco the sign-off run of 9143aa2 (ten samples a corner, seeds 1 to 10) gave a worst error of 2.35° at tt (0.53 to 2.35), 2.28° at ss_hot (0.30 to 2.28) and 2.13° at ff_cold (0.28 to 2.13), each sample within 90 ± 3° after 15.9 to 67.6 ns; the nominal run without mismatch at tt gave 0.16° (section 5.6). The table below is of the schematic qvco of the last release. It gives the sign-off run of that release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
+On the extracted qvco the sign-off run of ed7dbb2 (ten samples a corner, seeds 1 to 10, 95 ns a sample) gave a worst error of 2.28° at tt (0.54 to 2.28), 2.28° at ss_hot (0.31 to 2.28) and 2.14° at ff_cold (0.31 to 2.14); that of 9143aa2 (110 ns a sample) 2.35, 2.28 and 2.13°, each sample within 90 ± 3° after 15.9 to 67.6 ns; the nominal run without mismatch at tt gave 0.16° (section 5.6). The table below is of the schematic qvco of the last release. It gives the sign-off run of that release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -153,30 +184,31 @@ A regulated oscillator supply is left for later work.
 
 ### 5.2 Loop on transistors
 
-The loop bench (benches/closed_loop.py --bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 6.3 CPU minutes in the sign-off run, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
+The loop bench (benches/loop_bench.py, bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 6.3 CPU minutes in the sign-off run, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
 - **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
 - **Settling run, 150 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 80cba7a on a clean clone), transistors, schematic.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of ed7dbb2 on a clean clone), transistors, extracted qvco with the other blocks' schematics.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, code | 14, 20 | 13, 19 | 14, 23 |
-| lock VTUNE, loaded qvco / whole top level (V) | 0.822 / 0.869 | 0.903 / 0.946 | 0.821 / 0.875 |
-| FB rise, whole top level (ps) | 43.8 | 55.5 | 36.5 |
-| transistors: first error, error after ten cycles (ps) | 51.2, −7.6 | 51.7, −2.5 | 50.1, −6.3 |
+| band, code | 8, 19 | 8, 19 | 7, 21 |
+| lock VTUNE, loaded qvco / whole top level (V) | 0.868 / 0.918 | 0.960 / 1.009 | 0.731 / 0.788 |
+| FB rise, whole top level (ps) | 60.8 | 75.4 | 51.2 |
+| g_pd at the lock point, share at −100 / +100 ps | 1.030, 0.98 / 0.93 | 0.962, 0.96 / 0.81 | 1.014, 0.92 / 0.90 |
+| transistors: first error, error after ten cycles (ps) | 50.3, −8.9 | 51.2, −2.7 | 51.7, −1.5 |
 | transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
-| settling run: error after 150 cycles, worst of the last ten (ps) | +1.52, 1.52 | +4.17, 4.17 | +1.29, 1.29 |
-| settling run: within 5 ps from (ns) | 144 | 80 | 192 |
+| settling run: error after 150 cycles, worst of the last ten (ps) | −0.39, 0.41 | −0.13, 0.16 | +2.88, 2.89 |
+| settling run: within 5 ps from (ns) | 280 | 160 | 80 |
 | locked (both runs) | 1 | 1 | 1 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 13.5 / 3.6 | 12.3 / 2.7 | 12.8 / 3.1 |
-| locked power (mW) | 33.5 | 28.0 | 40.4 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 10.0 / 2.6 | 9.1 / 5.7 | 6.9 / 7.5 |
+| locked power (mW) | 33.7 | 28.3 | 40.3 |
 | duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
-| standby power (mW) | 3.77 | 3.21 | 4.60 |
-| CPU of the bench (min) | 15.5 | 14.9 | 16.8 |
+| standby power (mW) | 3.94 | 3.37 | 4.81 |
+| CPU of the bench (min) | 28.1 | 26.6 | 30.9 |
 
-The loop locks at all three corners; at ss_hot the settling run holds +4.17 ps, inside the 5 ps of the lock rows by a thin margin, from the pump's −3.6 fC at zero error there (section 5.3). The power row is judged at tt; the 75 µA unit current adds about 2 mW to the pump at ff_cold. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of 9143aa2, extracted qvco) shows both runs and the RNM. The table above is of the schematic qvco of the last release; on the extracted qvco the same sign-off run locked at every corner with agreement 11.8, 13.9 and 8.8% and a locked power of 34.2 mW at tt (section 7).
+The loop locks at all three corners. The static offset that the settling run ends at, +4.84 ps at ss_hot in the last release, is now −0.39, −0.13 and +2.88 ps: under the review's 2 ps aim at tt and ss_hot, not at ff_cold, where the pump's net charge at zero error is −2.9 fC (section 5.3; signoff/pending, pump_charge_crossings). The power row is judged at tt; the unit current, 86 µA at ff_cold against 74 at tt, adds about 2 mW to the pump there. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of ed7dbb2, extracted qvco) shows both runs and the RNM.
 
 ### 5.3 Detector, pump and spur
 
@@ -185,19 +217,19 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench, an earlier release's cp (before the 75 µA unit) |
-| net charge at zero phase error, on the filter (fC) | −0.82 | −3.64 | −0.69 | pump bench in the loop bench (FB edge of the whole top level) |
-| the same (fC) | +0.69 | −5.01 | −2.02 | pump bench in the model bench (FB edge of the div16 bench) |
-| detector gain k_pd, share at −100 / +100 ps | 0.805, 0.71 / 0.68 | 0.721, 0.69 / 0.58 | 0.757, 0.67 / 0.62 | pump bench in the loop bench |
-| wake to 2 fC a cycle (ns) | 200 | 232 | 168 | pump bench (model bench) |
+| net charge at zero phase error, on the filter (fC) | −1.07 | −1.68 | −2.88 | pump bench in the model bench (FB edge of the div16 bench), sign-off run of ed7dbb2 |
+| detector gain g_pd at lock, share at −100 / +100 ps | 1.030, 0.98 / 0.93 | 0.962, 0.96 / 0.81 | 1.014, 0.92 / 0.90 | pump bench in the loop bench, sign-off run of ed7dbb2 |
+| g_pd over the bands judged | 1.002 to 1.027 | 0.937 to 1.045 | 0.995 to 1.006 | pump bench in the model bench, sign-off run of ed7dbb2 |
+| wake to 2 fC a cycle (ns) | 64 | 192 | 72 | pump bench in the model bench, sign-off run of ed7dbb2 |
 | standby leakage at OUT, 0.40 to 1.30 V | 0.009 nA | 0.02 nA | | cp bench, standby state (PD high, EN, UP and DN low) |
 | standby leakage on VTUNE at 0.9 V (qvco varactors' junctions) | | 4.3 nA | | pump bench; qvco's VTUNE pin in power-down, 4.31 nA |
-| reference spur (dBc) | | −57.7 | | spur bench, sign-off run (Kvco 335 MHz/V, code 18) |
+| reference spur (dBc) | | −69.0 | | spur bench, sign-off run of ed7dbb2 (Kvco 242.6 MHz/V, code 18) |
 
-The pump delivers 0.58 to 0.81 of Icp times the phase error into the filter, falling with the error, because its array drains carry OUT's bump back to the dump node (review table, F4); the model takes that measured gain. The net charge at zero error moves with FB's edge, about 9 fC between a 45 and a 71 ps rise at tt, and the top level's FB rises about 10% slower than the div16 bench's, so the model bench's figure differs from the loop bench's; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
+In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.06 of it over ±100 ps, and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
 
 ### 5.4 Random jitter (estimate)
 
-The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. The table below is a stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC, transistors, schematic) at the loop bench's lock point (band 12, Kvco 282 MHz/V, code 20); doc/plots/phase_noise.png shows the phase noise by source from the model bench at tt of the .ci/run of 9143aa2, on the extracted qvco (0.362 ps: 0.127 the qvco, 0.320 the dividers, 0.090 the pump); its subtitle still reads "transistors (schematic)", a label corrected in the code since, and the table below is the older stand-alone run on the schematic qvco.
+The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. doc/plots/phase_noise.png shows the phase noise by source from the model bench at tt of the .ci/run of ed7dbb2, transistors with the extracted qvco and the other blocks' schematics: 0.357 ps in all, 0.128 the qvco, 0.318 the dividers, 0.074 the pump, 0.052 the pfd, 0.039 the filter, 0.015 the varactor feed and 0.008 the buffers. The table below is an older stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC of an earlier release, transistors, schematic qvco, at that release's loop bench lock point: band 12, Kvco 282 MHz/V, code 20), kept for its split of the qvco's share.
 
 | source | estimate (ps rms) | budget (ps) |
 |---|---|---|
@@ -221,7 +253,7 @@ The figures below are from the block benches at the corner named, transistors, s
 | bias | I_u × R, −40 / 125 °C against 27 °C | +1.9 / −0.5% | | | bias bench |
 | pfd | reset pulse (ps) | 211 | 263 | 168 | pfd bench |
 | div2 | current (mA), input capacitance (fF) | 0.69, 13.0 | 0.67, 13.1 | 0.70, 12.8 | div2 bench |
-| div16 | CLK to FB (ps), power at 2 GHz (µW) | 645, 292 | | | div16 bench |
+| div16 | CLK to FB (ps), power at 2 GHz with cap16 on the same supply (µW) | 638, 2208 | | | div16 bench, this session (645 and 292 in an earlier release's run; that figure's conditions not read again) |
 | buf | delay (ps), duty (%), current (mA) at 4 GHz into 30 fF | 93.5, 50.9, 1.58 | 111, 53.3, 1.52 | 77.5, 49.2, 1.68 | buf bench |
 | buf | wake (ns) | 12.5 | 16.7 | 9.5 | buf bench |
 
@@ -239,9 +271,9 @@ The extraction is Magic's, capacitance only, with each device's parallel fingers
 
 Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5).
 
-The table below gives how far the figures moved. The first column is the last release's sign-off run (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second this release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third this release's extracted qvco (sign-off run, tt, unless marked). "Sign-off run" here is the .ci/run of 9143aa2 (section 7).
+The table below gives how far the figures moved when the qvco was drawn. The first column is the sign-off run of the release before it (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second the drawn QVCO's release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third that release's extracted qvco (sign-off run, tt, unless marked). "Sign-off run" here is the .ci/run of 9143aa2; this release's figures are in sections 4 and 5.2.
 
-| figure at tt | schematic, last release | schematic, this release | extracted, this release |
+| figure at tt | schematic, release before | schematic, 9143aa2 | extracted, 9143aa2 |
 |---|---|---|---|
 | lowest / highest frequency (GHz) | 3.595 / 4.544 | 3.940 / 5.081 | 3.593 / 4.249 |
 | least band overlap (band) | 0.853 | 0.877 | 0.556 |
@@ -252,6 +284,20 @@ The table below gives how far the figures moved. The first column is the last re
 | lock on transistors, model against transistors (%) | 1, 13.5 | not run | 1, 11.8 |
 | random jitter (ps, estimate) | 0.445 | not run | 0.362 |
 | start from power-down, qvco alone (ns) | 4.79 (qvco_alone bench, `signoff sim`, with the 2.5 nH coil) | not run | 5.39 (qvco_alone bench, sign-off run of signoff/qvco.toml) |
+
+### 5.7 Wake release
+
+After standby the oscillator restarts at a phase unrelated to REF, so a release of RSTB taken by div16's clock alone lands FB's first edge anywhere in a CLK period plus div16's clock-to-output (0.75 to 1.13 ns after REF in the last release; review table, Q1). The release is decided in div16's own clock instead: posqua_ctrl arms RSTB on a REF falling edge; in cap16 a flop clocked by ks (CLK through a copy of div16's FB driver) samples REF once RSTB is high, and a line of six taps (four minimum inverters each) with seven flops walks that decision back to CLK one cycle a step; div16, preset to state 7, takes REL on a CLK falling edge. FB's first edge is then the 16th CLK edge after the ks edge that saw REF high, and its error against REF is the sawtooth of the sampling (0 to one CLK period) about a centre set by ks's delay against div16's CLK-to-FB.
+
+The wake bench (benches/wake.py, `make wake CORNER=x`: c2c, div16 and cap16 with its release on transistors, REF through 50 Ω at eight phases across one CLK period, schematic blocks) gave the figures below; the model bench runs a shorter form of it at each corner (`wake_figures`, within 8.6 ps of the full run) and hands n_wake, t_wake_ckd and t_wake_cko to the RNM.
+
+| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| CLK cycles from the sampling edge to FB's first edge, n_wake | 16 | 16 | 16 | 16 | 16 |
+| worst first FB edge − REF of eight phases (ps) | 242 | 232 | 221 | 297 | 276 |
+| centre of the sawtooth (ps) | −24 | | | −78 | +57 |
+
+The figures are of `make wake` at each corner (full run) on the release circuit of commit 8653d33, which this release carries unchanged. Between two simulated phases the error can reach the sawtooth's half width plus its centre, about 328 ps at ss_cold and 307 ps at ff_hot, an estimate not simulated (signoff/pending, wake_between_phases); ks tracks div16's CLK-to-FB 135 ps worse from ff_hot to ss_cold (doc/failures.md, section 7).
 
 ## 6. Control logic
 
@@ -276,12 +322,12 @@ The logic has the ports below.
 | pd_n | output | bias on |
 | pd | output | standby of qvco, div2, buf and the pump's arrays |
 | en | output | pfd and pump enable, changed only on a REF falling edge |
-| rstb | output | div16 reset, low active |
+| rstb | output | div16 reset, low active; its rise, on a REF falling edge, arms the release that cap16 decides in div16's clock |
 | cal, calsel1, calsel0 | output | calibration: 00 V_CAL_M, 01 V_CAL_A, 10 V_CAL_B |
 | band[4:0] | output | B4..B0 |
 | code[4:0] | output | C4..C0, never 0 |
 
-The count-gate capture block cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`) stands in posqua_top between div16 and the logic. It retimes the count gate into div16's 2 GHz clock and holds div16's state as it stood at the edge that moved GATE2. It samples S3..S0 on ckd, div16's clock through a replica of its clock-to-tap delay, so that the capture edge lands in the state's stable time at every corner, and moves GATE2 4 to 6 CLK falling edges after GATE. Its bench (40 gate edges over 20 phases a corner, transistors, schematic) gave 0 capture errors at tt, ss_hot and ff_cold, and at ss_cold and ff_hot in a single run each; it draws 868 µW at tt.
+The count-gate capture block cap16 (spice/cap16.sp, bench benches/cap16_tb.sp, `make cap16`) stands in posqua_top between div16 and the logic. It retimes the count gate into div16's 2 GHz clock and holds div16's state as it stood at the edge that moved GATE2. It samples S3..S0 on ckd, div16's clock through a replica of its clock-to-tap delay, so that the capture edge lands in the state's stable time at every corner, and moves GATE2 4 to 6 CLK falling edges after GATE. Its bench (40 gate edges over 20 phases a corner, transistors, schematic) gave 0 capture errors at tt, ss_hot and ff_cold, and at ss_cold and ff_hot in a single run each; it draws 0.96 mW at tt with the wake release (cap16 bench, this session).
 
 ### 6.2 Registers
 
@@ -297,38 +343,35 @@ The register map is given below. A write to an unlisted address, a band above 31
 | 0x5, 0x6 | COUNT_A, COUNT_B | ro | 2 GHz cycles in 2048 REF cycles at V_CAL_A and V_CAL_B |
 | 0x7 | SEARCH | ro | count of the chosen band over 256 REF cycles (4096 is 4.000 GHz) |
 | 0x8 | DELTA | ro | the last lock window's dN, signed |
-| 0x9 | WAKE | rw | wake wait in REF/2 cycles, 1 to 255, default 12 (192 ns) |
+| 0x9 | WAKE | rw | wake wait in REF/2 cycles, 1 to 255, default 16 (256 ns, at least the pump's measured wake at every corner) |
 | 0xA | EVENTS | ro | loss-of-lock events |
 
 ### 6.3 Sequence
 
-The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 14100, set for a crossover near 4 MHz with the pump's measured detector gain (section 4). At CLOSE div16 is restarted and EN rises on the following REF falling edge.
+The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 11000, set so that the crossover after trim centres on about 3.9 MHz with the pump's measured detector gain g_pd of about 1.0 (section 4). At CLOSE div16 is restarted: RSTB arms the release on a REF falling edge, cap16 decides it in div16's clock (section 5.7), and EN rises one REF period after the arm, so that the detector never sees a REF edge without its FB edge.
 
 A count is the number of 2 GHz cycles (div2's output) in the gate. The logic opens and closes GATE on REF/2 edges; cap16 retimes it into div16's clock as GATE2 and captures S3..S0 at the same edge. posqua_ctrl copies its two Gray-coded FB counts (one on FB rising, one on FB falling) at each GATE2 edge, and once GATE2 has followed GATE for two REF/2 cycles it takes 16 × count + state as one word, the captured state picking the count that cannot be changing; a GATE2 that does not follow within 16 cycles (no clock) counts 0. The RNM's div16 moves its state bits over the window that the model bench measures from the div16 bench (397 to 503 ps after the CLK edge at tt), and its cap16 takes the state in the middle of the stable time, as ckd does.
 
 LOCKED is set after 8 windows of 1024 REF cycles with |dN| ≤ 1 and no LOCKWIN. Loss of lock is |dN| ≥ 2, or LOCKWIN flagged in 2 of the last 8 REF/2 periods (which always catches 4 REF cycles in 16). Loss of lock restarts calibration once, then reports. CAL_FAIL (no bracketing band, a code outside 1 to 31, or no FB) is sticky until START; with it set nothing restarts on its own. START also clears the loss-of-lock arming and its mask timer.
 
-Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the codes are kept and the bias and logic stay on, which the qvco's fast restart relies on. Wake turns the oscillator and pump on, waits WAKE cycles, releases RSTB on a REF/2 edge and raises EN on the next REF falling edge. The lock counters restart from the first FB edge, no window that overlaps standby or start-up is judged, and loss of lock is masked until lock or 5 µs. Standby during calibration aborts it, and wake then recalibrates. Standby keeps EN and CAL as it found them and the wake restores them, so a wake from CAL_FAIL leaves the loop open; the loss-of-lock mask is armed only when EN comes back high.
+Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the codes are kept and the bias and logic stay on, which the qvco's fast restart relies on. Wake turns the oscillator and pump on, waits WAKE cycles, arms RSTB on a REF falling edge and raises EN one REF period later. Lock windows count only while EN is high and CAL low (review table, Q3), so a loop left open by CAL_FAIL never sets LOCKED. The lock counters restart from the first FB edge, no window that overlaps standby or start-up is judged, and loss of lock is masked until lock or 5 µs. Standby during calibration aborts it, and wake then recalibrates. Standby keeps EN and CAL as it found them and the wake restores them, so a wake from CAL_FAIL leaves the loop open; the loss-of-lock mask is armed only when EN comes back high.
 
 ### 6.4 Logic bench
 
-The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On them it ran 19 cases with no failure and no unknown output after reset (`python3 tb/logic.py`, 98 s of CPU with the build): cold start at each corner's set (bands 15, 13 and 14, nearest to 4.000 GHz at V_CAL_M; codes 21, 19 and 23; f_c by the bench's estimate with k_pd 4.46, 4.04 and 3.67 MHz; 57.3 to 57.9 µs), the target swept across a band step with random FB phase, the trim over six start phases (dcount 683 to 684, code 21), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked in 40 steps across the taps' window (every count within 0.00 counts of its ideal; 8 counts with the former REF/2 sampling), a restart after a failed calibration (no false loss of lock) and a wake from CAL_FAIL (the loop stays open).
+The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On the sets of the model bench's runs of 4825bc9 (K_TARGET 11000) it ran 24 cases with no failure and no unknown output after reset (`python3 tb/logic.py` in this session, 100 s of CPU with the build): cold start at each corner's set (bands 8, 8 and 7, nearest to 4.000 GHz at V_CAL_M; codes 20, 19 and 22; f_c by the bench's estimate with the measured g_pd 4.231, 4.301 and 3.713 MHz, within 4 MHz ±12%; 57.48, 57.23 and 57.22 µs at tt, ss_hot and ff_cold), the target swept across a band step with random FB phase, the trim over six start phases (dcount 559 to 560, code 20), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked across the taps' window with the capture placed by each of ten cap16 mismatch samples on transistors (tests/cases/ckd_mismatch_tt.txt; the capture 262 to 315 ps after the taps settle and 80 to 136 ps before they move; every count within 0.00 counts of its ideal), a restart after a failed calibration (no false loss of lock), a wake from CAL_FAIL with the loop closed and FB running (a REF step inside the 5 µs mask is not reported, one past it is: EVENTS 0 to 1), a failed trim on a band 2 MHz above 4 GHz at V_CAL_M, watched for 100 µs before and after a wake (LOCKED never set while EN is low and CAL high), and sixteen restart phases at each corner's set (FB's first edge within 249.3, 251.0 and 251.5 ps of REF at tt, ss_hot and ff_cold, against 0.3 ns; the wake wait of 256 ns at least the pump's wake, 64, 192 and 72 ns, and the qvco's start). Each of the checks that review Q3 and Q4 found unable to fail was run once on a patched copy of the logic or its bench and failed there (review table, Q3 and Q4); no such patch is committed.
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 9143aa2 on a clean clone, beside a read-only copy of shared/ and with an empty HOME, ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF FAIL: relock missed at ss_hot (1.544 µs against 1.5), the cross-temperature bench stopped at −40 °C, and the bank fault's patch no longer applied to the changed schematic. 89d5ea9 re-planted that fault in the bank switches' gates (rebuilt with `make layout`, since the benches simulate the extraction), made a bench that stops on an error still print its CPU, and put the rows not met in signoff/pending; its .ci/run on a clean clone (the same conditions) ran pytest (391 passed) and ended SIGNOFF OPEN on signoff/posqua.toml with exit 0 (19 of 26 spec items met, the seven missed all on the pending list, the three faults caught, every figure as in 9143aa2) and SIGNOFF PASS on signoff/qvco.toml, in 209.8 core-minutes with the longest bench-corner 23.0 CPU minutes (the loop bench at ff_cold). The commits after it change only the documents, the plots and the labels that two benches print.
+The .ci/run of commit ed7dbb2 on a clean clone, beside the shared documents and with an empty HOME (8 cores, 48 minutes of wall time), ran pytest (462 passed) and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF OPEN with exit 0: 21 of 27 spec items met, the six missed all on the pending list (the three cross-temperature rows and the flow's three), and the three faults caught (lock_window_off_by_one by the logic bench, bank_bits_swapped by band_overlap_tt at −1.24 band, pump_bits_swapped by bandwidth_low_ss_hot at 2.233 MHz against 3). Relock, met again by the phase-aligned wake, is 0.912, 0.944 and 0.864 µs at tt, ss_hot and ff_cold. The commits after it change the documents, the plots, signoff/pending's reasons and nothing that the benches run.
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| relock after 100 µs of standby | 1.544 µs at ss_hot (1.144 at tt, 0.816 at ff_cold) | at most 1.5 µs | model bench (RNM on the parameters measured with the extracted qvco), sign-off run of 9143aa2 |
-| bandwidth across temperature, least (the project's own row) | 1.32 MHz at 125 °C trimmed at −40 °C; the −40 °C run stopped (band 0 reaches 4.0769 GHz against the highest target 4.0778) | at least 3 MHz | cross-temperature bench, sign-off run of 9143aa2 |
-| bandwidth across temperature, greatest, and phase margin across temperature (own rows) | 1.49 MHz and 60.2° at 125 °C; the −40 °C run stopped | at most 5 MHz; at least 55° | as above |
+| bandwidth across temperature, least (the project's own row) | 1.46 MHz at 125 °C trimmed at −40 °C; the −40 °C run stopped (band 0 reaches 4.0769 GHz against the highest target 4.0778) | at least 3 MHz | cross-temperature bench, sign-off run of ed7dbb2 |
+| bandwidth across temperature, greatest, and phase margin across temperature (own rows) | 1.64 MHz and 61.6° at 125 °C; the −40 °C run stopped | at most 5 MHz; at least 55° | as above |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget: the run of 9143aa2 took 225.9 core-minutes against 200, with four bench-corners over 22 CPU minutes (the loop bench at ff_cold 26.4, tt 24.7 and ss_hot 22.1, the model bench at tt 23.1), and the run of 89d5ea9, the same simulations, 209.8 with one (the loop bench at ff_cold, 23.0; loop tt 21.9, model tt 21.4), the difference being the load that other runs put on the machine; the qvco's own configuration took 3.6. Every deck with the extracted qvco costs about a fifth more a time step than with the schematic, and the model bench judges 11 to 15 bands on its fine grid (12 at tt) now that the bands are narrower (least overlap 0.53 to 0.57 band, was 0.85). Two attempts are recorded (doc/failures.md, section 5): the extraction's fingers merged, and the ISF's kicked runs at 2 ps steps. The row stands in signoff/pending as ci_budget.
+CI's CPU missed its budget: 198.8 core-minutes against 150 (196.4 for signoff/posqua.toml, 2.4 for signoff/qvco.toml), and four bench-corners over 22 CPU minutes, all the loop bench (ff_cold 30.9, tt 28.1, ss_hot 26.6); the model bench took 16.4, 11.7 and 13.9 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 9.5, the cross-temperature runs 8.2 (stopped) and 11.8. Of the loop bench at tt the transistor run took 12.8 CPU minutes, the pre-run 7.5, the settling run 4.0 and the band search 2.2. Three attempts are recorded (doc/failures.md, sections 5 and 8); the loop bench's two top-level transients are the part to rework next. The row stands in signoff/pending as ci_budget.
 
-The loop still locks on transistors at every corner with the extracted qvco (ten cycles counting 32 and the settling runs holding within 5 ps; agreement with the RNM 11.8, 13.9 and 8.8% at tt, ss_hot and ff_cold), the locked power at tt is 34.2 mW, the bandwidth 3.03 to 4.41 MHz with a least margin of 62.0°, the reference spur −57.5 dBc at ss_hot and the random jitter estimate 0.362 ps at tt (0.320 ps of it the dividers, a figure that depends on which edge the estimate samples; doc/failures.md, section 5).
-
-The rows and parts still open, with their best figures, are listed in signoff/pending, which `signoff run` prints. Of the blocks only the qvco is drawn; the flow of posqua_ctrl through OpenROAD is the next step.
+Also open, each in signoff/pending: the static offset at ff_cold (the settling run ends at +2.88 ps against the review's 2 ps aim; −0.39 at tt and −0.13 ps at ss_hot; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), the drawn qvco's drift and drawing (review table, Q6 to Q9; review_q6_q9), relock against cold start with its plot, review findings C11 and D5, and the flow of posqua_ctrl through OpenROAD.

@@ -216,7 +216,7 @@ The benches, the model and the control logic met failures of their own; the note
 
 **Wake: the first FB edge lands 0.75 to 1.13 ns late (Q1).** Symptom: see section 4, "Wake: the first FB edge lands 0.7 to 1.1 ns late"; relock from standby 1.144, 1.544 and 0.816 µs (model bench). Cause: RSTB released on a REF edge in the REF/2 domain carries REF-to-RSTB, the random wait for the CLK edge that takes RSTB, and div16's CLK-to-OUT, which spreads 0.34 ns over the corners. Fix: posqua_ctrl's RSTB only arms the release, on a REF falling edge (a negedge register of the request, ANDed with the request so that RSTB low acts at once); a flop on cap16's ckd samples REF and hands the release to div16, and the RNM's div16 models it by n_wake, t_wake_ckd and t_wake_cko (n_restart dropped). A hazard met in the design: with EN rising on the arm's edge, as CAL falls, the detector sees the REF edge that the release takes and no FB edge until the next one, an 8 ns UP pulse; EN therefore rises one REF period after the arm (shown on a patched copy: the logic bench's wake_phases_tt printed the pump's first pulse at 8.4 ns). Result on scratch sets (the model bench's copies plus n_wake 16, t_wake_cko 0.64, 0.84, 0.51 ns and t_wake_ckd 0.25 ns above it; not measured): the logic bench's sixteen restart phases put FB's first edge within 249.4, 245.0 and 248.5 ps of REF at tt, ss_hot and ff_cold, and rnm.py's relock case gave 0.888 µs at tt and 0.840 µs at ff_cold (worst of eight wakes). The armed-on-a-rising-edge release, tried on a patched copy, gave 0.81 to 1.63 ns.
 
-**RNM relock at ss_hot: the locked error sits at 5.68 ps.** Symptom: rnm.py's relock case on the ss_hot scratch set stopped at its second wake, "no relock within 20.4 us"; the first had settled in 0.392 µs. Cause: at ss_hot the set's pump offset q_offset (−5.01 fC a cycle, against the plan's 2 fC) holds the locked phase error at +5.68 ps in the RNM, before this change as after it (the cold start of the release before it ends there too), so the relock row's "under 5 ps for ten cycles" is met only while the transient passes through zero; the late release of before swept through zero from +1 ns, the aligned one may approach +5.68 ps from below and never dwell under 5 ps. Fix: open (the pump's offset at ss_hot); reported to the lead.
+**RNM relock at ss_hot: the locked error sits at 5.68 ps.** Symptom: rnm.py's relock case on the ss_hot scratch set stopped at its second wake, "no relock within 20.4 us"; the first had settled in 0.392 µs. Cause: at ss_hot the set's pump offset q_offset (−5.01 fC a cycle, against the plan's 2 fC) holds the locked phase error at +5.68 ps in the RNM, before this change as after it (the cold start of the release before it ends there too), so the relock row's "under 5 ps for ten cycles" is met only while the transient passes through zero; the late release of before swept through zero from +1 ns, the aligned one may approach +5.68 ps from below and never dwell under 5 ps. Fix: the pump's offset itself (section 3: the cascoded steering switches and the detector's matched input buffers): the model bench's sets at ss_hot now carry q_offset −1.68 fC, and its relock case at ss_hot gave 0.944 µs with the first FB edge 231 ps ahead of REF (`signoff sim` model run of 4825bc9 at ss_hot).
 
 **LOCKED set while the loop is open (Q3).** Symptom: a failed trim (Kvco 0) ends in CAL_FAIL with EN low and CAL high; a band within 4 MHz of 4 GHz at V_CAL_M counts every lock window good, and LOCKED rose. Cause: the lock windows ran in S_TRACK and S_FAIL whatever EN and CAL were. Fix: while EN is low or CAL high the windows restart (no window ends, no good window counts) and start at the first FB edge once the loop is closed. Cases failed_trim_near and failed_trim_wake (the band 2 MHz above 4 GHz, 100 µs watched, before and after a wake from CAL_FAIL); on a patched copy without the gate both reported "LOCKED never set with the loop open" as FAIL.
 
@@ -248,4 +248,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 ## 8. CI budget
 
-**CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget).
+**CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget). The .ci/run of ed7dbb2 on a clean clone, with the wake release, the cascoded pump and the pump fault's model run at ss_hot, took 198.8 core-minutes (48 minutes of wall time on 8 cores), the loop bench 26.6 to 30.9 CPU minutes a corner (at tt: transistor run 12.8, pre-run 7.5, settling run 4.0), the model bench 11.7 to 16.4 and the pump fault's run 9.5; the budget stays open after these three attempts.
+
+## 9. Benches after the wake release
+
+**The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
