@@ -65,6 +65,8 @@ Two commands serve a fresh machine with the sky130A kit in `$PDK_ROOT` and the t
 | the main job: the closed loop on transistors at the typical corner (make draws and extracts the qvco first when build/layout/qvco.spice is missing or older than its sources), with its lock-transient plot in build/plots | `python3 -m pip install -r requirements.txt && make loop CORNER=tt` |
 | the tests, as CI runs them | `bash .ci/run` (which ends in `make ci`: pytest, then `signoff run` on every configuration in signoff/, the CPU minutes of each bench-corner, the longest, and the core-minutes of each configuration) |
 
+Both commands were run on clean clones of ed7dbb2 with an empty HOME: the main job drew and extracted the qvco, locked at tt (agreement 10%, locked power 33.685 mW) and wrote build/plots/lock_transient_tt.png in 24.8 minutes of wall time, leaving the clone's files unchanged; .ci/run ended as given under Results.
+
 Block benches run one corner each: `make bias pfd cp pump lpf qvco modes div2 div16 buf CORNER=tt` (or ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, ss_rclow, ff_rchigh). The signed-off benches run one at a time through `signoff sim`: `make tuning quadrature spur model loop CORNER=tt` and `make xtemp`, and `make logic` runs the logic bench. `make drift` splits the qvco's temperature drift by element and `make pushing CORNER=tt` measures its supply pushing (both recorded in the datasheet, not in the sign-off run), `make plots` redraws the tuning curves from `make tuning` at the three corners, `make noise` re-budgets the jitter estimate of the last model run at tt, `make logic-cases` copies the model bench's parameter sets into tests/cases/ for the logic bench, `make wake CORNER=x` runs the wake bench (the first FB edge after a wake at eight REF phases), `make ckd-mismatch` writes cap16's capture delay under ten mismatch seeds at tt into tests/cases/ for the logic bench, and `make bw-split FROM=<folder>` splits the bandwidth's spread after trim by cause from a run's model bench folders. `make layout` draws the qvco (build/layout/qvco.gds), extracts it with `signoff extract` and merges its fingers into build/layout/qvco.spice, the netlist the benches simulate (`make signoff` runs it first); `make plot-layout` redraws doc/plots/qvco_layout.png, and `make qvco-alone CORNER=tt` runs the qvco's own start bench through signoff/qvco.toml.
 
 ## Tools
