@@ -577,35 +577,50 @@ def lock_figures(env, work, v_out, code=CODE, *, fb_rise, point=None):
         point = bias_point(env, work / "pump_bias", v_out)
 
     # bit currents
-    result = run(work / "pump_currents", currents_deck(env, v_out, point))
-    for k in range(5):
-        for side in ("up", "dn"):
-            out[f"icp_{side}_bit{k}"] = _figure(result, f"icp_{side}_bit{k}")
+    out.update(bit_currents(env, work, v_out, point))
     out["i_unit"] = 0.5 * (out["icp_up_bit0"] + out["icp_dn_bit0"])
 
     # detector: zero phase error, then the errors of the gain
     schedule = gain_schedule(settle=DETECTOR_CYCLES)
-    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise,
-                                point=point)
-    result = run(work / "pump_detector", text, outputs=["pump.txt"])
-    t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
+    result, t, v, starts = detector_run(env, work, v_out, code, schedule, fb_rise, point)
     ref = waves.crossings(t, v["ref"], vdd / 2)
     up_r, up_f = waves.crossings(t, v["up"], vdd / 2), waves.crossings(t, v["up"], vdd / 2, False)
     dn_r, dn_f = waves.crossings(t, v["dn"], vdd / 2), waves.crossings(t, v["dn"], vdd / 2, False)
     if min(ref.size, up_r.size, up_f.size, dn_r.size, dn_f.size) < len(schedule):
         raise PumpError(f"{result.folder}: missing REF, UP or DN edges")
-    starts = [start + k * T_REF - T_REF / 4 for k in range(len(schedule))]
-    charges = cycle_charges(t, v["i"], starts, T_REF)
-    try:
-        out.update(gain_from_charges(charges, schedule, code_current(out, code)))
-    except PumpError as error:
-        raise PumpError(f"{result.folder}: {error}") from None
+    out.update(_run_gain(result, cycle_charges(t, v["i"], starts, T_REF), schedule,
+                             code_current(out, code)))
     out["q_code"] = int(code)
     last = DETECTOR_CYCLES - 1
     out["t_reset"] = pulse_overlap(up_r[last], up_f[last], dn_r[last], dn_f[last])
     out["t_pfd"] = float(up_r[last] - ref[last])
     out["detector_cpu_s"] = result.analysis_s
     return out
+
+
+def bit_currents(env, work, v_out, point):
+    """Each pump bit's UP and DN current with OUT at v_out (work/pump_currents)."""
+    result = run(work / "pump_currents", currents_deck(env, v_out, point))
+    return {f"icp_{side}_bit{k}": _figure(result, f"icp_{side}_bit{k}")
+            for k in range(5) for side in ("up", "dn")}
+
+
+def detector_run(env, work, v_out, code, schedule, fb_rise, point):
+    """The detector deck over schedule (work/pump_detector): its result, the
+    record's time and signals, and the start of each scheduled cycle."""
+    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise,
+                                point=point)
+    result = run(work / "pump_detector", text, outputs=["pump.txt"])
+    t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
+    return result, t, v, [start + k * T_REF - T_REF / 4 for k in range(len(schedule))]
+
+
+def _run_gain(result, charges, schedule, icp):
+    """gain_from_charges, its error naming the run's folder."""
+    try:
+        return gain_from_charges(charges, schedule, icp)
+    except PumpError as error:
+        raise PumpError(f"{result.folder}: {error}") from None
 
 
 def code_current(figures, code):
@@ -619,20 +634,11 @@ def code_current(figures, code):
 def point_gain(env, work, v_out, code, *, fb_rise, point):
     """g_pd of one code at one lock voltage: POINT_SETTLE cycles at zero
     error, then FB held at each of POINT_ERRORS for GAIN_DWELL cycles."""
-    result = run(work / "pump_currents", currents_deck(env, v_out, point))
-    bits = {f"icp_{side}_bit{k}": _figure(result, f"icp_{side}_bit{k}")
-            for k in range(5) for side in ("up", "dn")}
+    bits = bit_currents(env, work, v_out, point)
     schedule = gain_schedule(POINT_ERRORS, settle=POINT_SETTLE)
-    text, start = detector_deck(env, v_out, code=code, delays=schedule, fb_rise=fb_rise,
-                                point=point)
-    result = run(work / "pump_detector", text, outputs=["pump.txt"])
-    t, v = waves.read_wrdata(result.folder / "pump.txt", ["ref", "up", "dn", "i", "upb", "dnb"])
-    starts = [start + k * T_REF - T_REF / 4 for k in range(len(schedule))]
-    charges = cycle_charges(t, v["i"], starts, T_REF)
-    try:
-        return gain_from_charges(charges, schedule, code_current(bits, code))["k_pd"]
-    except PumpError as error:
-        raise PumpError(f"{result.folder}: {error}") from None
+    result, t, v, starts = detector_run(env, work, v_out, code, schedule, fb_rise, point)
+    return _run_gain(result, cycle_charges(t, v["i"], starts, T_REF), schedule,
+                         code_current(bits, code))["k_pd"]
 
 
 def gain_at_points(env, work, points, *, fb_rise, point=None, middle_code=False):
