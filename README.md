@@ -54,6 +54,8 @@ The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and t
 
 The .ci/run of ed7dbb2 on a clean clone with an empty HOME (8 cores, 48 minutes of wall time) ran pytest (462 passed) and `signoff run` on both configurations: SIGNOFF OPEN on signoff/posqua.toml with exit 0 (21 of 27 spec items met, the six missed all on the pending list: the three cross-temperature rows and the flow's three; the three faults caught, the pump fault by bandwidth_low_ss_hot at 2.233 MHz) and SIGNOFF PASS on signoff/qvco.toml (the layout fault caught). It took 198.8 core-minutes against the budget of 150, and its longest bench-corner was the loop bench at ff_cold, 30.9 CPU minutes against 22 (loop tt 28.1, ss_hot 26.6; model tt 16.4): the CI budget is missed and stands in signoff/pending (ci_budget) with its three attempts (doc/failures.md, section 8).
 
+The .ci/run of 87b5261 (pump.py's detector decks shared between its two callers, figures unchanged), on a clean clone in a scratch folder beside a copy of shared/ with an empty HOME, ended the same way with every figure quoted here unchanged: pytest 462 passed, SIGNOFF OPEN on signoff/posqua.toml (21 of 27, three faults caught), SIGNOFF PASS on signoff/qvco.toml, 192.8 core-minutes and a longest bench-corner of 29.6 CPU minutes (the loop bench at ff_cold), 46 minutes of wall time on 8 cores.
+
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 
 ## Commands

@@ -364,6 +364,8 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 The .ci/run of commit ed7dbb2 on a clean clone, beside the shared documents and with an empty HOME (8 cores, 48 minutes of wall time), ran pytest (462 passed) and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF OPEN with exit 0: 21 of 27 spec items met, the six missed all on the pending list (the three cross-temperature rows and the flow's three), and the three faults caught (lock_window_off_by_one by the logic bench, bank_bits_swapped by band_overlap_tt at −1.24 band, pump_bits_swapped by bandwidth_low_ss_hot at 2.233 MHz against 3). Relock, met again by the phase-aligned wake, is 0.912, 0.944 and 0.864 µs at tt, ss_hot and ff_cold. The commits after it change the documents, the plots, signoff/pending's reasons and nothing that the benches run.
 
+The .ci/run of 87b5261 (pump.py's detector decks shared between its two callers, figures unchanged), on a clean clone in a scratch folder beside a copy of shared/ with an empty HOME, ended the same way with every figure quoted here unchanged: pytest 462 passed, SIGNOFF OPEN on signoff/posqua.toml (21 of 27, three faults caught), SIGNOFF PASS on signoff/qvco.toml, 192.8 core-minutes and a longest bench-corner of 29.6 CPU minutes (the loop bench at ff_cold), 46 minutes of wall time on 8 cores.
+
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
