@@ -11,15 +11,18 @@ transistors until settled takes some 40 CPU minutes a corner (2360 s
 projected at tt on this machine, against 30 minutes): ten REF cycles of the
 whole top level on transistors, started in lock with a REF edge 50 ps
 early, which must show 32 oscillator cycles a REF cycle and a correction of
-the right sign; and the settling run, 150 REF cycles with the bias block,
-pfd, pump and filter on transistors and the oscillator and dividers
-behavioural on the band's curve measured at the corner, which must settle
-within 5 ps. The RNM loop runs from each run's start (the same first error
-and the same oscillator frequency on the band's curve); agree_pct is the
-worse of its agreement with the transistor run and with the settling run
-(both printed). The locked band is the one nearest 4.000 GHz at V_CAL_M,
-found from three codes and a fit of the bank, then counted with its
-neighbours.
+the right sign; and the settling run, with the bias block's pump current and
+levels at their operating point, the pfd, pump and filter on transistors and
+the oscillator and dividers behavioural on the band's curve measured at the
+corner, which must settle within 5 ps. The transistor run's first 118 ns are
+its own pre-run: VTUNE held at the band curve's lock voltage while the top
+level starts, its oscillator counted there, and the hold moved to the top
+level's own lock voltage before it lets go. The RNM loop runs from each
+run's start (the same first error and the same oscillator frequency on the
+band's curve); agree_pct is the worse of its agreement with the transistor
+run and with the settling run (both printed). The locked band is the one
+nearest 4.000 GHz at V_CAL_M, found from three codes and a fit of the bank,
+then counted with its neighbours.
 """
 
 import json
@@ -39,9 +42,10 @@ from block_figures import (  # noqa: E402
 REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
-CLOSED_CYCLES = 150         # settling run: 1.2 us after the first compared edge
+CLOSED_CYCLES = 75          # settling run: 600 ns after the first compared edge, the architecture's window
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
-ALIGN_CYCLES = 3            # FB edges from the release to the first compared one
+PRESET_CYCLES = 2           # REF cycles from the preset's move to the stop that places REF
+ALIGN_CYCLES = 2            # FB edges from the last before that stop to the first compared one
 BEHAVIOURAL_FIRST = 24e-9   # settling run: the first compared FB edge
 BEHAVIOURAL_STEP = 10e-12   # settling run: no oscillator to resolve, only the pfd and pump
 CURVE_POINTS = 121          # the band's spline, sampled for the behavioural oscillator
@@ -56,7 +60,13 @@ REF_SOURCE_FIRST = 98e-9
 T_SETTLE = REF_SOURCE_FIRST + T_REF / 2 + REF_EDGE / 2 + 0.5e-9
 KICK_I = (1.05, 0.75)       # start the I tank with a differential kick
 KICK_Q = (0.90, 0.90)
-COUNT_SPAN = 6e-9
+COUNT_SPAN = 6e-9          # the top level's oscillator counted over the hold's last 6 ns
+COUNT_CYCLES = 20           # tank periods counted in that span (5 ns at 4 GHz)
+HOLD_BEFORE_EN = 1e-9       # the preset's hold let go 1 ns before EN rises
+PRESET_SPAN = 40e6          # the preset's table: the curve's VTUNE for counts within +-40 MHz of 4 GHz
+PRESET_STEP = 0.25e6        # in 0.25 MHz steps (linear between them: under 1 uV from the curve)
+PRESET_TOLERANCE = 0.05e-3  # largest gap allowed between the held VTUNE and the curve's (V)
+FILTER_C1_NODE = "xtop.xlpf.n1"
 GRID_MARGIN = 0.1           # the staircase beyond vcal_a and vcal_b
 
 
@@ -87,10 +97,20 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     """One transient of the whole top level.
 
     mode "open":   VTUNE preset and floating on the filter, pump idle.
-    mode "aligned": as open until align["hold"], where the run stops, measures
-    FB's first edge after the release, sets REF to lead the FB edge
-    align["cycles"] later by REF_LEAD and EN to rise on the REF falling edge
-    before it, and resumes; it echoes that FB edge as first_fb.
+    mode "aligned": the pre-run and the transistor run in one transient.
+    Until align["hold"] VTUNE and the filter's C1 node are held at vtune
+    (the band curve's lock voltage) through 1 ohm, pump idle; there the run
+    stops, counts the oscillator over the last COUNT_SPAN and moves the hold
+    to the top level's own lock voltage (align["preset"]: the curve's VTUNE
+    by F_TARGET less the count, x in Hz, as (x, v) pairs with v = vtune at
+    x = 0, a pwl table in the deck), and measures REF's path delay. At
+    align["place"], PRESET_CYCLES later, it stops again, takes FB's last
+    edge, sets REF to lead the FB edge align["cycles"] later by REF_LEAD and
+    EN to rise on the REF falling edge before it, lets the hold go
+    HOLD_BEFORE_EN before EN rises, and resumes. Both stops fall where REF
+    is low. It echoes F_TARGET less the count as x_osc_mhz, ref_path, that
+    FB edge as fb_last, the first compared one as first_fb and the hold's
+    end as hold_off.
     """
     if mode not in ("open", "aligned"):
         raise BenchError(f"deck: no mode {mode!r}")
@@ -130,24 +150,54 @@ def deck(env, *, band, pump, vtune, mode, t_stop, t_rstb=None, waves_file="waves
     for out in ("lo_i", "lo_ib", "lo_q", "lo_qb"):
         lines.append(f"Cmix_{out} {out} vss 30f")
 
-    lines.append(f".ic v(vtune)={vtune:.5f}")
+    if mode == "aligned":
+        lines += ["* the preset: VTUNE and the filter's C1 node held through 1 ohm (1 S from",
+                  "* ghold) until released, at vpre, which moves once the oscillator is counted",
+                  "Vxosc xosc 0 DC 0",
+                  "Bpre  vpre 0 V = pwl(v(xosc), "
+                  + ", ".join(f"{x / 1e6:.4f},{v:.7f}" for x, v in align["preset"]) + ")",
+                  "Vghold ghold 0 PULSE(1 0 1 100p 100p 1 2)",
+                  f"Bhold_vt vtune 0 I = v(ghold) * (v(vtune) - v(vpre))",
+                  f"Bhold_c1 {FILTER_C1_NODE} 0 I = v(ghold) * (v({FILTER_C1_NODE}) - v(vpre))"]
+    else:
+        lines.append(f".ic v(vtune)={vtune:.5f}")
     lines.append(".ic v(xtop.ip)={0:.4f} v(xtop.in)={1:.4f}".format(*KICK_I))
     lines.append(".ic v(xtop.qp)={0:.4f} v(xtop.qn)={1:.4f}".format(*KICK_Q))
 
     vectors = probes or ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)"]
     lines += ["", ".control", "option method=trap klu"]
     if mode == "aligned":
-        lead = REF_LEAD + align["ref_path"] + REF_EDGE / 2
-        lines += [f"stop when time > {align['hold']:.6e}",
+        hold = align["hold"]
+        lead = REF_LEAD + REF_EDGE / 2
+        lines += [f"stop when time > {hold:.6e}",
                   f"tran 1p {t_stop:.6e} 0 {MAX_STEP:.3e}",
-                  f"meas tran fb_release when v(fb)={vdd / 2:.4f} rise=1 from={t_rstb:.6e}",
-                  f"let first_fb = fb_release + {align['cycles']} * {T_REF:.6e}",
-                  f"let ref_delay = first_fb - {lead:.6e} - {T_REF:.6e}",
+                  # the pre-run's count: COUNT_CYCLES periods of the tank from COUNT_SPAN before the hold
+                  f"meas tran tank_a when v(xtop.ip)=v(xtop.in) rise=1 from={hold - COUNT_SPAN:.6e}",
+                  f"meas tran tank_b when v(xtop.ip)=v(xtop.in) rise={COUNT_CYCLES + 1} "
+                  f"from={hold - COUNT_SPAN:.6e}",
+                  f"let f_osc = {COUNT_CYCLES} / (tank_b - tank_a)",
+                  f"let x_osc_mhz = ({F_TARGET:.6e} - f_osc) / 1e6",
+                  "echo x_osc_mhz = $&x_osc_mhz",
+                  "alter vxosc dc = $&x_osc_mhz",
+                  f"meas tran ref_first when v(ref)={vdd / 2:.4f} rise=1",
+                  f"let ref_path = ref_first - {REF_SOURCE_FIRST + REF_EDGE / 2:.6e}",
+                  "echo ref_path = $&ref_path",
+                  "delete all",
+                  f"stop when time > {align['place']:.6e}",
+                  "resume",
+                  # the oscillator settled at the new preset: place REF on FB's last edge
+                  f"meas tran fb_last when v(fb)={vdd / 2:.4f} rise=1 from={align['place'] - T_REF:.6e}",
+                  f"let first_fb = fb_last + {align['cycles']} * {T_REF:.6e}",
+                  f"let ref_delay = first_fb - {lead:.6e} - ref_path - {T_REF:.6e}",
                   f"let en_delay = first_fb - {REF_LEAD:.6e} - {T_REF / 2:.6e}",
+                  f"let hold_off = en_delay - {HOLD_BEFORE_EN:.6e}",
+                  "echo fb_last = $&fb_last",
                   "echo first_fb = $&first_fb",
+                  "echo hold_off = $&hold_off",
                   f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} "
                   f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e} ]",
                   f"alter @ven[pulse] = [ 0 {vdd} $&en_delay 100p 100p 1 2 ]",
+                  "alter @vghold[pulse] = [ 1 0 $&hold_off 100p 100p 1 2 ]",
                   "delete all",
                   "resume"]
     else:
@@ -164,30 +214,52 @@ def run_timed(folder, text, outputs=("waves.txt",)):
     return result
 
 
-def prerun(env, band, pump, v_lock, t_rstb, vdd, name):
-    """Pump idle: FB edges, the oscillator frequency and the REF path delay."""
-    t_stop = t_rstb + FIRST_EDGE_MAX
-    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="open", t_stop=t_stop,
-                t_rstb=t_rstb)
-    folder = os.path.join(env["SIGNOFF_DIR"], name)
-    run_timed(folder, text)
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"), ["ref", "fb", "tank", "vtune"])
+def preset_table(curve, span=PRESET_SPAN, step=PRESET_STEP):
+    """(x, v) pairs: v the curve's VTUNE for F_TARGET + x, x within +-span.
+
+    The pre-run's rule: the top level runs offset from the band's curve by
+    its count at the curve's lock voltage less F_TARGET, so its own lock
+    voltage is where the curve reaches F_TARGET less that offset, that is
+    F_TARGET + x with x = F_TARGET less the count. The transient reads the
+    table linearly; start_of_run checks the VTUNE it held against the curve.
+    """
+    pairs = []
+    for k in range(-int(round(span / step)), int(round(span / step)) + 1):
+        x = k * step
+        if curve.reaches(F_TARGET + x):
+            pairs.append((x, curve.vtune_at(F_TARGET + x)))
+    if len(pairs) < 3 or not any(x == 0 for x, _ in pairs):
+        raise BenchError("the band's curve does not reach 4.000 GHz for the preset's table")
+    return pairs
+
+
+def start_of_run(figures, curve, v_lock, t, v, vdd, t_rstb, table):
+    """The pre-run's figures from the transistor run's start, and its preset checked.
+
+    figures are the run's echoed x_osc_mhz (F_TARGET less the count at
+    v_lock), ref_path and hold_off; the preset is the VTUNE held just before
+    hold_off, which must be the curve's for the top level's offset (within
+    the table's reach). The FB rise is the first after the divider's
+    release, as the pre-run measured it.
+    """
+    x = figures["x_osc_mhz"] * 1e6
+    f_osc = F_TARGET - x
+    if not np.isfinite(x) or not table[0][0] <= x <= table[-1][0]:
+        raise BenchError(f"transistor run: the top level's count {f_osc / 1e9:.5f} GHz at v_lock "
+                         "lies beyond the preset's table")
+    offset_hz = f_osc - curve.frequency(v_lock)
+    wanted = curve.vtune_at(F_TARGET - offset_hz)
+    off = figures["hold_off"]
+    v_top = window_mean(t, v["vtune"], off - 2.5e-9, off - 0.5e-9)
+    if abs(v_top - wanted) > PRESET_TOLERANCE:
+        raise BenchError(f"transistor run: VTUNE held at {v_top:.5f} V against the curve's {wanted:.5f} V "
+                         f"for the top level's offset of {offset_hz / 1e6:.3f} MHz")
     fb = waves.crossings(t, v["fb"], vdd / 2)
-    fb = fb[fb > t_rstb]
-    if fb.size < 1:
-        raise BenchError(f"{name}: no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
-    vco = waves.crossings(t, v["tank"], 0.0)
-    span = vco[vco > t_stop - COUNT_SPAN]
-    if span.size < 20:
-        raise BenchError(f"{name}: oscillator not running at the end of the pre-run")
-    ref = waves.crossings(t, v["ref"], vdd / 2)
-    if ref.size < 1:
-        raise BenchError(f"{name}: no REF edge")
-    return {
-        "f_osc": (span.size - 1) / (span[-1] - span[0]),
-        "ref_path": float(ref[0] - (REF_SOURCE_FIRST + REF_EDGE / 2)),
-        "fb_rise": waves.first_rise(t, v["fb"], 0.1 * vdd, 0.9 * vdd, t_rstb),
-    }
+    if not np.any(fb > t_rstb):
+        raise BenchError(f"no FB edge within {FIRST_EDGE_MAX * 1e9:.0f} ns of the reset release")
+    return {"f_osc": f_osc, "offset_hz": offset_hz, "v_top": v_top, "v_top_curve": wanted,
+            "ref_path": figures["ref_path"],
+            "fb_rise": waves.first_rise(t, v["fb"], 0.1 * vdd, 0.9 * vdd, t_rstb)}
 
 
 def standby_power(env, band, pump, vdd):
@@ -310,15 +382,73 @@ def bench_loop(env):
     filt = filter_values(env, os.path.join(work, "filter"))
     cpu.mark("c_vtune")
 
-    # one pre-run, pump idle, divider released once the oscillator has settled:
-    # the top level's frequency at the band curve's lock voltage gives the
-    # offset of the whole top level from the tuning bench, which moves the
-    # preset along the curve's own shape; its first FB edge is the edge that
-    # the pump decks and the settling run give their behavioural FB
+    # run 1, transistors: ten REF cycles started in lock, its first 118 ns the
+    # pre-run. VTUNE is held at the band curve's lock voltage, pump idle, and
+    # the divider released once the oscillator has settled; where the run
+    # stops, the top level's count there gives its offset from the tuning
+    # bench, which moves the preset along the curve's own shape to the top
+    # level's own lock voltage. PRESET_CYCLES later (the oscillator takes
+    # some 10 ns to follow a VTUNE step of 50 mV), FB's last edge places REF
+    # to lead the FB edge ALIGN_CYCLES later by 50 ps, with EN rising on the
+    # REF falling edge before it and the hold let go 1 ns before that (the
+    # FB phase follows the whole start, so no other run can place it). FB's
+    # first edge after the release is the edge the pump decks and the
+    # settling run give their behavioural FB
     t_rstb = T_SETTLE
-    pre = prerun(env, band, pump, v_lock, t_rstb, vdd, "prerun")
+    hold = t_rstb + FIRST_EDGE_MAX
+    place = hold + PRESET_CYCLES * T_REF
+    t_stop = place + (ALIGN_CYCLES + TRANSISTOR_CYCLES + 0.5) * T_REF
+    probes = ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)",
+              "v(lo_i)", "v(lo_ib)", "v(lo_q)", "v(lo_qb)", "i(vdd)"]
+    table_top = preset_table(curve)
+    text = deck(env, band=band, pump=pump, vtune=v_lock, mode="aligned", t_stop=t_stop,
+                t_rstb=t_rstb, probes=probes,
+                align={"hold": hold, "place": place, "cycles": ALIGN_CYCLES, "preset": table_top})
+    folder = os.path.join(work, "transistors")
+    closed = run_timed(folder, text)
+    figures = echoed(closed, ["first_fb", "x_osc_mhz", "ref_path", "hold_off", "fb_last"])
+    first = figures["first_fb"]
+    if not place + T_REF < first < t_stop - TRANSISTOR_CYCLES * T_REF:
+        raise BenchError(f"transistor run: FB edge {first * 1e9:.3f} ns is not where the run can compare")
+    if figures["fb_last"] < hold + T_REF:
+        raise BenchError(f"transistor run: FB's edge at {figures['fb_last'] * 1e9:.3f} ns, which places REF, "
+                         "is not a REF cycle after the preset moved")
+    if first - T_REF - REF_LEAD - REF_EDGE / 2 - figures["ref_path"] <= place:
+        raise BenchError(f"transistor run: REF's edge before the first compared one falls before "
+                         f"the stop at {place * 1e9:.3f} ns that placed it")
+    t_en = first - REF_LEAD - T_REF / 2
+    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
+                             ["ref", "fb", "tank", "vtune", "lo_i", "lo_ib", "lo_q",
+                              "lo_qb", "idd"])
+    pre = start_of_run(figures, curve, v_lock, t, v, vdd, t_rstb, table_top)
+    v_top = pre["v_top"]
+    report["prerun"] = {"v_lock": v_lock, "f_osc": pre["f_osc"], "offset_hz": pre["offset_hz"],
+                        "ref_path": pre["ref_path"], "v_top_curve": pre["v_top_curve"]}
+    report["v_lock_top"] = v_top
+    ref = waves.crossings(t, v["ref"], vdd / 2)
+    fb = waves.crossings(t, v["fb"], vdd / 2)
+    vco = waves.crossings(t, v["tank"], 0.0)
+    fb = fb[fb > t_en]
+    ref_pair, fb_pair = waves.pair_edges(ref, fb, T_REF)
+    error = fb_pair - ref_pair
+    if error.size < TRANSISTOR_CYCLES:
+        raise BenchError(f"transistor run: only {error.size} compared edges")
+    counts = [waves.cycles_between(vco, a, b) for a, b in zip(fb_pair[:-1], fb_pair[1:])]
+    right_count = int(all(c == N_DIV for c in counts))
+    v_first = window_mean(t, v["vtune"], ref_pair[0] - T_REF / 2, ref_pair[0])
+    v_last = window_mean(t, v["vtune"], ref_pair[-2], ref_pair[-1])
+    right_sign = correction_right(error, v_last - v_first, kvco)
+    window = (fb_pair[0], fb_pair[-1])
+    mask = (t >= window[0]) & (t <= window[1])
+    idd = -np.trapezoid(v["idd"][mask], t[mask]) / (window[1] - window[0])
+    power = idd * vdd * 1e3
+    duties = [waves.duty_cycle(t, v[o], vdd / 2, *window) for o in ("lo_i", "lo_ib", "lo_q", "lo_qb")]
+    duty = waves.worst_from_half(duties)
     print(f"fb_rise_ps = {pre['fb_rise'] * 1e12:.2f}")
-    cpu.mark("prerun")
+    print(f"prerun_f_osc_ghz = {pre['f_osc'] / 1e9:.5f}")
+    print(f"prerun_offset_mhz = {pre['offset_hz'] / 1e6:.3f}")
+    print(f"v_lock_top = {v_top:.5f}")
+    cpu.mark("transistors")
 
     # the pump at the lock point and the trimmed code, as the loop runs it
     pump_figures = pump_values(env, os.path.join(work, "pump"), v_lock, standby=False, code=pump,
@@ -347,58 +477,6 @@ def bench_loop(env):
     print(f"pump_code = {pump}")
     print(f"icp_ma = {icp * 1e3:.4f}")
     print(f"c_vtune_pf = {cv[band] * 1e12:.4f}")
-
-    offset_hz = pre["f_osc"] - curve.frequency(v_lock)
-    report["prerun"] = {"v_lock": v_lock, "f_osc": pre["f_osc"], "offset_hz": offset_hz}
-    print(f"prerun_f_osc_ghz = {pre['f_osc'] / 1e9:.5f}")
-    if not curve.reaches(F_TARGET - offset_hz):
-        raise BenchError(f"the band's curve does not reach {(F_TARGET - offset_hz) / 1e9:.5f} GHz, "
-                         "its lock point once the top level's offset is counted")
-    v_top = curve.vtune_at(F_TARGET - offset_hz)
-    report["v_lock_top"] = v_top
-    print(f"v_lock_top = {v_top:.4f}")
-
-    # run 1, transistors: ten REF cycles started in lock. The run stops once
-    # FB runs, takes FB's first edge after the release, and sets REF to lead
-    # the FB edge ALIGN_CYCLES later by 50 ps, with EN rising on the REF
-    # falling edge before it (the FB phase at the release follows the whole
-    # start, so no pre-run can place it)
-    hold = t_rstb + FIRST_EDGE_MAX
-    t_stop = hold + (ALIGN_CYCLES + TRANSISTOR_CYCLES + 0.5) * T_REF
-    probes = ["v(ref)", "v(fb)", "v(xtop.ip)-v(xtop.in)", "v(vtune)",
-              "v(lo_i)", "v(lo_ib)", "v(lo_q)", "v(lo_qb)", "i(vdd)"]
-    text = deck(env, band=band, pump=pump, vtune=v_top, mode="aligned", t_stop=t_stop,
-                t_rstb=t_rstb, probes=probes,
-                align={"hold": hold, "cycles": ALIGN_CYCLES, "ref_path": pre["ref_path"]})
-    folder = os.path.join(work, "transistors")
-    closed = run_timed(folder, text)
-    first = echoed(closed, ["first_fb"])["first_fb"]
-    if not hold + T_REF < first < t_stop - TRANSISTOR_CYCLES * T_REF:
-        raise BenchError(f"transistor run: FB edge {first * 1e9:.3f} ns is not where the run can compare")
-    t_en = first - REF_LEAD - T_REF / 2
-    t, v = waves.read_wrdata(os.path.join(folder, "waves.txt"),
-                             ["ref", "fb", "tank", "vtune", "lo_i", "lo_ib", "lo_q",
-                              "lo_qb", "idd"])
-    ref = waves.crossings(t, v["ref"], vdd / 2)
-    fb = waves.crossings(t, v["fb"], vdd / 2)
-    vco = waves.crossings(t, v["tank"], 0.0)
-    fb = fb[fb > t_en]
-    ref_pair, fb_pair = waves.pair_edges(ref, fb, T_REF)
-    error = fb_pair - ref_pair
-    if error.size < TRANSISTOR_CYCLES:
-        raise BenchError(f"transistor run: only {error.size} compared edges")
-    counts = [waves.cycles_between(vco, a, b) for a, b in zip(fb_pair[:-1], fb_pair[1:])]
-    right_count = int(all(c == N_DIV for c in counts))
-    v_first = window_mean(t, v["vtune"], ref_pair[0] - T_REF / 2, ref_pair[0])
-    v_last = window_mean(t, v["vtune"], ref_pair[-2], ref_pair[-1])
-    right_sign = correction_right(error, v_last - v_first, kvco)
-    window = (fb_pair[0], fb_pair[-1])
-    mask = (t >= window[0]) & (t <= window[1])
-    idd = -np.trapezoid(v["idd"][mask], t[mask]) / (window[1] - window[0])
-    power = idd * vdd * 1e3
-    duties = [waves.duty_cycle(t, v[o], vdd / 2, *window) for o in ("lo_i", "lo_ib", "lo_q", "lo_qb")]
-    duty = waves.worst_from_half(duties)
-    cpu.mark("transistors")
     standby = standby_power(env, band, pump, vdd)
     cpu.mark("standby")
 

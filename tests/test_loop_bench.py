@@ -93,15 +93,64 @@ def test_open_deck_steps_the_top_level_at_4ps_from_the_preset():
     assert "Ven  en_s 0 0" in text and "PULSE(0 1.8 1.000000e-07" in text
 
 
-def test_aligned_deck_leads_fb_by_50ps_and_refuses_an_unknown_mode():
+def test_aligned_deck_holds_the_preset_counts_and_leads_fb_by_50ps():
+    table = [(-1e6, 0.8968), (0.0, 0.9), (1e6, 0.9031)]
     text = loop_bench.deck(ENV, band=8, pump=25, vtune=0.9, mode="aligned", t_stop=220e-9,
-                           t_rstb=100e-9, align={"hold": 112e-9, "cycles": 3, "ref_path": 5e-12})
-    assert "stop when time > 1.120000e-07" in text
-    assert "let first_fb = fb_release + 3 * 8.000000e-09" in text
-    # REF's edge leads by 50 ps, its path delay and half its own edge
-    assert "let ref_delay = first_fb - 8.000000e-11 - 8.000000e-09" in text
+                           t_rstb=100e-9, align={"hold": 116e-9, "place": 132e-9, "cycles": 2,
+                                                 "preset": table})
+    assert "stop when time > 1.160000e-07" in text
+    # the pre-run inside the run: VTUNE and C1's node held on the curve's table ...
+    assert "Bpre  vpre 0 V = pwl(v(xosc), -1.0000,0.8968000, 0.0000,0.9000000, 1.0000,0.9031000)" in text
+    assert ".ic v(vtune)" not in text
+    assert "Bhold_c1 xtop.xlpf.n1 0 I = v(ghold) * (v(xtop.xlpf.n1) - v(vpre))" in text
+    # ... the tank counted over 20 periods from 6 ns before the hold, the preset moved
+    assert "rise=21 from=1.100000e-07" in text
+    assert "alter vxosc dc = $&x_osc_mhz" in text
+    # and the hold let go 1 ns before EN rises
+    assert "let hold_off = en_delay - 1.000000e-09" in text
+    assert "alter @vghold[pulse] = [ 1 0 $&hold_off 100p 100p 1 2 ]" in text
+    # REF placed at the second stop, on FB's last edge, two FB edges ahead
+    assert "stop when time > 1.320000e-07" in text
+    assert "meas tran fb_last when v(fb)=0.9000 rise=1 from=1.240000e-07" in text
+    assert "let first_fb = fb_last + 2 * 8.000000e-09" in text
+    assert text.index("alter vxosc") < text.index("stop when time > 1.32") < text.index("alter @vref")
+    # REF's edge leads by 50 ps, half its own edge and its path delay
+    assert "let ref_delay = first_fb - 7.500000e-11 - ref_path - 8.000000e-09" in text
     with pytest.raises(loop_bench.BenchError):
         loop_bench.deck(ENV, band=8, pump=25, vtune=0.9, mode="closed", t_stop=1e-9)
+
+
+def test_preset_table_is_the_curve_by_the_top_levels_offset():
+    import bands
+    curve = bands.Curve([0.5, 0.7, 0.9, 1.1, 1.3], [3.80e9, 3.92e9, 4.00e9, 4.06e9, 4.10e9], 12)
+    table = loop_bench.preset_table(curve)
+    x = np.array([p[0] for p in table])
+    v = np.array([p[1] for p in table])
+    assert dict(table)[0.0] == pytest.approx(curve.vtune_at(4.0e9), abs=1e-9)
+    for offset in (-13.1e6, -0.2e6, 0.55e6, 11.9e6):
+        # the top level counts offset above the curve: its lock voltage is lower
+        assert np.interp(-offset, x, v) == pytest.approx(curve.vtune_at(4.0e9 - offset), abs=2e-6)
+
+
+def test_start_of_run_refuses_a_preset_off_the_curve():
+    import bands
+    curve = bands.Curve([0.5, 0.9, 1.3], [3.8e9, 4.0e9, 4.2e9], 12)
+    table = loop_bench.preset_table(curve)
+    v_lock = curve.vtune_at(4.0e9)
+    t = np.linspace(100e-9, 140e-9, 4001)
+    fb = np.where((t > 112e-9) & (t < 116e-9), 1.8, 0.0)
+    good = curve.vtune_at(4.0e9 - 1e6)
+    figures = {"x_osc_mhz": -1.0, "ref_path": 5e-12, "hold_off": 130e-9}
+    pre = loop_bench.start_of_run(figures, curve, v_lock, t, {"fb": fb, "vtune": np.full_like(t, good)},
+                                  1.8, 102e-9, table)
+    assert pre["offset_hz"] == pytest.approx(1e6, abs=1.0)
+    assert pre["v_top"] == pytest.approx(good)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.start_of_run(figures, curve, v_lock, t, {"fb": fb, "vtune": np.full_like(t, good + 1e-4)},
+                                1.8, 102e-9, table)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.start_of_run({**figures, "x_osc_mhz": 90.0}, curve, v_lock, t,
+                                {"fb": fb, "vtune": np.full_like(t, good)}, 1.8, 102e-9, table)
 
 
 def test_settling_deck_wires_the_measured_values():
