@@ -42,7 +42,7 @@ from block_figures import (  # noqa: E402
 REF_LEAD = 50e-12
 LOCK_WINDOW = 10            # REF cycles judged at the end of the run
 LOCK_TOLERANCE = 5e-12
-CLOSED_CYCLES = 75          # settling run: 600 ns after the first compared edge, the architecture's window
+CLOSED_CYCLES = 100         # settling run: 800 ns; at ff_cold the error still rises at 600 ns (+2.28 ps at 75 cycles, +2.92 at 100, +2.93 at its peak)
 TRANSISTOR_CYCLES = 10      # the transistor run, started in lock
 PRESET_CYCLES = 2           # REF cycles from the preset's move to the stop that places REF
 ALIGN_CYCLES = 2            # FB edges from the last before that stop to the first compared one
