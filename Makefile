@@ -11,7 +11,7 @@ EXTRACTED := build/layout/qvco.spice
 LAYOUT_SOURCES := spice/qvco.sp layout/qvco.py layout/fingers.py
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
-        cap16 wake ckd-mismatch model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
+        cap16 wake ckd-mismatch model tuning xtemp xtemp-from-27 quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
         qvco-alone gds layout plot-layout bw-split test signoff ci clean
 
 help:
@@ -96,6 +96,17 @@ qvco-alone: $(EXTRACTED)
 # loop trimmed at one temperature extreme and run at the other, both ways (tt)
 xtemp: $(EXTRACTED)
 	signoff sim $(CONFIG) xtemp --corner tt --out build/sim_xtemp
+
+# how far the temperature may move from a calibration at 27 C with the loop
+# still locked (every lock point inside the pump's range), warming in the
+# 125 C run and cooling in the -40 C run, tt; a study, not a sign-off row:
+# the figures go to build/xtemp_from_27/span.txt
+xtemp-from-27: $(EXTRACTED)
+	XTEMP_FROM=27 signoff sim $(CONFIG) xtemp --corner tt -j 2 --out build/xtemp_from_27; \
+	  status=$$?; \
+	  grep -h -E "^(calibrated at|at -?[0-9.]+ C:|span grid|no grid step|bands picked)|^(xtemp_|bw_span|pm_span)" \
+	    $$(find build/xtemp_from_27 -name command.log | sort) > build/xtemp_from_27/span.txt; \
+	  cat build/xtemp_from_27/span.txt; exit $$status
 
 # tuning curves of the three corners, from make tuning at each
 plots:

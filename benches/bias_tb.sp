@@ -224,5 +224,49 @@ let m40  = $s_q40/q27
 let m125 = $s_q125/q27
 echo "icpr_over_dv_m40_norm = $&m40"
 echo "icpr_over_dv_125_norm = $&m125"
+* V_CAL levels over temperature, this corner's process and supply: each
+* level at -40, 27 and 125 C and its mean slope (mV/K) from -40 to 125 C
+set temp = -40
+op
+let ta40 = v(vca1)
+let tm40 = v(vcm1)
+let tb40 = v(vcb1)
+set s_ta40 = "$&ta40"
+set s_tm40 = "$&tm40"
+set s_tb40 = "$&tb40"
+set temp = 125
+op
+let ta125 = v(vca1)
+let tm125 = v(vcm1)
+let tb125 = v(vcb1)
+set s_ta125 = "$&ta125"
+set s_tm125 = "$&tm125"
+set s_tb125 = "$&tb125"
+set temp = 27
+op
+let ta27 = v(vca1)
+let tm27 = v(vcm1)
+let tb27 = v(vcb1)
+let ta40 = $s_ta40
+let tm40 = $s_tm40
+let tb40 = $s_tb40
+let ta125 = $s_ta125
+let tm125 = $s_tm125
+let tb125 = $s_tb125
+echo "vcal_a_m40 = $&ta40"
+echo "vcal_m_m40 = $&tm40"
+echo "vcal_b_m40 = $&tb40"
+echo "vcal_a_27 = $&ta27"
+echo "vcal_m_27 = $&tm27"
+echo "vcal_b_27 = $&tb27"
+echo "vcal_a_125 = $&ta125"
+echo "vcal_m_125 = $&tm125"
+echo "vcal_b_125 = $&tb125"
+let ka = (ta125 - ta40)/165*1e3
+let km = (tm125 - tm40)/165*1e3
+let kb = (tb125 - tb40)/165*1e3
+echo "vcal_a_slope_mv_k = $&ka"
+echo "vcal_m_slope_mv_k = $&km"
+echo "vcal_b_slope_mv_k = $&kb"
 .endc
 .end

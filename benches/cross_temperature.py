@@ -23,6 +23,20 @@ point lies outside the pump's range is judged at the range's end
 Prints bw_xtemp_min_mhz, bw_xtemp_max_mhz and pm_xtemp_min_deg, the
 table of every target, each part's CPU and cpu_minutes. A simulation that
 fails exits non-zero.
+
+With XTEMP_FROM set (a temperature, e.g. 27; make xtemp-from-27), the bench
+answers another question instead: how far the temperature may move from a
+calibration at XTEMP_FROM toward SIGNOFF_TEMP (125 C warming, -40 C
+cooling) with the loop still locked, that is with every target's lock point
+on its band inside the pump's range (loop.py VTUNE_RANGE). The band search
+and trim run at XTEMP_FROM; the bands picked are counted at the range's two
+ends on a grid of XTEMP_STEP K (default 20) toward the extreme, and the step
+where lock is first lost is halved XTEMP_BISECT times (default 3). At the
+last locked temperature the whole run side is measured and the rows judged,
+which gives the least bandwidth and margin over the span (the lock points
+there lie farthest from where the loop was trimmed). It prints
+xtemp_span_k, xtemp_span_end_c and bw_span_min_mhz, pm_span_min_deg, not
+the sign-off rows' figures.
 """
 
 import os
@@ -134,6 +148,59 @@ def trim_side(env, work, cpu):
     return values, picks
 
 
+def span_grid(t_cal, t_end, step):
+    """Grid temperatures from t_cal toward t_end in steps of step K, t_end last."""
+    if step <= 0:
+        raise cl.BenchError(f"XTEMP_STEP must be positive: {step:g}")
+    sign = 1.0 if t_end > t_cal else -1.0
+    count = int(np.ceil(abs(t_end - t_cal) / step - 1e-9))
+    return [t_cal + sign * step * k for k in range(1, count)] + [t_end]
+
+
+def locked_span(t_cal, t_end, step, bisections, locked):
+    """The last temperature from t_cal toward t_end at which locked(T) holds.
+
+    locked(T) answers for one temperature (a simulation that fails raises,
+    and so fails the span). The grid is walked until lock is first lost,
+    then that step is halved `bisections` times. Returns (last locked
+    temperature, first unlocked temperature or None, the temperatures tried
+    in order with their answers).
+    """
+    if bisections < 0:
+        raise cl.BenchError(f"XTEMP_BISECT must not be negative: {bisections}")
+    tried = []
+    good, bad = t_cal, None
+    for temp in span_grid(t_cal, t_end, step):
+        answer = bool(locked(temp))
+        tried.append((temp, answer))
+        if not answer:
+            bad = temp
+            break
+        good = temp
+    if bad is not None:
+        for _ in range(bisections):
+            temp = (good + bad) / 2
+            answer = bool(locked(temp))
+            tried.append((temp, answer))
+            if answer:
+                good = temp
+            else:
+                bad = temp
+    return good, bad, tried
+
+
+def outside_range(rows, ends):
+    """(below, above): how many rows' targets lie below their band's
+    frequency at the range's low end, and above it at its high end.
+
+    rows: the judged rows of the trim (target, band); ends: band -> (f at
+    VTUNE_RANGE low, f at VTUNE_RANGE high) at the running temperature.
+    """
+    below = sum(1 for r in rows if r["target"] < ends[r["band"]][0])
+    above = sum(1 for r in rows if r["target"] > ends[r["band"]][1])
+    return below, above
+
+
 def pump_point(trim_values, wide_levels, wide, k_target):
     """(OUT voltage, code) of the middle target: its code as trimmed, its
     lock VTUNE here on the band's wide curve, held to the pump's range."""
@@ -173,7 +240,92 @@ def run_side(env, work, picks, trim_values, k_target, cpu):
     return cl.corner_params(env, bias, wide_levels, wide, filt, cv, r_feed, pump)
 
 
+def judge(work, trim_values, run_values, k_target, trimmed, running, corner):
+    """Both parameter sets written beside the run, and the rows judged (loop.py)."""
+    trim_path = os.path.join(work, "params_trim.txt")
+    paramlib.write(trim_path, trim_values, comments=[
+        f"Posqua band search and trim at {trimmed:g} C, corner {corner} "
+        "process and supply (benches/cross_temperature.py)",
+        "the bands picked on the calibration levels, the others counted at V_CAL_M (fm_B)"])
+    run_path = os.path.join(work, "params_run.txt")
+    paramlib.write(run_path, run_values, comments=[
+        f"Posqua loop at {running:g} C, corner {corner} process and supply "
+        "(benches/cross_temperature.py)",
+        f"the bands picked at {trimmed:g} C over the pump's range, their C_VTUNE, filter, pump"])
+    required = ("f_ref", "n_div", "vcal_a", "vcal_m", "vcal_b")
+    return looplib.cross_temperature(paramlib.read(trim_path, required),
+                                     paramlib.read(run_path, paramlib.LOOP), k_target)
+
+
+def env_at(env, temp):
+    """env at temp, in a folder of its own named by the temperature."""
+    base = {**env, "SIGNOFF_DIR": os.path.join(env["SIGNOFF_DIR"], f"t{temp:g}")}
+    os.makedirs(base["SIGNOFF_DIR"], exist_ok=True)
+    return cl.at_temperature(base, temp)
+
+
+def span_bench(env, t_cal):
+    """The span over which a loop calibrated at t_cal stays locked, toward SIGNOFF_TEMP."""
+    work = env["SIGNOFF_DIR"]
+    t_end = float(env["SIGNOFF_TEMP"])
+    other_extreme(t_end)                            # an extreme, or the bench fails
+    step = float(os.environ.get("XTEMP_STEP", "20"))
+    bisections = int(os.environ.get("XTEMP_BISECT", "3"))
+    k_target = bandlib.read_k_target(looplib.CONTROL)
+    way = "warming" if t_end > t_cal else "cooling"
+    print(f"K_TARGET = {k_target}")
+    print(f"calibrated at {t_cal:g} C, {way} toward {t_end:g} C, grid {step:g} K, "
+          f"{bisections} bisections")
+    cpu = cl.CpuLedger()
+    cal_env = env_at(env, t_cal)
+    trim_values, picks = trim_side(cal_env, cal_env["SIGNOFF_DIR"], cpu)
+    search = looplib.search_bands(trim_values)
+    rows = bandlib.judged(search, trim_values["vcal_a"], trim_values["vcal_m"],
+                          trim_values["vcal_b"], trim_values["f_ref"], k_target)
+    low, high = looplib.VTUNE_RANGE
+
+    def locked(temp):
+        at = env_at(env, temp)
+        ends = cl.tuning_table(at, os.path.join(at["SIGNOFF_DIR"], "tuning_ends"), picks,
+                               [low, high])
+        below, above = outside_range(rows, ends)
+        cpu.mark("span_counts")
+        print(f"at {temp:g} C: {len(rows)} targets, {below} below {low:.2f} V, "
+              f"{above} above {high:.2f} V")
+        return below == 0 and above == 0
+
+    good, bad, tried = locked_span(t_cal, t_end, step, bisections, locked)
+    print("span grid: " + ", ".join(f"{t:g} C {'locked' if ok else 'lost'}" for t, ok in tried))
+    span = abs(good - t_cal)
+    if span == 0:
+        print(f"no grid step from {t_cal:g} C keeps every lock point in the pump's range")
+    else:
+        end_env = env_at(env, good)
+        run_values = run_side(end_env, os.path.join(end_env["SIGNOFF_DIR"], "run"), picks,
+                              trim_values, k_target, cpu)
+        judged_rows = judge(end_env["SIGNOFF_DIR"], trim_values, run_values, k_target,
+                            t_cal, good, env["SIGNOFF_CORNER"])
+        print(looplib.table(judged_rows))
+        held = sum(1 for r in judged_rows if r["held"])
+        if held != len(judged_rows):
+            raise cl.BenchError(f"at {good:g} C the bands' wide curves hold {held} of "
+                                f"{len(judged_rows)} lock points, the end counts all of them")
+        cl.print_figure("bw_span_min_mhz", min(r["fc"] for r in judged_rows) / 1e6)
+        cl.print_figure("bw_span_max_mhz", max(r["fc"] for r in judged_rows) / 1e6)
+        cl.print_figure("pm_span_min_deg", min(r["pm"] for r in judged_rows))
+    cl.print_figure("xtemp_from_c", t_cal)
+    cl.print_figure("xtemp_span_k", span)
+    cl.print_figure("xtemp_span_end_c", good)
+    if bad is not None:
+        cl.print_figure("xtemp_lost_at_c", bad)
+    cpu.report()
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
 def bench(env):
+    if os.environ.get("XTEMP_FROM"):
+        return span_bench(env, float(os.environ["XTEMP_FROM"]))
     work = env["SIGNOFF_DIR"]
     running = float(env["SIGNOFF_TEMP"])
     trimmed = other_extreme(running)
@@ -184,21 +336,9 @@ def bench(env):
 
     trim_env = cl.at_temperature(env, trimmed)
     trim_values, picks = trim_side(trim_env, trim_env["SIGNOFF_DIR"], cpu)
-    trim_path = os.path.join(work, "params_trim.txt")
-    paramlib.write(trim_path, trim_values, comments=[
-        f"Posqua band search and trim at {trimmed:g} C, corner {env['SIGNOFF_CORNER']} "
-        "process and supply (benches/cross_temperature.py)",
-        "the bands picked on the calibration levels, the others counted at V_CAL_M (fm_B)"])
     run_values = run_side(env, os.path.join(work, "run"), picks, trim_values, k_target, cpu)
-    run_path = os.path.join(work, "params_run.txt")
-    paramlib.write(run_path, run_values, comments=[
-        f"Posqua loop at {running:g} C, corner {env['SIGNOFF_CORNER']} process and supply "
-        "(benches/cross_temperature.py)",
-        f"the bands picked at {trimmed:g} C over the pump's range, their C_VTUNE, filter, pump"])
-
-    required = ("f_ref", "n_div", "vcal_a", "vcal_m", "vcal_b")
-    rows = looplib.cross_temperature(paramlib.read(trim_path, required),
-                                     paramlib.read(run_path, paramlib.LOOP), k_target)
+    rows = judge(work, trim_values, run_values, k_target, trimmed, running,
+                 env["SIGNOFF_CORNER"])
     print(looplib.table(rows))
     # a lock point outside the pump's range: the loop holds the band only
     # until VTUNE reaches the range's end, where its row is judged (an

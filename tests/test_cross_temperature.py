@@ -60,3 +60,85 @@ def test_other_extreme():
     assert xtemp.other_extreme(125.0) == -40.0
     with pytest.raises(block_figures.BenchError):
         xtemp.other_extreme(27.0)
+
+
+# --- span from one calibration temperature (XTEMP_FROM, make xtemp-from-27) ---
+
+def test_span_grid_warming_and_cooling():
+    assert xtemp.span_grid(27.0, 125.0, 20.0) == [47.0, 67.0, 87.0, 107.0, 125.0]
+    assert xtemp.span_grid(27.0, -40.0, 20.0) == [7.0, -13.0, -33.0, -40.0]
+    assert xtemp.span_grid(25.0, 125.0, 20.0) == [45.0, 65.0, 85.0, 105.0, 125.0]
+
+
+def test_span_grid_refuses_a_step_that_does_not_move():
+    with pytest.raises(block_figures.BenchError):
+        xtemp.span_grid(27.0, 125.0, 0.0)
+
+
+def lock_table(edge):
+    """A loop that holds lock up to `edge` C warming: the known answer."""
+    return lambda temp: temp <= edge
+
+
+def test_locked_span_known_answer_warming():
+    good, bad, tried = xtemp.locked_span(27.0, 125.0, 20.0, 3, lock_table(93.3))
+    # grid 47, 67, 87 locked, 107 lost; then 97 lost, 92 locked, 94.5 lost
+    assert [t for t, _ in tried] == [47.0, 67.0, 87.0, 107.0, 97.0, 92.0, 94.5]
+    assert (good, bad) == (92.0, 94.5)
+    assert good <= 93.3 < bad and bad - good == pytest.approx(20.0 / 2 ** 3)
+
+
+def test_locked_span_known_answer_cooling():
+    good, bad, _ = xtemp.locked_span(27.0, -40.0, 20.0, 2, lambda t: t >= -20.0)
+    # grid 7, -13 locked, -33 lost; then -23 lost, -18 locked
+    assert (good, bad) == (-18.0, -23.0)
+
+
+def test_locked_span_to_the_extreme():
+    good, bad, tried = xtemp.locked_span(27.0, 125.0, 20.0, 3, lock_table(200.0))
+    assert (good, bad) == (125.0, None)
+    assert len(tried) == 5                  # no bisection when lock is never lost
+
+
+def test_locked_span_lost_at_the_first_step():
+    good, bad, tried = xtemp.locked_span(27.0, 125.0, 20.0, 1, lock_table(30.0))
+    assert (good, bad) == (27.0, 37.0)
+    assert [t for t, _ in tried] == [47.0, 37.0]
+
+
+def test_locked_span_from_a_table_of_lock_points():
+    # band edges over the pump's range drifting -1.2 MHz/K from 27 C; one
+    # target sits 80 MHz below its band's top at 27 C, so lock is lost
+    # past 27 + 80/1.2 = 93.7 C warming
+    rows = [{"target": 4.00e9, "band": 10}, {"target": 3.95e9, "band": 11}]
+
+    def ends_at(temp):
+        shift = -1.2e6 * (temp - 27.0)
+        return {10: (3.88e9 + shift, 4.08e9 + shift), 11: (3.84e9 + shift, 4.04e9 + shift)}
+
+    def locked(temp):
+        below, above = xtemp.outside_range(rows, ends_at(temp))
+        return below == 0 and above == 0
+
+    good, bad, _ = xtemp.locked_span(27.0, 125.0, 20.0, 4, locked)
+    assert good < 27.0 + 80 / 1.2 < bad
+    assert bad - good == pytest.approx(20.0 / 2 ** 4)
+    assert xtemp.outside_range(rows, ends_at(125.0)) == (0, 2)
+    assert xtemp.outside_range(rows, ends_at(-40.0)) == (0, 0)
+
+
+def test_a_failed_simulation_fails_the_span():
+    def broken(temp):
+        if temp > 60:
+            raise block_figures.BenchError("tuning curves missing codes [7]")
+        return True
+
+    with pytest.raises(block_figures.BenchError):
+        xtemp.locked_span(27.0, 125.0, 20.0, 3, broken)
+
+
+def test_the_span_runs_only_toward_an_extreme(tmp_path, monkeypatch):
+    monkeypatch.setenv("XTEMP_FROM", "27")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "85", "SIGNOFF_CORNER": "tt"}
+    with pytest.raises(block_figures.BenchError):
+        xtemp.span_bench(env, 27.0)
