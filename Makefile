@@ -99,14 +99,20 @@ xtemp: $(EXTRACTED)
 
 # how far the temperature may move from a calibration at 27 C with the loop
 # still locked (every lock point inside the pump's range), warming in the
-# 125 C run and cooling in the -40 C run, tt; a study, not a sign-off row:
-# the figures go to build/xtemp_from_27/span.txt
+# 125 C run and cooling in the -40 C run, tt; a study, not a sign-off row,
+# so signoff's verdict on the xtemp rows (whose figures this mode does not
+# print) is not its result: each run must print its span, or the target fails.
+# The figures go to build/xtemp_from_27/span.txt
 xtemp-from-27: $(EXTRACTED)
-	XTEMP_FROM=27 signoff sim $(CONFIG) xtemp --corner tt -j 2 --out build/xtemp_from_27; \
-	  status=$$?; \
-	  grep -h -E "^(calibrated at|at -?[0-9.]+ C:|span grid|no grid step|bands picked)|^(xtemp_|bw_span|pm_span)" \
-	    $$(find build/xtemp_from_27 -name command.log | sort) > build/xtemp_from_27/span.txt; \
-	  cat build/xtemp_from_27/span.txt; exit $$status
+	-XTEMP_FROM=27 signoff sim $(CONFIG) xtemp --corner tt -j 2 --out build/xtemp_from_27
+	@set -e; for t in 125 -40; do \
+	  grep -q "^xtemp_span_k = " build/xtemp_from_27/spec/xtemp/tt_temp_$$t/command.log || \
+	    { echo "xtemp-from-27: the run toward $$t C printed no span" >&2; exit 1; }; \
+	done; \
+	grep -h -E "^(calibrated at|at -?[0-9.]+ C:|span grid|no grid step|bands picked)|^(xtemp_|bw_span|pm_span)" \
+	  build/xtemp_from_27/spec/xtemp/tt_temp_125/command.log build/xtemp_from_27/spec/xtemp/tt_temp_-40/command.log \
+	  > build/xtemp_from_27/span.txt; \
+	cat build/xtemp_from_27/span.txt
 
 # tuning curves of the three corners, from make tuning at each
 plots:
