@@ -52,6 +52,9 @@ import waves  # noqa: E402
 
 TEMP_COLD, TEMP_HOT = -40.0, 125.0
 PROBE_BANDS = (8, 24)       # 1/f^2 is near linear in the bank code between them
+COUNT_START = 150e-9        # every count starts 150 ns after the DC point, as the model
+                            # bench's judged bands do: at -40 C on V_CAL_M's 0.60 V the
+                            # 40 ns start left band 2 moving +0.0223% between halves
 EDGE_BANDS = 1              # bands beyond the predicted picks at each end
 GROW_BANDS = 2              # bands added at an end where a pick sits on it
 
@@ -100,30 +103,45 @@ def grown(low, high, picks):
             min(31, high + GROW_BANDS) if grow_high else high)
 
 
-def wide_grid_for(levels):
-    """The pump's range and the calibration levels, with the midpoints between.
+WIDE_POINTS = 7             # points of the run side's curves over the pump's range
+WIDE_GAP = 0.10             # V: a calibration level nearer a range end is not a point
+
+
+def wide_grid_for(levels, points=WIDE_POINTS, gap=WIDE_GAP):
+    """The pump's range, the calibration levels and midpoints, `points` in all.
 
     A loop trimmed at one extreme follows the tank's drift with VTUNE, so at
     the other its lock point may lie anywhere in the pump's matched range
-    (loop.py VTUNE_RANGE); the midpoints keep the spline's slope close.
+    (loop.py VTUNE_RANGE), most often at its ends, where the row is judged on
+    the curve's slope. Each midpoint splits the widest gap left. With V_CAL's
+    temperature slope a level may sit within 60 mV of a range end; a point
+    there and a fixed midpoint put three points 28 mV apart, where the counts'
+    scatter (a few MHz) made the end slope read 52 to 391 MHz/V between bands
+    (run at -40 C, trimmed at 125 C), so a level nearer an end than `gap` is
+    left out (the run side needs the curves, not the levels, as points).
     """
-    a, m, b = cl.grid_for(levels)
     low, high = looplib.VTUNE_RANGE
-    return [low, (low + a) / 2, a, m, b, (b + high) / 2, high]
+    grid = sorted({low, high} | {v for v in cl.grid_for(levels)
+                                 if v - low >= gap and high - v >= gap})
+    while len(grid) < points:
+        _, k = max((grid[k + 1] - grid[k], k) for k in range(len(grid) - 1))
+        grid.insert(k + 1, (grid[k] + grid[k + 1]) / 2)
+    return grid
 
 
 def trim_side(env, work, cpu):
     """The band search and trim at env's temperature: the trimmed parameter set."""
     bias = cl.bias_levels(env, os.path.join(work, "bias"))
     vcal_m = bias["vcal_m"]
-    probe = cl.tuning_table(env, os.path.join(work, "tuning_probe"), PROBE_BANDS, [vcal_m])
+    probe = cl.tuning_table(env, os.path.join(work, "tuning_probe"), PROBE_BANDS, [vcal_m],
+                            start=COUNT_START)
     at_m = {b: f[0] for b, f in probe.items()}
     low, high = search_range(at_m)
     while True:
         todo = [c for c in range(low, high + 1) if c not in at_m]
         if todo:
             counted = cl.tuning_table(env, os.path.join(work, f"tuning_{low}_{high}"),
-                                      todo, [vcal_m])
+                                      todo, [vcal_m], start=COUNT_START)
             at_m.update({b: f[0] for b, f in counted.items()})
         search = {b: bandlib.Level(vcal_m, at_m[b], b) for b in range(low, high + 1)}
         picks = cl.picked_bands(search, vcal_m)
@@ -136,7 +154,7 @@ def trim_side(env, work, cpu):
     cpu.mark("trim_search")
     levels = cl.grid_for(bias)
     ends = cl.tuning_table(env, os.path.join(work, "tuning_trim"), picks,
-                           [bias["vcal_a"], bias["vcal_b"]])
+                           [bias["vcal_a"], bias["vcal_b"]], start=COUNT_START)
     table = {b: [ends[b][0], at_m[b], ends[b][1]] for b in picks}
     cpu.mark("trim_counts")
     values = {"f_ref": cl.F_REF, "n_div": cl.N_DIV, "vdd": float(env["SIGNOFF_VDD"]),
@@ -223,7 +241,8 @@ def run_side(env, work, picks, trim_values, k_target, cpu):
     """
     bias = cl.bias_levels(env, os.path.join(work, "bias"))
     wide_levels = wide_grid_for(bias)
-    wide = cl.tuning_table(env, os.path.join(work, "tuning_wide"), picks, wide_levels)
+    wide = cl.tuning_table(env, os.path.join(work, "tuning_wide"), picks, wide_levels,
+                           start=COUNT_START)
     cpu.mark("run_counts")
     cv, r_feed, _ = cl.qvco_figures(env, os.path.join(work, "qvco"), picks, bias["vcal_m"],
                                     picks[len(picks) // 2])
@@ -287,7 +306,7 @@ def span_bench(env, t_cal):
     def locked(temp):
         at = env_at(env, temp)
         ends = cl.tuning_table(at, os.path.join(at["SIGNOFF_DIR"], "tuning_ends"), picks,
-                               [low, high])
+                               [low, high], start=COUNT_START)
         below, above = outside_range(rows, ends)
         cpu.mark("span_counts")
         print(f"at {temp:g} C: {len(rows)} targets, {below} below {low:.2f} V, "

@@ -142,3 +142,20 @@ def test_the_span_runs_only_toward_an_extreme(tmp_path, monkeypatch):
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "85", "SIGNOFF_CORNER": "tt"}
     with pytest.raises(block_figures.BenchError):
         xtemp.span_bench(env, 27.0)
+
+
+def levels(a, m, b):
+    return {"vcal_a": a, "vcal_m": m, "vcal_b": b}
+
+
+def test_wide_grid_without_slope_keeps_the_midpoints_to_the_ends():
+    grid = xtemp.wide_grid_for(levels(0.71, 0.86, 1.01))
+    assert grid == pytest.approx([0.40, 0.555, 0.71, 0.86, 1.01, 1.155, 1.30])
+
+
+def test_wide_grid_leaves_out_a_level_near_a_range_end():
+    # cold with the slope: vcal_a 0.455 V, 55 mV above the range's low end
+    grid = xtemp.wide_grid_for(levels(0.455, 0.603, 0.767))
+    assert len(grid) == 7 and grid[0] == 0.40 and grid[-1] == 1.30
+    assert 0.455 not in grid and 0.603 in grid and 0.767 in grid
+    assert min(b - a for a, b in zip(grid, grid[1:])) > 0.09
