@@ -254,4 +254,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
 
-**Across temperature: a temperature slope on V_CAL (third attempt at the cross-temperature rows).** Symptom: the loop calibrated at one temperature does not hold lock at the other (review Q6; the two paragraphs above). From a calibration at 27 °C (`make xtemp-from-27`, new: the cross-temperature bench with XTEMP_FROM=27, the bands picked at 27 °C counted at 0.40 and 1.30 V on a 20 K grid toward each extreme with three bisections, the run side measured at the span's last locked temperature; tt, schematic bias, tree of 28dffb3, before the slope) every one of the 39 targets' lock points stays inside 0.40 to 1.30 V up to 82 °C warming (one target above 1.30 V at 84.5 °C) and down to −18 °C cooling (one below 0.40 V at −20.5 °C): 55 K and 45 K. Over that span the loop is locked but not within its rows: at 82 °C the bandwidth is 1.885 to 3.180 MHz and the margin at least 63.9°, at −18 °C 1.512 to 3.689 MHz and 61.0° (19.3 and 20.1 CPU minutes). Cause, from the same runs: at the 27 °C lock points (Kvco 209 to 269 MHz/V, median 239) the tank drifts −1.05 MHz/K (median, 27 to 82 °C) and −1.22 MHz/K (27 to −18 °C), and the lock points move 4.9 and 5.5 mV/K (median); V_CAL_A/M/B were flat (make bias: vcal_m −0.03 mV/K at tt, +0.14 at ss_hot, −0.12 at ff_cold process), so −D/Kvco ≈ 4.4 to 5.1 mV/K is what a slope would have to carry. Fix tried: spice/bias.sp gives the three levels a slope k from R_k (2 I_p − I0), PTAT less flat, set by R_k/R_s; the pump's range caps it (vcal_b ≤ 1.30 V at 125 °C and vcal_a ≥ 0.40 V at −40 °C at every corner leave about 3.2 mV/K), so k = 3.0 mV/K: make bias gives vcal_m 2.98 mV/K at tt (0.603 V at −40 °C, 1.095 V at 125 °C), 2.59 at ss_hot and 3.25 at ff_cold process, spacing and every output current as before, p_own 0.614 to 0.650 mW at tt. Result (signoff sim xtemp, tt, d0b2a2d's bias with 7f317fa's bench): run at −40 °C, trimmed at 125 °C, the band search no longer stops (band 0 reaches 4.0967 GHz at V_CAL_M = 1.095 V at 125 °C; flat, V_CAL_M 0.861 V left it below the highest target), but all 48 targets' lock points lie below 0.40 V, where Kvco is 70 to 84 MHz/V and k_pd 0.576: bw_xtemp_min 0.970 MHz, bw_xtemp_max 1.090 MHz, pm_xtemp_min 52.8° (15.0 CPU minutes). Run at 125 °C, trimmed at −40 °C: stopped at the trim: at −40 °C V_CAL_M is 0.603 V, where the varactor is flat, and band 15, the nearest at V_CAL_M to 3.90 GHz, covers only 3.9082 to 3.9564 GHz between V_CAL_A and V_CAL_B (11.5 CPU minutes), so the slope also moves the cold calibration where the bands no longer meet on the calibration levels. A trial with k = 2.00 mV/K (R_k of 43 units' length, V_CAL_M 0.698 V at −40 °C; not kept) stopped the same way at its −40 °C trim: band 15, nearest at V_CAL_M to 3.9111 GHz, covers 3.9168 to 3.9772 GHz (signoff sim xtemp --at temp=125, 12.4 CPU minutes), while the flat levels' trim at −40 °C (V_CAL_M 0.866 V) judged every target (the run at 125 °C of section 8's third CI attempt, bw_xtemp_min 1.3219 MHz); so on today's varactor k is bounded by the bands' meeting at the cold calibration as well as by the pump's range. Two slips of the bench's own on the way, mended in 7f317fa: with the 40 ns count start, band 2 at −40 °C on 0.60 V moved +0.0223% between the halves of its count and stopped the first run at 125 °C (counts now start 150 ns after the DC point, as the model bench's judged bands do); and the run side's grid put three points 28 mV apart at the range's low end (0.400, 0.428 and the level 0.455 V), where the counts' scatter made Kvco at 0.40 V read 52 to 391 MHz/V between bands and the first −40 °C run 0.741 to 4.030 MHz and 46.5° (now a level within 0.10 V of a range end is not a grid point and the midpoints split the widest gaps). Not fixed: today's drift moves the lock point by about 5 mV/K × 165 K = 0.8 V between extremes, nearly the pump's whole range, and no placement of V_CAL mends that; the slope stays for the mended core (≤ 100 ppm/K, about −0.4 MHz/K), for which k = −D/Kvco with D the drift at V_CAL_M over −40 to 125 °C and Kvco the slope at V_CAL_M, both from the mended core's drift and tuning benches: at −0.4 MHz/K and 240 MHz/V, k ≈ 1.7 mV/K, which R_k of about 33 R1 units' length gives (vcal_m from −40 to 125 °C in an operating-point deck of the bias block alone at tt, R_k's length changed in a scratch copy: 25 units 1.37 mV/K, 30 units 1.56, 40 units 1.91, 43 units 2.00, and make bias with the 100 units kept, 2.98; the slope grows less than in proportion, since about 0.3 MΩ of mirror outputs shunts the ladder's centre). The rows stay pending.
+**Across temperature: a temperature slope on V_CAL (third attempt at the cross-temperature rows).** Symptom: the loop calibrated at one temperature does not hold lock at the other (review Q6; the two paragraphs above). From a calibration at 27 °C (`make xtemp-from-27`, new: the cross-temperature bench with XTEMP_FROM=27, the bands picked at 27 °C counted at 0.40 and 1.30 V on a 20 K grid toward each extreme with three bisections, the run side measured at the span's last locked temperature; tt, schematic bias, tree of 28dffb3, before the slope) every one of the 39 targets' lock points stays inside 0.40 to 1.30 V up to 82 °C warming (one target above 1.30 V at 84.5 °C) and down to −18 °C cooling (one below 0.40 V at −20.5 °C): 55 K and 45 K. Over that span the loop is locked but not within its rows: at 82 °C the bandwidth is 1.885 to 3.180 MHz and the margin at least 63.9°, at −18 °C 1.512 to 3.689 MHz and 61.0° (19.3 and 20.1 CPU minutes). Cause, from the same runs: at the 27 °C lock points (Kvco 209 to 269 MHz/V, median 239) the tank drifts −1.05 MHz/K (median, 27 to 82 °C) and −1.22 MHz/K (27 to −18 °C), and the lock points move 4.9 and 5.5 mV/K (median); V_CAL_A/M/B were flat (make bias: vcal_m −0.03 mV/K at tt, +0.14 at ss_hot, −0.12 at ff_cold process), so −D/Kvco ≈ 4.4 to 5.1 mV/K is what a slope would have to carry. Fix tried: spice/bias.sp gives the three levels a slope k from R_k (2 I_p − I0), PTAT less flat, set by R_k/R_s; the pump's range caps it (vcal_b ≤ 1.30 V at 125 °C and vcal_a ≥ 0.40 V at −40 °C at every corner leave about 3.2 mV/K), so k = 3.0 mV/K: make bias gives vcal_m 2.98 mV/K at tt (0.603 V at −40 °C, 1.095 V at 125 °C), 2.59 at ss_hot and 3.25 at ff_cold process, spacing and every output current as before, p_own 0.614 to 0.650 mW at tt. Result (signoff sim xtemp, tt, d0b2a2d's bias with 7f317fa's bench): run at −40 °C, trimmed at 125 °C, the band search no longer stops (band 0 reaches 4.0967 GHz at V_CAL_M = 1.095 V at 125 °C; flat, V_CAL_M 0.861 V left it below the highest target), but all 48 targets' lock points lie below 0.40 V, where Kvco is 70 to 84 MHz/V and k_pd 0.576: bw_xtemp_min 0.970 MHz, bw_xtemp_max 1.090 MHz, pm_xtemp_min 52.8° (15.0 CPU minutes). Run at 125 °C, trimmed at −40 °C: stopped at the trim: at −40 °C V_CAL_M is 0.603 V, where the varactor is flat, and band 15, the nearest at V_CAL_M to 3.90 GHz, covers only 3.9082 to 3.9564 GHz between V_CAL_A and V_CAL_B (11.5 CPU minutes), so the slope also moves the cold calibration where the bands no longer meet on the calibration levels. A trial with k = 2.00 mV/K (R_k of 43 units' length, V_CAL_M 0.698 V at −40 °C; not kept) stopped the same way at its −40 °C trim: band 15, nearest at V_CAL_M to 3.9111 GHz, covers 3.9168 to 3.9772 GHz (signoff sim xtemp --at temp=125, 12.4 CPU minutes), while the flat levels' trim at −40 °C (V_CAL_M 0.866 V) judged every target (the run at 125 °C of section 8's third CI attempt, bw_xtemp_min 1.3219 MHz); so on today's varactor k is bounded by the bands' meeting at the cold calibration as well as by the pump's range. Two slips of the bench's own on the way, mended in 7f317fa: with the 40 ns count start, band 2 at −40 °C on 0.60 V moved +0.0223% between the halves of its count and stopped the first run at 125 °C (counts now start 150 ns after the DC point, as the model bench's judged bands do); and the run side's grid put three points 28 mV apart at the range's low end (0.400, 0.428 and the level 0.455 V), where the counts' scatter made Kvco at 0.40 V read 52 to 391 MHz/V between bands and the first −40 °C run 0.741 to 4.030 MHz and 46.5° (now a level within 0.10 V of a range end is not a grid point and the midpoints split the widest gaps). Not fixed: today's drift moves the lock point by about 5 mV/K × 165 K = 0.8 V between extremes, nearly the pump's whole range, and no placement of V_CAL mends that; the slope stays for the mended core (≤ 100 ppm/K, about −0.4 MHz/K), for which k = −D/Kvco with D the drift at V_CAL_M over −40 to 125 °C and Kvco the slope at V_CAL_M, both from the mended core's drift and tuning benches: at −0.4 MHz/K and 240 MHz/V, k ≈ 1.7 mV/K, which R_k of about 33 R1 units' length gives (vcal_m from −40 to 125 °C in an operating-point deck of the bias block alone at tt, R_k's length changed in a scratch copy: 25 units 1.37 mV/K, 30 units 1.56, 40 units 1.91, 43 units 2.00, and make bias with the 100 units kept, 2.98; the slope grows less than in proportion, since about 0.3 MΩ of mirror outputs shunts the ladder's centre). Not kept: with k = 3.0 mV/K the model bench (signoff sim model, after d0b2a2d) stopped at ff_cold (band 7 does not reach 3.9545 GHz: 3.9644 to 4.0037 GHz at V_CAL_M 0.59 V; 11.9 CPU minutes) and at ss_hot gave bw_min 2.334 MHz against 3.0 (3.0251 flat; bw_max 4.250 MHz, pm_min 62.0°, V_CAL_M 1.04 V), so the slope on today's varactor breaks the locked bandwidth rows; bias.sp is back to flat levels (revert of d0b2a2d) until the mended core, whose k of about 1.7 mV/K is judged again by the model bench at ss_hot and ff_cold as well as by xtemp. The rows stay pending.
