@@ -6,8 +6,11 @@
 
 The deck is the qvco bench's (ideal 100 uA into IBIAS, band 16, VTUNE 0.85 V
 through the filter's R3 and C3, coils, buffers, div2, twin and c2c), run at
-each temperature. A copy of the qvco subcircuit, made here from spice/qvco.sp
-with nothing changed but a 0 V ammeter in every terminal that meets IP or IN,
+each temperature. --ivco gives IBIAS a value a temperature, --bias the bias
+block's operating point at each (the qvco as the top level feeds it), --band
+and --vtune another bank code and tuning voltage, --qvco another copy of the
+subcircuit. A copy of the qvco subcircuit, made here from spice/qvco.sp with
+nothing changed but a 0 V ammeter in every terminal that meets IP or IN,
 gives each element's current into the I tank; the loads outside the qvco get
 ammeters at the bench level.
 
@@ -21,9 +24,11 @@ drift from 27 C splits to first order as
     df_E = -f_27 dC_E / (2 C_total)  and  df_coil = -f_27 dL / (2 L),
 and each element's share is its df over the whole -40 to 125 C drift.
 
-Usage: qvco_drift.py [--corner tt] [--temps -40 27 125] [--ivco ...] [--out DIR]
+Usage: qvco_drift.py [--corner tt] [--temps -40 27 125] [--ivco ... | --bias] [--band 16]
+                     [--vtune 0.85] [--qvco spice/qvco.sp] [--out DIR]
 Prints f_ghz_<T>, amp_v_<T>, c_ff_<group>_<T> and df_mhz_<group>_<T> lines,
-and writes drift_split.csv in the work folder.
+drift_mhz and drift_ppm_k (the end-to-end drift over the span, on f at the
+reference), and writes drift_split.csv in the work folder.
 """
 
 import argparse
@@ -56,8 +61,10 @@ GROUPS = (
     ("nmos_pair", re.compile(r"^XN[I][PN]$")),
     ("varactor", re.compile(r"^XVC[I][PN]$")),
     ("bank", re.compile(r"^XI[0-4]C[AB]$")),
+    ("fixed", re.compile(r"^XCFI[AB]$")),
     ("coupling", re.compile(r"^XKCQ[PN]$")),
 )
+OPTIONAL = ("fixed",)        # a core without fixed capacitors still splits
 OUTSIDE = ("coil", "buffers", "divider")
 ORDER = tuple(name for name, _ in GROUPS) + OUTSIDE
 # the varactor's own gate, behind its coupling MIM
@@ -129,7 +136,7 @@ def probed_qvco(text):
     if inside:
         raise DriftError("no .ends for qvco")
     found = {group for group, _ in probes.values()}
-    absent = [name for name, _ in GROUPS if name not in found]
+    absent = [name for name, _ in GROUPS if name not in found and name not in OPTIONAL]
     if absent:
         raise DriftError(f"no element of {', '.join(absent)} meets the tank")
     return "\n".join(out) + "\n", probes
@@ -178,7 +185,20 @@ def vector(meter):
     return f"i({meter})" if meter in OUTSIDE_PROBES else f"i(v.xqvco.{meter.lower()})"
 
 
-def deck(header, temp, ivco, meters):
+def band_sources(band):
+    """Bank inputs for a code 0 to 31 (B4 the most significant), each through 1k."""
+    if not 0 <= band <= 31:
+        raise DriftError(f"band {band} outside 0 to 31")
+    lines = []
+    for bit in range(5):
+        if band >> bit & 1:
+            lines += [f"Vb{bit}   bsrc{bit} 0 {{vdd}}", f"Rb{bit}   bsrc{bit} b{bit} 1k"]
+        else:
+            lines.append(f"Rb{bit} 0 b{bit} 1k")
+    return lines
+
+
+def deck(header, temp, ivco, meters, band=16, vtune=0.85):
     """The qvco bench's deck at temp, with ammeters on the I tank's loads."""
     header = re.sub(r"(?m)^\.temp.*$", "", header)
     saved = " ".join(vector(m) for m in meters)
@@ -193,10 +213,8 @@ def deck(header, temp, ivco, meters):
         "Icml  vdd icml 200u",
         "Vpd   pdsrc 0 0",
         "Rpd   pdsrc pd 1k",
-        "Vb4   bsrc4 0 {vdd}",
-        "Rb4   bsrc4 b4 1k",
-        *[f"Rb{bit} 0 b{bit} 1k" for bit in range(4)],
-        "Vtune tsrc 0 0.85",
+        *band_sources(band),
+        f"Vtune tsrc 0 {vtune:g}",
         "Rtune tsrc vtune 800",
         "Ctune vtune 0 0.5p",
         "Xqvco vddq 0 ip in qp qn vtune b4 b3 b2 b1 b0 ivco pd qvco",
@@ -222,18 +240,54 @@ def deck(header, temp, ivco, meters):
         "Cck2g ck2g 0 15f",
         "Ikick in ip PULSE(0 2m 0.2n 20p 20p 60p 1)",
         ".options method=trap",
-        ".save v(ip) v(in) v(xqvco.vgip) v(xqvco.vti) v(xqvco.topi) v(xqvco.wip) " + saved,
+        ".save v(ip) v(in) v(xqvco.vgip) v(xqvco.vti) v(xqvco.topi) v(xqvco.wip) i(vddq) " + saved,
         f".tran {STEP * 1e12:g}p {(STOP + 0.5e-9) * 1e9:.3f}n 0 {STEP * 1e12:g}p",
         ".control",
         "set wr_singlescale",
         "run",
         "rusage time",
-        "wrdata wave.txt v(ip) v(in) v(xqvco.vgip) v(xqvco.vti) v(xqvco.topi) v(xqvco.wip) "
+        "wrdata wave.txt v(ip) v(in) v(xqvco.vgip) v(xqvco.vti) v(xqvco.topi) v(xqvco.wip) i(vddq) "
         + saved,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def bias_deck(header, temp):
+    """Operating point of the bias block at temp, each output into a diode like its load's."""
+    header = re.sub(r"(?m)^\.temp.*$", "", header)
+    return "\n".join([
+        f"qvco drift, the bias block's ivco at {temp:g} C",
+        header,
+        ".include cells.spice",
+        f".temp {temp:g}",
+        "Vdd   vdd 0 {vdd}",
+        "Vpdn  pdn 0 {vdd}",
+        "Xbias vdd 0 pdn ivco_b icml icp ibuf vcala vcalm vcalb bias",
+        "Vmivco ivco_b ivco 0",
+        "Xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32",
+        "Xicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xicp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        ".control",
+        "op",
+        "let ivco = vmivco#branch",
+        'echo "ivco = $&ivco"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def bias_ivco(work, header, temp):
+    """The current that the bias block puts into the qvco's IBIAS diode at temp (A)."""
+    folder = work / f"bias_t{temp:+g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells(["bias"]))
+    value = run(folder, bias_deck(header, temp)).figures().get("ivco")
+    if value is None or not value > 0:
+        raise DriftError(f"{folder}: no ivco from the bias block")
+    return value
 
 
 # -----------------------------------------------------------------------------
@@ -299,6 +353,11 @@ def split(points, reference=REFERENCE_TEMP):
     return out
 
 
+def ppm_per_kelvin(f_lo, f_hi, f_ref, span):
+    """End-to-end drift over span kelvin, in ppm of f_ref a kelvin."""
+    return (f_hi - f_lo) / f_ref / span * 1e6
+
+
 def check_sum(table, tolerance=SUM_TOLERANCE):
     """Raise if the groups' admittances do not cancel: an element is missing."""
     total = sum(table.values())
@@ -311,13 +370,13 @@ def check_sum(table, tolerance=SUM_TOLERANCE):
 # -----------------------------------------------------------------------------
 # runs
 # -----------------------------------------------------------------------------
-def run_temp(work, header, temp, ivco, probes):
-    folder = work / f"t{temp:+g}_i{ivco * 1e6:g}u"
+def run_temp(work, header, temp, ivco, probes, band=16, vtune=0.85):
+    folder = work / f"t{temp:+g}_i{ivco * 1e6:g}u_b{band}_v{vtune:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text((work / "cells.spice").read_text())
     meters = list(probes)
-    result = run(folder, deck(header, temp, ivco, meters), outputs=["wave.txt"])
-    names = ["vp", "vn", "vg", "vt", "top", "well"] + meters
+    result = run(folder, deck(header, temp, ivco, meters, band, vtune), outputs=["wave.txt"])
+    names = ["vp", "vn", "vg", "vt", "top", "well", "iddq"] + meters
     time, col = read_wave(folder / "wave.txt", names)
     currents = {}
     for meter, (group, node) in probes.items():
@@ -330,6 +389,9 @@ def run_temp(work, header, temp, ivco, probes):
     window = (time >= START) & (time <= STOP)
     extra["top_v"] = float(col["top"][window].mean())
     extra["well_v"] = float(col["well"][window].mean())
+    # the qvco's supply current, and the pairs' deepest source-to-well forward bias
+    extra["idd_ma"] = float(-col["iddq"][window].mean() * 1e3)
+    extra["well_fwd_v"] = float((col["top"] - col["well"])[window].max())
     extra["cm_v"] = float(0.5 * (col["vp"] + col["vn"])[window].mean())
     # the PMOS pair's drains and gates apart (drain of XPIP and gate of XPIN on IP)
     _, _, parts = admittances(time, col["vp"], col["vn"], {
@@ -353,11 +415,20 @@ def main(argv=None):
     parser.add_argument("--temps", type=float, nargs="+", default=[-40.0, 27.0, 125.0])
     parser.add_argument("--ivco", type=float, nargs="+", default=None,
                         help="IBIAS at each temperature (A), default 100 uA at all")
+    parser.add_argument("--bias", action="store_true",
+                        help="IBIAS at each temperature from the bias block's operating point")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--qvco", default=str(ROOT / "spice" / "qvco.sp"),
+                        help="the qvco subcircuit to split (default spice/qvco.sp)")
+    parser.add_argument("--band", type=int, default=16, help="bank code, 0 to 31")
+    parser.add_argument("--vtune", type=float, default=0.85, help="VTUNE (V)")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--zero", nargs="+", choices=sorted(TEMPCO), default=[],
                         help="temperature terms set to zero in the PMOS pairs' model")
     args = parser.parse_args(argv)
+    if args.bias and args.ivco:
+        print("qvco_drift.py: --bias or --ivco, not both", file=sys.stderr)
+        return 2
     ivco = args.ivco or [100e-6] * len(args.temps)
     if len(ivco) != len(args.temps):
         print("qvco_drift.py: one --ivco a temperature", file=sys.stderr)
@@ -367,7 +438,9 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     try:
         header = kit_header(args.corner)
-        qvco, probes = probed_qvco((ROOT / "spice" / "qvco.sp").read_text())
+        if args.bias:
+            ivco = [bias_ivco(work, header, t) for t in args.temps]
+        qvco, probes = probed_qvco(Path(args.qvco).read_text())
         probes.update(OUTSIDE_PROBES)
         if args.zero:
             kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous"
@@ -375,7 +448,8 @@ def main(argv=None):
                 + use_pair_copy(qvco)
         (work / "cells.spice").write_text(qvco + cells(["coil", "buf", "div2"]))
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-            jobs = {t: pool.submit(run_temp, work, header, t, i, probes)
+            jobs = {t: pool.submit(run_temp, work, header, t, i, probes,
+                                       args.band, args.vtune)
                     for t, i in zip(args.temps, ivco)}
             runs = {t: job.result() for t, job in jobs.items()}
         table = split({t: (f, y) for t, (f, y, _) in runs.items()})
@@ -386,7 +460,7 @@ def main(argv=None):
     temps = sorted(runs)
     lo, hi = temps[0], temps[-1]
     drift = runs[hi][0] - runs[lo][0]
-    groups = ORDER
+    groups = tuple(g for g in ORDER if g in runs[lo][1])
     with open(work / "drift_split.csv", "w") as csv:
         csv.write("temp_c,ivco_ua,f_ghz,amp_v," + ",".join(f"c_ff_{g}" for g in groups if g != "coil")
                   + ",l_nh_coil," + ",".join(f"df_mhz_{g}" for g in groups) + ",df_mhz_sum\n")
@@ -399,6 +473,8 @@ def main(argv=None):
                       + f",{-1e9 / (w * y['coil'].imag):.5f},"
                       + ",".join(f"{table[t][g] / 1e6:.3f}" for g in groups)
                       + f",{table[t]['sum'] / 1e6:.3f}\n")
+    print(f"band = {args.band}")
+    print(f"vtune_v = {args.vtune:g}")
     for t, i in zip(args.temps, ivco):
         f, y, extra = runs[t]
         w = 2 * np.pi * f
@@ -407,7 +483,8 @@ def main(argv=None):
         print(f"ivco_ua_{tag} = {i * 1e6:.2f}")
         print(f"amp_v_{tag} = {extra['amp']:.4f}")
         print(f"sum_ratio_{tag} = {extra['sum_ratio']:.4f}")
-        for key in ("top_v", "well_v", "cm_v", "c_pmos_drain_ff", "c_pmos_gate_ff"):
+        for key in ("top_v", "well_v", "cm_v", "idd_ma", "well_fwd_v", "c_pmos_drain_ff",
+                    "c_pmos_gate_ff"):
             print(f"{key}_{tag} = {extra[key]:.4f}")
         if "c_var_ff" in extra:
             print(f"c_var_gate_ff_{tag} = {extra['c_var_ff']:.2f}")
@@ -427,6 +504,8 @@ def main(argv=None):
             share = (table[hi][g] - table[lo][g]) / drift
             print(f"share_{g} = {share:.4f}")
         print(f"drift_mhz = {drift / 1e6:.3f}")
+        if REFERENCE_TEMP in runs and hi > lo:
+            print(f"drift_ppm_k = {ppm_per_kelvin(runs[lo][0], runs[hi][0], runs[REFERENCE_TEMP][0], hi - lo):.1f}")
         print(f"drift_first_order_mhz = {(table[hi]['sum'] - table[lo]['sum']) / 1e6:.3f}")
     return 0
 

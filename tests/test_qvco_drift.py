@@ -93,7 +93,7 @@ def test_the_sum_check_finds_a_missing_element():
 def test_every_group_meets_the_tank_in_the_schematic():
     text, probes = qvco_drift.probed_qvco((ROOT / "spice" / "qvco.sp").read_text())
     groups = {g for g, _ in probes.values()}
-    assert {name for name, _ in qvco_drift.GROUPS} <= groups
+    assert {name for name, _ in qvco_drift.GROUPS if name not in qvco_drift.OPTIONAL} <= groups
     assert " IP " not in " ".join(line for line in text.splitlines()
                                    if line.startswith(("XP", "XN", "XV", "XI", "XK", "XF")))
 
@@ -102,3 +102,32 @@ def test_a_netlist_without_its_end_fails():
     text = (ROOT / "spice" / "qvco.sp").read_text().replace(".ends qvco", "")
     with pytest.raises(qvco_drift.DriftError):
         qvco_drift.probed_qvco(text)
+
+
+def test_band_sources_set_the_code_bits():
+    lines = qvco_drift.band_sources(21)    # 10101: B4, B2, B0 high
+    high = {line.split()[0] for line in lines if line.startswith("Vb")}
+    low = {line.split()[0] for line in lines if line.startswith("Rb") and " 0 " in line}
+    assert high == {"Vb4", "Vb2", "Vb0"}
+    assert low == {"Rb3", "Rb1"}
+    with pytest.raises(qvco_drift.DriftError):
+        qvco_drift.band_sources(32)
+
+
+def test_ppm_per_kelvin():
+    assert qvco_drift.ppm_per_kelvin(4.0e9, 3.934e9, 4.0e9, 165.0) == pytest.approx(-100.0)
+
+
+def test_probed_qvco_groups_every_tank_element():
+    text = (ROOT / "spice" / "qvco.sp").read_text()
+    _, probes = qvco_drift.probed_qvco(text)
+    groups = {group for group, _ in probes.values()}
+    assert {"pmos_pair", "nmos_pair", "varactor", "bank", "coupling"} <= groups
+
+
+def test_probed_qvco_takes_fixed_capacitors_when_present():
+    text = (ROOT / "spice" / "qvco.sp").read_text()
+    line = "XCFIA  IP     IN     sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2\n"
+    text = text.replace("* Q core\n", line + "* Q core\n", 1)
+    _, probes = qvco_drift.probed_qvco(text)
+    assert ("fixed", "IP") in probes.values() and ("fixed", "IN") in probes.values()

@@ -170,6 +170,24 @@ The buffer delay sigma comes from ten seeds at ss_hot with mismatch on the buffe
 
 The shares add to 100.8%, since the split is first order.
 
+The drift bench also takes --band, --vtune, another copy of the qvco (--qvco) and, with --bias, IBIAS at each temperature from an operating point of the bias block (105.2, 100.8 and 95.6 µA at −40, 27 and 125 °C at tt: it falls 9% by itself), and it prints the qvco's supply current, the pairs' deepest source-to-well forward bias and the end-to-end drift in ppm/K. On the committed core with --bias the drift is −229.3 MHz (−318 ppm/K) at tt, −246.6 MHz (−336 ppm/K) at ss and −194.1 MHz (−275 ppm/K) at ff, and the qvco draws 6.24 mA at tt and 27 °C (runs head_tt, head_ss_hot and head_ff_cold, the process, supply and R/C of ss_hot and ff_cold at each temperature; schematic, on which band 16 sits at 4.37 GHz against 3.95 GHz extracted).
+
+**A core that mends the drift, not landed.** A candidate core (doc/failures.md, the last note: PMOS pairs 72 µm, NMOS pairs 60 µm, a temperature law in the mirror by XRBD, XBM 24 µm, two crossed 22 fF MIMs a tank, coupling resistors 150 Ω) drifts −17.8 MHz (−23.7 ppm/K) at tt, −65.9 MHz (−88.7 ppm/K) at ss and +13.1 MHz (+17.3 ppm/K) at ff (drift bench with --bias, runs cand_tt, cand_ss_hot and cand_ff_cold, schematic). Its split at tt is given in the table below: the PMOS pairs still rise by 17.5 fF, and the NMOS pairs, three times wider, fall by 10.1 fF and take back over half of it. Its ff_cold quadrature samples did not all settle within 3° (one at 4.4° with 200 Ω coupling resistors), so spice/qvco.sp keeps the core above and the rows of this section stand.
+
+| element (candidate) | C at 27 °C (fF) | Δf at −40 °C (MHz) | Δf at 125 °C (MHz) | share |
+|---|---|---|---|---|
+| PMOS pairs | 109.8 | +27.2 | −46.6 | 415.5% |
+| NMOS pairs | 79.2 | −25.6 | +17.1 | −240.3% |
+| varactors | 56.6 | −3.4 | −0.2 | −18.4% |
+| LO buffers and divider | 35.7 | +3.6 | −2.9 | 36.6% |
+| bank (band 16) | 145.0 | −0.6 | +1.5 | −11.9% |
+| fixed MIMs | 44.9 | 0.0 | 0.0 | 0.0% |
+| coupling network | 67.4 | −5.2 | +8.8 | −78.7% |
+| coil | 2.276 nH | +0.1 | +0.4 | −2.0% |
+| measured | 4.54631 GHz | −3.9 | −21.7 | −17.8 MHz |
+
+The shares are of a drift about 13 times smaller than the one in the table above, so they are large and of both signs; they add to 100.8%.
+
 **Supply pushing.** With the bias block on the same supply, band 16 and VTUNE 0.85 V, the frequency falls as the supply rises (pushing bench, benches/pushing.py, `make pushing CORNER=x`, the corner's VDD and 50 mV either side, counted 80 to 96 ns after start, transistors, schematic; not in the sign-off run). A supply tone A at f_m gives a sideband of 20 log10(|K_push| A / (2 f_m)) with no help from the loop, and white supply noise is taken through the loop as a 4 MHz high pass. The figures are given in the table below.
 
 | figure | tt | ss_hot | ff_cold |
