@@ -254,4 +254,4 @@ The benches, the model and the control logic met failures of their own; the note
 
 **The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
 
-**qvco: a core that mends the drift loses quadrature at ff_cold (review Q6, not landed).** Symptom: every core below that brought the drift within 100 ppm/K at tt, ss and ff process left the ff_cold quadrature samples off 90° after the bench's 85 ns. Runs are drift bench runs (benches/qvco_drift.py, transistors, schematic, -40/27/125 C, band 16, VTUNE 0.85 V, run folder build/drift/NAME) unless named otherwise; ss means ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's. The committed core on the same bench gives 4.4955, 4.3717 and 4.2290 GHz (-266.5 MHz, -369 ppm/K on flat 100 uA, run base; the -340 ppm/K note above is of the schematic before the fixed MIMs went), the PMOS pairs from 198.9 to 267.1 fF. Tried: (1) IBIAS alone falling 125/100/75 uA on that core: -80.0 MHz (i125_75), so a tail current that falls with temperature works. (2) PMOS pairs 80 um, NMOS 30 um: -149.1 MHz on flat 100 uA (a), -68.1 with 120/100/80 uA (a_i120_80), -173.9 on flat 85 uA (a_i85): a lower current alone is worse. (3) The law built in the mirror: XBD's source through XRBD (res_high_po w=1 l=3, about 1 kohm), which lifts XBM's gate 0.1 V above the diode's Vgs, a lift that counts for less as the overdrive grows with temperature: the tail reference (an operating point of the qvco in power-down with its tank nodes at VDD, scratch deck) falls 567, 483, 408 uA at -40, 27, 125 C at tt on the bias block's own ivco (105.2, 100.8, 95.6 uA, which falls 9% by itself), against 496, 482, 465 uA before; l=4.5 gave no more at ss (-94.1 against -95.8 MHz, v2_ss). With PMOS 80 and NMOS 30: -87.8 ppm/K at tt, -134 at ss, -45 at ff (core2_*); at ss the tails are in triode at -40 C (0.20 V across them), which flattens the law. (4) NMOS 60 um, whose capacitance falls with temperature (93 to 81 fF) and offsets part of the PMOS rise, PMOS 72 um: -31.9, -98.2 and +35.6 ppm/K (f1_*), but the PMOS sources came 0.30 V forward of their wells at 125 C (the architecture's limit 0.3) with the larger swing. (5) XBM 24 um (tail reference 406 uA at 27 C, 17% less): -17.6, -76.9 and +27.5 ppm/K, wells at most 0.22 V forward at 125 C (v12_*). (6) Two crossed 22 fF MIMs a tank (XCF*) put back a third of the PMOS capacitance given up, band 16 at 4.527 GHz on the schematic against 4.372 (the extraction has 3.946): tuning (`signoff sim` of the schematic, sch3_tuning_*) 4.0741 to 5.2517 GHz, overlap 0.871 band at tt, 3.9623 to 5.2232 / 0.855 at ss_hot, 4.1351 to 5.1539 / 0.855 at ff_cold (the committed core's schematic at tt: 3.9401 to 5.0809, 0.877); quadrature (sch3_quad_*) worst of ten 2.155 deg at tt and 2.008 deg at ss_hot, but at ff_cold all ten samples 18 to 39 deg off at the window; sample 1 run on to 250 ns held I-to-Q at 119.0 deg. (7) The coupling resistors XKR* 91 to 150 ohm (l=16.9) for more lag: ff_cold samples 1 and 2 settled in 60.5 and 62.4 ns with 2.02 and 1.31 deg (sch4_quad_ff_cold, stopped after sample 3), sample 3 was 6.3 deg off at the window; at 200 and 250 ohm sample 3 settled with I-to-Q at 85.6 and 86.2 deg (single-sample decks of that run); PMOS 100 um without the fixed MIMs left it at 86.8 deg and took ss to -141 ppm/K (p100_ss); XBM 20 um left it at 85.5 deg and ss at -102 ppm/K (x20_ss). The last candidate (PMOS 72, NMOS 60, XRBD, XBM 24, XCF* 3.2 um, XKR* 150 ohm; bias block's ivco at each temperature) drifts -17.8 MHz (-23.7 ppm/K) at tt, -65.9 (-88.7) at ss and +13.1 (+17.3) at ff (cand_*), with its wells at most 0.13 V forward at 125 C and the qvco's supply current 5.33 mA at tt and 27 C against the committed core's 6.24 mA (-1.6 mW; head_tt is the committed core on the same bench: -229.3 MHz, -318 ppm/K at tt, -336 at ss, -275 at ff). Cause of the quadrature loss: with the PMOS pair less than half as wide and the NMOS pair three times wider, the PMOS carries a smaller part of the regeneration and its back gate couples the tanks less, so a sample's mismatch sits further from 90 deg; at ff_cold, the coldest and fastest, it is furthest. Fix: open; spice/qvco.sp is unchanged. The next attempt keeps the temperature law and the wide NMOS pair and measures the coupling m of the candidate (make modes) against the back-gate network's size (XKC*, XKR*) before it narrows the PMOS, or takes more of the law from the bias block (an ivco that falls about 0.2%/K would let the mirror stay a plain ratio).
+**qvco: a core that mends the drift loses quadrature at ff_cold (review Q6, not landed).** Symptom: every core below that brought the drift within 100 ppm/K at tt, ss and ff process left the ff_cold quadrature samples off 90° after the bench's 85 ns. Runs are drift bench runs (benches/qvco_drift.py, transistors, schematic, -40/27/125 C, band 16, VTUNE 0.85 V, run folder build/drift/NAME) unless named otherwise; ss means ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's. The committed core on the same bench gives 4.4955, 4.3717 and 4.2290 GHz (-266.5 MHz, -369 ppm/K on flat 100 uA, run base; the -340 ppm/K note above is of the schematic before the fixed MIMs went), the PMOS pairs from 198.9 to 267.1 fF. Tried: (1) IBIAS alone falling 125/100/75 uA on that core: -80.0 MHz (i125_75), so a tail current that falls with temperature works. (2) PMOS pairs 80 um, NMOS 30 um: -149.1 MHz on flat 100 uA (a), -68.1 with 120/100/80 uA (a_i120_80), -173.9 on flat 85 uA (a_i85): a lower current alone is worse. (3) The law built in the mirror: XBD's source through XRBD (res_high_po w=1 l=3, about 1 kohm), which lifts XBM's gate 0.1 V above the diode's Vgs, a lift that counts for less as the overdrive grows with temperature: the tail reference (an operating point of the qvco in power-down with its tank nodes at VDD, scratch deck) falls 567, 483, 408 uA at -40, 27, 125 C at tt on the bias block's own ivco (105.2, 100.8, 95.6 uA, which falls 9% by itself), against 496, 482, 465 uA before; l=4.5 gave no more at ss (-94.1 against -95.8 MHz, v2_ss). With PMOS 80 and NMOS 30: -87.8 ppm/K at tt, -134 at ss, -45 at ff (core2_*); at ss the tails are in triode at -40 C (0.20 V across them), which flattens the law. (4) NMOS 60 um, whose capacitance falls with temperature (93 to 81 fF) and offsets part of the PMOS rise, PMOS 72 um: -31.9, -98.2 and +35.6 ppm/K (f1_*), but the PMOS sources came 0.30 V forward of their wells at 125 C (the architecture's limit 0.3) with the larger swing. (5) XBM 24 um (tail reference 406 uA at 27 C, 17% less): -17.6, -76.9 and +27.5 ppm/K, wells at most 0.22 V forward at 125 C (v12_*). (6) Two crossed 22 fF MIMs a tank (XCF*) put back a third of the PMOS capacitance given up, band 16 at 4.527 GHz on the schematic against 4.372 (the extraction has 3.946): tuning (`signoff sim` of the schematic, sch3_tuning_*) 4.0741 to 5.2517 GHz, overlap 0.871 band at tt, 3.9623 to 5.2232 / 0.855 at ss_hot, 4.1351 to 5.1539 / 0.855 at ff_cold (the committed core's schematic at tt: 3.9401 to 5.0809, 0.877); quadrature (sch3_quad_*) worst of ten 2.155 deg at tt and 2.008 deg at ss_hot, but at ff_cold all ten samples 18 to 39 deg off at the window; sample 1 run on to 250 ns held I-to-Q at 119.0 deg. (7) The coupling resistors XKR* 91 to 150 ohm (l=16.9) for more lag: ff_cold samples 1 and 2 settled in 60.5 and 62.4 ns with 2.02 and 1.31 deg (sch4_quad_ff_cold, stopped after sample 3), sample 3 was 6.3 deg off at the window; at 200 and 250 ohm sample 3 settled with I-to-Q at 85.6 and 86.2 deg (single-sample decks of that run); PMOS 100 um without the fixed MIMs left it at 86.8 deg and took ss to -141 ppm/K (p100_ss); XBM 20 um left it at 85.5 deg and ss at -102 ppm/K (x20_ss). The last candidate (PMOS 72, NMOS 60, XRBD, XBM 24, XCF* 3.2 um, XKR* 150 ohm; bias block's ivco at each temperature) drifts -17.8 MHz (-23.7 ppm/K) at tt, -65.9 (-88.7) at ss and +13.1 (+17.3) at ff (cand_*), with its wells at most 0.13 V forward at 125 C and the qvco's supply current 5.33 mA at tt and 27 C against the committed core's 6.24 mA (-1.6 mW; head_tt is the committed core on the same bench: -229.3 MHz, -318 ppm/K at tt, -336 at ss, -275 at ff). On the same bench the candidate's Kvco at 0.85 V in band 16 is 328, 350 and 307 MHz/V at tt, ss and ff (0.80 and 0.90 V at 27 C; the committed core 326 at tt on the schematic), and at the bands that the calibration would pick for 3.90, 4.00 and 4.10 GHz (chosen from the schematic tuning runs scaled by the committed core's extracted-to-schematic ratio, 0.903) it drifts -21.3 and -22.0 ppm/K at tt (bands 24, 20; band 16 above), -83.1, -87.0 and -91.0 at ss (21, 17, 13) and +16.9, +17.9 at ff (26, 21); band 0 drifts -36.7, -122.5 and +16.3 ppm/K and band 31 -19.4, -77.5 and +17.0 (runs k_*, c_*), so at ss the least-loaded band is still past 100 ppm/K. Cause of the quadrature loss: with the PMOS pair less than half as wide and the NMOS pair three times wider, the PMOS carries a smaller part of the regeneration and its back gate couples the tanks less, so a sample's mismatch sits further from 90 deg; at ff_cold, the coldest and fastest, it is furthest. Fix: open; spice/qvco.sp is unchanged. The next attempt keeps the temperature law and the wide NMOS pair and measures the coupling m of the candidate (make modes) against the back-gate network's size (XKC*, XKR*) before it narrows the PMOS, or takes more of the law from the bias block (an ivco that falls about 0.2%/K would let the mirror stay a plain ratio).
