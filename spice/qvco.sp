@@ -17,12 +17,13 @@ XPDN   pdb    PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf
 * The mirror also gives the tails a current that falls with temperature
 * (review Q6): XRBD lifts XBM's gate about 0.1 V above the diode's own Vgs,
 * a step that counts for less as the diode's overdrive grows with heat, so
-* the qvco's current falls from 6.90 mA at -40 C to 5.02 mA at 125 C at tt
-* (5.92 at 27 C). The swing then shrinks as the PMOS pairs' threshold falls,
-* and their capacitance rises less (doc/failures.md, the drift).
+* the qvco's current falls from 6.68 mA at -40 C to 4.85 mA at 125 C at tt
+* (5.72 at 27 C, 6.24 before). The swing then shrinks as the PMOS pairs'
+* threshold falls, and their capacitance rises less (doc/failures.md, the
+* drift).
 XBD    IBIAS  IBIAS  ibs    VSS    sky130_fd_pr__nfet_01v8     w=16    l=1    nf=4  ad=4.64   as=4.64   pd=34.32  ps=34.32  $ 100 uA diode, Vgs near 0.7 V above the 0.1 V of XRBD
 XRBD   ibs    VSS    VSS    sky130_fd_pr__res_high_po w=1 l=3          $ about 1k: the temperature law; longer took more current at 27 C and no less drift at ss
-XBM    pbias  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=27    l=1    nf=9  ad=7.83   as=7.83   pd=59.8   ps=59.8   $ 27, was 80: with XRBD's lift about 460 uA into the tail reference at 27 C, 5% under the old
+XBM    pbias  IBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=26    l=1    nf=9  ad=7.54   as=7.54   pd=57.8   ps=57.8   $ 26, was 80: with XRBD's lift about 440 uA into the tail reference at 27 C, 8% under the old
 XPD    pbias  pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=266.5 l=3    nf=25 ad=77.3   as=77.3   pd=550    ps=550    $ one reference for both tails; about 500 uA settles pbias in 35 ns (180 ns at 100 uA)
 XCB    pbias  VDD    sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ 0.4 pF keeps tank ripple off the shared tail gate
 XCK    pdb    pbias  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5          $ 4 pF: returns the 0.1 V that the tails' drain step takes off pbias at release
@@ -33,31 +34,31 @@ XCK    pdb    pbias  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5          $ 4 pF: r
 * mismatch moves the quadrature by about 3 deg (amplitude to phase), so the
 * tails are long standard-Vt devices at a high overdrive, about 0.1% apart;
 * at ss_hot they sit at the edge of saturation.
-XTI    topi   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 2.8 mA at 27 C, I tank
-XTQ    topq   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 2.8 mA at 27 C, Q tank
+XTI    topi   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 2.7 mA at 27 C, I tank
+XTQ    topq   pbias  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1600  l=3    nf=160 ad=464   as=464   pd=3250   ps=3250   $ x6 of the reference: 2.7 mA at 27 C, Q tank
 XCTI   topi   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35        $ 1.6 pF, AC ground at the pair sources
 XCTQ   topq   VSS    sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35
 
 * I core
-XPIP   IP     IN     topi   wip    sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 nf=12 ad=34.8   as=34.8   pd=247.5  ps=247.5  $ 120, was 160: their C rises with heat as their Vt falls, so less of it; 100 lost quadrature at ff_cold; LVT, L the kit's least
-XPIN   IN     IP     topi   win    sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 nf=12 ad=34.8   as=34.8   pd=247.5  ps=247.5
-XNIP   IP     IN     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=35    l=0.15 nf=7  ad=10.15  as=10.15  pd=74.64  ps=74.64   $ 35, was 20: the gain the PMOS gave up; its C falls with heat; LVT holds the tank CM near 0.67 V
-XNIN   IN     IP     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=35    l=0.15 nf=7  ad=10.15  as=10.15  pd=74.64  ps=74.64
-XCFIA  IP     IN     sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2           $ 22 fF: puts back the PMOS C given up, band 16 where it was (schematic); flat in heat
-XCFIB  IN     IP     sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2           $ its twin the other way round, so each node has one bottom plate
+XPIP   IP     IN     topi   wip    sky130_fd_pr__pfet_01v8_lvt w=110   l=0.35 nf=11 ad=31.9   as=31.9   pd=227    ps=227     $ 110, was 160: their C rises with heat as their Vt falls, so less of it; 100 lost quadrature at ff_cold; LVT, L the kit's least
+XPIN   IN     IP     topi   win    sky130_fd_pr__pfet_01v8_lvt w=110   l=0.35 nf=11 ad=31.9   as=31.9   pd=227    ps=227
+XNIP   IP     IN     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=8  ad=11.6   as=11.6   pd=85.22  ps=85.22   $ 40, was 20: the gain the PMOS gave up; its C falls with heat; LVT holds the tank CM near 0.65 V
+XNIN   IN     IP     footi  VSS    sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=8  ad=11.6   as=11.6   pd=85.22  ps=85.22
+XCFIA  IP     IN     sky130_fd_pr__cap_mim_m3_1 w=3.4  l=3.4           $ 25 fF: puts back the PMOS C given up, band 16 where it was (schematic); flat in heat
+XCFIB  IN     IP     sky130_fd_pr__cap_mim_m3_1 w=3.4  l=3.4           $ its twin the other way round, so each node has one bottom plate
 
 * Q core
-XPQP   QP     QN     topq   wqp    sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 nf=12 ad=34.8   as=34.8   pd=247.5  ps=247.5
-XPQN   QN     QP     topq   wqn    sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 nf=12 ad=34.8   as=34.8   pd=247.5  ps=247.5
-XNQP   QP     QN     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=35    l=0.15 nf=7  ad=10.15  as=10.15  pd=74.64  ps=74.64
-XNQN   QN     QP     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=35    l=0.15 nf=7  ad=10.15  as=10.15  pd=74.64  ps=74.64
-XCFQA  QP     QN     sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2
-XCFQB  QN     QP     sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2
+XPQP   QP     QN     topq   wqp    sky130_fd_pr__pfet_01v8_lvt w=110   l=0.35 nf=11 ad=31.9   as=31.9   pd=227    ps=227
+XPQN   QN     QP     topq   wqn    sky130_fd_pr__pfet_01v8_lvt w=110   l=0.35 nf=11 ad=31.9   as=31.9   pd=227    ps=227
+XNQP   QP     QN     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=8  ad=11.6   as=11.6   pd=85.22  ps=85.22
+XNQN   QN     QP     footq  VSS    sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=8  ad=11.6   as=11.6   pd=85.22  ps=85.22
+XCFQA  QP     QN     sky130_fd_pr__cap_mim_m3_1 w=3.4  l=3.4
+XCFQB  QN     QP     sky130_fd_pr__cap_mim_m3_1 w=3.4  l=3.4
 
 * pair feet
 * Power-down opens the tanks here, not at the tail gate, so that the tails
 * are at full current within a few ns of release.
-XFTI   footi  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf=24 ad=34.8   as=34.8   pd=253.9  ps=253.9  $ about 4 ohm: 11 mV at 2.8 mA
+XFTI   footi  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf=24 ad=34.8   as=34.8   pd=253.9  ps=253.9  $ about 4 ohm: 11 mV at 2.7 mA
 XFTQ   footq  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf=24 ad=34.8   as=34.8   pd=253.9  ps=253.9
 
 * back-gate coupling
