@@ -155,38 +155,33 @@ On the extracted qvco the sign-off run of ed7dbb2 (ten samples a corner, seeds 1
 
 The buffer delay sigma comes from ten seeds at ss_hot with mismatch on the buffers alone, each buffer's delay solved from the four spacings. The 1.5° design target is missed at every corner in this run, and the 0.25 ps buffer target at ss_hot.
 
-**Frequency drift by element.** The tank drifts −225.6 MHz from −40 to 125 °C (−340 ppm/K) at band 16 and VTUNE 0.85 V on an ideal 100 µA (drift bench, benches/qvco_drift.py, `make drift`, tt at −40, 27 and 125 °C, transistors, schematic). Each element's large-signal capacitance in the differential mode is taken from the fundamental of its current into the I tank, through 0 V ammeters in a copy of the qvco. The PMOS pairs make 96% of the drift through their threshold's temperature term: with that term at zero in a copy of the kit's LVT PMOS model the drift is −8.1 MHz, with the junction terms at zero −221.6 MHz. The pair's drain-source headroom falls from 0.650 to 0.583 V as the tank's common mode rises, so it spends more of each cycle in triode. A core that holds that headroom over temperature, or PMOS pairs with about 2.4 times less of the tank's capacitance, would mend it; neither is built yet. The split is given in the table below.
+**Frequency drift by element.** The core of 3c754b4 (PMOS pairs 160 µm, NMOS pairs 20 µm, a plain x5 mirror) drifted −225.6 MHz from −40 to 125 °C (−340 ppm/K) at band 16 and VTUNE 0.85 V on an ideal 100 µA, and with --bias −318, −336 and −275 ppm/K at tt, ss and ff (drift bench, benches/qvco_drift.py, `make drift`, transistors, schematic). Its PMOS pairs made 96% of it through their threshold's temperature term: with that term at zero in a copy of the kit's LVT PMOS model the drift was −8.1 MHz, with the junction terms at zero −221.6 MHz; their capacitance rose by 68 fF from −40 to 125 °C as the pair spent more of each cycle in triode.
+
+The committed core (review Q6) mends it in part with three changes: the mirror gives the tails a current that falls with temperature (XRBD, about 1 kΩ in XBD's source, lifts XBM's gate about 0.1 V, a step that counts for less as the overdrive grows with heat; XBM 26 µm), so the swing shrinks as the threshold falls; the PMOS pairs are 110 µm and the NMOS pairs, whose capacitance falls with heat, 40 µm; and two crossed 25 fF MIMs a tank, flat in temperature, put band 16 back where it was (4.371 GHz on the schematic against 4.372). The PMOS pairs now rise by 25.2 fF from −40 to 125 °C and the NMOS pairs fall by 5.1 fF. The drift bench takes --band, --vtune, another copy of the qvco (--qvco) and, with --bias, IBIAS at each temperature from an operating point of the bias block (105.2, 100.8 and 95.6 µA at −40, 27 and 125 °C at tt: it falls 9% by itself); it prints each element's large-signal capacitance in the differential mode (from the fundamental of its current into the I tank, through 0 V ammeters in a copy of the qvco), the supply current, the pairs' deepest source-to-well forward bias and the drift in ppm/K. The split of the committed core at tt with --bias is given in the table below (run build/q2/t7/drift_tt, schematic).
 
 | element | C at 27 °C (fF) | Δf at −40 °C (MHz) | Δf at 125 °C (MHz) | share |
 |---|---|---|---|---|
-| PMOS pairs | 226.9 | +93.2 | −123.5 | 96.0% |
-| varactors | 59.8 | +9.4 | −12.4 | 9.7% |
-| NMOS pairs | 24.4 | +2.8 | −2.3 | 2.3% |
-| LO buffers and divider | 36.0 | +3.1 | −3.2 | 2.8% |
-| bank (band 16) | 147.5 | −0.2 | +0.7 | −0.4% |
-| coupling network | 104.6 | −5.7 | +12.2 | −7.9% |
-| coil | 2.581 nH | −1.8 | +1.9 | −1.6% |
-| measured | 3.95811 GHz | +105.0 | −120.6 | −225.6 MHz |
+| PMOS pairs | 163.5 | +31.5 | −62.8 | 148.8% |
+| NMOS pairs | 51.4 | −12.1 | +6.9 | −29.9% |
+| varactors | 55.8 | −2.7 | −1.4 | −2.0% |
+| LO buffers and divider | 35.8 | +3.3 | −2.8 | 9.6% |
+| bank (band 16) | 145.0 | −0.5 | +1.2 | −2.6% |
+| fixed MIMs | 50.5 | 0.0 | 0.0 | 0.0% |
+| coupling network | 81.6 | −5.0 | +8.1 | −20.8% |
+| coil | 2.272 nH | −0.3 | +0.9 | −1.8% |
+| measured | 4.37071 GHz | +14.4 | −49.1 | −63.4 MHz |
 
-The shares add to 100.8%, since the split is first order.
+The shares add to 101.2%, since the split is first order. The total drift of the committed core and of the core of 3c754b4 on the same bench (with --bias, schematic; ss is ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's) is given in the table below.
 
-The drift bench also takes --band, --vtune, another copy of the qvco (--qvco) and, with --bias, IBIAS at each temperature from an operating point of the bias block (105.2, 100.8 and 95.6 µA at −40, 27 and 125 °C at tt: it falls 9% by itself), and it prints the qvco's supply current, the pairs' deepest source-to-well forward bias and the end-to-end drift in ppm/K. On the committed core with --bias the drift is −229.3 MHz (−318 ppm/K) at tt, −246.6 MHz (−336 ppm/K) at ss and −194.1 MHz (−275 ppm/K) at ff, and the qvco draws 6.24 mA at tt and 27 °C (runs head_tt, head_ss_hot and head_ff_cold, the process, supply and R/C of ss_hot and ff_cold at each temperature; schematic, on which band 16 sits at 4.37 GHz against 3.95 GHz extracted).
-
-**A core that mends the drift, not landed.** A candidate core (doc/failures.md, the last note: PMOS pairs 72 µm, NMOS pairs 60 µm, a temperature law in the mirror by XRBD, XBM 24 µm, two crossed 22 fF MIMs a tank, coupling resistors 150 Ω) drifts −17.8 MHz (−23.7 ppm/K) at tt, −65.9 MHz (−88.7 ppm/K) at ss and +13.1 MHz (+17.3 ppm/K) at ff (drift bench with --bias, runs cand_tt, cand_ss_hot and cand_ff_cold, schematic). Its split at tt is given in the table below: the PMOS pairs still rise by 17.5 fF, and the NMOS pairs, three times wider, fall by 10.1 fF and take back over half of it. Its ff_cold quadrature samples did not all settle within 3° (one at 4.4° with 200 Ω coupling resistors), so spice/qvco.sp keeps the core above and the rows of this section stand.
-
-| element (candidate) | C at 27 °C (fF) | Δf at −40 °C (MHz) | Δf at 125 °C (MHz) | share |
+| drift, −40 to 125 °C | tt | ss | ff | runs |
 |---|---|---|---|---|
-| PMOS pairs | 109.8 | +27.2 | −46.6 | 415.5% |
-| NMOS pairs | 79.2 | −25.6 | +17.1 | −240.3% |
-| varactors | 56.6 | −3.4 | −0.2 | −18.4% |
-| LO buffers and divider | 35.7 | +3.6 | −2.9 | 36.6% |
-| bank (band 16) | 145.0 | −0.6 | +1.5 | −11.9% |
-| fixed MIMs | 44.9 | 0.0 | 0.0 | 0.0% |
-| coupling network | 67.4 | −5.2 | +8.8 | −78.7% |
-| coil | 2.276 nH | +0.1 | +0.4 | −2.0% |
-| measured | 4.54631 GHz | −3.9 | −21.7 | −17.8 MHz |
+| band 16, committed core | −63.4 MHz, −88.0 ppm/K | −105.7 MHz, −147.0 ppm/K | −37.1 MHz, −51.4 ppm/K | build/q2/t7/drift_* |
+| band 0, committed core | −93.0 MHz, −115.7 ppm/K | −160.9 MHz, −197.4 ppm/K | −51.6 MHz, −65.1 ppm/K | build/q2/t7/drift_*band0 |
+| band 16, core of 3c754b4 | −229.3 MHz, −318 ppm/K | −246.6 MHz, −336 ppm/K | −194.1 MHz, −275 ppm/K | build/drift/head_* |
+| band 0, core of 3c754b4 | −338.4 MHz, −419.2 ppm/K | −395.5 MHz, −469.0 ppm/K | −265.3 MHz, −342.3 ppm/K | build/q2/head/drift_*band0 |
+| qvco current at 27 °C (−40 °C) | 5.72 (6.68) mA, was 6.24 (6.46) | 5.17 (5.74) mA, was 5.33 (5.57) | 6.27 (7.42) mA, was 7.13 (7.35) | the same runs |
 
-The shares are of a drift about 13 times smaller than the one in the table above, so they are large and of both signs; they add to 100.8%.
+The goal of 100 ppm/K is met at tt and ff in band 16, not at ss nor in band 0 at tt and ss: at ss the tails sit near triode at −40 °C, which flattens the law, and narrower PMOS pairs, which would take more of it, lose quadrature at ff_cold (100 µm pairs left samples 2.9 to 3.6° off; doc/failures.md, the second pass). On the committed core's schematic the quadrature bench gave a worst error of ten samples of 1.91° at tt (0.96 to 1.91), 2.00° at ss_hot (0.51 to 2.00) and 2.52° at ff_cold (0.66 to 2.52), every sample within 90 ± 3° after 12.9 to 28.8 ns (`signoff sim ... quadrature --schematic`, seeds 1 to 10, runs build/q2/t7/quad_*); the core of 3c754b4 gave 2.28° worst on its extraction. The coupling is weaker: at ff_cold the modes bench (qvco_modes.py, schematic) reads a detuning sensitivity of 34.5° for 1% against 19.3° on the core of 3c754b4, a lag of 18.8° against 24.3°, and m 0.093 against 0.048, so sin φ/4m is 0.87 against 2.17 by that measure of m; every wrong-mode start of the thirty samples left it. The bands stay where they were: the tuning bench on the committed core's schematic (`signoff sim ... tuning --schematic`, runs build/q2/t7/tuning_*) gives 3.9481 to 5.0347 GHz with a least overlap of 0.874 band at tt, 3.8421 to 5.0015 GHz and 0.855 at ss_hot and 4.0043 to 4.9547 GHz and 0.860 at ff_cold, against 3.9641 to 5.0287 GHz and 0.860 at tt and 3.8407 to 4.9351 GHz and 0.851 at ss_hot on the core of 3c754b4's schematic (runs build/sch_tuning_*); on the schematic, without the drawing's wiring, the lowest frequency misses 3.90 GHz at tt and ff_cold on both cores, as before the layout. Kvco at 0.85 V in band 16 is 292.7 MHz/V at tt on the schematic (325.5 before), the start from power-down 3.85, 5.14 and 2.79 ns at tt, ss_hot and ff_cold (qvco_alone, `signoff sim` of a copy of signoff/qvco.toml on the schematic), and the pairs' sources stay within 0.15 V of forward bias to their wells at 125 °C. The other figures of this section are of the core of 3c754b4 (most on its extraction) until the committed core is drawn and its benches run again.
 
 **Supply pushing.** With the bias block on the same supply, band 16 and VTUNE 0.85 V, the frequency falls as the supply rises (pushing bench, benches/pushing.py, `make pushing CORNER=x`, the corner's VDD and 50 mV either side, counted 80 to 96 ns after start, transistors, schematic; not in the sign-off run). A supply tone A at f_m gives a sideband of 20 log10(|K_push| A / (2 f_m)) with no help from the loop, and white supply noise is taken through the loop as a 4 MHz high pass. The figures are given in the table below.
 

@@ -255,3 +255,5 @@ The benches, the model and the control logic met failures of their own; the note
 **The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
 
 **qvco: a core that mends the drift loses quadrature at ff_cold (review Q6, not landed).** Symptom: every core below that brought the drift within 100 ppm/K at tt, ss and ff process left the ff_cold quadrature samples off 90° after the bench's 85 ns. Runs are drift bench runs (benches/qvco_drift.py, transistors, schematic, -40/27/125 C, band 16, VTUNE 0.85 V, run folder build/drift/NAME) unless named otherwise; ss means ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's. The committed core on the same bench gives 4.4955, 4.3717 and 4.2290 GHz (-266.5 MHz, -369 ppm/K on flat 100 uA, run base; the -340 ppm/K note above is of the schematic before the fixed MIMs went), the PMOS pairs from 198.9 to 267.1 fF. Tried: (1) IBIAS alone falling 125/100/75 uA on that core: -80.0 MHz (i125_75), so a tail current that falls with temperature works. (2) PMOS pairs 80 um, NMOS 30 um: -149.1 MHz on flat 100 uA (a), -68.1 with 120/100/80 uA (a_i120_80), -173.9 on flat 85 uA (a_i85): a lower current alone is worse. (3) The law built in the mirror: XBD's source through XRBD (res_high_po w=1 l=3, about 1 kohm), which lifts XBM's gate 0.1 V above the diode's Vgs, a lift that counts for less as the overdrive grows with temperature: the tail reference (an operating point of the qvco in power-down with its tank nodes at VDD, scratch deck) falls 567, 483, 408 uA at -40, 27, 125 C at tt on the bias block's own ivco (105.2, 100.8, 95.6 uA, which falls 9% by itself), against 496, 482, 465 uA before; l=4.5 gave no more at ss (-94.1 against -95.8 MHz, v2_ss). With PMOS 80 and NMOS 30: -87.8 ppm/K at tt, -134 at ss, -45 at ff (core2_*); at ss the tails are in triode at -40 C (0.20 V across them), which flattens the law. (4) NMOS 60 um, whose capacitance falls with temperature (93 to 81 fF) and offsets part of the PMOS rise, PMOS 72 um: -31.9, -98.2 and +35.6 ppm/K (f1_*), but the PMOS sources came 0.30 V forward of their wells at 125 C (the architecture's limit 0.3) with the larger swing. (5) XBM 24 um (tail reference 406 uA at 27 C, 17% less): -17.6, -76.9 and +27.5 ppm/K, wells at most 0.22 V forward at 125 C (v12_*). (6) Two crossed 22 fF MIMs a tank (XCF*) put back a third of the PMOS capacitance given up, band 16 at 4.527 GHz on the schematic against 4.372 (the extraction has 3.946): tuning (`signoff sim` of the schematic, sch3_tuning_*) 4.0741 to 5.2517 GHz, overlap 0.871 band at tt, 3.9623 to 5.2232 / 0.855 at ss_hot, 4.1351 to 5.1539 / 0.855 at ff_cold (the committed core's schematic at tt: 3.9401 to 5.0809, 0.877); quadrature (sch3_quad_*) worst of ten 2.155 deg at tt and 2.008 deg at ss_hot, but at ff_cold all ten samples 18 to 39 deg off at the window; sample 1 run on to 250 ns held I-to-Q at 119.0 deg. (7) The coupling resistors XKR* 91 to 150 ohm (l=16.9) for more lag: ff_cold samples 1 and 2 settled in 60.5 and 62.4 ns with 2.02 and 1.31 deg (sch4_quad_ff_cold, stopped after sample 3), sample 3 was 6.3 deg off at the window; at 200 and 250 ohm sample 3 settled with I-to-Q at 85.6 and 86.2 deg (single-sample decks of that run); PMOS 100 um without the fixed MIMs left it at 86.8 deg and took ss to -141 ppm/K (p100_ss); XBM 20 um left it at 85.5 deg and ss at -102 ppm/K (x20_ss). The last candidate (PMOS 72, NMOS 60, XRBD, XBM 24, XCF* 3.2 um, XKR* 150 ohm; bias block's ivco at each temperature) drifts -17.8 MHz (-23.7 ppm/K) at tt, -65.9 (-88.7) at ss and +13.1 (+17.3) at ff (cand_*), with its wells at most 0.13 V forward at 125 C and the qvco's supply current 5.33 mA at tt and 27 C against the committed core's 6.24 mA (-1.6 mW; head_tt is the committed core on the same bench: -229.3 MHz, -318 ppm/K at tt, -336 at ss, -275 at ff). On the same bench the candidate's Kvco at 0.85 V in band 16 is 328, 350 and 307 MHz/V at tt, ss and ff (0.80 and 0.90 V at 27 C; the committed core 326 at tt on the schematic), and at the bands that the calibration would pick for 3.90, 4.00 and 4.10 GHz (chosen from the schematic tuning runs scaled by the committed core's extracted-to-schematic ratio, 0.903) it drifts -21.3 and -22.0 ppm/K at tt (bands 24, 20; band 16 above), -83.1, -87.0 and -91.0 at ss (21, 17, 13) and +16.9, +17.9 at ff (26, 21); band 0 drifts -36.7, -122.5 and +16.3 ppm/K and band 31 -19.4, -77.5 and +17.0 (runs k_*, c_*), so at ss the least-loaded band is still past 100 ppm/K. Cause of the quadrature loss: with the PMOS pair less than half as wide and the NMOS pair three times wider, the PMOS carries a smaller part of the regeneration and its back gate couples the tanks less, so a sample's mismatch sits further from 90 deg; at ff_cold, the coldest and fastest, it is furthest. Fix: open; spice/qvco.sp is unchanged. The next attempt keeps the temperature law and the wide NMOS pair and measures the coupling m of the candidate (make modes) against the back-gate network's size (XKC*, XKR*) before it narrows the PMOS, or takes more of the law from the bias block (an ivco that falls about 0.2%/K would let the mirror stay a plain ratio).
+
+**qvco: the drift mended in part, quadrature held (review Q6, second pass).** Symptom: the note above left the committed core at -318, -336 and -275 ppm/K (tt, ss, ff, band 16) and the one candidate that met 100 ppm/K at tt and ff off 90 deg at ff_cold. Runs of this pass are under build/q2/NAME (gen.py writes NAME/qvco.sp from the core of 3c754b4 with the sizes given): drift bench runs drift_CORNER (benches/qvco_drift.py --bias, transistors, schematic, band 16, VTUNE 0.85 V unless named), quadrature runs quad_CORNER (`signoff sim` of a copy of signoff/posqua.toml without the extraction, `quadrature --corner C --schematic`, ten samples, seeds 1 to 10, the bench's 85 ns limit and 8 ns window unchanged), single-sample screens one_ff_cold_K (the bench alone on the ff_cold header of seed K, as `signoff sim` writes it; build/q2/one.sh). All candidates keep the mirror's temperature law (XRBD, res_high_po w=1 l=3 in XBD's source) and the 91 ohm coupling resistors unless said. Candidates, PMOS/NMOS pair widths (um), XBM (um), crossed fixed MIMs a tank: t0 160/20, XBM 29: -176.3 ppm/K at tt, 6.25 mA; ff_cold sample 3 1.19 deg. t1 120/35, XBM 27: -112.3 at tt, band 16 at 4.530 GHz; sample 3 1.51 deg. t2 110/40, XBM 26: -95.9 at tt, -164.3 at ss; sample 3 1.81 deg. t3 120/35, XBM 27, 2 x 22 fF (w=3.2): -103.6 at tt, -167.0 at ss, -66.6 at ff, band 16 at 4.351 GHz, 5.92 mA at tt and 27 C; band 0 -136.1, -224.4 and -84.0; quadrature worst of ten 1.887 deg at tt (0.883 to 1.887, settled 16.2 to 18.9 ns), 1.952 at ss_hot (0.680 to 1.952, 12.4 to 14.8 ns), 2.143 at ff_cold (0.603 to 2.143, 23.0 to 27.8 ns); Kvco 292 MHz/V at tt; start (qvco_alone, `signoff sim` of a copy of signoff/qvco.toml on the schematic) 3.86, 5.38 and 2.79 ns; committed as adcffdf. t4 110/40, XBM 23: -167.2 at ss, 4.71 mA: less current does not help at ss. t5 110/40, XBM 26, XRBD l=4.5: -182.0 at ss with 5.89 mA: a longer XRBD raises XBM's current at 27 C. v1 120/35, XBM 22, XRBD l=5, and v2 XBM 19, l=7 (both with t3's MIMs): -98.0 and -107.9 at tt, v1 -175.3 at ss, at 6.50 and 6.92 mA: a stronger law costs current and does not reach ss. t6 100/45, XBM 25: -143.3 at ss, but ff_cold sample 6 2.9 deg off at the window; u2, the same with 130 ohm coupling resistors (l=14.5): samples 3 and 6 2.28 and 2.78 deg, sample 8 3.6 deg off; u3 100/38 with 130 ohm: 2.02, 2.23 and sample 8 3.0 deg off; so 100 um pairs fail ff_cold. t7 110/40, XBM 26, 2 x 25 fF (w=3.4): chosen, figures below. t9, t7 with 132 ohm coupling resistors (l=14.75, the 91 ohm scaled by the PMOS width for the same RC with the well): -94.4 at tt, -154.7 at ss, -57.4 at ff; ff_cold worst of ten 2.628 deg (sample 3): more lag made both worse. t10, t7 with 5.0 pF coupling MIMs (XKC* w=l=50, was 42.5): -89.3 at tt, -148.5 at ss, band 16 at 4.370 GHz; ff_cold worst of ten 2.450 deg (0.620 to 2.450, settled 22.8 to 27.9 ns): 0.07 deg back for 1.3 ppm/K more and 40% more coupling MIM area, not run at tt and ss_hot. Coupling (qvco_modes.py at ff_cold, schematic, wrong-mode start only): the core of 3c754b4 m 0.0475, lag 24.3 deg, well swing ratio 0.783, detuning sensitivity 19.3 deg per % (lag margin 2.17); t3 m 0.0887, lag 19.9 deg, ratio 0.835, 27.9 deg per % (lag margin 0.96 by this m, which the datasheet says takes in the quiet tank's load change); t7 m 0.0929, lag 18.8 deg, ratio 0.849, 34.5 deg per % (lag margin 0.87); all three left the wrong mode in 16.6, 22.3 and 23.7 ns. Cause: the PMOS pairs' capacitance rises with heat as their threshold falls; the tail law shrinks the swing as it does, and every um of PMOS given up takes back drift, but the back gates then carry less of the regeneration: the detuning sensitivity rises by about half from 160 to 120 um, and at 100 um the ff_cold samples leave 90 deg by more than 3 deg. At ss the tails sit near triode at -40 C and the law is weaker (t3: 5.88 to 4.61 mA against 6.90 to 5.02 at tt), and the NMOS pairs' fall with heat is smaller, so ss keeps about 60 ppm/K more than tt. Fix: t7 in spice/qvco.sp (PMOS pairs 110 um nf 11, NMOS pairs 40 um nf 8, XBM 26 um nf 9, XRBD added, XCFIA/XCFIB/XCFQA/XCFQB 3.4 x 3.4 um added): drift at band 16 -63.4 MHz (-88.0 ppm/K) at tt, -105.7 (-147.0) at ss, -37.1 (-51.4) at ff; at band 0 -93.0 (-115.7), -160.9 (-197.4) and -51.6 (-65.1), where the core of 3c754b4 gives -338.4 (-419.2), -395.5 (-469.0) and -265.3 (-342.3) (runs build/q2/head/drift_*band0); quadrature worst of ten 1.905 deg at tt (0.956 to 1.905, settled 17.0 to 19.8 ns), 2.002 at ss_hot (0.513 to 2.002, 12.9 to 15.2 ns), 2.520 at ff_cold (0.657 to 2.520, 23.5 to 28.8 ns); Kvco at 0.85 V 292.7 MHz/V at tt (0.80 and 0.90 V at 27 C; the core of 3c754b4 325.5, runs bk_tt_080/090); the qvco's current 5.72 mA at tt and 27 C (6.24 before, -0.9 mW), but 6.68 mA at -40 C (6.46 before) and 7.42 at ff and -40 C (7.35); the pairs' sources at most 0.13 V (tt), 0.15 (ss) and 0.13 V (ff) forward of their wells at 125 C; tuning bench on the schematic (build/q2/t7/tuning_*) 3.9481 to 5.0347 GHz with 0.874 band of least overlap at tt, 3.8421 to 5.0015 / 0.855 at ss_hot, 4.0043 to 4.9547 / 0.860 at ff_cold (the core of 3c754b4's schematic 3.9641 to 5.0287 / 0.860 at tt, 3.8407 to 4.9351 / 0.851 at ss_hot, build/sch_tuning_*; tune_low is missed on the schematic at tt and ff_cold by both, as before the drawing's wiring); start 3.85, 5.14 and 2.79 ns at tt, ss_hot and ff_cold (qvco_alone on the schematic; the core of 3c754b4 4.71, 7.84 and 3.23 ns on the same runs, build/q2/head/start_*). Open: the lag margin sin(phi)/(4m) of the modes bench reads 0.87 at ff_cold (architecture R10 asks 1; 2.17 before), with an m that, as datasheet section 5.1 says, also takes in the quiet tank's load change, while every wrong-mode start of the thirty quadrature samples left it within 28.8 ns; ss at -147 ppm/K and band 0 at ss at -197 are still past 100; the ff_cold quadrature margin to 3 deg is 0.48 deg against 0.66 on the last release's schematic; the drawing, the extraction and every bench that uses the qvco's curves (tuning, model, loop, cross-temperature) wait for a run on this core; a law that holds at ss (tails out of triode at -40 C, or the law taken from the bias block) is the next attempt.
