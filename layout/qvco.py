@@ -129,7 +129,10 @@ def via1_at(c, x, y1, y2, m1=True):
 # transistor: vertical fingers, drain bar and gate bar above, source bar and
 # body tap below. Pins: D and G at the top edge, S and B at the bottom edge.
 # -----------------------------------------------------------------------------
-def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
+def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=(), taps=1):
+    """wide: the pins ("D", "S") whose stubs leave the whole bar; taps: 2
+    draws a second body tap above the gate bar, joined to the first by a
+    met1 strap beside the device, so that a well is tapped on both sides."""
     c = Cell(layout, name)
     pch = kind.startswith("p")
     pitch = l + SD_IN
@@ -208,14 +211,40 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
             c.box("mcon", x, y_t1 + 0.12, x + 0.17, y_t1 + 0.29)
         c.box("m1", ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
         c.tap_bar = (ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
+    well_top = wf + WELL
+    c.y_top = y_g + 0.33
+    if tap and taps == 2:
+        # the second tap above the gate bar, and the strap on the right
+        u1 = y_g + 0.33 + 0.3
+        u2 = u1 + 0.41
+        c.box("tap", 0, u1, X, u2)
+        c.box("nsdm" if pch else "psdm", -IMPLANT, u1 - IMPLANT, X + IMPLANT, u2 + IMPLANT)
+        xs, _ = cuts_line(c, "licon", 0.17, 0.17, 0.12, X - 0.12, 0)
+        for x in xs:
+            c.box("licon", x, u1 + 0.12, x + 0.17, u1 + 0.29)
+        c.box("li", xs[0] - 0.08, u1 + 0.12, xs[-1] + 0.25, u1 + 0.29)
+        ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+        for x in ms:
+            c.box("mcon", x, u1 + 0.12, x + 0.17, u1 + 0.29)
+        c.box("m1", ms[0] - 0.06, u1 + 0.075, X + 0.65, u1 + 0.335)
+        c.box("m1", X + 0.15, y_t1 + 0.075, X + 0.65, u1 + 0.335)
+        c.box("m1", ms[0] - 0.06, y_t1 + 0.075, X + 0.65, y_t1 + 0.335)
+        c.tap_rows = (y_t1, u1)
+        well_top = u2 + WELL
+        c.y_top = u2
     if pch:
-        c.box("nwell", -WELL, (y_t1 if tap else 0) - WELL, X + WELL, wf + WELL)
-    # pins: stubs leave the bars at these points
-    c.pins = {"D": [((dx[0] + dx[-1]) / 2, y_d2, "up", 0.32)],
-              "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", 0.32)]}
+        c.box("nwell", -WELL, (y_t1 if tap else 0) - WELL, X + WELL, well_top)
+    # pins: stubs leave the bars at these points; a wide pin's stub is as
+    # wide as its bar, so that its via2 array at the track spans the bar
+    span = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
+    width = {k: (b - a if k in wide else 0.32) for k, (a, b) in span.items()}
+    c.pins = {"D": [((dx[0] + dx[-1]) / 2, y_d2, "up", width["D"])],
+              "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", width["S"])]}
+    c.geometry = {"X": X, "wf": wf, "nf": nf, "n_d": len(dx), "n_s": len(sx), "bar_d": bar_d,
+                  "bar_s": bar_s, "y_d2": y_d2, "y_s1": y_s1, "y_t1": y_t1, "y_g": y_g,
+                  "taps": taps if tap else 0}
     c.s_bar = (y_s1, y_s2)
     c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
-    c.y_top = y_g + 0.33
     return c
 
 
@@ -230,7 +259,7 @@ def mos_pins(c, s_up=False):
     """Gate pin left of the device on the gate bar; body pin left on the tap
     bar; the source pin up at the left end strip when s_up."""
     x1, y1, x2, y2 = c.gate_bar
-    g = -0.45
+    g = -0.6            # met2.3b: 0.28 um from a wide source bar
     c.box("m1", g - 0.16, y1, x2, y2)
     pin_via1(c, g, y1, y2)
     c.pins["G"] = [(g, y2, "up", 0.32)]
@@ -547,7 +576,7 @@ def q_dev(name, sch):
 # heads' pins stay in order).
 # -----------------------------------------------------------------------------
 ROWS = [
-    ("T", "up", ["XCK", "TAILS", "XCDL", "XCB"],
+    ("T", "up", ["XCK", "TAILS", "XCB", "XCDL/mx"],
      ["XCTI"]),
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
@@ -580,7 +609,7 @@ WELL_GAP = 2.0      # around a device in its own n-well
 # shield: the four coupling nets that cross the axis each run between two.
 CHANNELS = {
     1: ["pbias", "pdd",
-        "VDD", "topi", "pdb", "VSS",
+        "VDD", "pdb", "topi", "VSS",
         "footi", "wip", "win"],
     2: ["IP", "-", "IN", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
         "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi",
@@ -592,12 +621,19 @@ CHANNELS = {
         "wip", "-", "IP", "-", "IN", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
         "=", "kin", "="],
 }
-WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 0.6, "IN": 0.6, "QP": 0.6, "QN": 0.6, "topi": 1.0,
-        "topq": 1.0, "pbias": 0.8}
+# track widths (um) of the nets that carry DC, for their current at 125 C
+# (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
+# a foot, 1.5 mA of a pair drain
+WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "topi": 3.0,
+        "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
          "PD"]
+
+
+# nets that carry the cores' DC current
+DC_NETS = {"IP", "IN", "QP", "QN", "topi", "topq", "footi", "footq", "VSS", "VDD"}
 
 
 class Placed:
@@ -642,7 +678,12 @@ def draw_device(ly, sch, name, opts, cache):
         res_pin(c, "B", "up" if sides[3] == "u" else "down")
     else:
         nf = int(p.get("nf", 1))
-        c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf)
+        # DC paths drawn for their current: wide bars with via arrays, and
+        # stubs as wide as the bars
+        wide = tuple(pin for pin in ("D", "S") if nets[pin] in DC_NETS and p["w"] >= 20)
+        bars = {f"bar_{pin.lower()}": 1.0 for pin in wide}
+        c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
+                taps=2 if kind == "plvt" else 1, **bars)
         mos_pins(c, s_up=opts.get("s_up", False))
     cache[name] = c
     return c
@@ -725,7 +766,7 @@ def build(out_gds):
         x = -width / 2
         for name, c, opts in mids:
             flip = (flip_row and name != "TAILS" and sch[name][0] == "mim") or opts.get("flip", False)
-            pl = Placed(name, c, x, y0, False, flip)
+            pl = Placed(name, c, x, y0, opts.get("mx", False), flip)
             placed.append((r, pl, name))
             x = pl.box().right + GAP
         edge = width / 2 + MIDDLE_GAP if mids else MIDDLE_GAP
@@ -846,7 +887,7 @@ def build(out_gds):
     # the four have equal lengths
     equal = max(max(abs(a), abs(b)) for (ch, net), xs in spans.items() if net in EQUAL
                 for a, b in xs) + 0.3
-    labelled = set()
+    extent = {}
     for (ch, net), xs in sorted(spans.items()):
         key, (t1, t2) = track_of(ch, net)
         x1 = min(a for a, b in xs) - 0.3
@@ -854,10 +895,8 @@ def build(out_gds):
         if net in EQUAL:
             x1, x2 = -equal, equal
         top.box("m3", x1, t1, x2, t2)
-        if net in PORTS and net not in labelled:
-            top.box("m3pin", x1, t1, x1 + 0.6, t2)
-            top.label("m3lbl", x1 + 0.3, (t1 + t2) / 2, net)
-            labelled.add(net)
+        extent[(ch, net)] = (x1, x2, t1, t2)
+    labelled = ports(top, extent)
     for (ch, net), xs in sorted(spans.items()):
         chans = [c for (c, n) in spans if n == net]
         if len(chans) > 1 and net not in RISERS and q_net(net) not in RISERS and \
@@ -866,21 +905,101 @@ def build(out_gds):
     missing = [p for p in PORTS if p not in labelled]
     if missing:
         raise SystemExit(f"qvco.py: ports with no track: {missing}")
+    guard_ring(top, extent)
     b = top.cell.dbbox()
     top.box("bound", b.left, b.bottom, b.right, b.top)
     ly.write(str(out_gds))
+    build.extent, build.stubs, build.channel_y = extent, stubs, channel_y
     return ly, top, placed
 
 
-def stub_clashes(stubs, space=0.14):
-    """Pairs of stubs of different nets closer than met2's spacing."""
+# the tank ports of the I half, labelled at their tracks' outer (left) ends
+# in channel 2, where the pair drains land; the Q half's at the mirror image.
+# The shared ports, VDD and VSS among them, are labelled on the axis.
+TANK_PORTS = ("IP", "IN")
+PORT_CHANNEL = 2
+
+
+def ports(top, extent):
+    labelled = set()
+    for net in TANK_PORTS:
+        x1, x2, t1, t2 = extent[(PORT_CHANNEL, net)]
+        twin = extent[(PORT_CHANNEL, q_net(net))]
+        if abs(twin[1] + x1) > 0.01 or (twin[2], twin[3]) != (t1, t2):
+            raise SystemExit(f"qvco.py: the track of {q_net(net)} is not the mirror of {net}'s")
+        for name, a in ((net, x1), (q_net(net), -x1 - 0.6)):
+            top.box("m3pin", a, t1, a + 0.6, t2)
+            top.label("m3lbl", a + 0.3, (t1 + t2) / 2, name)
+            labelled.add(name)
+    for net in PORTS:
+        if net in labelled:
+            continue
+        found = sorted((ch, x1, x2, t1, t2) for (ch, n), (x1, x2, t1, t2) in extent.items()
+                       if n == net and x1 < -0.3 and x2 > 0.3)
+        if found:
+            ch, x1, x2, t1, t2 = found[0]
+            x = 0.0
+        elif net in ("VDD", "VSS"):
+            raise SystemExit(f"qvco.py: {net} has no track across the axis")
+        else:   # a control port: the left end of its lowest track
+            ch, x1, x2, t1, t2 = min((ch, x1, x2, t1, t2) for (ch, n), (x1, x2, t1, t2)
+                                     in extent.items() if n == net)
+            x = x1 + 0.3
+        top.box("m3pin", x - 0.3, t1, x + 0.3, t2)
+        top.label("m3lbl", x, (t1 + t2) / 2, net)
+        labelled.add(net)
+    return labelled
+
+
+# -----------------------------------------------------------------------------
+# substrate guard ring round the core: p-tap, li and met1, RING wide, its
+# inner edge RING_GAP outside everything else; each VSS track runs out to it
+# on met3 and lands on it through via2 and via1 arrays
+# -----------------------------------------------------------------------------
+RING = 1.0
+RING_GAP = 2.0
+
+
+def guard_ring(top, extent):
+    b = top.cell.dbbox()
+    x1, y1 = b.left - RING_GAP - RING, b.bottom - RING_GAP - RING
+    x2, y2 = b.right + RING_GAP + RING, b.top + RING_GAP + RING
+    sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+             (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)]
+    for k, (a, c, d, e) in enumerate(sides):
+        top.box("tap", a, c, d, e)
+        top.box("psdm", a - IMPLANT, c - IMPLANT, d + IMPLANT, e + IMPLANT)
+        top.box("li", a, c, d, e)
+        top.box("m1", a, c, d, e)
+        # cuts kept 0.3 um clear of the corners' squares
+        if k < 2:
+            ca, cd, cc, ce = a + 0.3, d - 0.3, c, e
+        else:
+            ca, cd, cc, ce = a, d, c + 0.3, e - 0.3
+        cut_array(top, "licon", LICON, 0.17, ca + 0.12, cc + 0.12, cd - 0.12, ce - 0.12)
+        cut_array(top, "mcon", MCON, 0.19, ca + 0.06, cc + 0.06, cd - 0.06, ce - 0.06)
+    for (ch, net), (a, c, t1, t2) in extent.items():
+        if net != "VSS":
+            continue
+        for xr, xe in ((x1, a), (x2 - RING, c)):
+            top.box("m3", min(xr, xe), t1, max(xr + RING, xe), t2)
+            top.box("m2", xr, t1, xr + RING, t2)
+            cut_array(top, "via2", VIA2, 0.2, xr + 0.1, t1 + 0.1, xr + RING - 0.1, t2 - 0.1)
+            cut_array(top, "via1", VIA1, 0.17, xr + 0.1, t1 + 0.1, xr + RING - 0.1, t2 - 0.1)
+    return (x1, y1, x2, y2)
+
+
+def stub_clashes(stubs, space=0.14, wide_space=0.28):
+    """Pairs of stubs of different nets closer than met2's spacing (met2.3b:
+    wide_space beside metal over 3 um wide)."""
     out = []
     order = sorted(stubs)
     for i, a in enumerate(order):
         for b in order[i + 1:]:
-            if b[0] >= a[2] + space:
+            if b[0] >= a[2] + wide_space:
                 break
-            if a[4] != b[4] and b[1] < a[3] + space and a[1] < b[3] + space:
+            gap = wide_space if max(a[2] - a[0], b[2] - b[0]) > 3.0 else space
+            if a[4] != b[4] and b[0] < a[2] + gap and b[1] < a[3] + gap and a[1] < b[3] + gap:
                 out.append((a, b))
     return out
 
