@@ -395,7 +395,7 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
                                     for k in range(1, nfr + 1)]
     X = centres[-1] + LICON / 2 + 0.06
     gates = [SD_END + i * pitch for i in range(nfr)]
-    bar = 0.6
+    bar = 1.2           # a row's 0.6 mA of topi, topq or VDD reaches a spine on each bar
     n = max(1, int((wf - 0.12 + 0.17 + 1e-9) // 0.34))
     yl = snap((wf - (n * 0.17 + (n - 1) * 0.17)) / 2)
     # row frame (relative to the row's diff bottom)
@@ -405,8 +405,9 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
     b1, b2 = a2 + 0.3, a2 + 0.3 + bar                  # topq bar
     g1 = b2 + 0.3                                      # gate bar poly bottom
     row_h = g1 + 0.33 + 0.3 - t1
-    sp = {"topi": (-3.4, -1.4), "VDD": (-6.0, -4.0), "pbias": (-8.6, -6.6),
-          "topq": (X + 1.4, X + 3.4), "VDD_r": (X + 4.0, X + 6.0), "pbias_r": (X + 6.6, X + 8.6)}
+    # met3 spines, 3 um wide where they carry a tail's 3 mA
+    sp = {"topi": (-4.4, -1.4), "VDD": (-8.0, -5.0), "pbias": (-10.6, -8.6),
+          "topq": (X + 1.4, X + 4.4), "VDD_r": (X + 5.0, X + 8.0), "pbias_r": (X + 8.6, X + 10.6)}
     top = (rows - 1) * row_h + g1 + 0.33
     for r in range(rows):
         y0 = r * row_h
@@ -711,6 +712,7 @@ RISERS = {"IP": [-104.0], "IN": [-107.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
 TRACK_SPACE = 0.5
+RISER_WIDE = {"VSS": 3.0, "VDD": 3.0}     # a half's 3 mA on met4
 EQUAL = ("kip", "kin", "kqp", "kqn")
 CHANNEL_MARGIN = 1.2
 
@@ -862,7 +864,7 @@ def build(out_gds):
             chans = sorted(ch for (ch, n) in spans if n == nn)
             if len(chans) < 2:
                 raise SystemExit(f"qvco.py: riser for {nn} but it is in channels {chans}")
-            w = 1.2 if nn in WIDE else 0.6
+            w = RISER_WIDE.get(nn, 1.2 if nn in WIDE else 0.6)
             for xr in xs:
                 xr = sign * xr
                 lo = track_of(chans[0], nn)[1]
