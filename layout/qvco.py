@@ -163,9 +163,18 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         if k % 2:       # drain: up to the drain bar
             c.box("m1", x - STRIP / 2, min(ly1, ym - 0.06), x + STRIP / 2, y_d2)
             via1_at(c, x, y_d1, y_d2)
+            if "D" in wide:     # met2 over the strip, via1 along it
+                lo = max(min(ly1, ym - 0.06), 0.05)
+                c.box("m2", x - 0.13, lo, x + 0.13, y_d1)
+                cut_array(c, "via1", VIA1, 0.17, x - 0.075, lo + 0.085, x + 0.075, y_d1 - 0.12)
         else:           # source: down to the source bar
-            c.box("m1", x - STRIP / 2, y_s1, x + STRIP / 2, max(ly2, ym + (nm - 1) * 0.36 + 0.23))
+            top_s = max(ly2, ym + (nm - 1) * 0.36 + 0.23)
+            c.box("m1", x - STRIP / 2, y_s1, x + STRIP / 2, top_s)
             via1_at(c, x, y_s1, y_s2)
+            if "S" in wide:
+                hi = min(top_s, wf - 0.05)
+                c.box("m2", x - 0.13, y_s2, x + 0.13, hi)
+                cut_array(c, "via1", VIA1, 0.17, x - 0.075, y_s2 + 0.12, x + 0.075, hi - 0.085)
     dx = [x for k, x in enumerate(centres) if k % 2]
     sx = [x for k, x in enumerate(centres) if not k % 2]
     c.box("m2", dx[0] - 0.16, y_d1, dx[-1] + 0.16, y_d2)
@@ -626,7 +635,9 @@ CHANNELS = {
 # (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
 # a foot, 1.5 mA of a pair drain
 WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "topi": 3.0,
-        "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8}
+        "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8,
+        # the back-gate drive: two via2 cuts a landing, 1.2 um risers
+        "wip": 0.8, "win": 0.8, "wqp": 0.8, "wqn": 0.8}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
