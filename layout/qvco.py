@@ -238,11 +238,26 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         c.box("m1", ms[0] - 0.06, u1 + 0.075, X + 0.65, u1 + 0.335)
         c.box("m1", X + 0.15, y_t1 + 0.075, X + 0.65, u1 + 0.335)
         c.box("m1", ms[0] - 0.06, y_t1 + 0.075, X + 0.65, y_t1 + 0.335)
+        # tap columns beside the diffusion, on the left under the tap bar's
+        # met1, on the right under the strap
+        s1, s2 = y_t1 + 0.41 + 0.3, wf
+        for a in (-0.68, X + 0.27):
+            c.box("tap", a, s1, a + 0.41, s2)
+            # the implant runs down to the lower tap row's, up to the diffusion's
+            left = a < 0
+            c.box("nsdm" if pch else "psdm", a - IMPLANT if left else X + IMPLANT,
+                  y_t1 - IMPLANT, -IMPLANT if left else a + 0.41 + IMPLANT, s2 + IMPLANT)
+            cut_array(c, "licon", LICON, 0.17, a + 0.12, s1 + 0.12, a + 0.29, s2 - 0.12)
+            c.box("li", a + 0.04, s1 + 0.04, a + 0.37, s2 - 0.04)
+            cut_array(c, "mcon", MCON, 0.19, a + 0.12, s1 + 0.1, a + 0.29, s2 - 0.1)
+        c.box("m1", -0.68, y_t1 + 0.075, -0.27, s2)
         c.tap_rows = (y_t1, u1)
+        c.tap_cols = (s1, s2)
         well_top = u2 + WELL
         c.y_top = u2
     if pch:
-        c.box("nwell", -WELL, (y_t1 if tap else 0) - WELL, X + WELL, well_top)
+        side = 0.68 if (tap and taps == 2) else 0.0
+        c.box("nwell", -WELL - side, (y_t1 if tap else 0) - WELL, X + WELL + side, well_top)
     # pins: stubs leave the bars at these points; a wide pin's stub is as
     # wide as its bar, so that its via2 array at the track spans the bar
     span = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
@@ -303,12 +318,16 @@ def mim(layout, name, w, l):
     # top plate strip down to a met3 island, right
     x2 = w - 0.2
     x1 = x2 - max(0.6, min(1.0, w / 3))
-    c.box("m4", x1, -2.9, x2, 0.6)
-    c.box("m3", x1, -2.9, x2, -2.2)
-    cut_array(c, "via3", VIA3, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
-    cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
-    c.box("m2", x1, -2.9, x2, -2.2)
-    c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, -2.9, "down", x2 - x1)]}
+    # the island 1.5 um tall: three rows of via2 and via3, for the tank's
+    # series resistance (layout/wiring.py)
+    y0 = -3.7
+    c.box("m4", x1, y0, x2, 0.6)
+    c.box("m3", x1, y0, x2, -2.2)
+    cut_array(c, "via3", VIA3, 0.2, x1 + 0.065, y0 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, y0 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    c.box("m2", x1, y0, x2, -2.2)
+    c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, y0, "down", x2 - x1)]}
+    c.tab = (x2 - x1, -2.2 - y0)
     return c
 
 
@@ -379,10 +398,11 @@ def res_pin(c, end, side):
     my1, my2 = c.head_m1
     hx = -1.0 if end == "A" else c.l + 1.0
     px = hx
+    h = min(my2 - my1, 1.5)     # up to four via1 cuts on a wide head
     if my2 - my1 < 0.5:
         y1, y2 = my1, my2
     else:
-        y1, y2 = (my2 - 0.4, my2) if side == "up" else (my1, my1 + 0.4)
+        y1, y2 = (my2 - h, my2) if side == "up" else (my1, my1 + h)
     cut_array(c, "via1", VIA1, 0.17, px - 0.075, y1 + 0.055, px + 0.075, y2 - 0.055)
     c.box("m2", px - 0.16, y1, px + 0.16, y2)
     c.pins[end] = [(px, y2 if side == "up" else y1, side, 0.32)]
@@ -693,7 +713,8 @@ def draw_device(ly, sch, name, opts, cache):
         # DC paths drawn for their current: wide bars with via arrays, and
         # stubs as wide as the bars
         wide = tuple(pin for pin in ("D", "S") if nets[pin] in DC_NETS and p["w"] >= 20)
-        bars = {f"bar_{pin.lower()}": 1.0 for pin in wide}
+        # (0.5 um on a back-gated device, whose tap rows sit beyond its bars)
+        bars = {f"bar_{pin.lower()}": 0.5 if kind == "plvt" else 1.0 for pin in wide}
         c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
                 taps=2 if kind == "plvt" else 1, **bars)
         mos_pins(c, s_up=opts.get("s_up", False))
@@ -718,12 +739,13 @@ def parse_item(item):
 
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
-RISERS = {"IP": [-104.0], "IN": [-107.0],
+RISERS = {"IP": [-104.0], "IN": [-108.0],
           "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
 TRACK_SPACE = 0.5
-RISER_WIDE = {"VSS": 3.0, "VDD": 3.0}     # a half's 3 mA on met4
+RISER_WIDE = {"VSS": 3.0, "VDD": 3.0,     # a half's 3 mA on met4
+              "IP": 2.4, "IN": 2.4}       # the tank's way to its MIMs
 EQUAL = ("kip", "kin", "kqp", "kqn")
 CHANNEL_MARGIN = 1.2
 
@@ -845,7 +867,7 @@ def build(out_gds):
                 key, (t1, t2) = track_of(ch, net)
                 y1, y2 = (yp, t2) if side == "up" else (t1, yp)
                 top.box("m2", x - w / 2, y1, x + w / 2, y2)
-                stubs.append((x - w / 2, y1, x + w / 2, y2, net, name + "." + pin))
+                stubs.append((x - w / 2, y1, x + w / 2, y2, net, name + "." + pin, ch))
                 landings.setdefault((t1, t2), []).append((x - w / 2, x + w / 2))
                 spans.setdefault((ch, net), []).append((x - w / 2, x + w / 2))
     # via2 where stubs meet their tracks, one array for stubs that overlap
@@ -922,7 +944,8 @@ def build(out_gds):
     b = top.cell.dbbox()
     top.box("bound", b.left, b.bottom, b.right, b.top)
     ly.write(str(out_gds))
-    build.extent, build.stubs, build.channel_y = extent, stubs, channel_y
+    # read by layout/wiring.py
+    build.extent, build.stubs, build.channel_y, build.placed = extent, stubs, channel_y, placed
     return ly, top, placed
 
 
