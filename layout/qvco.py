@@ -897,7 +897,7 @@ def build(out_gds):
             chans = sorted(ch for (ch, n) in spans if n == nn)
             if len(chans) < 2:
                 raise SystemExit(f"qvco.py: riser for {nn} but it is in channels {chans}")
-            w = RISER_WIDE.get(nn, 1.2 if nn in WIDE else 0.6)
+            w = RISER_WIDE.get(net, 1.2 if net in WIDE else 0.6)   # the I net's, mirrored
             for xr in xs:
                 xr = sign * xr
                 lo = track_of(chans[0], nn)[1]
