@@ -222,10 +222,14 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         c.tap_bar = (ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
     well_top = wf + WELL
     c.y_top = y_g + 0.33
+    # the well's extent does not depend on its taps being drawn, so that a
+    # device without them (the layout fault) keeps its place
+    u1 = y_g + 0.33 + 0.3
+    u2 = u1 + 0.41
+    if taps == 2:
+        well_top = u2 + WELL
     if tap and taps == 2:
         # the second tap above the gate bar, and the strap on the right
-        u1 = y_g + 0.33 + 0.3
-        u2 = u1 + 0.41
         c.box("tap", 0, u1, X, u2)
         c.box("nsdm" if pch else "psdm", -IMPLANT, u1 - IMPLANT, X + IMPLANT, u2 + IMPLANT)
         xs, _ = cuts_line(c, "licon", 0.17, 0.17, 0.12, X - 0.12, 0)
@@ -253,11 +257,11 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         c.box("m1", -0.68, y_t1 + 0.075, -0.27, s2)
         c.tap_rows = (y_t1, u1)
         c.tap_cols = (s1, s2)
-        well_top = u2 + WELL
         c.y_top = u2
     if pch:
-        side = 0.68 if (tap and taps == 2) else 0.0
-        c.box("nwell", -WELL - side, (y_t1 if tap else 0) - WELL, X + WELL + side, well_top)
+        side = 0.68 if taps == 2 else 0.0
+        c.box("nwell", -WELL - side, (y_t1 if tap or taps == 2 else 0) - WELL, X + WELL + side,
+              well_top)
     # pins: stubs leave the bars at these points; a wide pin's stub is as
     # wide as its bar, so that its via2 array at the track spans the bar
     span = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}

@@ -144,3 +144,28 @@ def test_a_merged_device_with_no_schematic_twin_keeps_a_generated_name():
     reference = fingers.schematic_fets("X9 A G B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15\n")
     lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
     assert any(w and w[0] == "XF0" for w in lines)
+
+
+def labels(gds):
+    """The GDS's text labels: name -> (x, y) in um."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    out = {}
+    for index in ly.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                out[shape.text_string] = (shape.text_pos.x * ly.dbu, shape.text_pos.y * ly.dbu)
+    return out
+
+
+def test_q_ports_are_the_mirror_of_the_i_ports_and_supplies_on_the_axis(tmp_path):
+    qvco.build(tmp_path / "qvco.gds")
+    at = labels(tmp_path / "qvco.gds")
+    for i, q in (("IP", "QP"), ("IN", "QN")):
+        assert at[i][0] < 0
+        assert at[q][0] == pytest.approx(-at[i][0], abs=0.005)
+        assert at[q][1] == pytest.approx(at[i][1], abs=0.005)
+    for supply in ("VDD", "VSS"):
+        assert at[supply][0] == pytest.approx(0.0, abs=0.005)
