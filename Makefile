@@ -12,7 +12,7 @@ LAYOUT_SOURCES := spice/qvco.sp layout/qvco.py layout/fingers.py
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
         cap16 wake ckd-mismatch model tuning xtemp quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
-        qvco-alone gds layout plot-layout bw-split test signoff ci clean
+        qvco-alone gds layout plot-layout wiring bw-split test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
@@ -22,6 +22,7 @@ help:
 	@echo "qvco alone:     make qvco-alone [CORNER=tt|ss_hot|ff_cold] (start time, signoff/qvco.toml)"
 	@echo "layout:         make layout (build/layout/qvco.gds, its extraction build/layout/qvco.spice)"
 	@echo "                make gds (the GDS alone)  make plot-layout (doc/plots/qvco_layout.png)"
+	@echo "                make wiring (doc/qvco_wiring.md: the wiring's resistance and current density)"
 	@echo "checks:         make test signoff ci"
 
 # block benches, one corner each
@@ -162,6 +163,11 @@ $(EXTRACTED): $(LAYOUT_SOURCES)
 
 plot-layout:
 	$(KLAYOUT_PYTHON) layout/qvco.py build/layout/qvco.gds doc/plots/qvco_layout.png
+
+# the wiring's resistance and current density at 125 C, from the drawn widths
+# and the kit's figures (the extraction is capacitance only); committed
+wiring:
+	$(KLAYOUT_PYTHON) layout/wiring.py doc/qvco_wiring.md
 
 signoff: layout
 	bash .ci/signoff_all

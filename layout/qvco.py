@@ -652,8 +652,8 @@ CHANNELS = {
     3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
         "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
         "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
-        "wip", "-", "IP", "-", "IN", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
-        "=", "kin", "="],
+        "wip", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
+        "=", "kin", "=", "-", "IP", "-", "IN"],
 }
 # track widths (um) of the nets that carry DC, for their current at 125 C
 # (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
@@ -662,6 +662,8 @@ WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "top
         "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8,
         # the back-gate drive: two via2 cuts a landing, 1.2 um risers
         "wip": 0.8, "win": 0.8, "wqp": 0.8, "wqn": 0.8}
+# the tank's tracks to its MIMs: wider, at the top of channel 3 under the MIMs
+WIDE_CH = {(3, "IP"): 2.0, (3, "IN"): 2.0}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
@@ -780,7 +782,7 @@ def build(out_gds):
                     shields.append((y, y + 0.5))
                     y += 0.5 + TRACK_SPACE
                     continue
-                w = WIDE.get(net, 0.5)
+                w = WIDE_CH.get((ch, net), WIDE.get(net, 0.5))
                 tracks[net] = (y, y + w)
                 y += w + TRACK_SPACE
             y += CHANNEL_MARGIN - TRACK_SPACE
