@@ -652,8 +652,8 @@ CHANNELS = {
     3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
         "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
         "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
-        "wip", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
-        "=", "kin", "=", "-", "IP", "-", "IN"],
+        "VSS", "=", "kip", "=", "kqp", "=", "kqn",
+        "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "IN"],
 }
 # track widths (um) of the nets that carry DC, for their current at 125 C
 # (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
