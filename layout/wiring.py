@@ -336,8 +336,8 @@ def report():
         "from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid "
         "of the kit's n-well sheet, the taps at the well's edges: two rows above and below "
         "the fingers, two columns beside them); the last column is the same well tapped "
-        "along its lower edge alone, as the cell was drawn before. The schematic's coupling resistor (XKRIP and its twins, 91 ohm) can take "
-        "the total off its value.")
+        "along its lower edge alone, as the cell was drawn before. Each total is in series with the schematic's coupling "
+        "resistor of that well (XKRIP, XKRIN and their Q twins), whose value sets the coupling lag.")
     say("")
 
     # ---- DC paths and current density ---------------------------------------------------

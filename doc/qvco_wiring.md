@@ -34,7 +34,7 @@ Kit figures (sky130_fd_sc_hd__nom.tlef, sky130A.tech nominal style): sheet resis
 | wip (and wqp) | XPIP | 24.9 | 54.6 | 79.5 | 359.7 |
 | win (and wqn) | XPIN | 21.8 | 54.6 | 76.5 | 359.7 |
 
-The n-well figure is the resistance that the diffusion's distributed load sees, from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid of the kit's n-well sheet, the taps at the well's edges: two rows above and below the fingers, two columns beside them); the last column is the same well tapped along its lower edge alone, as the cell was drawn before. The schematic's coupling resistor (XKRIP and its twins, 91 ohm) can take the total off its value.
+The n-well figure is the resistance that the diffusion's distributed load sees, from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid of the kit's n-well sheet, the taps at the well's edges: two rows above and below the fingers, two columns beside them); the last column is the same well tapped along its lower edge alone, as the cell was drawn before. Each total is in series with the schematic's coupling resistor of that well (XKRIP, XKRIN and their Q twins), whose value sets the coupling lag.
 
 ## DC paths: current density at 125 C
 
