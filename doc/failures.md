@@ -253,3 +253,9 @@ The benches, the model and the control logic met failures of their own; the note
 ## 9. Benches after the wake release
 
 **The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
+
+**The redrawn qvco's I tank carried 6 fF more wiring than its Q tank.** Symptom: after the tank risers were widened to 2.4 µm, Magic's extraction gave IP 390.7 fF of wiring against QP 384.7 fF, and IN 386.7 against QN 380.8 (make layout, sums of the capacitors on each node); at 16.4° of quadrature for 1% of one tank's capacitance that is about 7°. Cause: layout/qvco.py looked a riser's width up by the net it draws, so the Q tank's risers (QP, QN, not in the width table) fell back to 1.2 µm while the I tank's took 2.4 µm. Fix: a Q riser takes its I twin's width; IP = QP and IN = QN to the 0.1 fF in every extraction since. A mirror-image layout still needs its extraction's node sums compared after each change.
+
+**The layout fault drew no cell once the wells had two tap rows.** Symptom: with well_tap_left_out applied, `make gds` stopped on a stub clash (XFLQ.D against XQ4S.B) instead of drawing a cell for LVS to reject. Cause: a PMOS drawn without taps was shorter than one with them, so the transistor row and everything above it moved. Fix: a well's extent no longer depends on its taps being drawn; the patched cell draws and LVS fails with the four wells on no schematic net (signoff run --only lvs in a copy).
+
+**The NMOS cross pairs' strips carry 1.5 times the derated limit.** Symptom: layout/wiring.py's table gives 0.6 mA in each inner drain and source strip of XNIP, XNIN, XNQP and XNQN (five fingers of 4 µm) against 0.41 mA for met1 and met2 together at 125 °C (ratio 1.46), with every other DC element at 0.83 or less. Cause: 1.5 mA through three drain strips; the strips cannot be wider than the finger pitch allows. Fix, open: the schematic's pairs with ten fingers of 2 µm (same W), which halves a strip's current; the drawing takes it from the schematic with no placement change.
