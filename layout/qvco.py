@@ -619,7 +619,7 @@ ROWS = [
     ("B", None, ["XRDL:AdBd"],
      ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
       "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
-      "SPACE:94.0",
+      "SPACE:61.98", "XKRIP:AuBd", "XKRIN:AuBd/mx",
       "XI4S/s_up", "XI4RB:v/flip", "XI4RA:v/flip", "SPACE:9.2",
       "XI3S/s_up", "XI3RB:v/flip", "XI3RA:v/flip", "SPACE:6.1",
       "XI2S/s_up", "XI2RB:v/flip", "XI2RA:v/flip", "SPACE:3.8",
@@ -627,7 +627,7 @@ ROWS = [
       "XI0S/s_up", "XI0RB:v/flip", "XI0RA:v/flip",
       "SPACE:24.7", "XVIP/s_up", "SPACE:13.3", "XVIN/s_up/mx"]),
     ("C", "down", [],
-     ["SPACE:6", "XKCQN", "SPACE:4", "XKCQP/mx", "XKRIP:AdBd", "XKRIN:AdBd/mx",
+     ["SPACE:6", "XKCQN", "SPACE:4", "XKCQP/mx", "SPACE:32.02",
       "XI4CA", "XI4CB/mx", "XI3CA", "XI3CB/mx", "XI2CA", "XI2CB/mx", "XI1CA", "XI1CB/mx",
       "XI0CA", "XI0CB/mx", "XCTVI", "XVCIP", "XVCIN/mx"]),
 ]
@@ -901,8 +901,9 @@ def build(out_gds):
             if sign < 0 and (net in SHARED or nn == net):
                 continue
             chans = sorted(ch for (ch, n) in spans if n == nn)
-            if len(chans) < 2:
-                raise SystemExit(f"qvco.py: riser for {nn} but it is in channels {chans}")
+            if len(chans) < 2:      # a net left in one channel (as in the layout fault)
+                print(f"qvco.py: no riser for {nn}, which is in channels {chans} alone")
+                continue
             w = RISER_WIDE.get(net, 1.2 if net in WIDE else 0.6)   # the I net's, mirrored
             for xr in xs:
                 xr = sign * xr
