@@ -129,11 +129,15 @@ def via1_at(c, x, y1, y2, m1=True):
 # transistor: vertical fingers, drain bar and gate bar above, source bar and
 # body tap below. Pins: D and G at the top edge, S and B at the bottom edge.
 # -----------------------------------------------------------------------------
-def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=(), taps=1):
+def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=(), taps=1,
+        over=None, strip=STRIP):
     """wide: the pins ("D", "S") whose stubs leave the whole bar; taps: 2
     draws a second body tap above the gate bar, joined to the first by a
-    met1 strap beside the device, so that a well is tapped on both sides."""
+    met1 strap beside the device, so that a well is tapped on both sides.
+    over: the pins whose strips get met2 over them (default: the wide ones);
+    strip: the met1 strips' width."""
     c = Cell(layout, name)
+    over = wide if over is None else over
     pch = kind.startswith("p")
     pitch = l + SD_IN
     centres = [0.06 + LICON / 2]
@@ -161,17 +165,17 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         for j in range(nm):
             c.box("mcon", x - 0.085, ym + j * 0.36, x + 0.085, ym + j * 0.36 + 0.17)
         if k % 2:       # drain: up to the drain bar
-            c.box("m1", x - STRIP / 2, min(ly1, ym - 0.06), x + STRIP / 2, y_d2)
+            c.box("m1", x - strip / 2, min(ly1, ym - 0.06), x + strip / 2, y_d2)
             via1_at(c, x, y_d1, y_d2)
-            if "D" in wide:     # met2 over the strip, via1 along it
+            if "D" in over:     # met2 over the strip, via1 along it
                 lo = max(min(ly1, ym - 0.06), 0.05)
                 c.box("m2", x - 0.13, lo, x + 0.13, y_d1)
                 cut_array(c, "via1", VIA1, 0.17, x - 0.075, lo + 0.085, x + 0.075, y_d1 - 0.12)
         else:           # source: down to the source bar
             top_s = max(ly2, ym + (nm - 1) * 0.36 + 0.23)
-            c.box("m1", x - STRIP / 2, y_s1, x + STRIP / 2, top_s)
+            c.box("m1", x - strip / 2, y_s1, x + strip / 2, top_s)
             via1_at(c, x, y_s1, y_s2)
-            if "S" in wide:
+            if "S" in over:
                 hi = min(top_s, wf - 0.05)
                 c.box("m2", x - 0.13, y_s2, x + 0.13, hi)
                 cut_array(c, "via1", VIA1, 0.17, x - 0.075, y_s2 + 0.12, x + 0.075, hi - 0.085)
@@ -240,7 +244,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
         for x in ms:
             c.box("mcon", x, u1 + 0.12, x + 0.17, u1 + 0.29)
         c.box("m1", ms[0] - 0.06, u1 + 0.075, X + 0.65, u1 + 0.335)
-        c.box("m1", X + 0.15, y_t1 + 0.075, X + 0.65, u1 + 0.335)
+        c.box("m1", X + 0.17, y_t1 + 0.075, X + 0.65, u1 + 0.335)
         c.box("m1", ms[0] - 0.06, y_t1 + 0.075, X + 0.65, y_t1 + 0.335)
         # tap columns beside the diffusion, on the left under the tap bar's
         # met1, on the right under the strap
@@ -270,7 +274,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
               "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", width["S"])]}
     c.geometry = {"X": X, "wf": wf, "nf": nf, "n_d": len(dx), "n_s": len(sx), "bar_d": bar_d,
                   "bar_s": bar_s, "y_d2": y_d2, "y_s1": y_s1, "y_t1": y_t1, "y_g": y_g,
-                  "taps": taps if tap else 0}
+                  "taps": taps if tap else 0, "strip": strip, "over": tuple(over)}
     c.s_bar = (y_s1, y_s2)
     c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
     return c
@@ -719,10 +723,15 @@ def draw_device(ly, sch, name, opts, cache):
         # DC paths drawn for their current: wide bars with via arrays, and
         # stubs as wide as the bars
         wide = tuple(pin for pin in ("D", "S") if nets[pin] in DC_NETS and p["w"] >= 20)
-        # (0.5 um on a back-gated device, whose tap rows sit beyond its bars)
-        bars = {f"bar_{pin.lower()}": 0.5 if kind == "plvt" else 1.0 for pin in wide}
+        # (1.3 um on a back-gated pair: four via1 on each strip, which has no met2
+        # over it)
+        bars = {f"bar_{pin.lower()}": 1.3 if kind == "plvt" else 1.0 for pin in wide}
+        # the back-gated pairs' strips: met1 0.34 um alone (0.19 mA a strip),
+        # since met2 over them put 11 fF more on each tank node
+        pair = kind == "plvt"
         c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
-                taps=2 if kind == "plvt" else 1, **bars)
+                taps=2 if pair else 1, over=() if pair else None,
+                strip=0.34 if pair else STRIP, **bars)
         mos_pins(c, s_up=opts.get("s_up", False))
     cache[name] = c
     return c

@@ -174,11 +174,11 @@ def strips(cell, pin, current):
     where drawn, a third of the diffusion's length for a distributed load)."""
     g = cell.geometry
     n = g["n_d"] if pin == "D" else g["n_s"]
-    wide = cell.pins[pin][0][3] > 0.32
+    over = pin in g["over"]
     bar = g["bar_d"] if pin == "D" else g["bar_s"]
     cuts_bar = ncut(0.15, 0.17, 0.15, bar - 0.11)
-    cuts_strip = ncut(0.15, 0.17, 0.15, g["wf"] - 0.3) if wide else 0
-    width = 0.26 + (0.26 if wide else 0.0)
+    cuts_strip = ncut(0.15, 0.17, 0.15, g["wf"] - 0.3) if over else 0
+    width = g["strip"] + (0.26 if over else 0.0)
     per_finger = current / g["nf"]
     worst = 2 * per_finger if g["nf"] > 1 else per_finger
     r_one = K["via"]["r"] / (cuts_bar + cuts_strip / 3) + rsh("m1") * (g["wf"] / 3) / width
@@ -384,7 +384,8 @@ def report():
         cuts(net, f"via2, {dev}.{pin} stub to the track", "via2", i, n)
         metal(net, f"{dev}.{pin} stub", "m2", i, s[2] - s[0])
         st = strips(d.cells[dev], pin, i)
-        metal(net, f"{dev}.{pin} worst strip, met1{' and met2' if st['width'] > 0.3 else ''}",
+        over = pin in d.cells[dev].geometry["over"]
+        metal(net, f"{dev}.{pin} worst strip, met1{' and met2' if over else ''}",
               "m1", st["worst_mA"], st["width"])
         cuts(net, f"{dev}.{pin} worst strip's via1", "via1", st["worst_mA"], st["cuts"])
     t = d.track(2, "IP")
