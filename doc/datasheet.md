@@ -261,13 +261,13 @@ Each block's shortest bench was run once at the crossings ss_cold, ff_hot (1.71 
 
 ### 5.6 The drawn qvco
 
-The qvco is drawn by layout/qvco.py, a klayout.db script for this cell alone (`make layout` writes build/layout/qvco.gds, its extraction and the merged netlist; `make plot-layout` draws doc/plots/qvco_layout.png from the GDS; `make wiring` writes doc/qvco_wiring.md, section 5.6.1). It measures 576.5 × 319.5 µm (about 0.18 mm², inside its substrate guard ring), with the two coils outside the cell and its ports labelled on metal 3. IP and IN sit at the outer ends of their metal-3 tracks beside the pair drains (x = −127.56 and −138.655 µm, y = 121.85 and 125.05 µm), QP and QN at their mirror image (x = +127.56 and +138.655 µm, the same y), VDD and VSS on the axis (x = 0, y = 87.78 and 96.78 µm), as are VTUNE, B4 to B0 and PD; IBIAS at x = −51.1 µm (tests/test_layout.py reads the mirror from the GDS's labels). The figure below shows its diffusion, poly, metals 1 to 4 and MIM layer.
+The qvco is drawn by layout/qvco.py, a klayout.db script for this cell alone (`make layout` writes build/layout/qvco.gds, its extraction and the merged netlist; `make plot-layout` draws doc/plots/qvco_layout.png from the GDS; `make wiring` writes doc/qvco_wiring.md, section 5.6.1). It measures 576.5 × 321.8 µm (about 0.19 mm², inside its substrate guard ring), with the two coils outside the cell and its ports labelled on metal 3. IP and IN sit at the outer ends of their metal-3 tracks beside the pair drains (x = −127.56 and −138.655 µm, y = 123.34 and 126.54 µm), QP and QN at their mirror image (x = +127.56 and +138.655 µm, the same y), VDD and VSS on the axis (x = 0, y = 87.78 and 96.78 µm), as are VTUNE, B4 to B0 and PD; IBIAS at x = −51.1 µm (tests/test_layout.py reads the mirror from the GDS's labels). The figure below shows its diffusion, poly, metals 1 to 4 and MIM layer.
 
 ![qvco layout](plots/qvco_layout.png)
 
-The floorplan runs in rows from the bottom: the two tails interdigitated in five rows of 64 fingers (ABBA and BAAB, common centroid; the drain bars change places from row to row) with the bias and power-down MIMs beside them; the transistor row (cross pairs, feet, well switches, bias and bank drivers in the middle); the resistor and bank-switch row; the MIM row (coupling MIMs and resistors, the bank's MIMs above their switches and resistors, the varactor MIMs above the varactors). The Q half is the I half mirrored about the vertical axis, each device drawn once and placed twice; the P and N devices of a tank stand side by side as mirror images; each back-gated PMOS has its own n-well, tapped in a row below and a row above its fingers and a column on each side of them, joined by metal 1. Each pin reaches its net's metal-3 track in the channel beside its row by a metal-2 stub, and metal-4 risers join a net's tracks in different channels. The DC paths are drawn for their current: the source and drain pins of the pairs, the feet and the bias devices on a DC net leave by a metal-2 bar of 0.5 to 1 µm with a via1 array on every strip, metal 2 over each strip with via1 along it, and a stub as wide as the bar with a via2 array across the track (75 to 300 cuts on the pair drains and feet, where one cut was); the tails' bars are 1.2 µm and their spines 3 µm; VDD and VSS run on 4 µm tracks and 3 µm risers, topi, topq and the feet on 3 µm tracks, the pair drains on 1.2 µm. The tank's tracks to its MIMs are 2.0 µm at the top of the MIM row's channel, on 2.4 µm risers, and each MIM's top plate leaves by six via2 and six via3. A p-tap guard ring, 1 µm of tap, li and metal 1, runs 2 µm outside everything, and every VSS track runs out to it. The coupling MIM of each tank sits beside that tank, and the four coupling nets that cross the axis run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that the I and Q drives see the same wiring. Not drawn as the plan asks (review table, D5, Q7 to Q9): the cell keeps the row floorplan and its width, so the bank and varactor MIMs are 30 to 180 µm of track from the tank ports rather than within 60 µm of a short metal-4 and metal-5 strap; the coupling networks sit in the MIM row, 140 µm of riser from their wells; the tank ports are at their tracks' ends, not at the cell's coil-side edge; each bank bit is one MIM of its total area, not an array of unit MIMs.
+The floorplan runs in rows from the bottom: the two tails interdigitated in five rows of 64 fingers (ABBA and BAAB, common centroid; the drain bars change places from row to row) with the bias and power-down MIMs beside them; the transistor row (cross pairs, feet, well switches, bias and bank drivers in the middle); the resistor and bank-switch row; the MIM row (coupling MIMs, the bank's MIMs above their switches and resistors, the varactor MIMs above the varactors). Each coupling resistor stands in the resistor row directly above its own well. The Q half is the I half mirrored about the vertical axis, each device drawn once and placed twice; the P and N devices of a tank stand side by side as mirror images; each back-gated PMOS has its own n-well, tapped in a row below and a row above its fingers and a column on each side of them, joined by metal 1. Each pin reaches its net's metal-3 track in the channel beside its row by a metal-2 stub, and metal-4 risers join a net's tracks in different channels. The DC paths are drawn for their current: the source and drain pins of the NMOS pairs, the feet and the bias devices on a DC net leave by a 1 µm metal-2 bar with three via1 on every strip and metal 2 over each strip with via1 along it, those of the PMOS pairs by a 1.3 µm bar with four via1 on each 0.34 µm metal-1 strip (metal 2 over them put 11 fF more on each tank node), and a stub as wide as the bar with a via2 array across the track (75 to 300 cuts on the pair drains and feet, where one cut was); the tails' bars are 1.2 µm and their spines 3 µm; VDD and VSS run on 4 µm tracks and 3 µm risers, topi, topq and the feet on 3 µm tracks, the pair drains on 1.2 µm. The tank's tracks to its MIMs are 2.0 µm at the top of the MIM row's channel, on 2.4 µm risers, and each MIM's top plate leaves by six via2 and six via3. A p-tap guard ring, 1 µm of tap, li and metal 1, runs 2 µm outside everything, and every VSS track runs out to it. The coupling MIM of each tank sits beside that tank, and the four coupling nets that cross the axis run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that the I and Q drives see the same wiring. Not drawn as the plan asks (review table, D5, Q7 to Q9): the cell keeps the row floorplan and its width, so the bank and varactor MIMs are 55 to 210 µm of metal-3 track and a 140 µm metal-4 riser from the tank ports rather than within 60 µm of a short metal-4 and metal-5 strap; the coupling MIMs stay in the MIM row, about 130 µm above their resistors; the tank ports are at their tracks' ends, not at the cell's coil-side edge; each bank bit is one MIM of its total area, not an array of unit MIMs.
 
-The extraction is Magic's, capacitance only, with each device's parallel fingers merged into the schematic's one device by layout/fingers.py (Magic's 636 fingers took eight times the schematic's CPU; doc/failures.md, section 5); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. Every bench that lists the qvco in signoff/posqua.toml simulates it: tuning, quadrature, spur, model, loop and cross-temperature. The other blocks (bias, pfd, cp, lpf, div2, div16, cap16, buf) are still schematics with their estimated wire loads, and so is the top level's wiring between them. The redrawn cell's extraction (make layout at the commit that adds this paragraph) gives 8584 fF of wiring capacitance in 776 capacitors, against 7678 fF in 791 before it: IP and QP carry 381.8 fF (348.4 before), IN and QN 379.0 fF (342.7), so IP and IN now differ by 2.8 fF (5.7 before) and the I and Q tanks are equal to the 0.1 fF; the wells 113.0 to 118.1 fF (79.0 to 83.4), the tails' sources 664.6 and 671.4 fF (556.8 and 561.5), the coupling nodes 243.1 to 244.3 fF (238.2 to 239.4). The tuning bench at tt on this extraction (`signoff sim signoff/posqua.toml tuning --corner tt -j 1`) gives 3.5391 to 4.1629 GHz with a least overlap of 0.5395 band (3.7 CPU minutes), against 3.593 to 4.249 GHz and 0.556 on the extraction before (sign-off run of ed7dbb2): the top band is 86 MHz (2.0%) lower, from the wider drain metal on the tank nodes and the larger wells that each coupling MIM hangs on the other tank. The other figures of this datasheet are of the extraction before the redraw until the sign-off run is repeated on it.
+The extraction is Magic's, capacitance only, with each device's parallel fingers merged into the schematic's one device by layout/fingers.py (Magic's 636 fingers took eight times the schematic's CPU; doc/failures.md, section 5); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. Every bench that lists the qvco in signoff/posqua.toml simulates it: tuning, quadrature, spur, model, loop and cross-temperature. The other blocks (bias, pfd, cp, lpf, div2, div16, cap16, buf) are still schematics with their estimated wire loads, and so is the top level's wiring between them. The redrawn cell's extraction (make layout at the commit that adds this paragraph) gives 8519 fF of wiring capacitance in 800 capacitors, against 7678 fF in 791 before it: IP and QP carry 370.1 fF (348.4 before), IN and QN 366.6 fF (342.7), so IP and IN now differ by 3.5 fF (5.7 before) and the I and Q tanks are equal to the 0.1 fF; the wells 97.8 to 100.7 fF (79.0 to 83.4), the tails' sources 641.1 and 647.9 fF (556.8 and 561.5), the coupling nodes 247.7 to 248.0 fF (238.2 to 239.4). The tuning bench at tt on this extraction (`signoff sim signoff/posqua.toml tuning --corner tt -j 1`, 3.98 CPU minutes) gives 3.5497 to 4.1733 GHz with a least overlap of 0.5352 band, against 3.593 to 4.249 GHz and 0.556 on the extraction before (sign-off run of ed7dbb2): the top band is 76 MHz (1.8%) lower, from the wider drain metal and tracks on the tank nodes (+22 to +24 fF each) and the larger wells (+18 to +19 fF) that each coupling MIM hangs on the other tank. At ff_cold, where the top band was lowest, the same bench gives 3.5816 to 4.1258 GHz and 0.5463 band (4.15 CPU minutes) against 3.626 to 4.199 and 0.565: tune_high (at least 4.10 GHz) keeps 26 MHz. signoff/qvco.toml passes on it (DRC clean, LVS matched, pex accepted, qvco_start 5.427, 8.543 and 3.642 ns at tt, ss_hot and ff_cold against 100, the layout fault caught by LVS). The other figures of this datasheet are of the extraction before the redraw until the sign-off run is repeated on it.
 
 Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5).
 
@@ -289,39 +289,39 @@ The table below gives how far the figures moved when the qvco was drawn. The fir
 
 The extraction is capacitance only, so layout/wiring.py (`make wiring`) computes the resistance that the drawn wiring puts on the tank, the back-gate drive and the DC paths from the widths, lengths and cut counts that layout/qvco.py draws, with the kit's sheet and cut resistances and current-density rules (the technology LEF's figures, the n-well's sheet and the licon's cut from the kit's Magic tech file), and writes doc/qvco_wiring.md, a generated file; the tables below are copied from it at this release. The kit's DC limits are given at 90 °C; they are carried to 125 °C by Black's equation with Ea = 0.9 eV and n = 2 (×0.282), an assumption of this table, and a ratio of 0.8 or less is counted as within the rule with margin. Each figure is of the I half; the Q half is its mirror image, cut for cut.
 
-Tank: from the port (the label at the track's outer end) to each MIM's top plate and each pair drain. Before the redraw the review read 19 to 30 Ω to the MIMs; the bank and varactor MIMs are now 8.7 to 10.4 Ω away, the pair drains 0.5 to 2.4 Ω.
+Tank: from the port (the label at the track's outer end) to each MIM's top plate and each pair drain. Before the redraw the review read 19 to 30 Ω to the MIMs; the bank and varactor MIMs are now 7.2 to 10.4 Ω away (the coupling MIMs 6.5 to 8.7 Ω), the pair drains 0.6 to 2.4 Ω.
 
 | node | to | path | ohm |
 |---|---|---|---|
-| IP | XI0CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 104.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.05 |
-| IP | XI1CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 92.7 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.66 |
-| IP | XI2CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 77.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.31 |
-| IP | XI3CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 57.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.84 |
-| IP | XI4CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 30.9 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.21 |
-| IP | XKCQN.T | met3 ch2 23.6 um, met4 riser, met3 ch3 94.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.70 |
-| IP | XNIP.D | met3 ch2 24.3 um, 15 via2, bar and 3 strips | 1.99 |
-| IP | XPIP.D | met3 ch2 8.5 um, 75 via2, bar and 8 strips | 0.58 |
-| IP | XVCIP.T | met3 ch2 23.6 um, met4 riser, met3 ch3 131.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.58 |
-| IN | XI0CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 106.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.84 |
-| IN | XI1CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 97.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.56 |
-| IN | XI2CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 85.3 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.28 |
-| IN | XI3CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 70.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.93 |
-| IN | XI4CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 50.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.46 |
-| IN | XKCQP.T | met3 ch2 30.7 um, met4 riser, met3 ch3 8.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 6.48 |
-| IN | XNIN.D | met3 ch2 29.0 um, 15 via2, bar and 3 strips | 2.36 |
-| IN | XPIN.D | met3 ch2 5.0 um, 75 via2, bar and 8 strips | 0.48 |
-| IN | XVCIN.T | met3 ch2 30.7 um, met4 riser, met3 ch3 176.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 10.42 |
+| IP | XI0CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 104.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.07 |
+| IP | XI1CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 92.7 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.68 |
+| IP | XI2CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 77.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.32 |
+| IP | XI3CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 57.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.86 |
+| IP | XI4CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 30.9 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.23 |
+| IP | XKCQN.T | met3 ch2 23.6 um, met4 riser, met3 ch3 94.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.71 |
+| IP | XNIP.D | met3 ch2 24.3 um, 15 via2, bar and 3 strips | 2.08 |
+| IP | XPIP.D | met3 ch2 8.5 um, 75 via2, bar and 8 strips | 0.72 |
+| IP | XVCIP.T | met3 ch2 23.6 um, met4 riser, met3 ch3 131.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.60 |
+| IN | XI0CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 106.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.86 |
+| IN | XI1CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 97.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.58 |
+| IN | XI2CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 85.3 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.30 |
+| IN | XI3CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 70.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.94 |
+| IN | XI4CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 50.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.48 |
+| IN | XKCQP.T | met3 ch2 30.7 um, met4 riser, met3 ch3 8.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 6.50 |
+| IN | XNIN.D | met3 ch2 29.0 um, 15 via2, bar and 3 strips | 2.44 |
+| IN | XPIN.D | met3 ch2 5.0 um, 75 via2, bar and 8 strips | 0.62 |
+| IN | XVCIN.T | met3 ch2 30.7 um, met4 riser, met3 ch3 176.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 10.44 |
 
 Back-gate path, per well: from the coupling resistor's end to the device's body. The n-well column is the resistance that the fingers' distributed load sees through the tap bar, the contacts and the well, solved on a 0.25 µm grid of the kit's n-well sheet (950 Ω/sq at the nominal style; 1350 at the kit's high corner, which scales that column by about 1.4); the last column is the same well tapped along its lower edge alone, as it was drawn before (the review's "roughly 0.3 kΩ").
 
 | well | device | wiring (ohm) | n-well and taps, as drawn (ohm) | total (ohm) | n-well and taps, lower row alone (ohm) |
 |---|---|---|---|---|---|
-| wip (and wqp) | XPIP | 24.9 | 54.6 | 79.5 | 359.7 |
-| win (and wqn) | XPIN | 21.8 | 54.6 | 76.5 | 359.7 |
+| wip (and wqp) | XPIP | 18.3 | 59.8 | 78.1 | 420.4 |
+| win (and wqn) | XPIN | 15.9 | 59.8 | 75.7 | 420.4 |
 
 The n-well figure is the resistance that the diffusion's distributed load sees, from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid of the kit's n-well sheet, the taps at the well's edges: two rows above and below the fingers, two columns beside them); the last column is the same well tapped along its lower edge alone, as the cell was drawn before. Each total is in series with the schematic's coupling resistor of that well (XKRIP, XKRIN and their Q twins), whose value sets the coupling lag.
 
-Folded into the schematic: each coupling resistor is in series with its well's path, XKRIP and its mirror XKRQP with 79.5 Ω of layout (wells wip and wqp), XKRIN and XKRQN with 76.4 Ω (win and wqn). The lag that the schematic's 91 Ω sets is kept with about 91 − 79.5 = 11.5 Ω in XKRIP and XKRQP and 91 − 76.4 = 14.6 Ω in XKRIN and XKRQN, each above the 8.6 Ω of the resistor's own heads. The schematic is not changed here, and the well's figure is a DC sheet model of what is a distributed RC at 4 GHz.
+Folded into the schematic: each coupling resistor is in series with its well's path, XKRIP and its mirror XKRQP with 78.1 Ω of layout (wells wip and wqp), XKRIN and XKRQN with 75.7 Ω (win and wqn). The lag that the schematic's 91 Ω sets is kept with about 91 − 78.1 = 12.9 Ω in XKRIP and XKRQP and 91 − 75.7 = 15.3 Ω in XKRIN and XKRQN, each above the 8.6 Ω of the resistor's own heads. The schematic is not changed here, and the well's figure is a DC sheet model of what is a distributed RC at 4 GHz.
 
 Current density at 125 °C on the DC paths:
 
@@ -339,12 +339,12 @@ Current density at 125 °C on the DC paths:
 | topi | track ch1 | met3 | 3.00 | 3.00 | 1.00 mA/um | 1.921 mA/um | 0.52 |
 | topi | via2, XPIP.S stub to the track | via2 | 1.50 | 196 | 0.008 mA/cut | 0.136 mA/cut | 0.06 |
 | topi | XPIP.S stub | met2 | 1.50 | 11.36 | 0.13 mA/um | 0.791 mA/um | 0.17 |
-| topi | XPIP.S worst strip, met1 and met2 | met1 | 0.19 | 0.52 | 0.36 mA/um | 0.791 mA/um | 0.46 |
-| topi | XPIP.S worst strip's via1 | via | 0.19 | 31 | 0.006 mA/cut | 0.082 mA/cut | 0.07 |
+| topi | XPIP.S worst strip, met1 | met1 | 0.19 | 0.34 | 0.55 mA/um | 0.791 mA/um | 0.70 |
+| topi | XPIP.S worst strip's via1 | via | 0.19 | 4 | 0.047 mA/cut | 0.082 mA/cut | 0.57 |
 | IP | via2, XPIP.D stub to the track | via2 | 1.50 | 75 | 0.020 mA/cut | 0.136 mA/cut | 0.15 |
 | IP | XPIP.D stub | met2 | 1.50 | 9.98 | 0.15 mA/um | 0.791 mA/um | 0.19 |
-| IP | XPIP.D worst strip, met1 and met2 | met1 | 0.19 | 0.52 | 0.36 mA/um | 0.791 mA/um | 0.46 |
-| IP | XPIP.D worst strip's via1 | via | 0.19 | 31 | 0.006 mA/cut | 0.082 mA/cut | 0.07 |
+| IP | XPIP.D worst strip, met1 | met1 | 0.19 | 0.34 | 0.55 mA/um | 0.791 mA/um | 0.70 |
+| IP | XPIP.D worst strip's via1 | via | 0.19 | 4 | 0.047 mA/cut | 0.082 mA/cut | 0.57 |
 | IP | via2, XNIP.D stub to the track | via2 | 1.50 | 15 | 0.100 mA/cut | 0.136 mA/cut | 0.74 |
 | IP | XNIP.D stub | met2 | 1.50 | 2.28 | 0.66 mA/um | 0.791 mA/um | 0.83 over margin |
 | IP | XNIP.D worst strip, met1 and met2 | met1 | 0.60 | 0.52 | 1.15 mA/um | 0.791 mA/um | 1.46 **over the rule** |
@@ -375,9 +375,9 @@ DC path resistance of the wiring alone (the review read about 20 Ω on the foot 
 | path | ohm |
 |---|---|
 | N pair sources to the foot's drain (footi) | 0.80 |
-| foot's source to the VSS port on the axis (one riser) | 3.73 |
-| the foot path's wiring in all (the schematic's foot is about 4 ohm) | 4.53 |
-| tail spine (topi) to the P pair's sources | 0.58 |
+| foot's source to the VSS port on the axis (one riser) | 3.77 |
+| the foot path's wiring in all (the schematic's foot is about 4 ohm) | 4.57 |
+| tail spine (topi) to the P pair's sources | 0.71 |
 | VDD port on the axis to a tail spine | 1.35 |
 
 ### 5.7 Wake release
