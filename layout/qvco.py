@@ -12,12 +12,16 @@ channel tracks of each net and the stubs to them are written out below.
 Floorplan, bottom to top (ROWS below): the tails (XTI and XTQ interdigitated,
 common centroid) with the bias and power-down MIMs; the transistor row (cross
 pairs, feet, well switches; bias and bank drivers in the middle); the
-resistor and bank-switch row (varactors, bank switches, their resistors); the
-MIM row (coupling MIMs and resistors, the bank's MIMs above their switches,
-the varactor MIMs above the varactors). The I half is on the left, its
-mirror image, the Q half, on the right. Every pin reaches its net's track in
-the channel beside its row by one straight met2 stub; tracks are met3,
-risers between channels met4.
+resistor and bank-switch row (varactors, bank switches, their resistors, and
+each coupling resistor above its own well); the MIM row (coupling MIMs, the
+bank's MIMs above their switches, the varactor MIMs above the varactors).
+The I half is on the left, its mirror image, the Q half, on the right. Every
+pin reaches its net's track in the channel beside its row by one straight
+met2 stub; tracks are met3, risers between channels met4. The pins on a DC
+net (DC_NETS) leave by wide bars and stubs as wide as the bars, with via
+arrays; each back-gated well is tapped in two rows and two columns; a p-tap
+guard ring runs round the cell. The wiring's resistance and current density
+are computed by layout/wiring.py from what this script draws.
 """
 
 import sys
