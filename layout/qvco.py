@@ -661,7 +661,7 @@ CHANNELS = {
         "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
         "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
         "VSS", "=", "kip", "=", "kqp", "=", "kqn",
-        "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "IN"],
+        "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "-", "-", "IN"],
 }
 # track widths (um) of the nets that carry DC, for their current at 125 C
 # (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
@@ -758,7 +758,7 @@ def parse_item(item):
 
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
-RISERS = {"IP": [-104.0], "IN": [-108.0],
+RISERS = {"IP": [-104.0], "IN": [-118.0],
           "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
