@@ -623,21 +623,22 @@ ROWS = [
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
      ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP", "XPIN/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
-      "XFUI", "XWPI"]),
+      "XFUI", "XWPI", "SPACE:1.4",
+      "XI4CA/flip", "XI4CB/flip/mx", "XI3CA/flip", "XI3CB/flip/mx", "XI2CA/flip",
+      "XI2CB/flip/mx", "XI1CA/flip", "XI1CB/flip/mx", "XI0CA/flip", "XI0CB/flip/mx",
+      "XVCIP/flip", "XVCIN/flip/mx"]),
     ("B", None, ["XRDL:AdBd"],
      ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
       "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
       "SPACE:61.98", "XKRIP:AuBd", "XKRIN:AuBd/mx",
-      "XI4S/s_up", "XI4RB:v/flip", "XI4RA:v/flip", "SPACE:9.2",
-      "XI3S/s_up", "XI3RB:v/flip", "XI3RA:v/flip", "SPACE:6.1",
-      "XI2S/s_up", "XI2RB:v/flip", "XI2RA:v/flip", "SPACE:3.8",
-      "XI1S/s_up", "XI1RB:v/flip", "XI1RA:v/flip", "SPACE:3.2",
-      "XI0S/s_up", "XI0RB:v/flip", "XI0RA:v/flip",
-      "SPACE:24.7", "XVIP/s_up", "SPACE:13.3", "XVIN/s_up/mx"]),
+      "SPACE:21.1", "XI4S/s_up/flip", "XI4RA:v", "XI4RB:v", "SPACE:10.3",
+      "XI3S/s_up/flip", "XI3RA:v", "XI3RB:v", "SPACE:7.4",
+      "XI2S/s_up/flip", "XI2RA:v", "XI2RB:v", "SPACE:4.7",
+      "XI1S/s_up/flip", "XI1RA:v", "XI1RB:v", "SPACE:2.3",
+      "XI0S/s_up/flip", "XI0RA:v", "XI0RB:v",
+      "SPACE:24.7", "XVIP/s_up/flip", "SPACE:13.3", "XVIN/s_up/flip/mx"]),
     ("C", "down", [],
-     ["SPACE:6", "XKCQN", "SPACE:4", "XKCQP/mx", "SPACE:32.02",
-      "XI4CA", "XI4CB/mx", "XI3CA", "XI3CB/mx", "XI2CA", "XI2CB/mx", "XI1CA", "XI1CB/mx",
-      "XI0CA", "XI0CB/mx", "XCTVI", "XVCIP", "XVCIN/mx"]),
+     ["SPACE:58", "XKCQN/mx", "SPACE:0", "XKCQP/mx", "SPACE:12", "XCTVI"]),
 ]
 GAP = 1.6           # between devices in a row
 MIDDLE_GAP = 3.0    # between the middle and each half
@@ -652,14 +653,14 @@ WELL_GAP = 2.0      # around a device in its own n-well
 CHANNELS = {
     1: ["pbias", "pdd",
         "VDD", "pdb", "topi", "VSS",
-        "footi", "wip", "win"],
-    2: ["IP", "-", "IN", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
-        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi",
-        "wip", "win",
-        "topi"],
-    3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
-        "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
-        "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
+        "footi", "-", "wip", "-", "win"],
+    2: ["IP", "-", "-", "-", "IN", "-", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b",
+        "i1a", "i1b", "i0a", "i0b", "vgip", "vgin", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi", "-",
+        "wip", "-", "win",
+        "topi", "vti"],
+    3: ["b4n", "b3n", "b2n", "b1n", "b0n", "VTUNE",
+        "vti", "-", "vgip", "-", "vgin", "-",
         "VSS", "=", "kip", "=", "kqp", "=", "kqn",
         "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "-", "-", "IN"],
 }
@@ -671,7 +672,7 @@ WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "top
         # the back-gate drive: two via2 cuts a landing, 1.2 um risers
         "wip": 0.8, "win": 0.8, "wqp": 0.8, "wqn": 0.8}
 # the tank's tracks to its MIMs: wider, at the top of channel 3 under the MIMs
-WIDE_CH = {(3, "IP"): 2.0, (3, "IN"): 2.0}
+WIDE_CH = {}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
@@ -758,13 +759,16 @@ def parse_item(item):
 
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
-RISERS = {"IP": [-104.0], "IN": [-118.0],
-          "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
+RISERS = {"IP": [-104.0], "IN": [-147.7],
+          "VSS": [-156.0, -20.0, 20.0, 156.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
-          "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
+          "topi": [-129.0], "wip": [-132.5], "win": [-136.0],
+          "b4n": [-70.0, 70.0], "b3n": [-69.0, 69.0], "b2n": [-68.0, 68.0],
+          "b1n": [-67.0, 67.0], "b0n": [-66.0, 66.0], "vgip": [-242.0], "vgin": [-268.0],
+          "vti": [-239.0]}
 TRACK_SPACE = 0.5
 RISER_WIDE = {"VSS": 3.0, "VDD": 3.0,     # a half's 3 mA on met4
-              "IP": 2.4, "IN": 2.4}       # the tank's way to its MIMs
+              "IP": 1.2, "IN": 1.2}       # the tank's way to its coupling MIM
 EQUAL = ("kip", "kin", "kqp", "kqn")
 CHANNEL_MARGIN = 1.2
 
@@ -978,6 +982,18 @@ PORT_CHANNEL = 2
 
 def ports(top, extent):
     labelled = set()
+    # both tank tracks run out to the outer end of the farther one, the
+    # coil-side edge of the cell, where both ports are labelled
+    edge = min(extent[(PORT_CHANNEL, net)][0] for net in TANK_PORTS)
+    for net in TANK_PORTS:
+        for nn, sign in ((net, 1), (q_net(net), -1)):
+            x1, x2, t1, t2 = extent[(PORT_CHANNEL, nn)]
+            if sign > 0 and x1 > edge:
+                top.box("m3", edge, t1, x1, t2)
+                extent[(PORT_CHANNEL, nn)] = (edge, x2, t1, t2)
+            elif sign < 0 and x2 < -edge:
+                top.box("m3", x2, t1, -edge, t2)
+                extent[(PORT_CHANNEL, nn)] = (x1, -edge, t1, t2)
     for net in TANK_PORTS:
         x1, x2, t1, t2 = extent[(PORT_CHANNEL, net)]
         twin = extent[(PORT_CHANNEL, q_net(net))]
