@@ -629,14 +629,15 @@ ROWS = [
       "XVCIP/flip", "XVCIN/flip/mx"]),
     ("B", None, ["XRDL:AdBd"],
      ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
-      "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
+      "XWRIP:AdBd", "XWRIN:AdBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
       "SPACE:61.98", "XKRIP:AuBd", "XKRIN:AuBd/mx",
       "SPACE:21.1", "XI4S/s_up/flip", "XI4RA:v", "XI4RB:v", "SPACE:10.3",
       "XI3S/s_up/flip", "XI3RA:v", "XI3RB:v", "SPACE:7.4",
       "XI2S/s_up/flip", "XI2RA:v", "XI2RB:v", "SPACE:4.7",
       "XI1S/s_up/flip", "XI1RA:v", "XI1RB:v", "SPACE:2.3",
       "XI0S/s_up/flip", "XI0RA:v", "XI0RB:v",
-      "SPACE:24.7", "XVIP/s_up/flip", "SPACE:13.3", "XVIN/s_up/flip/mx"]),
+      "SPACE:2.7", "XVIP/s_up/flip", "XVRIP:AdBd", "SPACE:3.1", "XVIN/s_up/flip/mx",
+      "XVRIN:AdBd"]),
     ("C", "down", [],
      ["SPACE:58", "XKCQN/mx", "SPACE:0", "XKCQP/mx", "SPACE:12", "XCTVI"]),
 ]
@@ -660,7 +661,7 @@ CHANNELS = {
         "wip", "-", "win",
         "topi", "vti"],
     3: ["b4n", "b3n", "b2n", "b1n", "b0n", "VTUNE",
-        "vti", "-", "vgip", "-", "vgin", "-",
+        "vti", "-",
         "VSS", "=", "kip", "=", "kqp", "=", "kqn",
         "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "-", "-", "IN"],
 }
@@ -764,7 +765,7 @@ RISERS = {"IP": [-104.0], "IN": [-147.7],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0], "wip": [-132.5], "win": [-136.0],
           "b4n": [-70.0, 70.0], "b3n": [-69.0, 69.0], "b2n": [-68.0, 68.0],
-          "b1n": [-67.0, 67.0], "b0n": [-66.0, 66.0], "vgip": [-242.0], "vgin": [-268.0],
+          "b1n": [-67.0, 67.0], "b0n": [-66.0, 66.0],
           "vti": [-239.0]}
 TRACK_SPACE = 0.5
 RISER_WIDE = {"VSS": 3.0, "VDD": 3.0,     # a half's 3 mA on met4
