@@ -11,10 +11,13 @@ channel tracks of each net and the stubs to them are written out below.
 
 Floorplan, bottom to top (ROWS below): the tails (XTI and XTQ interdigitated,
 common centroid) with the bias and power-down MIMs; the transistor row (cross
-pairs, feet, well switches; bias and bank drivers in the middle); the
-resistor and bank-switch row (varactors, bank switches, their resistors, and
-each coupling resistor above its own well); the MIM row (coupling MIMs, the
-bank's MIMs above their switches, the varactor MIMs above the varactors).
+pairs, feet, well switches; bias and bank drivers in the middle; beyond the
+pairs, towards the coil-side edge, the bank and varactor MIMs, so that they
+hang on the tank's channel-2 track beside the pair drains, where the tank
+ports are labelled at the cell's edge); the resistor and bank-switch row
+(each bank switch above its MIMs, each varactor above its MIM with its gate
+resistor beside it, each coupling resistor above its own well); the top row
+(the coupling MIMs, above the tank's risers, and the tuning filter's MIM).
 The I half is on the left, its mirror image, the Q half, on the right. Every
 pin reaches its net's track in the channel beside its row by one straight
 met2 stub; tracks are met3, risers between channels met4. The pins on a DC
@@ -641,6 +644,7 @@ ROWS = [
     ("C", "down", [],
      ["SPACE:58", "XKCQN/mx", "SPACE:0", "XKCQP/mx", "SPACE:12", "XCTVI"]),
 ]
+TOP_ALIGNED = {"A"}
 GAP = 1.6           # between devices in a row
 MIDDLE_GAP = 3.0    # between the middle and each half
 WELL_GAP = 2.0      # around a device in its own n-well
@@ -672,7 +676,8 @@ WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "top
         "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8,
         # the back-gate drive: two via2 cuts a landing, 1.2 um risers
         "wip": 0.8, "win": 0.8, "wqp": 0.8, "wqn": 0.8}
-# the tank's tracks to its MIMs: wider, at the top of channel 3 under the MIMs
+# a net's track width in one channel alone, (channel, net) -> um: none now
+# (the tank's 1.2 um tracks in channel 3 reach only the coupling MIMs)
 WIDE_CH = {}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
@@ -808,6 +813,17 @@ def build(out_gds):
         y0 = y
         row_bottoms.append(y0)
         flip_row = orient == "up"
+        # a row in TOP_ALIGNED has its devices' tops in line, so that the
+        # pins that leave upwards (the tank's, in the transistor row) are short
+        tall = 0.0
+        if row in TOP_ALIGNED:
+            for item in middle + half:
+                name, opts = parse_item(item)
+                if name not in ("SPACE", "TAILS"):
+                    tall = max(tall, draw_device(ly, sch, name, opts, cache).cell.dbbox().height())
+
+        def at(c):
+            return y0 + (tall - c.cell.dbbox().height() if tall else 0.0)
         items = []
         # middle: left to right, centred
         mids = []
@@ -825,7 +841,7 @@ def build(out_gds):
         x = -width / 2
         for name, c, opts in mids:
             flip = (flip_row and name != "TAILS" and sch[name][0] == "mim") or opts.get("flip", False)
-            pl = Placed(name, c, x, y0, opts.get("mx", False), flip)
+            pl = Placed(name, c, x, at(c), opts.get("mx", False), flip)
             placed.append((r, pl, name))
             x = pl.box().right + GAP
         edge = width / 2 + MIDDLE_GAP if mids else MIDDLE_GAP
@@ -854,7 +870,7 @@ def build(out_gds):
             else:
                 if left_of_stack is not None:
                     cursor = left_of_stack - GAP
-                pl = Placed(name, c, cursor - w, y0, opts.get("mx", False), flip)
+                pl = Placed(name, c, cursor - w, at(c), opts.get("mx", False), flip)
                 left_of_stack = pl.box().left
             base = pl
             placed.append((r, pl, name))
@@ -974,8 +990,9 @@ def build(out_gds):
     return ly, top, placed
 
 
-# the tank ports of the I half, labelled at their tracks' outer (left) ends
-# in channel 2, where the pair drains land; the Q half's at the mirror image.
+# the tank ports of the I half, labelled at the coil-side (left) end of their
+# tracks in channel 2, where the pair drains and the bank and varactor MIMs
+# land; the Q half's at the mirror image.
 # The shared ports, VDD and VSS among them, are labelled on the axis.
 TANK_PORTS = ("IP", "IN")
 PORT_CHANNEL = 2
