@@ -294,15 +294,23 @@ def pin_via1(c, x, y1, y2):
     c.box("m1", x - 0.16, y1, x + 0.16, y2)
 
 
-def mos_pins(c, s_up=False):
+def mos_pins(c, s_up=False, b_up=False):
     """Gate pin left of the device on the gate bar; body pin left on the tap
-    bar; the source pin up at the left end strip when s_up."""
+    bar (b_up: up, on the upper tap bar at the right-hand strap, of a device
+    tapped on both sides); the source pin up at the left end strip when s_up."""
     x1, y1, x2, y2 = c.gate_bar
     g = -0.6            # met2.3b: 0.28 um from a wide source bar
     c.box("m1", g - 0.16, y1, x2, y2)
     pin_via1(c, g, y1, y2)
     c.pins["G"] = [(g, y2, "up", 0.32)]
-    if hasattr(c, "tap_bar"):
+    if b_up and hasattr(c, "tap_rows"):
+        u1 = c.tap_rows[1]
+        # via1 on the strap, and a 0.8 um stub beside it (the back-gate drive)
+        x = c.geometry["X"] + 0.41
+        pin_via1(c, x, u1 + 0.075, u1 + 0.335)
+        c.box("m2", x - 0.16, u1 + 0.075, x + 0.64, u1 + 0.335)
+        c.pins["B"] = [(x + 0.24, u1 + 0.335, "up", 0.8)]
+    elif hasattr(c, "tap_bar"):
         x1, y1, x2, y2 = c.tap_bar
         c.box("m1", g - 0.16, y1, x2, y2)
         pin_via1(c, g, y1, y2)
@@ -408,8 +416,9 @@ def res_v(layout, name, w, l):
     return c
 
 
-def res_pin(c, end, side):
-    """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down."""
+def res_pin(c, end, side, wide=0.32):
+    """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down,
+    wide um wide, with via1 across it."""
     my1, my2 = c.head_m1
     hx = -1.0 if end == "A" else c.l + 1.0
     px = hx
@@ -418,9 +427,10 @@ def res_pin(c, end, side):
         y1, y2 = my1, my2
     else:
         y1, y2 = (my2 - h, my2) if side == "up" else (my1, my1 + h)
-    cut_array(c, "via1", VIA1, 0.17, px - 0.075, y1 + 0.055, px + 0.075, y2 - 0.055)
-    c.box("m2", px - 0.16, y1, px + 0.16, y2)
-    c.pins[end] = [(px, y2 if side == "up" else y1, side, 0.32)]
+    a = max(0.075, wide / 2 - 0.085)
+    cut_array(c, "via1", VIA1, 0.17, px - a, y1 + 0.055, px + a, y2 - 0.055)
+    c.box("m2", px - wide / 2, y1, px + wide / 2, y2)
+    c.pins[end] = [(px, y2 if side == "up" else y1, side, wide)]
     return c
 
 
@@ -625,7 +635,7 @@ ROWS = [
      ["XCTI"]),
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
-     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP", "XPIN/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
+     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP/b_up", "XPIN/b_up/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
       "XFUI", "XWPI", "SPACE:1.4",
       "XI4CA/flip", "XI4CB/flip/mx", "XI3CA/flip", "XI3CB/flip/mx", "XI2CA/flip",
       "XI2CB/flip/mx", "XI1CA/flip", "XI1CB/flip/mx", "XI0CA/flip", "XI0CB/flip/mx",
@@ -658,16 +668,15 @@ WELL_GAP = 2.0      # around a device in its own n-well
 CHANNELS = {
     1: ["pbias", "pdd",
         "VDD", "pdb", "topi", "VSS",
-        "footi", "-", "wip", "-", "win"],
+        "footi"],
     2: ["IP", "-", "-", "-", "IN", "-", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b",
-        "i1a", "i1b", "i0a", "i0b", "vgip", "vgin", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
-        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi", "-",
-        "wip", "-", "win",
+        "i1a", "i1b", "i0a", "i0b", "vgip", "vgin", "-", "wip", "-", "win", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi",
         "topi", "vti"],
     3: ["b4n", "b3n", "b2n", "b1n", "b0n", "VTUNE",
         "vti", "-",
         "VSS", "=", "kip", "=", "kqp", "=", "kqn",
-        "=", "kin", "=", "-", "wip", "-", "win", "-", "IP", "-", "-", "-", "IN"],
+        "=", "kin", "=", "-", "IP", "-", "-", "-", "IN"],
 }
 # track widths (um) of the nets that carry DC, for their current at 125 C
 # (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
@@ -684,6 +693,9 @@ SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "k
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
          "PD"]
 
+
+# the back-gated wells, each reached from its coupling resistor in channel 2
+BACK_GATE = {"wip", "win", "wqp", "wqn"}
 
 # nets that carry the cores' DC current
 DC_NETS = {"IP", "IN", "QP", "QN", "topi", "topq", "footi", "footq", "VSS", "VDD"}
@@ -728,7 +740,10 @@ def draw_device(ly, sch, name, opts, cache):
         c = res(ly, name, p["w"], p["l"])
         sides = opts.get("pins", "AdBd")
         res_pin(c, "A", "up" if sides[1] == "u" else "down")
-        res_pin(c, "B", "up" if sides[3] == "u" else "down")
+        # the coupling resistor's well end: a 1.5 um stub, the back-gate
+        # drive's way down to its well's track (layout/wiring.py)
+        res_pin(c, "B", "up" if sides[3] == "u" else "down",
+                wide=1.5 if nets["B"] in BACK_GATE else 0.32)
     else:
         nf = int(p.get("nf", 1))
         # DC paths drawn for their current: wide bars with via arrays, and
@@ -743,7 +758,7 @@ def draw_device(ly, sch, name, opts, cache):
         c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
                 taps=2 if pair else 1, over=() if pair else None,
                 strip=0.34 if pair else STRIP, **bars)
-        mos_pins(c, s_up=opts.get("s_up", False))
+        mos_pins(c, s_up=opts.get("s_up", False), b_up=opts.get("b_up", False))
     cache[name] = c
     return c
 
@@ -768,7 +783,7 @@ def parse_item(item):
 RISERS = {"IP": [-104.0], "IN": [-147.7],
           "VSS": [-156.0, -20.0, 20.0, 156.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
-          "topi": [-129.0], "wip": [-132.5], "win": [-136.0],
+          "topi": [-129.0],
           "b4n": [-70.0, 70.0], "b3n": [-69.0, 69.0], "b2n": [-68.0, 68.0],
           "b1n": [-67.0, 67.0], "b0n": [-66.0, 66.0],
           "vti": [-239.0]}
