@@ -169,3 +169,12 @@ def test_q_ports_are_the_mirror_of_the_i_ports_and_supplies_on_the_axis(tmp_path
         assert at[q][1] == pytest.approx(at[i][1], abs=0.005)
     for supply in ("VDD", "VSS"):
         assert at[supply][0] == pytest.approx(0.0, abs=0.005)
+
+
+def test_tank_ports_sit_at_the_coil_side_edge(tmp_path):
+    # inside the guard ring (RING_GAP and RING) and the track's 0.3 um end
+    _, top, _ = qvco.build(tmp_path / "qvco.gds")
+    left = top.cell.dbbox().left
+    at = labels(tmp_path / "qvco.gds")
+    for port in ("IP", "IN"):
+        assert at[port][0] - left < qvco.RING_GAP + qvco.RING + 1.0
