@@ -259,3 +259,11 @@ The benches, the model and the control logic met failures of their own; the note
 **The layout fault drew no cell once the wells had two tap rows.** Symptom: with well_tap_left_out applied, `make gds` stopped on a stub clash (XFLQ.D against XQ4S.B) instead of drawing a cell for LVS to reject. Cause: a PMOS drawn without taps was shorter than one with them, so the transistor row and everything above it moved. Fix: a well's extent no longer depends on its taps being drawn; the patched cell draws and LVS fails with the four wells on no schematic net (signoff run --only lvs in a copy).
 
 **The NMOS cross pairs' strips carry 1.5 times the derated limit.** Symptom: layout/wiring.py's table gives 0.6 mA in each inner drain and source strip of XNIP, XNIN, XNQP and XNQN (five fingers of 4 µm) against 0.41 mA for met1 and met2 together at 125 °C (ratio 1.46), with every other DC element at 0.83 or less. Cause: 1.5 mA through three drain strips; the strips cannot be wider than the finger pitch allows. Fix, open: the schematic's pairs with ten fingers of 2 µm (same W), which halves a strip's current; the drawing takes it from the schematic with no placement change.
+
+**Moving the bank MIMs beside the pairs first cost 76 MHz of the top band.** Symptom: with the bank and varactor MIMs moved into the transistor row, onto the tank's channel-2 track, the tuning bench at tt on the extraction gave 3.5451 to 4.0977 GHz (`signoff sim tuning`, build/tune_x_tt), below tune_high's 4.10 GHz and 76 MHz under the drawing before it, though the tank nodes' own wiring had grown by 3 fF only. Cause: the bank's switch nodes i4a to i0b were drawn in channel 2 (MIM and switch) and in channel 3 (the bias resistors' ends), joined by risers, which put 12 to 20 fF more on each (i4a 61.2 fF against 41.3); with a bit off, that capacitance is in series with the bit's MIM and adds to the tank (for bit 4 about 12 fF a node). Fix: the bias resistors turned so that their i ends come down into channel 2 beside the switch and their b4n to b0n ends go up (that net sits behind 38 kΩ), each resistor above its own MIM's bottom plate so that no stubs of the two nets meet; i4a 38.4 fF, and the same bench gave 3.5476 to 4.1782 GHz. A net in series with a bank MIM is tank capacitance and needs the same care as the tank's track.
+
+**The varactors' gate nodes carried a 205 µm track.** Symptom: vgip and vgin carried 117.6 and 118.9 fF of wiring (make layout, the extraction's node sums), with the varactor's 1.2 pF MIM in series. Cause: each varactor's 5 kΩ gate resistor sat in the middle of the resistor row, so the gate node ran from the varactor to the middle of the cell. Fix: the gate resistor beside its varactor, both ends in channel 2: vgip 82.1 fF, and the tuning bench at tt 3.5831 to 4.2486 GHz (build/tune_y_tt).
+
+**The transistor row's short devices hung 14 to 22 µm below the tank's track.** Symptom: the bank MIMs and the pairs reached the channel-2 track by metal-2 stubs of up to 22.5 µm (the pair drains' stubs are 10 µm wide), IP 366.8 fF and IN 375.7 fF. Cause: every row was bottom-aligned, and the row's tallest devices (the varactor MIMs, 28 µm) set the channel's height. Fix: the transistor row aligned at its devices' tops, so that every pin leaving upwards reaches its track by 1.2 µm; the pin leaving downwards (the pairs' sources on topi and the feet) take the longer stubs. IP 349.2 fF and IN 356.4 fF, and the tuning bench at tt 3.6074 to 4.2943 GHz (build/tune_z_tt).
+
+**Top-aligning the transistor row lengthened the back-gate path.** Symptom: layout/wiring.py gave 26.0 and 22.5 Ω of back-gate wiring (18.3 and 15.9 before), which with the n-well's 59.8 Ω left less than the resistor's own 8.6 Ω of heads below the schematic's 91 Ω. Cause: the pairs' body pins left their lower tap rows downwards by 0.32 µm stubs, now 12 µm longer, to a channel-1 track and a riser up to the resistor's channel. Fix: each pair's body pin leaves its upper tap row upwards by a 0.8 µm stub and each coupling resistor's well end comes down by a 1.5 µm stub, both to the well's track low in channel 2: 14.2 and 14.4 Ω, and the wells 94.0 fF (were 97.5 and 100.4).
