@@ -137,13 +137,15 @@ def via1_at(c, x, y1, y2, m1=True):
 # body tap below. Pins: D and G at the top edge, S and B at the bottom edge.
 # -----------------------------------------------------------------------------
 def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=(), taps=1,
-        over=None, strip=STRIP):
+        over=None, strip=STRIP, edge_strip=None):
     """wide: the pins ("D", "S") whose stubs leave the whole bar; taps: 2
     draws a second body tap above the gate bar, joined to the first by a
     met1 strap beside the device, so that a well is tapped on both sides.
     over: the pins whose strips get met2 over them (default: the wide ones);
-    strip: the met1 strips' width."""
+    strip: the met1 strips' width; edge_strip: the two end strips' (next to
+    the tap columns), if narrower."""
     c = Cell(layout, name)
+    inner = strip
     over = wide if over is None else over
     pch = kind.startswith("p")
     pitch = l + SD_IN
@@ -162,6 +164,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
     y_s2 = -0.25
     y_s1 = y_s2 - bar_s
     for k, x in enumerate(centres):
+        strip = inner if edge_strip is None or 0 < k < len(centres) - 1 else edge_strip
         for j in range(n):
             y = yl + j * 0.34
             c.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
@@ -281,7 +284,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=()
               "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", width["S"])]}
     c.geometry = {"X": X, "wf": wf, "nf": nf, "n_d": len(dx), "n_s": len(sx), "bar_d": bar_d,
                   "bar_s": bar_s, "y_d2": y_d2, "y_s1": y_s1, "y_t1": y_t1, "y_g": y_g,
-                  "taps": taps if tap else 0, "strip": strip, "over": tuple(over)}
+                  "taps": taps if tap else 0, "strip": inner, "over": tuple(over)}
     c.s_bar = (y_s1, y_s2)
     c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
     return c
@@ -306,7 +309,8 @@ def mos_pins(c, s_up=False, b_up=False):
     if b_up and hasattr(c, "tap_rows"):
         u1 = c.tap_rows[1]
         # via1 on the strap, and a 0.8 um stub beside it (the back-gate drive)
-        x = c.geometry["X"] + 0.41
+        # (0.3 um from a wide drain stub that ends at the strip beside it)
+        x = c.geometry["X"] + 0.47
         pin_via1(c, x, u1 + 0.075, u1 + 0.335)
         c.box("m2", x - 0.16, u1 + 0.075, x + 0.64, u1 + 0.335)
         c.pins["B"] = [(x + 0.24, u1 + 0.335, "up", 0.8)]
@@ -631,20 +635,20 @@ def q_dev(name, sch):
 # heads' pins stay in order).
 # -----------------------------------------------------------------------------
 ROWS = [
-    ("T", "up", ["XCK", "TAILS", "XCB", "XCDL/mx"],
+    ("T", "up", ["XCK", "TAILS", "XCB", "XCDL/mx", "XRBD:AuBu"],
      ["XCTI"]),
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
-     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP/b_up", "XPIN/b_up/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
-      "XFUI", "XWPI", "SPACE:1.4",
+     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP/b_up", "XPIN/b_up/mx", "SPACE:4", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
+      "XFUI", "XWPI", "SPACE:1.4", "XCFIA/flip", "XCFIB/flip/mx",
       "XI4CA/flip", "XI4CB/flip/mx", "XI3CA/flip", "XI3CB/flip/mx", "XI2CA/flip",
       "XI2CB/flip/mx", "XI1CA/flip", "XI1CB/flip/mx", "XI0CA/flip", "XI0CB/flip/mx",
       "XVCIP/flip", "XVCIN/flip/mx"]),
     ("B", None, ["XRDL:AdBd"],
-     ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
+     ["SPACE:5", "XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
       "XWRIP:AdBd", "XWRIN:AdBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
-      "SPACE:61.98", "XKRIP:AuBd", "XKRIN:AuBd/mx",
-      "SPACE:21.1", "XI4S/s_up/flip", "XI4RA:v", "XI4RB:v", "SPACE:10.3",
+      "SPACE:61.3", "XKRIP:AuBd", "SPACE:2.6", "XKRIN:AuBd/mx",
+      "SPACE:31.12", "XI4S/s_up/flip", "XI4RA:v", "XI4RB:v", "SPACE:10.3",
       "XI3S/s_up/flip", "XI3RA:v", "XI3RB:v", "SPACE:7.4",
       "XI2S/s_up/flip", "XI2RA:v", "XI2RB:v", "SPACE:4.7",
       "XI1S/s_up/flip", "XI1RA:v", "XI1RB:v", "SPACE:2.3",
@@ -667,7 +671,7 @@ WELL_GAP = 2.0      # around a device in its own n-well
 # shield: the four coupling nets that cross the axis each run between two.
 CHANNELS = {
     1: ["pbias", "pdd",
-        "VDD", "pdb", "topi", "VSS",
+        "VDD", "pdb", "topi", "VSS", "ibs",
         "footi"],
     2: ["IP", "-", "-", "-", "IN", "-", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b",
         "i1a", "i1b", "i0a", "i0b", "vgip", "vgin", "-", "wip", "-", "win", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
@@ -752,12 +756,13 @@ def draw_device(ly, sch, name, opts, cache):
         # (1.3 um on a back-gated pair: four via1 on each strip, which has no met2
         # over it)
         bars = {f"bar_{pin.lower()}": 1.3 if kind == "plvt" else 1.0 for pin in wide}
-        # the back-gated pairs' strips: met1 0.34 um alone (0.19 mA a strip),
-        # since met2 over them put 11 fF more on each tank node
+        # the back-gated pairs' strips: met1 alone, since met2 over them put
+        # 11 fF more on each tank node; 0.45 um inside (0.27 mA a strip of 11
+        # fingers at 1.5 mA), 0.34 at the ends beside the tap columns (met1.2)
         pair = kind == "plvt"
         c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
                 taps=2 if pair else 1, over=() if pair else None,
-                strip=0.34 if pair else STRIP, **bars)
+                strip=0.45 if pair else STRIP, edge_strip=0.34 if pair else None, **bars)
         mos_pins(c, s_up=opts.get("s_up", False), b_up=opts.get("b_up", False))
     cache[name] = c
     return c
@@ -781,7 +786,7 @@ def parse_item(item):
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
 RISERS = {"IP": [-104.0], "IN": [-147.7],
-          "VSS": [-156.0, -20.0, 20.0, 156.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
+          "VSS": [-143.0, -20.0, 20.0, 143.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
           "topi": [-129.0],
           "b4n": [-70.0, 70.0], "b3n": [-69.0, 69.0], "b2n": [-68.0, 68.0],

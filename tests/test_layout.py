@@ -178,3 +178,9 @@ def test_tank_ports_sit_at_the_coil_side_edge(tmp_path):
     at = labels(tmp_path / "qvco.gds")
     for port in ("IP", "IN"):
         assert at[port][0] - left < qvco.RING_GAP + qvco.RING + 1.0
+
+
+def test_a_finger_width_snapped_to_the_grid_keeps_the_schematic_name():
+    reference = fingers.schematic_fets("XBM A G B VSS sky130_fd_pr__nfet_01v8 w=15.01 l=0.15\n")
+    lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
+    assert any(w and w[0] == "XBM" for w in lines)

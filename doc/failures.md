@@ -250,6 +250,8 @@ The benches, the model and the control logic met failures of their own; the note
 
 **CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget). The .ci/run of ed7dbb2 on a clean clone, with the wake release, the cascoded pump and the pump fault's model run at ss_hot, took 198.8 core-minutes (48 minutes of wall time on 8 cores), the loop bench 26.6 to 30.9 CPU minutes a corner (at tt: transistor run 12.8, pre-run 7.5, settling run 4.0), the model bench 11.7 to 16.4 and the pump fault's run 9.5; the budget stays open after these three attempts.
 
+**CI: the loop bench's pre-run folded into its transistor run, and its settling run at 600 ns (fourth attempt).** Symptom: in the .ci/run of ed7dbb2 the loop bench took 28.1, 26.6 and 30.9 CPU minutes at tt, ss_hot and ff_cold against 22 a bench-corner (architecture: loop ≤ 16 a corner). On this machine (`signoff sim` of 3237694 at tt, build/base_tt, with three to eight other simulations on its eight cores) it took 26.66: transistor run 12.33, pre-run 6.18, settling run 4.46, band search and staircase 2.00, pump 1.23, standby 0.25, C_VTUNE and filter 0.19. Cause: the pre-run simulated the whole top level for its first 118.5 ns only to count its oscillator at the band curve's lock voltage (and read REF's path delay and FB's rise), and the transistor run then simulated the same 118.5 ns again from the top level's own lock voltage; the settling run ran 150 REF cycles (1.2 µs), twice the architecture's 600 ns, kept in the third attempt because its error at ss_hot still rose at its end, which it no longer does. Fix: (1) one transient serves as both (benches/loop_bench.py, deck mode "aligned"): VTUNE and the filter's C1 node are held at the curve's lock voltage through 1 ohm while the top level starts; at 118.5 ns the run stops, counts 20 tank periods from 6 ns before (the pre-run's window), and moves the hold to the curve's VTUNE for 4 GHz less the top level's offset (a pwl table of the curve in 0.25 MHz steps, read in the deck); two REF cycles later it stops again, places REF 50 ps ahead of the FB edge two cycles after FB's last edge, raises EN on the REF falling edge before it and lets the hold go 1 ns before EN; the bench checks the VTUNE held against the curve's (within 0.05 mV) and reads FB's rise and REF's path from the same run. The transient is one REF cycle longer than the transistor run was (234.5 ns against 226.5), so the oscillator has 27.5 ns at the new preset before the first compared edge. (2) The settling run is 75 REF cycles (600 ns). A slip on the way: the first version let the hold go 1 ns after the move and placed REF from FB's first edge after the release, as the two-run form did; at tt its first error was 73.9 ps instead of 50 (build/new_tt), since that FB cycle ran 4.5 ns at the curve's voltage, 11.9 MHz below the top level's lock (13 ps), and the oscillator follows a 50 mV VTUNE step with a tail (0.7 MHz low 3 ns after it, 0.2 MHz low 15 ns after, the hold keeping VTUNE itself at the preset). Result, each corner once (`signoff sim signoff/posqua.toml loop --corner c -j 1`, build/final_tt, final_ss_hot, final_ff_cold, with seven to eight of the machine's eight cores busy throughout): tt 19.27 CPU minutes (transistor run 13.35, band 2.24, settling run 1.98, pump 1.22, standby 0.22, C_VTUNE 0.24; 19.7 minutes of wall time), ss_hot 17.69 (12.22, 2.04, 1.94, 1.07, 0.19, 0.21; 18.1 minutes), ff_cold 21.28 (15.05, 2.04, 2.24, 1.36, 0.37, 0.21; 21.5 minutes). Every row still met: locked 1 at each corner; power 33.721 mW at tt (33.685 before); duty 49.91, 53.45 and 47.98% (49.9, 53.5, 48.0 before); standby 3.9423, 3.3671 and 4.8128 mW (as before); but the agreement moved from 10.0, 9.1 and 7.5% to 16.5, 13.0 and 8.8%, all of it in the transistor run (the settling run's 2.6, 5.7 and 7.5%). At tt the transistor run's errors from 49.83 ps follow the two-run form's from 50.25 ps within 0.6 ps for the first four edges, then run ahead to −12.09 against −8.86 ps at the eleventh edge, while the RNM's are the same in both (−3.85 ps): the top level's start drift (review C11) read 8 ns later in the start accounts for about 0.6 ps of it, and the count under the hold about 0.9 ps (3.988115 GHz against the floating pre-run's 3.988156: 12 kHz from the held VTUNE, which carries no ripple, the rest from counting 20 periods, not every one in the window, and from ngspice's interpolation; 0.17 mV higher preset), and the pump's VTUNE runs about 0.5 mV above the two-run form's from the fifth cycle on; the rest is not split. So the agreement is now the more pessimistic figure, nothing is hidden, and it leaves 3.5 points to its limit at tt. The settling run's last error is −0.97, −0.95 and +2.28 ps at 75 cycles, against −0.39, −0.13 and +2.88 at 150 in the .ci/run of ed7dbb2: at tt and ss_hot the error decays toward zero from below (the 150-cycle runs of build/base_tt and of the ss_hot deck rerun to 150 cycles: −0.39 and −0.139 ps), so the shorter run shows the larger error there. At ff_cold it does not: the deck of build/final_ff_cold rerun to 150 cycles reads +2.28 ps at 75 cycles, +2.92 at 100, a peak of +2.93 near 120 and +2.88 at 150, so the 600 ns run shows 0.65 ps less static offset than the loop holds there; the lock verdict is the same (every one inside 5 ps), but the static offset of pump_charge_crossings is to be quoted from that rerun, and 100 cycles would read it within 0.01 ps for about 0.7 CPU minutes more a corner (not run at all three corners). Power at ff_cold, which the row does not judge, is 40.400 mW. The model bench is unchanged: at ff_cold it took 13.41 CPU minutes under the same load (fine grid of the bands judged 4.16, pump 3.25 with its detector 1.14, every band at V_CAL_M 2.13, C_VTUNE 1.76, loop model 0.90, div16 0.48, wake 0.46), above its 12. The time limits stay (loop 110 minutes, model 90). Under this load the loop bench is still above the architecture's 16 at each corner (17.69 to 21.28 CPU minutes), 7 to 10 below the .ci/run of ed7dbb2 and 7.4 below the run of 3237694 at tt on this machine; less the 27.4 CPU minutes that the three corners saved here (85.6 in that .ci/run, 58.2 in these), that .ci/run would have taken about 171 core-minutes, so the budget stays open (signoff/pending, ci_budget) until a .ci/run measures it, with the model bench and the loop bench's transistor run (12 to 15 CPU minutes a corner, the whole top level at 4 ps for 234.5 ns) the largest parts left.
+
 ## 9. Benches after the wake release
 
 **The jitter estimate stopped on div16's new port.** Symptom: the model bench at tt (`signoff sim` of 4825bc9) printed every figure up to relock and then stopped: "div16: no node given for port REL", with no rj_ps line, so jitter and jitter_stretch would have been unmeasured. Cause: the wake release added div16's REL port; benches/noise.py builds its div16 edge deck by port name and was not among the decks changed with it (the model and cross-temperature benches' div16 decks were). Fix: the noise deck drives REL from a source 0.5 ns after RSTB, as cap16 hands the release on; its div16 transient alone at tt then ran (4.6 s of analysis).
@@ -267,3 +269,7 @@ The benches, the model and the control logic met failures of their own; the note
 **The transistor row's short devices hung 14 to 22 µm below the tank's track.** Symptom: the bank MIMs and the pairs reached the channel-2 track by metal-2 stubs of up to 22.5 µm (the pair drains' stubs are 10 µm wide), IP 366.8 fF and IN 375.7 fF. Cause: every row was bottom-aligned, and the row's tallest devices (the varactor MIMs, 28 µm) set the channel's height. Fix: the transistor row aligned at its devices' tops, so that every pin leaving upwards reaches its track by 1.2 µm; the pin leaving downwards (the pairs' sources on topi and the feet) take the longer stubs. IP 349.2 fF and IN 356.4 fF, and the tuning bench at tt 3.6074 to 4.2943 GHz (build/tune_z_tt).
 
 **Top-aligning the transistor row lengthened the back-gate path.** Symptom: layout/wiring.py gave 26.0 and 22.5 Ω of back-gate wiring (18.3 and 15.9 before), which with the n-well's 59.8 Ω left less than the resistor's own 8.6 Ω of heads below the schematic's 91 Ω. Cause: the pairs' body pins left their lower tap rows downwards by 0.32 µm stubs, now 12 µm longer, to a channel-1 track and a riser up to the resistor's channel. Fix: each pair's body pin leaves its upper tap row upwards by a 0.8 µm stub and each coupling resistor's well end comes down by a 1.5 µm stub, both to the well's track low in channel 2: 14.2 and 14.4 Ω, and the wells 94.0 fF (were 97.5 and 100.4).
+
+**Across temperature: a temperature slope on V_CAL (third attempt at the cross-temperature rows).** Symptom: the loop calibrated at one temperature does not hold lock at the other (review Q6; the two paragraphs above). From a calibration at 27 °C (`make xtemp-from-27`, new: the cross-temperature bench with XTEMP_FROM=27, the bands picked at 27 °C counted at 0.40 and 1.30 V on a 20 K grid toward each extreme with three bisections, the run side measured at the span's last locked temperature; tt, schematic bias, tree of 28dffb3, before the slope) every one of the 39 targets' lock points stays inside 0.40 to 1.30 V up to 82 °C warming (one target above 1.30 V at 84.5 °C) and down to −18 °C cooling (one below 0.40 V at −20.5 °C): 55 K and 45 K. Over that span the loop is locked but not within its rows: at 82 °C the bandwidth is 1.885 to 3.180 MHz and the margin at least 63.9°, at −18 °C 1.512 to 3.689 MHz and 61.0° (19.3 and 20.1 CPU minutes). Cause, from the same runs: at the 27 °C lock points (Kvco 209 to 269 MHz/V, median 239) the tank drifts −1.05 MHz/K (median, 27 to 82 °C) and −1.22 MHz/K (27 to −18 °C), and the lock points move 4.9 and 5.5 mV/K (median); V_CAL_A/M/B were flat (make bias: vcal_m −0.03 mV/K at tt, +0.14 at ss_hot, −0.12 at ff_cold process), so −D/Kvco ≈ 4.4 to 5.1 mV/K is what a slope would have to carry. Fix tried: spice/bias.sp gives the three levels a slope k from R_k (2 I_p − I0), PTAT less flat, set by R_k/R_s; the pump's range caps it (vcal_b ≤ 1.30 V at 125 °C and vcal_a ≥ 0.40 V at −40 °C at every corner leave about 3.2 mV/K), so k = 3.0 mV/K: make bias gives vcal_m 2.98 mV/K at tt (0.603 V at −40 °C, 1.095 V at 125 °C), 2.59 at ss_hot and 3.25 at ff_cold process, spacing and every output current as before, p_own 0.614 to 0.650 mW at tt. Result (signoff sim xtemp, tt, d0b2a2d's bias with 7f317fa's bench): run at −40 °C, trimmed at 125 °C, the band search no longer stops (band 0 reaches 4.0967 GHz at V_CAL_M = 1.095 V at 125 °C; flat, V_CAL_M 0.861 V left it below the highest target), but all 48 targets' lock points lie below 0.40 V, where Kvco is 70 to 84 MHz/V and k_pd 0.576: bw_xtemp_min 0.970 MHz, bw_xtemp_max 1.090 MHz, pm_xtemp_min 52.8° (15.0 CPU minutes). Run at 125 °C, trimmed at −40 °C: stopped at the trim: at −40 °C V_CAL_M is 0.603 V, where the varactor is flat, and band 15, the nearest at V_CAL_M to 3.90 GHz, covers only 3.9082 to 3.9564 GHz between V_CAL_A and V_CAL_B (11.5 CPU minutes), so the slope also moves the cold calibration where the bands no longer meet on the calibration levels. A trial with k = 2.00 mV/K (R_k of 43 units' length, V_CAL_M 0.698 V at −40 °C; not kept) stopped the same way at its −40 °C trim: band 15, nearest at V_CAL_M to 3.9111 GHz, covers 3.9168 to 3.9772 GHz (signoff sim xtemp --at temp=125, 12.4 CPU minutes), while the flat levels' trim at −40 °C (V_CAL_M 0.866 V) judged every target (the run at 125 °C of section 8's third CI attempt, bw_xtemp_min 1.3219 MHz); so on today's varactor k is bounded by the bands' meeting at the cold calibration as well as by the pump's range. Two slips of the bench's own on the way, mended in 7f317fa: with the 40 ns count start, band 2 at −40 °C on 0.60 V moved +0.0223% between the halves of its count and stopped the first run at 125 °C (counts now start 150 ns after the DC point, as the model bench's judged bands do); and the run side's grid put three points 28 mV apart at the range's low end (0.400, 0.428 and the level 0.455 V), where the counts' scatter made Kvco at 0.40 V read 52 to 391 MHz/V between bands and the first −40 °C run 0.741 to 4.030 MHz and 46.5° (now a level within 0.10 V of a range end is not a grid point and the midpoints split the widest gaps). Not fixed: today's drift moves the lock point by about 5 mV/K × 165 K = 0.8 V between extremes, nearly the pump's whole range, and no placement of V_CAL mends that; the slope stays for the mended core (≤ 100 ppm/K, about −0.4 MHz/K), for which k = −D/Kvco with D the drift at V_CAL_M over −40 to 125 °C and Kvco the slope at V_CAL_M, both from the mended core's drift and tuning benches: at −0.4 MHz/K and 240 MHz/V, k ≈ 1.7 mV/K, which R_k of about 33 R1 units' length gives (vcal_m from −40 to 125 °C in an operating-point deck of the bias block alone at tt, R_k's length changed in a scratch copy: 25 units 1.37 mV/K, 30 units 1.56, 40 units 1.91, 43 units 2.00, and make bias with the 100 units kept, 2.98; the slope grows less than in proportion, since about 0.3 MΩ of mirror outputs shunts the ladder's centre). Not kept: with k = 3.0 mV/K the model bench (signoff sim model, after d0b2a2d) stopped at ff_cold (band 7 does not reach 3.9545 GHz: 3.9644 to 4.0037 GHz at V_CAL_M 0.59 V; 11.9 CPU minutes) and at ss_hot gave bw_min 2.334 MHz against 3.0 (3.0251 flat; bw_max 4.250 MHz, pm_min 62.0°, V_CAL_M 1.04 V), so the slope on today's varactor breaks the locked bandwidth rows; bias.sp is back to flat levels (revert of d0b2a2d) until the mended core, whose k of about 1.7 mV/K is judged again by the model bench at ss_hot and ff_cold as well as by xtemp. The rows stay pending.
+
+**qvco: a core that mends the drift loses quadrature at ff_cold (review Q6, not landed).** Symptom: every core below that brought the drift within 100 ppm/K at tt, ss and ff process left the ff_cold quadrature samples off 90° after the bench's 85 ns. Runs are drift bench runs (benches/qvco_drift.py, transistors, schematic, -40/27/125 C, band 16, VTUNE 0.85 V, run folder build/drift/NAME) unless named otherwise; ss means ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's. The committed core on the same bench gives 4.4955, 4.3717 and 4.2290 GHz (-266.5 MHz, -369 ppm/K on flat 100 uA, run base; the -340 ppm/K note above is of the schematic before the fixed MIMs went), the PMOS pairs from 198.9 to 267.1 fF. Tried: (1) IBIAS alone falling 125/100/75 uA on that core: -80.0 MHz (i125_75), so a tail current that falls with temperature works. (2) PMOS pairs 80 um, NMOS 30 um: -149.1 MHz on flat 100 uA (a), -68.1 with 120/100/80 uA (a_i120_80), -173.9 on flat 85 uA (a_i85): a lower current alone is worse. (3) The law built in the mirror: XBD's source through XRBD (res_high_po w=1 l=3, about 1 kohm), which lifts XBM's gate 0.1 V above the diode's Vgs, a lift that counts for less as the overdrive grows with temperature: the tail reference (an operating point of the qvco in power-down with its tank nodes at VDD, scratch deck) falls 567, 483, 408 uA at -40, 27, 125 C at tt on the bias block's own ivco (105.2, 100.8, 95.6 uA, which falls 9% by itself), against 496, 482, 465 uA before; l=4.5 gave no more at ss (-94.1 against -95.8 MHz, v2_ss). With PMOS 80 and NMOS 30: -87.8 ppm/K at tt, -134 at ss, -45 at ff (core2_*); at ss the tails are in triode at -40 C (0.20 V across them), which flattens the law. (4) NMOS 60 um, whose capacitance falls with temperature (93 to 81 fF) and offsets part of the PMOS rise, PMOS 72 um: -31.9, -98.2 and +35.6 ppm/K (f1_*), but the PMOS sources came 0.30 V forward of their wells at 125 C (the architecture's limit 0.3) with the larger swing. (5) XBM 24 um (tail reference 406 uA at 27 C, 17% less): -17.6, -76.9 and +27.5 ppm/K, wells at most 0.22 V forward at 125 C (v12_*). (6) Two crossed 22 fF MIMs a tank (XCF*) put back a third of the PMOS capacitance given up, band 16 at 4.527 GHz on the schematic against 4.372 (the extraction has 3.946): tuning (`signoff sim` of the schematic, sch3_tuning_*) 4.0741 to 5.2517 GHz, overlap 0.871 band at tt, 3.9623 to 5.2232 / 0.855 at ss_hot, 4.1351 to 5.1539 / 0.855 at ff_cold (the committed core's schematic at tt: 3.9401 to 5.0809, 0.877); quadrature (sch3_quad_*) worst of ten 2.155 deg at tt and 2.008 deg at ss_hot, but at ff_cold all ten samples 18 to 39 deg off at the window; sample 1 run on to 250 ns held I-to-Q at 119.0 deg. (7) The coupling resistors XKR* 91 to 150 ohm (l=16.9) for more lag: ff_cold samples 1 and 2 settled in 60.5 and 62.4 ns with 2.02 and 1.31 deg (sch4_quad_ff_cold, stopped after sample 3), sample 3 was 6.3 deg off at the window; at 200 and 250 ohm sample 3 settled with I-to-Q at 85.6 and 86.2 deg (single-sample decks of that run); PMOS 100 um without the fixed MIMs left it at 86.8 deg and took ss to -141 ppm/K (p100_ss); XBM 20 um left it at 85.5 deg and ss at -102 ppm/K (x20_ss). The last candidate (PMOS 72, NMOS 60, XRBD, XBM 24, XCF* 3.2 um, XKR* 150 ohm; bias block's ivco at each temperature) drifts -17.8 MHz (-23.7 ppm/K) at tt, -65.9 (-88.7) at ss and +13.1 (+17.3) at ff (cand_*), with its wells at most 0.13 V forward at 125 C and the qvco's supply current 5.33 mA at tt and 27 C against the committed core's 6.24 mA (-1.6 mW; head_tt is the committed core on the same bench: -229.3 MHz, -318 ppm/K at tt, -336 at ss, -275 at ff). On the same bench the candidate's Kvco at 0.85 V in band 16 is 328, 350 and 307 MHz/V at tt, ss and ff (0.80 and 0.90 V at 27 C; the committed core 326 at tt on the schematic), and at the bands that the calibration would pick for 3.90, 4.00 and 4.10 GHz (chosen from the schematic tuning runs scaled by the committed core's extracted-to-schematic ratio, 0.903) it drifts -21.3 and -22.0 ppm/K at tt (bands 24, 20; band 16 above), -83.1, -87.0 and -91.0 at ss (21, 17, 13) and +16.9, +17.9 at ff (26, 21); band 0 drifts -36.7, -122.5 and +16.3 ppm/K and band 31 -19.4, -77.5 and +17.0 (runs k_*, c_*), so at ss the least-loaded band is still past 100 ppm/K. Cause of the quadrature loss: with the PMOS pair less than half as wide and the NMOS pair three times wider, the PMOS carries a smaller part of the regeneration and its back gate couples the tanks less, so a sample's mismatch sits further from 90 deg; at ff_cold, the coldest and fastest, it is furthest. Fix: open; spice/qvco.sp is unchanged. The next attempt keeps the temperature law and the wide NMOS pair and measures the coupling m of the candidate (make modes) against the back-gate network's size (XKC*, XKR*) before it narrows the PMOS, or takes more of the law from the bias block (an ivco that falls about 0.2%/K would let the mirror stay a plain ratio).
