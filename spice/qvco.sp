@@ -65,22 +65,15 @@ XFTQ   footq  pdb    VSS    VSS    sky130_fd_pr__nfet_01v8     w=120   l=0.15 nf
 * The series resistor lags the well drive, which gives the Q-lags-I mode the
 * larger loop gain; without it both quadrature modes can persist. Its value
 * also sets the load that the coupling path puts on the driving tank, so its
-* mismatch detunes that tank: it is wide (40 um).
-* The design value is 91 ohm from the coupling MIM to the well's diffusion.
-* The drawn layout puts part of it in series: wiring, tap contacts and n-well,
-* computed per well by layout/wiring.py at the kit's nominal sheet resistances
-* (doc/qvco_wiring.md, table "Back-gate path"): 69.3 ohm to wip and wqp, 69.6
-* to win and wqn. Each drawn resistor is the rest, 21.7 and 21.4 ohm (kit, tt,
-* 27 C: 10.6 ohm of heads and 7.92 ohm per um of length at w=40), so that
-* resistor and path together give the 91 ohm that selects Q lagging I.
+* mismatch detunes that tank: it is wide and long, with heads under 10%.
 XKCIP  QP     kip    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5          $ 3.6 pF, several times the well's capacitance
-XKRIP  kip    wip    VSS    sky130_fd_pr__res_high_po w=40 l=1.40     $ 21.7 ohm drawn + 69.3 of layout path to wip = 91
+XKRIP  kip    wip    VSS    sky130_fd_pr__res_high_po w=40 l=9.85     $ 91 ohm, 8.6 of it heads: the lag that selects Q lagging I
 XKCIN  QN     kin    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
-XKRIN  kin    win    VSS    sky130_fd_pr__res_high_po w=40 l=1.36     $ 21.4 ohm drawn + 69.6 of layout path to win = 91
+XKRIN  kin    win    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 XKCQP  IN     kqp    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
-XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=40 l=1.40     $ XKRIP's mirror image
+XKRQP  kqp    wqp    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 XKCQN  IP     kqn    sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
-XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=40 l=1.36     $ XKRIN's mirror image
+XKRQN  kqn    wqn    VSS    sky130_fd_pr__res_high_po w=40 l=9.85
 
 * well bias
 * The wells sit about 0.2 V above the pair sources, so the well swing leaves

@@ -279,15 +279,41 @@ Each block's shortest bench was run once at the crossings ss_cold, ff_hot (1.71 
 
 ### 5.6 The drawn qvco
 
-The qvco is drawn by layout/qvco.py, a klayout.db script for this cell alone (`make layout` writes build/layout/qvco.gds, its extraction and the merged netlist; `make plot-layout` draws doc/plots/qvco_layout.png from the GDS; `make wiring` writes doc/qvco_wiring.md, section 5.6.1). It measures 576.5 × 321.8 µm (about 0.19 mm², inside its substrate guard ring), with the two coils outside the cell and its ports labelled on metal 3. IP and IN sit at the outer ends of their metal-3 tracks beside the pair drains (x = −127.56 and −138.655 µm, y = 123.34 and 126.54 µm), QP and QN at their mirror image (x = +127.56 and +138.655 µm, the same y), VDD and VSS on the axis (x = 0, y = 87.78 and 96.78 µm), as are VTUNE, B4 to B0 and PD; IBIAS at x = −51.1 µm (tests/test_layout.py reads the mirror from the GDS's labels). The figure below shows its diffusion, poly, metals 1 to 4 and MIM layer.
+The qvco is drawn by layout/qvco.py, a klayout.db script for this cell alone (`make layout` writes build/layout/qvco.gds, its extraction and the merged netlist; `make plot-layout` draws doc/plots/qvco_layout.png from the GDS; `make wiring` writes doc/qvco_wiring.md, section 5.6.1). The drawing below is of the settled core (PMOS pairs 110 µm, NMOS pairs 40 µm, the crossed 25 fF MIMs, XRBD; section 5.1) at the commit that adds this paragraph. It measures 600.7 × 318.9 µm (0.19 mm², inside its substrate guard ring; 576.5 × 321.8 µm before this drawing), with the two coils outside the cell and its ports labelled on metal 3. IP and IN are labelled at the coil-side edge, the left-hand ends of their metal-3 tracks, 3.5 µm inside the cell's edge and inside the guard ring (x = −296.81 µm, y = 134.18 and 140.38 µm), QP and QN at their mirror image (x = +296.81 µm, the same y); VDD and VSS on the axis (x = 0, y = 87.78 and 96.78 µm), as are VTUNE, B4 to B0 and PD; IBIAS at x = −51.1 µm. tests/test_layout.py reads the mirror and the coil-side edge from the GDS's labels. The figure shows its diffusion, poly, metals 1 to 4 and MIM layer.
 
 ![qvco layout](plots/qvco_layout.png)
 
-The floorplan runs in rows from the bottom: the two tails interdigitated in five rows of 64 fingers (ABBA and BAAB, common centroid; the drain bars change places from row to row) with the bias and power-down MIMs beside them; the transistor row (cross pairs, feet, well switches, bias and bank drivers in the middle); the resistor and bank-switch row; the MIM row (coupling MIMs, the bank's MIMs above their switches and resistors, the varactor MIMs above the varactors). Each coupling resistor stands in the resistor row directly above its own well. The Q half is the I half mirrored about the vertical axis, each device drawn once and placed twice; the P and N devices of a tank stand side by side as mirror images; each back-gated PMOS has its own n-well, tapped in a row below and a row above its fingers and a column on each side of them, joined by metal 1. Each pin reaches its net's metal-3 track in the channel beside its row by a metal-2 stub, and metal-4 risers join a net's tracks in different channels. The DC paths are drawn for their current: the source and drain pins of the NMOS pairs, the feet and the bias devices on a DC net leave by a 1 µm metal-2 bar with three via1 on every strip and metal 2 over each strip with via1 along it, those of the PMOS pairs by a 1.3 µm bar with four via1 on each 0.34 µm metal-1 strip (metal 2 over them put 11 fF more on each tank node), and a stub as wide as the bar with a via2 array across the track (75 to 300 cuts on the pair drains and feet, where one cut was); the tails' bars are 1.2 µm and their spines 3 µm; VDD and VSS run on 4 µm tracks and 3 µm risers, topi, topq and the feet on 3 µm tracks, the pair drains on 1.2 µm. The tank's tracks to its MIMs are 2.0 µm at the top of the MIM row's channel, on 2.4 µm risers, and each MIM's top plate leaves by six via2 and six via3. A p-tap guard ring, 1 µm of tap, li and metal 1, runs 2 µm outside everything, and every VSS track runs out to it. The coupling MIM of each tank sits beside that tank, and the four coupling nets that cross the axis run over one span between VSS shields, in the order kip, kqp, kqn, kin, so that the I and Q drives see the same wiring. Not drawn as the plan asks (review table, D5, Q7 to Q9): the cell keeps the row floorplan and its width, so the bank and varactor MIMs are 55 to 210 µm of metal-3 track and a 140 µm metal-4 riser from the tank ports rather than within 60 µm of a short metal-4 and metal-5 strap; the coupling MIMs stay in the MIM row, about 130 µm above their resistors; the tank ports are at their tracks' ends, not at the cell's coil-side edge; each bank bit is one MIM of its total area, not an array of unit MIMs.
+The floorplan runs in rows from the bottom: the two tails interdigitated in five rows of 64 fingers (ABBA and BAAB, common centroid; the drain bars change places from row to row) with the bias and power-down MIMs and XRBD beside them; the transistor row, aligned at its devices' tops: the bias and bank drivers in the middle, then outwards the feet, the cross pairs, the well switches and, towards the coil-side edge, the crossed MIMs, the bank MIMs (one MIM of its total area a bit) and the varactor MIMs; the resistor and bank-switch row, with each bank switch and its two bias resistors above the bit's MIMs, each varactor above its MIM with its gate resistor beside it, and each coupling resistor directly above its own well; the top row with the coupling MIMs and the tuning filter's MIM. The Q half is the I half mirrored about the vertical axis. The tank strap is the pair of metal-3 tracks IP and IN in the channel above the transistor row (1.2 µm wide, from the port at the coil-side edge to the pair drains, 202 and 198 µm long): the pair drains, the crossed MIMs, every bank MIM and both varactor MIMs land on it by 1.2 µm metal-2 stubs, so each is within 1.2 µm of the strap and within 200 µm of the port along it (the pair drains farthest, the varactor MIMs nearest); the varactors and the bank switches are 51 µm above the strap in the resistor row, joined to their MIMs in the same channel; the coupling MIMs are reached by a 1.2 µm metal-4 riser each, 125 µm up. Each coupling resistor stands in the resistor row 60 µm above its well (XKRIP's centre 4.2 µm from XPIP's, XKRIN's 10 µm outside XPIN's, since the two 14.4 µm resistors are wider than the two 10 µm wells), and reaches the well's track by a 1.5 µm stub; each well's body pin leaves its upper tap row by a 0.8 µm stub to the same track. Each back-gated PMOS has its own n-well, tapped in a row below and a row above its fingers and a column on each side of them. The DC paths are drawn for their current as before (section 5.6.1); the PMOS pairs' inner strips are 0.45 µm of metal 1. A p-tap guard ring, 1 µm of tap, li and metal 1, runs 2 µm outside everything, and every VSS track runs out to it. Not drawn as the plan asks (review table, Q7 to Q9): the strap is metal 3, not wide metal 4 and 5, and 200 µm long rather than short, since the bank and varactor MIMs stand in a row beside the pairs rather than round them; the coupling MIM of each well's network stays in the top row (XKCIP, which drives wip, is on the Q half, 125 µm above the strap), with the coupling net crossing the axis between VSS shields, rather than beside its well; the cell is 4% wider than before.
 
-The extraction is Magic's, capacitance only, with each device's parallel fingers merged into the schematic's one device by layout/fingers.py (Magic's 636 fingers took eight times the schematic's CPU; doc/failures.md, section 5); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. Every bench that lists the qvco in signoff/posqua.toml simulates it: tuning, quadrature, spur, model, loop and cross-temperature. The other blocks (bias, pfd, cp, lpf, div2, div16, cap16, buf) are still schematics with their estimated wire loads, and so is the top level's wiring between them. The redrawn cell's extraction (make layout at the commit that adds this paragraph) gives 8519 fF of wiring capacitance in 800 capacitors, against 7678 fF in 791 before it: IP and QP carry 370.1 fF (348.4 before), IN and QN 366.6 fF (342.7), so IP and IN now differ by 3.5 fF (5.7 before) and the I and Q tanks are equal to the 0.1 fF; the wells 97.8 to 100.7 fF (79.0 to 83.4), the tails' sources 641.1 and 647.9 fF (556.8 and 561.5), the coupling nodes 247.7 to 248.0 fF (238.2 to 239.4). The tuning bench at tt on this extraction (`signoff sim signoff/posqua.toml tuning --corner tt -j 1`, 3.98 CPU minutes) gives 3.5497 to 4.1733 GHz with a least overlap of 0.5352 band, against 3.593 to 4.249 GHz and 0.556 on the extraction before (sign-off run of ed7dbb2): the top band is 76 MHz (1.8%) lower, from the wider drain metal and tracks on the tank nodes (+22 to +24 fF each) and the larger wells (+18 to +19 fF) that each coupling MIM hangs on the other tank. At ff_cold, where the top band was lowest, the same bench gives 3.5816 to 4.1258 GHz and 0.5463 band (4.15 CPU minutes) against 3.626 to 4.199 and 0.565: tune_high (at least 4.10 GHz) keeps 26 MHz. signoff/qvco.toml passes on it (DRC clean, LVS matched, pex accepted, qvco_start 5.427, 8.543 and 3.642 ns at tt, ss_hot and ff_cold against 100, the layout fault caught by LVS). The other figures of this datasheet are of the extraction before the redraw until the sign-off run is repeated on it.
+The extraction is Magic's, capacitance only, with each device's parallel fingers merged into the schematic's one device by layout/fingers.py (Magic's 636 fingers took eight times the schematic's CPU; doc/failures.md, section 5); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance. Every bench that lists the qvco in signoff/posqua.toml simulates it: tuning, quadrature, spur, model, loop and cross-temperature. The other blocks are still schematics with their estimated wire loads, and so is the top level's wiring between them.
 
-Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5).
+Wiring capacitance of the extraction (make layout, sums of Magic's capacitors on each node), the first drawing (e32c97d, the core before 46349e0), this drawing on the same core (1fcfe9d) and this drawing of the settled core (this commit; with the fold of dfb3fe8 the same to 0.1 fF except win 83.3 fF and the coupling nodes 243.7 and 243.5):
+
+| node | first drawing | compact, same core | compact, settled core |
+|---|---|---|---|
+| IP = QP (fF) | 370.1 | 348.3 | 350.6 |
+| IN = QN (fF) | 366.6 | 354.3 | 357.8 |
+| IP to IN (fF) | 36.5 | 28.9 | 30.4 |
+| wells wip, win (fF) | 100.7, 97.8 | 94.0, 94.0 | 81.5, 85.7 |
+| bank node i4a (fF) | 41.0 | 37.5 | 38.0 |
+| varactor gate vgip, vgin (fF) | 113.4, 114.3 | 82.0, 82.8 | 82.4, 82.8 |
+| coupling nodes kip, kqn (fF) | 248.0, 247.8 | 244.6, 244.5 | 246.1, 245.9 |
+| all wiring (fF, capacitors) | 8519, 800 | not summed | 8529, 767 |
+
+IN carries 7 fF more than IP (3.5 before): its riser to the coupling MIM runs 6 µm from a VSS riser, and its track passes over the IP-side MIMs' stubs; IP = QP and IN = QN to the 0.1 fF. The bank's switch nodes and the varactors' gate nodes are counted with the tank: with a bit off, its switch node's capacitance is in series with its MIM, and the varactor's gate node is in series with its 1.2 pF MIM (doc/failures.md, section 9).
+
+Tuning bench on the extraction (`signoff sim signoff/posqua.toml tuning --corner C -j 1`, one corner a run):
+
+| drawing, core | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first drawing, core before 46349e0 (datasheet of 7848513) | 3.5497 to 4.1733 GHz, 0.5352 band | not run | 3.5816 to 4.1258 GHz, 0.5463 |
+| compact (abab29c), same core | 3.6074 to 4.2943 GHz, 0.596 (build/tune_z_tt) | 3.5437 to 4.2999 GHz, 0.5754 (build/tune_z_ss_hot) | 3.6392 to 4.2389 GHz, 0.6033 (build/tune_z_ff_cold) |
+| compact, settled core with the fold (dfb3fe8) | 3.5711 to 4.1627 GHz, 0.5661 (build/tune_m_tt) | not run | 3.6146 to 4.1366 GHz, 0.5509 (build/tune_m_ff_cold) |
+| compact, settled core (this commit) | 3.5997 to 4.2592 GHz, 0.583 band (build/tune_u_tt) | 3.5169 to 4.2379 GHz, 0.5668 (build/tune_u_ss_hot) | 3.6420 to 4.2140 GHz, 0.5756 (build/tune_u_ff_cold) |
+
+tune_low asks at most 3.9 GHz, tune_high at least 4.10 GHz, band_overlap at least 0.25 band (signoff/posqua.limits.toml). The compact drawing gave back the top band that the first drawing lost: on the same core 4.2943 GHz at tt against 4.1733, and 4.2389 at ff_cold against 4.1258 (tune_high's margin 139 MHz, was 26). On the settled core, whose crossed MIMs put back the capacitance its narrower PMOS pairs gave up, this drawing gives 4.2592 GHz at tt and 4.2140 at ff_cold, 114 MHz above tune_high. The quadrature bench at tt on this commit's extraction (`signoff sim signoff/posqua.toml quadrature --corner tt -j 1`, ten samples, build/quad_u_tt) gives 0.453 to 2.587° (worst sample 1; all ten settled in the right mode); with the fold (dfb3fe8, build/quad_m_tt) three of ten samples started in the wrong mode and stayed 180° off (section 5.6.1); on abab29c's drawing of the core before it, 0.642 to 2.184° (build/quad_pre_tt). signoff/qvco.toml passes on this commit (`signoff run signoff/qvco.toml -j 2`: DRC clean, LVS matched with 136 devices and 14 ports, pex accepted with 8529 fF, qvco_start 4.355, 5.901 and 3.097 ns at tt, ss_hot and ff_cold against 100; with the fold, dfb3fe8, 4.385, 5.963 and 3.11 ns, the layout fault well_tap_left_out caught by LVS). The other figures of this datasheet are of earlier extractions until the sign-off run is repeated on this one.
+
+Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5). The back-gate path was folded into the coupling resistors and taken back (section 5.6.1): the coupling resistors stay at 91 Ω drawn; the NMOS pairs keep their eight fingers (0.91 of the 125 °C limit on an inner strip, within the rule).
 
 The table below gives how far the figures moved when the qvco was drawn. The first column is the sign-off run of the release before it (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second the drawn QVCO's release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third that release's extracted qvco (sign-off run, tt, unless marked). "Sign-off run" here is the .ci/run of 9143aa2; this release's figures are in sections 4 and 5.2.
 
@@ -305,41 +331,43 @@ The table below gives how far the figures moved when the qvco was drawn. The fir
 
 #### 5.6.1 Wiring resistance and current density
 
-The extraction is capacitance only, so layout/wiring.py (`make wiring`) computes the resistance that the drawn wiring puts on the tank, the back-gate drive and the DC paths from the widths, lengths and cut counts that layout/qvco.py draws, with the kit's sheet and cut resistances and current-density rules (the technology LEF's figures, the n-well's sheet and the licon's cut from the kit's Magic tech file), and writes doc/qvco_wiring.md, a generated file; the tables below are copied from it at this release. The kit's DC limits are given at 90 °C; they are carried to 125 °C by Black's equation with Ea = 0.9 eV and n = 2 (×0.282), an assumption of this table, and a ratio of 0.8 or less is counted as within the rule with margin. Each figure is of the I half; the Q half is its mirror image, cut for cut.
+The extraction is capacitance only, so layout/wiring.py (`make wiring`) computes the resistance that the drawn wiring puts on the tank, the back-gate drive and the DC paths from the widths, lengths and cut counts that layout/qvco.py draws, with the kit's sheet and cut resistances and current-density rules (the technology LEF's figures, the n-well's sheet and the licon's cut from the kit's Magic tech file), and writes doc/qvco_wiring.md, a generated file; the tables below are copied from it at the commit that adds them (the settled core). The kit's DC limits are given at 90 °C; they are carried to 125 °C by Black's equation with Ea = 0.9 eV and n = 2 (×0.282), an assumption of this table, and a ratio of 0.8 or less is counted as within the rule with margin. The currents are 3 mA a tail and 1.5 mA a pair device (the settled core runs 2.7 mA a tail at 27 °C and 2.4 at 125 °C, 3.3 at −40 °C where the limit is far higher). Each figure is of the I half; the Q half is its mirror image, cut for cut.
 
-Tank: from the port (the label at the track's outer end) to each MIM's top plate and each pair drain. Before the redraw the review read 19 to 30 Ω to the MIMs; the bank and varactor MIMs are now 7.2 to 10.4 Ω away (the coupling MIMs 6.5 to 8.7 Ω), the pair drains 0.6 to 2.4 Ω.
+Tank: from the port (the label at the coil-side edge) to each MIM's plate and each pair drain. The first drawing put 7.2 to 10.4 Ω between its ports (inside the cell) and the bank and varactor MIMs; now the varactor MIMs are 3.0 and 4.1 Ω from the port and the bank MIMs 4.5 to 7.3 Ω, the crossed MIMs 7.8 to 8.8 Ω, the pair drains 7.3 to 8.3 Ω and the coupling MIMs 13.6 and 16.2 Ω (their 1.2 µm risers carry only the coupling branch).
 
 | node | to | path | ohm |
 |---|---|---|---|
-| IP | XI0CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 104.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.07 |
-| IP | XI1CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 92.7 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.68 |
-| IP | XI2CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 77.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.32 |
-| IP | XI3CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 57.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.86 |
-| IP | XI4CA.T | met3 ch2 23.6 um, met4 riser, met3 ch3 30.9 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.23 |
-| IP | XKCQN.T | met3 ch2 23.6 um, met4 riser, met3 ch3 94.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.71 |
-| IP | XNIP.D | met3 ch2 24.3 um, 15 via2, bar and 3 strips | 2.08 |
-| IP | XPIP.D | met3 ch2 8.5 um, 75 via2, bar and 8 strips | 0.72 |
-| IP | XVCIP.T | met3 ch2 23.6 um, met4 riser, met3 ch3 131.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 9.60 |
-| IN | XI0CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 106.6 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.86 |
-| IN | XI1CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 97.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.58 |
-| IN | XI2CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 85.3 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.30 |
-| IN | XI3CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 70.1 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.94 |
-| IN | XI4CB.T | met3 ch2 30.7 um, met4 riser, met3 ch3 50.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.48 |
-| IN | XKCQP.T | met3 ch2 30.7 um, met4 riser, met3 ch3 8.5 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 6.50 |
-| IN | XNIN.D | met3 ch2 29.0 um, 15 via2, bar and 3 strips | 2.44 |
-| IN | XPIN.D | met3 ch2 5.0 um, 75 via2, bar and 8 strips | 0.62 |
-| IN | XVCIN.T | met3 ch2 30.7 um, met4 riser, met3 ch3 176.2 um, 10 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 10.44 |
+| IP | XCFIA.T | met3 ch2 142.9 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.77 |
+| IP | XCFIB.B | met3 ch2 137.6 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.91 |
+| IP | XI0CA.T | met3 ch2 58.6 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 4.51 |
+| IP | XI1CA.T | met3 ch2 70.4 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 4.93 |
+| IP | XI2CA.T | met3 ch2 85.5 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 5.52 |
+| IP | XI3CA.T | met3 ch2 105.5 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 6.30 |
+| IP | XI4CA.T | met3 ch2 132.1 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.34 |
+| IP | XKCQN.T | met3 ch2 192.8 um, met4 riser, met3 ch3 1.0 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 16.15 |
+| IP | XNIP.D | met3 ch2 199.9 um, 24 via2, bar and 4 strips | 8.33 |
+| IP | XPIP.D | met3 ch2 184.0 um, 54 via2, bar and 6 strips | 7.68 |
+| IP | XVCIP.T | met3 ch2 49.1 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 4.09 |
+| IN | XCFIA.B | met3 ch2 140.8 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.81 |
+| IN | XCFIB.T | met3 ch2 135.5 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 8.25 |
+| IN | XI0CB.T | met3 ch2 52.5 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 5.13 |
+| IN | XI1CB.T | met3 ch2 61.9 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 5.37 |
+| IN | XI2CB.T | met3 ch2 73.8 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 5.83 |
+| IN | XI3CB.T | met3 ch2 88.9 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 6.43 |
+| IN | XI4CB.T | met3 ch2 108.9 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 7.21 |
+| IN | XKCQP.T | met3 ch2 149.1 um, met4 riser, met3 ch3 0.2 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 13.64 |
+| IN | XNIN.D | met3 ch2 192.6 um, 24 via2, bar and 4 strips | 8.28 |
+| IN | XPIN.D | met3 ch2 172.1 um, 54 via2, bar and 6 strips | 7.32 |
+| IN | XVCIN.T | met3 ch2 0.5 um, 6 via2 at the track, 6 via2 and 6 via3 at the plate's tab | 2.96 |
 
-Back-gate path, per well: from the coupling resistor's end to the device's body. The n-well column is the resistance that the fingers' distributed load sees through the tap bar, the contacts and the well, solved on a 0.25 µm grid of the kit's n-well sheet (950 Ω/sq at the nominal style; 1350 at the kit's high corner, which scales that column by about 1.4); the last column is the same well tapped along its lower edge alone, as it was drawn before (the review's "roughly 0.3 kΩ").
+Back-gate path, per well: from the coupling resistor's end to the device's body. The n-well column is the resistance that the fingers' distributed load sees through the tap bar, the contacts and the well, solved on a 0.25 µm grid of the kit's n-well sheet (950 Ω/sq at the nominal style; 1350 at the kit's high corner, which scales that column by about 1.4); the last column is the same well tapped along its lower edge alone.
 
 | well | device | wiring (ohm) | n-well and taps, as drawn (ohm) | total (ohm) | n-well and taps, lower row alone (ohm) |
 |---|---|---|---|---|---|
-| wip (and wqp) | XPIP | 18.3 | 59.8 | 78.1 | 420.4 |
-| win (and wqn) | XPIN | 15.9 | 59.8 | 75.7 | 420.4 |
+| wip (and wqp) | XPIP | 14.0 | 55.3 | 69.3 | 581.1 |
+| win (and wqn) | XPIN | 14.7 | 55.3 | 70.0 | 581.1 |
 
-The n-well figure is the resistance that the diffusion's distributed load sees, from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid of the kit's n-well sheet, the taps at the well's edges: two rows above and below the fingers, two columns beside them); the last column is the same well tapped along its lower edge alone, as the cell was drawn before. Each total is in series with the schematic's coupling resistor of that well (XKRIP, XKRIN and their Q twins), whose value sets the coupling lag.
-
-Folded into the schematic: each coupling resistor is in series with its well's path, XKRIP and its mirror XKRQP with 78.1 Ω of layout (wells wip and wqp), XKRIN and XKRQN with 75.7 Ω (win and wqn). The lag that the schematic's 91 Ω sets is kept with about 91 − 78.1 = 12.9 Ω in XKRIP and XKRQP and 91 − 75.7 = 15.3 Ω in XKRIN and XKRQN, each above the 8.6 Ω of the resistor's own heads. The schematic is not changed here, and the well's figure is a DC sheet model of what is a distributed RC at 4 GHz.
+Folded into the schematic, then taken back: the design value of the coupling path is the schematic's 91 Ω from the coupling MIM to the well's diffusion, so the fold drew each coupling resistor for the rest of it (on its own drawing the path was 69.3 and 69.6 Ω): 91 − 69.3 = 21.7 Ω in XKRIP and its mirror XKRQP (l = 1.40 µm at w = 40 µm), 91 − 69.6 = 21.4 Ω in XKRIN and XKRQN (l = 1.36 µm), at the kit's tt resistance at 27 °C (10.6 Ω of heads and 7.92 Ω a µm of length at w = 40 µm; the kit gives 88.6 Ω for the 9.85 µm that the schematic's 91 Ω stood for). That schematic was committed with the merge of the settled core (dfb3fe8) and drawn: DRC clean, LVS matched, signoff/qvco.toml PASS. But the extraction is capacitance only and the schematic has no element for the path, so every bench then simulates 21.7 Ω where the silicon has 91: the quadrature bench at tt on that extraction (build/quad_m_tt) put three of ten samples in the wrong mode (180° off; the other seven 0.352 to 2.27°). The resistors are back at the settled core's 9.85 µm (l = 9.85 µm, this commit), so the benches simulate the 91 Ω of the design and the silicon carries 91 + 69.3 and 91 + 70.0 Ω, a lag larger than designed by that path; the fold waits for the path to be in the simulated netlist (an RC extraction of the wells and the back-gate wiring, or a schematic element for it that LVS does not count). Most of the path is n-well, whose sheet is 40% higher at the kit's high corner, and a DC sheet model of what is a distributed RC at 4 GHz.
 
 Current density at 125 °C on the DC paths:
 
@@ -355,22 +383,22 @@ Current density at 125 °C on the DC paths:
 | topi | tail spine | met3 | 3.00 | 3.00 | 1.00 mA/um | 1.921 mA/um | 0.52 |
 | topi | via2, spine to the track | via2 | 3.00 | 49 | 0.061 mA/cut | 0.136 mA/cut | 0.45 |
 | topi | track ch1 | met3 | 3.00 | 3.00 | 1.00 mA/um | 1.921 mA/um | 0.52 |
-| topi | via2, XPIP.S stub to the track | via2 | 1.50 | 196 | 0.008 mA/cut | 0.136 mA/cut | 0.06 |
-| topi | XPIP.S stub | met2 | 1.50 | 11.36 | 0.13 mA/um | 0.791 mA/um | 0.17 |
-| topi | XPIP.S worst strip, met1 | met1 | 0.19 | 0.34 | 0.55 mA/um | 0.791 mA/um | 0.70 |
-| topi | XPIP.S worst strip's via1 | via | 0.19 | 4 | 0.047 mA/cut | 0.082 mA/cut | 0.57 |
-| IP | via2, XPIP.D stub to the track | via2 | 1.50 | 75 | 0.020 mA/cut | 0.136 mA/cut | 0.15 |
-| IP | XPIP.D stub | met2 | 1.50 | 9.98 | 0.15 mA/um | 0.791 mA/um | 0.19 |
-| IP | XPIP.D worst strip, met1 | met1 | 0.19 | 0.34 | 0.55 mA/um | 0.791 mA/um | 0.70 |
-| IP | XPIP.D worst strip's via1 | via | 0.19 | 4 | 0.047 mA/cut | 0.082 mA/cut | 0.57 |
-| IP | via2, XNIP.D stub to the track | via2 | 1.50 | 15 | 0.100 mA/cut | 0.136 mA/cut | 0.74 |
-| IP | XNIP.D stub | met2 | 1.50 | 2.28 | 0.66 mA/um | 0.791 mA/um | 0.83 over margin |
-| IP | XNIP.D worst strip, met1 and met2 | met1 | 0.60 | 0.52 | 1.15 mA/um | 0.791 mA/um | 1.46 **over the rule** |
-| IP | XNIP.D worst strip's via1 | via | 0.60 | 15 | 0.040 mA/cut | 0.082 mA/cut | 0.49 |
-| footi | via2, XNIP.S stub to the track | via2 | 1.50 | 35 | 0.043 mA/cut | 0.136 mA/cut | 0.32 |
-| footi | XNIP.S stub | met2 | 1.50 | 2.28 | 0.66 mA/um | 0.791 mA/um | 0.83 over margin |
-| footi | XNIP.S worst strip, met1 and met2 | met1 | 0.60 | 0.52 | 1.15 mA/um | 0.791 mA/um | 1.46 **over the rule** |
-| footi | XNIP.S worst strip's via1 | via | 0.60 | 15 | 0.040 mA/cut | 0.082 mA/cut | 0.49 |
+| topi | via2, XPIP.S stub to the track | via2 | 1.50 | 126 | 0.012 mA/cut | 0.136 mA/cut | 0.09 |
+| topi | XPIP.S stub | met2 | 1.50 | 7.22 | 0.21 mA/um | 0.791 mA/um | 0.26 |
+| topi | XPIP.S worst strip, met1 | met1 | 0.27 | 0.45 | 0.61 mA/um | 0.791 mA/um | 0.77 |
+| topi | XPIP.S worst strip's via1 | via | 0.27 | 4 | 0.068 mA/cut | 0.082 mA/cut | 0.83 over margin |
+| IP | via2, XPIP.D stub to the track | via2 | 1.50 | 54 | 0.028 mA/cut | 0.136 mA/cut | 0.20 |
+| IP | XPIP.D stub | met2 | 1.50 | 7.22 | 0.21 mA/um | 0.791 mA/um | 0.26 |
+| IP | XPIP.D worst strip, met1 | met1 | 0.27 | 0.45 | 0.61 mA/um | 0.791 mA/um | 0.77 |
+| IP | XPIP.D worst strip's via1 | via | 0.27 | 4 | 0.068 mA/cut | 0.082 mA/cut | 0.83 over margin |
+| IP | via2, XNIP.D stub to the track | via2 | 1.50 | 24 | 0.062 mA/cut | 0.136 mA/cut | 0.46 |
+| IP | XNIP.D stub | met2 | 1.50 | 3.26 | 0.46 mA/um | 0.791 mA/um | 0.58 |
+| IP | XNIP.D worst strip, met1 and met2 | met1 | 0.38 | 0.52 | 0.72 mA/um | 0.791 mA/um | 0.91 over margin |
+| IP | XNIP.D worst strip's via1 | via | 0.38 | 18 | 0.021 mA/cut | 0.082 mA/cut | 0.25 |
+| footi | via2, XNIP.S stub to the track | via2 | 1.50 | 70 | 0.021 mA/cut | 0.136 mA/cut | 0.16 |
+| footi | XNIP.S stub | met2 | 1.50 | 4.24 | 0.35 mA/um | 0.791 mA/um | 0.45 |
+| footi | XNIP.S worst strip, met1 and met2 | met1 | 0.38 | 0.52 | 0.72 mA/um | 0.791 mA/um | 0.91 over margin |
+| footi | XNIP.S worst strip's via1 | via | 0.38 | 18 | 0.021 mA/cut | 0.082 mA/cut | 0.25 |
 | footi | via2, XFTI.D stub to the track | via2 | 3.00 | 196 | 0.015 mA/cut | 0.136 mA/cut | 0.11 |
 | footi | XFTI.D stub | met2 | 3.00 | 11.10 | 0.27 mA/um | 0.791 mA/um | 0.34 |
 | footi | XFTI.D worst strip, met1 and met2 | met1 | 0.25 | 0.52 | 0.48 mA/um | 0.791 mA/um | 0.61 |
@@ -386,17 +414,17 @@ Current density at 125 °C on the DC paths:
 | VSS | via3 at the riser's ends | via3 | 3.00 | 70 | 0.043 mA/cut | 0.136 mA/cut | 0.32 |
 | VSS | track ch1 to the port | met3 | 3.00 | 4.00 | 0.75 mA/um | 1.921 mA/um | 0.39 |
 
-The cross pairs' NMOS (five fingers of 4 µm) put 0.6 mA on each inner strip, 1.46 times the derated limit of met1 and met2 together; the schematic's pairs with ten fingers of 2 µm (the same W) would halve it, and the drawing takes any nf from the schematic with no placement change (doc/failures.md). Every other element is at 0.83 or less of the derated limit, and the pair feet, which carried 3 mA through one via2 cut, now land on 196 and 300 cuts.
+Every element is at 0.91 or less of the derated limit: the NMOS pairs' eight fingers of 5 µm put 0.375 mA on each inner strip (0.91, within the rule but over the 0.8 margin, so their finger count is kept), and the PMOS pairs' eleven fingers, now with 0.45 µm inner strips, 0.27 mA (0.76; 1.01 with the 0.34 µm strips of the first drawing).
 
-DC path resistance of the wiring alone (the review read about 20 Ω on the foot path before):
+DC path resistance of the wiring alone (the review read about 20 Ω on the foot path before the first drawing):
 
 | path | ohm |
 |---|---|
-| N pair sources to the foot's drain (footi) | 0.80 |
-| foot's source to the VSS port on the axis (one riser) | 3.77 |
-| the foot path's wiring in all (the schematic's foot is about 4 ohm) | 4.57 |
-| tail spine (topi) to the P pair's sources | 0.71 |
-| VDD port on the axis to a tail spine | 1.35 |
+| N pair sources to the foot's drain (footi) | 1.06 |
+| foot's source to the VSS port on the axis (one riser) | 4.37 |
+| the foot path's wiring in all (the schematic's foot is about 4 ohm) | 5.43 |
+| tail spine (topi) to the P pair's sources | 0.93 |
+| VDD port on the axis to a tail spine | 1.40 |
 
 ### 5.7 Wake release
 

@@ -273,3 +273,5 @@ The benches, the model and the control logic met failures of their own; the note
 **Across temperature: a temperature slope on V_CAL (third attempt at the cross-temperature rows).** Symptom: the loop calibrated at one temperature does not hold lock at the other (review Q6; the two paragraphs above). From a calibration at 27 °C (`make xtemp-from-27`, new: the cross-temperature bench with XTEMP_FROM=27, the bands picked at 27 °C counted at 0.40 and 1.30 V on a 20 K grid toward each extreme with three bisections, the run side measured at the span's last locked temperature; tt, schematic bias, tree of 28dffb3, before the slope) every one of the 39 targets' lock points stays inside 0.40 to 1.30 V up to 82 °C warming (one target above 1.30 V at 84.5 °C) and down to −18 °C cooling (one below 0.40 V at −20.5 °C): 55 K and 45 K. Over that span the loop is locked but not within its rows: at 82 °C the bandwidth is 1.885 to 3.180 MHz and the margin at least 63.9°, at −18 °C 1.512 to 3.689 MHz and 61.0° (19.3 and 20.1 CPU minutes). Cause, from the same runs: at the 27 °C lock points (Kvco 209 to 269 MHz/V, median 239) the tank drifts −1.05 MHz/K (median, 27 to 82 °C) and −1.22 MHz/K (27 to −18 °C), and the lock points move 4.9 and 5.5 mV/K (median); V_CAL_A/M/B were flat (make bias: vcal_m −0.03 mV/K at tt, +0.14 at ss_hot, −0.12 at ff_cold process), so −D/Kvco ≈ 4.4 to 5.1 mV/K is what a slope would have to carry. Fix tried: spice/bias.sp gives the three levels a slope k from R_k (2 I_p − I0), PTAT less flat, set by R_k/R_s; the pump's range caps it (vcal_b ≤ 1.30 V at 125 °C and vcal_a ≥ 0.40 V at −40 °C at every corner leave about 3.2 mV/K), so k = 3.0 mV/K: make bias gives vcal_m 2.98 mV/K at tt (0.603 V at −40 °C, 1.095 V at 125 °C), 2.59 at ss_hot and 3.25 at ff_cold process, spacing and every output current as before, p_own 0.614 to 0.650 mW at tt. Result (signoff sim xtemp, tt, d0b2a2d's bias with 7f317fa's bench): run at −40 °C, trimmed at 125 °C, the band search no longer stops (band 0 reaches 4.0967 GHz at V_CAL_M = 1.095 V at 125 °C; flat, V_CAL_M 0.861 V left it below the highest target), but all 48 targets' lock points lie below 0.40 V, where Kvco is 70 to 84 MHz/V and k_pd 0.576: bw_xtemp_min 0.970 MHz, bw_xtemp_max 1.090 MHz, pm_xtemp_min 52.8° (15.0 CPU minutes). Run at 125 °C, trimmed at −40 °C: stopped at the trim: at −40 °C V_CAL_M is 0.603 V, where the varactor is flat, and band 15, the nearest at V_CAL_M to 3.90 GHz, covers only 3.9082 to 3.9564 GHz between V_CAL_A and V_CAL_B (11.5 CPU minutes), so the slope also moves the cold calibration where the bands no longer meet on the calibration levels. A trial with k = 2.00 mV/K (R_k of 43 units' length, V_CAL_M 0.698 V at −40 °C; not kept) stopped the same way at its −40 °C trim: band 15, nearest at V_CAL_M to 3.9111 GHz, covers 3.9168 to 3.9772 GHz (signoff sim xtemp --at temp=125, 12.4 CPU minutes), while the flat levels' trim at −40 °C (V_CAL_M 0.866 V) judged every target (the run at 125 °C of section 8's third CI attempt, bw_xtemp_min 1.3219 MHz); so on today's varactor k is bounded by the bands' meeting at the cold calibration as well as by the pump's range. Two slips of the bench's own on the way, mended in 7f317fa: with the 40 ns count start, band 2 at −40 °C on 0.60 V moved +0.0223% between the halves of its count and stopped the first run at 125 °C (counts now start 150 ns after the DC point, as the model bench's judged bands do); and the run side's grid put three points 28 mV apart at the range's low end (0.400, 0.428 and the level 0.455 V), where the counts' scatter made Kvco at 0.40 V read 52 to 391 MHz/V between bands and the first −40 °C run 0.741 to 4.030 MHz and 46.5° (now a level within 0.10 V of a range end is not a grid point and the midpoints split the widest gaps). Not fixed: today's drift moves the lock point by about 5 mV/K × 165 K = 0.8 V between extremes, nearly the pump's whole range, and no placement of V_CAL mends that; the slope stays for the mended core (≤ 100 ppm/K, about −0.4 MHz/K), for which k = −D/Kvco with D the drift at V_CAL_M over −40 to 125 °C and Kvco the slope at V_CAL_M, both from the mended core's drift and tuning benches: at −0.4 MHz/K and 240 MHz/V, k ≈ 1.7 mV/K, which R_k of about 33 R1 units' length gives (vcal_m from −40 to 125 °C in an operating-point deck of the bias block alone at tt, R_k's length changed in a scratch copy: 25 units 1.37 mV/K, 30 units 1.56, 40 units 1.91, 43 units 2.00, and make bias with the 100 units kept, 2.98; the slope grows less than in proportion, since about 0.3 MΩ of mirror outputs shunts the ladder's centre). Not kept: with k = 3.0 mV/K the model bench (signoff sim model, after d0b2a2d) stopped at ff_cold (band 7 does not reach 3.9545 GHz: 3.9644 to 4.0037 GHz at V_CAL_M 0.59 V; 11.9 CPU minutes) and at ss_hot gave bw_min 2.334 MHz against 3.0 (3.0251 flat; bw_max 4.250 MHz, pm_min 62.0°, V_CAL_M 1.04 V), so the slope on today's varactor breaks the locked bandwidth rows; bias.sp is back to flat levels (revert of d0b2a2d) until the mended core, whose k of about 1.7 mV/K is judged again by the model bench at ss_hot and ff_cold as well as by xtemp. The rows stay pending.
 
 **qvco: a core that mends the drift loses quadrature at ff_cold (review Q6, not landed).** Symptom: every core below that brought the drift within 100 ppm/K at tt, ss and ff process left the ff_cold quadrature samples off 90° after the bench's 85 ns. Runs are drift bench runs (benches/qvco_drift.py, transistors, schematic, -40/27/125 C, band 16, VTUNE 0.85 V, run folder build/drift/NAME) unless named otherwise; ss means ss_hot's process, 1.71 V and high R/C at each temperature, ff ff_cold's. The committed core on the same bench gives 4.4955, 4.3717 and 4.2290 GHz (-266.5 MHz, -369 ppm/K on flat 100 uA, run base; the -340 ppm/K note above is of the schematic before the fixed MIMs went), the PMOS pairs from 198.9 to 267.1 fF. Tried: (1) IBIAS alone falling 125/100/75 uA on that core: -80.0 MHz (i125_75), so a tail current that falls with temperature works. (2) PMOS pairs 80 um, NMOS 30 um: -149.1 MHz on flat 100 uA (a), -68.1 with 120/100/80 uA (a_i120_80), -173.9 on flat 85 uA (a_i85): a lower current alone is worse. (3) The law built in the mirror: XBD's source through XRBD (res_high_po w=1 l=3, about 1 kohm), which lifts XBM's gate 0.1 V above the diode's Vgs, a lift that counts for less as the overdrive grows with temperature: the tail reference (an operating point of the qvco in power-down with its tank nodes at VDD, scratch deck) falls 567, 483, 408 uA at -40, 27, 125 C at tt on the bias block's own ivco (105.2, 100.8, 95.6 uA, which falls 9% by itself), against 496, 482, 465 uA before; l=4.5 gave no more at ss (-94.1 against -95.8 MHz, v2_ss). With PMOS 80 and NMOS 30: -87.8 ppm/K at tt, -134 at ss, -45 at ff (core2_*); at ss the tails are in triode at -40 C (0.20 V across them), which flattens the law. (4) NMOS 60 um, whose capacitance falls with temperature (93 to 81 fF) and offsets part of the PMOS rise, PMOS 72 um: -31.9, -98.2 and +35.6 ppm/K (f1_*), but the PMOS sources came 0.30 V forward of their wells at 125 C (the architecture's limit 0.3) with the larger swing. (5) XBM 24 um (tail reference 406 uA at 27 C, 17% less): -17.6, -76.9 and +27.5 ppm/K, wells at most 0.22 V forward at 125 C (v12_*). (6) Two crossed 22 fF MIMs a tank (XCF*) put back a third of the PMOS capacitance given up, band 16 at 4.527 GHz on the schematic against 4.372 (the extraction has 3.946): tuning (`signoff sim` of the schematic, sch3_tuning_*) 4.0741 to 5.2517 GHz, overlap 0.871 band at tt, 3.9623 to 5.2232 / 0.855 at ss_hot, 4.1351 to 5.1539 / 0.855 at ff_cold (the committed core's schematic at tt: 3.9401 to 5.0809, 0.877); quadrature (sch3_quad_*) worst of ten 2.155 deg at tt and 2.008 deg at ss_hot, but at ff_cold all ten samples 18 to 39 deg off at the window; sample 1 run on to 250 ns held I-to-Q at 119.0 deg. (7) The coupling resistors XKR* 91 to 150 ohm (l=16.9) for more lag: ff_cold samples 1 and 2 settled in 60.5 and 62.4 ns with 2.02 and 1.31 deg (sch4_quad_ff_cold, stopped after sample 3), sample 3 was 6.3 deg off at the window; at 200 and 250 ohm sample 3 settled with I-to-Q at 85.6 and 86.2 deg (single-sample decks of that run); PMOS 100 um without the fixed MIMs left it at 86.8 deg and took ss to -141 ppm/K (p100_ss); XBM 20 um left it at 85.5 deg and ss at -102 ppm/K (x20_ss). The last candidate (PMOS 72, NMOS 60, XRBD, XBM 24, XCF* 3.2 um, XKR* 150 ohm; bias block's ivco at each temperature) drifts -17.8 MHz (-23.7 ppm/K) at tt, -65.9 (-88.7) at ss and +13.1 (+17.3) at ff (cand_*), with its wells at most 0.13 V forward at 125 C and the qvco's supply current 5.33 mA at tt and 27 C against the committed core's 6.24 mA (-1.6 mW; head_tt is the committed core on the same bench: -229.3 MHz, -318 ppm/K at tt, -336 at ss, -275 at ff). On the same bench the candidate's Kvco at 0.85 V in band 16 is 328, 350 and 307 MHz/V at tt, ss and ff (0.80 and 0.90 V at 27 C; the committed core 326 at tt on the schematic), and at the bands that the calibration would pick for 3.90, 4.00 and 4.10 GHz (chosen from the schematic tuning runs scaled by the committed core's extracted-to-schematic ratio, 0.903) it drifts -21.3 and -22.0 ppm/K at tt (bands 24, 20; band 16 above), -83.1, -87.0 and -91.0 at ss (21, 17, 13) and +16.9, +17.9 at ff (26, 21); band 0 drifts -36.7, -122.5 and +16.3 ppm/K and band 31 -19.4, -77.5 and +17.0 (runs k_*, c_*), so at ss the least-loaded band is still past 100 ppm/K. Cause of the quadrature loss: with the PMOS pair less than half as wide and the NMOS pair three times wider, the PMOS carries a smaller part of the regeneration and its back gate couples the tanks less, so a sample's mismatch sits further from 90 deg; at ff_cold, the coldest and fastest, it is furthest. Fix: open; spice/qvco.sp is unchanged. The next attempt keeps the temperature law and the wide NMOS pair and measures the coupling m of the candidate (make modes) against the back-gate network's size (XKC*, XKR*) before it narrows the PMOS, or takes more of the law from the bias block (an ivco that falls about 0.2%/K would let the mirror stay a plain ratio).
+
+**The folded coupling resistors put three of ten quadrature samples in the wrong mode.** Symptom: with the back-gate path folded into the coupling resistors (XKRIP and XKRQP 21.7 Ω drawn, XKRIN and XKRQN 21.4 Ω, so that resistor and computed path give the schematic's 91 Ω; dfb3fe8), the quadrature bench at tt on the extraction (`signoff sim quadrature --corner tt -j 1`, build/quad_m_tt) gave samples 1, 3 and 10 at 180° (started in the wrong mode and stayed there) and the other seven 0.352 to 2.27°; the tuning bench's top band at tt fell from 4.2592 to 4.1627 GHz. Cause: the extraction is capacitance only and the schematic has no element for the 69 Ω of wiring, contacts and n-well, so the benches simulated 21.7 Ω where the silicon has 91: the lag that selects Q lagging I was a quarter of its design value. Fix (for now): the resistors back at 9.85 µm, 91 Ω drawn; the same drawing then gave 0.453 to 2.587° at tt (build/quad_u_tt). The fold needs the path in the simulated netlist first (an RC extraction of the wells and the back-gate wiring, or a schematic element for it that LVS does not count); until then the silicon's coupling path is about 160 Ω, not 91.

@@ -36,7 +36,7 @@ Kit figures (sky130_fd_sc_hd__nom.tlef, sky130A.tech nominal style): sheet resis
 | well | device | wiring (ohm) | n-well and taps, as drawn (ohm) | total (ohm) | n-well and taps, lower row alone (ohm) |
 |---|---|---|---|---|---|
 | wip (and wqp) | XPIP | 14.0 | 55.3 | 69.3 | 581.1 |
-| win (and wqn) | XPIN | 14.3 | 55.3 | 69.6 | 581.1 |
+| win (and wqn) | XPIN | 14.7 | 55.3 | 70.0 | 581.1 |
 
 The n-well figure is the resistance that the diffusion's distributed load sees, from the B pin's via through the tap bar, the contacts and the well (a 0.25 um grid of the kit's n-well sheet, the taps at the well's edges: two rows above and below the fingers, two columns beside them); the last column is the same well tapped along its lower edge alone, as the cell was drawn before. Each total is in series with the schematic's coupling resistor of that well (XKRIP, XKRIN and their Q twins), whose value sets the coupling lag.
 
