@@ -414,7 +414,7 @@ Current density at 125 °C on the DC paths:
 | VSS | via3 at the riser's ends | via3 | 3.00 | 70 | 0.043 mA/cut | 0.136 mA/cut | 0.32 |
 | VSS | track ch1 to the port | met3 | 3.00 | 4.00 | 0.75 mA/um | 1.921 mA/um | 0.39 |
 
-Every element is at 0.91 or less of the derated limit: the NMOS pairs' eight fingers of 5 µm put 0.375 mA on each inner strip (0.91, within the rule but over the 0.8 margin, so their finger count is kept), and the PMOS pairs' eleven fingers, now with 0.45 µm inner strips, 0.27 mA (0.76; 1.01 with the 0.34 µm strips of the first drawing).
+Every element is at 0.91 or less of the derated limit: the NMOS pairs' eight fingers of 5 µm put 0.375 mA on each inner strip (0.91, within the rule but over the 0.8 margin, so their finger count is kept), and the PMOS pairs' eleven fingers 0.27 mA on an inner strip, 0.76 of it with the 0.45 µm inner strips now drawn (the first drawing's 0.34 µm strips would be at 1.01 with eleven fingers).
 
 DC path resistance of the wiring alone (the review read about 20 Ω on the foot path before the first drawing):
 
