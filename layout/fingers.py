@@ -46,10 +46,12 @@ def schematic_fets(text):
 
 
 def named(model, d, g, s, b, width, length, reference):
-    """The reference device that this merged one is, with its d and s, or None."""
+    """The reference device that this merged one is, with its d and s, or None.
+    The widths agree to 0.1%: a finger is drawn on the 5 nm grid, so that
+    26 um in nine fingers is drawn as 26.01."""
     for name, (m, rd, rg, rs, rb, rw, rl) in reference.items():
         if (m, rg, rb) == (model, g, b) and {rd, rs} == {d, s} and \
-                abs(rw - width) < 1e-6 * rw and abs(rl - length) < 1e-9:
+                abs(rw - width) < 1e-3 * rw and abs(rl - length) < 1e-9:
             return name, rd, rs
     return None
 

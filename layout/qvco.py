@@ -11,13 +11,20 @@ channel tracks of each net and the stubs to them are written out below.
 
 Floorplan, bottom to top (ROWS below): the tails (XTI and XTQ interdigitated,
 common centroid) with the bias and power-down MIMs; the transistor row (cross
-pairs, feet, well switches; bias and bank drivers in the middle); the
-resistor and bank-switch row (varactors, bank switches, their resistors); the
-MIM row (coupling MIMs and resistors, the bank's MIMs above their switches,
-the varactor MIMs above the varactors). The I half is on the left, its
-mirror image, the Q half, on the right. Every pin reaches its net's track in
-the channel beside its row by one straight met2 stub; tracks are met3,
-risers between channels met4.
+pairs, feet, well switches; bias and bank drivers in the middle; beyond the
+pairs, towards the coil-side edge, the bank and varactor MIMs, so that they
+hang on the tank's channel-2 track beside the pair drains, where the tank
+ports are labelled at the cell's edge); the resistor and bank-switch row
+(each bank switch above its MIMs, each varactor above its MIM with its gate
+resistor beside it, each coupling resistor above its own well); the top row
+(the coupling MIMs, above the tank's risers, and the tuning filter's MIM).
+The I half is on the left, its mirror image, the Q half, on the right. Every
+pin reaches its net's track in the channel beside its row by one straight
+met2 stub; tracks are met3, risers between channels met4. The pins on a DC
+net (DC_NETS) leave by wide bars and stubs as wide as the bars, with via
+arrays; each back-gated well is tapped in two rows and two columns; a p-tap
+guard ring runs round the cell. The wiring's resistance and current density
+are computed by layout/wiring.py from what this script draws.
 """
 
 import sys
@@ -129,8 +136,17 @@ def via1_at(c, x, y1, y2, m1=True):
 # transistor: vertical fingers, drain bar and gate bar above, source bar and
 # body tap below. Pins: D and G at the top edge, S and B at the bottom edge.
 # -----------------------------------------------------------------------------
-def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
+def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True, wide=(), taps=1,
+        over=None, strip=STRIP, edge_strip=None):
+    """wide: the pins ("D", "S") whose stubs leave the whole bar; taps: 2
+    draws a second body tap above the gate bar, joined to the first by a
+    met1 strap beside the device, so that a well is tapped on both sides.
+    over: the pins whose strips get met2 over them (default: the wide ones);
+    strip: the met1 strips' width; edge_strip: the two end strips' (next to
+    the tap columns), if narrower."""
     c = Cell(layout, name)
+    inner = strip
+    over = wide if over is None else over
     pch = kind.startswith("p")
     pitch = l + SD_IN
     centres = [0.06 + LICON / 2]
@@ -148,6 +164,7 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
     y_s2 = -0.25
     y_s1 = y_s2 - bar_s
     for k, x in enumerate(centres):
+        strip = inner if edge_strip is None or 0 < k < len(centres) - 1 else edge_strip
         for j in range(n):
             y = yl + j * 0.34
             c.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
@@ -158,11 +175,20 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
         for j in range(nm):
             c.box("mcon", x - 0.085, ym + j * 0.36, x + 0.085, ym + j * 0.36 + 0.17)
         if k % 2:       # drain: up to the drain bar
-            c.box("m1", x - STRIP / 2, min(ly1, ym - 0.06), x + STRIP / 2, y_d2)
+            c.box("m1", x - strip / 2, min(ly1, ym - 0.06), x + strip / 2, y_d2)
             via1_at(c, x, y_d1, y_d2)
+            if "D" in over:     # met2 over the strip, via1 along it
+                lo = max(min(ly1, ym - 0.06), 0.05)
+                c.box("m2", x - 0.13, lo, x + 0.13, y_d1)
+                cut_array(c, "via1", VIA1, 0.17, x - 0.075, lo + 0.085, x + 0.075, y_d1 - 0.12)
         else:           # source: down to the source bar
-            c.box("m1", x - STRIP / 2, y_s1, x + STRIP / 2, max(ly2, ym + (nm - 1) * 0.36 + 0.23))
+            top_s = max(ly2, ym + (nm - 1) * 0.36 + 0.23)
+            c.box("m1", x - strip / 2, y_s1, x + strip / 2, top_s)
             via1_at(c, x, y_s1, y_s2)
+            if "S" in over:
+                hi = min(top_s, wf - 0.05)
+                c.box("m2", x - 0.13, y_s2, x + 0.13, hi)
+                cut_array(c, "via1", VIA1, 0.17, x - 0.075, y_s2 + 0.12, x + 0.075, hi - 0.085)
     dx = [x for k, x in enumerate(centres) if k % 2]
     sx = [x for k, x in enumerate(centres) if not k % 2]
     c.box("m2", dx[0] - 0.16, y_d1, dx[-1] + 0.16, y_d2)
@@ -208,14 +234,59 @@ def mos(layout, name, kind, wf, l, nf, bar_s=0.32, bar_d=0.32, tap=True):
             c.box("mcon", x, y_t1 + 0.12, x + 0.17, y_t1 + 0.29)
         c.box("m1", ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
         c.tap_bar = (ms[0] - 0.06, y_t1 + 0.075, ms[-1] + 0.23, y_t1 + 0.335)
+    well_top = wf + WELL
+    c.y_top = y_g + 0.33
+    # the well's extent does not depend on its taps being drawn, so that a
+    # device without them (the layout fault) keeps its place
+    u1 = y_g + 0.33 + 0.3
+    u2 = u1 + 0.41
+    if taps == 2:
+        well_top = u2 + WELL
+    if tap and taps == 2:
+        # the second tap above the gate bar, and the strap on the right
+        c.box("tap", 0, u1, X, u2)
+        c.box("nsdm" if pch else "psdm", -IMPLANT, u1 - IMPLANT, X + IMPLANT, u2 + IMPLANT)
+        xs, _ = cuts_line(c, "licon", 0.17, 0.17, 0.12, X - 0.12, 0)
+        for x in xs:
+            c.box("licon", x, u1 + 0.12, x + 0.17, u1 + 0.29)
+        c.box("li", xs[0] - 0.08, u1 + 0.12, xs[-1] + 0.25, u1 + 0.29)
+        ms, _ = cuts_line(c, "mcon", 0.17, 0.19, xs[0] - 0.08, xs[-1] + 0.25, 0)
+        for x in ms:
+            c.box("mcon", x, u1 + 0.12, x + 0.17, u1 + 0.29)
+        c.box("m1", ms[0] - 0.06, u1 + 0.075, X + 0.65, u1 + 0.335)
+        c.box("m1", X + 0.17, y_t1 + 0.075, X + 0.65, u1 + 0.335)
+        c.box("m1", ms[0] - 0.06, y_t1 + 0.075, X + 0.65, y_t1 + 0.335)
+        # tap columns beside the diffusion, on the left under the tap bar's
+        # met1, on the right under the strap
+        s1, s2 = y_t1 + 0.41 + 0.3, wf
+        for a in (-0.68, X + 0.27):
+            c.box("tap", a, s1, a + 0.41, s2)
+            # the implant runs down to the lower tap row's, up to the diffusion's
+            left = a < 0
+            c.box("nsdm" if pch else "psdm", a - IMPLANT if left else X + IMPLANT,
+                  y_t1 - IMPLANT, -IMPLANT if left else a + 0.41 + IMPLANT, s2 + IMPLANT)
+            cut_array(c, "licon", LICON, 0.17, a + 0.12, s1 + 0.12, a + 0.29, s2 - 0.12)
+            c.box("li", a + 0.04, s1 + 0.04, a + 0.37, s2 - 0.04)
+            cut_array(c, "mcon", MCON, 0.19, a + 0.12, s1 + 0.1, a + 0.29, s2 - 0.1)
+        c.box("m1", -0.68, y_t1 + 0.075, -0.27, s2)
+        c.tap_rows = (y_t1, u1)
+        c.tap_cols = (s1, s2)
+        c.y_top = u2
     if pch:
-        c.box("nwell", -WELL, (y_t1 if tap else 0) - WELL, X + WELL, wf + WELL)
-    # pins: stubs leave the bars at these points
-    c.pins = {"D": [((dx[0] + dx[-1]) / 2, y_d2, "up", 0.32)],
-              "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", 0.32)]}
+        side = 0.68 if taps == 2 else 0.0
+        c.box("nwell", -WELL - side, (y_t1 if tap or taps == 2 else 0) - WELL, X + WELL + side,
+              well_top)
+    # pins: stubs leave the bars at these points; a wide pin's stub is as
+    # wide as its bar, so that its via2 array at the track spans the bar
+    span = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
+    width = {k: (b - a if k in wide else 0.32) for k, (a, b) in span.items()}
+    c.pins = {"D": [((dx[0] + dx[-1]) / 2, y_d2, "up", width["D"])],
+              "S": [((sx[0] + sx[-1]) / 2, y_s1, "down", width["S"])]}
+    c.geometry = {"X": X, "wf": wf, "nf": nf, "n_d": len(dx), "n_s": len(sx), "bar_d": bar_d,
+                  "bar_s": bar_s, "y_d2": y_d2, "y_s1": y_s1, "y_t1": y_t1, "y_g": y_g,
+                  "taps": taps if tap else 0, "strip": inner, "over": tuple(over)}
     c.s_bar = (y_s1, y_s2)
     c.xs = {"D": (dx[0] - 0.16, dx[-1] + 0.16), "S": (sx[0] - 0.16, sx[-1] + 0.16)}
-    c.y_top = y_g + 0.33
     return c
 
 
@@ -226,15 +297,24 @@ def pin_via1(c, x, y1, y2):
     c.box("m1", x - 0.16, y1, x + 0.16, y2)
 
 
-def mos_pins(c, s_up=False):
+def mos_pins(c, s_up=False, b_up=False):
     """Gate pin left of the device on the gate bar; body pin left on the tap
-    bar; the source pin up at the left end strip when s_up."""
+    bar (b_up: up, on the upper tap bar at the right-hand strap, of a device
+    tapped on both sides); the source pin up at the left end strip when s_up."""
     x1, y1, x2, y2 = c.gate_bar
-    g = -0.45
+    g = -0.6            # met2.3b: 0.28 um from a wide source bar
     c.box("m1", g - 0.16, y1, x2, y2)
     pin_via1(c, g, y1, y2)
     c.pins["G"] = [(g, y2, "up", 0.32)]
-    if hasattr(c, "tap_bar"):
+    if b_up and hasattr(c, "tap_rows"):
+        u1 = c.tap_rows[1]
+        # via1 on the strap, and a 0.8 um stub beside it (the back-gate drive)
+        # (0.3 um from a wide drain stub that ends at the strip beside it)
+        x = c.geometry["X"] + 0.47
+        pin_via1(c, x, u1 + 0.075, u1 + 0.335)
+        c.box("m2", x - 0.16, u1 + 0.075, x + 0.64, u1 + 0.335)
+        c.pins["B"] = [(x + 0.24, u1 + 0.335, "up", 0.8)]
+    elif hasattr(c, "tap_bar"):
         x1, y1, x2, y2 = c.tap_bar
         c.box("m1", g - 0.16, y1, x2, y2)
         pin_via1(c, g, y1, y2)
@@ -265,12 +345,16 @@ def mim(layout, name, w, l):
     # top plate strip down to a met3 island, right
     x2 = w - 0.2
     x1 = x2 - max(0.6, min(1.0, w / 3))
-    c.box("m4", x1, -2.9, x2, 0.6)
-    c.box("m3", x1, -2.9, x2, -2.2)
-    cut_array(c, "via3", VIA3, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
-    cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, -2.9 + 0.065, x2 - 0.065, -2.2 - 0.065)
-    c.box("m2", x1, -2.9, x2, -2.2)
-    c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, -2.9, "down", x2 - x1)]}
+    # the island 1.5 um tall: three rows of via2 and via3, for the tank's
+    # series resistance (layout/wiring.py)
+    y0 = -3.7
+    c.box("m4", x1, y0, x2, 0.6)
+    c.box("m3", x1, y0, x2, -2.2)
+    cut_array(c, "via3", VIA3, 0.2, x1 + 0.065, y0 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    cut_array(c, "via2", VIA2, 0.2, x1 + 0.065, y0 + 0.065, x2 - 0.065, -2.2 - 0.065)
+    c.box("m2", x1, y0, x2, -2.2)
+    c.pins = {"B": [(0.1 + tb / 2, -0.9, "down", tb)], "T": [((x1 + x2) / 2, y0, "down", x2 - x1)]}
+    c.tab = (x2 - x1, -2.2 - y0)
     return c
 
 
@@ -336,18 +420,21 @@ def res_v(layout, name, w, l):
     return c
 
 
-def res_pin(c, end, side):
-    """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down."""
+def res_pin(c, end, side, wide=0.32):
+    """Via1 on a head: end 'A' (left) or 'B' (right); stub leaves up or down,
+    wide um wide, with via1 across it."""
     my1, my2 = c.head_m1
     hx = -1.0 if end == "A" else c.l + 1.0
     px = hx
+    h = min(my2 - my1, 1.5)     # up to four via1 cuts on a wide head
     if my2 - my1 < 0.5:
         y1, y2 = my1, my2
     else:
-        y1, y2 = (my2 - 0.4, my2) if side == "up" else (my1, my1 + 0.4)
-    cut_array(c, "via1", VIA1, 0.17, px - 0.075, y1 + 0.055, px + 0.075, y2 - 0.055)
-    c.box("m2", px - 0.16, y1, px + 0.16, y2)
-    c.pins[end] = [(px, y2 if side == "up" else y1, side, 0.32)]
+        y1, y2 = (my2 - h, my2) if side == "up" else (my1, my1 + h)
+    a = max(0.075, wide / 2 - 0.085)
+    cut_array(c, "via1", VIA1, 0.17, px - a, y1 + 0.055, px + a, y2 - 0.055)
+    c.box("m2", px - wide / 2, y1, px + wide / 2, y2)
+    c.pins[end] = [(px, y2 if side == "up" else y1, side, wide)]
     return c
 
 
@@ -366,7 +453,7 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
                                     for k in range(1, nfr + 1)]
     X = centres[-1] + LICON / 2 + 0.06
     gates = [SD_END + i * pitch for i in range(nfr)]
-    bar = 0.6
+    bar = 1.2           # a row's 0.6 mA of topi, topq or VDD reaches a spine on each bar
     n = max(1, int((wf - 0.12 + 0.17 + 1e-9) // 0.34))
     yl = snap((wf - (n * 0.17 + (n - 1) * 0.17)) / 2)
     # row frame (relative to the row's diff bottom)
@@ -376,8 +463,9 @@ def tails(layout, name, wf, l, pairs_per_row, rows):
     b1, b2 = a2 + 0.3, a2 + 0.3 + bar                  # topq bar
     g1 = b2 + 0.3                                      # gate bar poly bottom
     row_h = g1 + 0.33 + 0.3 - t1
-    sp = {"topi": (-3.4, -1.4), "VDD": (-6.0, -4.0), "pbias": (-8.6, -6.6),
-          "topq": (X + 1.4, X + 3.4), "VDD_r": (X + 4.0, X + 6.0), "pbias_r": (X + 6.6, X + 8.6)}
+    # met3 spines, 3 um wide where they carry a tail's 3 mA
+    sp = {"topi": (-4.4, -1.4), "VDD": (-8.0, -5.0), "pbias": (-10.6, -8.6),
+          "topq": (X + 1.4, X + 4.4), "VDD_r": (X + 5.0, X + 8.0), "pbias_r": (X + 8.6, X + 10.6)}
     top = (rows - 1) * row_h + g1 + 0.33
     for r in range(rows):
         y0 = r * row_h
@@ -547,27 +635,30 @@ def q_dev(name, sch):
 # heads' pins stay in order).
 # -----------------------------------------------------------------------------
 ROWS = [
-    ("T", "up", ["XCK", "TAILS", "XCDL", "XCB"],
+    ("T", "up", ["XCK", "TAILS", "XCB", "XCDL/mx", "XRBD:AuBu"],
      ["XCTI"]),
     ("A", None, ["XB4P", "XB4N", "XB3P", "XB3N", "XB2P", "XB2N", "XPDP", "XPDN", "XSHP",
                  "XSHN", "XBD", "XBM", "XPD", "XB1P", "XB1N", "XB0P", "XB0N"],
-     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP", "XPIN/mx", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
-      "XFUI", "XWPI"]),
+     ["XFTI/flip", "XNIP", "XNIN/mx", "XPIP/b_up", "XPIN/b_up/mx", "SPACE:4", "XSWIP/s_up", "XSWIN/s_up/mx", "XFLI",
+      "XFUI", "XWPI", "SPACE:1.4", "XCFIA/flip", "XCFIB/flip/mx",
+      "XI4CA/flip", "XI4CB/flip/mx", "XI3CA/flip", "XI3CB/flip/mx", "XI2CA/flip",
+      "XI2CB/flip/mx", "XI1CA/flip", "XI1CB/flip/mx", "XI0CA/flip", "XI0CB/flip/mx",
+      "XVCIP/flip", "XVCIN/flip/mx"]),
     ("B", None, ["XRDL:AdBd"],
-     ["XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
-      "XWRIP:AdBd", "XWRIN:AdBd+", "XVRIP:AuBd+", "XVRIN:AuBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
-      "SPACE:94.0",
-      "XI4S/s_up", "XI4RB:v/flip", "XI4RA:v/flip", "SPACE:9.2",
-      "XI3S/s_up", "XI3RB:v/flip", "XI3RA:v/flip", "SPACE:6.1",
-      "XI2S/s_up", "XI2RB:v/flip", "XI2RA:v/flip", "SPACE:3.8",
-      "XI1S/s_up", "XI1RB:v/flip", "XI1RA:v/flip", "SPACE:3.2",
-      "XI0S/s_up", "XI0RB:v/flip", "XI0RA:v/flip",
-      "SPACE:24.7", "XVIP/s_up", "SPACE:13.3", "XVIN/s_up/mx"]),
+     ["SPACE:5", "XRTI:AuBu", "XFRIU:AdBd+", "XFRID:AdBd+",
+      "XWRIP:AdBd", "XWRIN:AdBd+", "XWBIU:AdBd+", "XWBID:AdBd+",
+      "SPACE:61.3", "XKRIP:AuBd", "SPACE:1.15", "XKRIN:AuBd/mx",
+      "SPACE:15.63", "XI4S/s_up/flip", "XI4RA:v", "XI4RB:v", "SPACE:10.3",
+      "XI3S/s_up/flip", "XI3RA:v", "XI3RB:v", "SPACE:7.4",
+      "XI2S/s_up/flip", "XI2RA:v", "XI2RB:v", "SPACE:4.7",
+      "XI1S/s_up/flip", "XI1RA:v", "XI1RB:v", "SPACE:2.3",
+      "XI0S/s_up/flip", "XI0RA:v", "XI0RB:v",
+      "SPACE:2.7", "XVIP/s_up/flip", "XVRIP:AdBd", "SPACE:3.1", "XVIN/s_up/flip/mx",
+      "XVRIN:AdBd"]),
     ("C", "down", [],
-     ["SPACE:6", "XKCQN", "SPACE:4", "XKCQP/mx", "XKRIP:AdBd", "XKRIN:AdBd/mx",
-      "XI4CA", "XI4CB/mx", "XI3CA", "XI3CB/mx", "XI2CA", "XI2CB/mx", "XI1CA", "XI1CB/mx",
-      "XI0CA", "XI0CB/mx", "XCTVI", "XVCIP", "XVCIN/mx"]),
+     ["SPACE:58", "XKCQN/mx", "SPACE:0", "XKCQP/mx", "SPACE:12", "XCTVI"]),
 ]
+TOP_ALIGNED = {"A"}
 GAP = 1.6           # between devices in a row
 MIDDLE_GAP = 3.0    # between the middle and each half
 WELL_GAP = 2.0      # around a device in its own n-well
@@ -580,24 +671,38 @@ WELL_GAP = 2.0      # around a device in its own n-well
 # shield: the four coupling nets that cross the axis each run between two.
 CHANNELS = {
     1: ["pbias", "pdd",
-        "VDD", "topi", "pdb", "VSS",
-        "footi", "wip", "win"],
-    2: ["IP", "-", "IN", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
+        "VDD", "pdb", "topi", "VSS", "ibs",
+        "footi"],
+    2: ["IP", "-", "-", "-", "IN", "-", "i4a", "i4b", "i3a", "i3b", "i2a", "i2b",
+        "i1a", "i1b", "i0a", "i0b", "vgip", "vgin", "-", "wip", "-", "win", "-", "pbias", "pdb", "IBIAS", "shn", "B4", "B3", "B2", "B1", "B0",
         "pdd", "PD", "b4n", "b3n", "b2n", "b1n", "b0n", "VSS", "wui", "wfi", "wfli", "wbi",
-        "wip", "win",
-        "topi"],
-    3: ["VTUNE", "B4", "B3", "B2", "B1", "B0",
-        "vti", "-", "vgip", "-", "vgin", "-", "i4b", "-", "i4a", "-", "i3b", "-", "i3a", "-",
-        "i2b", "-", "i2a", "-", "i1b", "-", "i1a", "-", "i0b", "-", "i0a", "-",
-        "wip", "-", "IP", "-", "IN", "-", "win", "-", "VSS", "=", "kip", "=", "kqp", "=", "kqn",
-        "=", "kin", "="],
+        "topi", "vti"],
+    3: ["b4n", "b3n", "b2n", "b1n", "b0n", "VTUNE",
+        "vti", "-",
+        "VSS", "=", "kip", "=", "kqp", "=", "kqn",
+        "=", "kin", "=", "-", "IP", "-", "-", "-", "IN"],
 }
-WIDE = {"VSS": 1.5, "VDD": 1.5, "IP": 0.6, "IN": 0.6, "QP": 0.6, "QN": 0.6, "topi": 1.0,
-        "topq": 1.0, "pbias": 0.8}
+# track widths (um) of the nets that carry DC, for their current at 125 C
+# (layout/wiring.py gives the table): 6 mA of VDD and VSS, 3 mA of a tail or
+# a foot, 1.5 mA of a pair drain
+WIDE = {"VSS": 4.0, "VDD": 4.0, "IP": 1.2, "IN": 1.2, "QP": 1.2, "QN": 1.2, "topi": 3.0,
+        "topq": 3.0, "footi": 3.0, "footq": 3.0, "pbias": 0.8,
+        # the back-gate drive: two via2 cuts a landing, 1.2 um risers
+        "wip": 0.8, "win": 0.8, "wqp": 0.8, "wqn": 0.8}
+# a net's track width in one channel alone, (channel, net) -> um: none now
+# (the tank's 1.2 um tracks in channel 3 reach only the coupling MIMs)
+WIDE_CH = {}
 SHARED = {"VSS", "VDD", "pbias", "pdb", "pdd", "IBIAS", "PD", "shn", "VTUNE", "kip", "kin", "kqp",
           "kqn"} | {f"B{k}" for k in range(5)} | {f"b{k}n" for k in range(5)}
 PORTS = ["VDD", "VSS", "IP", "IN", "QP", "QN", "VTUNE", "B4", "B3", "B2", "B1", "B0", "IBIAS",
          "PD"]
+
+
+# the back-gated wells, each reached from its coupling resistor in channel 2
+BACK_GATE = {"wip", "win", "wqp", "wqn"}
+
+# nets that carry the cores' DC current
+DC_NETS = {"IP", "IN", "QP", "QN", "topi", "topq", "footi", "footq", "VSS", "VDD"}
 
 
 class Placed:
@@ -639,11 +744,26 @@ def draw_device(ly, sch, name, opts, cache):
         c = res(ly, name, p["w"], p["l"])
         sides = opts.get("pins", "AdBd")
         res_pin(c, "A", "up" if sides[1] == "u" else "down")
-        res_pin(c, "B", "up" if sides[3] == "u" else "down")
+        # the coupling resistor's well end: a 1.5 um stub, the back-gate
+        # drive's way down to its well's track (layout/wiring.py)
+        res_pin(c, "B", "up" if sides[3] == "u" else "down",
+                wide=1.5 if nets["B"] in BACK_GATE else 0.32)
     else:
         nf = int(p.get("nf", 1))
-        c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf)
-        mos_pins(c, s_up=opts.get("s_up", False))
+        # DC paths drawn for their current: wide bars with via arrays, and
+        # stubs as wide as the bars
+        wide = tuple(pin for pin in ("D", "S") if nets[pin] in DC_NETS and p["w"] >= 20)
+        # (1.3 um on a back-gated pair: four via1 on each strip, which has no met2
+        # over it)
+        bars = {f"bar_{pin.lower()}": 1.3 if kind == "plvt" else 1.0 for pin in wide}
+        # the back-gated pairs' strips: met1 alone, since met2 over them put
+        # 11 fF more on each tank node; 0.45 um inside (0.27 mA a strip of 11
+        # fingers at 1.5 mA), 0.34 at the ends beside the tap columns (met1.2)
+        pair = kind == "plvt"
+        c = mos(ly, name, kind, snap(p["w"] / nf), p["l"], nf, wide=wide,
+                taps=2 if pair else 1, over=() if pair else None,
+                strip=0.45 if pair else STRIP, edge_strip=0.34 if pair else None, **bars)
+        mos_pins(c, s_up=opts.get("s_up", False), b_up=opts.get("b_up", False))
     cache[name] = c
     return c
 
@@ -665,11 +785,16 @@ def parse_item(item):
 
 # risers on met4 between the channels' tracks of one net, at these x (um);
 # an I-half net's riser is mirrored for its Q twin
-RISERS = {"IP": [-104.0], "IN": [-107.0],
-          "VSS": [-150.0, -20.0, 20.0, 150.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
+RISERS = {"IP": [-104.0], "IN": [-147.7],
+          "VSS": [-143.0, -20.0, 20.0, 143.0], "B4": [-4.0], "B3": [-2.0], "B2": [0.0],
           "B1": [2.0], "B0": [4.0], "pbias": [8.0], "pdb": [-8.0], "pdd": [11.0],
-          "topi": [-129.0], "wip": [-133.0], "win": [-135.0]}
+          "topi": [-129.0],
+          "b4n": [-70.0, 70.0], "b3n": [-69.0, 69.0], "b2n": [-68.0, 68.0],
+          "b1n": [-67.0, 67.0], "b0n": [-66.0, 66.0],
+          "vti": [-239.0]}
 TRACK_SPACE = 0.5
+RISER_WIDE = {"VSS": 3.0, "VDD": 3.0,     # a half's 3 mA on met4
+              "IP": 1.2, "IN": 1.2}       # the tank's way to its coupling MIM
 EQUAL = ("kip", "kin", "kqp", "kqn")
 CHANNEL_MARGIN = 1.2
 
@@ -700,7 +825,7 @@ def build(out_gds):
                     shields.append((y, y + 0.5))
                     y += 0.5 + TRACK_SPACE
                     continue
-                w = WIDE.get(net, 0.5)
+                w = WIDE_CH.get((ch, net), WIDE.get(net, 0.5))
                 tracks[net] = (y, y + w)
                 y += w + TRACK_SPACE
             y += CHANNEL_MARGIN - TRACK_SPACE
@@ -708,6 +833,17 @@ def build(out_gds):
         y0 = y
         row_bottoms.append(y0)
         flip_row = orient == "up"
+        # a row in TOP_ALIGNED has its devices' tops in line, so that the
+        # pins that leave upwards (the tank's, in the transistor row) are short
+        tall = 0.0
+        if row in TOP_ALIGNED:
+            for item in middle + half:
+                name, opts = parse_item(item)
+                if name not in ("SPACE", "TAILS"):
+                    tall = max(tall, draw_device(ly, sch, name, opts, cache).cell.dbbox().height())
+
+        def at(c):
+            return y0 + (tall - c.cell.dbbox().height() if tall else 0.0)
         items = []
         # middle: left to right, centred
         mids = []
@@ -725,7 +861,7 @@ def build(out_gds):
         x = -width / 2
         for name, c, opts in mids:
             flip = (flip_row and name != "TAILS" and sch[name][0] == "mim") or opts.get("flip", False)
-            pl = Placed(name, c, x, y0, False, flip)
+            pl = Placed(name, c, x, at(c), opts.get("mx", False), flip)
             placed.append((r, pl, name))
             x = pl.box().right + GAP
         edge = width / 2 + MIDDLE_GAP if mids else MIDDLE_GAP
@@ -754,7 +890,7 @@ def build(out_gds):
             else:
                 if left_of_stack is not None:
                     cursor = left_of_stack - GAP
-                pl = Placed(name, c, cursor - w, y0, opts.get("mx", False), flip)
+                pl = Placed(name, c, cursor - w, at(c), opts.get("mx", False), flip)
                 left_of_stack = pl.box().left
             base = pl
             placed.append((r, pl, name))
@@ -791,7 +927,7 @@ def build(out_gds):
                 key, (t1, t2) = track_of(ch, net)
                 y1, y2 = (yp, t2) if side == "up" else (t1, yp)
                 top.box("m2", x - w / 2, y1, x + w / 2, y2)
-                stubs.append((x - w / 2, y1, x + w / 2, y2, net, name + "." + pin))
+                stubs.append((x - w / 2, y1, x + w / 2, y2, net, name + "." + pin, ch))
                 landings.setdefault((t1, t2), []).append((x - w / 2, x + w / 2))
                 spans.setdefault((ch, net), []).append((x - w / 2, x + w / 2))
     # via2 where stubs meet their tracks, one array for stubs that overlap
@@ -819,9 +955,10 @@ def build(out_gds):
             if sign < 0 and (net in SHARED or nn == net):
                 continue
             chans = sorted(ch for (ch, n) in spans if n == nn)
-            if len(chans) < 2:
-                raise SystemExit(f"qvco.py: riser for {nn} but it is in channels {chans}")
-            w = 1.2 if nn in WIDE else 0.6
+            if len(chans) < 2:      # a net left in one channel (as in the layout fault)
+                print(f"qvco.py: no riser for {nn}, which is in channels {chans} alone")
+                continue
+            w = RISER_WIDE.get(net, 1.2 if net in WIDE else 0.6)   # the I net's, mirrored
             for xr in xs:
                 xr = sign * xr
                 lo = track_of(chans[0], nn)[1]
@@ -846,7 +983,7 @@ def build(out_gds):
     # the four have equal lengths
     equal = max(max(abs(a), abs(b)) for (ch, net), xs in spans.items() if net in EQUAL
                 for a, b in xs) + 0.3
-    labelled = set()
+    extent = {}
     for (ch, net), xs in sorted(spans.items()):
         key, (t1, t2) = track_of(ch, net)
         x1 = min(a for a, b in xs) - 0.3
@@ -854,10 +991,8 @@ def build(out_gds):
         if net in EQUAL:
             x1, x2 = -equal, equal
         top.box("m3", x1, t1, x2, t2)
-        if net in PORTS and net not in labelled:
-            top.box("m3pin", x1, t1, x1 + 0.6, t2)
-            top.label("m3lbl", x1 + 0.3, (t1 + t2) / 2, net)
-            labelled.add(net)
+        extent[(ch, net)] = (x1, x2, t1, t2)
+    labelled = ports(top, extent)
     for (ch, net), xs in sorted(spans.items()):
         chans = [c for (c, n) in spans if n == net]
         if len(chans) > 1 and net not in RISERS and q_net(net) not in RISERS and \
@@ -866,21 +1001,115 @@ def build(out_gds):
     missing = [p for p in PORTS if p not in labelled]
     if missing:
         raise SystemExit(f"qvco.py: ports with no track: {missing}")
+    guard_ring(top, extent)
     b = top.cell.dbbox()
     top.box("bound", b.left, b.bottom, b.right, b.top)
     ly.write(str(out_gds))
+    # read by layout/wiring.py
+    build.extent, build.stubs, build.channel_y, build.placed = extent, stubs, channel_y, placed
     return ly, top, placed
 
 
-def stub_clashes(stubs, space=0.14):
-    """Pairs of stubs of different nets closer than met2's spacing."""
+# the tank ports of the I half, labelled at the coil-side (left) end of their
+# tracks in channel 2, where the pair drains and the bank and varactor MIMs
+# land; the Q half's at the mirror image.
+# The shared ports, VDD and VSS among them, are labelled on the axis.
+TANK_PORTS = ("IP", "IN")
+PORT_CHANNEL = 2
+
+
+def ports(top, extent):
+    labelled = set()
+    # both tank tracks run out to the outer end of the farther one, the
+    # coil-side edge of the cell, where both ports are labelled
+    edge = min(extent[(PORT_CHANNEL, net)][0] for net in TANK_PORTS)
+    for net in TANK_PORTS:
+        for nn, sign in ((net, 1), (q_net(net), -1)):
+            x1, x2, t1, t2 = extent[(PORT_CHANNEL, nn)]
+            if sign > 0 and x1 > edge:
+                top.box("m3", edge, t1, x1, t2)
+                extent[(PORT_CHANNEL, nn)] = (edge, x2, t1, t2)
+            elif sign < 0 and x2 < -edge:
+                top.box("m3", x2, t1, -edge, t2)
+                extent[(PORT_CHANNEL, nn)] = (x1, -edge, t1, t2)
+    for net in TANK_PORTS:
+        x1, x2, t1, t2 = extent[(PORT_CHANNEL, net)]
+        twin = extent[(PORT_CHANNEL, q_net(net))]
+        if abs(twin[1] + x1) > 0.01 or (twin[2], twin[3]) != (t1, t2):
+            raise SystemExit(f"qvco.py: the track of {q_net(net)} is not the mirror of {net}'s")
+        for name, a in ((net, x1), (q_net(net), -x1 - 0.6)):
+            top.box("m3pin", a, t1, a + 0.6, t2)
+            top.label("m3lbl", a + 0.3, (t1 + t2) / 2, name)
+            labelled.add(name)
+    for net in PORTS:
+        if net in labelled:
+            continue
+        found = sorted((ch, x1, x2, t1, t2) for (ch, n), (x1, x2, t1, t2) in extent.items()
+                       if n == net and x1 < -0.3 and x2 > 0.3)
+        if found:
+            ch, x1, x2, t1, t2 = found[0]
+            x = 0.0
+        elif net in ("VDD", "VSS"):
+            raise SystemExit(f"qvco.py: {net} has no track across the axis")
+        else:   # a control port: the left end of its lowest track
+            ch, x1, x2, t1, t2 = min((ch, x1, x2, t1, t2) for (ch, n), (x1, x2, t1, t2)
+                                     in extent.items() if n == net)
+            x = x1 + 0.3
+        top.box("m3pin", x - 0.3, t1, x + 0.3, t2)
+        top.label("m3lbl", x, (t1 + t2) / 2, net)
+        labelled.add(net)
+    return labelled
+
+
+# -----------------------------------------------------------------------------
+# substrate guard ring round the core: p-tap, li and met1, RING wide, its
+# inner edge RING_GAP outside everything else; each VSS track runs out to it
+# on met3 and lands on it through via2 and via1 arrays
+# -----------------------------------------------------------------------------
+RING = 1.0
+RING_GAP = 2.0
+
+
+def guard_ring(top, extent):
+    b = top.cell.dbbox()
+    x1, y1 = b.left - RING_GAP - RING, b.bottom - RING_GAP - RING
+    x2, y2 = b.right + RING_GAP + RING, b.top + RING_GAP + RING
+    sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+             (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)]
+    for k, (a, c, d, e) in enumerate(sides):
+        top.box("tap", a, c, d, e)
+        top.box("psdm", a - IMPLANT, c - IMPLANT, d + IMPLANT, e + IMPLANT)
+        top.box("li", a, c, d, e)
+        top.box("m1", a, c, d, e)
+        # cuts kept 0.3 um clear of the corners' squares
+        if k < 2:
+            ca, cd, cc, ce = a + 0.3, d - 0.3, c, e
+        else:
+            ca, cd, cc, ce = a, d, c + 0.3, e - 0.3
+        cut_array(top, "licon", LICON, 0.17, ca + 0.12, cc + 0.12, cd - 0.12, ce - 0.12)
+        cut_array(top, "mcon", MCON, 0.19, ca + 0.06, cc + 0.06, cd - 0.06, ce - 0.06)
+    for (ch, net), (a, c, t1, t2) in extent.items():
+        if net != "VSS":
+            continue
+        for xr, xe in ((x1, a), (x2 - RING, c)):
+            top.box("m3", min(xr, xe), t1, max(xr + RING, xe), t2)
+            top.box("m2", xr, t1, xr + RING, t2)
+            cut_array(top, "via2", VIA2, 0.2, xr + 0.1, t1 + 0.1, xr + RING - 0.1, t2 - 0.1)
+            cut_array(top, "via1", VIA1, 0.17, xr + 0.1, t1 + 0.1, xr + RING - 0.1, t2 - 0.1)
+    return (x1, y1, x2, y2)
+
+
+def stub_clashes(stubs, space=0.14, wide_space=0.28):
+    """Pairs of stubs of different nets closer than met2's spacing (met2.3b:
+    wide_space beside metal over 3 um wide)."""
     out = []
     order = sorted(stubs)
     for i, a in enumerate(order):
         for b in order[i + 1:]:
-            if b[0] >= a[2] + space:
+            if b[0] >= a[2] + wide_space:
                 break
-            if a[4] != b[4] and b[1] < a[3] + space and a[1] < b[3] + space:
+            gap = wide_space if max(a[2] - a[0], b[2] - b[0]) > 3.0 else space
+            if a[4] != b[4] and b[0] < a[2] + gap and b[1] < a[3] + gap and a[1] < b[3] + gap:
                 out.append((a, b))
     return out
 

@@ -144,3 +144,43 @@ def test_a_merged_device_with_no_schematic_twin_keeps_a_generated_name():
     reference = fingers.schematic_fets("X9 A G B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15\n")
     lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
     assert any(w and w[0] == "XF0" for w in lines)
+
+
+def labels(gds):
+    """The GDS's text labels: name -> (x, y) in um."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    out = {}
+    for index in ly.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                out[shape.text_string] = (shape.text_pos.x * ly.dbu, shape.text_pos.y * ly.dbu)
+    return out
+
+
+def test_q_ports_are_the_mirror_of_the_i_ports_and_supplies_on_the_axis(tmp_path):
+    qvco.build(tmp_path / "qvco.gds")
+    at = labels(tmp_path / "qvco.gds")
+    for i, q in (("IP", "QP"), ("IN", "QN")):
+        assert at[i][0] < 0
+        assert at[q][0] == pytest.approx(-at[i][0], abs=0.005)
+        assert at[q][1] == pytest.approx(at[i][1], abs=0.005)
+    for supply in ("VDD", "VSS"):
+        assert at[supply][0] == pytest.approx(0.0, abs=0.005)
+
+
+def test_tank_ports_sit_at_the_coil_side_edge(tmp_path):
+    # inside the guard ring (RING_GAP and RING) and the track's 0.3 um end
+    _, top, _ = qvco.build(tmp_path / "qvco.gds")
+    left = top.cell.dbbox().left
+    at = labels(tmp_path / "qvco.gds")
+    for port in ("IP", "IN"):
+        assert at[port][0] - left < qvco.RING_GAP + qvco.RING + 1.0
+
+
+def test_a_finger_width_snapped_to_the_grid_keeps_the_schematic_name():
+    reference = fingers.schematic_fets("XBM A G B VSS sky130_fd_pr__nfet_01v8 w=15.01 l=0.15\n")
+    lines = [w.split() for w in fingers.merge(FINGERS.splitlines(keepends=True), reference)]
+    assert any(w and w[0] == "XBM" for w in lines)
