@@ -83,19 +83,23 @@ XMobuf  nbuf   vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=150   l=2    nf
 XMobufc ibuf   vpcas nbuf   VDD    sky130_fd_pr__pfet_01v8_lvt w=75    l=1    nf=15  ad=21.75  as=21.75  pd=158.7  ps=158.7
 
 * tank replica
-* A 1/20 copy of one side of the QVCO's I core: half its top tail (30x a
-* 53.3/3 diode at ivco), its LVT PMOS (110/0.35) and LVT NMOS (40/0.15) pair
-* devices, diode-connected, so the replica balances the two diodes as the
-* core does at DC. Resize with every change there. The qvco's own mirror
-* law (XRBD: the tails fall about 25% from -40 to 125 C) is not copied, so
-* the replica's level moves apart from the core's common mode with
-* temperature; the slope k below is set on the levels as measured.
+* A copy of one side of the QVCO's I core at 1/40 of its top tail (30x a
+* 53.3/3 diode at ivco), with LVT PMOS and NMOS pair devices diode-connected,
+* so the replica balances the two diodes as the core does at DC and its
+* level follows the tank's common mode over process. Its pair devices are
+* sized to put vcal_m at the varactor's steep part, not to copy the core:
+* the earlier core's 1/20 (PMOS 8/0.35, NMOS 1/0.15). Copying the mended
+* core's pairs (5.5 and 2 um) put vcal_m 0.107 V lower at tt (0.756 V) and
+* left band 7 at ff_cold, -40 C, with 155 MHz/V between vcal_a and vcal_b,
+* short of its target (model bench at ff_cold; doc/failures.md). The qvco's
+* own mirror law (XRBD) is not copied either; the slope k below is set on
+* the levels as measured.
 XMsx    xc     vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16 $ takes back the I_d of Mdm
 XMrps   prep   vns   VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=2    nf=4   ad=4.64   as=4.64   pd=34.32  ps=34.32 $ I0/2 = ivco/20
 XMrpb   prep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=2.67  l=3           ad=0.774  as=0.774  pd=5.92   ps=5.92 $ 1/20 of XPD
 XMrt    trep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=40    l=3    nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32 $ 1/40 of XTI, one side
-XMrpp   xrep   xrep  trep   VDD    sky130_fd_pr__pfet_01v8_lvt w=5.5   l=0.35        ad=1.595  as=1.595  pd=11.58  ps=11.58 $ 1/20 of XPIP (110)
-XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 1/20 of XNIP (40)
+XMrpp   xrep   xrep  trep   VDD    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35        ad=2.32   as=2.32   pd=16.58  ps=16.58 $ sets vcal_m at the varactor's steep part (see above)
+XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * temperature slope of the levels (review Q6)
 * The ladder's centre xc sits V_k = R_k (2 I_p - I0) above the replica's
@@ -109,9 +113,11 @@ XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15   
 * mended core's drift at V_CAL_M over -40 to 125 C and Kvco its slope
 * there: about -88 ppm/K (-0.35 MHz/K, drift bench with the bias block's
 * current, band 16, tt, schematic) at 270 to 330 MHz/V asks 1.1 to 1.3 mV/K.
-* R_k of 25 R1 units' length against R_s's 4 gives vcal_m 1.19 mV/K at tt,
-* 1.26 at ss_hot and 1.15 at ff_cold process with the replica's own slope
-* (make bias), and vcal_a stays above 0.50 V at ff_cold, -40 C. R_k's
+* R_k of 25 R1 units' length against R_s's 4 gives vcal_m 1.36 mV/K at tt,
+* 1.41 at ss_hot and 1.30 at ff_cold process with the replica's own slope
+* (make bias: 0.751, 0.839 and 0.976 V at -40, 27 and 125 C at tt), vcal_a
+* 0.579 V at least (ff_cold, -40 C) and vcal_b 1.129 V at most (ss_hot,
+* 125 C). R_k's
 * length scales about with k (a 100-unit R_k gave 2.98 mV/K with the
 * earlier core's replica; the 0.3 Mohm of mirror outputs on xc (Msl, Msx,
 * Msdb, Msdm) makes it less than the ratio alone gives).
