@@ -66,8 +66,6 @@ WAKE_CYCLES = 44           # REF cycles after PD release: 352 ns, 1.5 times the 
 STANDBY = 100e-6           # PD high before the wake
 WAKE_RELEASE = 1e-9       # PD release in the wake deck
 HELD = ("xcp.vbp", "xcp.x", "xcp.dump")   # pump nodes echoed at the end of standby
-# the detector and wake decks' record, in pump.txt's column order
-RECORD = ("v(ref)", "v(up)", "v(dn)", "i(vprobe)", "v(upb)", "v(dnb)")
 Q_WAKE = 2e-15             # net charge a cycle that counts as matched
 Q_SETTLED = 1e-15          # last two detector cycles agree within this
 # the detector's gain: errors in ps, each held for GAIN_DWELL REF cycles after
@@ -436,14 +434,11 @@ def detector_deck(env, v_out, code=CODE, held=None, delays=None, *, fb_rise, poi
         "Xlpf 0 cpout vtune lpf",
         f".ic v(out)={v_out:.4f} v(cpout)={v_out:.4f} v(vtune)={v_out:.4f} v(xlpf.n1)={v_out:.4f}",
         "",
-        "* only what pump.txt reads: saving every node cost about a third of the",
-        "* run's time and gives the same points (doc/failures.md, section 8)",
-        f".save {' '.join(RECORD)}",
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran 1p {stop:.6e} 0 5p",
-        f"wrdata pump.txt {' '.join(RECORD)}",
+        "wrdata pump.txt v(ref) v(up) v(dn) i(vprobe) v(upb) v(dnb)",
         "rusage time",
         ".endc",
         ".end",

@@ -291,21 +291,6 @@ def test_decks_take_the_bias_point_as_ideal_sources():
     assert any(line.startswith("Xbias") for line in pump.currents_deck(env, 0.85).splitlines())
 
 
-def test_the_detector_and_wake_decks_save_what_they_record():
-    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_VDD": "1.8",
-           "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
-    point = {"i_icp": 6e-5, "i_ivco": 1e-4, "vcala": 0.71, "vcalm": 0.86, "vcalb": 1.01}
-    for held in (None, {"xcp.vbp": 1.2, "out": 0.85}):
-        text, _ = pump.detector_deck(env, 0.85, held=held, fb_rise=40e-12, point=point)
-        lines = text.splitlines()
-        saves = [line for line in lines if line.startswith(".save")]
-        written = [line for line in lines if line.startswith("wrdata pump.txt")]
-        assert len(saves) == 1 and len(written) == 1
-        assert saves[0].split()[1:] == written[0].split()[2:] == list(pump.RECORD)
-        # the .save is a netlist line, before the control block
-        assert lines.index(saves[0]) < lines.index(".control")
-
-
 # g_pd at the bands judged
 def plane(code, level):
     """A gain that falls with the code and rises with the lock voltage, exactly bilinear."""
