@@ -62,7 +62,10 @@ REF_EDGE = 50e-12          # the loop bench's REF source
 FB_RISE_PS = 40.0          # command only: FB's 10 to 90 % rise where none is given (div16 bench, tt)
 CODE = 16                  # the code at which q_offset is taken
 DETECTOR_CYCLES = 10       # REF cycles; the last is measured, the one before checks it
-WAKE_CYCLES = 44           # REF cycles after PD release: 352 ns, 1.5 times the longest wake measured (232 ns, ss_hot)
+# REF cycles after PD release: 288 ns, 1.5 times the longest wake measured
+# (192 ns, ss_hot, model bench of aaf2fff; doc/failures.md, section 8); a wake that
+# outlasts it leaves t_wake out, and with it the cold start and relock
+WAKE_CYCLES = 36
 STANDBY = 100e-6           # PD high before the wake
 WAKE_RELEASE = 1e-9       # PD release in the wake deck
 HELD = ("xcp.vbp", "xcp.x", "xcp.dump")   # pump nodes echoed at the end of standby
