@@ -250,7 +250,7 @@ The benches, the model and the control logic met failures of their own; the note
 
 **CI past 150 core-minutes, and a machine twice as slow (third attempt).** Symptom: the .ci/run of 89d5ea9 took 209.8 core-minutes and the same tree took 463.6 on a machine that ran every bench 2.0 to 2.3 times slower, where the cross-temperature run at 125 °C was stopped by its 30-minute limit; the budget is now 150 core-minutes, and the pump fault, judged again on a model row at ss_hot (bandwidth_low_ss_hot, review Q2), adds one model bench run at ss_hot (13.6 CPU minutes on a patched copy of 7576c71, which it failed with 2.134 MHz). Cause, by part (`signoff sim` at one corner each on this tree; the runs of the session's first hour on a machine with about three other simulations, the later ones with seven of its eight cores busy, which raised every CPU figure by about a fifth to a third): the loop bench at tt 21.2 CPU minutes (transistor run 8.6, pre-run 4.0, settling run 4.2, band search and staircase 2.5, pump detector 1.1), at ss_hot 27.4 and ff_cold 30.9 under the heavier load (transistor run 11.0 and 13.0, pre-run 6.2 and 7.7, settling run 4.9 and 4.7, band 3.0 and 3.2); the model bench at ss_hot 12.9 (fine grid of the bands judged 3.4, pump with its wake 3.3, every band at V_CAL_M 2.1, div16 1.6, C_VTUNE 1.5) and at tt 24.0 under load (jitter estimate 7.2, fine grid 5.6, pump 4.8); the cross-temperature run at 125 °C 16.2 (the picks over the pump's range 7.2); tuning at tt 6.5 and spur at tt 6.3 under load; quadrature at tt 9.5 for ten samples. Fix, this attempt: (1) the model and cross-temperature benches run div16_tb.sp's 2 GHz transient without its reset-phase sweep, which they never read (fifteen more transients); at tt n_restart, the taps and FB's rise came out the same to the printed digit, and div16's part fell from 1.58 (ss_hot, before) to 0.53 CPU minutes (tt, after, under load). (2) The model bench's start run is 30 ns long (3.5 times the slowest start, 8.6 ns at ss_hot): t_start the same. (3) Quadrature runs 95 ns a sample (settle limit 85 ns, 1.26 times the slowest exit of the thirty sign-off samples, 67.6 ns): cut from the 110 ns waveforms of the ten tt samples the errors moved by 0.07° at most (worst 2.353 to 2.282°), and the ten ss_hot samples run at 95 ns gave 0.307 to 2.276° (2.28 in the .ci/run of 9143aa2), out of the wrong mode after 15.9 to 19.6 ns, 7.1 CPU minutes in all. (4) The cross-temperature limit 65 minutes, 2.5 times the 25.9 minutes of wall time of its run at 125 °C under load (20.4 CPU minutes, was 16.2 on the quieter machine; its pump part fell from 3.22 to 1.90 with div16's shorter deck, its figures the same to the digit: 1.3219 and 1.4904 MHz, 60.24°). Tried and not kept: the pre-run and transistor run at 5 ps steps (the pre-run at tt took 228 s of analysis against 242 at 4 ps: each step costs more Newton iterations, so 6% for more dispersion); the settling run cut to 75 or 100 REF cycles (the architecture's 600 ns): its error at ss_hot still rises at the end of the 150 cycles (+4.07 ps at 75 cycles, +4.51 at 100, +4.84 at 150, an exponential fit over cycles 60 to 150 gives +4.94 ps with 35 cycles' time constant), so a shorter run would show a margin that the loop does not hold. Result: at tt and ss_hot the model bench printed every figure as before (ss_hot: 14.4 CPU minutes under load, was 12.9 quiet, div16's part 1.58 to 0.39, start 0.29 to 0.17, least bandwidth 3.0251 MHz, relock 1.544 µs; tt: bandwidth 3.640 to 4.410 MHz, margin 62.4°, cold start 57.696 µs, relock 1.144 µs, jitter estimate 0.3618 ps, 24.0 CPU minutes under load against 21.4 in the .ci/run of 89d5ea9). The loop bench at tt on a clean clone (`make loop CORNER=tt`, which drew and extracted the qvco first) took 31.2 CPU minutes with seven of eight cores busy (21.2 on the quieter machine), every row met as before (agreement 11.8%, power 34.235 mW), and the model bench at ff_cold 17.8 under load. The projected .ci/run on a quiet machine is still about 200 core-minutes with the added model run; the loop bench's two top-level transients (12.6 CPU minutes a corner at tt) and its settling run stay the largest part, and the budget stays open (signoff/pending, ci_budget). The .ci/run of ed7dbb2 on a clean clone, with the wake release, the cascoded pump and the pump fault's model run at ss_hot, took 198.8 core-minutes (48 minutes of wall time on 8 cores), the loop bench 26.6 to 30.9 CPU minutes a corner (at tt: transistor run 12.8, pre-run 7.5, settling run 4.0), the model bench 11.7 to 16.4 and the pump fault's run 9.5; the budget stays open after these three attempts.
 
-**CI: the loop bench's pre-run folded into its transistor run, and its settling run at 600 ns (fourth attempt).** Symptom: in the .ci/run of ed7dbb2 the loop bench took 28.1, 26.6 and 30.9 CPU minutes at tt, ss_hot and ff_cold against 22 a bench-corner (architecture: loop ≤ 16 a corner). On this machine (`signoff sim` of 3237694 at tt, build/base_tt, with three to eight other simulations on its eight cores) it took 26.66: transistor run 12.33, pre-run 6.18, settling run 4.46, band search and staircase 2.00, pump 1.23, standby 0.25, C_VTUNE and filter 0.19. Cause: the pre-run simulated the whole top level for its first 118.5 ns only to count its oscillator at the band curve's lock voltage (and read REF's path delay and FB's rise), and the transistor run then simulated the same 118.5 ns again from the top level's own lock voltage; the settling run ran 150 REF cycles (1.2 µs), twice the architecture's 600 ns, kept in the third attempt because its error at ss_hot still rose at its end, which it no longer does. Fix: (1) one transient serves as both (benches/loop_bench.py, deck mode "aligned"): VTUNE and the filter's C1 node are held at the curve's lock voltage through 1 ohm while the top level starts; at 118.5 ns the run stops, counts 20 tank periods from 6 ns before (the pre-run's window), and moves the hold to the curve's VTUNE for 4 GHz less the top level's offset (a pwl table of the curve in 0.25 MHz steps, read in the deck); two REF cycles later it stops again, places REF 50 ps ahead of the FB edge two cycles after FB's last edge, raises EN on the REF falling edge before it and lets the hold go 1 ns before EN; the bench checks the VTUNE held against the curve's (within 0.05 mV) and reads FB's rise and REF's path from the same run. The transient is one REF cycle longer than the transistor run was (234.5 ns against 226.5), so the oscillator has 27.5 ns at the new preset before the first compared edge. (2) The settling run is 75 REF cycles (600 ns). A slip on the way: the first version let the hold go 1 ns after the move and placed REF from FB's first edge after the release, as the two-run form did; at tt its first error was 73.9 ps instead of 50 (build/new_tt), since that FB cycle ran 4.5 ns at the curve's voltage, 11.9 MHz below the top level's lock (13 ps), and the oscillator follows a 50 mV VTUNE step with a tail (0.7 MHz low 3 ns after it, 0.2 MHz low 15 ns after, the hold keeping VTUNE itself at the preset). Result, each corner once (`signoff sim signoff/posqua.toml loop --corner c -j 1`, build/final_tt, final_ss_hot, final_ff_cold, with seven to eight of the machine's eight cores busy throughout): tt 19.27 CPU minutes (transistor run 13.35, band 2.24, settling run 1.98, pump 1.22, standby 0.22, C_VTUNE 0.24; 19.7 minutes of wall time), ss_hot 17.69 (12.22, 2.04, 1.94, 1.07, 0.19, 0.21; 18.1 minutes), ff_cold 21.28 (15.05, 2.04, 2.24, 1.36, 0.37, 0.21; 21.5 minutes). Every row still met: locked 1 at each corner; power 33.721 mW at tt (33.685 before); duty 49.91, 53.45 and 47.98% (49.9, 53.5, 48.0 before); standby 3.9423, 3.3671 and 4.8128 mW (as before); but the agreement moved from 10.0, 9.1 and 7.5% to 16.5, 13.0 and 8.8%, all of it in the transistor run (the settling run's 2.6, 5.7 and 7.5%). At tt the transistor run's errors from 49.83 ps follow the two-run form's from 50.25 ps within 0.6 ps for the first four edges, then run ahead to −12.09 against −8.86 ps at the eleventh edge, while the RNM's are the same in both (−3.85 ps): the top level's start drift (review C11) read 8 ns later in the start accounts for about 0.6 ps of it, and the count under the hold about 0.9 ps (3.988115 GHz against the floating pre-run's 3.988156: 12 kHz from the held VTUNE, which carries no ripple, the rest from counting 20 periods, not every one in the window, and from ngspice's interpolation; 0.17 mV higher preset), and the pump's VTUNE runs about 0.5 mV above the two-run form's from the fifth cycle on; the rest is not split. So the agreement is now the more pessimistic figure, nothing is hidden, and it leaves 3.5 points to its limit at tt. The settling run's last error is −0.97, −0.95 and +2.28 ps at 75 cycles, against −0.39, −0.13 and +2.88 at 150 in the .ci/run of ed7dbb2: at tt and ss_hot the error decays toward zero from below (the 150-cycle runs of build/base_tt and of the ss_hot deck rerun to 150 cycles: −0.39 and −0.139 ps), so the shorter run shows the larger error there. At ff_cold it does not: the deck of build/final_ff_cold rerun to 150 cycles reads +2.28 ps at 75 cycles, +2.92 at 100, a peak of +2.93 near 120 and +2.88 at 150, so the 600 ns run shows 0.65 ps less static offset than the loop holds there; the lock verdict is the same (every one inside 5 ps), but the static offset of pump_charge_crossings is to be quoted from that rerun, and 100 cycles would read it within 0.01 ps for about 0.7 CPU minutes more a corner (not run at all three corners). Power at ff_cold, which the row does not judge, is 40.400 mW. The model bench is unchanged: at ff_cold it took 13.41 CPU minutes under the same load (fine grid of the bands judged 4.16, pump 3.25 with its detector 1.14, every band at V_CAL_M 2.13, C_VTUNE 1.76, loop model 0.90, div16 0.48, wake 0.46), above its 12. The time limits stay (loop 110 minutes, model 90). Under this load the loop bench is still above the architecture's 16 at each corner (17.69 to 21.28 CPU minutes), 7 to 10 below the .ci/run of ed7dbb2 and 7.4 below the run of 3237694 at tt on this machine; less the 27.4 CPU minutes that the three corners saved here (85.6 in that .ci/run, 58.2 in these), that .ci/run would have taken about 171 core-minutes, so the budget stays open (signoff/pending, ci_budget) until a .ci/run measures it, with the model bench and the loop bench's transistor run (12 to 15 CPU minutes a corner, the whole top level at 4 ps for 234.5 ns) the largest parts left.
+**CI: the loop bench's pre-run folded into its transistor run, and its settling run at 600 ns (fourth attempt).** Symptom: in the .ci/run of ed7dbb2 the loop bench took 28.1, 26.6 and 30.9 CPU minutes at tt, ss_hot and ff_cold against 22 a bench-corner (architecture: loop ≤ 16 a corner). On this machine (`signoff sim` of 3237694 at tt, build/base_tt, with three to eight other simulations on its eight cores) it took 26.66: transistor run 12.33, pre-run 6.18, settling run 4.46, band search and staircase 2.00, pump 1.23, standby 0.25, C_VTUNE and filter 0.19. Cause: the pre-run simulated the whole top level for its first 118.5 ns only to count its oscillator at the band curve's lock voltage (and read REF's path delay and FB's rise), and the transistor run then simulated the same 118.5 ns again from the top level's own lock voltage; the settling run ran 150 REF cycles (1.2 µs), twice the architecture's 600 ns, kept in the third attempt because its error at ss_hot still rose at its end, which it no longer does. Fix: (1) one transient serves as both (benches/loop_bench.py, deck mode "aligned"): VTUNE and the filter's C1 node are held at the curve's lock voltage through 1 ohm while the top level starts; at 118.5 ns the run stops, counts 20 tank periods from 6 ns before (the pre-run's window), and moves the hold to the curve's VTUNE for 4 GHz less the top level's offset (a pwl table of the curve in 0.25 MHz steps, read in the deck); two REF cycles later it stops again, places REF 50 ps ahead of the FB edge two cycles after FB's last edge, raises EN on the REF falling edge before it and lets the hold go 1 ns before EN; the bench checks the VTUNE held against the curve's (within 0.05 mV) and reads FB's rise and REF's path from the same run. The transient is one REF cycle longer than the transistor run was (234.5 ns against 226.5), so the oscillator has 27.5 ns at the new preset before the first compared edge. (2) The settling run is 75 REF cycles (600 ns). A slip on the way: the first version let the hold go 1 ns after the move and placed REF from FB's first edge after the release, as the two-run form did; at tt its first error was 73.9 ps instead of 50 (build/new_tt), since that FB cycle ran 4.5 ns at the curve's voltage, 11.9 MHz below the top level's lock (13 ps), and the oscillator follows a 50 mV VTUNE step with a tail (0.7 MHz low 3 ns after it, 0.2 MHz low 15 ns after, the hold keeping VTUNE itself at the preset). Result, each corner once (`signoff sim signoff/posqua.toml loop --corner c -j 1`, build/final_tt, final_ss_hot, final_ff_cold, with seven to eight of the machine's eight cores busy throughout): tt 19.27 CPU minutes (transistor run 13.35, band 2.24, settling run 1.98, pump 1.22, standby 0.22, C_VTUNE 0.24; 19.7 minutes of wall time), ss_hot 17.69 (12.22, 2.04, 1.94, 1.07, 0.19, 0.21; 18.1 minutes), ff_cold 21.28 (15.05, 2.04, 2.24, 1.36, 0.37, 0.21; 21.5 minutes). Every row still met: locked 1 at each corner; power 33.721 mW at tt (33.685 before); duty 49.91, 53.45 and 47.98% (49.9, 53.5, 48.0 before); standby 3.9423, 3.3671 and 4.8128 mW (as before); but the agreement moved from 10.0, 9.1 and 7.5% to 16.5, 13.0 and 8.8%, all of it in the transistor run (the settling run's 2.6, 5.7 and 7.5%). At tt the transistor run's errors from 49.83 ps follow the two-run form's from 50.25 ps within 0.6 ps for the first four edges, then run ahead to −12.09 against −8.86 ps at the eleventh edge, while the RNM's are the same in both (−3.85 ps): the top level's start drift (review C11) read 8 ns later in the start accounts for about 0.6 ps of it, and the count under the hold about 0.9 ps (3.988115 GHz against the floating pre-run's 3.988156: 12 kHz from the held VTUNE, which carries no ripple, the rest from counting 20 periods, not every one in the window, and from ngspice's interpolation; 0.17 mV higher preset), and the pump's VTUNE runs about 0.5 mV above the two-run form's from the fifth cycle on; the rest is not split. So the agreement is now the more pessimistic figure, nothing is hidden, and it leaves 3.5 points to its limit at tt. The settling run's last error is −0.97, −0.95 and +2.28 ps at 75 cycles, against −0.39, −0.13 and +2.88 at 150 in the .ci/run of ed7dbb2: at tt and ss_hot the error decays toward zero from below (the 150-cycle runs of build/base_tt and of the ss_hot deck rerun to 150 cycles: −0.39 and −0.139 ps), so the shorter run shows the larger error there. At ff_cold it does not: the deck of build/final_ff_cold rerun to 150 cycles reads +2.28 ps at 75 cycles, +2.92 at 100, a peak of +2.93 near 120 and +2.88 at 150, so the 600 ns run shows 0.65 ps less static offset than the loop holds there; the lock verdict is the same (every one inside 5 ps), but the static offset of pump_charge_crossings is to be quoted from that rerun, and 100 cycles would read it within 0.01 ps for about 0.7 CPU minutes more a corner (not run at all three corners). Power at ff_cold, which the row does not judge, is 40.400 mW. The model bench is unchanged: at ff_cold it took 13.41 CPU minutes under the same load (fine grid of the bands judged 4.16, pump 3.25 with its detector 1.14, every band at V_CAL_M 2.13, C_VTUNE 1.76, loop model 0.90, div16 0.48, wake 0.46), above its 12. The time limits stay (loop 110 minutes, model 90). Under this load the loop bench is still above the architecture's 16 at each corner (17.69 to 21.28 CPU minutes), 7 to 10 below the .ci/run of ed7dbb2 and 7.4 below the run of 3237694 at tt on this machine; less the 27.4 CPU minutes that the three corners saved here (85.6 in that .ci/run, 58.2 in these), that .ci/run would have taken about 171 core-minutes, so the budget stays open (signoff/pending, ci_budget) until a .ci/run measures it, with the model bench and the loop bench's transistor run (12 to 15 CPU minutes a corner, the whole top level at 4 ps for 234.5 ns) the largest parts left. **The model bench made cheaper (fifth attempt, review Q11/Q13).** Symptom: the model bench took 15.6, 11.2 and 13.3 CPU minutes at tt, ss_hot and ff_cold and 9.7 for the pump fault's run in the .ci/run of 87b5261, against the architecture's 14 a corner and this attempt's aims of 12 at tt and 10 elsewhere. Main's head (aaf2fff; `signoff sim signoff/posqua.toml model --corner c -j 1` on a clean export of it with main's qvco, runs base_tt and base_ss; at ff_cold build/model_ff of 2bcc856, whose model bench, blocks and qvco are aaf2fff's), with three to seven other simulations on the machine's eight cores: tt 16.31 CPU minutes (jitter estimate 4.17, fine grid of the bands judged 3.49, pump 3.26 with its detector deck 1.20 and its wake deck 1.95, every band at V_CAL_M 1.96, C_VTUNE 1.39, loop model 0.88, div16 0.50, wake release 0.38), ss_hot 11.41 (3.02, 3.03, 1.81, 1.24, 0.83, 0.44, 0.35, RNM 0.56), ff_cold 13.41. Cause, looked for part by part: no deck is simulated twice but the tuning decks' bias operating point (0.7 s, four times, in tuning.py); every band counted at V_CAL_M goes to the parameter file (fm_B, which the RNM's search reads), every level of the fine grid into the trim and the slope at lock, every C_VTUNE band into the loop model, and every transient ends at its last read window; the wake deck ran 44 REF cycles, 1.5 times a 232 ns wake that the wake release has since shortened (192 ns at ss_hot, 64 ns at tt, 72 ns at ff_cold). Fix: the wake deck runs 36 REF cycles (288 ns, 1.5 times 192 ns, the rule that set 44). The first 36 cycles of a run are those of the 44-cycle run (the same sources up to the cut, and a transient does not look ahead), and in the 44-cycle runs of base_tt, base_ss and model_ff the last cycle more than 2 fC from q_offset is the 8th (−2.09 fC), 24th (+2.02) and 9th (−4.49) at tt, ss_hot and ff_cold, the cycles from there to the 36th within 0.92, 1.83 and 1.67 fC and the eight cut off within 0.94, 0.72 and 1.35 fC: t_wake is the same, and a wake longer than the window leaves t_wake out, and with it the cold start and relock, whose rows then fail. Tried and not kept: the detector and wake decks saving only the six vectors that pump.txt records (ngspice saved every node): a 40 ns cut of the ff_cold detector deck wrote the same pump.txt in 10.75 s of analysis against 15.43, but the whole deck, run back to back, took 75.0 and 81.0 s with the .save against 68.1 and 71.2 without (pump.txt the same byte for byte). Result, every printed figure the same (the command logs less their cpu_ lines compared line by line against main's head's), the runs with both changes (the .save, which leaves every recorded point as it was, and the 36 cycles): ss_hot build/final_ss 10.63 CPU minutes (pump 2.75, loop model 0.74; 10.8 minutes of wall time), tt build/after_tt 16.17 (pump 2.86, loop model 0.81, jitter estimate 4.40; 16.4 minutes), ff_cold build/final_ff 14.24 (pump 3.03, fine grid 4.70, every band at V_CAL_M 2.35, C_VTUNE 1.87, loop model 0.92; 14.5 minutes, with seven of eight cores busy); the wake deck took 94.5, 96.6 and 98.3 s of analysis against 103.0, 117.1 and 125.1. The pump fault's run (tests/faults/pump_bits_swapped.patch on a copy of this tree, ss_hot, 10.97 CPU minutes) still fails bandwidth_low_ss_hot, 2.2327 MHz; its pump is not matched within the 36 cycles (−3.33 fC at the last, growing), so it gives no cold start or relock (not run with 44). The saving, about 0.3 CPU minutes a corner in the wake deck, is smaller than what the load moves between runs of the same decks (C_VTUNE 1.02 to 1.24 at ss_hot in three runs, the whole bench 13.41 and 14.24 at ff_cold), and the aims are not reached. What is left is the tuning transients (every band at V_CAL_M and the fine grid, 5 to 7 CPU minutes a corner, tuning.py's decks), C_VTUNE and at tt the jitter estimate, where any cut moves figures (the counts' settling, the detector's settling cycles, the ISF's step) and needs its own uncertainty shown; nothing of that was tried here. The model bench's limit stays 90 minutes (2.5 times 16.4 is 41).
 
 ## 9. Benches after the wake release
 
