@@ -6,8 +6,7 @@
 * I x R of a res_high_po within 2% from -40 to 125 C. From it a master
 * I0 = 10 uA feeds cascoded PMOS outputs: ivco 10 I0, icml 20 I0, icp 6 I0,
 * ibuf 5 I0. vcal_m is the QVCO tank's DC common mode from a 1/20 replica of
-* its core plus V_k, a designed temperature slope k; vcal_a and vcal_b sit
-* (4/3) I0 R_h below and above it, so all three carry k. Each
+* its core; vcal_a and vcal_b sit (4/3) I0 R_h below and above it. Each
 * level drives out through a flipped follower: NMOS input for vcal_a and
 * vcal_m (sources hard, sinks its standing current), PMOS input for vcal_b
 * (sinks hard, sources its standing current). PD_N low stops every current.
@@ -83,59 +82,19 @@ XMobuf  nbuf   vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=150   l=2    nf
 XMobufc ibuf   vpcas nbuf   VDD    sky130_fd_pr__pfet_01v8_lvt w=75    l=1    nf=15  ad=21.75  as=21.75  pd=158.7  ps=158.7
 
 * tank replica
-* A copy of one side of the QVCO's I core at 1/40 of its top tail (30x a
-* 53.3/3 diode at ivco), with LVT PMOS and NMOS pair devices diode-connected,
-* so the replica balances the two diodes as the core does at DC and its
-* level follows the tank's common mode over process. Its pair devices are
-* sized to put vcal_m at the varactor's steep part, not to copy the core:
-* the earlier core's 1/20 (PMOS 8/0.35, NMOS 1/0.15). Copying the mended
-* core's pairs (5.5 and 2 um) put vcal_m 0.107 V lower at tt (0.756 V) and
-* left band 7 at ff_cold, -40 C, with 155 MHz/V between vcal_a and vcal_b,
-* short of its target (model bench at ff_cold; doc/failures.md). The qvco's
-* own mirror law (XRBD) is not copied either; the slope k below is set on
-* the levels as measured.
-XMsx    xc     vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16 $ takes back the I_d of Mdm
+* A 1/20 copy of one side of the QVCO's I core: half its top tail (30x a
+* 53.3/3 diode at ivco), its LVT PMOS (160/0.35) and LVT NMOS (20/0.15) pair
+* devices, diode-connected, so the replica balances the two diodes as the
+* core does at DC. Resize with every change there.
+XMsx    xrep   vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16 $ takes back the I_d of Mdm
 XMrps   prep   vns   VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=2    nf=4   ad=4.64   as=4.64   pd=34.32  ps=34.32 $ I0/2 = ivco/20
 XMrpb   prep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=2.67  l=3           ad=0.774  as=0.774  pd=5.92   ps=5.92 $ 1/20 of XPD
 XMrt    trep   prep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=40    l=3    nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32 $ 1/40 of XTI, one side
-XMrpp   xrep   xrep  trep   VDD    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35        ad=2.32   as=2.32   pd=16.58  ps=16.58 $ sets vcal_m at the varactor's steep part (see above)
-XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* temperature slope of the levels (review Q6)
-* The ladder's centre xc sits V_k = R_k (2 I_p - I0) above the replica's
-* xrep: 2 I_p (PTAT) flows into xc, I0 (I0 x R flat within 2%) out of it,
-* and the difference through R_k into xrep, where Mkr and Mks take it back,
-* so the replica's diodes carry their own current alone. 2 I_p = I0 near
-* 42.5 C, so V_k is near zero there and vcal_m keeps the replica's level
-* in the middle of the range. Its slope is set by the one ratio R_k/R_s:
-*   k = 2 (R_k/R_s) d(I_p R_s)/dT, I_p R_s = n (k_B/q) T ln 8,
-* the resistors' own drift cancelling. Sizing: k = -D/Kvco, with D the
-* mended core's drift at V_CAL_M over -40 to 125 C and Kvco its slope
-* there: about -88 ppm/K (-0.35 MHz/K, drift bench with the bias block's
-* current, band 16, tt, schematic) at 270 to 330 MHz/V asks 1.1 to 1.3 mV/K.
-* R_k of 25 R1 units' length against R_s's 4 gives vcal_m 1.36 mV/K at tt,
-* 1.41 at ss_hot and 1.30 at ff_cold process with the replica's own slope
-* (make bias: 0.751, 0.839 and 0.976 V at -40, 27 and 125 C at tt), vcal_a
-* 0.579 V at least (ff_cold, -40 C) and vcal_b 1.129 V at most (ss_hot,
-* 125 C). R_k's
-* length scales about with k (a 100-unit R_k gave 2.98 mV/K with the
-* earlier core's replica; the 0.3 Mohm of mirror outputs on xc (Msl, Msx,
-* Msdb, Msdm) makes it less than the ratio alone gives).
-XMkp    nkp    vp    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=16.5  l=4           ad=4.785  as=4.785  pd=33.58  ps=33.58 $ 2 I_p: two Mp2, +3% for V_k = 0 at 42.5 C
-XMkpc   xc     vpcas nkp    VDD    sky130_fd_pr__pfet_01v8_lvt w=15    l=1    nf=3   ad=4.35   as=4.35   pd=31.74  ps=31.74 $ cascodes: xc moves 0.4 V
-XMkn    nkn    vns   VSS    VSS    sky130_fd_pr__nfet_01v8     w=32    l=2    nf=8   ad=9.28   as=9.28   pd=68.64  ps=68.64 $ I0: a copy of Mnm
-XMknc   xc     vy    nkn    VSS    sky130_fd_pr__nfet_01v8     w=10    l=1    nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16
-XMkr    xrep   vn    VSS    VSS    sky130_fd_pr__nfet_01v8     w=40    l=1    nf=8   ad=11.6   as=11.6   pd=84.64  ps=84.64 $ 2 I_p back: two Mn1
-XMks    nks    vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=30    l=2    nf=6   ad=8.7    as=8.7    pd=63.48  ps=63.48 $ I0 back: a copy of Mpm
-XMksc   xrep   vpcas nks    VDD    sky130_fd_pr__pfet_01v8_lvt w=15    l=1    nf=3   ad=4.35   as=4.35   pd=31.74  ps=31.74
-XRk1    xc     k_1    VSS    sky130_fd_pr__res_high_po   w=0.35  l=13.75  $ R_k: 25 R1 units' length (68.75 um) in 5, sets k
-XRk2    k_1    k_2    VSS    sky130_fd_pr__res_high_po   w=0.35  l=13.75
-XRk3    k_2    k_3    VSS    sky130_fd_pr__res_high_po   w=0.35  l=13.75
-XRk4    k_3    k_4    VSS    sky130_fd_pr__res_high_po   w=0.35  l=13.75
-XRk5    k_4    xrep   VSS    sky130_fd_pr__res_high_po   w=0.35  l=13.75
+XMrpp   xrep   xrep  trep   VDD    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35        ad=2.32   as=2.32   pd=16.58  ps=16.58 $ 1/20 of XPIP
+XMrep   xrep   xrep  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58 $ 1/20 of XNIP
 
 * calibration ladder
-* The ladder sits at the output levels: lb, la = xc +- (4/3) I0 R_h.
+* The ladder sits at the output levels: lb, la = xrep +- (4/3) I0 R_h.
 * A diode (Md*) at I_d = I0/3 shifts each level by one V_GS to its
 * follower's gate; the follower's input device (Mi*, 3x Md* at 3x the
 * current) takes the same V_GS back, so vcal_x = level. lb is fed 4/3 I0
@@ -150,20 +109,20 @@ XRb12   b1_1   b1_2   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb13   b1_2   b1_3   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb14   b1_3   b1_4   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb15   b1_4   b1_5   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
-XRb16   b1_5   xc     VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
+XRb16   b1_5   xrep   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb21   lb     b2_1   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb22   b2_1   b2_2   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb23   b2_2   b2_3   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb24   b2_3   b2_4   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRb25   b2_4   b2_5   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
-XRb26   b2_5   xc     VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
-XRa11   xc     a1_1   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75   $ 3 units, averaged over 12
+XRb26   b2_5   xrep   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
+XRa11   xrep   a1_1   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75   $ 3 units, averaged over 12
 XRa12   a1_1   a1_2   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa13   a1_2   a1_3   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa14   a1_3   a1_4   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa15   a1_4   a1_5   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa16   a1_5   la     VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
-XRa21   xc     a2_1   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
+XRa21   xrep   a2_1   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa22   a2_1   a2_2   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa23   a2_2   a2_3   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
 XRa24   a2_3   a2_4   VSS    sky130_fd_pr__res_high_po   w=0.35  l=2.75
@@ -176,7 +135,7 @@ XMsl    la     vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=40    l=2    nf
 * whose PMOS-input gates would fall below 0.1 V at ss_cold.
 XMdb    gb     gb    lb     lb     sky130_fd_pr__pfet_01v8_lvt w=50    l=2    nf=10  ad=14.5   as=14.5   pd=105.8  ps=105.8 $ 50/2 at 3.3 uA, weak inversion
 XMsdb   gb     vnr   VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16 $ I_d
-XMdm    gm     gm    xc     VSS    sky130_fd_pr__nfet_01v8_lvt w=50    l=2    nf=10  ad=14.5   as=14.5   pd=105.8  ps=105.8 $ LVT NMOS: gm stays under 1.45 V at ss_cold
+XMdm    gm     gm    xrep   VSS    sky130_fd_pr__nfet_01v8_lvt w=50    l=2    nf=10  ad=14.5   as=14.5   pd=105.8  ps=105.8 $ LVT NMOS: gm stays under 1.45 V at ss_cold
 XMda    ga     ga    la     VSS    sky130_fd_pr__nfet_01v8_lvt w=50    l=2    nf=10  ad=14.5   as=14.5   pd=105.8  ps=105.8
 XMsdm   gm     vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=10    l=2    nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16 $ I_d
 XMsda   cga    vpm   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=10    l=2    nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16
@@ -239,14 +198,6 @@ Cw_trep   trep    VSS 2f
 Cw_nfr    nfr     VSS 1f
 Cw_vnr    vnr     VSS 10f
 Cw_xrep   xrep    VSS 2f
-Cw_xc     xc      VSS 3f
-Cw_nks    nks     VSS 1f
-Cw_nkp    nkp     VSS 1f
-Cw_nkn    nkn     VSS 1f
-Cw_k_1   k_1     VSS 2f
-Cw_k_2   k_2     VSS 2f
-Cw_k_3   k_3     VSS 2f
-Cw_k_4   k_4     VSS 2f
 Cw_gm     gm      VSS 3f
 Cw_nfl    nfl     VSS 1f
 Cw_lb     lb      VSS 3f
