@@ -659,8 +659,8 @@ while the layout was changed; the sign-off figures are in the datasheet.
 The drawn QVCO's release (8e4f9b8) was reviewed by reading the qvco schematic and its layout
 script, the merged extraction, posqua_ctrl with its wake path and logic bench, signoff/, .ci/run
 and the pending list, and the waveforms of a clean-clone .ci/run of that release (Q1 to Q13).
-Q6 to Q9 (the core's drift and its drawing) belong to the next release and stand open in
-signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are taken in this one.
+Q1 to Q5 and Q10 to Q13 were taken in the release of ed7dbb2; Q6 to Q9 (the core's drift and
+its drawing) in the next one, whose statuses are given here.
 
 .. list-table::
    :header-rows: 1
@@ -733,32 +733,54 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
      - The tank drifts -340 ppm/K, 96% of it in the PMOS pairs; a loop calibrated at 27 C loses
        lock over about 80 K of warming or cooling
      - high
-     - Next release: the core's drift mended and V_CAL given a temperature slope
-     - cross-temperature bench; drift bench
-     - open (signoff/pending: review_q6_q9 and the cross-temperature rows)
+     - The core mended in part: a temperature law in the IBIAS mirror (XRBD, the tails 6.68,
+       5.72 and 4.85 mA at -40, 27 and 125 C at tt), PMOS pairs 160 to 110 um, NMOS pairs 20 to
+       40 um, crossed 25 fF MIMs (datasheet section 5.1); V_CAL_A/M/B given a temperature slope
+       of 1.36 mV/K at tt by the bias block (R_k, spice/bias.sp)
+     - drift bench with the bias block's current (make drift; split by element, datasheet 5.1);
+       cross-temperature bench; make xtemp-from-27; quadrature and power on the new extraction
+     - open in part: drift -88 ppm/K at tt, -147 at ss, -51 at ff (band 16; was -318, -336,
+       -275); quadrature 2.587, 2.448 and 2.589 deg worst, locked power 32.955 mW at tt
+       (.ci/run of ab66fa5); calibrated at 27 C every lock point stays inside 0.40 to 1.30 V
+       from -40 to 125 C (make xtemp-from-27); the cross-temperature rows' greatest crossover
+       and margin are met, the least (1.10 MHz at -40 C trimmed at 125 C) is pending with its
+       third attempt: a V_CAL slope that met it cost the ss_hot bandwidth row, so V_CAL stays
+       flat (doc/failures.md, section 10)
    * - Q7
      - DC current through single cuts and 0.32 um metal-2 stubs (the pair feet 3 mA through one
        via2)
      - high
-     - Next release: straps for their current with via arrays
-     - a current-density table from the drawn widths
-     - open (signoff/pending, review_q6_q9)
+     - DC pins leave by 1.0 to 1.3 um bars with via1 on every strip and stubs as wide as the bars
+       with via2 arrays; tracks VDD and VSS 4 um, topi, topq and the feet 3 um
+     - current-density table from the drawn widths at 125 C (make wiring, doc/qvco_wiring.md,
+       datasheet 5.6.1)
+     - closed: every element at 0.91 or less of the kit's limit carried to 125 C (the NMOS
+       pairs' inner strips 0.91, the rest 0.8 or less); the foot path's wiring 5.43 ohm
    * - Q8
      - Wiring and n-well resistance that the capacitance-only extraction cannot show (about
        0.3 kohm of n-well and 75 ohm of wiring on the back-gate drive; 19 to 30 ohm to the tank's
        MIMs)
      - high
-     - Next release: the compact core, wells tapped on both sides, resistances folded into the
-       schematic
-     - quadrature bench with those resistances
-     - open (signoff/pending, review_q6_q9)
+     - Each back-gated well tapped in two rows and two columns; each coupling resistor above its
+       own well; the bank and varactor MIMs on the tank's track; the back-gate path and the tank
+       wiring computed (make wiring). The fold into the coupling resistor was tried (21.7 ohm
+       drawn, 91 in all) and taken back: the benches see only the drawn resistor, and three of
+       ten samples at tt stayed in the wrong mode
+     - quadrature bench with the coupling resistors at their drawn 91 ohm plus the computed
+       path (160 ohm in all) in the merged extraction, at tt, ss_hot and ff_cold
+     - open (signoff/pending, review_q6_q9): tank wiring 3.0 to 8.8 ohm to the MIMs and pair
+       drains, back-gate path 69.3 and 70.0 ohm; with the drawn 91 ohm plus that path
+       (160 ohm) in a scratch netlist, one of ten samples at tt and two of ten at ff_cold stayed
+       in the wrong mode (doc/failures.md, section 10); the path is not yet in the simulated
+       netlist
    * - Q9
      - The Q half's ports are not the mirror of the I half's; VDD and VSS pinned at the I end
        only
      - medium
-     - Next release: mirrored ports at the coil-side edge, supplies on the axis
-     - read from the GDS's labels
-     - open (signoff/pending, review_q6_q9)
+     - IP and IN at the coil-side edge (x = -296.81 um), QP and QN their mirror image; VDD, VSS,
+       VTUNE, B4 to B0 and PD on the axis
+     - tests/test_layout.py reads the mirror and the coil-side edge from the GDS's labels
+     - closed
    * - Q10
      - The bandwidth after trim spread 3.03 (ss_hot) to 4.41 MHz (tt), a ratio of 1.46: the
        trim's own shares fill +-12% before the pump's gain g_pd (0.73 to 0.82 at lock), which
@@ -777,7 +799,10 @@ signoff/pending (review_q6_q9 and the cross-temperature rows); the rest are take
      - Three attempts (doc/failures.md, sections 5 and 8); the pump fault judged at ss_hot
        rather than tt
      - .ci/run's printed budget
-     - open (signoff/pending, ci_budget): 198.8 core-minutes against 150 and the loop bench 26.6 to 30.9 CPU minutes a corner in the .ci/run of ed7dbb2
+     - open (signoff/pending, ci_budget): 189.5 core-minutes against 150 (186.8 for
+       signoff/posqua.toml) and the loop bench 18.9 to 22.6 CPU minutes a corner in the .ci/run
+       of ab66fa5 (26.6 to 30.9 in that of ed7dbb2), with both cross-temperature runs now
+       complete
    * - Q12
      - The datasheet's relock figures disagreed with the pending list's; the lock-transient and
        phase-noise plots were titled "schematic" though made on the extracted qvco; the power

@@ -74,29 +74,28 @@ where k_pd (g_pd) is the share of Icp times the phase error that the pump delive
 
 The model bench (benches/model_bench.py, bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, the wake release (n_wake, t_wake_ckd and t_wake_cko from the wake bench's quick form, section 5.7), the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and g_pd·Icp the detector's gain, with g_pd measured by the pump bench about each band judged (at the middle of the trimmed codes, at the lowest and highest VTUNE of the band's points; the end codes differ by 1.4% at most) and each point judged at its own; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of ed7dbb2 on a clean clone, transistors with the extracted qvco and the other blocks' schematics, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, each point judged at the g_pd measured about it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of ab66fa5 on a clean clone, the mended core's compact drawing, transistors with the extracted qvco and the other blocks' schematics, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, each point judged at the g_pd measured about it, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| crossover (MHz) | 3.489 to 4.213 | 3.543 to 4.457 | 3.466 to 4.074 |
-| least phase margin (deg) | 62.9 | 60.5 | 63.0 |
-| −3 dB closed-loop bandwidth (MHz) | 5.53 to 7.03 | 5.83 to 7.81 | 5.38 to 6.56 |
-| detector gain g_pd over the bands judged | 1.002 to 1.027 | 0.937 to 1.045 | 0.995 to 1.006 |
-| g_pd at the cold start's lock point, code | 1.026 at 0.870 V, 20 | 0.970 at 0.962 V, 19 | 1.003 at 0.728 V, 22 |
-| net charge at zero phase error at that point (fC) | −1.07 | −1.68 | −2.88 |
-| bands judged, pump codes | 4 to 15, 19 to 21 | 3 to 13, 17 to 20 | 1 to 15, 20 to 24 |
-| unit current (µA), pump wake (ns) | 74.0, 64 | 65.0, 192 | 86.4, 72 |
+| crossover (MHz) | 3.631 to 4.164 | 3.634 to 4.492 | 3.542 to 4.013 |
+| least phase margin (deg) | 63.2 | 60.6 | 63.3 |
+| −3 dB closed-loop bandwidth (MHz) | 5.78 to 6.91 | 5.99 to 7.87 | 5.50 to 6.42 |
+| detector gain g_pd over the bands judged | 1.002 to 1.029 | 0.961 to 1.045 | 0.995 to 1.002 |
+| g_pd at the cold start's lock point, code | 1.024 at 0.842 V, 20 | 0.958 at 0.972 V, 19 | 1.004 at 0.871 V, 24 |
+| net charge at zero phase error at that point (fC) | −2.29 | −2.54 | +0.82 |
+| bands judged | 4 to 15 | 3 to 13 | 2 to 15 |
+| unit current (µA), pump wake (ns) | 73.9, 72 | 65.0, 192 | 86.5, 72 |
 | FB rise, div16 bench (ps) | 39.5 | 50.6 | 33.3 |
-| div16 taps: first change, window (ps) | 395, 103 | 543, 133 | 291, 91 |
 | wake: t_wake_ckd, t_wake_cko (ps, quick wake run), n_wake | 899.8, 632.2, 16 | 1057.3, 825.1, 16 | 743.7, 503.1, 16 |
 | wake: worst first FB edge − REF of eight phases (ps, quick wake run) | 234.8 | 238.0 | 224.4 |
-| cold start, band search and trim to lock (µs, RNM) | 57.48 | 57.23 | 57.22 |
-| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.912 | 0.944 | 0.864 |
-| first FB edge − REF in the relock case, worst (ps, RNM) | −249.4 | −230.7 | +251.5 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.357 | | |
-| CPU of the bench (min) | 16.36 | 11.73 | 13.92 |
+| cold start, band search and trim to lock (µs, RNM) | 57.55 | 57.28 | 57.11 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.960 | 1.048 | 0.800 |
+| first FB edge − REF in the relock case, worst (ps, RNM) | −248.6 | −226.2 | +249.6 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.353 | | |
+| CPU of the bench (min) | 16.6 | 12.0 | 13.8 |
 
-The jitter estimate (0.357 ps at tt) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
+The jitter estimate (0.353 ps at tt in the .ci/run of ab66fa5; a model bench run at tt of 9dc31b0, with V_CAL given a slope, printed 0.946 ps with the divider's part at 0.932 ps, against 0.324 in the run of the same core before it: the cause was not read, doc/failures.md section 10) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
 
 **The bandwidth's spread by cause.** The crossover after trim spans 3.466 to 4.457 MHz over the three corners (137 points judged), −11.9 to +13.3% about its geometric mean, within the aim of 3.2 to 4.7 MHz. model/bw_split.py (`make bw-split FROM=...`, on the model bench folders of the sign-off run) splits it with f_c ∝ g_pd · (slope/secant) · (code · dcount / K_TARGET) · (K_TARGET · I_u · R1 / ΔV_CAL) · shape, the last factor being what the first-order form leaves out (the filter's poles, C_VTUNE behind r_feed). Each factor's spread about its own geometric mean is given in the table below; the trim cannot see the band curve's slope against the secant it counts between V_CAL_A and V_CAL_B, which now makes most of the spread, while the pump's gain, 0.73 to 0.82 in the last release, is within −6.5 to +4.3%.
 
@@ -111,12 +110,14 @@ The jitter estimate (0.357 ps at tt) takes the detector's gain in the loop's sha
 
 **Across temperature (second review, case 1).** The cross-temperature bench (benches/cross_temperature.py, bench xtemp) runs at tt once for each temperature extreme. Each run measures, at the other extreme, the bias levels, two probe bands at V_CAL_M that place the bands the search can pick, those bands at V_CAL_M (widened while a pick sits on the range's edge) and the picks at V_CAL_A and V_CAL_B, where the trim counts; at its own temperature it counts the picks over the pump's range, 0.40 to 1.30 V, with their C_VTUNE, the filter, FB's rise and the pump with its detector gain at the middle target's code and lock point. Each target keeps the band and code of the trim; a lock point outside 0.40 to 1.30 V is judged at the range's end, an estimate of the loop just before it loses lock (past it the count window shows loss of lock and posqua_ctrl calibrates again). The table gives the cross-temperature bench of an earlier release's sign-off run (transistors, the schematic qvco, for every measured parameter; loop.py for the figures). In the sign-off run of ed7dbb2, on the extracted qvco, the run at 125 °C trimmed at −40 °C gave 1.46 to 1.64 MHz with a least margin of 61.6° (11.8 CPU minutes), and the run at −40 °C trimmed at 125 °C stopped because band 0 reaches only 4.0769 GHz at −40 °C against the highest target, 4.0778 GHz (8.2 CPU minutes).
 
-| trimmed at, run at | bands | targets at the range's end | Kvco there (MHz/V) | k_pd there | crossover (MHz) | least margin (deg) |
-|---|---|---|---|---|---|---|
-| 125 °C, −40 °C | 5 to 14 | 35 of 35, at 0.40 V | 98 to 185 | 0.50 | 1.11 to 1.70 | 56.0 |
-| −40 °C, 125 °C | 14 to 23 | 35 of 35, at 1.30 V | 140 to 178 | 0.50 | 1.38 to 1.53 | 61.1 |
+| trimmed at, run at | bands picked | targets at the range's end | crossover (MHz) | least margin (deg) |
+|---|---|---|---|---|
+| 125 °C, −40 °C | 2 to 13 | 1 of 48, at 0.40 V (Kvco 90.7 MHz/V, k_pd 0.62) | 1.10 to 2.25 | 55.7 |
+| −40 °C, 125 °C | 5 to 16 | 2 of 39, at 1.30 V (Kvco 94 and 114 MHz/V) | 1.86 to 3.86 | 63.8 |
 
-The tank drifts about nine bands over the range, more than the pump's range follows, so the loop does not hold lock from one extreme to the other; at the range's ends Kvco falls and the pump, near its rails, delivers half of Icp times the error, so the least crossover misses the 3 MHz of the project's row (review table, F6 and C8). The drift is the PMOS pairs' (section 5.1).
+The table is the cross-temperature bench of the .ci/run of ab66fa5 (tt, extracted qvco, the mended core with V_CAL flat). In the release of ed7dbb2 every target's lock point lay past the pump's range at the other extreme (35 of 35, crossover 1.11 to 1.70 MHz); with the core's drift brought from −318 to −88 ppm/K at tt (section 5.1) one or two targets a run still reach the range's end, and those set the least crossover, so the row bandwidth_cross_temperature_low stays open while the greatest crossover and the margin rows are met. A temperature slope on V_CAL_A/M/B (1.36 mV/K at tt) met all three rows (3.09 to 4.55 MHz, 62.4° least) but took the least bandwidth at ss_hot to 2.60 MHz, and a slope of 0.80 mV/K kept the corners but gave 1.97 MHz at −40 °C, so the levels stay flat in this release (doc/failures.md, section 10).
+
+**From a calibration at 27 °C.** `make xtemp-from-27` (the cross-temperature machinery at tt with the band search and trim at 27 °C, run temperatures on a 20 K grid toward each extreme with three bisections; a make target whose result is recorded here, not a sign-off row) on ab66fa5, extracted qvco: warming, every one of the 40 targets keeps its lock point inside 0.40 to 1.30 V up to 125 °C (98 K), with 2.78 to 4.04 MHz and 63.3° least at 125 °C; cooling, up to −40 °C (67 K), with 3.24 to 3.68 MHz and 64.2°. The loop calibrated at room temperature therefore stays locked over the whole junction range; at 125 °C its least crossover is 2.78 MHz, under the 3 MHz of the rows. On the core of the release of ed7dbb2 (the tree of 28dffb3, V_CAL flat) the same machinery found 55 K of warming (lost at 84.5 °C) and 45 K of cooling (lost at −20.5 °C).
 
 ## 5. Measured figures
 
@@ -126,9 +127,9 @@ The tuning bench (benches/tuning.py) counts all 32 bands at VTUNE 0.40 and 1.30 
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| lowest / highest frequency (GHz) | 3.593 / 4.249 | 3.529 / 4.252 | 3.626 / 4.199 | tuning bench, sign-off runs of 9143aa2 and ed7dbb2 (the same figures), extracted |
-| least band overlap (band) | 0.556 | 0.532 | 0.565 | tuning bench, sign-off runs of 9143aa2 and ed7dbb2 (the same figures), extracted |
-| start after power-down, qvco alone with its coils, band 16 at 0.85 V (ns) | 5.39 | 8.21 | 3.62 | qvco_alone bench, sign-off runs of signoff/qvco.toml (9143aa2 and ed7dbb2, the same figures), extracted (row qvco_start, at most 100) |
+| lowest / highest frequency (GHz) | 3.600 / 4.259 | 3.517 / 4.238 | 3.642 / 4.214 | tuning bench, sign-off run of ab66fa5, extracted (3.593 / 4.249, 3.529 / 4.252, 3.626 / 4.199 in that of ed7dbb2) |
+| least band overlap (band) | 0.583 | 0.567 | 0.576 | tuning bench, sign-off run of ab66fa5, extracted (0.556, 0.532, 0.565 in that of ed7dbb2) |
+| start after power-down, qvco alone with its coils, band 16 at 0.85 V (ns) | 4.36 | 5.90 | 3.10 | qvco_alone bench, sign-off run of signoff/qvco.toml in the .ci/run of ab66fa5, extracted (row qvco_start, at most 100; 5.39, 8.21, 3.62 before) |
 | frequency, band 16 at 0.85 V (GHz) | 3.946 | 3.879 | 4.023 | qvco bench |
 | single-ended amplitude (V) | 0.519 | 0.390 | 0.567 | qvco bench |
 | tank common mode (V) | 0.781 | 0.847 | 0.706 | qvco bench |
@@ -144,7 +145,7 @@ The coupling m is the coupled frequency offset, m = 2Q(f_coupled − f_free)/f_f
 
 The quadrature bench (benches/quadrature.py) runs the qvco from the bias block with both coils, four buffers on 30 fF wired as in the top level, div2, its twin and the c2c buffer, at band 16 with VTUNE at V_CAL_M. Each mismatch sample is started with Q leading I; the error is the worst deviation from 90° of the four rising-edge spacings LO_I to LO_Q to LO_IB to LO_QB to LO_I, measured over the last 8 ns of an 80 ns run.
 
-On the extracted qvco the sign-off run of ed7dbb2 (ten samples a corner, seeds 1 to 10, 95 ns a sample) gave a worst error of 2.28° at tt (0.54 to 2.28), 2.28° at ss_hot (0.31 to 2.28) and 2.14° at ff_cold (0.31 to 2.14); that of 9143aa2 (110 ns a sample) 2.35, 2.28 and 2.13°, each sample within 90 ± 3° after 15.9 to 67.6 ns; the nominal run without mismatch at tt gave 0.16° (section 5.6). The table below is of the schematic qvco of the last release. It gives the sign-off run of that release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
+On the mended core's extraction the sign-off run of ab66fa5 (ten samples a corner, seeds 1 to 10, 95 ns a sample) gave a worst error of 2.59° at tt, 2.45° at ss_hot and 2.59° at ff_cold; that of ed7dbb2 2.28° at tt (0.54 to 2.28), 2.28° at ss_hot (0.31 to 2.28) and 2.14° at ff_cold (0.31 to 2.14); that of 9143aa2 (110 ns a sample) 2.35, 2.28 and 2.13°, each sample within 90 ± 3° after 15.9 to 67.6 ns; the nominal run without mismatch at tt gave 0.16° (section 5.6). The table below is of the schematic qvco of the last release. It gives the sign-off run of that release (`signoff run`, ten samples a corner with the kit's mismatch, seeds 1 to 10, transistors, schematic), whose runs lasted 80 ns. ff_cold sample 7 left the wrong mode at 80.5 ns, after that run's end, and printed the failing figure; rerun on its header for 130 ns it settled with an error of 0.72°, and the bench now runs to 110 ns (section 4 of doc/failures.md). The ff_cold samples were run again with the 110 ns bench (`signoff sim ... quadrature --corner ff_cold`): all ten settled, within 29.4 to 80.5 ns.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -199,29 +200,29 @@ A regulated oscillator supply is left for later work.
 
 The loop bench (benches/loop_bench.py, bench loop) finds the band nearest 4.000 GHz at V_CAL_M on the loaded qvco, takes the lock voltage and Kvco from a VTUNE staircase and sets the pump code as the calibration would. The whole loop on transistors until settled (1.3 µs from the release) would take more than 30 CPU minutes a corner: the transistor run's 220 ns took 5.0 to 6.3 CPU minutes in the sign-off run, which scales to 30 to 34 minutes, and an earlier session's machine took 26.7 s a REF cycle at tt. The bench therefore runs the two-run form that the specification gives for that case. Both runs are fixed in length by count.
 
-- **Transistors, ten REF cycles started in lock.** One pre-run of the whole top level at the staircase's lock voltage gives the top level's frequency offset from the loaded-qvco deck (−13.7 MHz at tt), and the lock voltage is moved along the band's curve by it. The run releases the divider at 100 ns, stops at 112 ns, takes FB's first edge, places REF 50 ps ahead of the third FB edge after it with EN rising on the REF falling edge before, and resumes for ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
-- **Settling run, 150 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 1.2 µs (the tail after the first undershoot decays with about R1·C1, 262 ns), and must hold the last ten errors within 5 ps.
+- **Transistors, ten REF cycles started in lock.** One transient of the whole top level serves as pre-run and transistor run (the fourth attempt at CI's budget, doc/failures.md section 8): VTUNE and the filter's C1 node are held through 1 Ω at the staircase's lock voltage while the top level starts; at 118.5 ns the run stops and counts 20 tank periods, moves the hold to the top level's own lock voltage (from the band's curve and the counted offset) and, two REF cycles later, places REF 50 ps ahead of the FB edge two cycles on, with EN rising on the REF falling edge before and the hold let go 1 ns before EN; then it runs ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
+- **Settling run, 100 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 100 REF cycles, 800 ns (the tail after the first undershoot decays with about R1·C1, 262 ns; at ff_cold the error still rose at 75 cycles, doc/failures.md section 8), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of ed7dbb2 on a clean clone), transistors, extracted qvco with the other blocks' schematics.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of ab66fa5 on a clean clone), transistors, extracted qvco with the other blocks' schematics.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, code | 8, 19 | 8, 19 | 7, 21 |
-| lock VTUNE, loaded qvco / whole top level (V) | 0.868 / 0.918 | 0.960 / 1.009 | 0.731 / 0.788 |
-| FB rise, whole top level (ps) | 60.8 | 75.4 | 51.2 |
-| g_pd at the lock point, share at −100 / +100 ps | 1.030, 0.98 / 0.93 | 0.962, 0.96 / 0.81 | 1.014, 0.92 / 0.90 |
-| transistors: first error, error after ten cycles (ps) | 50.3, −8.9 | 51.2, −2.7 | 51.7, −1.5 |
-| transistors: 32 cycles every REF cycle, right sign | yes, yes | yes, yes | yes, yes |
-| settling run: error after 150 cycles, worst of the last ten (ps) | −0.39, 0.41 | −0.13, 0.16 | +2.88, 2.89 |
-| settling run: within 5 ps from (ns) | 280 | 160 | 80 |
+| band, code | 9, 20 | 8, 19 | 8, 24 |
+| lock VTUNE, loaded qvco / whole top level (V) | 0.841 / 0.892 | 0.974 / 1.027 | 0.874 / 0.931 |
+| Kvco at lock (MHz/V) | 226.9 | 235.9 | 193.7 |
+| FB rise, whole top level (ps) | 60.8 | 75.4 | 51.3 |
+| g_pd at the lock point | 1.026 | 0.946 | 1.012 |
+| transistors: first error, error after ten cycles (ps) | 50.7, −9.8 | 50.6, −7.2 | 51.4, −11.6 |
+| settling run: error after 100 cycles, worst of the last ten (ps) | +0.02, 0.07 | +0.35, 0.35 | +1.04, 1.04 |
+| settling run: within 5 ps from (ns) | 232 | 144 | 176 |
 | locked (both runs) | 1 | 1 | 1 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 10.0 / 2.6 | 9.1 / 5.7 | 6.9 / 7.5 |
-| locked power (mW) | 33.7 | 28.3 | 40.3 |
-| duty cycle, worst of four (%) | 49.9 | 53.5 | 48.0 |
-| standby power (mW) | 3.94 | 3.37 | 4.81 |
-| CPU of the bench (min) | 28.1 | 26.6 | 30.9 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 13.3 / 3.5 | 14.9 / 4.7 | 13.4 / 6.5 |
+| locked power (mW) | 32.96 | 27.35 | 41.02 |
+| duty cycle, worst of four (%) | 50.1 | 53.3 | 48.4 |
+| standby power (mW) | 3.85 | 3.21 | 4.77 |
+| CPU of the bench (min) | 21.0 | 18.9 | 22.6 |
 
-The loop locks at all three corners. The static offset that the settling run ends at, +4.84 ps at ss_hot in the last release, is now −0.39, −0.13 and +2.88 ps: under the review's 2 ps aim at tt and ss_hot, not at ff_cold, where the pump's net charge at zero error is −2.9 fC (section 5.3; signoff/pending, pump_charge_crossings). The power row is judged at tt; the unit current, 86 µA at ff_cold against 74 at tt, adds about 2 mW to the pump there. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of ed7dbb2, extracted qvco) shows both runs and the RNM.
+The loop locks at all three corners. The settling run ends at +0.02, +0.35 and +1.04 ps, within the review's 2 ps aim at every corner (−0.39, −0.13 and +2.88 ps in the release of ed7dbb2); the pump's net charge at zero error is still −2.3 and −2.5 fC at tt and ss_hot against the plan's 2 fC (signoff/pending, pump_charge_crossings). The agreement with the transistor run rose from 10.0, 9.1 and 7.5% to 13.3, 14.9 and 13.4% with the pre-run folded into the transistor run (doc/failures.md, section 8). The power row is judged at tt; the unit current, 86 µA at ff_cold against 74 at tt, adds about 2 mW to the pump there. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of ab66fa5, extracted qvco) shows both runs and the RNM.
 
 ### 5.3 Detector, pump and spur
 
@@ -230,13 +231,13 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench, an earlier release's cp (before the 75 µA unit) |
-| net charge at zero phase error, on the filter (fC) | −1.07 | −1.68 | −2.88 | pump bench in the model bench (FB edge of the div16 bench), sign-off run of ed7dbb2 |
-| detector gain g_pd at lock, share at −100 / +100 ps | 1.030, 0.98 / 0.93 | 0.962, 0.96 / 0.81 | 1.014, 0.92 / 0.90 | pump bench in the loop bench, sign-off run of ed7dbb2 |
-| g_pd over the bands judged | 1.002 to 1.027 | 0.937 to 1.045 | 0.995 to 1.006 | pump bench in the model bench, sign-off run of ed7dbb2 |
-| wake to 2 fC a cycle (ns) | 64 | 192 | 72 | pump bench in the model bench, sign-off run of ed7dbb2 |
+| net charge at zero phase error, on the filter (fC) | −2.29 | −2.54 | +0.82 | pump bench in the model bench (FB edge of the div16 bench), sign-off run of ab66fa5 (−1.07, −1.68, −2.88 in that of ed7dbb2) |
+| detector gain g_pd at lock | 1.026 | 0.946 | 1.012 | pump bench in the loop bench, sign-off run of ab66fa5 |
+| g_pd over the bands judged | 1.002 to 1.029 | 0.961 to 1.045 | 0.995 to 1.002 | pump bench in the model bench, sign-off run of ab66fa5 |
+| wake to 2 fC a cycle (ns) | 72 | 192 | 72 | pump bench in the model bench (36 REF cycles), sign-off run of ab66fa5 |
 | standby leakage at OUT, 0.40 to 1.30 V | 0.009 nA | 0.02 nA | | cp bench, standby state (PD high, EN, UP and DN low) |
 | standby leakage on VTUNE at 0.9 V (qvco varactors' junctions) | | 4.3 nA | | pump bench; qvco's VTUNE pin in power-down, 4.31 nA |
-| reference spur (dBc) | | −69.0 | | spur bench, sign-off run of ed7dbb2 (Kvco 242.6 MHz/V, code 18) |
+| reference spur (dBc) | | −63.2 | | spur bench, sign-off run of ab66fa5 (band 7 at 0.850 V, Kvco 273.6 MHz/V, code 18; −69.0 in that of ed7dbb2) |
 
 In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.06 of it over ±100 ps, and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
 
@@ -306,9 +307,9 @@ Tuning bench on the extraction (`signoff sim signoff/posqua.toml tuning --corner
 | compact, settled core with the fold (dfb3fe8) | 3.5711 to 4.1627 GHz, 0.5661 (build/tune_m_tt) | not run | 3.6146 to 4.1366 GHz, 0.5509 (build/tune_m_ff_cold) |
 | compact, settled core (this commit) | 3.5997 to 4.2592 GHz, 0.583 band (build/tune_u_tt) | 3.5169 to 4.2379 GHz, 0.5668 (build/tune_u_ss_hot) | 3.6420 to 4.2140 GHz, 0.5756 (build/tune_u_ff_cold) |
 
-tune_low asks at most 3.9 GHz, tune_high at least 4.10 GHz, band_overlap at least 0.25 band (signoff/posqua.limits.toml). The compact drawing gave back the top band that the first drawing lost: on the same core 4.2943 GHz at tt against 4.1733, and 4.2389 at ff_cold against 4.1258 (tune_high's margin 139 MHz, was 26). On the settled core, whose crossed MIMs put back the capacitance its narrower PMOS pairs gave up, this drawing gives 4.2592 GHz at tt and 4.2140 at ff_cold, 114 MHz above tune_high. The quadrature bench at tt on this commit's extraction (`signoff sim signoff/posqua.toml quadrature --corner tt -j 1`, ten samples, build/quad_u_tt) gives 0.453 to 2.587° (worst sample 1; all ten settled in the right mode); with the fold (dfb3fe8, build/quad_m_tt) three of ten samples started in the wrong mode and stayed 180° off (section 5.6.1); on abab29c's drawing of the core before it, 0.642 to 2.184° (build/quad_pre_tt). signoff/qvco.toml passes on this commit (`signoff run signoff/qvco.toml -j 2`: DRC clean, LVS matched with 136 devices and 14 ports, pex accepted with 8529 fF, qvco_start 4.355, 5.901 and 3.097 ns at tt, ss_hot and ff_cold against 100; with the fold, dfb3fe8, 4.385, 5.963 and 3.11 ns, the layout fault well_tap_left_out caught by LVS). The other figures of this datasheet are of earlier extractions until the sign-off run is repeated on this one.
+tune_low asks at most 3.9 GHz, tune_high at least 4.10 GHz, band_overlap at least 0.25 band (signoff/posqua.limits.toml). The compact drawing gave back the top band that the first drawing lost: on the same core 4.2943 GHz at tt against 4.1733, and 4.2389 at ff_cold against 4.1258 (tune_high's margin 139 MHz, was 26). On the settled core, whose crossed MIMs put back the capacitance its narrower PMOS pairs gave up, this drawing gives 4.2592 GHz at tt and 4.2140 at ff_cold, 114 MHz above tune_high. The quadrature bench at tt on this commit's extraction (`signoff sim signoff/posqua.toml quadrature --corner tt -j 1`, ten samples, build/quad_u_tt) gives 0.453 to 2.587° (worst sample 1; all ten settled in the right mode); with the fold (dfb3fe8, build/quad_m_tt) three of ten samples started in the wrong mode and stayed 180° off (section 5.6.1); on abab29c's drawing of the core before it, 0.642 to 2.184° (build/quad_pre_tt). signoff/qvco.toml passes on this commit (`signoff run signoff/qvco.toml -j 2`: DRC clean, LVS matched with 136 devices and 14 ports, pex accepted with 8529 fF, qvco_start 4.355, 5.901 and 3.097 ns at tt, ss_hot and ff_cold against 100; with the fold, dfb3fe8, 4.385, 5.963 and 3.11 ns, the layout fault well_tap_left_out caught by LVS). The sign-off run of this release (the .ci/run of ab66fa5) simulates this drawing; its figures are in sections 4, 5.2 and 5.8.
 
-Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5). The back-gate path was folded into the coupling resistors and taken back (section 5.6.1): the coupling resistors stay at 91 Ω drawn; the NMOS pairs keep their eight fingers (0.91 of the 125 °C limit on an inner strip, within the rule).
+Drawing the qvco changed the schematic, which stays the LVS reference: its estimated wire loads and its four diode_ps2dn well diodes are gone (the extraction gives each n-well's capacitance to the substrate), its 0.35 µm resistors are the kit's res_high_po_0p35 with lengths for the same resistance at tt, the reset resistors are 0.52 µm long, and the 34 fF fixed MIMs are removed. The coil went from 2.5 to 2.2 nH at the same Q of 11.0 at 4 GHz, since the extraction's wiring left the top band 0.3 GHz short of tune_high (doc/failures.md, section 5). The back-gate path was folded into the coupling resistors and taken back (section 5.6.1): the coupling resistors stay at 91 Ω drawn (with the computed path the silicon's total is about 160 Ω, and the quadrature bench run with 160 Ω in a scratch copy of the schematic and the merged extraction left sample 8 at tt and samples 5 and 8 at ff_cold in the wrong mode: review Q8 stays open, doc/failures.md section 10); the NMOS pairs keep their eight fingers (0.91 of the 125 °C limit on an inner strip, within the rule).
 
 The table below gives how far the figures moved when the qvco was drawn. The first column is the sign-off run of the release before it (the schematic qvco with its estimated wire loads and the 2.5 nH coil), the second the drawn QVCO's release's schematic without wire loads and with the 2.2 nH coil (`signoff sim ... --schematic`, tt), the third that release's extracted qvco (sign-off run, tt, unless marked). "Sign-off run" here is the .ci/run of 9143aa2; this release's figures are in sections 4 and 5.2.
 
@@ -435,6 +436,39 @@ The wake bench (benches/wake.py, `make wake CORNER=x`: c2c, div16 and cap16 with
 
 The figures are of `make wake` at each corner (full run) on the release circuit of commit 8653d33, which this release carries unchanged. Between two simulated phases the error can reach the sawtooth's half width plus its centre, about 328 ps at ss_cold and 307 ps at ff_hot, an estimate not simulated (signoff/pending, wake_between_phases); ks tracks div16's CLK-to-FB 135 ps worse from ff_hot to ss_cold (doc/failures.md, section 7).
 
+### 5.8 This release against the last
+
+The table gives how far each figure moved from the release of ed7dbb2 (its .ci/run on a clean clone: the earlier core, PMOS pairs 160 µm and NMOS 20 µm, in its first drawing) to this one (the .ci/run of ab66fa5: the mended core in its compact drawing, the loop bench's pre-run folded into its transistor run and a 100-cycle settling run, the pump's wake deck at 36 REF cycles). Every figure is from the sign-off run's bench at the corner, extracted qvco; "–" is a figure the run did not print (the cross-temperature run at −40 °C stopped in the last release). The qvco alone starts in 4.36, 5.90 and 3.10 ns at tt, ss_hot and ff_cold (5.39, 8.21 and 3.62 before), and CI took 189.5 core-minutes (192.8 to 198.8 before), its longest bench-corner 22.6 CPU minutes (29.6 to 30.9).
+
+| figure (last release → this) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest frequency (GHz) | 3.5927 → 3.5997 | 3.5292 → 3.5169 | 3.6257 → 3.642 |
+| highest frequency (GHz) | 4.2492 → 4.2592 | 4.2523 → 4.2379 | 4.1989 → 4.214 |
+| least band overlap (band) | 0.5563 → 0.583 | 0.5318 → 0.5668 | 0.5653 → 0.5756 |
+| quadrature, worst of ten (deg) | 2.282 → 2.587 | 2.276 → 2.448 | 2.139 → 2.589 |
+| least crossover (MHz) | 3.4889 → 3.6306 | 3.5431 → 3.6339 | 3.4657 → 3.5415 |
+| greatest crossover (MHz) | 4.2132 → 4.1641 | 4.4571 → 4.4922 | 4.0737 → 4.0132 |
+| least phase margin (deg) | 62.8566 → 63.158 | 60.4781 → 60.5935 | 62.9684 → 63.2501 |
+| g_pd least | 1.0016 → 1.0018 | 0.937 → 0.9609 | 0.9945 → 0.9949 |
+| g_pd greatest | 1.0272 → 1.029 | 1.0451 → 1.0447 | 1.0056 → 1.002 |
+| relock (us) | 0.912 → 0.96 | 0.944 → 1.048 | 0.864 → 0.8 |
+| cold start (us) | 57.48 → 57.552 | 57.232 → 57.28 | 57.224 → 57.112 |
+| random jitter (ps, estimate) | 0.3565 → 0.3529 |  |  |
+| loop bench lock point (V) | 0.8683 → 0.8414 | 0.9601 → 0.9735 | 0.7308 → 0.8735 |
+| Kvco at lock (MHz/V) | 235.7 → 226.9 | 255.5 → 235.9 | 196.3 → 193.7 |
+| pump code | 19 → 20 | 19 → 19 | 21 → 24 |
+| model against transistors (%) | 10 → 13.3 | 9.1 → 14.9 | 7.5 → 13.4 |
+| locked power (mW) | 33.685 → 32.955 | 28.336 → 27.35 | 40.337 → 41.019 |
+| duty (%) | 49.91 → 50.09 | 53.45 → 53.29 | 47.98 → 48.42 |
+| standby (mW) | 3.9423 → 3.8521 | 3.3671 → 3.2142 | 4.8128 → 4.7698 |
+| settling run, last error (ps) | -0.39 → 0.02 | -0.13 → 0.35 | 2.88 → 1.04 |
+| reference spur (dBc) |  | -68.95 → -63.21 |  |
+| xtemp least crossover (MHz) (run at −40 °C, at 125 °C) | – → 1.1042 | 1.4556 → 1.8579 |  |
+| xtemp greatest crossover (MHz) (run at −40 °C, at 125 °C) | – → 2.2509 | 1.6449 → 3.862 |  |
+| xtemp least margin (deg) (run at −40 °C, at 125 °C) | – → 55.7086 | 61.5675 → 63.7715 |  |
+
+The quadrature margin fell (2.28 to 2.59° worst at tt, 2.14 to 2.59° at ff_cold): the narrower PMOS pairs couple the tanks less (section 5.1). The spur rose from −69.0 to −63.2 dBc at ss_hot, still 21 dB inside its row. The agreement with the transistor run rose with the loop bench's new pre-run (section 5.2).
+
 ## 6. Control logic
 
 posqua_ctrl (rtl/posqua_ctrl.sv) is clocked at 62.5 MHz (REF/2, made inside it from REF); the frequency counters run on FB. Resets assert asynchronously and release synchronously in each clock domain, so a stopped FB leaves no output unknown.
@@ -498,18 +532,15 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit ed7dbb2 on a clean clone, beside the shared documents and with an empty HOME (8 cores, 48 minutes of wall time), ran pytest (462 passed) and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean in the KLayout deck and Magic's full rules, LVS matched, the merged extraction accepted, qvco_start met at every corner (5.39, 8.21 and 3.62 ns against 100) and the layout fault caught. signoff/posqua.toml ended SIGNOFF OPEN with exit 0: 21 of 27 spec items met, the six missed all on the pending list (the three cross-temperature rows and the flow's three), and the three faults caught (lock_window_off_by_one by the logic bench, bank_bits_swapped by band_overlap_tt at −1.24 band, pump_bits_swapped by bandwidth_low_ss_hot at 2.233 MHz against 3). Relock, met again by the phase-aligned wake, is 0.912, 0.944 and 0.864 µs at tt, ss_hot and ff_cold. The commits after it change the documents, the plots, signoff/pending's reasons and nothing that the benches run.
-
-The .ci/run of 87b5261 (pump.py's detector decks shared between its two callers, figures unchanged), on a clean clone in a scratch folder beside a copy of shared/ with an empty HOME, ended the same way with every figure quoted here unchanged: pytest 462 passed, SIGNOFF OPEN on signoff/posqua.toml (21 of 27, three faults caught), SIGNOFF PASS on signoff/qvco.toml, 192.8 core-minutes and a longest bench-corner of 29.6 CPU minutes (the loop bench at ff_cold), 46 minutes of wall time on 8 cores.
+The .ci/run of commit ab66fa5 on a clean clone, beside a copy of the shared documents and with an empty HOME (8 cores, about 47 minutes of wall time), ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean, LVS matched, the merged extraction accepted, qvco_start met at every corner (4.36, 5.90 and 3.10 ns), the layout fault well_tap_left_out caught. signoff/posqua.toml ended SIGNOFF FAIL on two items alone: the cross-temperature rows' greatest crossover (2.25 and 3.86 MHz, at most 5) and least margin (55.7°, at least 55) were met, so their rows in signoff/pending had nothing under them and had to go; every binding row was met, the three faults were caught (the bank fault by band_overlap_tt, the lock-window fault by the logic bench, the pump fault by bandwidth_low_ss_hot), and the other rows missed were all pending. Commit a153bef removes those two rows and changes nothing else that CI runs; its .ci/run was started at the end of the session and had not ended when this was written, so this release has no green .ci/run yet.
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth across temperature, least (the project's own row) | 1.46 MHz at 125 °C trimmed at −40 °C; the −40 °C run stopped (band 0 reaches 4.0769 GHz against the highest target 4.0778) | at least 3 MHz | cross-temperature bench, sign-off run of ed7dbb2 |
-| bandwidth across temperature, greatest, and phase margin across temperature (own rows) | 1.64 MHz and 61.6° at 125 °C; the −40 °C run stopped | at most 5 MHz; at least 55° | as above |
+| bandwidth across temperature, least (the project's own row) | 1.10 MHz at −40 °C trimmed at 125 °C, 1.86 MHz at 125 °C trimmed at −40 °C (V_CAL flat); 3.09 MHz with V_CAL at 1.36 mV/K, which missed bandwidth_low at ss_hot (2.60 MHz) | at least 3 MHz | cross-temperature bench, .ci/run of ab66fa5; the slope's in a `signoff sim` run of 9dc31b0 (doc/failures.md, section 10) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget: 198.8 core-minutes against 150 (196.4 for signoff/posqua.toml, 2.4 for signoff/qvco.toml), and four bench-corners over 22 CPU minutes, all the loop bench (ff_cold 30.9, tt 28.1, ss_hot 26.6); the model bench took 16.4, 11.7 and 13.9 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 9.5, the cross-temperature runs 8.2 (stopped) and 11.8. Of the loop bench at tt the transistor run took 12.8 CPU minutes, the pre-run 7.5, the settling run 4.0 and the band search 2.2. Three attempts are recorded (doc/failures.md, sections 5 and 8); the loop bench's two top-level transients are the part to rework next. The row stands in signoff/pending as ci_budget.
+CI's CPU missed its budget: 189.5 core-minutes against 150 (186.8 for signoff/posqua.toml, 2.7 for signoff/qvco.toml), and one bench-corner over 22 CPU minutes, the loop bench at ff_cold (22.6; tt 21.0, ss_hot 18.9; 30.9, 28.1 and 26.6 before the pre-run was folded into the transistor run); the model bench took 16.6, 12.0 and 13.8 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 10.3, the two cross-temperature runs 13.5 and 14.9 (both complete now). Five attempts are recorded in doc/failures.md, section 8 (signoff/pending, ci_budget).
 
-Also open, each in signoff/pending: the static offset at ff_cold (the settling run ends at +2.88 ps against the review's 2 ps aim; −0.39 at tt and −0.13 ps at ss_hot; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), the drawn qvco's drift and drawing (review table, Q6 to Q9; review_q6_q9), relock against cold start with its plot, review findings C11 and D5, and the flow of posqua_ctrl through OpenROAD.
+Also open, each in signoff/pending: the drawn qvco's remaining points (the drift at ss, −147 ppm/K; the strap on metal 3 and 200 µm long; the coupling MIMs away from their wells; the back-gate path of 69 to 70 Ω not in the simulated netlist, which with the drawn 91 Ω put one of ten tt and two of ten ff_cold quadrature samples in the wrong mode in a scratch run; review_q6_q9, review_d5), the pump's net charge at zero error (−2.3 and −2.5 fC at tt and ss_hot against 2 fC; the settling run now ends within 2 ps at every corner; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), relock against cold start with its plot, review finding C11, and the flow of posqua_ctrl through OpenROAD.

@@ -277,3 +277,18 @@ The benches, the model and the control logic met failures of their own; the note
 **qvco: the drift mended in part, quadrature held (review Q6, second pass).** Symptom: the note above left the committed core at -318, -336 and -275 ppm/K (tt, ss, ff, band 16) and the one candidate that met 100 ppm/K at tt and ff off 90 deg at ff_cold. Runs of this pass are under build/q2/NAME (gen.py writes NAME/qvco.sp from the core of 3c754b4 with the sizes given): drift bench runs drift_CORNER (benches/qvco_drift.py --bias, transistors, schematic, band 16, VTUNE 0.85 V unless named), quadrature runs quad_CORNER (`signoff sim` of a copy of signoff/posqua.toml without the extraction, `quadrature --corner C --schematic`, ten samples, seeds 1 to 10, the bench's 85 ns limit and 8 ns window unchanged), single-sample screens one_ff_cold_K (the bench alone on the ff_cold header of seed K, as `signoff sim` writes it; build/q2/one.sh). All candidates keep the mirror's temperature law (XRBD, res_high_po w=1 l=3 in XBD's source) and the 91 ohm coupling resistors unless said. Candidates, PMOS/NMOS pair widths (um), XBM (um), crossed fixed MIMs a tank: t0 160/20, XBM 29: -176.3 ppm/K at tt, 6.25 mA; ff_cold sample 3 1.19 deg. t1 120/35, XBM 27: -112.3 at tt, band 16 at 4.530 GHz; sample 3 1.51 deg. t2 110/40, XBM 26: -95.9 at tt, -164.3 at ss; sample 3 1.81 deg. t3 120/35, XBM 27, 2 x 22 fF (w=3.2): -103.6 at tt, -167.0 at ss, -66.6 at ff, band 16 at 4.351 GHz, 5.92 mA at tt and 27 C; band 0 -136.1, -224.4 and -84.0; quadrature worst of ten 1.887 deg at tt (0.883 to 1.887, settled 16.2 to 18.9 ns), 1.952 at ss_hot (0.680 to 1.952, 12.4 to 14.8 ns), 2.143 at ff_cold (0.603 to 2.143, 23.0 to 27.8 ns); Kvco 292 MHz/V at tt; start (qvco_alone, `signoff sim` of a copy of signoff/qvco.toml on the schematic) 3.86, 5.38 and 2.79 ns; committed as adcffdf. t4 110/40, XBM 23: -167.2 at ss, 4.71 mA: less current does not help at ss. t5 110/40, XBM 26, XRBD l=4.5: -182.0 at ss with 5.89 mA: a longer XRBD raises XBM's current at 27 C. v1 120/35, XBM 22, XRBD l=5, and v2 XBM 19, l=7 (both with t3's MIMs): -98.0 and -107.9 at tt, v1 -175.3 at ss, at 6.50 and 6.92 mA: a stronger law costs current and does not reach ss. t6 100/45, XBM 25: -143.3 at ss, but ff_cold sample 6 2.9 deg off at the window; u2, the same with 130 ohm coupling resistors (l=14.5): samples 3 and 6 2.28 and 2.78 deg, sample 8 3.6 deg off; u3 100/38 with 130 ohm: 2.02, 2.23 and sample 8 3.0 deg off; so 100 um pairs fail ff_cold. t7 110/40, XBM 26, 2 x 25 fF (w=3.4): chosen, figures below. t9, t7 with 132 ohm coupling resistors (l=14.75, the 91 ohm scaled by the PMOS width for the same RC with the well): -94.4 at tt, -154.7 at ss, -57.4 at ff; ff_cold worst of ten 2.628 deg (sample 3): more lag made both worse. t10, t7 with 5.0 pF coupling MIMs (XKC* w=l=50, was 42.5): -89.3 at tt, -148.5 at ss, band 16 at 4.370 GHz; ff_cold worst of ten 2.450 deg (0.620 to 2.450, settled 22.8 to 27.9 ns): 0.07 deg back for 1.3 ppm/K more and 40% more coupling MIM area, not run at tt and ss_hot. Coupling (qvco_modes.py at ff_cold, schematic, wrong-mode start only): the core of 3c754b4 m 0.0475, lag 24.3 deg, well swing ratio 0.783, detuning sensitivity 19.3 deg per % (lag margin 2.17); t3 m 0.0887, lag 19.9 deg, ratio 0.835, 27.9 deg per % (lag margin 0.96 by this m, which the datasheet says takes in the quiet tank's load change); t7 m 0.0929, lag 18.8 deg, ratio 0.849, 34.5 deg per % (lag margin 0.87); all three left the wrong mode in 16.6, 22.3 and 23.7 ns. Cause: the PMOS pairs' capacitance rises with heat as their threshold falls; the tail law shrinks the swing as it does, and every um of PMOS given up takes back drift, but the back gates then carry less of the regeneration: the detuning sensitivity rises by about half from 160 to 120 um, and at 100 um the ff_cold samples leave 90 deg by more than 3 deg. At ss the tails sit near triode at -40 C and the law is weaker (t3: 5.88 to 4.61 mA against 6.90 to 5.02 at tt), and the NMOS pairs' fall with heat is smaller, so ss keeps about 60 ppm/K more than tt. Fix: t7 in spice/qvco.sp (PMOS pairs 110 um nf 11, NMOS pairs 40 um nf 8, XBM 26 um nf 9, XRBD added, XCFIA/XCFIB/XCFQA/XCFQB 3.4 x 3.4 um added): drift at band 16 -63.4 MHz (-88.0 ppm/K) at tt, -105.7 (-147.0) at ss, -37.1 (-51.4) at ff; at band 0 -93.0 (-115.7), -160.9 (-197.4) and -51.6 (-65.1), where the core of 3c754b4 gives -338.4 (-419.2), -395.5 (-469.0) and -265.3 (-342.3) (runs build/q2/head/drift_*band0); quadrature worst of ten 1.905 deg at tt (0.956 to 1.905, settled 17.0 to 19.8 ns), 2.002 at ss_hot (0.513 to 2.002, 12.9 to 15.2 ns), 2.520 at ff_cold (0.657 to 2.520, 23.5 to 28.8 ns); Kvco at 0.85 V 292.7 MHz/V at tt (0.80 and 0.90 V at 27 C; the core of 3c754b4 325.5, runs bk_tt_080/090); the qvco's current 5.72 mA at tt and 27 C (6.24 before, -0.9 mW), but 6.68 mA at -40 C (6.46 before) and 7.42 at ff and -40 C (7.35); the pairs' sources at most 0.13 V (tt), 0.15 (ss) and 0.13 V (ff) forward of their wells at 125 C; tuning bench on the schematic (build/q2/t7/tuning_*) 3.9481 to 5.0347 GHz with 0.874 band of least overlap at tt, 3.8421 to 5.0015 / 0.855 at ss_hot, 4.0043 to 4.9547 / 0.860 at ff_cold (the core of 3c754b4's schematic 3.9641 to 5.0287 / 0.860 at tt, 3.8407 to 4.9351 / 0.851 at ss_hot, build/sch_tuning_*; tune_low is missed on the schematic at tt and ff_cold by both, as before the drawing's wiring); start 3.85, 5.14 and 2.79 ns at tt, ss_hot and ff_cold (qvco_alone on the schematic; the core of 3c754b4 4.71, 7.84 and 3.23 ns on the same runs, build/q2/head/start_*). Open: the lag margin sin(phi)/(4m) of the modes bench reads 0.87 at ff_cold (architecture R10 asks 1; 2.17 before), with an m that, as datasheet section 5.1 says, also takes in the quiet tank's load change, while every wrong-mode start of the thirty quadrature samples left it within 28.8 ns; ss at -147 ppm/K and band 0 at ss at -197 are still past 100; the ff_cold quadrature margin to 3 deg is 0.48 deg against 0.66 on the last release's schematic; the drawing, the extraction and every bench that uses the qvco's curves (tuning, model, loop, cross-temperature) wait for a run on this core; a law that holds at ss (tails out of triode at -40 C, or the law taken from the bias block) is the next attempt.
 
 **The folded coupling resistors put three of ten quadrature samples in the wrong mode.** Symptom: with the back-gate path folded into the coupling resistors (XKRIP and XKRQP 21.7 Ω drawn, XKRIN and XKRQN 21.4 Ω, so that resistor and computed path give the schematic's 91 Ω; dfb3fe8), the quadrature bench at tt on the extraction (`signoff sim quadrature --corner tt -j 1`, build/quad_m_tt) gave samples 1, 3 and 10 at 180° (started in the wrong mode and stayed there) and the other seven 0.352 to 2.27°; the tuning bench's top band at tt fell from 4.2592 to 4.1627 GHz. Cause: the extraction is capacitance only and the schematic has no element for the 69 Ω of wiring, contacts and n-well, so the benches simulated 21.7 Ω where the silicon has 91: the lag that selects Q lagging I was a quarter of its design value. Fix (for now): the resistors back at 9.85 µm, 91 Ω drawn; the same drawing then gave 0.453 to 2.587° at tt (build/quad_u_tt). The fold needs the path in the simulated netlist first (an RC extraction of the wells and the back-gate wiring, or a schematic element for it that LVS does not count); until then the silicon's coupling path is about 160 Ω, not 91.
+
+## 10. The mended core's calibration levels and its drawing (review Q6 and Q8)
+
+**V_CAL's temperature slope: the corners and the cross-temperature rows pull apart (third attempt at the cross-temperature rows).** Symptom: on the mended core (46349e0) and its compact drawing (the merge of the layout branch, c532e87), the bias block's levels given a temperature slope (the ladder's centre R_k (2 I_p − I0) above the replica, d0b2a2d's circuit) either met the three cross-temperature rows or the corner rows, never both. Runs (`signoff sim signoff/posqua.toml model|xtemp|loop --corner C -j 1`, extracted qvco, each in its own worktree of that tree with only spice/bias.sp changed; the levels from `make bias`):
+- Replica resized to the mended core's pairs (5.5/0.35 and 2/0.15, 1/20 of each) with R_k 25 units (1.19 mV/K at tt; V_CAL_M 0.756 V at tt, 0.9015 at ss_hot, 0.649 at ff_cold, run r1): the model bench at ff_cold stopped (band 7 has 3.9834 to 4.0304 GHz between V_CAL_A and V_CAL_B, 155 MHz/V, against a target of 3.9828 GHz) and the loop bench at ff_cold locked at 0.634 V with Kvco 155.6 MHz/V, code 28, and agreed with the RNM within 24.0% against 20; tt and ss_hot met their rows (3.32 and 3.33 MHz least).
+- The earlier replica (8/0.35 and 1/0.15) with R_k 25 units (1.36 mV/K at tt; V_CAL_M 0.751, 0.839 and 0.976 V at −40, 27 and 125 °C at tt, 0.978 at ss_hot, 0.7285 at ff_cold; run r2, 9dc31b0): the cross-temperature rows were met (at −40 °C trimmed at 125 °C 3.090 to 3.831 MHz and 63.9°, at 125 °C trimmed at −40 °C 3.381 to 4.549 MHz and 62.4°), but the model bench at ss_hot gave 2.604 MHz least (band 8 locked at 1.042 to 1.099 V for 4.016 to 4.026 GHz, Kvco down to 175 MHz/V, g_pd 0.82, where band 7 starts at 4.0316 GHz: the step from band 8 to band 7 is the bank's largest); ff_cold 3.078 MHz; tt 3.526 MHz; the loop bench at ff_cold locked with agreement 17.0% and a settling error of +4.41 ps at its end, at tt 13.3% and +0.02 ps.
+- R_k 14 units and the PTAT mirror 15.4 µm for an offset of about −0.02 V (0.80 mV/K at tt; V_CAL_M 0.920 V at ss_hot, 0.745 at ff_cold; run rA): the model bench met every row (3.636 to 4.100 MHz at tt, 3.221 at ss_hot, 3.235 at ff_cold), but at −40 °C trimmed at 125 °C the least bandwidth was 1.971 MHz (3.407 MHz at 125 °C trimmed at −40 °C).
+- Flat, the levels of the release before (run rB): the model bench gives 3.634 MHz least at ss_hot and 3.542 at ff_cold.
+Cause: at ss_hot the varactor's steep part lies lower than at tt, while the slope that keeps the tt lock points about the middle over −40 to 125 °C must raise V_CAL_M at 125 °C; the tt rows ask k near −D/Kvco (about 1.3 mV/K with the mended core's −88 ppm/K), the ss_hot corner at most about 0.8. Fix, this release: the levels flat (ab66fa5), since the corner rows are binding and were met; the cross-temperature rows stay pending with this third attempt. Next: a slope that follows the process (the varactor's steep part, not the tank's common mode), or a core whose drift at ss (−147 ppm/K) is as small as at tt, so that a smaller k serves.
+
+**The silicon's coupling path, simulated: wrong-mode samples.** Symptom: with the coupling resistors set to their drawn 91 Ω plus the computed back-gate path (69.3 and 70.0 Ω of wiring, contacts and n-well, layout/wiring.py), 160 Ω in all (XKR* l = 18.4 µm in a scratch copy of the schematic and of the merged extraction of c532e87, not committed), the quadrature bench (`signoff sim quadrature --corner C -j 1`) put sample 8 at tt and samples 5 and 8 at ff_cold 180° off (started in the wrong mode and stayed there); the other samples gave 0.52 to 2.73° at tt and 0.34 to 1.49° at ff_cold, and the three ss_hot samples run 0.77 to 1.30° (the run stopped there for the CI run). Cause: the lag that selects Q lagging I grows with the resistance, and past some value the wrong mode holds too; the benches see only the drawn 91 Ω, so the drawn cell's mode selection is not what the sign-off quadrature row judges. Fix: none in this release (review Q8 open, signoff/pending review_q6_q9): the path belongs in the simulated netlist (an RC extraction of the wells and the back-gate wiring, or an element that LVS does not count), and the drawn resistor then set so that the total is the value the quadrature bench is run at.
+
+**The jitter estimate's divider part tripled in one run (not explained).** Symptom: the model bench at tt of 9dc31b0 (V_CAL with a slope of 1.36 mV/K, `signoff sim`, run r2) printed rj 0.946 ps, its divider part 0.932 ps, where the run of the same core and drawing with the replica resized (c532e87 with bias changes, run r1) printed 0.356 ps with the divider part at 0.324, and the .ci/run of ab66fa5 (V_CAL flat) 0.353 ps. Cause: not read; the divider's part comes from div16's edge deck, which the calibration levels do not reach directly, so the lock point or the bands judged at V_CAL_M are the likely path. Fix: none; the figure met its rows in every run (at most 1.5 ps, stretch 1.2), and the run that printed it is not the release's.
+
+**The cross-temperature rows in the sign-off run, V_CAL flat.** Result of this section's third attempt, in the .ci/run of ab66fa5 (xtemp bench at tt, extracted qvco): at −40 °C trimmed at 125 °C 1.104 to 2.251 MHz and 55.7° (1 of 48 targets at the pump's 0.40 V, where Kvco is 90.7 MHz/V and k_pd 0.62); at 125 °C trimmed at −40 °C 1.858 to 3.862 MHz and 63.8° (2 of 39 at 1.30 V). The greatest-crossover and margin rows are met and left signoff/pending; the least-crossover row stays there with its three attempts. From a calibration at 27 °C (`make xtemp-from-27` on ab66fa5) every lock point stays inside 0.40 to 1.30 V over the whole range: 98 K warming (2.78 to 4.04 MHz at 125 °C) and 67 K cooling (3.24 to 3.68 MHz at −40 °C), against 55 K and 45 K on the release before.
