@@ -58,6 +58,11 @@ CASES = [
     ("wake_phases_tt",    "tt",      []),
     ("wake_phases_ss_hot", "ss_hot", []),
     ("wake_phases_ff_cold", "ff_cold", []),
+    # the nearest band at 4096.5 counts, either side of the search threshold
+    # by one count of quantisation, eight start phases
+    ("half_count_tt",     "tt",      []),
+    ("half_count_ss_hot", "ss_hot",  []),
+    ("half_count_ff_cold", "ff_cold", []),
 ]
 # cases that take the cap16 mismatch samples as knobs
 CKD_CASES = ("gate_walk",)

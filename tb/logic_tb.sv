@@ -222,6 +222,60 @@ module logic_tb;
     host.dut.u_qvco.f_scale = 1.0;
   endtask
 
+  // The band nearest 4.000 GHz at V_CAL_M placed at 4096.5 counts of the
+  // 256-REF-cycle window (the oscillator scaled as a whole), so that any
+  // window reads it as 4096 or 4097, on either side of the search's
+  // threshold. Eight start phases of the oscillator across one count (two
+  // VCO cycles): every start must calibrate into that band and lock. Each
+  // band window's count is printed.
+  task automatic case_half_count();
+    localparam int PHASES = 8;
+    bit reached, ended;
+    int b, calibrated, locked_starts;
+    real f_half;
+    power_on();
+    b = nearest_band();
+    f_half = 32.0 * param("f_ref") * 4096.5 / 4096.0;
+    host.dut.u_qvco.f_scale = f_half / vco(b, param("vcal_m"));
+    $display("band %0d at V_CAL_M set to %.6f GHz (4096.5 counts), scale %.6f",
+             b, vco(b, param("vcal_m")) / 1e9, host.dut.u_qvco.f_scale);
+    calibrated = 0;
+    locked_starts = 0;
+    fork
+      forever begin
+        @(posedge host.bus_clk);
+        if (host.dut.ctrl.measure_done &&
+            (host.dut.ctrl.state == SEARCH || host.dut.ctrl.state == CHECK))
+          $display("  %s window: band %0d count %0d", host.dut.ctrl.state == SEARCH ? "search" : "check ",
+                   host.dut.band, host.dut.ctrl.measure_count);
+      end
+    join_none
+    for (int k = 0; k < PHASES; k++) begin
+      host.write(host.A_CTRL, 16'h0000);
+      host.dut.u_qvco.phase = 2.0 * real'(k) / real'(PHASES);
+      $display("start phase %0d/%0d", k, PHASES);
+      cold_start(host.LOL_ENABLE);
+      ended = 1'b0;
+      for (int i = 0; i < int'(100.0 * US / (2.0 * host.period)) && !ended; i++) begin
+        @(posedge host.bus_clk);
+        ended = host.dut.ctrl.state == TRACK || host.dut.ctrl.state == FAIL;
+      end
+      reached = ended && host.dut.ctrl.state == TRACK && !host.dut.ctrl.cal_fail;
+      expect_true(reached && host.dut.band == 5'(b),
+                  $sformatf("start phase %0d/%0d: calibrated into band %0d (state %0d, band %0d, cause %0d)",
+                            k, PHASES, b, host.dut.ctrl.state, host.dut.band, host.dut.ctrl.cause));
+      if (!reached) continue;
+      calibrated++;
+      host.wait_locked(10000, reached);
+      expect_true(reached, $sformatf("start phase %0d/%0d: LOCKED", k, PHASES));
+      if (reached) locked_starts++;
+    end
+    disable fork;
+    $display("half_count_calibrated = %0d of %0d", calibrated, PHASES);
+    $display("half_count_locked = %0d of %0d", locked_starts, PHASES);
+    host.dut.u_qvco.f_scale = 1.0;
+  endtask
+
   // no band brackets 4.000 GHz: VCO 15% high, as 10% still reaches it at tt (L5)
   task automatic case_no_bracket();
     bit reached;
@@ -875,6 +929,7 @@ module logic_tb;
       "failed_trim_near": case_failed_trim(1'b0);
       "failed_trim_wake": case_failed_trim(1'b1);
       "wake_phases_tt", "wake_phases_ss_hot", "wake_phases_ff_cold": case_wake_phases();
+      "half_count_tt", "half_count_ss_hot", "half_count_ff_cold": case_half_count();
       default: $fatal(1, "logic_tb: unknown case %s", name);
     endcase
     expect_true(host.dut.assertion_failures == 0,

@@ -75,7 +75,8 @@ def test_the_cases_cover_the_review():
     assert len(names) == len(set(names))
     for name in ("wake_phases_tt", "wake_phases_ss_hot", "wake_phases_ff_cold",
                  "failed_trim_near", "failed_trim_wake", "wake_from_fail", "gate_walk",
-                 "standby_steps"):
+                 "standby_steps", "half_count_tt", "half_count_ss_hot", "half_count_ff_cold"):
         assert name in names
     corners = {name: corner for name, corner, _ in logic.CASES}
     assert [corners[f"wake_phases_{c}"] for c in ("tt", "ss_hot", "ff_cold")] == ["tt", "ss_hot", "ff_cold"]
+    assert [corners[f"half_count_{c}"] for c in ("tt", "ss_hot", "ff_cold")] == ["tt", "ss_hot", "ff_cold"]
