@@ -6,7 +6,7 @@ existed (O, L and B findings), once after the first loop landed on transistors (
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
 four cases through by hand (second review, cases 1 to 4), a held-out settling check ran the
 whole transistor loop from a larger step (H1), and a review of the corners read the netlists,
-benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. The drawn QVCO was reviewed as it was drawn (D1 to D7), and its release by reading and a clean-clone CI run (Q1 to Q13). Each table below gives the failing case
+benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. The drawn QVCO was reviewed as it was drawn (D1 to D7), and its release by reading and a clean-clone CI run (Q1 to Q13); a finding filed after the mended core's release is S1. Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -820,3 +820,23 @@ its drawing) in the next one, whose statuses are given here.
        the budget of 150 core-minutes itself stays open with Q11
      - .ci/run on a clean clone
      - limits closed (the .ci/run of ed7dbb2 ended green in 48 minutes on 8 cores); the budget open with Q11
+
+10. Findings filed after the mended core's release
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S1
+     - A band at 4096.5 counts read 4096 in the search, 4097 in the check: CAL_FAIL, cause 1
+     - high
+     - A check count of 4096 or 4097 counts on both sides
+     - logic bench, half_count cases
+     - closed: 24 of 24 starts lock

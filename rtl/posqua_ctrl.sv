@@ -635,8 +635,13 @@ module posqua_ctrl #(
                 search_count <= measure_count;
                 best_band    <= band_now;
               end
-              if (measure_count > SEARCH_TARGET) seen_above <= 1'b1;
-              else                               seen_below <= 1'b1;
+              // A count has one count of quantisation: the target and one
+              // above it lie either side of the search's threshold and can
+              // read as each other in another window, so either counts as
+              // both sides. A band that the search read above (or below)
+              // then counts on that side here too.
+              if (measure_count >= SEARCH_TARGET)         seen_above <= 1'b1;
+              if (measure_count <= SEARCH_TARGET + 16'd1) seen_below <= 1'b1;
               if (check_step == 3'd3 || band_now == 5'd31) begin
                 check_step <= 3'd4;
                 band_now   <= (search_error < best_error) ? band_now : best_band;
@@ -646,7 +651,8 @@ module posqua_ctrl #(
                 measure_start <= 1'b1;
               end
             end else if (check_step == 3'd4) begin
-              // bracketed: counts on both sides of 4.000 GHz among the three
+              // bracketed: counts on both sides of 4.000 GHz among the three,
+              // the target and one above it on both
               if (best_error > 16'(SEARCH_LIMIT) || !seen_above || !seen_below) begin
                 state    <= S_FAIL;
                 cal_fail <= 1'b1;

@@ -518,7 +518,7 @@ The register map is given below. A write to an unlisted address, a band above 31
 
 ### 6.3 Sequence
 
-The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 11000, set so that the crossover after trim centres on about 3.9 MHz with the pump's measured detector gain g_pd of about 1.0 (section 4). At CLOSE div16 is restarted: RSTB arms the release on a REF falling edge, cap16 decides it in div16's clock (section 5.7), and EN rises one REF period after the arm, so that the detector never sees a REF edge without its FB edge.
+The states are OFF, BIAS, VCO, SEARCH, CHECK, TRIM_A, TRIM_B, CODE, CLOSE, TRACK, STOP, STANDBY, WAKE and FAIL (STATUS codes 0 to 13). A start waits 32 REF/2 cycles for the bias and 16 for the oscillator, and FB must appear within 64 cycles of the RSTB release. The band search is binary over B4..B0 at V_CAL_M with windows of 256 REF cycles and a counted settle of 0.51 µs after every switch; the band nearest 4.000 GHz on either side is kept after a ±1-band check whose counts must lie on both sides of the target, where a count of 4096 or 4097 (the target and one above it, which one count of quantisation can swap across the search's threshold) counts on both sides. The trim counts over 2048 REF cycles at V_CAL_A and at V_CAL_B and picks, by a five-step binary search with no divider, the code whose product with the count difference lies nearest K_TARGET = 11000, set so that the crossover after trim centres on about 3.9 MHz with the pump's measured detector gain g_pd of about 1.0 (section 4). At CLOSE div16 is restarted: RSTB arms the release on a REF falling edge, cap16 decides it in div16's clock (section 5.7), and EN rises one REF period after the arm, so that the detector never sees a REF edge without its FB edge.
 
 A count is the number of 2 GHz cycles (div2's output) in the gate. The logic opens and closes GATE on REF/2 edges; cap16 retimes it into div16's clock as GATE2 and captures S3..S0 at the same edge. posqua_ctrl copies its two Gray-coded FB counts (one on FB rising, one on FB falling) at each GATE2 edge, and once GATE2 has followed GATE for two REF/2 cycles it takes 16 × count + state as one word, the captured state picking the count that cannot be changing; a GATE2 that does not follow within 16 cycles (no clock) counts 0. The RNM's div16 moves its state bits over the window that the model bench measures from the div16 bench (397 to 503 ps after the CLK edge at tt), and its cap16 takes the state in the middle of the stable time, as ckd does.
 
@@ -528,7 +528,7 @@ Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the c
 
 ### 6.4 Logic bench
 
-The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On the sets of the model bench's runs of 4825bc9 (K_TARGET 11000) it ran 24 cases with no failure and no unknown output after reset (`python3 tb/logic.py` in this session, 100 s of CPU with the build): cold start at each corner's set (bands 8, 8 and 7, nearest to 4.000 GHz at V_CAL_M; codes 20, 19 and 22; f_c by the bench's estimate with the measured g_pd 4.231, 4.301 and 3.713 MHz, within 4 MHz ±12%; 57.48, 57.23 and 57.22 µs at tt, ss_hot and ff_cold), the target swept across a band step with random FB phase, the trim over six start phases (dcount 559 to 560, code 20), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked across the taps' window with the capture placed by each of ten cap16 mismatch samples on transistors (tests/cases/ckd_mismatch_tt.txt; the capture 262 to 315 ps after the taps settle and 80 to 136 ps before they move; every count within 0.00 counts of its ideal), a restart after a failed calibration (no false loss of lock), a wake from CAL_FAIL with the loop closed and FB running (a REF step inside the 5 µs mask is not reported, one past it is: EVENTS 0 to 1), a failed trim on a band 2 MHz above 4 GHz at V_CAL_M, watched for 100 µs before and after a wake (LOCKED never set while EN is low and CAL high), and sixteen restart phases at each corner's set (FB's first edge within 249.3, 251.0 and 251.5 ps of REF at tt, ss_hot and ff_cold, against 0.3 ns; the wake wait of 256 ns at least the pump's wake, 64, 192 and 72 ns, and the qvco's start). Each of the checks that review Q3 and Q4 found unable to fail was run once on a patched copy of the logic or its bench and failed there (review table, Q3 and Q4); no such patch is committed.
+The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On the sets of the model bench's runs of 4825bc9 (K_TARGET 11000) it ran 27 cases with no failure and no unknown output after reset (`python3 tb/logic.py` on the logic of this release, 246 s of CPU with the build): cold start at each corner's set (bands 8, 8 and 7, nearest to 4.000 GHz at V_CAL_M; codes 20, 19 and 22; f_c by the bench's estimate with the measured g_pd 4.231, 4.301 and 3.713 MHz, within 4 MHz ±12%; 57.48, 57.23 and 57.22 µs at tt, ss_hot and ff_cold), the target swept across a band step with random FB phase, the trim over six start phases (dcount 559 to 560, code 20), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked across the taps' window with the capture placed by each of ten cap16 mismatch samples on transistors (tests/cases/ckd_mismatch_tt.txt; the capture 262 to 315 ps after the taps settle and 80 to 136 ps before they move; every count within 0.00 counts of its ideal), a restart after a failed calibration (no false loss of lock), a wake from CAL_FAIL with the loop closed and FB running (a REF step inside the 5 µs mask is not reported, one past it is: EVENTS 0 to 1), a failed trim on a band 2 MHz above 4 GHz at V_CAL_M, watched for 100 µs before and after a wake (LOCKED never set while EN is low and CAL high), sixteen restart phases at each corner's set (FB's first edge within 249.3, 251.0 and 251.5 ps of REF at tt, ss_hot and ff_cold, against 0.3 ns; the wake wait of 256 ns at least the pump's wake, 64, 192 and 72 ns, and the qvco's start), and at each corner's set the band nearest 4.000 GHz at V_CAL_M scaled to 4096.5 counts, which any window reads as 4096 or 4097, with eight oscillator start phases across one count (half_count: every start calibrates into that band and locks). Each of the checks that review Q3 and Q4 found unable to fail was run once on a patched copy of the logic or its bench and failed there (review table, Q3 and Q4); no such patch is committed.
 
 ## 7. Rows not met and open work
 

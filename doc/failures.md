@@ -292,3 +292,7 @@ Cause: at ss_hot the varactor's steep part lies lower than at tt, while the slop
 **The jitter estimate's divider part tripled in one run (not explained).** Symptom: the model bench at tt of 9dc31b0 (V_CAL with a slope of 1.36 mV/K, `signoff sim`, run r2) printed rj 0.946 ps, its divider part 0.932 ps, where the run of the same core and drawing with the replica resized (c532e87 with bias changes, run r1) printed 0.356 ps with the divider part at 0.324, and the .ci/run of ab66fa5 (V_CAL flat) 0.353 ps. Cause: not read; the divider's part comes from div16's edge deck, which the calibration levels do not reach directly, so the lock point or the bands judged at V_CAL_M are the likely path. Fix: none; the figure met its rows in every run (at most 1.5 ps, stretch 1.2), and the run that printed it is not the release's.
 
 **The cross-temperature rows in the sign-off run, V_CAL flat.** Result of this section's third attempt, in the .ci/run of ab66fa5 (xtemp bench at tt, extracted qvco): at −40 °C trimmed at 125 °C 1.104 to 2.251 MHz and 55.7° (1 of 48 targets at the pump's 0.40 V, where Kvco is 90.7 MHz/V and k_pd 0.62); at 125 °C trimmed at −40 °C 1.858 to 3.862 MHz and 63.8° (2 of 39 at 1.30 V). The greatest-crossover and margin rows are met and left signoff/pending; the least-crossover row stays there with its three attempts. From a calibration at 27 °C (`make xtemp-from-27` on ab66fa5) every lock point stays inside 0.40 to 1.30 V over the whole range: 98 K warming (2.78 to 4.04 MHz at 125 °C) and 67 K cooling (3.24 to 3.68 MHz at −40 °C), against 55 K and 45 K on the release before.
+
+## 11. The band check against one count of quantisation
+
+**A band one count from the search's threshold failed the calibration.** Symptom: with the band nearest 4.000 GHz at V_CAL_M scaled to 4096.5 counts of the 256-REF-cycle window, posqua_ctrl ended in CAL_FAIL, cause 1 (no bracketing band), in 1 of 8 oscillator start phases at tt's parameter set and 4 of 8 at ss_hot's, none at ff_cold's (the logic bench's half_count cases, Verilator; at ss_hot the search read band 8 as 4096, cleared its bit and ended on band 7, and the check read bands 6, 7 and 8 as 4166, 4155 and 4097). Cause: a count carries one count of quantisation that depends on the oscillator's phase against the gate, so a band between 4096 and 4097 counts reads either value in any window; the search takes 4096 as below the target and the check took 4097 as above it, so all three counts of the check lay above and seen_below stayed low. Fix: in the check a count of the target or one above it (4096 or 4097) counts on both sides, so the band the search read above or below is seen on that side again; a band count further away still counts on its own side alone, and no bracketing band (the no_bracket case, VCO 15% high) still fails. After the fix the half_count cases calibrate into the nearest band and lock in 8 of 8 starts at each set, and the other 24 cases, the reset test included, pass as before (`python3 tb/logic.py`).
