@@ -17,7 +17,7 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of ab66fa5 on a clean clone with an empty HOME. The qvco is drawn (layout/qvco.py, the compact drawing of the mended core) and every run that includes it simulates its extraction (Magic's, capacitance only, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner.
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of ab66fa5 on a clean clone with an empty HOME. The .ci/run of 9b1643c (this release: the band check's rule in posqua_ctrl and the logic bench's half_count cases) gave every figure of the table the same to the digits given, and the logic bench's 27 cases. The qvco is drawn (layout/qvco.py, the compact drawing of the mended core) and every run that includes it simulates its extraction (Magic's, capacitance only, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table gives each row of the specification as it stands in this release. Ever
 | cold start (stretch) | at most 60 µs | 57.55 | 57.28 | 57.11 | model bench (RNM), sign-off run, extracted qvco | met |
 | duty cycle (reported) | none | 50.1% | 53.3% | 48.4% | loop bench, sign-off run | reported |
 | standby power (reported) | none | 3.85 mW | 3.21 | 4.77 | loop bench, sign-off run | reported |
-| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 24, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run | met |
+| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 27, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run of 9b1643c | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
 Calibrated once at 27 °C, the loop keeps every lock point inside the pump's 0.40 to 1.30 V from −40 to 125 °C (98 K of warming, 67 K of cooling; `make xtemp-from-27`, cross-temperature machinery at tt, extracted qvco, on ab66fa5), with 2.78 to 4.04 MHz at 125 °C and 3.24 to 3.68 MHz at −40 °C; the last release held 55 K and 45 K. The tank's drift is −88 ppm/K at tt (drift bench, schematic; −318 before), from a temperature law on the tails, narrower PMOS pairs and wider NMOS pairs (datasheet, section 5.1).
@@ -54,7 +54,7 @@ The loop bench runs the two-run form of the specification (ten REF cycles of the
 
 The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files of the .ci/run of ab66fa5), the lock transient at tt of the loop bench (doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png), both from that run, and the drawn qvco (doc/plots/qvco_layout.png, `make plot-layout` from the GDS).
 
-The .ci/run of ab66fa5 on a clean clone beside a copy of shared/, with an empty HOME (8 cores, about 47 minutes of wall time), ran pytest and `signoff run` on both configurations. signoff/qvco.toml ended SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught). signoff/posqua.toml ended SIGNOFF FAIL, and .ci/run failed, on two items only: the cross-temperature rows' greatest crossover and least margin were met, so their pending rows had nothing under them; every other row was met or pending, and the three faults were caught. The next commit (a153bef) removes those two pending rows and changes nothing else that CI runs; a .ci/run of it was started on a clean clone at the end of the session (its log in /work/ci4.log on the machine that ran it) and had not ended when this README was written, so this release has no green .ci/run yet. The run took 189.5 core-minutes against the budget of 150, its longest bench-corner the loop bench at ff_cold, 22.6 CPU minutes against 22 (signoff/pending, ci_budget).
+The .ci/run of 9b1643c on a clean clone beside a copy of shared/, with an empty HOME (8 cores, 65 minutes of wall time), ran pytest (482 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml ended SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught). signoff/posqua.toml ended SIGNOFF OPEN: every row was met but the four in signoff/pending (the cross-temperature least crossover and the three rows of the flow not built yet), and the three faults were caught. The run took 307.1 core-minutes against the budget of 150 (303.2 for signoff/posqua.toml), its longest bench-corner the loop bench at ff_cold, 34.7 CPU minutes against 22. The benches that this release does not reach (tuning, quadrature, loop, cross-temperature, all ngspice) took 1.4 to 1.9 times their CPU minutes in the .ci/run of ab66fa5 (189.5 core-minutes, loop 22.6 at ff_cold) with the same figures, so that machine ran slower; the budget stays open (signoff/pending, ci_budget).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 

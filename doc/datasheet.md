@@ -528,11 +528,11 @@ Standby lowers EN first, clears LOCKED and then raises PD and lowers RSTB; the c
 
 ### 6.4 Logic bench
 
-The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On the sets of the model bench's runs of 4825bc9 (K_TARGET 11000) it ran 27 cases with no failure and no unknown output after reset (`python3 tb/logic.py` on the logic of this release, 246 s of CPU with the build): cold start at each corner's set (bands 8, 8 and 7, nearest to 4.000 GHz at V_CAL_M; codes 20, 19 and 22; f_c by the bench's estimate with the measured g_pd 4.231, 4.301 and 3.713 MHz, within 4 MHz ±12%; 57.48, 57.23 and 57.22 µs at tt, ss_hot and ff_cold), the target swept across a band step with random FB phase, the trim over six start phases (dcount 559 to 560, code 20), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked across the taps' window with the capture placed by each of ten cap16 mismatch samples on transistors (tests/cases/ckd_mismatch_tt.txt; the capture 262 to 315 ps after the taps settle and 80 to 136 ps before they move; every count within 0.00 counts of its ideal), a restart after a failed calibration (no false loss of lock), a wake from CAL_FAIL with the loop closed and FB running (a REF step inside the 5 µs mask is not reported, one past it is: EVENTS 0 to 1), a failed trim on a band 2 MHz above 4 GHz at V_CAL_M, watched for 100 µs before and after a wake (LOCKED never set while EN is low and CAL high), sixteen restart phases at each corner's set (FB's first edge within 249.3, 251.0 and 251.5 ps of REF at tt, ss_hot and ff_cold, against 0.3 ns; the wake wait of 256 ns at least the pump's wake, 64, 192 and 72 ns, and the qvco's start), and at each corner's set the band nearest 4.000 GHz at V_CAL_M scaled to 4096.5 counts, which any window reads as 4096 or 4097, with eight oscillator start phases across one count (half_count: every start calibrates into that band and locks). Each of the checks that review Q3 and Q4 found unable to fail was run once on a patched copy of the logic or its bench and failed there (review table, Q3 and Q4); no such patch is committed.
+The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models of every block in Verilator, with assertions, and runs the reset test in Icarus with FB stopped. Its parameter sets in tests/cases/ are copies of the model bench's params.txt at tt, ss_hot and ff_cold (`make logic-cases`, from `signoff sim` runs of the model bench on this release's benches and netlists; the first line of each names its run). On the sets of the model bench's runs of 4825bc9 (K_TARGET 11000) it ran 27 cases with no failure and no unknown output after reset (`python3 tb/logic.py` on 9b1643c, 246 s of CPU with the build; the same 27 cases and figures in its .ci/run): cold start at each corner's set (bands 8, 8 and 7, nearest to 4.000 GHz at V_CAL_M; codes 20, 19 and 22; f_c by the bench's estimate with the measured g_pd 4.231, 4.301 and 3.713 MHz, within 4 MHz ±12%; 57.48, 57.23 and 57.22 µs at tt, ss_hot and ff_cold), the target swept across a band step with random FB phase, the trim over six start phases (dcount 559 to 560, code 20), slow slips of both signs with the logic clock 0.75 ns behind REF, FB forced off frequency, 1000 locked windows with the FB edge swept ±100 ps, a VCO 15% high (sticky CAL_FAIL), Kvco × 0.3, a VCO that never starts, standby at each calibration step and from LOCKED (EN low and LOCKED clear before PD), loss of lock with one retry counted by EVENTS, register writes out of range and code 0 refused with MANUAL_CODE set, the gate edge walked across the taps' window with the capture placed by each of ten cap16 mismatch samples on transistors (tests/cases/ckd_mismatch_tt.txt; the capture 262 to 315 ps after the taps settle and 80 to 136 ps before they move; every count within 0.00 counts of its ideal), a restart after a failed calibration (no false loss of lock), a wake from CAL_FAIL with the loop closed and FB running (a REF step inside the 5 µs mask is not reported, one past it is: EVENTS 0 to 1), a failed trim on a band 2 MHz above 4 GHz at V_CAL_M, watched for 100 µs before and after a wake (LOCKED never set while EN is low and CAL high), sixteen restart phases at each corner's set (FB's first edge within 249.3, 251.0 and 251.5 ps of REF at tt, ss_hot and ff_cold, against 0.3 ns; the wake wait of 256 ns at least the pump's wake, 64, 192 and 72 ns, and the qvco's start), and at each corner's set the band nearest 4.000 GHz at V_CAL_M scaled to 4096.5 counts, which any window reads as 4096 or 4097, with eight oscillator start phases across one count (half_count: every start calibrates into that band and locks). Each of the checks that review Q3 and Q4 found unable to fail was run once on a patched copy of the logic or its bench and failed there (review table, Q3 and Q4); no such patch is committed.
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit ab66fa5 on a clean clone, beside a copy of the shared documents and with an empty HOME (8 cores, about 47 minutes of wall time), ran pytest and `signoff run` on both configurations. signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean, LVS matched, the merged extraction accepted, qvco_start met at every corner (4.36, 5.90 and 3.10 ns), the layout fault well_tap_left_out caught. signoff/posqua.toml ended SIGNOFF FAIL on two items alone: the cross-temperature rows' greatest crossover (2.25 and 3.86 MHz, at most 5) and least margin (55.7°, at least 55) were met, so their rows in signoff/pending had nothing under them and had to go; every binding row was met, the three faults were caught (the bank fault by band_overlap_tt, the lock-window fault by the logic bench, the pump fault by bandwidth_low_ss_hot), and the other rows missed were all pending. Commit a153bef removes those two rows and changes nothing else that CI runs; its .ci/run was started at the end of the session and had not ended when this was written, so this release has no green .ci/run yet.
+The .ci/run of commit 9b1643c (the band check's rule in posqua_ctrl, section 6.3, and the logic bench's half_count cases, section 6.4) on a clean clone, beside a copy of the shared documents and with an empty HOME (8 cores, 65 minutes of wall time), ran pytest (482 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean, LVS matched, the merged extraction accepted, qvco_start met at every corner (4.36, 5.90 and 3.10 ns), the layout fault well_tap_left_out caught. signoff/posqua.toml ended SIGNOFF OPEN: every binding row was met, the three faults were caught (the bank fault by band_overlap_tt, the lock-window fault by the logic bench, the pump fault by bandwidth_low_ss_hot), and the rows missed were all pending. Every figure of sections 4 and 5 that names the .ci/run of ab66fa5 was the same in this run to the digits given; the logic bench ran 27 cases with no failure.
 
 The rows not met are listed below with their best figures.
 
@@ -541,6 +541,6 @@ The rows not met are listed below with their best figures.
 | bandwidth across temperature, least (the project's own row) | 1.10 MHz at −40 °C trimmed at 125 °C, 1.86 MHz at 125 °C trimmed at −40 °C (V_CAL flat); 3.09 MHz with V_CAL at 1.36 mV/K, which missed bandwidth_low at ss_hot (2.60 MHz) | at least 3 MHz | cross-temperature bench, .ci/run of ab66fa5; the slope's in a `signoff sim` run of 9dc31b0 (doc/failures.md, section 10) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget: 189.5 core-minutes against 150 (186.8 for signoff/posqua.toml, 2.7 for signoff/qvco.toml), and one bench-corner over 22 CPU minutes, the loop bench at ff_cold (22.6; tt 21.0, ss_hot 18.9; 30.9, 28.1 and 26.6 before the pre-run was folded into the transistor run); the model bench took 16.6, 12.0 and 13.8 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 10.3, the two cross-temperature runs 13.5 and 14.9 (both complete now). Five attempts are recorded in doc/failures.md, section 8 (signoff/pending, ci_budget).
+CI's CPU missed its budget: 307.1 core-minutes against 150 in the .ci/run of 9b1643c (303.2 for signoff/posqua.toml, 3.9 for signoff/qvco.toml; loop bench 33.6, 31.3 and 34.7 CPU minutes at tt, ss_hot and ff_cold, model bench 29.2, 19.3 and 23.9, cross-temperature 24.2 and 25.2, quadrature 7.9 to 10.6, tuning 5.7 to 7.0), where the benches that this release does not reach took 1.4 to 1.9 times their CPU minutes of the .ci/run of ab66fa5 with the same figures, so that machine ran slower. In the .ci/run of ab66fa5 it was 189.5 core-minutes (186.8 for signoff/posqua.toml, 2.7 for signoff/qvco.toml), and one bench-corner over 22 CPU minutes, the loop bench at ff_cold (22.6; tt 21.0, ss_hot 18.9; 30.9, 28.1 and 26.6 before the pre-run was folded into the transistor run); the model bench took 16.6, 12.0 and 13.8 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 10.3, the two cross-temperature runs 13.5 and 14.9 (both complete now). Five attempts are recorded in doc/failures.md, section 8 (signoff/pending, ci_budget).
 
 Also open, each in signoff/pending: the drawn qvco's remaining points (the drift at ss, −147 ppm/K; the strap on metal 3 and 200 µm long; the coupling MIMs away from their wells; the back-gate path of 69 to 70 Ω not in the simulated netlist, which with the drawn 91 Ω put one of ten tt and two of ten ff_cold quadrature samples in the wrong mode in a scratch run; review_q6_q9, review_d5), the pump's net charge at zero error (−2.3 and −2.5 fC at tt and ss_hot against 2 fC; the settling run now ends within 2 ps at every corner; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), relock against cold start with its plot, review finding C11, and the flow of posqua_ctrl through OpenROAD.
