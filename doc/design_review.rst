@@ -835,8 +835,8 @@ its drawing) in the next one, whose statuses are given here.
      - test or run
      - status
    * - S1
-     - A band at 4096.5 counts read 4096 in the search, 4097 in the check: CAL_FAIL, cause 1
+     - A band at 4096.5 counts read 4096 searching, 4097 checking: CAL_FAIL, cause 1
      - high
      - A check count of 4096 or 4097 counts on both sides
      - logic bench, half_count cases
-     - closed: 24 of 24 starts lock
+     - closed: 24 of 24 starts lock, .ci/run of 9b1643c
