@@ -11,13 +11,14 @@ EXTRACTED := build/layout/qvco.spice
 LAYOUT_SOURCES := spice/qvco.sp layout/qvco.py layout/fingers.py
 
 .PHONY: help bias pfd cp lpf qvco modes div2 div16 buf pump blocks behavioural \
-        cap16 wake ckd-mismatch model tuning xtemp xtemp-from-27 quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
+        cap16 wake ckd-mismatch model pump-crossings tuning xtemp xtemp-from-27 quadrature spur pump-dac loop plots logic logic-cases noise drift pushing \
         qvco-alone gds layout plot-layout wiring bw-split test signoff ci clean
 
 help:
 	@echo "block benches:  make bias pfd cp lpf qvco modes div2 div16 buf [CORNER=tt|ss_hot|ff_cold|ss_cold|ff_hot]"
 	@echo "wake:           make wake [CORNER=...] (first FB edge after a wake, eight REF phases)"
 	@echo "loop:           make behavioural model tuning xtemp pump-dac loop"
+	@echo "pump:           make pump-crossings [JOBS=4] (settled phase error at the twelve crossings and tt)"
 	@echo "qvco studies:   make drift (tt, -40/27/125 C, split by element)  make pushing [CORNER=...]"
 	@echo "qvco alone:     make qvco-alone [CORNER=tt|ss_hot|ff_cold] (start time, signoff/qvco.toml)"
 	@echo "layout:         make layout (build/layout/qvco.gds, its extraction build/layout/qvco.spice)"
@@ -58,6 +59,15 @@ ckd-mismatch:
 
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)
+
+# the pump's settled phase error, -q_offset / (k_pd Icp), at 1.71 and 1.89 V,
+# -40 and 125 C with tt, ss and ff transistors and at tt nominal, two lock
+# points each (about 80 CPU minutes; not in sign-off, its result is recorded
+# in the datasheet). Fails if any point reaches 5 ps.
+JOBS ?= 4
+pump-crossings:
+	@mkdir -p build; status=0; $(PYTHON) benches/pump_crossings.py --jobs $(JOBS) > build/pump_crossings.txt || status=$$?; \
+	  cat build/pump_crossings.txt; exit $$status
 
 blocks: bias pfd cp lpf qvco div2 div16 buf
 

@@ -324,10 +324,17 @@ XNrd    VSS     vcr     VSS     VSS  sky130_fd_pr__nfet_01v8     w=240    l=4   
 
 * steering gates. Each pfd output drives one NAND of one size, and each
 * pair's main and dump gates come through identical chains from UP and UPB
-* (DN and DNB), so the chains' delays drop out of the pulse widths. Every
-* driver turns its switch on about three times faster than off: a pair
-* makes before it breaks and its array drain never floats. Harder skew
-* (on six times faster) moved the net charge at sf and fs apart.
+* (DN and DNB), so the chains' delays drop out of the pulse widths. A pair
+* makes before it breaks, so its array drain never floats, but only by 20 to
+* 35 ps at mid-swing (tt): while both switches of a pair conduct, the
+* array's current divides between them by their thresholds and node
+* voltages, which move with supply and temperature. With on-edges three
+* times faster than off-edges the overlaps were 50 to 80 ps, and the net
+* charge at zero error ran from -15 fC at 1.71 V, -40 C to +17 fC at
+* 1.89 V, 125 C with any process (make pump-crossings, doc/failures.md).
+* The driver sizes below hold it within -6.3 to +6.8 fC, a settled phase
+* error under 4.2 ps, over tt, ss and ff at both supplies and temperature
+* extremes, at lock points from 0.78 to 0.95 V.
 * P main: NAND(UP, en), inverter, driver
 XPum1   um1     UP      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPum2   um1     en      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
@@ -335,8 +342,13 @@ XNum1   um1     UP      num1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15
 XNum2   num1    en      VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPum3   um2     um1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
 XNum3   um2     um1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPum4   gum     um2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
-XNum4   gum     um2     VSS     VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+XPum4   gum     um2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=2   ad=4.64   as=4.64   pd=33.16   ps=33.16
+*                                                        P main off-edge, as strong as its on-edge: at 8 the
+*                                                        P main switches let go 81 ps after the dump ones came
+*                                                        on (tt, mid-swing), at 16 31 ps
+XNum4   gum     um2     VSS     VSS  sky130_fd_pr__nfet_01v8     w=7.25   l=0.15 nf=1   ad=2.1025 as=2.1025 pd=15.08   ps=15.08
+*                                                        P main on-edge: each 0.5 um moves the net charge
+*                                                        about +3 to +4 fC at every crossing; 7.25 centres it
 * P dump: the same from UPB, the enable input tied high; UPB holds it on
 * while EN is low, so the array drains stay on the dump node in standby
 XPud1   ud1     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
@@ -345,7 +357,8 @@ XNud1   ud1     UPB     nud1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15
 XNud2   nud1    VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPud3   ud2     ud1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
 XNud3   ud2     ud1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPud4   gud     ud2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+XPud4   gud     ud2     VDD     VDD  sky130_fd_pr__pfet_01v8     w=16     l=0.15 nf=2   ad=4.64   as=4.64   pd=33.16   ps=33.16
+*                                                        P dump off-edge, as strong as its on-edge
 XNud4   gud     ud2     VSS     VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
 * delay match: the P chains have one stage more than the N chains, so the
 * N switches turned on and off about 22 ps before the P switches. With the
@@ -367,19 +380,22 @@ XPdm1   dm1     dnd     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15
 XPdm2   dm1     en      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm1   dm1     dnd     ndm1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdm2   ndm1    en      VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=14.5   l=0.15 nf=2   ad=4.205  as=4.205  pd=30.16   ps=30.16
-*                                                        N main on-edge: with the output cascodes the N main
-*                                                        switches came on some 30 ps after the P ones at w=8
-*                                                        (+42 fC a cycle at zero error, tt); 14.5 centres the
-*                                                        net charge over tt, ss_hot and ff_cold
-XNdm3   gdm     dm1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+XPdm3   gdm     dm1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=7      l=0.15 nf=1   ad=2.03   as=2.03   pd=14.58   ps=14.58
+*                                                        N main on-edge: at 14.5 it raced the P switches on,
+*                                                        and the net charge moved 32 fC from 1.71 V, -40 C to
+*                                                        1.89 V, 125 C (tt); with the sizes here 4 to 5 fC
+XNdm3   gdm     dm1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.5    l=0.15 nf=1   ad=0.725  as=0.725  pd=5.58    ps=5.58
+*                                                        N main off-edge, near the on-edge's strength
 * N dump: the same from DNB
 XPdd1   dd1     dnbd    VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XPdd2   dd1     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdd1   dd1     dnbd    ndd1    VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XNdd2   ndd1    VDD     VSS     VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XPdd3   gdd     dd1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
-XNdd3   gdd     dd1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1   ad=0.87   as=0.87   pd=6.58    ps=6.58
+XPdd3   gdd     dd1     VDD     VDD  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1   ad=1.74   as=1.74   pd=12.58   ps=12.58
+*                                                        N dump on-edge
+XNdd3   gdd     dd1     VSS     VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.15 nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+*                                                        N dump off-edge: at 3 the N dump switches let go 50 ps
+*                                                        after the main ones came on (tt, mid-swing), at 8 24 ps
 
 * calibration select: 01 vcal_a, 10 vcal_b, 00 and 11 vcal_m
 XPs0    cs0b    CALSEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

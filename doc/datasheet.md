@@ -95,6 +95,19 @@ The table below gives the model bench at each corner (the sign-off run of this r
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.353 | | |
 | CPU of the bench (min) | 16.6 | 12.0 | 13.8 |
 
+**Relock at two crossings beyond the corners.** The relock row binds at every corner, and the pump's net charge at zero error moves with supply and temperature (section 5.3), so two own rows judge it where the release before failed: relock_ss_cold, the model bench at ss_hot's process, 1.71 V and high R and C at −40 °C, and relock_ff_hot, at ff_cold's process, 1.89 V and low R and C at 125 °C. Each runs the whole model bench once more.
+
+| figure | ss, 1.71 V, −40 °C | ff, 1.89 V, 125 °C |
+|---|---|---|
+| start band; lock point, code | 12; 0.929 V, 19 | 7; 0.826 V, 23 |
+| g_pd there; net charge at zero phase error (fC) | 0.979; +2.98 | 1.141; +3.94 |
+| crossover (MHz), least phase margin (deg) | 3.289 to 4.127, 62.4 | 3.687 to 5.007, 61.6 |
+| cold start (µs, RNM) | 57.71 | 57.40 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.944 | 0.888 |
+| CPU of the bench (min) | 22.3 | 24.7 |
+
+These are `signoff sim` runs of this release's tree (extracted qvco, the other blocks' schematics). The bandwidth rows are not judged at these crossings (the greatest crossover at ff, 1.89 V, 125 °C is 5.007 MHz, above the row's 5 MHz, which binds at tt, ss_hot and ff_cold). With the release before's pump, the same bench gave −16.3 fC at ss, 1.71 V, −40 °C, where the RNM's relock never came within 5 ps, and +21.0 fC at ff, 1.89 V, 125 °C, where the RNM found no lock from power-up within 400 µs.
+
 The jitter estimate (0.353 ps at tt in the .ci/run of ab66fa5; a model bench run at tt of 9dc31b0, with V_CAL given a slope, printed 0.946 ps with the divider's part at 0.932 ps, against 0.324 in the run of the same core before it: the cause was not read, doc/failures.md section 10) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
 
 **The bandwidth's spread by cause.** The crossover after trim spans 3.466 to 4.457 MHz over the three corners (137 points judged), −11.9 to +13.3% about its geometric mean, within the aim of 3.2 to 4.7 MHz. model/bw_split.py (`make bw-split FROM=...`, on the model bench folders of the sign-off run) splits it with f_c ∝ g_pd · (slope/secant) · (code · dcount / K_TARGET) · (K_TARGET · I_u · R1 / ΔV_CAL) · shape, the last factor being what the first-order form leaves out (the filter's poles, C_VTUNE behind r_feed). Each factor's spread about its own geometric mean is given in the table below; the trim cannot see the band curve's slope against the secant it counts between V_CAL_A and V_CAL_B, which now makes most of the spread, while the pump's gain, 0.73 to 0.82 in the last release, is within −6.5 to +4.3%.
@@ -240,6 +253,39 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | reference spur (dBc) | | −63.2 | | spur bench, sign-off run of ab66fa5 (band 7 at 0.850 V, Kvco 273.6 MHz/V, code 18; −69.0 in that of ed7dbb2) |
 
 In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.06 of it over ±100 ps, and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
+
+**Settled phase error over supply, temperature and process.** A locked loop settles where the pump's net charge a REF cycle is zero, at a phase error of −q_offset / (k_pd · Icp). The RNM's relock ends at the first of ten REF cycles within 5 ps, so that error must stay under 5 ps wherever the loop locks, not only at tt, ss_hot and ff_cold (which pair 1.71 V with 125 °C and 1.89 V with −40 °C, where the release before had its supply and temperature slopes cancel). `make pump-crossings` (benches/pump_crossings.py; pump.lock_figures, the model bench's own detector deck, at each crossing of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff transistors with R and C as the corners pair them, and at tt, 1.8 V, 27 °C; bias block outputs at the crossing, pfd, pump and filter on transistors, FB's edge from the div16 bench at the crossing; schematic; about 80 CPU minutes, so a make target whose result is recorded here, not a sign-off bench) runs each crossing at OUT 0.78 V with code 24 and at OUT 0.95 V with code 18, about the lock points and codes that the model bench finds (0.826 to 0.972 V, codes 19 to 24). The table is its run on this release's pump. The relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C (relock_ss_cold, relock_ff_hot) judge the model bench there (section 4).
+
+| crossing (process, supply, temperature) | OUT (V), code | FB rise (ps) | net charge at zero error (fC) | k_pd | Icp (mA) | settled phase error (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 °C | 0.78, 24 | 39.5 | −5.92 | 1.051 | 1.774 | +3.18 |
+| tt, 1.80 V, 27 °C | 0.95, 18 | 39.5 | +1.15 | 1.062 | 1.332 | −0.81 |
+| tt, 1.71 V, −40 °C | 0.78, 24 | 39.5 | −3.04 | 1.011 | 1.825 | +1.64 |
+| tt, 1.71 V, −40 °C | 0.95, 18 | 39.5 | +0.80 | 1.011 | 1.370 | −0.58 |
+| tt, 1.71 V, 125 °C | 0.78, 24 | 46.2 | −4.10 | 1.100 | 1.692 | +2.20 |
+| tt, 1.71 V, 125 °C | 0.95, 18 | 46.2 | −1.49 | 1.047 | 1.271 | +1.12 |
+| tt, 1.89 V, −40 °C | 0.78, 24 | 35.1 | −6.27 | 1.037 | 1.839 | +3.29 |
+| tt, 1.89 V, −40 °C | 0.95, 18 | 35.1 | −1.43 | 1.052 | 1.381 | +0.99 |
+| tt, 1.89 V, 125 °C | 0.78, 24 | 41.7 | +0.88 | 1.118 | 1.702 | −0.46 |
+| tt, 1.89 V, 125 °C | 0.95, 18 | 41.7 | +6.03 | 1.126 | 1.278 | −4.19 |
+| ss, 1.71 V, −40 °C | 0.78, 24 | 44.6 | +0.31 | 0.980 | 1.691 | −0.19 |
+| ss, 1.71 V, −40 °C | 0.95, 18 | 44.6 | +2.96 | 0.978 | 1.269 | −2.38 |
+| ss, 1.71 V, 125 °C | 0.78, 24 | 50.6 | −4.07 | 1.041 | 1.558 | +2.51 |
+| ss, 1.71 V, 125 °C | 0.95, 18 | 50.6 | −2.14 | 1.007 | 1.169 | +1.81 |
+| ss, 1.89 V, −40 °C | 0.78, 24 | 38.0 | −5.35 | 0.999 | 1.706 | +3.14 |
+| ss, 1.89 V, −40 °C | 0.95, 18 | 38.0 | −0.57 | 1.016 | 1.280 | +0.44 |
+| ss, 1.89 V, 125 °C | 0.78, 24 | 45.3 | +0.53 | 1.067 | 1.569 | −0.32 |
+| ss, 1.89 V, 125 °C | 0.95, 18 | 45.3 | +4.92 | 1.105 | 1.178 | −3.78 |
+| ff, 1.71 V, −40 °C | 0.78, 24 | 36.6 | −4.88 | 1.029 | 2.067 | +2.29 |
+| ff, 1.71 V, −40 °C | 0.95, 18 | 36.6 | +0.43 | 1.037 | 1.552 | −0.27 |
+| ff, 1.71 V, 125 °C | 0.78, 24 | 42.7 | −2.91 | 1.118 | 1.895 | +1.37 |
+| ff, 1.71 V, 125 °C | 0.95, 18 | 42.7 | −0.46 | 1.044 | 1.425 | +0.31 |
+| ff, 1.89 V, −40 °C | 0.78, 24 | 33.3 | −6.25 | 1.032 | 2.072 | +2.92 |
+| ff, 1.89 V, −40 °C | 0.95, 18 | 33.3 | −1.07 | 1.051 | 1.557 | +0.66 |
+| ff, 1.89 V, 125 °C | 0.78, 24 | 39.1 | +2.98 | 1.141 | 1.907 | −1.37 |
+| ff, 1.89 V, 125 °C | 0.95, 18 | 39.1 | +6.75 | 1.143 | 1.434 | −4.12 |
+
+The worst is −4.19 ps at tt, 1.89 V, 125 °C (0.95 V, code 18). The release before held −2.3, −2.5 and +0.8 fC at the three corners' lock points but −15.8 fC at ss, 1.71 V, −40 °C and +20.0 fC at ff, 1.89 V, 125 °C (scratch detector decks at zero error; doc/failures.md, section 12): its N main on-edge driver, which centred the three corners, left the steering pairs conducting together for 50 to 82 ps at each edge, and the current's split between them moves with supply and temperature. The drivers now overlap each pair for 24 to 33 ps (tt, mid-swing).
 
 ### 5.4 Random jitter (estimate)
 
