@@ -791,7 +791,7 @@ its drawing) in the next one, whose statuses are given here.
        the trim; the model bench measures g_pd at each band judged and judges each point at it
      - model bench at tt, ss_hot and ff_cold (bandwidth_low, bandwidth_high, phase_margin);
        loop bench's settling run
-     - closed for the bandwidth: 3.466 to 4.457 MHz over tt, ss_hot and ff_cold, least margin 60.5 deg (.ci/run of ed7dbb2); its spread split by cause in the datasheet (model/bw_split.py). Static offset: the settling run ends at +0.76, +1.54 and +4.01 ps at tt, ss_hot and ff_cold (signoff sim of the pump of review S2), so the 2 ps aim is missed at ff_cold (open in signoff/pending, pump_charge_crossings)
+     - closed for the bandwidth: 3.466 to 4.457 MHz over tt, ss_hot and ff_cold, least margin 60.5 deg (.ci/run of ed7dbb2); its spread split by cause in the datasheet (model/bw_split.py). Static offset: the settling run ends at +0.76, +1.54 and +4.01 ps at tt, ss_hot and ff_cold (.ci/run of 1d94c70, the pump of review S2), so the 2 ps aim is missed at ff_cold (open in signoff/pending, pump_charge_crossings)
    * - Q11
      - CI's budget did not close: 209.8 to 226 core-minutes against 200, the loop bench 23 to 26
        CPU minutes a corner
@@ -841,8 +841,8 @@ its drawing) in the next one, whose statuses are given here.
      - logic bench, half_count cases
      - closed: 24 of 24 starts lock, .ci/run of 9b1643c
    * - S2
-     - Relock never under 5 ps at ss 1.71 V -40 C, ff 1.89 V 125 C: pump -16.3, +21.0 fC
+     - Relock never under 5 ps at ss -40 C and ff 1.89 V 125 C: -16.3, +21.0 fC
      - high
      - Steering drivers resized: pairs overlap 24-33 ps, not 50-82
-     - rows relock_ss_cold, relock_ff_hot; make pump-crossings
-     - closed: 0.944, 0.888 us
+     - relock_ss_cold, relock_ff_hot; make pump-crossings
+     - closed: 0.944, 0.888 us, .ci/run of 1d94c70

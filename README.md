@@ -17,7 +17,7 @@ Posqua is a 4.0 GHz quadrature LO synthesizer IP on SKY130 (sky130A, 1.8 V ±5%,
 
 ## Results
 
-The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of ab66fa5 on a clean clone with an empty HOME. The .ci/run of 9b1643c (this release: the band check's rule in posqua_ctrl and the logic bench's half_count cases) gave every figure of the table the same to the digits given, and the logic bench's 27 cases. The qvco is drawn (layout/qvco.py, the compact drawing of the mended core) and every run that includes it simulates its extraction (Magic's, capacitance only, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner.
+The table gives each row of the specification as it stands in this release. Every figure names the run that made it: "sign-off run" is `signoff run signoff/posqua.toml` (or signoff/qvco.toml for the qvco's own rows) in the .ci/run of 1d94c70 on a clean clone with an empty HOME (this release: the pump's steering drivers resized so that its net charge at zero phase error holds the settled phase error under 5 ps over supply, temperature and process, and the relock rows at two crossings beyond the corners). The rows of the tuning, quadrature and qvco benches, which this release does not reach, gave the same figures as in the .ci/run of ab66fa5. The qvco is drawn (layout/qvco.py, the compact drawing of the mended core) and every run that includes it simulates its extraction (Magic's, capacitance only, fingers merged); the other blocks are transistors on the schematic netlists of spice/ with the kit's models, junction areas and estimated wire loads; the model rows use parameters measured that way at the corner.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -28,36 +28,36 @@ The table gives each row of the specification as it stands in this release. Ever
 | qvco start from power-down (qvco alone) | at most 100 ns | 4.36 | 5.90 | 3.10 | qvco_alone bench, sign-off run of signoff/qvco.toml, extracted qvco | met |
 | qvco DRC, LVS, extraction | zero errors, matched | 0, matched | | | signoff run signoff/qvco.toml (KLayout deck and Magic's full rules; Magic and Netgen) | met |
 | pump DAC binary-weighted (own row) | 0 bits off 2^k units | 0 | 0 | 0 | pump bench, sign-off run | met |
-| loop bandwidth, least | at least 3 MHz | 3.63 | 3.63 | 3.54 | model bench, sign-off run, extracted qvco | met |
-| loop bandwidth, greatest | at most 5 MHz | 4.16 | 4.49 | 4.01 | model bench, sign-off run, extracted qvco | met |
-| loop bandwidth, least, at ss_hot (own row, the pump fault's) | at least 3 MHz | | 3.63 | | model bench, sign-off run, extracted qvco | met |
-| phase margin | at least 55 deg | 63.2 | 60.6 | 63.3 | model bench, sign-off run, extracted qvco | met |
-| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.353 (estimate) | | | model bench, sign-off run, extracted qvco | met |
-| reference spur | at most −42 dBc | | −63.2 | | spur bench, sign-off run, extracted qvco | met |
+| loop bandwidth, least | at least 3 MHz | 3.76 | 3.73 | 3.64 | model bench, sign-off run, extracted qvco | met |
+| loop bandwidth, greatest | at most 5 MHz | 4.30 | 4.56 | 4.13 | model bench, sign-off run, extracted qvco | met |
+| loop bandwidth, least, at ss_hot (own row, the pump fault's) | at least 3 MHz | | 3.73 | | model bench, sign-off run, extracted qvco | met |
+| phase margin | at least 55 deg | 62.8 | 60.3 | 63.1 | model bench, sign-off run, extracted qvco | met |
+| random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.356 (estimate) | | | model bench, sign-off run, extracted qvco | met |
+| reference spur | at most −42 dBc | | −72.6 | | spur bench, sign-off run, extracted qvco | met |
 | quadrature error, worst of ten samples | at most 3 deg | 2.59 | 2.45 | 2.59 | quadrature bench, sign-off run, extracted qvco | met |
-| relock after 100 µs of standby | at most 1.5 µs | 0.992 | 1.216 | 0.816 | model bench (RNM, phase-aligned wake), signoff sim of this release's pump, extracted qvco | met |
-| relock at ss, 1.71 V, −40 °C (own row) | at most 1.5 µs | | 0.944 | | model bench at ss_hot's process and supply at −40 °C, as above | met |
-| relock at ff, 1.89 V, 125 °C (own row) | at most 1.5 µs | | | 0.888 | model bench at ff_cold's process at 125 °C, as above | met |
-| settled phase error, −q_offset/(k_pd·Icp) (reported) | under 5 ps, for relock | −4.19 to +3.29 ps over tt, ss and ff at 1.71 and 1.89 V, −40 and 125 °C | | | make pump-crossings (two lock points a crossing, schematic) | reported |
-| locked power | at most 36 mW | 32.96 | | | loop bench (transistor run of the two-run form), sign-off run, extracted qvco | met |
+| relock after 100 µs of standby | at most 1.5 µs | 0.992 | 1.216 | 0.816 | model bench (RNM, phase-aligned wake), sign-off run, extracted qvco | met |
+| relock at ss, 1.71 V, −40 °C (own row) | at most 1.5 µs | | 0.944 | | model bench at ss_hot's process and supply at −40 °C, sign-off run, extracted qvco | met |
+| relock at ff, 1.89 V, 125 °C (own row) | at most 1.5 µs | | | 0.888 | model bench at ff_cold's process at 125 °C, sign-off run, extracted qvco | met |
+| settled phase error, −q_offset/(k_pd·Icp) (reported) | under 5 ps, for relock | −4.19 to +3.29 ps over tt, ss and ff at 1.71 and 1.89 V, −40 and 125 °C | | | make pump-crossings on the pump of 1d94c70 (two lock points a crossing, schematic) | reported |
+| locked power | at most 36 mW | 32.97 | | | loop bench (transistor run of the two-run form), sign-off run, extracted qvco | met |
 | lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run, extracted qvco | met |
-| model against transistors | at most 20% | 13.3 | 14.9 | 13.4 | loop bench, sign-off run, extracted qvco | met |
-| bandwidth across temperature, least (own row) | at least 3 MHz | 1.10 at −40 °C trimmed at 125 °C; 1.86 at 125 °C trimmed at −40 °C | | | cross-temperature bench at tt, sign-off run, extracted qvco | pending |
-| bandwidth across temperature, greatest (own row) | at most 5 MHz | 2.25 at −40 °C; 3.86 at 125 °C | | | as above | met |
-| phase margin across temperature (own row) | at least 55 deg | 55.7 at −40 °C; 63.8 at 125 °C | | | as above | met |
-| cold start (stretch) | at most 60 µs | 57.55 | 57.28 | 57.11 | model bench (RNM), sign-off run, extracted qvco | met |
+| model against transistors | at most 20% | 12.4 | 16.6 | 11.6 | loop bench, sign-off run, extracted qvco | met |
+| bandwidth across temperature, least (own row) | at least 3 MHz | 1.24 at −40 °C trimmed at 125 °C; 1.94 at 125 °C trimmed at −40 °C | | | cross-temperature bench at tt, sign-off run, extracted qvco | pending |
+| bandwidth across temperature, greatest (own row) | at most 5 MHz | 2.57 at −40 °C; 4.05 at 125 °C | | | as above | met |
+| phase margin across temperature (own row) | at least 55 deg | 57.9 at −40 °C; 63.3 at 125 °C | | | as above | met |
+| cold start (stretch) | at most 60 µs | 57.53 | 57.22 | 57.05 | model bench (RNM), sign-off run, extracted qvco | met |
 | duty cycle (reported) | none | 50.1% | 53.3% | 48.4% | loop bench, sign-off run | reported |
 | standby power (reported) | none | 3.85 mW | 3.21 | 4.77 | loop bench, sign-off run | reported |
-| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 27, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run of 9b1643c | met |
+| logic bench, cases, reset test | 0 failures, 6 cases or more, 0 unknown | 0, 27, 0 | | | logic bench (RTL with the RNM on the model bench's parameter sets), sign-off run | met |
 | setup and hold slack, routing | see the specification | not built | | | | pending |
 
 Calibrated once at 27 °C, the loop keeps every lock point inside the pump's 0.40 to 1.30 V from −40 to 125 °C (98 K of warming, 67 K of cooling; `make xtemp-from-27`, cross-temperature machinery at tt, extracted qvco, on ab66fa5), with 2.78 to 4.04 MHz at 125 °C and 3.24 to 3.68 MHz at −40 °C; the last release held 55 K and 45 K. The tank's drift is −88 ppm/K at tt (drift bench, schematic; −318 before), from a temperature law on the tails, narrower PMOS pairs and wider NMOS pairs (datasheet, section 5.1).
 
 The loop bench runs the two-run form of the specification (ten REF cycles of the whole top level on transistors, started in lock from a hold in the same transient, and a 100-cycle settling run with the oscillator and dividers behavioural), since the whole loop on transistors would take over 30 CPU minutes a corner. The three cross-temperature rows are the project's own (second review, case 1), printed by the cross-temperature bench, which runs at tt once for each temperature extreme with the trim done at the other. The own row band_overlap_tt judges the band overlap at tt with the specification's limit, and the own row pump_binary_weights checks at every corner that the pump's DAC is binary-weighted, as the specification asks (each bit alone, UP and DN, OUT at 0.40, 0.85 and 1.30 V, its current in units of bit 0's rounding to 2^k; pump bench, benches/pump_dac.py). The planted bank fault is judged by band_overlap_tt and the pump fault by the own row bandwidth_low_ss_hot (bandwidth_low's figure and limit at ss_hot), so that the pump fault moves a row of the model; a fault run simulates only the row it names.
 
-The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files of the .ci/run of ab66fa5), the lock transient at tt of the loop bench (doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png), both from that run, and the drawn qvco (doc/plots/qvco_layout.png, `make plot-layout` from the GDS).
+The datasheet is doc/datasheet.md, the review table doc/design_review.rst, and the design failures met on the way doc/failures.md. doc/plots holds the tuning curves (doc/plots/tuning.png, benches/plot_tuning.py from the tuning bench's CSV files of the .ci/run of ab66fa5), the lock transient at tt of the loop bench (doc/plots/lock_transient_tt.png) and the phase noise by source of the jitter estimate (doc/plots/phase_noise.png), both from the .ci/run of 1d94c70, and the drawn qvco (doc/plots/qvco_layout.png, `make plot-layout` from the GDS).
 
-The .ci/run of 9b1643c on a clean clone beside a copy of shared/, with an empty HOME (8 cores, 65 minutes of wall time), ran pytest (482 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml ended SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught). signoff/posqua.toml ended SIGNOFF OPEN: every row was met but the four in signoff/pending (the cross-temperature least crossover and the three rows of the flow not built yet), and the three faults were caught. The run took 307.1 core-minutes against the budget of 150 (303.2 for signoff/posqua.toml), its longest bench-corner the loop bench at ff_cold, 34.7 CPU minutes against 22. The benches that this release does not reach (tuning, quadrature, loop, cross-temperature, all ngspice) took 1.4 to 1.9 times their CPU minutes in the .ci/run of ab66fa5 (189.5 core-minutes, loop 22.6 at ff_cold) with the same figures, so that machine ran slower; the budget stays open (signoff/pending, ci_budget).
+The .ci/run of 1d94c70 on a clean clone beside a copy of shared/, with an empty HOME (8 cores, 81 minutes of wall time), ran pytest (486 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml ended SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught). signoff/posqua.toml ended SIGNOFF OPEN: every row was met, the two new relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C among them, but the four in signoff/pending (the cross-temperature least crossover and the three rows of the flow not built yet), and the three faults were caught. The run took 413.7 core-minutes against the budget of 150 (408.8 for signoff/posqua.toml, two more model bench runs among them, 49.6 CPU minutes), its longest bench-corner the loop bench at ff_cold, 46.1 CPU minutes against 22; it took 34.7 in the .ci/run of 9b1643c and 22.6 in that of ab66fa5, and the tuning bench, which this release does not reach, took 5.8 to 7.2 CPU minutes with the same figures (5.7 to 7.0 and 3.5 to 4.2 in those runs), so part of the rise is the machine's. The budget stays open (signoff/pending, ci_budget).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Rows not met yet, and every part of the specification not built yet, stand in signoff/pending with their best figures.
 

@@ -74,26 +74,26 @@ where k_pd (g_pd) is the share of Icp times the phase error that the pump delive
 
 The model bench (benches/model_bench.py, bench model) measures every block at the corner and writes params.txt: the bias levels, every band's frequency at V_CAL_M (where the band search counts) and, for the bands judged, their curves at V_CAL_A and V_CAL_B (where the trim counts) and at the two midpoints, counted in a second transient started 150 ns before its first count so that the start-up drift has settled (doc/failures.md); the other bands are written at V_CAL_M alone, and the RNM's oscillator holds them flat there, C_VTUNE and r_feed from small VTUNE steps on the oscillating loaded qvco, each pump bit's current, the detector's charge against the phase error (zero error, then FB held at ±10, ±20, ±50 and ±100 ps, at the lock point and trimmed code of the band the cold start locks in, with FB's edge as the div16 bench gives it at the corner), the pfd's reset width and delay, the pump's standby leakage and wake time, the filter at the corner's R and C, the wake release (n_wake, t_wake_ckd and t_wake_cko from the wake bench's quick form, section 5.7), the window over which its state bits move (t_tap_delay, t_taps) and FB's rise, and the qvco's start time. loop.py, the noise budget and the RNM read that file. The bands judged are those that the calibration picks for some target from 3.90 to 4.10 GHz (targets a quarter band apart, band nearest the target at V_CAL_M), each at the VTUNE where it reaches each such target, with Kvco the slope of its curve there and the code the trim sets for it; Icp is the sum of the measured bit currents of that code, and g_pd·Icp the detector's gain, with g_pd measured by the pump bench about each band judged (at the middle of the trimmed codes, at the lowest and highest VTUNE of the band's points; the end codes differ by 1.4% at most) and each point judged at its own; the RNM takes the whole measured charge curve. The pump decks take the bias block's pump current and calibration levels the same way (the detector deck's cycle charges moved by 0.004 fC at most). When one block parameter is measured bad (the pump not matched within its wake window, or the tank not started), the bench leaves out only the figures that need it and says why.
 
-The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of ab66fa5 on a clean clone, the mended core's compact drawing, transistors with the extracted qvco and the other blocks' schematics, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, each point judged at the g_pd measured about it, and the codes are those the trim sets in the bands judged.
+The table below gives the model bench at each corner (the sign-off run of this release: `signoff run signoff/posqua.toml` in the .ci/run of 1d94c70 on a clean clone, the mended core's compact drawing with the pump of section 5.3, transistors with the extracted qvco and the other blocks' schematics, for every measured parameter; loop.py and the RNM for the figures). Bandwidth is the crossover of G, each point judged at the g_pd measured about it, and the codes are those the trim sets in the bands judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| crossover (MHz) | 3.631 to 4.164 | 3.634 to 4.492 | 3.542 to 4.013 |
-| least phase margin (deg) | 63.2 | 60.6 | 63.3 |
-| −3 dB closed-loop bandwidth (MHz) | 5.78 to 6.91 | 5.99 to 7.87 | 5.50 to 6.42 |
-| detector gain g_pd over the bands judged | 1.002 to 1.029 | 0.961 to 1.045 | 0.995 to 1.002 |
-| g_pd at the cold start's lock point, code | 1.024 at 0.842 V, 20 | 0.958 at 0.972 V, 19 | 1.004 at 0.871 V, 24 |
-| net charge at zero phase error at that point (fC) | −2.29 | −2.54 | +0.82 |
+| crossover (MHz) | 3.756 to 4.304 | 3.733 to 4.560 | 3.643 to 4.129 |
+| least phase margin (deg) | 62.8 | 60.3 | 63.1 |
+| −3 dB closed-loop bandwidth (MHz) | 6.03 to 7.22 | 6.20 to 8.02 | 5.69 to 6.65 |
+| detector gain g_pd over the bands judged | 1.038 to 1.065 | 0.989 to 1.053 | 1.026 to 1.033 |
+| g_pd at the cold start's lock point, code | 1.060 at 0.842 V, 20 | 0.984 at 0.972 V, 19 | 1.034 at 0.871 V, 24 |
+| net charge at zero phase error at that point (fC); settled phase error, −q_offset/(g_pd·Icp) (ps) | −3.47; +2.1 | −4.15; +3.4 | −3.95; +1.8 |
 | bands judged | 4 to 15 | 3 to 13 | 2 to 15 |
-| unit current (µA), pump wake (ns) | 73.9, 72 | 65.0, 192 | 86.5, 72 |
+| unit current (µA), pump wake (ns) | 73.9, 72 | 65.0, 176 | 86.5, 72 |
 | FB rise, div16 bench (ps) | 39.5 | 50.6 | 33.3 |
 | wake: t_wake_ckd, t_wake_cko (ps, quick wake run), n_wake | 899.8, 632.2, 16 | 1057.3, 825.1, 16 | 743.7, 503.1, 16 |
 | wake: worst first FB edge − REF of eight phases (ps, quick wake run) | 234.8 | 238.0 | 224.4 |
-| cold start, band search and trim to lock (µs, RNM) | 57.55 | 57.28 | 57.11 |
-| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.960 | 1.048 | 0.800 |
-| first FB edge − REF in the relock case, worst (ps, RNM) | −248.6 | −226.2 | +249.6 |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.353 | | |
-| CPU of the bench (min) | 16.6 | 12.0 | 13.8 |
+| cold start, band search and trim to lock (µs, RNM) | 57.53 | 57.22 | 57.05 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.992 | 1.216 | 0.816 |
+| first FB edge − REF in the relock case, worst (ps, RNM) | −247.9 | −225.0 | +251.8 |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.356 | | |
+| CPU of the bench (min) | 31.4 | 19.9 | 24.1 |
 
 **Relock at two crossings beyond the corners.** The relock row binds at every corner, and the pump's net charge at zero error moves with supply and temperature (section 5.3), so two own rows judge it where the release before failed: relock_ss_cold, the model bench at ss_hot's process, 1.71 V and high R and C at −40 °C, and relock_ff_hot, at ff_cold's process, 1.89 V and low R and C at 125 °C. Each runs the whole model bench once more.
 
@@ -104,11 +104,11 @@ The table below gives the model bench at each corner (the sign-off run of this r
 | crossover (MHz), least phase margin (deg) | 3.289 to 4.127, 62.4 | 3.687 to 5.007, 61.6 |
 | cold start (µs, RNM) | 57.71 | 57.40 |
 | relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.944 | 0.888 |
-| CPU of the bench (min) | 22.3 | 24.7 |
+| CPU of the bench (min) | 24.4 | 25.2 |
 
-These are `signoff sim` runs of this release's tree (extracted qvco, the other blocks' schematics). The bandwidth rows are not judged at these crossings (the greatest crossover at ff, 1.89 V, 125 °C is 5.007 MHz, above the row's 5 MHz, which binds at tt, ss_hot and ff_cold). With the release before's pump, the same bench gave −16.3 fC at ss, 1.71 V, −40 °C, where the RNM's relock never came within 5 ps, and +21.0 fC at ff, 1.89 V, 125 °C, where the RNM found no lock from power-up within 400 µs.
+These are the model bench of the sign-off run (the .ci/run of 1d94c70; extracted qvco, the other blocks' schematics). Run the same way with `signoff sim` at ss, 1.89 V, 125 °C, which no row judges, it locks its start band 7 at 0.856 V with code 19 and +0.65 fC and relocks in 0.976 µs. The bandwidth rows are not judged at these crossings (the greatest crossover at ff, 1.89 V, 125 °C is 5.007 MHz, above the row's 5 MHz, which binds at tt, ss_hot and ff_cold). With the release before's pump, the same bench gave −16.3 fC at ss, 1.71 V, −40 °C, where the RNM's relock never came within 5 ps, and +21.0 fC at ff, 1.89 V, 125 °C, where the RNM found no lock from power-up within 400 µs.
 
-The jitter estimate (0.353 ps at tt in the .ci/run of ab66fa5; a model bench run at tt of 9dc31b0, with V_CAL given a slope, printed 0.946 ps with the divider's part at 0.932 ps, against 0.324 in the run of the same core before it: the cause was not read, doc/failures.md section 10) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
+The jitter estimate (0.356 ps at tt in the .ci/run of 1d94c70, 0.353 in that of ab66fa5; a model bench run at tt of 9dc31b0, with V_CAL given a slope, printed 0.946 ps with the divider's part at 0.932 ps, against 0.324 in the run of the same core before it: the cause was not read, doc/failures.md section 10) takes the detector's gain in the loop's shapes and refers the pump's noise current to the input through it.
 
 **The bandwidth's spread by cause.** The crossover after trim spans 3.466 to 4.457 MHz over the three corners (137 points judged), −11.9 to +13.3% about its geometric mean, within the aim of 3.2 to 4.7 MHz. model/bw_split.py (`make bw-split FROM=...`, on the model bench folders of the sign-off run) splits it with f_c ∝ g_pd · (slope/secant) · (code · dcount / K_TARGET) · (K_TARGET · I_u · R1 / ΔV_CAL) · shape, the last factor being what the first-order form leaves out (the filter's poles, C_VTUNE behind r_feed). Each factor's spread about its own geometric mean is given in the table below; the trim cannot see the band curve's slope against the secant it counts between V_CAL_A and V_CAL_B, which now makes most of the spread, while the pump's gain, 0.73 to 0.82 in the last release, is within −6.5 to +4.3%.
 
@@ -125,10 +125,10 @@ The jitter estimate (0.353 ps at tt in the .ci/run of ab66fa5; a model bench run
 
 | trimmed at, run at | bands picked | targets at the range's end | crossover (MHz) | least margin (deg) |
 |---|---|---|---|---|
-| 125 °C, −40 °C | 2 to 13 | 1 of 48, at 0.40 V (Kvco 90.7 MHz/V, k_pd 0.62) | 1.10 to 2.25 | 55.7 |
-| −40 °C, 125 °C | 5 to 16 | 2 of 39, at 1.30 V (Kvco 94 and 114 MHz/V) | 1.86 to 3.86 | 63.8 |
+| 125 °C, −40 °C | 2 to 13 | 1 of 48, at 0.40 V (Kvco 90.7 MHz/V, k_pd 0.71) | 1.24 to 2.57 | 57.9 |
+| −40 °C, 125 °C | 5 to 16 | 2 of 39, at 1.30 V (Kvco 94 and 114 MHz/V) | 1.94 to 4.05 | 63.3 |
 
-The table is the cross-temperature bench of the .ci/run of ab66fa5 (tt, extracted qvco, the mended core with V_CAL flat). In the release of ed7dbb2 every target's lock point lay past the pump's range at the other extreme (35 of 35, crossover 1.11 to 1.70 MHz); with the core's drift brought from −318 to −88 ppm/K at tt (section 5.1) one or two targets a run still reach the range's end, and those set the least crossover, so the row bandwidth_cross_temperature_low stays open while the greatest crossover and the margin rows are met. A temperature slope on V_CAL_A/M/B (1.36 mV/K at tt) met all three rows (3.09 to 4.55 MHz, 62.4° least) but took the least bandwidth at ss_hot to 2.60 MHz, and a slope of 0.80 mV/K kept the corners but gave 1.97 MHz at −40 °C, so the levels stay flat in this release (doc/failures.md, section 10).
+The table is the cross-temperature bench of the .ci/run of 1d94c70 (tt, extracted qvco, the mended core with V_CAL flat, this release's pump; 1.10 to 2.25 MHz and 55.7° at −40 °C, 1.86 to 3.86 MHz and 63.8° at 125 °C in that of ab66fa5, with the release before's pump). In the release of ed7dbb2 every target's lock point lay past the pump's range at the other extreme (35 of 35, crossover 1.11 to 1.70 MHz); with the core's drift brought from −318 to −88 ppm/K at tt (section 5.1) one or two targets a run still reach the range's end, and those set the least crossover, so the row bandwidth_cross_temperature_low stays open while the greatest crossover and the margin rows are met. A temperature slope on V_CAL_A/M/B (1.36 mV/K at tt) met all three rows (3.09 to 4.55 MHz, 62.4° least) but took the least bandwidth at ss_hot to 2.60 MHz, and a slope of 0.80 mV/K kept the corners but gave 1.97 MHz at −40 °C, so the levels stay flat in this release (doc/failures.md, section 10).
 
 **From a calibration at 27 °C.** `make xtemp-from-27` (the cross-temperature machinery at tt with the band search and trim at 27 °C, run temperatures on a 20 K grid toward each extreme with three bisections; a make target whose result is recorded here, not a sign-off row) on ab66fa5, extracted qvco: warming, every one of the 40 targets keeps its lock point inside 0.40 to 1.30 V up to 125 °C (98 K), with 2.78 to 4.04 MHz and 63.3° least at 125 °C; cooling, up to −40 °C (67 K), with 3.24 to 3.68 MHz and 64.2°. The loop calibrated at room temperature therefore stays locked over the whole junction range; at 125 °C its least crossover is 2.78 MHz, under the 3 MHz of the rows. On the core of the release of ed7dbb2 (the tree of 28dffb3, V_CAL flat) the same machinery found 55 K of warming (lost at 84.5 °C) and 45 K of cooling (lost at −20.5 °C).
 
@@ -216,7 +216,7 @@ The loop bench (benches/loop_bench.py, bench loop) finds the band nearest 4.000 
 - **Transistors, ten REF cycles started in lock.** One transient of the whole top level serves as pre-run and transistor run (the fourth attempt at CI's budget, doc/failures.md section 8): VTUNE and the filter's C1 node are held through 1 Ω at the staircase's lock voltage while the top level starts; at 118.5 ns the run stops and counts 20 tank periods, moves the hold to the top level's own lock voltage (from the band's curve and the counted offset) and, two REF cycles later, places REF 50 ps ahead of the FB edge two cycles on, with EN rising on the REF falling edge before and the hold let go 1 ns before EN; then it runs ten REF cycles. It must count 32 oscillator cycles in every REF cycle and correct with the right sign: VTUNE moves the way that closes the first error, and the error shrinks.
 - **Settling run, 100 REF cycles.** The pfd, pump and filter are transistors, wired as in posqua_top, with the bias block's pump current and calibration levels as ideal sources at its operating point at the corner (at ss_hot the errors moved by 0.18 ps at most against the bias block on transistors, doc/failures.md). The oscillator and dividers are behavioural: C_VTUNE behind the varactor feed on VTUNE, and FB's phase integrated from the band's measured curve, its edge rising as fast as the pre-run's first transistor FB edge (the pfd's zero moves with FB's edge, doc/failures.md). It starts at the curve's lock voltage with REF 50 ps ahead, runs 100 REF cycles, 800 ns (the tail after the first undershoot decays with about R1·C1, 262 ns; at ff_cold the error still rose at 75 cycles, doc/failures.md section 8), and must hold the last ten errors within 5 ps.
 
-The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of ab66fa5 on a clean clone), transistors, extracted qvco with the other blocks' schematics.
+The RNM's step case runs from each run's start (the same first error, the same frequency on the band's curve), with the pump measured at the lock point and trimmed code with the same FB edge (section 5.3). agree_pct is the worse of its agreement with the transistor run and with the settling run. The figures below are the loop bench of the sign-off run of this release (`signoff run signoff/posqua.toml` in the .ci/run of 1d94c70 on a clean clone), transistors, extracted qvco with the other blocks' schematics.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -224,18 +224,18 @@ The RNM's step case runs from each run's start (the same first error, the same f
 | lock VTUNE, loaded qvco / whole top level (V) | 0.841 / 0.892 | 0.974 / 1.027 | 0.874 / 0.931 |
 | Kvco at lock (MHz/V) | 226.9 | 235.9 | 193.7 |
 | FB rise, whole top level (ps) | 60.8 | 75.4 | 51.3 |
-| g_pd at the lock point | 1.026 | 0.946 | 1.012 |
-| transistors: first error, error after ten cycles (ps) | 50.7, −9.8 | 50.6, −7.2 | 51.4, −11.6 |
-| settling run: error after 100 cycles, worst of the last ten (ps) | +0.02, 0.07 | +0.35, 0.35 | +1.04, 1.04 |
-| settling run: within 5 ps from (ns) | 232 | 144 | 176 |
+| g_pd at the lock point | 1.061 | 0.972 | 1.039 |
+| transistors: first error, error after ten cycles (ps) | 50.7, −8.9 | 50.6, −7.2 | 51.4, −8.3 |
+| settling run: error after 100 cycles, worst of the last ten (ps) | +0.76, 0.76 | +1.54, 1.54 | +4.01, 4.01 |
+| settling run: within 5 ps from (ns) | 64 | 72 | 72 |
 | locked (both runs) | 1 | 1 | 1 |
-| agreement of the RNM with the transistor run / with the settling run (%) | 13.3 / 3.5 | 14.9 / 4.7 | 13.4 / 6.5 |
-| locked power (mW) | 32.96 | 27.35 | 41.02 |
+| agreement of the RNM with the transistor run / with the settling run (%) | 12.4 / 3.1 | 16.6 / 5.1 | 11.6 / 6.0 |
+| locked power (mW) | 32.97 | 27.36 | 41.03 |
 | duty cycle, worst of four (%) | 50.1 | 53.3 | 48.4 |
 | standby power (mW) | 3.85 | 3.21 | 4.77 |
-| CPU of the bench (min) | 21.0 | 18.9 | 22.6 |
+| CPU of the bench (min) | 44.2 | 39.9 | 46.1 |
 
-The loop locks at all three corners. The settling run ends at +0.02, +0.35 and +1.04 ps, within the review's 2 ps aim at every corner (−0.39, −0.13 and +2.88 ps in the release of ed7dbb2); the pump's net charge at zero error is still −2.3 and −2.5 fC at tt and ss_hot against the plan's 2 fC (signoff/pending, pump_charge_crossings). The agreement with the transistor run rose from 10.0, 9.1 and 7.5% to 13.3, 14.9 and 13.4% with the pre-run folded into the transistor run (doc/failures.md, section 8). The power row is judged at tt; the unit current, 86 µA at ff_cold against 74 at tt, adds about 2 mW to the pump there. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of ab66fa5, extracted qvco) shows both runs and the RNM.
+The loop locks at all three corners. The settling run ends at +0.76, +1.54 and +4.01 ps, inside the 5 ps that the lock row asks of its last ten errors but past the review's 2 ps aim at ff_cold (+0.02, +0.35 and +1.04 ps with the release before's pump, whose net charge at zero error was near zero at these three corners and up to 21 fC at the crossings of supply and temperature beyond them, section 5.3); the pump's net charge at zero error is −3.5, −4.2 and −4.0 fC at the three corners' lock points against the plan's 2 fC (signoff/pending, pump_charge_crossings). The agreement with the transistor run is 12.4, 16.6 and 11.6% (13.3, 14.9 and 13.4% with the release before's pump). The power row is judged at tt; the unit current, 86 µA at ff_cold against 74 at tt, adds about 2 mW to the pump there. doc/plots/lock_transient_tt.png (written by the loop bench at tt in the .ci/run of 1d94c70, extracted qvco) shows both runs and the RNM.
 
 ### 5.3 Detector, pump and spur
 
@@ -244,15 +244,15 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | net charge at zero phase error, OUT held (fC) | +7.9 | +6.5 | +6.9 | pfd bench, an earlier release's cp (before the 75 µA unit) |
-| net charge at zero phase error, on the filter (fC) | −2.29 | −2.54 | +0.82 | pump bench in the model bench (FB edge of the div16 bench), sign-off run of ab66fa5 (−1.07, −1.68, −2.88 in that of ed7dbb2) |
-| detector gain g_pd at lock | 1.026 | 0.946 | 1.012 | pump bench in the loop bench, sign-off run of ab66fa5 |
-| g_pd over the bands judged | 1.002 to 1.029 | 0.961 to 1.045 | 0.995 to 1.002 | pump bench in the model bench, sign-off run of ab66fa5 |
-| wake to 2 fC a cycle (ns) | 72 | 192 | 72 | pump bench in the model bench (36 REF cycles), sign-off run of ab66fa5 |
+| net charge at zero phase error, on the filter (fC) | −3.47 | −4.15 | −3.95 | pump bench in the model bench (FB edge of the div16 bench), sign-off run of 1d94c70 (−2.29, −2.54, +0.82 in that of ab66fa5, with the release before's pump) |
+| detector gain g_pd at lock | 1.061 | 0.972 | 1.039 | pump bench in the loop bench, sign-off run of 1d94c70 |
+| g_pd over the bands judged | 1.038 to 1.065 | 0.989 to 1.053 | 1.026 to 1.033 | pump bench in the model bench, sign-off run of 1d94c70 |
+| wake to 2 fC a cycle (ns) | 72 | 176 | 72 | pump bench in the model bench (36 REF cycles), sign-off run of 1d94c70 |
 | standby leakage at OUT, 0.40 to 1.30 V | 0.009 nA | 0.02 nA | | cp bench, standby state (PD high, EN, UP and DN low) |
 | standby leakage on VTUNE at 0.9 V (qvco varactors' junctions) | | 4.3 nA | | pump bench; qvco's VTUNE pin in power-down, 4.31 nA |
-| reference spur (dBc) | | −63.2 | | spur bench, sign-off run of ab66fa5 (band 7 at 0.850 V, Kvco 273.6 MHz/V, code 18; −69.0 in that of ed7dbb2) |
+| reference spur (dBc) | | −72.6 | | spur bench, sign-off run of 1d94c70 (band 7 at 0.850 V, Kvco 273.6 MHz/V, code 18; its REF and FB are 50 ps ramps through 50 Ω, and it moves FB by 5.16 ps for zero net charge, −5.57 fC at zero error; −63.2 dBc in that of ab66fa5) |
 
-In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.06 of it over ±100 ps, and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
+In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.09 of it over ±100 ps (the pump bench in the model and loop benches at tt, ss_hot and ff_cold, sign-off run of 1d94c70), and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
 
 **Settled phase error over supply, temperature and process.** A locked loop settles where the pump's net charge a REF cycle is zero, at a phase error of −q_offset / (k_pd · Icp). The RNM's relock ends at the first of ten REF cycles within 5 ps, so that error must stay under 5 ps wherever the loop locks, not only at tt, ss_hot and ff_cold (which pair 1.71 V with 125 °C and 1.89 V with −40 °C, where the release before had its supply and temperature slopes cancel). `make pump-crossings` (benches/pump_crossings.py; pump.lock_figures, the model bench's own detector deck, at each crossing of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff transistors with R and C as the corners pair them, and at tt, 1.8 V, 27 °C; bias block outputs at the crossing, pfd, pump and filter on transistors, FB's edge from the div16 bench at the crossing; schematic; about 80 CPU minutes, so a make target whose result is recorded here, not a sign-off bench) runs each crossing at OUT 0.78 V with code 24 and at OUT 0.95 V with code 18, about the lock points and codes that the model bench finds (0.826 to 0.972 V, codes 19 to 24). The table is its run on this release's pump. The relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C (relock_ss_cold, relock_ff_hot) judge the model bench there (section 4).
 
@@ -289,7 +289,7 @@ The worst is −4.19 ps at tt, 1.89 V, 125 °C (0.95 V, code 18). The release be
 
 ### 5.4 Random jitter (estimate)
 
-The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. doc/plots/phase_noise.png shows the phase noise by source from the model bench at tt of the .ci/run of ed7dbb2, transistors with the extracted qvco and the other blocks' schematics: 0.357 ps in all, 0.128 the qvco, 0.318 the dividers, 0.074 the pump, 0.052 the pfd, 0.039 the filter, 0.015 the varactor feed and 0.008 the buffers. The table below is an older stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC of an earlier release, transistors, schematic qvco, at that release's loop bench lock point: band 12, Kvco 282 MHz/V, code 20), kept for its split of the qvco's share.
+The estimate combines the qvco's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient against an unkicked run, with device noise from .noise at 12 points of the cycle; flicker comes from a frequency-sensitivity transient with gate-offset steps. The pump, pfd, filter, divider and buffer noise come from their own .noise runs at their operating points, and model/noise.py combines them through the loop's transfer functions from 10 kHz to 40 MHz. doc/plots/phase_noise.png shows the phase noise by source from the model bench at tt of the .ci/run of 1d94c70, transistors with the extracted qvco and the other blocks' schematics: 0.356 ps in all, 0.126 the qvco, 0.318 the dividers, 0.071 the pump, 0.052 the pfd, 0.038 the filter, 0.014 the varactor feed and 0.006 the buffers. The table below is an older stand-alone run at tt (benches/noise.py on the cells of 03:00 UTC of an earlier release, transistors, schematic qvco, at that release's loop bench lock point: band 12, Kvco 282 MHz/V, code 20), kept for its split of the qvco's share.
 
 | source | estimate (ps rms) | budget (ps) |
 |---|---|---|
@@ -578,15 +578,15 @@ The logic bench (tb/logic.py) closes posqua_ctrl around the real-number models o
 
 ## 7. Rows not met and open work
 
-The .ci/run of commit 9b1643c (the band check's rule in posqua_ctrl, section 6.3, and the logic bench's half_count cases, section 6.4) on a clean clone, beside a copy of the shared documents and with an empty HOME (8 cores, 65 minutes of wall time), ran pytest (482 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean, LVS matched, the merged extraction accepted, qvco_start met at every corner (4.36, 5.90 and 3.10 ns), the layout fault well_tap_left_out caught. signoff/posqua.toml ended SIGNOFF OPEN: every binding row was met, the three faults were caught (the bank fault by band_overlap_tt, the lock-window fault by the logic bench, the pump fault by bandwidth_low_ss_hot), and the rows missed were all pending. Every figure of sections 4 and 5 that names the .ci/run of ab66fa5 was the same in this run to the digits given; the logic bench ran 27 cases with no failure.
+The .ci/run of commit 1d94c70 (the pump's steering drivers resized, section 5.3, and the relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C, section 4) on a clean clone, beside a copy of the shared documents and with an empty HOME (8 cores, 81 minutes of wall time), ran pytest (486 passed) and `signoff run` on both configurations and ended green (exit 0). signoff/qvco.toml (the drawn qvco) ended SIGNOFF PASS: DRC clean, LVS matched, the merged extraction accepted, qvco_start met at every corner, the layout fault well_tap_left_out caught. signoff/posqua.toml ended SIGNOFF OPEN: every binding row was met, and the two relock rows at the crossings (0.944 and 0.888 µs), the three faults were caught (the bank fault by band_overlap_tt, −1.14 band; the lock-window fault by the logic bench; the pump fault by bandwidth_low_ss_hot, 2.44 MHz), and the rows missed were all pending. The figures of sections 4 and 5 that name the .ci/run of 1d94c70 come from it; those of the tuning, quadrature and qvco benches, which name the .ci/run of ab66fa5, were the same in it to the digits given; the logic bench ran 27 cases with no failure.
 
 The rows not met are listed below with their best figures.
 
 | row | best figure | limit | run |
 |---|---|---|---|
-| bandwidth across temperature, least (the project's own row) | 1.10 MHz at −40 °C trimmed at 125 °C, 1.86 MHz at 125 °C trimmed at −40 °C (V_CAL flat); 3.09 MHz with V_CAL at 1.36 mV/K, which missed bandwidth_low at ss_hot (2.60 MHz) | at least 3 MHz | cross-temperature bench, .ci/run of ab66fa5; the slope's in a `signoff sim` run of 9dc31b0 (doc/failures.md, section 10) |
+| bandwidth across temperature, least (the project's own row) | 1.24 MHz at −40 °C trimmed at 125 °C, 1.94 MHz at 125 °C trimmed at −40 °C (V_CAL flat); 3.09 MHz with V_CAL at 1.36 mV/K and the release before's pump, which missed bandwidth_low at ss_hot (2.60 MHz) | at least 3 MHz | cross-temperature bench, .ci/run of 1d94c70; the slope's in a `signoff sim` run of 9dc31b0 (doc/failures.md, section 10) |
 | setup and hold slack, routing | not built | no negative slack, no violation | flow |
 
-CI's CPU missed its budget: 307.1 core-minutes against 150 in the .ci/run of 9b1643c (303.2 for signoff/posqua.toml, 3.9 for signoff/qvco.toml; loop bench 33.6, 31.3 and 34.7 CPU minutes at tt, ss_hot and ff_cold, model bench 29.2, 19.3 and 23.9, cross-temperature 24.2 and 25.2, quadrature 7.9 to 10.6, tuning 5.7 to 7.0), where the benches that this release does not reach took 1.4 to 1.9 times their CPU minutes of the .ci/run of ab66fa5 with the same figures, so that machine ran slower. In the .ci/run of ab66fa5 it was 189.5 core-minutes (186.8 for signoff/posqua.toml, 2.7 for signoff/qvco.toml), and one bench-corner over 22 CPU minutes, the loop bench at ff_cold (22.6; tt 21.0, ss_hot 18.9; 30.9, 28.1 and 26.6 before the pre-run was folded into the transistor run); the model bench took 16.6, 12.0 and 13.8 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 10.3, the two cross-temperature runs 13.5 and 14.9 (both complete now). Five attempts are recorded in doc/failures.md, section 8 (signoff/pending, ci_budget).
+CI's CPU missed its budget: 413.7 core-minutes against 150 in the .ci/run of 1d94c70 (408.8 for signoff/posqua.toml, 4.9 for signoff/qvco.toml; loop bench 44.2, 39.9 and 46.1 CPU minutes at tt, ss_hot and ff_cold, model bench 31.4, 19.9 and 24.1 and 24.4 and 25.2 at the two relock crossings, cross-temperature 27.1 and 30.3, quadrature 8.7 to 9.6, tuning 5.8 to 7.2, the pump fault's model run 20.9), where the tuning bench, which this release does not reach, took about as long as in the .ci/run of 9b1643c with the same figures. The .ci/run of 9b1643c before it took 307.1 core-minutes (303.2 for signoff/posqua.toml, 3.9 for signoff/qvco.toml; loop bench 33.6, 31.3 and 34.7 CPU minutes at tt, ss_hot and ff_cold, model bench 29.2, 19.3 and 23.9, cross-temperature 24.2 and 25.2, quadrature 7.9 to 10.6, tuning 5.7 to 7.0), where the benches that that release did not reach took 1.4 to 1.9 times their CPU minutes of the .ci/run of ab66fa5 with the same figures, so that machine ran slower. In the .ci/run of ab66fa5 it was 189.5 core-minutes (186.8 for signoff/posqua.toml, 2.7 for signoff/qvco.toml), and one bench-corner over 22 CPU minutes, the loop bench at ff_cold (22.6; tt 21.0, ss_hot 18.9; 30.9, 28.1 and 26.6 before the pre-run was folded into the transistor run); the model bench took 16.6, 12.0 and 13.8 at tt, ss_hot and ff_cold, the pump fault's model run at ss_hot 10.3, the two cross-temperature runs 13.5 and 14.9 (both complete now). Five attempts are recorded in doc/failures.md, section 8 (signoff/pending, ci_budget).
 
-Also open, each in signoff/pending: the drawn qvco's remaining points (the drift at ss, −147 ppm/K; the strap on metal 3 and 200 µm long; the coupling MIMs away from their wells; the back-gate path of 69 to 70 Ω not in the simulated netlist, which with the drawn 91 Ω put one of ten tt and two of ten ff_cold quadrature samples in the wrong mode in a scratch run; review_q6_q9, review_d5), the pump's net charge at zero error (−2.3 and −2.5 fC at tt and ss_hot against 2 fC; the settling run now ends within 2 ps at every corner; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), relock against cold start with its plot, review finding C11, and the flow of posqua_ctrl through OpenROAD.
+Also open, each in signoff/pending: the drawn qvco's remaining points (the drift at ss, −147 ppm/K; the strap on metal 3 and 200 µm long; the coupling MIMs away from their wells; the back-gate path of 69 to 70 Ω not in the simulated netlist, which with the drawn 91 Ω put one of ten tt and two of ten ff_cold quadrature samples in the wrong mode in a scratch run; review_q6_q9, review_d5), the pump's net charge at zero error (−3.5, −4.2 and −4.0 fC at tt, ss_hot and ff_cold against 2 fC; the settled phase error within −4.19 to +3.29 ps over the crossings, section 5.3; the settling run ends at +4.01 ps at ff_cold, past the review's 2 ps aim; pump_charge_crossings), the first FB edge after a wake between the wake bench's simulated phases (an estimate of up to about 328 ps at ss_cold; wake_between_phases), the div2 block bench's failing measures at tt (div2_bench_tt), relock against cold start with its plot, review finding C11, and the flow of posqua_ctrl through OpenROAD.

@@ -299,4 +299,4 @@ Cause: at ss_hot the varactor's steep part lies lower than at tt, while the slop
 
 ## 12. The pump's net charge over supply and temperature
 
-**Relock never reached 5 ps at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C.** Symptom: the model bench at those two crossings (`signoff sim signoff/posqua.toml model --corner ss_hot --at temp=-40`, and `--corner ff_cold --at temp=125 --at vdd=1.89`, extracted qvco, bd9e125) measured the pump's net charge at zero phase error at the start band's lock point and trimmed code as −16.3 fC (0.929 V, code 19) and +21.0 fC (0.826 V, code 23): the RNM's relock at ss never came within 5 ps (no relock within 20.4 µs of the first wake), and at ff the RNM found no lock from power-up within 400 µs. The three corners had −2.3, −2.5 and +0.8 fC. Cause, from scratch detector decks (pump.detector_deck at zero error, ten REF cycles, bias block outputs as sources, the crossing's supply and temperature in the corner's model set, not kept): the net charge followed supply and temperature, not process. At the lock points of the three corners it was −15.1, −4.0, +2.1 and +16.9 fC at tt with 1.71 V −40 °C, 1.89 V −40 °C, 1.71 V 125 °C and 1.89 V 125 °C, −15.8 and +18.1 fC at ss and −13.0 and +20.0 fC at ff at the two ends. ss_hot (1.71 V, 125 °C) and ff_cold (1.89 V, −40 °C) lie on the diagonal where the two slopes cancel, so the N main on-edge that had centred the three corners (XPdm3 14.5 µm, section 3) did not centre the rest. 0 V probes on the main and dump cascodes put all of it in the main switches' charge: at ss, 1.71 V, −40 °C the P main switches passed 355.7 fC a cycle and the N ones 371.5 fC, 280.8 and 292.4 ps of their arrays' currents, at ff, 1.89 V, 125 °C 197.4 and 187.7 ps. The drivers turned each switch on three times faster than off, so both switches of a steering pair conducted together for 50 to 82 ps at each edge (tt, mid-swing), and in that time the array's current divides between them by their thresholds and node voltages, which supply and temperature move. Each driver changed alone, at the four supply and temperature crossings at tt: a stronger N main driver widened the spread from 32.0 fC (XPdm3 18 µm: 40.4, XNdm3 6 µm: 46.3), a stronger N dump driver narrowed it (XPdd3 12: 23.8, XNdd3 6: 25.8), and the P drivers moved the level with the spread within 30.8 to 33.8 fC. Fix, in three steps, each judged by the scratch decks at the twelve crossings of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff, with the lock points and codes of the model bench (21 points): (1) XPdm3 7.5, XNdm3 2, XNdd3 6 and XPum4 12 µm held tt within −3.2 to +2.4 fC but left ss at +7.2 to +9.0 fC at 1.71 V, −40 °C and ff at −7.7 fC at 1.71 V, 125 °C (up to 6.7 ps at ss). (2) From one-at-a-time changes of the eight drivers about that set, XPdm3 7, XNdm3 2.5, XNum4 7, XPum4 16, XPud4 16, XPdd3 6, XNdd3 8 µm: −4.9 to +4.5 fC over the 21 points, with the pairs overlapping 22 to 33 ps at tt. (3) XPum4 and XPud4 drawn as two fingers moved it about −1.5 fC (−6.2 fC at ss_hot's lock point, 5.2 ps), and XNum4 7.25 µm centres it. Result: `make pump-crossings` (benches/pump_crossings.py, pump.lock_figures at each crossing, OUT 0.78 V with code 24 and 0.95 V with code 18, FB's edge from the div16 bench at the crossing; schematic) gives −6.27 to +6.75 fC and a settled phase error, −q_offset/(k_pd·Icp), of −4.19 to +3.29 ps, the worst at tt, 1.89 V, 125 °C at 0.95 V with code 18. The model bench (`signoff sim`, extracted qvco, each in its own clone of this tree) then gives relock 0.944 µs at ss, 1.71 V, −40 °C (q_offset +2.98 fC at 0.929 V, code 19) and 0.888 µs at ff, 1.89 V, 125 °C (+3.94 fC at 0.826 V, code 23), and at tt, ss_hot and ff_cold −3.47, −4.15 and −3.95 fC (about +2.1, +3.4 and +1.8 ps) with relock 0.992, 1.216 and 0.816 µs (0.960, 1.048 and 0.800 µs before, with about +1.5, +2.1 and −0.4 ps settled); at ss, 1.89 V, 125 °C, where the make target's 0.95 V point gives −3.78 ps, the model bench locks at 0.856 V with +0.65 fC. The loop bench's settling runs end at +0.76, +1.54 and +4.01 ps at tt, ss_hot and ff_cold (+0.02, +0.35 and +1.04 before), inside the 5 ps that the lock row asks of their last ten errors, and the spur bench at ss_hot, whose REF and FB are 50 ps ramps through 50 Ω, moves FB by 5.16 ps for zero net charge (−5.57 fC at 0.850 V, code 18) and gives −72.6 dBc. Not met: the plan's 2 fC at every corner (signoff/pending, pump_charge_crossings).
+**Relock never reached 5 ps at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C.** Symptom: the model bench at those two crossings (`signoff sim signoff/posqua.toml model --corner ss_hot --at temp=-40`, and `--corner ff_cold --at temp=125 --at vdd=1.89`, extracted qvco, bd9e125) measured the pump's net charge at zero phase error at the start band's lock point and trimmed code as −16.3 fC (0.929 V, code 19) and +21.0 fC (0.826 V, code 23): the RNM's relock at ss never came within 5 ps (no relock within 20.4 µs of the first wake), and at ff the RNM found no lock from power-up within 400 µs. The three corners had −2.3, −2.5 and +0.8 fC. Cause, from scratch detector decks (pump.detector_deck at zero error, ten REF cycles, bias block outputs as sources, the crossing's supply and temperature in the corner's model set, not kept): the net charge followed supply and temperature, not process. At the lock points of the three corners it was −15.1, −4.0, +2.1 and +16.9 fC at tt with 1.71 V −40 °C, 1.89 V −40 °C, 1.71 V 125 °C and 1.89 V 125 °C, −15.8 and +18.1 fC at ss and −13.0 and +20.0 fC at ff at the two ends. ss_hot (1.71 V, 125 °C) and ff_cold (1.89 V, −40 °C) lie on the diagonal where the two slopes cancel, so the N main on-edge that had centred the three corners (XPdm3 14.5 µm, section 3) did not centre the rest. 0 V probes on the main and dump cascodes put all of it in the main switches' charge: at ss, 1.71 V, −40 °C the P main switches passed 355.7 fC a cycle and the N ones 371.5 fC, 280.8 and 292.4 ps of their arrays' currents, at ff, 1.89 V, 125 °C 197.4 and 187.7 ps. The drivers turned each switch on three times faster than off, so both switches of a steering pair conducted together for 50 to 82 ps at each edge (tt, mid-swing), and in that time the array's current divides between them by their thresholds and node voltages, which supply and temperature move. Each driver changed alone, at the four supply and temperature crossings at tt: a stronger N main driver widened the spread from 32.0 fC (XPdm3 18 µm: 40.4, XNdm3 6 µm: 46.3), a stronger N dump driver narrowed it (XPdd3 12: 23.8, XNdd3 6: 25.8), and the P drivers moved the level with the spread within 30.8 to 33.8 fC. Fix, in three steps, each judged by the scratch decks at the twelve crossings of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff, with the lock points and codes of the model bench (21 points): (1) XPdm3 7.5, XNdm3 2, XNdd3 6 and XPum4 12 µm held tt within −3.2 to +2.4 fC but left ss at +7.2 to +9.0 fC at 1.71 V, −40 °C and ff at −7.7 fC at 1.71 V, 125 °C (up to 6.7 ps at ss). (2) From one-at-a-time changes of the eight drivers about that set, XPdm3 7, XNdm3 2.5, XNum4 7, XPum4 16, XPud4 16, XPdd3 6, XNdd3 8 µm: −4.9 to +4.5 fC over the 21 points, with the pairs overlapping 22 to 33 ps at tt. (3) XPum4 and XPud4 drawn as two fingers moved it about −1.5 fC (−6.2 fC at ss_hot's lock point, 5.2 ps), and XNum4 7.25 µm centres it. Result: `make pump-crossings` (benches/pump_crossings.py, pump.lock_figures at each crossing, OUT 0.78 V with code 24 and 0.95 V with code 18, FB's edge from the div16 bench at the crossing; schematic) gives −6.27 to +6.75 fC and a settled phase error, −q_offset/(k_pd·Icp), of −4.19 to +3.29 ps, the worst at tt, 1.89 V, 125 °C at 0.95 V with code 18. The model bench (`signoff sim`, extracted qvco, each in its own clone of this tree; the .ci/run of 1d94c70 gave the same figures) then gives relock 0.944 µs at ss, 1.71 V, −40 °C (q_offset +2.98 fC at 0.929 V, code 19) and 0.888 µs at ff, 1.89 V, 125 °C (+3.94 fC at 0.826 V, code 23), and at tt, ss_hot and ff_cold −3.47, −4.15 and −3.95 fC (about +2.1, +3.4 and +1.8 ps) with relock 0.992, 1.216 and 0.816 µs (0.960, 1.048 and 0.800 µs before, with about +1.5, +2.1 and −0.4 ps settled); at ss, 1.89 V, 125 °C, where the make target's 0.95 V point gives −3.78 ps, the model bench locks at 0.856 V with code 19 and +0.65 fC, and relocks in 0.976 µs. The loop bench's settling runs end at +0.76, +1.54 and +4.01 ps at tt, ss_hot and ff_cold (+0.02, +0.35 and +1.04 before), inside the 5 ps that the lock row asks of their last ten errors, and the spur bench at ss_hot, whose REF and FB are 50 ps ramps through 50 Ω, moves FB by 5.16 ps for zero net charge (−5.57 fC at 0.850 V, code 18) and gives −72.6 dBc. Not met: the plan's 2 fC at every corner (signoff/pending, pump_charge_crossings).
