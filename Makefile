@@ -62,7 +62,7 @@ pump:
 
 # the pump's settled phase error, -q_offset / (k_pd Icp), at 1.71 and 1.89 V,
 # -40 and 125 C with tt, ss and ff transistors and at tt nominal, two lock
-# points each (about 80 CPU minutes; not in sign-off, its result is recorded
+# points each (over 100 CPU minutes; not in sign-off, its result is recorded
 # in the datasheet). Fails if any point reaches 5 ps.
 JOBS ?= 4
 pump-crossings:

@@ -26,9 +26,10 @@ and OUT 0.95 V with code 18, a low lock point with a high code and a high
 one with a low code. R and C go with the process as the corners pair them
 (ss high, ff low, tt typical).
 
-Not a sign-off bench: 26 points of about 2.5 CPU minutes each, run by
-`make pump-crossings` (JOBS parallel ngspice runs, one thread each); the
-datasheet records its result. Prints one line a point, then
+Not a sign-off bench: 26 points of about 4 CPU minutes each (the detector
+decks' analysis alone took 98 CPU minutes in the run the datasheet gives),
+run by `make pump-crossings` (JOBS parallel ngspice runs, one thread each);
+the datasheet records its result. Prints one line a point, then
 crossings_error_max_ps, the largest |e_static|.
 """
 

@@ -254,7 +254,7 @@ The net charge at zero phase error is given two ways: with OUT held by a source 
 
 In the last release the pump delivered 0.58 to 0.81 of Icp times the phase error into the filter, because its array drains carried OUT's bump back to the dump node (review table, F4); with an output cascode on every steering switch it now delivers 0.81 to 1.09 of it over ±100 ps (the pump bench in the model and loop benches at tt, ss_hot and ff_cold, sign-off run of 1d94c70), and the model still takes the measured gain. The detector's identical input buffers on REF and FB hold the net charge at zero error to 0.02 to 0.13 ps per ps of FB's rise (0.26 before), so the model bench's figure (the div16 bench's FB edge) and the loop bench's (the top level's) now differ little; the lock rows are judged on the loop bench's. With OUT held, the pfd bench gives +3.6 to +13.6 fC over the corners and crossings, so the 2 fC aim of the review is missed in that measure (signoff/pending, pump_charge_crossings).
 
-**Settled phase error over supply, temperature and process.** A locked loop settles where the pump's net charge a REF cycle is zero, at a phase error of −q_offset / (k_pd · Icp). The RNM's relock ends at the first of ten REF cycles within 5 ps, so that error must stay under 5 ps wherever the loop locks, not only at tt, ss_hot and ff_cold (which pair 1.71 V with 125 °C and 1.89 V with −40 °C, where the release before had its supply and temperature slopes cancel). `make pump-crossings` (benches/pump_crossings.py; pump.lock_figures, the model bench's own detector deck, at each crossing of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff transistors with R and C as the corners pair them, and at tt, 1.8 V, 27 °C; bias block outputs at the crossing, pfd, pump and filter on transistors, FB's edge from the div16 bench at the crossing; schematic; about 80 CPU minutes, so a make target whose result is recorded here, not a sign-off bench) runs each crossing at OUT 0.78 V with code 24 and at OUT 0.95 V with code 18, about the lock points and codes that the model bench finds (0.826 to 0.972 V, codes 19 to 24). The table is its run on this release's pump. The relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C (relock_ss_cold, relock_ff_hot) judge the model bench there (section 4).
+**Settled phase error over supply, temperature and process.** A locked loop settles where the pump's net charge a REF cycle is zero, at a phase error of −q_offset / (k_pd · Icp). The RNM's relock ends at the first of ten REF cycles within 5 ps, so that error must stay under 5 ps wherever the loop locks, not only at tt, ss_hot and ff_cold (which pair 1.71 V with 125 °C and 1.89 V with −40 °C, where the release before had its supply and temperature slopes cancel). `make pump-crossings` (benches/pump_crossings.py; pump.lock_figures, the model bench's own detector deck, at each crossing of 1.71 and 1.89 V, −40 and 125 °C and tt, ss and ff transistors with R and C as the corners pair them, and at tt, 1.8 V, 27 °C; bias block outputs at the crossing, pfd, pump and filter on transistors, FB's edge from the div16 bench at the crossing; schematic; the detector decks' analysis alone took 98 CPU minutes, so a make target whose result is recorded here, not a sign-off bench) runs each crossing at OUT 0.78 V with code 24 and at OUT 0.95 V with code 18, about the lock points and codes that the model bench finds (0.826 to 0.972 V, codes 19 to 24). The table is its run on this release's pump. The relock rows at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C (relock_ss_cold, relock_ff_hot) judge the model bench there (section 4).
 
 | crossing (process, supply, temperature) | OUT (V), code | FB rise (ps) | net charge at zero error (fC) | k_pd | Icp (mA) | settled phase error (ps) |
 |---|---|---|---|---|---|---|
