@@ -6,7 +6,7 @@ existed (O, L and B findings), once after the first loop landed on transistors (
 once on the revised plan (R8 to R12). A fourth reading of the plan and the specification worked
 four cases through by hand (second review, cases 1 to 4), a held-out settling check ran the
 whole transistor loop from a larger step (H1), and a review of the corners read the netlists,
-benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. The drawn QVCO was reviewed as it was drawn (D1 to D7), and its release by reading and a clean-clone CI run (Q1 to Q13); a finding filed after the mended core's release is S1. Each table below gives the failing case
+benches, logic and a clean-clone CI run of the corners' release (C1 to C10), and one CPU trial of the loop bench added C11. The drawn QVCO was reviewed as it was drawn (D1 to D7), and its release by reading and a clean-clone CI run (Q1 to Q13); findings filed after the mended core's release are S1 to S3. Each table below gives the failing case
 in brief, its severity, the fix taken or the reason for none, the test or run that covers it and
 its status. A finding that is still open stands in signoff/pending until it is closed.
 
@@ -846,3 +846,9 @@ its drawing) in the next one, whose statuses are given here.
      - Steering drivers resized: pairs overlap 24-33 ps, not 50-82
      - relock_ss_cold, relock_ff_hot; make pump-crossings
      - closed: 0.944, 0.888 us, .ci/run of 1d94c70
+   * - S3
+     - Relock figures omit the tank's start drift: the RNM restarts at its settled frequency
+     - medium
+     - The relock rows say so
+     - none (documents only)
+     - wording closed; the drift open under C11

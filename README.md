@@ -35,9 +35,9 @@ The table gives each row of the specification as it stands in this release. Ever
 | random jitter, 10 kHz to 40 MHz | at most 1.5 ps (stretch 1.2) | 0.356 (estimate) | | | model bench, sign-off run, extracted qvco | met |
 | reference spur | at most −42 dBc | | −72.6 | | spur bench, sign-off run, extracted qvco | met |
 | quadrature error, worst of ten samples | at most 3 deg | 2.59 | 2.45 | 2.59 | quadrature bench, sign-off run, extracted qvco | met |
-| relock after 100 µs of standby | at most 1.5 µs | 0.992 | 1.216 | 0.816 | model bench (RNM, phase-aligned wake), sign-off run, extracted qvco | met |
-| relock at ss, 1.71 V, −40 °C (own row) | at most 1.5 µs | | 0.944 | | model bench at ss_hot's process and supply at −40 °C, sign-off run, extracted qvco | met |
-| relock at ff, 1.89 V, 125 °C (own row) | at most 1.5 µs | | | 0.888 | model bench at ff_cold's process at 125 °C, sign-off run, extracted qvco | met |
+| relock after 100 µs of standby | at most 1.5 µs | 0.992 | 1.216 | 0.816 | model bench (RNM, phase-aligned wake; the oscillator restarts at its settled frequency, so the start drift (review C11) is not in these figures), sign-off run, extracted qvco | met |
+| relock at ss, 1.71 V, −40 °C (own row) | at most 1.5 µs | | 0.944 | | model bench (RNM; no start drift, as the row above) at ss_hot's process and supply at −40 °C, sign-off run, extracted qvco | met |
+| relock at ff, 1.89 V, 125 °C (own row) | at most 1.5 µs | | | 0.888 | model bench (RNM; no start drift, as the row above) at ff_cold's process at 125 °C, sign-off run, extracted qvco | met |
 | settled phase error, −q_offset/(k_pd·Icp) (reported) | under 5 ps, for relock | −4.19 to +3.29 ps over tt, ss and ff at 1.71 and 1.89 V, −40 and 125 °C | | | make pump-crossings on the pump of 1d94c70 (two lock points a crossing, schematic) | reported |
 | locked power | at most 36 mW | 32.97 | | | loop bench (transistor run of the two-run form), sign-off run, extracted qvco | met |
 | lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, sign-off run, extracted qvco | met |

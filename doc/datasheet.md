@@ -90,7 +90,7 @@ The table below gives the model bench at each corner (the sign-off run of this r
 | wake: t_wake_ckd, t_wake_cko (ps, quick wake run), n_wake | 899.8, 632.2, 16 | 1057.3, 825.1, 16 | 743.7, 503.1, 16 |
 | wake: worst first FB edge − REF of eight phases (ps, quick wake run) | 234.8 | 238.0 | 224.4 |
 | cold start, band search and trim to lock (µs, RNM) | 57.53 | 57.22 | 57.05 |
-| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.992 | 1.216 | 0.816 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes; the oscillator restarts at its settled frequency, so the start drift (review C11) is not in these figures) | 0.992 | 1.216 | 0.816 |
 | first FB edge − REF in the relock case, worst (ps, RNM) | −247.9 | −225.0 | +251.8 |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.356 | | |
 | CPU of the bench (min) | 31.4 | 19.9 | 24.1 |
@@ -103,7 +103,7 @@ The table below gives the model bench at each corner (the sign-off run of this r
 | g_pd there; net charge at zero phase error (fC) | 0.979; +2.98 | 1.141; +3.94 |
 | crossover (MHz), least phase margin (deg) | 3.289 to 4.127, 62.4 | 3.687 to 5.007, 61.6 |
 | cold start (µs, RNM) | 57.71 | 57.40 |
-| relock after 100 µs of standby (µs, RNM, worst of its wakes) | 0.944 | 0.888 |
+| relock after 100 µs of standby (µs, RNM, worst of its wakes; no start drift, as in the table above) | 0.944 | 0.888 |
 | CPU of the bench (min) | 24.4 | 25.2 |
 
 These are the model bench of the sign-off run (the .ci/run of 1d94c70; extracted qvco, the other blocks' schematics). Run the same way with `signoff sim` at ss, 1.89 V, 125 °C, which no row judges, it locks its start band 7 at 0.856 V with code 19 and +0.65 fC and relocks in 0.976 µs. The bandwidth rows are not judged at these crossings (the greatest crossover at ff, 1.89 V, 125 °C is 5.007 MHz, above the row's 5 MHz, which binds at tt, ss_hot and ff_cold). With the release before's pump, the same bench gave −16.3 fC at ss, 1.71 V, −40 °C, where the RNM's relock never came within 5 ps, and +21.0 fC at ff, 1.89 V, 125 °C, where the RNM found no lock from power-up within 400 µs.
