@@ -62,8 +62,9 @@ pump:
 
 # the pump's settled phase error, -q_offset / (k_pd Icp), at 1.71 and 1.89 V,
 # -40 and 125 C with tt, ss and ff transistors and at tt nominal, two lock
-# points each (over 100 CPU minutes; not in sign-off, its result is recorded
-# in the datasheet). Fails if any point reaches 5 ps.
+# points each (54.7 CPU minutes in its last run; its detector decks alone took
+# 98 in the run the datasheet records; not in sign-off,
+# its result is recorded in the datasheet). Fails if any point reaches 5 ps.
 JOBS ?= 4
 pump-crossings:
 	@mkdir -p build; status=0; $(PYTHON) benches/pump_crossings.py --jobs $(JOBS) > build/pump_crossings.txt || status=$$?; \

@@ -26,10 +26,12 @@ and OUT 0.95 V with code 18, a low lock point with a high code and a high
 one with a low code. R and C go with the process as the corners pair them
 (ss high, ff low, tt typical).
 
-Not a sign-off bench: 26 points of about 4 CPU minutes each (the detector
-decks' analysis alone took 98 CPU minutes in the run the datasheet gives),
-run by `make pump-crossings` (JOBS parallel ngspice runs, one thread each);
-the datasheet records its result. Prints one line a point, then
+Not a sign-off bench: one div16 run a crossing, whose FB rise serves both
+its points, then 26 detector points (the detector decks' analysis alone took
+98 CPU minutes in the run the datasheet gives; the whole bench took 54.7 CPU
+minutes, 8.4 minutes of wall time with 8 jobs, in a later run with the same
+figures), run by `make pump-crossings` (JOBS parallel ngspice runs, one
+thread each); the datasheet records its result. Prints one line a point, then
 crossings_error_max_ps, the largest |e_static|.
 """
 
@@ -74,10 +76,10 @@ def header(process, vdd, temp):
     return text
 
 
-def one(task):
-    """lock_figures at one point of one crossing; its figures or its error."""
-    work, name, process, vdd, temp, v_out, code = task
-    folder = Path(work) / f"{name}_{v_out:.2f}v_code{code}"
+def prepare(task):
+    """A crossing's header, cells and FB rise: one div16 run serves both points."""
+    work, name, process, vdd, temp = task
+    folder = Path(work) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(process, vdd, temp))
     (folder / "cells.spice").write_text(cells(CELLS))
@@ -86,7 +88,22 @@ def one(task):
            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name,
            "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}"}
     try:
-        fb_rise = div16_figures(env, folder / "div16")["fb_rise"]
+        return {"name": name, "env": env, "fb_rise": div16_figures(env, folder / "div16")["fb_rise"]}
+    except Exception as error:            # reported at both its points, and the run fails
+        return {"name": name, "error": f"{type(error).__name__}: {error}"}
+
+
+def one(task):
+    """lock_figures at one point of one prepared crossing; its figures or its error."""
+    crossing, v_out, code = task
+    name = crossing["name"]
+    if "error" in crossing:
+        return {"name": name, "v_out": v_out, "code": code, "error": crossing["error"]}
+    folder = Path(crossing["env"]["SIGNOFF_DIR"]) / f"{v_out:.2f}v_code{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    env = {**crossing["env"], "SIGNOFF_DIR": str(folder)}
+    fb_rise = crossing["fb_rise"]
+    try:
         figures = pump.lock_figures(env, folder, v_out, code, fb_rise=fb_rise)
     except Exception as error:            # reported per point, and the run fails
         return {"name": name, "v_out": v_out, "code": code, "error": f"{type(error).__name__}: {error}"}
@@ -105,10 +122,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = Path(args.out).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    tasks = [(str(work), name, process, vdd, temp, v_out, code)
-             for name, process, vdd, temp in crossings() for v_out, code in POINTS]
     with Pool(max(1, args.jobs)) as workers:
-        results = workers.map(one, tasks, chunksize=1)
+        prepared = workers.map(prepare, [(str(work), *c) for c in crossings()], chunksize=1)
+        results = workers.map(one, [(c, v_out, code) for c in prepared for v_out, code in POINTS],
+                              chunksize=1)
     print(f"{'crossing':14s} {'OUT V':>6s} {'code':>4s} {'FB rise ps':>10s} {'q_offset fC':>11s} "
           f"{'k_pd':>6s} {'Icp mA':>6s} {'static ps':>9s}")
     failed = [r for r in results if "error" in r]
